@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it at the worst corner and reported only faults they could show. A second reading of the plan and the specification added the cases S1 to S3, found on paper with nothing simulated. Every fix below is in the plan the blocks are built to. The status column says what stands today: *built* means the fix is in the netlists or code, *covered* means the named test or run exists and judges it, and *open* means the part or the run is not built yet and is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 26 22 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - The receive clock path (7 to 9 gate stages) spreads 21 to 27 ps from ff_cold to ss_hot and RC-CR moves another 10 ps with RC, so at ss_hot the sample lands 20 to 30 ps off the eye centre. A clipped RC-CR input and the two clock lines add lane skew.
+     - serious
+     - RC-CR fed from the linear amplifier. Shared receive phase trim of at least 70 ps in steps of at most 4 ps, set by a phase sweep in training. Receive spine fed at its middle, lane skew budgeted at ±8 ps.
+     - ``prbs_every_corner`` and ``prbs_wire2x`` with the trained phase code, the model at 16 lanes with each lane's skew, and the clock bench's receive delay against phase code at every corner.
+     - built (blocks), open (trained code, model)
+   * - R2
+     - Converter offset (5.3 mV sigma at 2 fF per input) moves each edge by 1.3 ps sigma, and ck180 clocked 16 flops while ck90 and ck270 clocked none, giving 4.4 ps at ss_hot with no mismatch.
+     - serious
+     - 0.30 V per side at the far end with loads of at most 60 Ω and a 50 ps edge, up to 4 fF per converter input, equal loads on the four phases with dummies, and the divider and logic clock behind their own buffer.
+     - ``quadrature_error`` and ``quadrature_error_wire2x`` over 24 seeds, and the clock bench's nominal figure.
+     - built (blocks, nominal figure), open (24-seed run)
+   * - R3
+     - A rising-edge-only quadrature figure reads 0 ps while a chain whose fall is 2.5 ps late shifts a slot boundary.
+     - serious
+     - The figure is the largest deviation from 125 ps between consecutive slot boundaries, each boundary timed by either edge that sets it, worst pairing.
+     - Known-answer test of the quadrature code with a falling edge planted 3 ps late, and the clock bench.
+     - covered
+   * - R4
+     - A 9-bit tap selector of 1 mV steps needs 1,022 switches, so 150 transistors reach only 64 taps.
+     - serious
+     - Two-step string: a 5-bit coarse pair of trees and a 4-bit fine sub-string, about 200 transistors per output, and a lane of about 2,100 transistors.
+     - ``dac_step_max``, ``dac_step_min`` and ``dac_range`` at every corner, and the lane bench's CPU time.
+     - built, covered
+   * - R5
+     - The divide-by-two toggled on the edge on which one slicer group decides, whose decision takes 25 to 44 ps, so the three bits of one symbol could come from different symbols.
+     - serious
+     - Each group's retimer edge comes 125 ps after that group's decision, and the slicer resolves 2 mV within 90 ps at ss_cold.
+     - ``prbs_typical`` and ``prbs_every_corner``, and the slicer's block bench printing decision time at 2 mV.
+     - built, covered
+   * - R6
+     - Idle stopped the mux clocks, so the word clock divided from ck0 stopped and a later write of mode PAM4 was never clocked in. Idle with a trained post tap held the pad at 66 mV and drew 2.4 mA.
+     - serious
+     - Idle holds the driver at level 0 with the post tap off, and every clock keeps running.
+     - Logic bench case idle, PAM4, idle, NRZ, PAM4 with training completing each time, and the Icarus reset test.
+     - open (logic not built)
+   * - R7
+     - The level loop stopped at the first code that read 0.95, and a true 0.946 reads 0.951 through 1 mV steps. Offsets between slicers added up to 0.17.
+     - serious
+     - One slicer reads all four levels, every level-trim code is tried, the best is kept, 0.97 measured is required, and a lane that misses is flagged.
+     - ``level_mismatch`` and ``level_mismatch_wire2x`` with codes from the model's loop, and a logic bench case with levels on a quantisation boundary.
+     - open (logic, model)
+   * - R8
+     - With 3 % crosstalk the slow-corner eye closed to 9 mV against 25.
+     - serious
+     - Far-end crosstalk under 1 % per neighbour, an explicit eye budget of 35 mV at ss, and the post tap chosen by the model's eye.
+     - The channel test printing loss and far-end crosstalk, ``eye_height`` and ``eye_height_wire2x``.
+     - built (channel), covered (channel test, lane rows)
+   * - R9
+     - Doubled wire loads at all four corners and a 120 CPU-minute flow put CI at 70 to 80 minutes.
+     - serious
+     - Doubled wire loads only at the two slow corners, pulse responses by superposition, faults aimed at short benches, and the flow held near 10 minutes.
+     - ``.ci/run`` printing each stage's time, recorded in the README's results.
+     - covered
+   * - R10
+     - Moving a whole unit from main to post changed one plane's weight by two units, so the level-mismatch ratio fell to 0.875 to 0.90 before trim, and single-unit codes gave 0.64 dB steps.
+     - serious
+     - Every slice carries a 2/3-unit MSB leg and a 1/3-unit LSB leg, codes 0 to 8 move whole slices and 9 to 12 half slices, and the register clamps codes above 12.
+     - ``deemphasis_range``, ``deemphasis_step``, ``deemphasis_monotonic`` and ``driver_segments`` over every legal code, and ``level_mismatch`` at every code.
+     - built (driver), covered (driver bench)
+   * - R11
+     - A drain-side trim scales with the pair's I/gm, so a trim sized at the bottom threshold gives only ±15 mV at the top one.
+     - minor
+     - The trim range is sized at the top threshold and no fixed step is budgeted.
+     - The slicer bench at the top and bottom thresholds over 24 seeds.
+     - built (slicer), open (24-seed bench)
+   * - R12
+     - Odd slicers sample on the falling clock edge, so duty-cycle error of the receive clock moves half the samples.
+     - minor
+     - Complementary slicer clocks from the slicer clock buffer, and the model takes the measured duty error.
+     - The clock bench printing the receive clock's duty error, and the lane rows.
+     - built (blocks), open (model)
+   * - S1
+     - The four retimed streams of one threshold change 125 ps apart and all four are valid together for only 125 ps, less flip-flop delay and setup. The logic takes them on one 2 GHz edge whose insertion delay nothing aligns, so between ff and ss a symbol can come from the neighbouring nibble. Neither the transistor lane nor slack would show it.
+     - serious
+     - A second flip-flop per stream, all clocked by the rise of rck0, so the twelve bits change together, and rx_bits constrained in the flow from that edge.
+     - The logic's flow constraints and the logic bench, once built.
+     - open (logic not built)
+   * - S2
+     - Each lane's divide-by-two has no reset, so rck0 starts in either phase and a lane that starts opposite reads s2 s3 s0 s1. That is a permutation, which the checker's alignment cannot undo.
+     - serious
+     - rck1 is derived from rck0 through a latch so their order is fixed, and each lane's receive registers and 4:16 stage are clocked from that lane's own rck0.
+     - The slicer clock buffer's block bench from both divider start states, and the logic bench, once built.
+     - built (latch order), open (logic)
+   * - S3
+     - The trim of the sweeping slicer is valid near one threshold only. Trimmed at the top threshold, a 24 mV raw offset is over-corrected by about 12 mV at the lowest levels, so the levels and the bottom threshold are placed 12 mV wrong.
+     - serious
+     - The sweeping slicer is recalibrated near each level before that level is measured, and the model's trim step depends on the input level, from the slicer bench's top and bottom results.
+     - The slicer bench at top and bottom thresholds, the logic bench and the model, once built.
+     - open (logic, model)
