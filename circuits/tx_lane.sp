@@ -1,0 +1,41 @@
+* Transmit data lane
+
+.subckt tx_driver post01 post02 post03 post04 post05 post06 post07 post08 post09 post10 post11 post12 msb msb_post lsb lsb_post pin vdd vss
+
+* Main slices never carry the post tap, so they share one instance.
+Xmain vss msb msb_post lsb lsb_post core vdd vss driver_slice weight=1 count=38
+
+* post tap, whole slices for codes 1 to 8
+Xpost01 post01 msb msb_post lsb lsb_post core vdd vss driver_slice weight=1
+Xpost02 post02 msb msb_post lsb lsb_post core vdd vss driver_slice weight=1
+Xpost03 post03 msb msb_post lsb lsb_post core vdd vss driver_slice weight=1
+Xpost04 post04 msb msb_post lsb lsb_post core vdd vss driver_slice weight=1
+Xpost05 post05 msb msb_post lsb lsb_post core vdd vss driver_slice weight=1
+Xpost06 post06 msb msb_post lsb lsb_post core vdd vss driver_slice weight=1
+Xpost07 post07 msb msb_post lsb lsb_post core vdd vss driver_slice weight=1
+Xpost08 post08 msb msb_post lsb lsb_post core vdd vss driver_slice weight=1
+
+* post tap, half slices for codes 9 to 12
+Xpost09 post09 msb msb_post lsb lsb_post core vdd vss driver_slice weight=0.5
+Xpost10 post10 msb msb_post lsb lsb_post core vdd vss driver_slice weight=0.5
+Xpost11 post11 msb msb_post lsb lsb_post core vdd vss driver_slice weight=0.5
+Xpost12 post12 msb msb_post lsb lsb_post core vdd vss driver_slice weight=0.5
+
+* transmit pad
+Xpad core pin vss pad
+
+.ends tx_driver
+
+.subckt tx_lane msb_d0 msb_d1 msb_d2 msb_d3 msbp_d0 msbp_d1 msbp_d2 msbp_d3 lsb_d0 lsb_d1 lsb_d2 lsb_d3 lsbp_d0 lsbp_d1 lsbp_d2 lsbp_d3
++ ck0 ck90 ck180 ck270 post01 post02 post03 post04 post05 post06 post07 post08 post09 post10 post11 post12 pin vdd vss
+
+* serialisers
+Xmux_msb msb_d0 msb_d1 msb_d2 msb_d3 ck0 ck90 ck180 ck270 msb vdd vss mux4
+Xmux_msbp msbp_d0 msbp_d1 msbp_d2 msbp_d3 ck0 ck90 ck180 ck270 msb_post vdd vss mux4
+Xmux_lsb lsb_d0 lsb_d1 lsb_d2 lsb_d3 ck0 ck90 ck180 ck270 lsb vdd vss mux4
+Xmux_lsbp lsbp_d0 lsbp_d1 lsbp_d2 lsbp_d3 ck0 ck90 ck180 ck270 lsb_post vdd vss mux4
+
+* driver and pad
+Xdriver post01 post02 post03 post04 post05 post06 post07 post08 post09 post10 post11 post12 msb msb_post lsb lsb_post pin vdd vss tx_driver
+
+.ends tx_lane
