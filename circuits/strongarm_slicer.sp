@@ -1,0 +1,138 @@
+* strongarm_slicer
+.subckt strongarm_slicer in ref clk trim0 trim1 trim2 trim3 trim4 trim5 cal q qb vdd vss
+
+* clock inversion
+Nckn ckb clk vss vss nmos_lvt nfin=6 l=21n asej={6*1e-15} adej={6*1e-15} psej={6*0.13u} pdej={6*0.13u} $ pulls the 72-fin tail gate and the reset gates low within about 8 ps to start the decision
+Nckp ckb clk vdd vdd pmos_lvt nfin=6 l=21n asej={6*1e-15} adej={6*1e-15} psej={6*0.13u} pdej={6*0.13u} $ reset only needs to finish within the 125 ps low phase
+
+* calibration select, cal high ties the input gate to ref
+Ncaln calb cal vss vss nmos_lvt nfin=1 l=21n asej={1*1e-15} adej={1*1e-15} psej={1*0.13u} pdej={1*0.13u} $ static
+Ncalp calb cal vdd vdd pmos_lvt nfin=1 l=21n asej={1*1e-15} adej={1*1e-15} psej={1*0.13u} pdej={1*0.13u} $ static
+Nsin in calb gin vss nmos_lvt nfin=4 l=21n asej={4*1e-15} adej={4*1e-15} psej={4*0.13u} pdej={4*0.13u} $ about 3 kohm with Nsip against some 2.5 fF of gate, a few ps
+Nsip in cal gin vdd pmos_lvt nfin=4 l=21n asej={4*1e-15} adej={4*1e-15} psej={4*0.13u} pdej={4*0.13u} $ same as Nsin
+Nscn ref cal gin vss nmos_lvt nfin=1 l=21n asej={1*1e-15} adej={1*1e-15} psej={1*0.13u} pdej={1*0.13u} $ carries no current in calibration, and its leakage loads the DAC output when off
+Nscp ref calb gin vdd pmos_lvt nfin=1 l=21n asej={1*1e-15} adej={1*1e-15} psej={1*0.13u} pdej={1*0.13u} $ same as Nscn
+Nsrn ref vdd gref vss nmos_lvt nfin=4 l=21n asej={4*1e-15} adej={4*1e-15} psej={4*0.13u} pdej={4*0.13u} $ matches the Nsin path so both gates see the same kickback network
+Nsrp ref vss gref vdd pmos_lvt nfin=4 l=21n asej={4*1e-15} adej={4*1e-15} psej={4*0.13u} pdej={4*0.13u} $ same as Nsrn
+Nstn ref vdd gtrim vss nmos_lvt nfin=1 l=21n asej={1*1e-15} adej={1*1e-15} psej={1*0.13u} pdej={1*0.13u} $ weak on purpose, so the trim gates kick gtrim and not the DAC output
+Nstp ref vss gtrim vdd pmos_lvt nfin=1 l=21n asej={1*1e-15} adej={1*1e-15} psej={1*0.13u} pdej={1*0.13u} $ same as Nstn
+Ctrim gtrim vss {100f*cap_scale}
+
+* tail and input pair
+Ntail tail ckb vdd vdd pmos_lvt nfin=72 l=21n asej={72*1e-15} adej={72*1e-15} psej={72*0.13u} pdej={72*0.13u} $ keeps the tail within about 60 mV of vdd with the pair and all trim units on
+Nin dsin gin tail tail pmos_lvt nfin=40 l=21n asej={40*1e-15} adej={40*1e-15} psej={40*0.13u} pdej={40*0.13u} $ pair offset 25 mV x sqrt(2/40) = 5.6 mV sigma, and 40 fins against 32 fins of trim give about 60 mV of range at the top threshold
+Nref dsref gref tail tail pmos_lvt nfin=40 l=21n asej={40*1e-15} adej={40*1e-15} psej={40*0.13u} pdej={40*0.13u} $ same as Nin
+
+* regenerative latch
+Nlpin oin oref dsin dsin pmos_lvt nfin=8 l=21n asej={8*1e-15} adej={8*1e-15} psej={8*0.13u} pdej={8*0.13u} $ 12.5 mV sigma for the pair of them, about 4 mV at the input after the pair gain
+Nlpref oref oin dsref dsref pmos_lvt nfin=8 l=21n asej={8*1e-15} adej={8*1e-15} psej={8*0.13u} pdej={8*0.13u} $ same as Nlpin
+Nlnin oin oref vss vss nmos_lvt nfin=6 l=21n asej={6*1e-15} adej={6*1e-15} psej={6*0.13u} pdej={6*0.13u} $ 14 mV sigma for the pair of them, about 5 mV at the input, and the regeneration gm
+Nlnref oref oin vss vss nmos_lvt nfin=6 l=21n asej={6*1e-15} adej={6*1e-15} psej={6*0.13u} pdej={6*0.13u} $ same as Nlnin
+
+* reset
+Nrdin dsin ckb vss vss nmos_lvt nfin=2 l=21n asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ clears a few fF within the 125 ps low phase
+Nrdref dsref ckb vss vss nmos_lvt nfin=2 l=21n asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ same as Nrdin
+Nroin oin ckb vss vss nmos_lvt nfin=2 l=21n asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ same as Nrdin
+Nroref oref ckb vss vss nmos_lvt nfin=2 l=21n asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ same as Nrdin
+
+* trim bit complements
+Ntn0 trimb0 trim0 vss vss nmos_lvt nfin=1 l=21n asej={1*1e-15} adej={1*1e-15} psej={1*0.13u} pdej={1*0.13u} $ static
+Ntp0 trimb0 trim0 vdd vdd pmos_lvt nfin=1 l=21n asej={1*1e-15} adej={1*1e-15} psej={1*0.13u} pdej={1*0.13u} $ static
+Ntn1 trimb1 trim1 vss vss nmos_lvt nfin=1 l=21n asej={1*1e-15} adej={1*1e-15} psej={1*0.13u} pdej={1*0.13u} $ static
+Ntp1 trimb1 trim1 vdd vdd pmos_lvt nfin=1 l=21n asej={1*1e-15} adej={1*1e-15} psej={1*0.13u} pdej={1*0.13u} $ static
+Ntn2 trimb2 trim2 vss vss nmos_lvt nfin=1 l=21n asej={1*1e-15} adej={1*1e-15} psej={1*0.13u} pdej={1*0.13u} $ static
+Ntp2 trimb2 trim2 vdd vdd pmos_lvt nfin=1 l=21n asej={1*1e-15} adej={1*1e-15} psej={1*0.13u} pdej={1*0.13u} $ static
+Ntn3 trimb3 trim3 vss vss nmos_lvt nfin=1 l=21n asej={1*1e-15} adej={1*1e-15} psej={1*0.13u} pdej={1*0.13u} $ static
+Ntp3 trimb3 trim3 vdd vdd pmos_lvt nfin=1 l=21n asej={1*1e-15} adej={1*1e-15} psej={1*0.13u} pdej={1*0.13u} $ static
+Ntn4 trimb4 trim4 vss vss nmos_lvt nfin=1 l=21n asej={1*1e-15} adej={1*1e-15} psej={1*0.13u} pdej={1*0.13u} $ static
+Ntp4 trimb4 trim4 vdd vdd pmos_lvt nfin=1 l=21n asej={1*1e-15} adej={1*1e-15} psej={1*0.13u} pdej={1*0.13u} $ static
+Ntn5 trimb5 trim5 vss vss nmos_lvt nfin=1 l=21n asej={1*1e-15} adej={1*1e-15} psej={1*0.13u} pdej={1*0.13u} $ static
+Ntp5 trimb5 trim5 vdd vdd pmos_lvt nfin=1 l=21n asej={1*1e-15} adej={1*1e-15} psej={1*0.13u} pdej={1*0.13u} $ static
+
+* trim current, a set bit enables the in-side branch and raises the trip point
+Nei0 si0 trimb0 tail tail pmos_lvt nfin=1 l=21n asej={1*1e-15} adej={1*1e-15} psej={1*0.13u} pdej={1*0.13u} $ switch at the tail end charges its node within a few ps
+Nci0 mi0 gtrim si0 si0 pmos_lvt nfin=1 l=21n asej={1*1e-15} adej={1*1e-15} psej={1*0.13u} pdej={1*0.13u} $ two in series make the half-fin least significant unit
+Ndi0 dsin gtrim mi0 mi0 pmos_lvt nfin=1 l=21n asej={1*1e-15} adej={1*1e-15} psej={1*0.13u} pdej={1*0.13u} $ same as Nci0
+Ner0 sr0 trim0 tail tail pmos_lvt nfin=1 l=21n asej={1*1e-15} adej={1*1e-15} psej={1*0.13u} pdej={1*0.13u} $ switch at the tail end charges its node within a few ps
+Ncr0 mr0 gtrim sr0 sr0 pmos_lvt nfin=1 l=21n asej={1*1e-15} adej={1*1e-15} psej={1*0.13u} pdej={1*0.13u} $ two in series make the half-fin least significant unit
+Ndr0 dsref gtrim mr0 mr0 pmos_lvt nfin=1 l=21n asej={1*1e-15} adej={1*1e-15} psej={1*0.13u} pdej={1*0.13u} $ same as Ncr0
+Nei1 si1 trimb1 tail tail pmos_lvt nfin=1 l=21n asej={1*1e-15} adej={1*1e-15} psej={1*0.13u} pdej={1*0.13u} $ binary weight 1 fin
+Nci1 dsin gtrim si1 si1 pmos_lvt nfin=1 l=21n asej={1*1e-15} adej={1*1e-15} psej={1*0.13u} pdej={1*0.13u} $ gate on gtrim like the pair on ref, so the units track the pair current over thresholds
+Ner1 sr1 trim1 tail tail pmos_lvt nfin=1 l=21n asej={1*1e-15} adej={1*1e-15} psej={1*0.13u} pdej={1*0.13u} $ binary weight 1 fin
+Ncr1 dsref gtrim sr1 sr1 pmos_lvt nfin=1 l=21n asej={1*1e-15} adej={1*1e-15} psej={1*0.13u} pdej={1*0.13u} $ binary weight 1 fin
+Nei2 si2 trimb2 tail tail pmos_lvt nfin=2 l=21n asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ binary weight 2 fins
+Nci2 dsin gtrim si2 si2 pmos_lvt nfin=2 l=21n asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ binary weight 2 fins
+Ner2 sr2 trim2 tail tail pmos_lvt nfin=2 l=21n asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ binary weight 2 fins
+Ncr2 dsref gtrim sr2 sr2 pmos_lvt nfin=2 l=21n asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ binary weight 2 fins
+Nei3 si3 trimb3 tail tail pmos_lvt nfin=4 l=21n asej={4*1e-15} adej={4*1e-15} psej={4*0.13u} pdej={4*0.13u} $ binary weight 4 fins
+Nci3 dsin gtrim si3 si3 pmos_lvt nfin=4 l=21n asej={4*1e-15} adej={4*1e-15} psej={4*0.13u} pdej={4*0.13u} $ binary weight 4 fins
+Ner3 sr3 trim3 tail tail pmos_lvt nfin=4 l=21n asej={4*1e-15} adej={4*1e-15} psej={4*0.13u} pdej={4*0.13u} $ binary weight 4 fins
+Ncr3 dsref gtrim sr3 sr3 pmos_lvt nfin=4 l=21n asej={4*1e-15} adej={4*1e-15} psej={4*0.13u} pdej={4*0.13u} $ binary weight 4 fins
+Nei4 si4 trimb4 tail tail pmos_lvt nfin=8 l=21n asej={8*1e-15} adej={8*1e-15} psej={8*0.13u} pdej={8*0.13u} $ binary weight 8 fins
+Nci4 dsin gtrim si4 si4 pmos_lvt nfin=8 l=21n asej={8*1e-15} adej={8*1e-15} psej={8*0.13u} pdej={8*0.13u} $ binary weight 8 fins
+Ner4 sr4 trim4 tail tail pmos_lvt nfin=8 l=21n asej={8*1e-15} adej={8*1e-15} psej={8*0.13u} pdej={8*0.13u} $ binary weight 8 fins
+Ncr4 dsref gtrim sr4 sr4 pmos_lvt nfin=8 l=21n asej={8*1e-15} adej={8*1e-15} psej={8*0.13u} pdej={8*0.13u} $ binary weight 8 fins
+Nei5 si5 trimb5 tail tail pmos_lvt nfin=16 l=21n asej={16*1e-15} adej={16*1e-15} psej={16*0.13u} pdej={16*0.13u} $ binary weight 16 fins
+Nci5 dsin gtrim si5 si5 pmos_lvt nfin=16 l=21n asej={16*1e-15} adej={16*1e-15} psej={16*0.13u} pdej={16*0.13u} $ binary weight 16 fins
+Ner5 sr5 trim5 tail tail pmos_lvt nfin=16 l=21n asej={16*1e-15} adej={16*1e-15} psej={16*0.13u} pdej={16*0.13u} $ binary weight 16 fins
+Ncr5 dsref gtrim sr5 sr5 pmos_lvt nfin=16 l=21n asej={16*1e-15} adej={16*1e-15} psej={16*0.13u} pdej={16*0.13u} $ binary weight 16 fins
+Nerf srf vss tail tail pmos_lvt nfin=1 l=21n asej={1*1e-15} adej={1*1e-15} psej={1*0.13u} pdej={1*0.13u} $ always on, a fixed half unit on the ref side so code 32 is balanced
+Ncrf mrf gtrim srf srf pmos_lvt nfin=1 l=21n asej={1*1e-15} adej={1*1e-15} psej={1*0.13u} pdej={1*0.13u} $ same as Nci0
+Ndrf dsref gtrim mrf mrf pmos_lvt nfin=1 l=21n asej={1*1e-15} adej={1*1e-15} psej={1*0.13u} pdej={1*0.13u} $ same as Nci0
+
+* output buffers
+Nbin sin oin vss vss nmos_lvt nfin=2 l=21n asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ equal small load on both latch outputs
+Nbip sin oin vdd vdd pmos_lvt nfin=2 l=21n asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ same as Nbin
+Nbrn sref oref vss vss nmos_lvt nfin=2 l=21n asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ same as Nbin
+Nbrp sref oref vdd vdd pmos_lvt nfin=2 l=21n asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ same as Nbin
+
+* set-reset latch, q = nand(sref, qb) and qb = nand(sin, q)
+Nqp1 q sref vdd vdd pmos_lvt nfin=3 l=21n asej={3*1e-15} adej={3*1e-15} psej={3*0.13u} pdej={3*0.13u} $ drives two retimer flip-flop inputs, about 1.5 fF
+Nqp2 q qb vdd vdd pmos_lvt nfin=1 l=21n asej={1*1e-15} adej={1*1e-15} psej={1*0.13u} pdej={1*0.13u} $ holds the state
+Nqn1 q sref nq vss nmos_lvt nfin=3 l=21n asej={3*1e-15} adej={3*1e-15} psej={3*0.13u} pdej={3*0.13u} $ stacked pull-down, matches Nqp1
+Nqn2 nq qb vss vss nmos_lvt nfin=3 l=21n asej={3*1e-15} adej={3*1e-15} psej={3*0.13u} pdej={3*0.13u} $ same as Nqn1
+Nqbp1 qb sin vdd vdd pmos_lvt nfin=3 l=21n asej={3*1e-15} adej={3*1e-15} psej={3*0.13u} pdej={3*0.13u} $ same as Nqp1
+Nqbp2 qb q vdd vdd pmos_lvt nfin=1 l=21n asej={1*1e-15} adej={1*1e-15} psej={1*0.13u} pdej={1*0.13u} $ same as Nqp2
+Nqbn1 qb sin nqb vss nmos_lvt nfin=3 l=21n asej={3*1e-15} adej={3*1e-15} psej={3*0.13u} pdej={3*0.13u} $ same as Nqn1
+Nqbn2 nqb q vss vss nmos_lvt nfin=3 l=21n asej={3*1e-15} adej={3*1e-15} psej={3*0.13u} pdej={3*0.13u} $ same as Nqn1
+
+* wire loads
+Cw_ckb ckb vss {0.15f*wire_scale*cap_scale}
+Cw_calb calb vss {0.15f*wire_scale*cap_scale}
+Cw_gin gin vss {0.15f*wire_scale*cap_scale}
+Cw_gref gref vss {0.15f*wire_scale*cap_scale}
+Cw_gtrim gtrim vss {0.15f*wire_scale*cap_scale}
+Cw_tail tail vss {0.15f*wire_scale*cap_scale}
+Cw_dsin dsin vss {0.15f*wire_scale*cap_scale}
+Cw_dsref dsref vss {0.15f*wire_scale*cap_scale}
+Cw_oin oin vss {0.15f*wire_scale*cap_scale}
+Cw_oref oref vss {0.15f*wire_scale*cap_scale}
+Cw_sin sin vss {0.15f*wire_scale*cap_scale}
+Cw_sref sref vss {0.15f*wire_scale*cap_scale}
+Cw_nq nq vss {0.15f*wire_scale*cap_scale}
+Cw_nqb nqb vss {0.15f*wire_scale*cap_scale}
+Cw_q q vss {0.15f*wire_scale*cap_scale}
+Cw_qb qb vss {0.15f*wire_scale*cap_scale}
+Cw_trimb0 trimb0 vss {0.15f*wire_scale*cap_scale}
+Cw_trimb1 trimb1 vss {0.15f*wire_scale*cap_scale}
+Cw_trimb2 trimb2 vss {0.15f*wire_scale*cap_scale}
+Cw_trimb3 trimb3 vss {0.15f*wire_scale*cap_scale}
+Cw_trimb4 trimb4 vss {0.15f*wire_scale*cap_scale}
+Cw_trimb5 trimb5 vss {0.15f*wire_scale*cap_scale}
+Cw_si0 si0 vss {0.15f*wire_scale*cap_scale}
+Cw_sr0 sr0 vss {0.15f*wire_scale*cap_scale}
+Cw_si1 si1 vss {0.15f*wire_scale*cap_scale}
+Cw_sr1 sr1 vss {0.15f*wire_scale*cap_scale}
+Cw_si2 si2 vss {0.15f*wire_scale*cap_scale}
+Cw_sr2 sr2 vss {0.15f*wire_scale*cap_scale}
+Cw_si3 si3 vss {0.15f*wire_scale*cap_scale}
+Cw_sr3 sr3 vss {0.15f*wire_scale*cap_scale}
+Cw_si4 si4 vss {0.15f*wire_scale*cap_scale}
+Cw_sr4 sr4 vss {0.15f*wire_scale*cap_scale}
+Cw_si5 si5 vss {0.15f*wire_scale*cap_scale}
+Cw_sr5 sr5 vss {0.15f*wire_scale*cap_scale}
+Cw_mi0 mi0 vss {0.15f*wire_scale*cap_scale}
+Cw_mr0 mr0 vss {0.15f*wire_scale*cap_scale}
+Cw_srf srf vss {0.15f*wire_scale*cap_scale}
+Cw_mrf mrf vss {0.15f*wire_scale*cap_scale}
+.ends strongarm_slicer
