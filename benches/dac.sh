@@ -19,8 +19,8 @@ cd "$SIGNOFF_DIR"
 echo "dac: corner ${SIGNOFF_CORNER:-unknown}, vdd ${SIGNOFF_VDD:-unknown}, in $SIGNOFF_DIR" >&2
 
 # lay out the run folder the way benches/ngrun does
-cp "$SIGNOFF_HEADER" header.spice
-cp "$SIGNOFF_NETLIST" cells.spice
+[ "$SIGNOFF_HEADER" -ef header.spice ] || cp "$SIGNOFF_HEADER" header.spice
+[ "$SIGNOFF_NETLIST" -ef cells.spice ] || cp "$SIGNOFF_NETLIST" cells.spice
 cat > .spiceinit <<INIT
 set num_threads=1
 set ng_nomodcheck
