@@ -1,0 +1,200 @@
+#!/bin/bash
+# Transmit clock bench
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+decks=$root/benches/clock
+build=${BUILD:-build}
+[[ $build == /* ]] || build=$root/$build
+bin=$build/bin
+
+# check the corner settings
+for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP \
+            SIGNOFF_RES_SCALE SIGNOFF_CAP_SCALE SIGNOFF_WIRE_SCALE; do
+    if [ -z "${!name:-}" ]; then
+        echo "clock: $name is not set" >&2
+        exit 1
+    fi
+done
+for file in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$bin/clock_jitter_sum" "$bin/clock_quadrature"; do
+    if [ ! -e "$file" ]; then
+        echo "clock: $file is missing" >&2
+        exit 1
+    fi
+done
+work=$SIGNOFF_DIR
+mkdir -p "$work"
+echo "clock: corner $SIGNOFF_CORNER, vdd $SIGNOFF_VDD V, $SIGNOFF_TEMP C, wire scale $SIGNOFF_WIRE_SCALE, in $work"
+
+# load the device model with one thread, from the sign-off start-up file where there is one
+if [ -f "$root/build/.spiceinit" ]; then
+    cp "$root/build/.spiceinit" "$work/.spiceinit"
+else
+    if [ -z "${PDK_ROOT:-}" ]; then
+        echo "clock: PDK_ROOT is not set and $root/build/.spiceinit is missing" >&2
+        exit 1
+    fi
+    cat > "$work/.spiceinit" <<INIT
+set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi
+INIT
+fi
+if ! grep -q "num_threads=1" "$work/.spiceinit"; then
+    echo "clock: $work/.spiceinit does not set one thread" >&2
+    exit 1
+fi
+
+# load every phase with the clock pins of the lane's four mux4 blocks
+loads=$decks/mux_loads_mux4.sp
+if ! grep -q -i "^\.subckt mux4 " "$SIGNOFF_NETLIST"; then
+    echo "clock: mux4 is not in $SIGNOFF_NETLIST" >&2
+    exit 1
+fi
+
+# fill in a deck template
+make_deck() {
+    sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@LOADS@|$loads|" "$@"
+}
+
+# run one deck and stop on any simulator error
+run_deck() {
+    local name=$1
+    echo "clock: running $name"
+    if ! (cd "$work" && ngspice -b "$name.sp" > "$name.out" 2> "$name.err"); then
+        tail -5 "$work/$name.err" >&2
+        echo "clock: ngspice failed on $name" >&2
+        exit 1
+    fi
+    if grep -q -i -E "^error|fatal|aborted|timestep too small|could not find" "$work/$name.out" "$work/$name.err"; then
+        grep -i -E "^error|fatal|aborted|timestep too small|could not find" "$work/$name.out" "$work/$name.err" | head -5 >&2
+        echo "clock: errors in $name" >&2
+        exit 1
+    fi
+}
+
+# read one measure, failing when it is missing or not a number
+measure() {
+    local file=$1 name=$2 value
+    value=$(awk -v n="$name" '$1 == n && $2 == "=" {print $3; exit}' "$work/$file.out")
+    if ! [[ $value =~ ^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$ ]]; then
+        echo "clock: measure $name missing or not a number in $file ('$value')" >&2
+        exit 1
+    fi
+    echo "$value"
+}
+
+# run the path at nominal supply and 10 mV either side
+step=0.01
+make_deck "$decks/path_body.sp" "$decks/path_control.sp" > "$work/path_nominal.sp"
+make_deck "$decks/path_body.sp" "$decks/path_control.sp" | sed "s/^\.param dvdd=0$/.param dvdd=-$step/" > "$work/path_low.sp"
+make_deck "$decks/path_body.sp" "$decks/path_control.sp" | sed "s/^\.param dvdd=0$/.param dvdd=$step/" > "$work/path_high.sp"
+grep -q "^.param dvdd=-$step$" "$work/path_low.sp" && grep -q "^.param dvdd=$step$" "$work/path_high.sp" || {
+    echo "clock: supply step not placed in the path decks" >&2
+    exit 1
+}
+for name in path_nominal path_low path_high; do run_deck "$name"; done
+
+# measure the mux4 pin charge and find the crossing points, then run the per-stage noise there
+make_deck "$decks/pin.sp" > "$work/pin.sp"
+run_deck pin
+pin_cap=$(measure pin pin_cap)
+make_deck "$decks/bias.sp" > "$work/bias.sp"
+run_deck bias
+far_cm=$(measure bias far_cm)
+mid_bias=$(measure bias mid_bias)
+out_bias=$(measure bias out_bias)
+echo "clock: noise bias far-end common mode $far_cm V, chain inputs $mid_bias V and $out_bias V, mux4 ck0 pins $pin_cap F"
+make_deck "$decks/noise.sp" | sed -e "s|@FAR_CM@|$far_cm|g" -e "s|@MID_BIAS@|$mid_bias|" -e "s|@OUT_BIAS@|$out_bias|" -e "s|@PIN_CAP@|$pin_cap|g" > "$work/noise.sp"
+run_deck noise
+grep -q "^noise_done" "$work/noise.out" || { echo "clock: noise deck did not finish" >&2; exit 1; }
+
+# Each stage counts only its own devices, by instance path in the noise deck.
+declare -A own=(
+    [buffer_line]='x(bufi|lineip|linein)\.[a-z0-9]+'
+    [converter_amp]='xconvs\.(nip|nin|rtail|nloadp|nloadn|ncrossp|ncrossn)'
+    [converter_inverter]='xconvs\.(ndown1p|ndown1n|nup1p|nup1n)'
+    [converter_output]='xconvs\.(ndown2p|ndown2n|nup2p|nup2n|nkeepdownp|nkeepdownn|nkeepupp|nkeepupn)'
+    [chain_first]='xchaina\.(ndown1|nup1)'
+    [chain_second]='xchainb\.(ndown2|nup2)'
+)
+declare -A node=(
+    [buffer_line]=far [converter_amp]=amp [converter_inverter]=inv
+    [converter_output]=out [chain_first]=mid [chain_second]=pin
+)
+declare -A before=(
+    [buffer_line]=in [converter_amp]=far [converter_inverter]=amp
+    [converter_output]=inv [chain_first]=out [chain_second]=mid
+)
+stages="buffer_line converter_amp converter_inverter converter_output chain_first chain_second"
+
+# write the jitter table
+table=$work/jitter_table.txt
+{
+    echo "supply_step_v $step"
+    echo "supply_rms_v 0.002"
+} > "$table"
+for stage in $stages; do
+    devices=$(awk -v s="$stage" '/^noise_stage /{on = ($2 == s); next} on' "$work/noise.out" |
+        grep -E "^onoise_total_[nr]\.${own[$stage]} = " | awk '{print "noise_v", $3}' || true)
+    if [ -z "$devices" ]; then
+        echo "clock: no device noise found for $stage" >&2
+        exit 1
+    fi
+    here=${node[$stage]} last=${before[$stage]}
+    slew_rise=$(measure path_nominal "slew_${here}_r")
+    slew_fall=$(measure path_nominal "slew_${here}_f")
+    {
+        echo "stage $stage"
+        echo "$devices"
+        echo "slew_rise_v_per_s $slew_rise"
+        echo "slew_fall_v_per_s $slew_fall"
+    } >> "$table"
+    for edge in r f; do
+        word=$([ $edge = r ] && echo rise || echo fall)
+        for run in low high; do
+            end=$(measure "path_$run" "cross_${here}_$edge")
+            start=$(measure "path_$run" "cross_${last}_$edge")
+            awk -v w="$word" -v r="$run" -v a="$end" -v b="$start" 'BEGIN {printf "delay_%s_%s_s %.6e\n", w, r, a - b}' >> "$table"
+        done
+    done
+done
+echo "clock: per-stage jitter, each stage biased at its crossing, noise from 1 MHz to 100 GHz"
+"$bin/clock_jitter_sum" "$table" | tee "$work/jitter.txt"
+
+# write the phase edges
+edges=$work/edges.txt
+echo "period_s 500e-12" > "$edges"
+for phase in ck0 ck90 ck180 ck270; do
+    rise=$(measure path_nominal "${phase}_rise")
+    fall=$(measure path_nominal "${phase}_fall")
+    printf "%s_rise_s %s\n%s_fall_s %s\n" "$phase" "$rise" "$phase" "$fall" >> "$edges"
+done
+echo "clock: quadrature at the mux clock pins, no mismatch"
+"$bin/clock_quadrature" "$edges" | tee "$work/quadrature.txt"
+
+# print the buffer figures
+swing=$(measure path_nominal far_swing)
+rise=$(measure path_nominal far_rise)
+fall=$(measure path_nominal far_fall)
+pin_rise=$(measure path_nominal pin_rise)
+pin_fall=$(measure path_nominal pin_fall)
+current=$(measure path_nominal supply_current)
+awk -v s="$swing" -v r="$rise" -v f="$fall" -v pr="$pin_rise" -v pf="$pin_fall" -v i="$current" -v v="$SIGNOFF_VDD" 'BEGIN {
+    printf "cml_swing_mv = %.2f\n", s * 1e3
+    printf "cml_edge_ps = %.2f\n", (r > f ? r : f) * 1e12
+    printf "pin_edge_ps = %.2f\n", (pr > pf ? pr : pf) * 1e12
+    printf "clock_supply_power_mw = %.3f\n", (i < 0 ? -i : i) * v * 1e3
+}'
+# run the receive clock delay sweep, which includes the corner files under fixed names
+ln -sf "$SIGNOFF_HEADER" "$work/header.spice"
+ln -sf "$SIGNOFF_NETLIST" "$work/cells.spice"
+cp "$decks/rx_delay.sp" "$work/rx_delay.sp"
+run_deck rx_delay
+for name in rx_delay_min_ps rx_delay_max_ps rx_delay_range_ps rx_delay_step_max_ps rx_delay_reversals rx_clk_duty_error_ps; do
+    value=$(measure rx_delay "$name")
+    echo "$name = $value"
+done
+echo "clock: done"
