@@ -189,8 +189,8 @@ awk -v s="$swing" -v r="$rise" -v f="$fall" -v pr="$pin_rise" -v pf="$pin_fall" 
     printf "clock_supply_power_mw = %.3f\n", (i < 0 ? -i : i) * v * 1e3
 }'
 # run the receive clock delay sweep, which includes the corner files under fixed names
-ln -sf "$SIGNOFF_HEADER" "$work/header.spice"
-ln -sf "$SIGNOFF_NETLIST" "$work/cells.spice"
+[ "$SIGNOFF_HEADER" -ef "$work/header.spice" ] || ln -sf "$SIGNOFF_HEADER" "$work/header.spice"
+[ "$SIGNOFF_NETLIST" -ef "$work/cells.spice" ] || ln -sf "$SIGNOFF_NETLIST" "$work/cells.spice"
 cp "$decks/rx_delay.sp" "$work/rx_delay.sp"
 run_deck rx_delay
 for name in rx_delay_min_ps rx_delay_max_ps rx_delay_range_ps rx_delay_step_max_ps rx_delay_reversals rx_clk_duty_error_ps; do
