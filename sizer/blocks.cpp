@@ -1,0 +1,822 @@
+// Block sizing
+
+#include "blocks.hpp"
+
+#include <cmath>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace gorva {
+
+namespace {
+
+const double pi = 3.14159265358979;
+
+// Estimated wire load of every net.
+const double wire_ff = 0.15;
+
+std::string with(double value, const std::string& unit, int digits = 3)
+{
+    return number(value, digits) + " " + unit;
+}
+
+class Sizing {
+public:
+    Sizing(const Kit& kit_tables, const Targets& design_targets, Report& output)
+        : kit(kit_tables), targets(design_targets), report(output)
+    {
+    }
+
+    const Kit& kit;
+    const Targets& targets;
+    Report& report;
+
+    double in(const std::string& block, const std::string& name) const
+    {
+        return targets.get(block, name);
+    }
+
+    // Gate capacitance of one NMOS and one PMOS fin at mid-rail, the input of an inverter per fin.
+    double inverter_fin_ff() const
+    {
+        double half = kit.vdd() / 2;
+        return kit.cgg_ff("nmos_lvt", half, half) + kit.cgg_ff("pmos_lvt", half, half);
+    }
+
+    // Switching resistance of one fin, from the delay slope of the 2-fin inverter, t = 0.69 R C.
+    double drive_ohm_fin() const
+    {
+        double slope = (kit.inverter_delay_ps("junction", 4) - kit.inverter_delay_ps("junction", 0))
+                       / (4 * 2 * inverter_fin_ff());
+        return slope / 0.69 * 2 * 1000;
+    }
+
+    double gamma() const
+    {
+        return gamma_from_delays(kit.inverter_delay_ps("junction", 0),
+                                 kit.inverter_delay_ps("junction", 4));
+    }
+
+    // Inverter pair of one stage, both devices at the same fin count.
+    void inverter(const std::string& block, const std::string& down, const std::string& up,
+                  const Rounded& fins, const std::string& equation)
+    {
+        report.device(block, down, fins, equation);
+        report.same(block, up, down, "equal fins put the trip near vdd/2");
+    }
+
+    void minimum(const std::string& block, const std::vector<std::string>& names,
+                 const std::string& reason)
+    {
+        for (const auto& name : names)
+            report.rule(block, name, 1, "minimum size, " + reason);
+    }
+};
+
+// Shared kit figures
+void size_kit(Sizing& s)
+{
+    double gamma = s.gamma();
+    double alpha = alpha_from_gamma(gamma);
+    s.report.note("kit " + s.kit.folder + ", vdd " + with(s.kit.vdd(), "V"));
+    s.report.note("gamma = 4 t0 / (t4 - t0) = 4 * " + with(s.kit.inverter_delay_ps("junction", 0), "ps")
+                  + " / (" + with(s.kit.inverter_delay_ps("junction", 4), "ps") + " - "
+                  + with(s.kit.inverter_delay_ps("junction", 0), "ps") + ") = " + number(gamma)
+                  + ", 2-fin inverter with junction areas");
+    s.report.note("alpha from alpha (ln alpha - 1) = gamma: alpha = " + number(alpha));
+    s.report.note("FO4 without junction areas " + with(s.kit.inverter_delay_ps("bare", 4), "ps")
+                  + ", with them " + with(s.kit.inverter_delay_ps("junction", 4), "ps"));
+    s.report.note("inverter input per fin C_inv = cgg_n + cgg_p at vdd/2 = " + with(s.inverter_fin_ff(), "fF"));
+    s.report.note("switching resistance of one fin R_fin = 2 (t4 - t0) / (0.69 * 8 C_inv) = " + with(s.drive_ohm_fin(), "ohm"));
+    double half = s.kit.vdd() / 2;
+    double drain = s.kit.cdd_ff("nmos_lvt", half, half) + s.kit.cdd_ff("pmos_lvt", half, half);
+    s.report.note("for comparison (cdd_n + cdd_p) / C_inv at vdd/2 = " + with(drain, "fF") + " / "
+                  + with(s.inverter_fin_ff(), "fF") + " = " + number(drain / s.inverter_fin_ff())
+                  + ", below the delay figure, which also carries the Miller charge and the input slope");
+    s.report.note("rounding: currents, offsets and drive for an edge or fan-out limit round up, cap limits "
+                  "round down, ratios and tapers go to the nearest fin, never below 1");
+}
+
+// Converter input pair, returns the gate capacitance of one input in fF.
+double size_c2c(Sizing& s)
+{
+    const std::string block = "c2c";
+    s.report.note("");
+    s.report.note(block);
+
+    // size the input pair from the quadrature budget, counting the Miller share of cgd
+    double c_max = s.in(block, "c_in_max_ff");
+    double vgs = s.in(block, "pair_vgs_v"), vds = s.in(block, "pair_vds_v");
+    double gain = s.in(block, "pair_gain");
+    double cgg = s.kit.cgg_ff("nmos_lvt", vgs, vds), cgd = s.kit.cgd_ff("nmos_lvt", vgs, vds);
+    double c_fin = cgg + gain * cgd;
+    Rounded pair = round_down(c_max / c_fin);
+    s.report.device(block, "Nip", pair,
+                    "C_max / (cgg + A cgd) at vgs " + with(vgs, "V") + ", vds " + with(vds, "V") + " = "
+                        + with(c_max, "fF") + " / (" + with(cgg, "fF") + " + " + number(gain) + " * "
+                        + with(cgd, "fF") + ")");
+    s.report.same(block, "Nin", "Nip", "matched pair");
+    double swing = s.in("cml_clock_buffer", "swing_min_v");
+    double edge = s.in("cml_clock_buffer", "edge_max_ps");
+    double slew = 2 * 0.8 * swing * 1000 / edge;
+    double offset = pair_offset_mv(pair.value);
+    s.report.note("offset sigma = sqrt(2) * 25 mV / sqrt(" + std::to_string(pair.value) + ") = "
+                  + with(offset, "mV") + ", differential slew 2 * 0.8 * " + with(swing, "V") + " / "
+                  + with(edge, "ps") + " = " + with(slew, "mV/ps") + ", edge shift sigma = "
+                  + with(edge_shift_ps(offset, slew), "ps"));
+
+    // split the side current between diode and cross-coupled loads
+    double i_side = s.in(block, "side_current_ma") * 1000;
+    double vsg = s.kit.vdd() - s.in(block, "output_cm_v");
+    double ratio = s.in(block, "cross_ratio");
+    double i_fin = s.kit.current_ua("pmos_lvt", vsg, vsg);
+    Rounded diode = round_up(i_side / (i_fin * (1 + ratio)));
+    s.report.device(block, "Nloadp", diode,
+                    "I_side / (I_p(" + with(vsg, "V") + ", " + with(vsg, "V") + ") (1 + k)) = "
+                        + with(i_side, "uA") + " / (" + with(i_fin, "uA") + " * " + number(1 + ratio) + ")");
+    s.report.same(block, "Nloadn", "Nloadp", "matched load");
+    s.report.device(block, "Ncrossp", round_nearest(ratio * diode.value),
+                    "k nfin(Nloadp) = " + number(ratio) + " * " + std::to_string(diode.value),
+                    "below the diode so the latch has no hysteresis");
+    s.report.same(block, "Ncrossn", "Ncrossp", "matched cross pair");
+
+    // keep the first inverters small to load the internal nodes lightly
+    for (const char* side : {"p", "n"}) {
+        std::string suffix = side;
+        s.report.rule(block, "Ndown1" + suffix, 2, "smallest 2-fin inverter, light load on x" + suffix);
+        s.report.same(block, "Nup1" + suffix, "Ndown1" + suffix, "equal fins put the trip near vdd/2");
+    }
+
+    // drive the chain input at the target fan-out
+    double chain_in = s.in("clock_chain", "first_stage_fins") * s.inverter_fin_ff() + wire_ff;
+    double fanout = s.in(block, "output_fanout");
+    Rounded out = round_up(chain_in / (fanout * s.inverter_fin_ff()));
+    for (const char* side : {"p", "n"}) {
+        std::string suffix = side;
+        s.inverter(block, "Ndown2" + suffix, "Nup2" + suffix, out,
+                   "(C_chain + C_wire) / (h C_inv) = " + with(chain_in, "fF") + " / (" + number(fanout)
+                       + " * " + with(s.inverter_fin_ff(), "fF") + ")");
+    }
+
+    // match the keepers to the output inverters so that outp and outn cross together
+    for (const char* side : {"p", "n"}) {
+        std::string suffix = side;
+        s.report.same(block, "Nkeepdown" + suffix, "Ndown2" + suffix, "keeper equal to the output inverter");
+        s.report.same(block, "Nkeepup" + suffix, "Nup2" + suffix, "keeper equal to the output inverter");
+    }
+    return pair.value * c_fin;
+}
+
+// Tap load, the converter input stage alone
+void size_c2c_tap_load(Sizing& s)
+{
+    const std::string block = "c2c_tap_load";
+    s.report.note("");
+    s.report.note(block + ", the same input stage as c2c");
+    for (const char* name : {"Nip", "Nin", "Nloadp", "Nloadn", "Ncrossp", "Ncrossn"})
+        s.report.rule(block, name, s.report.fins("c2c", name), "same as c2c " + std::string(name));
+}
+
+// CML clock buffer
+void size_cml_clock_buffer(Sizing& s, double c_tap)
+{
+    const std::string block = "cml_clock_buffer";
+    s.report.note("");
+    s.report.note(block);
+
+    // set the tail current from the swing at tt, which leaves the minimum at ss_hot
+    double swing = s.in(block, "swing_tt_v");
+    double r_load = s.in(block, "r_load_ohm");
+    double r_limit = s.in(block, "r_load_max_ohm");
+    if (r_load > r_limit)
+        throw std::runtime_error(block + ": load of " + with(r_load, "ohm") + " is above " + with(r_limit, "ohm"));
+    double i_tail = swing / r_load * 1e6;
+    s.report.note("I_tail = swing_tt / R_load = " + with(swing, "V") + " / " + with(r_load, "ohm") + " = "
+                  + with(i_tail / 1000, "mA"));
+
+    // size the pair to carry the whole tail with its input high, at the chosen gm/ID
+    double gm_id = s.in(block, "pair_gm_id");
+    double vds = s.in(block, "pair_vds_v");
+    double vgs = s.kit.vgs_at_gm_id("nmos_lvt", gm_id, vds);
+    double i_fin = s.kit.current_ua("nmos_lvt", vgs, vds);
+    Rounded pair = round_up(i_tail / i_fin);
+    s.report.device(block, "Np", pair,
+                    "I_tail / I_n(gm/ID " + number(gm_id) + ": vgs " + with(vgs, "V") + ", vds " + with(vds, "V")
+                        + ") = " + with(i_tail, "uA") + " / " + with(i_fin, "uA"));
+    s.report.same(block, "Nn", "Np", "matched pair");
+
+    // size the reference diode from the resistor current
+    double v_bias = s.in(block, "bias_v");
+    double r_ref = s.in(block, "r_ref_ohm");
+    double i_ref = (s.kit.vdd() - v_bias) / r_ref * 1e6;
+    double i_diode = s.kit.current_ua("nmos_lvt", v_bias, v_bias);
+    s.report.device(block, "Nref", round_up(i_ref / i_diode),
+                    "((vdd - V_bias) / R_ref) / I_n(" + with(v_bias, "V") + ", " + with(v_bias, "V")
+                        + ") = " + with(i_ref, "uA") + " / " + with(i_diode, "uA"));
+
+    // size the tail at its own drain voltage
+    double v_tail = s.in(block, "tail_v");
+    double i_tail_fin = s.kit.current_ua("nmos_lvt", v_bias, v_tail);
+    s.report.device(block, "Ntail", round_up(i_tail / i_tail_fin),
+                    "I_tail / I_n(" + with(v_bias, "V") + ", " + with(v_tail, "V") + ") = "
+                        + with(i_tail, "uA") + " / " + with(i_tail_fin, "uA"));
+
+    // bound the far-end edge by 2.2 times the Elmore delay
+    double r_line = s.in("clock_line", "r_ohm");
+    double c_line = s.in("clock_line", "c_ff");
+    double taps = s.in("clock_line", "taps");
+    double c_drain = pair.value * s.kit.cdd_ff("nmos_lvt", vgs, vds) + wire_ff;
+    double c_near = c_line + taps * c_tap + c_drain;
+    double c_far = c_line / 2 + c_tap * (taps - 1) / 2 + c_tap;
+    double line_ps = r_line * c_far * 1e-3;
+    double edge = 2.2 * (r_load * c_near * 1e-3 + line_ps);
+    double limit = s.in(block, "edge_max_ps");
+    double r_max = (limit / 2.2 - line_ps) / (c_near * 1e-3);
+    s.report.note("far-end edge = 2.2 (R_load C_near + R_line C_line,far) = 2.2 (" + with(r_load, "ohm") + " * "
+                  + with(c_near, "fF") + " + " + with(r_line, "ohm") + " * " + with(c_far, "fF") + ") = "
+                  + with(edge, "ps") + " against " + with(limit, "ps") + ", so R_load <= "
+                  + with(r_max, "ohm") + " by this Elmore bound");
+    if (r_load > r_max)
+        s.report.note("check: R_load " + with(r_load, "ohm") + " is above the Elmore bound, the far-end edge "
+                      "must be shown by simulation");
+}
+
+// Tapered inverter chain from the converter to the mux clock pins
+void size_clock_chain(Sizing& s)
+{
+    const std::string block = "clock_chain";
+    s.report.note("");
+    s.report.note(block);
+
+    double alpha = alpha_from_gamma(s.gamma());
+    double first = s.in(block, "first_stage_fins");
+    double c_in = first * s.inverter_fin_ff() + wire_ff;
+    double c_load = s.in(block, "load_ff");
+    double raw = stage_count(c_load, c_in, alpha);
+
+    // keep the chain non-inverting with the fewest even stages
+    int stages = 2 * static_cast<int>(std::floor(raw / 2 + 0.5));
+    if (stages < 2)
+        stages = 2;
+    s.report.note("n = ln(C_load / C_in) / ln alpha = ln(" + with(c_load, "fF") + " / " + with(c_in, "fF")
+                  + ") / ln " + number(alpha) + " = " + number(raw) + ", nearest even count " + std::to_string(stages)
+                  + " so out follows in");
+    double ratio = std::pow(c_load / c_in, 1.0 / stages);
+    for (int stage = 0; stage < stages; ++stage) {
+        std::string index = std::to_string(stage + 1);
+        if (stage == 0) {
+            s.report.rule(block, "Ndown1", static_cast<int>(first),
+                          "first stage at the converter's output fan-out, C_in with its wire = " + with(c_in, "fF"));
+            s.report.same(block, "Nup1", "Ndown1", "equal fins put the trip near vdd/2");
+            continue;
+        }
+        double fins = first * std::pow(ratio, stage);
+        int down = s.report.device(block, "Ndown" + index, round_nearest(fins),
+                                   "nfin(Ndown1) (C_load / C_in)^(" + std::to_string(stage) + "/"
+                                       + std::to_string(stages) + ") = " + number(first) + " * " + number(ratio)
+                                       + "^" + std::to_string(stage));
+
+        // skew the last pull-up so that the rise at the pins lands with the other phase's fall
+        int extra = stage + 1 == stages ? static_cast<int>(s.in(block, "last_pull_up_extra_fins")) : 0;
+        if (extra)
+            s.report.rule(block, "Nup" + index, down + extra,
+                          "nfin(Ndown" + index + ") + " + std::to_string(extra)
+                              + ", rise and fall balanced at the mux pins by simulation");
+        else
+            s.report.same(block, "Nup" + index, "Ndown" + index, "equal fins put the trip near vdd/2");
+    }
+}
+
+// SST driver slice, whole slice and half slice
+void size_driver_slice(Sizing& s)
+{
+    const std::string block = "driver_slice";
+    s.report.note("");
+    s.report.note(block);
+
+    double unit = s.in(block, "unit_ohm");
+    double share = s.in(block, "device_share");
+    double fanout = s.in(block, "predriver_fanout");
+    double vds = s.in(block, "leg_vds_v");
+    double r_n = s.kit.ron_static_ohm("nmos_lvt", vds), r_p = s.kit.ron_static_ohm("pmos_lvt", vds);
+    double r_msb = unit * 3 / 2;
+    s.report.note("unit " + with(unit, "ohm") + ", MSB leg 2/3 unit = " + with(r_msb, "ohm")
+                  + ", LSB leg 1/3 unit = " + with(2 * r_msb, "ohm") + ", device share " + number(share));
+
+    // size the MSB legs in steps of four so that the LSB legs and the half slice stay whole
+    std::vector<std::pair<std::string, double>> legs = {{"Nmsb_leg_n", r_n}, {"Nmsb_leg_p", r_p}};
+    int msb_fins[2];
+    for (int i = 0; i < 2; ++i) {
+        double raw = legs[i].second / (share * r_msb);
+        Rounded fins = round_up(raw / 4);
+        fins = {4 * fins.value, raw, "round up to a multiple of 4"};
+        msb_fins[i] = s.report.device(block, legs[i].first, fins,
+                                      "R_on,fin(" + with(vds, "V") + ") / (share R_msb) = "
+                                          + with(legs[i].second, "ohm") + " / ("
+                                          + number(share) + " * " + with(r_msb, "ohm") + ")");
+    }
+    s.report.note("MSB series resistor = R_msb - R_on,n / nfin = " + with(r_msb - r_n / msb_fins[0], "ohm"));
+    s.report.rule(block, "Nlsb_leg_n", msb_fins[0] / 2, "nfin(Nmsb_leg_n) / 2, exact 2:1 with the MSB leg");
+    s.report.rule(block, "Nlsb_leg_p", msb_fins[1] / 2, "nfin(Nmsb_leg_p) / 2, exact 2:1 with the MSB leg");
+
+    // drive the leg gates at the target fan-out
+    for (const char* plane : {"msb", "lsb"}) {
+        std::string name = plane;
+        int gate = s.report.fins(block, "N" + name + "_leg_n") + s.report.fins(block, "N" + name + "_leg_p");
+        Rounded fins = round_nearest(gate / (2 * fanout) / 2);
+        fins = {2 * fins.value, gate / (2 * fanout), "nearest even count, so the half slice stays whole"};
+        s.inverter(block, "N" + name + "_pd_n", "N" + name + "_pd_p", fins,
+                   "leg gate fins / (2 h) = " + std::to_string(gate) + " / (2 * " + number(fanout) + ")");
+    }
+
+    // keep selects and pass gates at minimum
+    s.minimum(block, {"Npostb_p", "Npostb_n"}, "static select");
+    for (const char* plane : {"msb", "lsb"}) {
+        std::string name = plane;
+        s.minimum(block, {"N" + name + "_tg_n", "N" + name + "_tg_p"}, "pass gate settles within a few ps");
+        int stack = static_cast<int>(s.in(block, "tristate_fins"));
+        for (const char* device : {"_ts_p1", "_ts_p2", "_ts_n1", "_ts_n2"})
+            s.report.rule(block, "N" + name + device, stack,
+                          "stacked pair of the inverting post path, within 3 ps of the pass-gate path by simulation");
+    }
+
+    // scale the legs and predrivers of a half slice by its weight
+    std::vector<SizeLine> whole;
+    for (const auto& line : s.report.lines())
+        if (line.block == block)
+            whole.push_back(line);
+    const std::string half = block + "(weight=0.5)";
+    for (const auto& line : whole) {
+        bool scaled = line.device.find("_leg_") != std::string::npos || line.device.find("_pd_") != std::string::npos;
+        if (scaled) {
+            if (line.nfin % 2)
+                throw std::runtime_error(block + " " + line.device + ": odd fin count cannot be halved");
+            s.report.rule(half, line.device, line.nfin / 2,
+                          "weight * nfin = 0.5 * " + std::to_string(line.nfin));
+        } else {
+            s.report.rule(half, line.device, line.nfin, "not scaled, " + line.equation);
+        }
+    }
+
+    // merge the main slices, which share every input, into one instance of count slices
+    int units = static_cast<int>(s.in(block, "unit_equivalents"));
+    int post_whole = static_cast<int>(s.in(block, "post_whole_slices"));
+    int post_half = static_cast<int>(s.in(block, "post_half_slices"));
+    double main_raw = units - post_whole - 0.5 * post_half;
+    if (main_raw != static_cast<int>(main_raw))
+        throw std::runtime_error(block + ": main slices do not come to a whole number");
+    int count = static_cast<int>(main_raw);
+    s.report.note("main slices = " + std::to_string(units) + " - " + std::to_string(post_whole) + " - 0.5 * "
+                  + std::to_string(post_half) + " = " + std::to_string(count) + ", one instance with count="
+                  + std::to_string(count));
+    const std::string merged = block + "(count=" + std::to_string(count) + ")";
+    for (const auto& line : whole)
+        s.report.rule(merged, line.device, count * line.nfin,
+                      "count * nfin = " + std::to_string(count) + " * " + std::to_string(line.nfin));
+}
+
+// Quarter-rate mux
+void size_mux4(Sizing& s)
+{
+    const std::string block = "mux4";
+    s.report.note("");
+    s.report.note(block);
+
+    // keep the capture, hold and retime latches at minimum
+    for (const char* latch : {"m0", "s0", "m1", "s1", "m2", "s2", "r2", "m3", "s3", "r3"}) {
+        std::string name = std::string("N") + latch;
+        s.minimum(block, {name + "_tg_n", name + "_tg_p", name + "_inv_p", name + "_inv_n", name + "_fb_p",
+                          name + "_fb_n", name + "_fbtg_n", name + "_fbtg_p"},
+                  "latch with a slot of slack");
+    }
+
+    // size the slot gates, three NMOS in series
+    int unit = static_cast<int>(s.in(block, "gate_unit_fins"));
+    int pull_up = static_cast<int>(s.in(block, "gate_pull_up_fins"));
+    for (int slot = 0; slot < 4; ++slot) {
+        std::string name = "Na" + std::to_string(slot);
+        for (const char* device : {"_n_open", "_n_data", "_n_close"})
+            s.report.rule(block, name + device, 3 * unit,
+                          "stack of 3 * unit " + std::to_string(unit) + ", as strong as one " + std::to_string(unit)
+                              + "-fin device");
+        for (const char* device : {"_p_open", "_p_data", "_p_close"})
+            s.report.rule(block, name + device, pull_up, "parallel pull-up, one of three conducts");
+    }
+
+    // size the merge gate, four NMOS in series
+    for (int slot = 0; slot < 4; ++slot) {
+        std::string index = std::to_string(slot);
+        s.report.rule(block, "Nb_n" + index, 4 * unit,
+                      "stack of 4 * unit " + std::to_string(unit) + ", as strong as one " + std::to_string(unit)
+                          + "-fin device");
+        s.report.rule(block, "Nb_p" + index, pull_up, "parallel pull-up, one slot at a time");
+    }
+
+    // taper from the merge gate to the slice inputs
+    double alpha = alpha_from_gamma(s.gamma());
+    double first = s.in(block, "taper_first_fins");
+    double c_in = first * s.inverter_fin_ff() + wire_ff;
+    double c_load = s.in(block, "output_load_ff");
+    double raw = stage_count(c_load, c_in, alpha);
+    int stages = 2 * static_cast<int>(std::floor((raw - 1) / 2 + 0.5)) + 1;
+    if (stages < 1)
+        stages = 1;
+    s.report.note("taper n = ln(C_load / C_in) / ln alpha = ln(" + with(c_load, "fF") + " / " + with(c_in, "fF")
+                  + ") / ln " + number(alpha) + " = " + number(raw) + ", nearest odd count "
+                  + std::to_string(stages) + " to keep y true");
+    const char* names[] = {"Nc", "Ne", "Ny"};
+    if (stages != 3)
+        throw std::runtime_error(block + ": the taper needs " + std::to_string(stages)
+                                 + " stages, the netlist names three");
+    double ratio = std::pow(c_load / c_in, 1.0 / stages);
+    for (int stage = 0; stage < stages; ++stage) {
+        std::string name = names[stage];
+        if (stage == 0) {
+            s.report.rule(block, name + "_n", static_cast<int>(first), "first taper stage, fan-out from the merge gate");
+            s.report.same(block, name + "_p", name + "_n", "equal fins put the trip near vdd/2");
+            continue;
+        }
+        s.inverter(block, name + "_n", name + "_p", round_nearest(first * std::pow(ratio, stage)),
+                   "nfin(Nc_n) (C_load / C_in)^(" + std::to_string(stage) + "/3) = " + number(first) + " * "
+                       + number(ratio) + "^" + std::to_string(stage));
+    }
+
+    // give ck90 and ck270 the gate charge of the latches on ck0 and ck180
+    int dummy = static_cast<int>(s.in(block, "clock_dummy_fins"));
+    for (const char* phase : {"ck90", "ck270"}) {
+        std::string name = std::string("Ndummy_") + phase;
+        s.report.rule(block, name + "_n", dummy, "idle inverter with the gate charge of ten latch pass-gate pairs, by simulation");
+        s.report.same(block, name + "_p", name + "_n", "pairs the NMOS dummy");
+    }
+}
+
+// Limiting inverters of the RC-CR splitter
+void size_rccr_quadrature(Sizing& s)
+{
+    const std::string block = "rccr_quadrature";
+    s.report.note("");
+    s.report.note(block);
+
+    int first = static_cast<int>(s.in(block, "first_stage_fins"));
+    double taper = s.in(block, "taper");
+    for (const char* chain : {"q", "i"}) {
+        std::string name = std::string("N") + chain;
+        s.report.rule(block, name + "1n", first, "smallest stage, gate load a few percent of the branch capacitor");
+        s.report.same(block, name + "1p", name + "1n", "equal fins, trip at the bias replica");
+        for (int stage = 2; stage <= 3; ++stage) {
+            std::string index = std::to_string(stage);
+            s.inverter(block, name + index + "n", name + index + "p", round_nearest(first * std::pow(taper, stage - 1)),
+                       "nfin(first) taper^" + std::to_string(stage - 1) + " = " + std::to_string(first) + " * "
+                           + number(taper) + "^" + std::to_string(stage - 1));
+        }
+    }
+    s.report.rule(block, "Nbn", first, "bias replica of the first limiter, so vm sits at its trip");
+    s.report.same(block, "Nbp", "Nbn", "same P to N ratio as the limiters");
+}
+
+// Self-biased receive amplifier
+void size_clock_receiver(Sizing& s)
+{
+    const std::string block = "clock_receiver";
+    s.report.note("");
+    s.report.note(block);
+
+    // set gm from the loop gain into the feedback resistor and the RC-CR input
+    double gain = s.in(block, "loop_gain");
+    double r_feedback = s.in(block, "r_feedback_ohm");
+    double z_load = s.in(block, "rccr_impedance_ohm");
+    double bias = s.in(block, "bias_v");
+    double r_parallel = r_feedback * z_load / (r_feedback + z_load);
+    double gm_fin = s.kit.gm_id("nmos_lvt", bias, bias) * s.kit.current_ua("nmos_lvt", bias, bias)
+                    + s.kit.gm_id("pmos_lvt", bias, bias) * s.kit.current_ua("pmos_lvt", bias, bias);
+    double gm = gain / r_parallel * 1e6;
+    s.inverter(block, "Nn", "Np", round_up(gm / gm_fin),
+               "T / (R_f || Z_rccr) / (gm_n + gm_p at " + with(bias, "V") + ") = " + number(gain) + " / "
+                   + with(r_parallel, "ohm") + " / " + with(gm_fin, "uS") + " = " + with(gm, "uS") + " / "
+                   + with(gm_fin, "uS"));
+}
+
+// Receive phase trim, a chain of inverters loaded by switched unit loads
+void size_rx_phase_trim(Sizing& s)
+{
+    const std::string block = "rx_phase_trim";
+    s.report.note("");
+    s.report.note(block);
+
+    // keep the static code inverters at minimum
+    for (int bit = 0; bit < 5; ++bit) {
+        std::string index = std::to_string(bit);
+        s.minimum(block, {"Ncb" + index + "p", "Ncb" + index + "n"}, "static code");
+    }
+
+    // balance rise and fall of every stage driver with the PMOS to NMOS current ratio
+    int stages = static_cast<int>(s.in(block, "stages"));
+    int driver = static_cast<int>(s.in(block, "driver_nmos_fins"));
+    double vdd = s.kit.vdd();
+    double i_n = s.kit.current_ua("nmos_lvt", vdd, vdd / 2), i_p = s.kit.current_ua("pmos_lvt", vdd, vdd / 2);
+    for (int stage = 1; stage <= stages; ++stage) {
+        std::string index = std::to_string(stage);
+        s.report.rule(block, "Nd" + index + "n", driver, "stage driver, step per unit set by simulation");
+        s.report.device(block, "Nd" + index + "p", round_nearest(driver * i_n / i_p),
+                        "nfin(Nd" + index + "n) I_n / I_p at vdd, vdd/2 = " + std::to_string(driver) + " * "
+                            + with(i_n, "uA") + " / " + with(i_p, "uA"));
+    }
+
+    // give every code bit 2^b identical unit loads
+    int unit_load = static_cast<int>(s.in(block, "unit_load_fins"));
+    int unit_switch = static_cast<int>(s.in(block, "unit_switch_fins"));
+    double step = s.in(block, "unit_step_ps");
+    int units = 0;
+    for (int bit = 4; bit >= 0; --bit) {
+        for (int unit = 0; unit < (1 << bit); ++unit) {
+            std::string name = std::to_string(bit) + std::string(1, static_cast<char>('a' + unit));
+            s.report.rule(block, "Nt" + name + "n", unit_switch, "unit switch, charges the unit within the edge");
+            s.report.same(block, "Nt" + name + "p", "Nt" + name + "n", "pairs the NMOS for the high half of the swing");
+            s.report.rule(block, "Nz" + name, 1, "minimum size, grounds the unit while it is off");
+            s.report.rule(block, "Nk" + name + "n", unit_load, "unit gate load, " + with(step, "ps") + " a unit by simulation");
+            s.report.same(block, "Nk" + name + "p", "Nk" + name + "n", "even load over the swing");
+            ++units;
+        }
+    }
+    s.report.note("range = units * step = " + std::to_string(units) + " * " + with(step, "ps") + " = "
+                  + with(units * step, "ps") + " against at least " + with(s.in(block, "range_min_ps"), "ps")
+                  + ", step " + with(step, "ps") + " against at most " + with(s.in(block, "step_max_ps"), "ps"));
+
+    // taper from the last stage to the spine with an even count of extra stages
+    double alpha = alpha_from_gamma(s.gamma());
+    double c_in = (driver + s.report.fins(block, "Nd" + std::to_string(stages) + "p")) / 2.0 * s.inverter_fin_ff();
+    double c_load = s.in(block, "spine_load_ff");
+    int extra = static_cast<int>(s.in(block, "spine_driver_stages"));
+    double ratio = std::pow(c_load / c_in, 1.0 / (extra + 1));
+    s.report.note("spine taper ratio = (C_load / C_in)^(1/" + std::to_string(extra + 1) + ") = (" + with(c_load, "fF")
+                  + " / " + with(c_in, "fF") + ")^(1/" + std::to_string(extra + 1) + ") = " + number(ratio)
+                  + " against alpha " + number(alpha));
+    double last = (driver + s.report.fins(block, "Nd" + std::to_string(stages) + "p")) / 2.0;
+    for (int stage = 1; stage <= extra; ++stage) {
+        std::string index = std::to_string(stage);
+        s.inverter(block, "Nb" + index + "n", "Nb" + index + "p", round_nearest(last * std::pow(ratio, stage)),
+                   "nfin(Nd" + std::to_string(stages) + ") ratio^" + index + " = " + number(last) + " * "
+                       + number(ratio) + "^" + index);
+    }
+}
+
+// Slicer clock buffer, complementary 4 GHz clocks and the 2 GHz retimer clocks
+void size_slicer_clock_buffer(Sizing& s)
+{
+    const std::string block = "slicer_clock_buffer";
+    s.report.note("");
+    s.report.note(block);
+
+    // keep the spine tap light
+    int input = static_cast<int>(s.in(block, "input_fins"));
+    s.report.rule(block, "Nin", input, "one spine tap, a light load on the spine");
+    s.report.same(block, "Nip", "Nin", "equal fins, trip near the spine's mid level");
+
+    // size the slicer clock drivers from the edge, 2.2 R C
+    double drive = s.drive_ohm_fin();
+    double c_clk = s.in(block, "clk_load_ff");
+    double edge = s.in(block, "clk_edge_ps");
+    Rounded driver = round_up(2.2 * drive * c_clk * 1e-3 / edge);
+    s.inverter(block, "Nkn", "Nkp", driver,
+               "2.2 R_fin C_clk / edge = 2.2 * " + with(drive, "ohm") + " * " + with(c_clk, "fF") + " / "
+                   + with(edge, "ps"));
+    s.report.same(block, "Nbn", "Nkn", "clkb driver equal to the clk driver");
+    s.report.same(block, "Nbp", "Nkp", "clkb driver equal to the clk driver");
+
+    // drive the clk driver at the target fan-out
+    double fanout = s.in(block, "predriver_fanout");
+    s.inverter(block, "Nan", "Nap", round_up(driver.value / fanout),
+               "nfin(Nkn) / h = " + std::to_string(driver.value) + " / " + number(fanout));
+
+    // match the clkb pass gate to the inverter delay of the clk path
+    int pass = static_cast<int>(s.in(block, "pass_gate_fins"));
+    s.report.rule(block, "Ngn", pass, "always-on pass gate with the delay of the clk path inverter, by simulation");
+    s.report.same(block, "Ngp", "Ngn", "pairs the NMOS");
+
+    // keep the aligners weak against the drivers
+    int weak = static_cast<int>(s.in(block, "aligner_fins"));
+    for (const char* name : {"Nx1p", "Nx1n", "Nx2p", "Nx2n"})
+        s.report.rule(block, name, weak, "weak aligner between a and b, by simulation");
+    for (const char* name : {"Nx3p", "Nx3n", "Nx4p", "Nx4n"})
+        s.report.device(block, name, round_nearest(driver.value / 4.0),
+                        "nfin(Nkn) / 4 = " + std::to_string(driver.value) + " / 4", "quarter of the driver aligns the pin crossings");
+
+    // keep the divider and rck1 latches small for a 2 GHz toggle
+    for (const char* latch : {"m", "s", "l"}) {
+        std::string name = std::string("N") + latch;
+        s.report.rule(block, name + "tn", 2, "latch pass gate, equal fins on clk and clkb");
+        s.report.same(block, name + "tp", name + "tn", "pairs the NMOS");
+        s.report.rule(block, name + "1p", 2, "latch forward inverter");
+        s.report.same(block, name + "1n", name + "1p", "equal fins");
+        s.minimum(block, {name + "2p", name + "2n"}, "keeper");
+        s.report.same(block, name + "fn", name + "tn", "keeper gate balances the clock loads");
+        s.report.same(block, name + "fp", name + "tn", "keeper gate balances the clock loads");
+    }
+    s.report.rule(block, "Nqn", 2, "toggle feedback into the master input and the rck1 latch");
+    s.report.same(block, "Nqp", "Nqn", "equal fins");
+
+    // drive three retimer clock pins from each rck output
+    int rck = static_cast<int>(s.in(block, "rck_fins"));
+    for (const char* name : {"Nr0", "Nr0b", "Nr1", "Nr1b"}) {
+        std::string base = name;
+        s.report.rule(block, base + "n", rck, "three flip-flop clock pins");
+        s.report.same(block, base + "p", base + "n", "equal fins");
+    }
+}
+
+// Slicer clock tap load, the buffer input stage alone
+void size_slicer_clock_tap_load(Sizing& s)
+{
+    const std::string block = "slicer_clock_tap_load";
+    s.report.note("");
+    s.report.note(block + ", the input stage of slicer_clock_buffer");
+    for (const char* name : {"Nip", "Nin"})
+        s.report.rule(block, name, s.report.fins("slicer_clock_buffer", name),
+                      "same as slicer_clock_buffer " + std::string(name));
+}
+
+// Threshold DAC, three outputs on one string, each a coarse pair of trees and a fine tree
+void size_threshold_dac(Sizing& s)
+{
+    const std::string block = "threshold_dac";
+    s.report.note("");
+    s.report.note(block);
+
+    int coarse = static_cast<int>(s.in(block, "coarse_switch_fins"));
+    int fine = static_cast<int>(s.in(block, "fine_switch_fins"));
+    int nmos_top = static_cast<int>(s.in(block, "nmos_top_code"));
+    int pmos_bottom = static_cast<int>(s.in(block, "pmos_bottom_code"));
+    s.report.note("coarse switches NMOS up to code " + std::to_string(nmos_top) + ", PMOS from code "
+                  + std::to_string(pmos_bottom) + ", pass gates between");
+
+    // name every switch of one tree by level and index, the switch type set by the codes it passes
+    auto tree = [&](const std::string& output, const std::string& prefix, int levels, int first_code, int span,
+                    bool gates_only, int fins, const std::string& reason) {
+        std::vector<std::pair<int, int>> codes;
+        for (int leaf = 0; leaf < (1 << levels); ++leaf)
+            codes.emplace_back(first_code + span * leaf, first_code + span * leaf);
+        for (int level = 1; level <= levels; ++level) {
+            std::vector<std::pair<int, int>> next;
+            for (size_t index = 0; index < codes.size(); ++index) {
+                std::string name = output + ".X" + prefix + std::to_string(level) + "_" + std::to_string(index);
+                auto [low, high] = codes[index];
+                bool nmos = !gates_only && high <= nmos_top;
+                bool pmos = !gates_only && low >= pmos_bottom;
+                if (nmos || pmos) {
+                    s.report.rule(block, name + ".N1", fins, std::string(nmos ? "NMOS" : "PMOS") + " switch, " + reason);
+                } else {
+                    s.report.rule(block, name + ".N1", fins, "pass gate NMOS, " + reason);
+                    s.report.rule(block, name + ".N2", fins, "pass gate PMOS, " + reason);
+                }
+                if (index % 2)
+                    next.emplace_back(codes[index - 1].first, high);
+            }
+            codes = next;
+        }
+    };
+
+    for (int output = 0; output < 3; ++output) {
+        std::string name = "Xout" + std::to_string(output);
+        for (int bit = 0; bit < 9; ++bit)
+            s.minimum(block, {name + ".Xinv" + std::to_string(bit) + ".N1", name + ".Xinv" + std::to_string(bit) + ".N2"},
+                      "static code bit");
+        tree(name, "lo", 5, 0, 16, false, coarse, "coarse tree, five in series against the 1.6 MOhm sub-string");
+        tree(name, "hi", 5, 16, 16, false, coarse, "coarse tree, five in series against the 1.6 MOhm sub-string");
+        tree(name, "f", 4, 0, 1, true, fine, "fine tree, carries no DC current");
+    }
+}
+
+// StrongARM slicer with a PMOS pair and a current-steering offset trim
+void size_strongarm_slicer(Sizing& s)
+{
+    const std::string block = "strongarm_slicer";
+    s.report.note("");
+    s.report.note(block);
+
+    // take the latch devices from regeneration and refer their offset through the pair gain
+    int latch_p = static_cast<int>(s.in(block, "latch_pmos_fins"));
+    int latch_n = static_cast<int>(s.in(block, "latch_nmos_fins"));
+    double gain = s.in(block, "pair_gain");
+    s.report.rule(block, "Nlpin", latch_p, "latch PMOS, regeneration within 90 ps at ss_cold by simulation");
+    s.report.same(block, "Nlpref", "Nlpin", "matched latch");
+    s.report.rule(block, "Nlnin", latch_n, "latch NMOS, regeneration gm by simulation");
+    s.report.same(block, "Nlnref", "Nlnin", "matched latch");
+    double latch_p_mv = pair_offset_mv(latch_p) / gain, latch_n_mv = pair_offset_mv(latch_n) / gain;
+    double latch_mv = std::sqrt(latch_p_mv * latch_p_mv + latch_n_mv * latch_n_mv);
+    s.report.note("latch offset at the input = sqrt((" + with(pair_offset_mv(latch_p), "mV") + " / " + number(gain)
+                  + ")^2 + (" + with(pair_offset_mv(latch_n), "mV") + " / " + number(gain) + ")^2) = "
+                  + with(latch_mv, "mV"));
+
+    // size the pair for the rest of the offset budget
+    double limit = s.in(block, "offset_max_mv");
+    if (latch_mv >= limit)
+        throw std::runtime_error(block + ": the latch alone uses the offset budget");
+    double pair_mv = std::sqrt(limit * limit - latch_mv * latch_mv);
+    s.report.note("pair budget sigma_pair = sqrt(" + with(limit, "mV") + "^2 - " + with(latch_mv, "mV") + "^2) = "
+                  + with(pair_mv, "mV"));
+    int pair = s.report.device(block, "Nin", round_up(pair_fins_for_offset(pair_mv)),
+                               "2 (25 mV / sigma_pair)^2 = 2 (25 mV / " + with(pair_mv, "mV") + ")^2");
+    s.report.same(block, "Nref", "Nin", "matched pair");
+    double total = std::sqrt(pair_offset_mv(pair) * pair_offset_mv(pair) + latch_mv * latch_mv);
+    s.report.note("raw offset sigma at " + std::to_string(pair) + " pair fins = " + with(total, "mV") + " against "
+                  + with(limit, "mV"));
+
+    // check the trim range at the top threshold, where the pair has the least gm/ID
+    double vdd = s.kit.vdd();
+    double top = s.in(block, "top_threshold_ratio") * vdd;
+    double drop = s.in(block, "tail_drop_v");
+    double vsg = vdd - drop - top;
+    double vsd = s.in(block, "pair_vsd_v");
+    double gm_id = s.kit.gm_id("pmos_lvt", vsg, vsd);
+    double trim = s.in(block, "trim_fins");
+    double range = trim / pair / gm_id * 1000;
+    double needed = s.in(block, "trim_range_mv");
+    s.report.note("trim range = (trim fins / pair fins) (I/gm at vsg " + with(vsg, "V") + ") = (" + number(trim) + " / "
+                  + std::to_string(pair) + ") * " + with(1000 / gm_id, "mV") + " = " + with(range, "mV") + " against "
+                  + with(needed, "mV") + ", so the pair may have up to " + number(std::floor(trim / gm_id * 1000 / needed))
+                  + " fins");
+
+    // size the tail for the pair and the trim at a small drop
+    double i_fin = s.kit.current_ua("pmos_lvt", vsg, vsd);
+    double i_tail_fin = s.kit.current_ua("pmos_lvt", vdd, drop);
+    double current = (2 * pair + trim) * i_fin;
+    s.report.device(block, "Ntail", round_up(current / i_tail_fin),
+                    "(2 N_pair + N_trim) I_p(" + with(vsg, "V") + ", " + with(vsd, "V") + ") / I_p(vdd, " + with(drop, "V")
+                        + ") = " + with(current, "uA") + " / " + with(i_tail_fin, "uA"));
+
+    // switch the tail gate within its delay target, t = 0.69 R C
+    double gate = s.report.fins(block, "Ntail") * s.kit.cgg_ff("pmos_lvt", vdd / 2, vdd / 2) + wire_ff;
+    double delay = s.in(block, "tail_gate_delay_ps");
+    s.inverter(block, "Nckn", "Nckp", round_up(0.69 * s.drive_ohm_fin() * gate * 1e-3 / delay),
+               "0.69 R_fin C_gate / t = 0.69 * " + with(s.drive_ohm_fin(), "ohm") + " * " + with(gate, "fF") + " / "
+                   + with(delay, "ps"));
+
+    // clear the internal nodes within the low phase
+    int reset = static_cast<int>(s.in(block, "reset_fins"));
+    s.report.rule(block, "Nrdin", reset, "reset, clears a few fF within the 125 ps low phase");
+    for (const char* name : {"Nrdref", "Nroin", "Nroref"})
+        s.report.same(block, name, "Nrdin", "reset");
+
+    // size the input and calibration switches
+    int input = static_cast<int>(s.in(block, "input_switch_fins"));
+    s.report.rule(block, "Nsin", input, "input pass gate, a few ps into the pair gate");
+    s.report.same(block, "Nsip", "Nsin", "pairs the NMOS");
+    s.report.same(block, "Nsrn", "Nsin", "same kickback network on the ref gate");
+    s.report.same(block, "Nsrp", "Nsin", "same kickback network on the ref gate");
+    s.minimum(block, {"Ncaln", "Ncalp"}, "static calibration select");
+    s.minimum(block, {"Nscn", "Nscp"}, "no current in calibration, light leakage on the DAC output");
+    s.minimum(block, {"Nstn", "Nstp"}, "slow on purpose, so trim kickback stays on gtrim");
+
+    // weigh bit b of the trim at 2^(b-1) fins, bit 0 as a stack of two single fins
+    for (int bit = 0; bit < 6; ++bit) {
+        std::string index = std::to_string(bit);
+        s.minimum(block, {"Ntn" + index, "Ntp" + index}, "static trim bit");
+        int weight = bit == 0 ? 1 : 1 << (bit - 1);
+        for (const char* side : {"i", "r"}) {
+            std::string name = side;
+            for (const char* device : {"Ne", "Nc"})
+                s.report.rule(block, device + name + index, weight,
+                              bit == 0 ? "one fin, two in series make the half-fin unit"
+                                       : "binary weight 2^" + std::to_string(bit - 1) + " fins");
+            if (bit == 0)
+                s.report.rule(block, "Nd" + name + index, 1, "one fin, two in series make the half-fin unit");
+        }
+    }
+    for (const char* name : {"Nerf", "Ncrf", "Ndrf"})
+        s.report.rule(block, name, 1, "fixed half unit on the ref side balances code 32");
+
+    // size the output buffers and the set-reset latch
+    int buffer = static_cast<int>(s.in(block, "buffer_fins"));
+    s.report.rule(block, "Nbin", buffer, "equal small load on both latch outputs");
+    for (const char* name : {"Nbip", "Nbrn", "Nbrp"})
+        s.report.same(block, name, "Nbin", "equal load on both latch outputs");
+    int drive = static_cast<int>(s.in(block, "output_fins"));
+    s.report.rule(block, "Nqp1", drive, "drives two retimer flip-flop inputs");
+    for (const char* name : {"Nqn1", "Nqn2", "Nqbp1", "Nqbn1", "Nqbn2"})
+        s.report.same(block, name, "Nqp1", "set-reset latch, stacked pull-down matches the pull-up");
+    s.minimum(block, {"Nqp2", "Nqbp2"}, "holds the state");
+}
+
+}
+
+void size_blocks(const Kit& kit, const Targets& targets, Report& report)
+{
+    Sizing s(kit, targets, report);
+    size_kit(s);
+    double c_tap = size_c2c(s);
+    size_c2c_tap_load(s);
+    size_cml_clock_buffer(s, c_tap);
+    size_clock_chain(s);
+    size_mux4(s);
+    size_driver_slice(s);
+    size_clock_receiver(s);
+    size_rccr_quadrature(s);
+    size_rx_phase_trim(s);
+    size_slicer_clock_buffer(s);
+    size_slicer_clock_tap_load(s);
+    size_threshold_dac(s);
+    size_strongarm_slicer(s);
+}
+
+}
