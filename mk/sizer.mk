@@ -44,5 +44,7 @@ sizer_unit: $(BUILD)/bin/gorva_sizer_tests $(BUILD)/bin/gorva_sizecheck $(BUILD)
 	$(BUILD)/bin/gorva_sizer_tests tests/cases
 	tests/sizer/cases.sh $(BUILD)/bin
 
-sizer_netlists: $(BUILD)/sizer/sizes.txt $(BUILD)/bin/gorva_sizecheck
-	$(BUILD)/bin/gorva_sizecheck $< $(SIZER_LEAVES:%=circuits/%.sp)
+SIZER_LISTED_MISSES := tests/cases/sizer_listed_misses.txt
+
+sizer_netlists: $(BUILD)/sizer/sizes.txt $(BUILD)/bin/gorva_sizecheck $(SIZER_LISTED_MISSES)
+	$(BUILD)/bin/gorva_sizecheck --listed-misses $(SIZER_LISTED_MISSES) $< $(SIZER_LEAVES:%=circuits/%.sp)

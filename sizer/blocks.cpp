@@ -52,6 +52,19 @@ public:
         return slope / 0.69 * 2 * 1000;
     }
 
+    // Trip point of an inverter with equal fins, where I_n(v, v) = I_p(vdd - v, vdd - v).
+    double trip_v() const
+    {
+        double vdd = kit.vdd(), low = 0.1 * vdd, high = 0.9 * vdd;
+        for (int i = 0; i < 60; ++i) {
+            double middle = 0.5 * (low + high);
+            double excess = kit.current_ua("nmos_lvt", middle, middle)
+                            - kit.current_ua("pmos_lvt", vdd - middle, vdd - middle);
+            (excess > 0 ? high : low) = middle;
+        }
+        return 0.5 * (low + high);
+    }
+
     double gamma() const
     {
         return gamma_from_delays(kit.inverter_delay_ps("junction", 0),
@@ -140,6 +153,9 @@ double size_c2c(Sizing& s)
                     "k nfin(Nloadp) = " + number(ratio) + " * " + std::to_string(diode.value),
                     "below the diode so the latch has no hysteresis");
     s.report.same(block, "Ncrossn", "Ncrossp", "matched cross pair");
+    s.report.note("check: equal-fin inverter trip from I_n(v, v) = I_p(vdd - v, vdd - v) at v = "
+                  + with(s.trip_v(), "V") + " against the " + with(s.in(block, "output_cm_v"), "V")
+                  + " output common mode");
 
     // keep the first inverters small to load the internal nodes lightly
     for (const char* side : {"p", "n"}) {
@@ -240,6 +256,17 @@ void size_cml_clock_buffer(Sizing& s, double c_tap)
     if (r_load > r_max)
         s.report.note("check: R_load " + with(r_load, "ohm") + " is above the Elmore bound, the far-end edge "
                       "must be shown by simulation");
+
+    // bound the tap capacitance by the same edge at the chosen load
+    double fixed = r_load * (c_line + c_drain) + r_line * c_line / 2;
+    double per_tap = r_load * taps + r_line * (taps + 1) / 2;
+    double c_tap_max = (limit / 2.2 * 1000 - fixed) / per_tap;
+    s.report.note("tap limit from the edge: C_tap <= (edge / 2.2 - R_load (C_line + C_drain) - R_line C_line / 2) / "
+                  "(R_load taps + R_line (taps + 1) / 2) = " + with(c_tap_max, "fF") + " against the sized input of "
+                  + with(c_tap, "fF"));
+    if (c_tap > c_tap_max)
+        s.report.note("check: the converter input is above the tap limit, so the sized input and the edge "
+                      "cannot both hold at this load");
 }
 
 // Tapered inverter chain from the converter to the mux clock pins
@@ -488,11 +515,13 @@ void size_clock_receiver(Sizing& s)
     double z_load = s.in(block, "rccr_impedance_ohm");
     double bias = s.in(block, "bias_v");
     double r_parallel = r_feedback * z_load / (r_feedback + z_load);
+    double vsg = s.kit.vdd() - bias;
     double gm_fin = s.kit.gm_id("nmos_lvt", bias, bias) * s.kit.current_ua("nmos_lvt", bias, bias)
-                    + s.kit.gm_id("pmos_lvt", bias, bias) * s.kit.current_ua("pmos_lvt", bias, bias);
+                    + s.kit.gm_id("pmos_lvt", vsg, vsg) * s.kit.current_ua("pmos_lvt", vsg, vsg);
     double gm = gain / r_parallel * 1e6;
     s.inverter(block, "Nn", "Np", round_up(gm / gm_fin),
-               "T / (R_f || Z_rccr) / (gm_n + gm_p at " + with(bias, "V") + ") = " + number(gain) + " / "
+               "T / (R_f || Z_rccr) / (gm_n at " + with(bias, "V") + " + gm_p at " + with(vsg, "V") + ") = "
+                   + number(gain) + " / "
                    + with(r_parallel, "ohm") + " / " + with(gm_fin, "uS") + " = " + with(gm, "uS") + " / "
                    + with(gm_fin, "uS"));
 }
@@ -745,15 +774,19 @@ void size_strongarm_slicer(Sizing& s)
                     "(2 N_pair + N_trim) I_p(" + with(vsg, "V") + ", " + with(vsd, "V") + ") / I_p(vdd, " + with(drop, "V")
                         + ") = " + with(current, "uA") + " / " + with(i_tail_fin, "uA"));
 
-    // switch the tail gate within its delay target, t = 0.69 R C
-    double gate = s.report.fins(block, "Ntail") * s.kit.cgg_ff("pmos_lvt", vdd / 2, vdd / 2) + wire_ff;
+    // switch the tail gate and the four reset gates on ckb within the delay target, t = 0.69 R C
+    int reset = static_cast<int>(s.in(block, "reset_fins"));
+    double tail_gate = s.report.fins(block, "Ntail") * s.kit.cgg_ff("pmos_lvt", vdd / 2, vdd / 2);
+    double reset_gate = 4 * reset * s.kit.cgg_ff("nmos_lvt", vdd / 2, vdd / 2);
+    double gate = tail_gate + reset_gate + wire_ff;
     double delay = s.in(block, "tail_gate_delay_ps");
+    s.report.note("ckb load = tail gate + 4 reset gates + wire = " + with(tail_gate, "fF") + " + "
+                  + with(reset_gate, "fF") + " + " + with(wire_ff, "fF") + " = " + with(gate, "fF"));
     s.inverter(block, "Nckn", "Nckp", round_up(0.69 * s.drive_ohm_fin() * gate * 1e-3 / delay),
-               "0.69 R_fin C_gate / t = 0.69 * " + with(s.drive_ohm_fin(), "ohm") + " * " + with(gate, "fF") + " / "
+               "0.69 R_fin C_ckb / t = 0.69 * " + with(s.drive_ohm_fin(), "ohm") + " * " + with(gate, "fF") + " / "
                    + with(delay, "ps"));
 
     // clear the internal nodes within the low phase
-    int reset = static_cast<int>(s.in(block, "reset_fins"));
     s.report.rule(block, "Nrdin", reset, "reset, clears a few fF within the 125 ps low phase");
     for (const char* name : {"Nrdref", "Nroin", "Nroref"})
         s.report.same(block, name, "Nrdin", "reset");

@@ -96,12 +96,69 @@ std::map<std::string, Variant> read_sizes(const std::string& path)
 
 }
 
-int check_sizes(const std::string& sizes_path, const std::vector<std::string>& netlists,
-                std::ostream& log)
+std::vector<ListedMiss> read_listed_misses(const std::string& path)
+{
+    std::ifstream input(path);
+    if (!input)
+        throw std::runtime_error("cannot read " + path);
+
+    std::vector<ListedMiss> listed;
+    std::set<std::pair<std::string, std::string>> seen;
+    std::string line;
+    int number = 0;
+    while (std::getline(input, line)) {
+        ++number;
+        std::string where = path + ":" + std::to_string(number);
+        size_t first = line.find_first_not_of(" \t\r");
+        if (first == std::string::npos || line[first] == '#')
+            continue;
+
+        // split the four fields from the reason
+        std::stringstream fields(line);
+        std::string block, device, netlist_text, sizer_text, reason;
+        fields >> block >> device >> netlist_text >> sizer_text;
+        std::getline(fields, reason);
+        size_t start = reason.find_first_not_of(" \t");
+        size_t end = reason.find_last_not_of(" \t\r");
+        reason = start == std::string::npos ? "" : reason.substr(start, end - start + 1);
+        if (reason.empty())
+            throw std::runtime_error(where + ": expected 'block device netlist_fins sizer_fins reason', got '"
+                                     + line + "'");
+
+        // read both fin counts as plain positive integers that differ
+        int counts[2];
+        const std::string* texts[2] = {&netlist_text, &sizer_text};
+        for (int i = 0; i < 2; ++i) {
+            const std::string& text = *texts[i];
+            if (text.empty() || text.size() > 6 || text.find_first_not_of("0123456789") != std::string::npos
+                || std::stoi(text) < 1)
+                throw std::runtime_error(where + ": bad fin count '" + text + "'");
+            counts[i] = std::stoi(text);
+        }
+        if (counts[0] == counts[1])
+            throw std::runtime_error(where + ": " + block + " " + device + " lists equal fin counts");
+
+        ListedMiss miss{lower(block), lower(device), counts[0], counts[1], reason, number};
+        if (!seen.insert({miss.block, miss.device}).second)
+            throw std::runtime_error(where + ": " + block + " " + device + " is listed twice");
+        listed.push_back(miss);
+    }
+    return listed;
+}
+
+CheckResult check_sizes(const std::string& sizes_path, const std::vector<std::string>& netlists,
+                        std::ostream& log, const std::vector<ListedMiss>& listed)
 {
     auto variants = read_sizes(sizes_path);
     if (netlists.empty())
         throw std::runtime_error("no netlist to check");
+
+    // index the listed misses, each is matched at most once
+    std::map<std::pair<std::string, std::string>, size_t> listed_index;
+    for (size_t i = 0; i < listed.size(); ++i)
+        listed_index[{listed[i].block, listed[i].device}] = i;
+    std::vector<int> listed_state(listed.size(), 0);
+    const int matched = 1, other_numbers = 2;
 
     // read every file, then take as blocks the subcircuits that their own file does not instantiate
     std::vector<Subcircuit> all;
@@ -118,7 +175,7 @@ int check_sizes(const std::string& sizes_path, const std::vector<std::string>& n
         for (const auto& instance : block.instances)
             used.insert({block.file, instance.subcircuit});
 
-    int problems = 0;
+    CheckResult result;
     std::set<std::string> checked;
     for (const auto& block : all) {
         // skip helpers, nested or used by another subcircuit of the same file
@@ -127,13 +184,13 @@ int check_sizes(const std::string& sizes_path, const std::vector<std::string>& n
         checked.insert(block.name);
 
         // compare the default parameters and every variant the sizer lists
-        bool listed = false;
+        bool listed_block = false;
         for (auto& [key, variant] : variants) {
             if (variant.block != block.name)
                 continue;
-            listed = true;
+            listed_block = true;
             auto placed = place_devices(all, block, variant.overrides);
-            int differences = 0;
+            int differences = 0, misses = 0;
             for (const auto& device : placed) {
                 auto found = variant.devices.find(device.path);
                 if (found == variant.devices.end()) {
@@ -143,11 +200,30 @@ int check_sizes(const std::string& sizes_path, const std::vector<std::string>& n
                     continue;
                 }
                 found->second.seen = true;
-                if (device.nfin != found->second.nfin) {
+                if (device.nfin == found->second.nfin)
+                    continue;
+
+                // accept a difference only when it is listed with the same numbers
+                auto entry = listed_index.find({key, device.path});
+                if (entry != listed_index.end()) {
+                    const ListedMiss& miss = listed[entry->second];
+                    if (miss.netlist_fins == device.nfin && miss.sizer_fins == found->second.nfin) {
+                        log << key << " " << device.path << ": listed miss, netlist nfin=" << device.nfin
+                            << ", sizer nfin=" << found->second.nfin << " (" << miss.reason << ")\n";
+                        listed_state[entry->second] = matched;
+                        ++misses;
+                        continue;
+                    }
+                    listed_state[entry->second] = other_numbers;
                     log << key << " " << device.path << ": netlist nfin=" << device.nfin << ", sizer nfin="
-                        << found->second.nfin << "\n";
+                        << found->second.nfin << ", but listed as " << miss.netlist_fins << " and "
+                        << miss.sizer_fins << " on line " << miss.line << "\n";
                     ++differences;
+                    continue;
                 }
+                log << key << " " << device.path << ": netlist nfin=" << device.nfin << ", sizer nfin="
+                    << found->second.nfin << "\n";
+                ++differences;
             }
             for (const auto& [name, expected] : variant.devices) {
                 if (!expected.seen) {
@@ -157,14 +233,18 @@ int check_sizes(const std::string& sizes_path, const std::vector<std::string>& n
                 }
             }
             log << "sizecheck: " << key << ": " << placed.size() << " devices, " << differences
-                << (differences == 1 ? " difference\n" : " differences\n");
-            problems += differences;
+                << (differences == 1 ? " difference" : " differences");
+            if (misses)
+                log << ", " << misses << (misses == 1 ? " listed miss" : " listed misses");
+            log << "\n";
+            result.problems += differences;
+            result.listed += misses;
         }
-        if (!listed) {
+        if (!listed_block) {
             size_t count = place_devices(all, block, {}).size();
             if (count) {
                 log << "sizecheck: " << block.name << ": " << count << " devices and none in the sizer output\n";
-                problems += static_cast<int>(count);
+                result.problems += static_cast<int>(count);
             } else {
                 log << "sizecheck: " << block.name << ": no devices\n";
             }
@@ -174,7 +254,19 @@ int check_sizes(const std::string& sizes_path, const std::vector<std::string>& n
     for (const auto& [key, variant] : variants)
         if (!checked.count(variant.block))
             log << "sizecheck: " << key << ": no netlist given, not checked\n";
-    return problems;
+
+    // keep the list true, a line that matched no difference fails
+    for (size_t i = 0; i < listed.size(); ++i) {
+        if (listed_state[i] != 0)
+            continue;
+        const ListedMiss& miss = listed[i];
+        log << "listed miss on line " << miss.line << ", " << miss.block << " " << miss.device << " "
+            << miss.netlist_fins << " " << miss.sizer_fins << ": stale, the device no longer differs or was not checked\n";
+        ++result.problems;
+    }
+    if (!listed.empty())
+        log << "sizecheck: " << result.listed << " of " << listed.size() << " listed misses matched\n";
+    return result;
 }
 
 }

@@ -4,21 +4,37 @@
 
 #include <exception>
 #include <iostream>
+#include <string>
 
 int main(int argc, char** argv)
 {
-    if (argc < 3) {
-        std::cerr << "usage: gorva_sizecheck SIZES NETLIST...\n";
+    std::string listed_path;
+    int first = 1;
+    if (argc > 2 && std::string(argv[1]) == "--listed-misses") {
+        listed_path = argv[2];
+        first = 3;
+    }
+    if (argc - first < 2) {
+        std::cerr << "usage: gorva_sizecheck [--listed-misses LIST] SIZES NETLIST...\n";
         return 2;
     }
-    std::vector<std::string> netlists(argv + 2, argv + argc);
+    std::string sizes = argv[first];
+    std::vector<std::string> netlists(argv + first + 1, argv + argc);
+
     try {
-        int problems = gorva::check_sizes(argv[1], netlists, std::cout);
-        if (problems) {
-            std::cout << "sizecheck: FAIL, " << problems << " problems\n";
+        std::vector<gorva::ListedMiss> listed;
+        if (!listed_path.empty()) {
+            listed = gorva::read_listed_misses(listed_path);
+            std::cout << "sizecheck: " << listed.size() << " listed misses read from " << listed_path << "\n";
+        }
+        auto result = gorva::check_sizes(sizes, netlists, std::cout, listed);
+        if (result.problems) {
+            std::cout << "sizecheck: FAIL, " << result.problems << " problems, " << result.listed
+                      << " listed misses\n";
             return 1;
         }
-        std::cout << "sizecheck: PASS, " << netlists.size() << " netlists agree with " << argv[1] << "\n";
+        std::cout << "sizecheck: PASS, " << netlists.size() << " netlists agree with " << sizes << " apart from "
+                  << result.listed << " listed misses\n";
         return 0;
     } catch (const std::exception& error) {
         std::cout << "sizecheck: FAIL, " << error.what() << "\n";

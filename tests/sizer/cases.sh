@@ -59,6 +59,31 @@ expect fail "missing sizes" "$check" "$cases/sizer_absent.txt" "$cases/sizer_blo
 expect fail "empty sizes" "$check" /dev/null "$cases/sizer_block.sp"
 expect fail "no netlist" "$check" "$cases/sizer_agree.txt"
 
+# listed misses
+listed="$check --listed-misses"
+expect pass "listed miss that matches" $listed "$cases/sizer_listed_one.txt" "$cases/sizer_off_by_one.txt" "$cases/sizer_block.sp"
+expect_text "listed miss that matches" "sizer_case nload: listed miss, netlist nfin=4, sizer nfin=5"
+expect_text "listed miss that matches" "PASS.* apart from 1 listed misses"
+expect pass "two listed misses at both weights" $listed "$cases/sizer_listed_both.txt" "$cases/sizer_off_by_one_both.txt" "$cases/sizer_block.sp"
+expect_text "two listed misses at both weights" "apart from 2 listed misses"
+expect fail "new difference beside a listed miss" $listed "$cases/sizer_listed_one.txt" "$cases/sizer_off_by_one_both.txt" "$cases/sizer_block.sp"
+expect_text "new difference beside a listed miss" "sizer_case(weight=0.5) nload: netlist nfin=2, sizer nfin=3$"
+expect fail "difference with an empty list" $listed "$cases/sizer_listed_empty.txt" "$cases/sizer_off_by_one.txt" "$cases/sizer_block.sp"
+expect_text "difference with an empty list" "sizer_case nload: netlist nfin=4, sizer nfin=5$"
+expect fail "stale listed line" $listed "$cases/sizer_listed_one.txt" "$cases/sizer_agree.txt" "$cases/sizer_block.sp"
+expect_text "stale listed line" "line 2, sizer_case nload 4 5: stale"
+expect fail "listed with other numbers" $listed "$cases/sizer_listed_other_numbers.txt" "$cases/sizer_off_by_one.txt" "$cases/sizer_block.sp"
+expect_text "listed with other numbers" "but listed as 4 and 6 on line 2"
+expect pass "nested listed miss" $listed "$cases/sizer_listed_nested.txt" "$cases/sizer_nested_off_by_one.txt" "$cases/sizer_nested.sp"
+expect fail "listed block not checked" $listed "$cases/sizer_listed_unchecked.txt" "$cases/sizer_nested_off_by_one.txt" "$cases/sizer_nested.sp"
+expect_text "listed block not checked" "sizer_case nload 4 5: stale"
+expect fail "garbled listed fin count" $listed "$cases/sizer_listed_garbled.txt" "$cases/sizer_off_by_one.txt" "$cases/sizer_block.sp"
+expect fail "listed line with no reason" $listed "$cases/sizer_listed_no_reason.txt" "$cases/sizer_off_by_one.txt" "$cases/sizer_block.sp"
+expect fail "device listed twice" $listed "$cases/sizer_listed_twice.txt" "$cases/sizer_off_by_one.txt" "$cases/sizer_block.sp"
+expect fail "listed with equal fin counts" $listed "$cases/sizer_listed_equal.txt" "$cases/sizer_agree.txt" "$cases/sizer_block.sp"
+expect fail "missing list" $listed "$cases/sizer_listed_absent.txt" "$cases/sizer_off_by_one.txt" "$cases/sizer_block.sp"
+expect fail "list option with no sizes" $listed "$cases/sizer_listed_one.txt"
+
 sizer=$bin/gorva_sizer
 expect pass "sizer on the known-answer kit" "$sizer" --tables "$cases/sizer_kit_full"
 while read -r block device fins; do

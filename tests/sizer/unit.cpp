@@ -1,5 +1,6 @@
 // Sizer unit tests
 
+#include "check.hpp"
 #include "csv.hpp"
 #include "equations.hpp"
 #include "kit.hpp"
@@ -171,6 +172,23 @@ int main(int argc, char** argv)
     near("matched device", report.fins("block", "Nb"), 3, 0);
     throws("device sized twice", [&] { report.rule("block", "Na", 1, "again"); });
     throws("copy of an unsized device", [&] { report.same("block", "Nc", "Nd"); });
+
+    // listed misses
+    section("listed misses");
+    auto listed = read_listed_misses(cases + "/sizer_listed_both.txt");
+    near("listed lines", static_cast<double>(listed.size()), 2, 0);
+    near("netlist fins of the second line", listed[1].netlist_fins, 2, 0);
+    near("sizer fins of the second line", listed[1].sizer_fins, 3, 0);
+    near("line number of the second line", listed[1].line, 3, 0);
+    near("variant block kept whole", listed[1].block == "sizer_case(weight=0.5)", 1, 0);
+    near("device in lower case", listed[0].device == "nload", 1, 0);
+    near("reason kept whole", listed[0].reason == "load set by simulation", 1, 0);
+    near("empty list", static_cast<double>(read_listed_misses(cases + "/sizer_listed_empty.txt").size()), 0, 0);
+    throws("garbled listed fin count", [&] { read_listed_misses(cases + "/sizer_listed_garbled.txt"); });
+    throws("listed line with no reason", [&] { read_listed_misses(cases + "/sizer_listed_no_reason.txt"); });
+    throws("device listed twice", [&] { read_listed_misses(cases + "/sizer_listed_twice.txt"); });
+    throws("listed with equal fin counts", [&] { read_listed_misses(cases + "/sizer_listed_equal.txt"); });
+    throws("missing list", [&] { read_listed_misses(cases + "/sizer_listed_absent.txt"); });
 
     std::cout << "sizer_tests: " << checks - failures << " of " << checks << " checks passed\n";
     return failures ? 1 : 0;
