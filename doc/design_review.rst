@@ -18,13 +18,13 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - RC-CR fed from the linear amplifier. Shared receive phase trim of at least 70 ps in steps of at most 4 ps, set by a phase sweep in training. Receive spine fed at its middle, lane skew budgeted at ±8 ps.
      - ``prbs_every_corner`` and ``prbs_wire2x`` with the trained phase code, the model at 16 lanes with each lane's skew, and the clock bench's receive delay against phase code at every corner.
-     - built (blocks), open (trained code, model)
+     - built (phase trim and spine), open (trained code, model). The trim's largest step is 4.48 ps at ss_hot against the 4 ps aimed for.
    * - R2
      - Converter offset (5.3 mV sigma at 2 fF per input) moves each edge by 1.3 ps sigma, and ck180 clocked 16 flops while ck90 and ck270 clocked none, giving 4.4 ps at ss_hot with no mismatch.
      - serious
      - 0.30 V per side at the far end with loads of at most 60 Ω and a 50 ps edge, up to 4 fF per converter input, equal loads on the four phases with dummies, and the divider and logic clock behind their own buffer.
      - ``quadrature_error`` and ``quadrature_error_wire2x`` over 24 seeds, and the clock bench's nominal figure.
-     - built (blocks, nominal figure), open (24-seed run)
+     - built (blocks, nominal figure 0.37 to 0.94 ps), open (24-seed run)
    * - R3
      - A rising-edge-only quadrature figure reads 0 ps while a chain whose fall is 2.5 ps late shifts a slot boundary.
      - serious
@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The divide-by-two toggled on the edge on which one slicer group decides, whose decision takes 25 to 44 ps, so the three bits of one symbol could come from different symbols.
      - serious
      - Each group's retimer edge comes 125 ps after that group's decision, and the slicer resolves 2 mV within 90 ps at ss_cold.
-     - ``prbs_typical`` and ``prbs_every_corner``, and the slicer's block bench printing decision time at 2 mV.
+     - ``prbs_typical`` and ``prbs_every_corner``, and the slicer's block bench printing decision time at 2 mV (83.5 ps at ss_cold).
      - built, covered
    * - R6
      - Idle stopped the mux clocks, so the word clock divided from ck0 stopped and a later write of mode PAM4 was never clocked in. Idle with a trained post tap held the pad at 66 mV and drew 2.4 mA.
@@ -95,7 +95,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Each lane's divide-by-two has no reset, so rck0 starts in either phase and a lane that starts opposite reads s2 s3 s0 s1. That is a permutation, which the checker's alignment cannot undo.
      - serious
      - rck1 is derived from rck0 through a latch so their order is fixed, and each lane's receive registers and 4:16 stage are clocked from that lane's own rck0.
-     - The slicer clock buffer's block bench from both divider start states, and the logic bench, once built.
+     - The slicer clock buffer's block bench from both divider start states (rck1 rises 117 ps after rck0 from either state at tt), and the logic bench, once built.
      - built (latch order), open (logic)
    * - S3
      - The trim of the sweeping slicer is valid near one threshold only. Trimmed at the top threshold, a 24 mV raw offset is over-corrected by about 12 mV at the lowest levels, so the levels and the bottom threshold are placed 12 mV wrong.

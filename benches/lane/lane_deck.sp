@@ -1,0 +1,137 @@
+* Gorva lane, PAM4 PRBS7 through pads and channel
+
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/circuits/clock_tree.sp
+.include @ROOT@/circuits/tx_lane.sp
+.include @ROOT@/circuits/rx_lane.sp
+.include @ROOT@/circuits/lane.sp
+.include @ROOT@/channel/channel3.sp
+.include stimulus.spice
+.include codes.spice
+
+* supplies, one a group
+Vdd_tx vdd_tx 0 {vdd}
+Vdd_drv vdd_drv 0 {vdd}
+Vdd_rx vdd_rx 0 {vdd}
+Vdd_cml vdd_cml 0 {vdd}
+Vdd_fwd vdd_fwd 0 {vdd}
+Vdd_load vdd_load 0 {vdd}
+Vdd_logic vdd_logic 0 {vdd}
+
+* 2 GHz I and Q, 0.2 V a side around 0.45 V, through 50 ohm
+Vip ip_source 0 pulse(0.35 0.55 0 25p 25p 225p 500p)
+Vin in_source 0 pulse(0.55 0.35 0 25p 25p 225p 500p)
+Vqp qp_source 0 pulse(0.35 0.55 125p 25p 25p 225p 500p)
+Vqn qn_source 0 pulse(0.55 0.35 125p 25p 25p 225p 500p)
+Rip ip_source ip 50
+Rin in_source in 50
+Rqp qp_source qp 50
+Rqn qn_source qn 50
+
+* nibble bits from the logic side through kit buffers
+Xbuf_msb_d0 0 vdd_logic stim_msb_d0 msb_d0 BUFx2_ASAP7_75t_L
+Xbuf_msb_d1 0 vdd_logic stim_msb_d1 msb_d1 BUFx2_ASAP7_75t_L
+Xbuf_msb_d2 0 vdd_logic stim_msb_d2 msb_d2 BUFx2_ASAP7_75t_L
+Xbuf_msb_d3 0 vdd_logic stim_msb_d3 msb_d3 BUFx2_ASAP7_75t_L
+Xbuf_msbp_d0 0 vdd_logic stim_msbp_d0 msbp_d0 BUFx2_ASAP7_75t_L
+Xbuf_msbp_d1 0 vdd_logic stim_msbp_d1 msbp_d1 BUFx2_ASAP7_75t_L
+Xbuf_msbp_d2 0 vdd_logic stim_msbp_d2 msbp_d2 BUFx2_ASAP7_75t_L
+Xbuf_msbp_d3 0 vdd_logic stim_msbp_d3 msbp_d3 BUFx2_ASAP7_75t_L
+Xbuf_lsb_d0 0 vdd_logic stim_lsb_d0 lsb_d0 BUFx2_ASAP7_75t_L
+Xbuf_lsb_d1 0 vdd_logic stim_lsb_d1 lsb_d1 BUFx2_ASAP7_75t_L
+Xbuf_lsb_d2 0 vdd_logic stim_lsb_d2 lsb_d2 BUFx2_ASAP7_75t_L
+Xbuf_lsb_d3 0 vdd_logic stim_lsb_d3 lsb_d3 BUFx2_ASAP7_75t_L
+Xbuf_lsbp_d0 0 vdd_logic stim_lsbp_d0 lsbp_d0 BUFx2_ASAP7_75t_L
+Xbuf_lsbp_d1 0 vdd_logic stim_lsbp_d1 lsbp_d1 BUFx2_ASAP7_75t_L
+Xbuf_lsbp_d2 0 vdd_logic stim_lsbp_d2 lsbp_d2 BUFx2_ASAP7_75t_L
+Xbuf_lsbp_d3 0 vdd_logic stim_lsbp_d3 lsbp_d3 BUFx2_ASAP7_75t_L
+
+* forwarded clock pattern 1010
+Xtie_rep0 0 vdd_logic rep_d0 TIEHIx1_ASAP7_75t_L
+Xtie_rep1 0 vdd_logic rep_d1 TIELOx1_ASAP7_75t_L
+Xtie_rep2 0 vdd_logic rep_d2 TIEHIx1_ASAP7_75t_L
+Xtie_rep3 0 vdd_logic rep_d3 TIELOx1_ASAP7_75t_L
+
+* lane
+Xlane ip in qp qn msb_d0 msb_d1 msb_d2 msb_d3 msbp_d0 msbp_d1 msbp_d2 msbp_d3 lsb_d0 lsb_d1 lsb_d2
++ lsb_d3 lsbp_d0 lsbp_d1 lsbp_d2 lsbp_d3 rep_d0 rep_d1 rep_d2 rep_d3 post01 post02 post03 post04
++ post05 post06 post07 post08 post09 post10 post11 post12 tx_pin fwd_tx_pin rx_pin fwd_rx_pin c0_0
++ c0_1 c0_2 c0_3 c0_4 c0_5 c0_6 c0_7 c0_8 c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c1_6 c1_7 c1_8 c2_0 c2_1
++ c2_2 c2_3 c2_4 c2_5 c2_6 c2_7 c2_8 trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5 trim1_0 trim1_1
++ trim1_2 trim1_3 trim1_4 trim1_5 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5 trim3_0 trim3_1
++ trim3_2 trim3_3 trim3_4 trim3_5 trim4_0 trim4_1 trim4_2 trim4_3 trim4_4 trim4_5 trim5_0 trim5_1
++ trim5_2 trim5_3 trim5_4 trim5_5 cal0 cal1 cal2 cal3 cal4 cal5 phase0 phase1 phase2 phase3 phase4
++ d0e0 d0e1 d0o0 d0o1 d1e0 d1e1 d1o0 d1o1 d2e0 d2e1 d2o0 d2o1 rck0 rck0b rck1 rck1b vdd_tx vdd_drv
++ vdd_rx vdd_cml vdd_fwd vdd_load 0 lane
+
+* data and forwarded clock channels
+Xchannel_data nd_a_near nd_a_far tx_pin rx_pin nd_b_near nd_b_far 0 channel3
+Xchannel_clock nc_a_near nc_a_far fwd_tx_pin fwd_rx_pin nc_b_near nc_b_far 0 channel3
+
+* neighbours, PAM4 behind 50 ohm with pads at both ends
+Rnd_a stim_nd_a nd_a_core 50
+Xnd_a_near_pad nd_a_core nd_a_near 0 pad
+Xnd_a_far_pad nd_a_far_core nd_a_far 0 pad
+Xnd_a_term nd_a_far_core 0 termination
+Rnd_b stim_nd_b nd_b_core 50
+Xnd_b_near_pad nd_b_core nd_b_near 0 pad
+Xnd_b_far_pad nd_b_far_core nd_b_far 0 pad
+Xnd_b_term nd_b_far_core 0 termination
+Rnc_a stim_nc_a nc_a_core 50
+Xnc_a_near_pad nc_a_core nc_a_near 0 pad
+Xnc_a_far_pad nc_a_far_core nc_a_far 0 pad
+Xnc_a_term nc_a_far_core 0 termination
+Rnc_b stim_nc_b nc_b_core 50
+Xnc_b_near_pad nc_b_core nc_b_near 0 pad
+Xnc_b_far_pad nc_b_far_core nc_b_far 0 pad
+Xnc_b_term nc_b_far_core 0 termination
+
+* Start from initial conditions, because the operating point of the whole lane does not converge.
+* The RC-CR limiters start low, and the DAC outputs and slicer reference gates start at their
+* thresholds (codes.spice), since the 1 pF DAC outputs would otherwise take far longer than the run.
+.ic v(xlane.xfwd_quad.q1)=0 v(xlane.xfwd_quad.i1)=0
+.options klu
+* The kit cells' extracted networks cannot meet the default abstol of 1 pA, which stalls the run.
+.options abstol=1e-11
+
+.tran 1p @STOP@ 0 5p uic
+
+.save v(xlane.xrx.slicer_in) v(xlane.xrx.th0) v(xlane.xrx.th1) v(xlane.xrx.th2)
+.save v(xlane.spine_b_far) v(xlane.fwd_rx_core) v(xlane.ck0) v(xlane.xrx.sclk)
+.save v(rck0) v(rck0b) v(rck1) v(rck1b) v(d0e0) v(d0e1) v(d0o0) v(d0o1) v(d1e0) v(d1e1) v(d1o0)
++ v(d1o1) v(d2e0) v(d2e1) v(d2o0) v(d2o1)
+.save i(vdd_tx) i(vdd_drv) i(vdd_rx) i(vdd_cml) i(vdd_fwd) i(vdd_load)
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+
+* write the slicer input and clocks
+let slicer_in = v(xlane.xrx.slicer_in)
+let th0 = v(xlane.xrx.th0)
+let th1 = v(xlane.xrx.th1)
+let th2 = v(xlane.xrx.th2)
+let spine_clock = v(xlane.spine_b_far)
+let fwd_pad = v(xlane.fwd_rx_core)
+let ck0 = v(xlane.ck0)
+let slicer_clock = v(xlane.xrx.sclk)
+wrdata slicer.txt slicer_in th0 th1 th2 spine_clock fwd_pad ck0 slicer_clock
+
+* write the retimed streams
+wrdata retimed.txt rck0 rck0b rck1 rck1b d0e0 d0e1 d0o0 d0o1 d1e0 d1e1 d1o0 d1o1 d2e0 d2e1 d2o0 d2o1
+
+* write the supply currents
+let i_tx = -i(vdd_tx)
+let i_drv = -i(vdd_drv)
+let i_rx = -i(vdd_rx)
+let i_cml = -i(vdd_cml)
+let i_fwd = -i(vdd_fwd)
+let i_load = -i(vdd_load)
+wrdata supplies.txt i_tx i_drv i_rx i_cml i_fwd i_load
+quit
+.endc
+
+.end

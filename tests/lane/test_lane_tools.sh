@@ -1,0 +1,166 @@
+#!/bin/bash
+# Lane tool tests
+set -u
+
+bin=${BUILD:-build}/bin
+cases=tests/cases
+scratch=$(mktemp -d)
+trap 'rm -rf "$scratch"' EXIT
+passed=0 failed=0
+
+report() {
+  if [ "$2" = 0 ]; then
+    echo "pass $1"
+    passed=$((passed + 1))
+  else
+    echo "FAIL $1"
+    failed=$((failed + 1))
+  fi
+}
+
+# figure NAME FILE prints the value of one "name = number" line
+figure() { awk -v name="$1" '$1 == name && $2 == "=" { print $3 }' "$2"; }
+
+# near VALUE EXPECTED TOLERANCE succeeds when |value - expected| <= tolerance
+near() { awk -v v="$1" -v e="$2" -v t="$3" 'BEGIN { d = v - e; if (v == "" || d > t || -d > t) exit 1 }'; }
+
+# expect_fail NAME COMMAND... succeeds when the command exits non-zero
+expect_fail() {
+  local name=$1
+  shift
+  "$@" > "$scratch/out" 2> "$scratch/err"
+  [ $? -ne 0 ]
+  report "$name" $?
+}
+
+echo "lane tool tests"
+
+# eye: heights 80 70 60 mV with eye 1 narrowed, then 60 70 80 with eye 0 narrowed
+eye_args="--column slicer_in --sent $cases/lane_eye_sent.txt --from 0 --to 6.9e-9 --delay-min 50e-12 --delay-max 450e-12"
+$bin/lane_eye --table $cases/lane_eye_a.txt $eye_args > "$scratch/eye_a"
+report "eye runs on case a" $?
+near "$(figure eye0_height_mv "$scratch/eye_a")" 80 0.5 && near "$(figure eye1_height_mv "$scratch/eye_a")" 70 0.5 &&
+  near "$(figure eye2_height_mv "$scratch/eye_a")" 60 0.5
+report "eye a: heights 80 70 60 mV" $?
+near "$(figure eye_height_mv "$scratch/eye_a")" 60 0.5
+report "eye a: smallest height is eye 2" $?
+near "$(figure eye1_width_ui "$scratch/eye_a")" 0.69 0.03 && near "$(figure eye0_width_ui "$scratch/eye_a")" 0.98 0.02 &&
+  near "$(figure eye2_width_ui "$scratch/eye_a")" 0.98 0.02
+report "eye a: a boundary 30 ps late narrows eye 1 only" $?
+near "$(figure eye_width_ui "$scratch/eye_a")" 0.69 0.03
+report "eye a: smallest width is eye 1" $?
+near "$(figure eye_centre_delay_ps "$scratch/eye_a")" 265 3
+report "eye a: centre 265 ps after launch" $?
+near "$(figure eye0_centre_mv "$scratch/eye_a")" 50 0.5 && near "$(figure eye1_centre_mv "$scratch/eye_a")" 150 0.5 &&
+  near "$(figure eye2_centre_mv "$scratch/eye_a")" 250 0.5
+report "eye a: eye centres 50 150 250 mV, the midpoints for the thresholds" $?
+
+$bin/lane_eye --table $cases/lane_eye_b.txt $eye_args > "$scratch/eye_b"
+report "eye runs on case b" $?
+near "$(figure eye0_height_mv "$scratch/eye_b")" 60 0.5 && near "$(figure eye2_height_mv "$scratch/eye_b")" 80 0.5 &&
+  near "$(figure eye_height_mv "$scratch/eye_b")" 60 0.5
+report "eye b: heights 60 70 80 mV, smallest is eye 0" $?
+near "$(figure eye0_width_ui "$scratch/eye_b")" 0.69 0.03 && near "$(figure eye_width_ui "$scratch/eye_b")" 0.69 0.03
+report "eye b: smallest width is eye 0" $?
+
+expect_fail "eye fails on a missing table" $bin/lane_eye --table $cases/lane_eye_none.txt $eye_args
+sed '20s/.*/2.1e-09 0.1x/' $cases/lane_eye_a.txt > "$scratch/garbled.txt"
+expect_fail "eye fails on a garbled number" $bin/lane_eye --table "$scratch/garbled.txt" $eye_args
+expect_fail "eye fails on a missing column" $bin/lane_eye --table $cases/lane_eye_a.txt \
+  --column slicer --sent $cases/lane_eye_sent.txt --from 0 --to 6.9e-9 --delay-min 50e-12 --delay-max 450e-12
+expect_fail "eye fails when the window leaves the waveform" $bin/lane_eye --table $cases/lane_eye_a.txt \
+  --column slicer_in --sent $cases/lane_eye_sent.txt --from 0 --to 9e-9 --delay-min 50e-12 --delay-max 450e-12
+
+# compare: clean, four wrong symbols, inverted outputs and a missing stream
+compare_args="--sent $cases/lane_compare_sent.txt --vdd 0.7 --from 2e-9"
+$bin/lane_compare --table $cases/lane_compare_ok.txt $compare_args > "$scratch/ok"
+report "compare runs on the clean case" $?
+[ "$(figure symbol_errors "$scratch/ok")" = 0 ] && [ "$(figure symbols "$scratch/ok")" = 106 ]
+report "compare: 106 symbols, no error" $?
+near "$(figure latency_ps "$scratch/ok")" 1300 1
+report "compare: latency 1300 ps" $?
+
+$bin/lane_compare --table $cases/lane_compare_errors.txt $compare_args > "$scratch/errors"
+report "compare runs on the case with errors" $?
+[ "$(figure symbol_errors "$scratch/errors")" = "$(figure symbol_errors $cases/lane_compare_errors.expected)" ] &&
+  [ "$(figure bubbles "$scratch/errors")" = "$(figure bubbles $cases/lane_compare_errors.expected)" ]
+report "compare: every flipped decision is one wrong symbol, bubbles counted" $?
+
+$bin/lane_compare --table $cases/lane_compare_inverted.txt $compare_args --polarity inverted > "$scratch/inverted"
+report "compare reads inverted outputs when told" $?
+[ "$(figure symbol_errors "$scratch/inverted")" = 0 ]
+report "compare: inverted outputs decode without error" $?
+expect_fail "compare fails to align inverted outputs read as true" \
+  $bin/lane_compare --table $cases/lane_compare_inverted.txt $compare_args
+expect_fail "compare fails on a missing stream" \
+  $bin/lane_compare --table $cases/lane_compare_missing.txt $compare_args
+expect_fail "compare fails on a missing sent list" \
+  $bin/lane_compare --table $cases/lane_compare_ok.txt --sent $cases/lane_none.txt --vdd 0.7 --from 2e-9
+sed '5s/ 0 / zero /' $cases/lane_compare_ok.txt > "$scratch/garbled.txt"
+expect_fail "compare fails on a garbled row" $bin/lane_compare --table "$scratch/garbled.txt" $compare_args
+
+# energy: groups of 1.4, 0.7 and 2.1 mW, weighted both ways round
+energy_args="--table $cases/lane_energy.txt --vdd 0.7 --from 0 --to 4e-9 --bitrate 16e9"
+$bin/lane_energy $energy_args --group a=1 --group b=0.0625 --group c=0 > "$scratch/energy1"
+report "energy runs" $?
+near "$(figure power_b_mw "$scratch/energy1")" 0.7 0.001 && near "$(figure power_c_mw "$scratch/energy1")" 2.1 0.001
+report "energy: a 25 % duty current of 4 mA averages 1 mA" $?
+near "$(figure energy_pj_per_bit "$scratch/energy1")" 0.0902 0.0002
+report "energy: 1.4 mW plus 1/16 of 0.7 mW is 0.0902 pJ/bit" $?
+$bin/lane_energy $energy_args --group a=0.0625 --group b=1 --group c=0 > "$scratch/energy2"
+near "$(figure energy_pj_per_bit "$scratch/energy2")" 0.0492 0.0002
+report "energy: weights swapped give 0.0492 pJ/bit" $?
+expect_fail "energy fails on a group whose current flows back" $bin/lane_energy $energy_args --group back=1
+expect_fail "energy fails on a missing group" $bin/lane_energy $energy_args --group d=1
+expect_fail "energy fails on a window past the waveform" \
+  $bin/lane_energy --table $cases/lane_energy.txt --vdd 0.7 --from 0 --to 5e-9 --bitrate 16e9 --group a=1
+expect_fail "energy fails on a missing table" \
+  $bin/lane_energy --table $cases/lane_none.txt --vdd 0.7 --from 0 --to 4e-9 --bitrate 16e9 --group a=1
+
+# stimulus: symbols against the separate generator, and the nibble bits against the symbols
+$bin/lane_stimulus --out-dir "$scratch" --vdd 0.7 --words 6 --change 300e-12 > "$scratch/stimulus.out"
+report "stimulus runs" $?
+diff <(grep -v '^#' "$scratch/sent.txt") <(grep -v '^#' $cases/lane_stimulus_sent.txt) > /dev/null
+report "stimulus: sent list matches the separate PRBS7 and Gray coder" $?
+
+# evaluate one source's PWL at a time from the generated deck
+pwl_at() {
+  awk -v source="v$1" -v at="$2" '
+    $1 == source { inside = 1; next }
+    inside && /^\+/ { for (i = 2; i <= NF; i++) { gsub(/\)/, "", $i); if ($i != "") list[n++] = $i } ; next }
+    inside { inside = 0 }
+    END {
+      value = list[1]
+      for (i = 0; i + 1 < n; i += 2) if (list[i] + 0 <= at + 0) value = list[i + 1]
+      print value
+    }' "$scratch/stimulus.spice"
+}
+bits_ok=0
+for word in 1 3 4; do
+  at=$(awk -v w=$word 'BEGIN { print 300e-12 + (w - 1) * 500e-12 + 250e-12 }')
+  for slot in 0 1 2 3; do
+    level=$(awk -v n=$((4 * word + slot)) '$1 == n { print $3 }' "$scratch/sent.txt")
+    post=$(awk -v n=$((4 * word + slot - 1)) '$1 == n { print $3 }' "$scratch/sent.txt")
+    msb=$(awk -v l=$level 'BEGIN { print (l >= 2) ? 0.7 : 0 }')
+    lsb=$(awk -v l=$level 'BEGIN { print (l % 2) ? 0.7 : 0 }')
+    msbp=$(awk -v l=$post 'BEGIN { print (l >= 2) ? 0.7 : 0 }')
+    [ "$(pwl_at msb_d$slot $at)" = "$msb" ] && [ "$(pwl_at lsb_d$slot $at)" = "$lsb" ] &&
+      [ "$(pwl_at msbp_d$slot $at)" = "$msbp" ] || bits_ok=1
+  done
+done
+report "stimulus: nibble bits carry each symbol's planes, post planes one slot later" $bits_ok
+expect_fail "stimulus fails without an output folder" $bin/lane_stimulus --vdd 0.7 --words 6 --change 300e-12
+expect_fail "stimulus fails on a garbled word count" \
+  $bin/lane_stimulus --out-dir "$scratch" --vdd 0.7 --words six --change 300e-12
+
+# eye plot: a PNG from the known-answer waveform
+$bin/lane_eye_plot --table $cases/lane_eye_a.txt --column slicer_in --sent $cases/lane_eye_sent.txt \
+  --from 0 --to 6.9e-9 --delay 265e-12 --title "test eye" --out "$scratch/eye.png" > /dev/null
+report "eye plot runs" $?
+[ "$(head -c 4 "$scratch/eye.png" | od -An -tx1 | tr -d ' ')" = 89504e47 ] && [ "$(stat -c %s "$scratch/eye.png")" -lt 153600 ]
+report "eye plot: a PNG under 150 kB" $?
+expect_fail "eye plot fails on a missing column" $bin/lane_eye_plot --table $cases/lane_eye_a.txt \
+  --column none --sent $cases/lane_eye_sent.txt --from 0 --to 6.9e-9 --delay 265e-12 --title x --out "$scratch/x.png"
+
+echo "$passed passed, $failed failed"
+[ "$failed" = 0 ]
