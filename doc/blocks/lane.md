@@ -1,0 +1,130 @@
+# Lane
+
+The lane levels join the leaf blocks into one transistor lane that carries a PAM4 PRBS7 from the mux data pins through the transmit pad, the package channel and the far-end pad to the retimed slicer decisions. Three level files hold it. `circuits/clock_tree.sp` carries the bench's I and Q clocks from the two shared CML buffers over the four 1 mm transmit lines to the lane's converters and chains at the far end (ck0 to ck270) and to the replica's converters and chains at the middle tap t08 (rck0 to rck270). `circuits/rx_lane.sp` is the far-end data pad and termination, the threshold DAC, the six slicers, the slicer clock buffer and the six retimers. `circuits/lane.sp` joins the clock tree, `tx_lane`, the forwarded clock (replica mux, a second `tx_driver`, far-end pad and termination, clock receiver, RC-CR, phase trim and the receive spine) and `rx_lane`. The channels are bench parts and sit outside `lane`.
+
+## Connections
+
+| Net | Source | Load |
+|---|---|---|
+| ck0, ck90, ck180, ck270 | lane chains on the far-end converters (I outp, Q outp, I outn, Q outn) | four mux4 of `tx_lane`, plus one INVx1_ASAP7_75t_L each (the logic clock buffer on ck0, equal dummies on the others) |
+| rep_ck0 to rep_ck270 | replica chains on the converters at tap t08 (clock_tree outputs rck0 to rck270) | the replica mux4 |
+| other taps of the transmit lines | | one `c2c_tap_load` per line pair at t01 to t07 and t09 to t15 |
+| fwd_data | replica mux, pattern 1010 | msb and lsb pins of the forwarded-clock `tx_driver`, so it carries twice a data mux's load |
+| spine_mid | `rx_phase_trim`, fed from the `q` output of `rccr_quadrature` | two 0.5 mm `clock_line` halves |
+| spine taps | | `slicer_clock_tap_load` at the even taps of both halves and at the far end of half a, 15 in all |
+| spine_b_far | | `rx_lane` (the simulated lane) |
+
+The `i` output of `rccr_quadrature` is left without a load, because a level file holds only blocks. Note that `benches/clock/rx_delay.sp` loads it with a copy of the trim input stage and places the far lane at tap t15 of one half, 1/32 mm short of the far end used here.
+
+Slicer 2k decides threshold k on `clk` and slicer 2k+1 on `clkb`. The retimed stream `d<k><e|o><0|1>` is threshold k of the even (e) or odd (o) slicer, taken by the retimer output q0 or q1.
+
+| Stream | Retimer clock |
+|---|---|
+| d\<k\>e0 | rck0 |
+| d\<k\>e1 | rck0b |
+| d\<k\>o0 | rck1 |
+| d\<k\>o1 | rck1b |
+
+## Supply groups
+
+`lane` has one supply pin per energy group. `tx_lane` has a single supply pin, so the lane's four muxes draw from the driver's group.
+
+| Pin | Blocks | Weight in the energy figure |
+|---|---|---|
+| vdd_tx | lane converters and chains, logic clock buffer and its dummies | 1 |
+| vdd_drv | `tx_lane` (four mux4, driver, the termination's current) | 1 |
+| vdd_rx | `rx_lane` | 1 |
+| vdd_cml | both CML buffers | 1/16 |
+| vdd_fwd | replica mux, converters and chains, forwarded-clock driver, clock receiver, RC-CR, phase trim | 1/16 |
+| vdd_load | tap loads that stand for the other 15 lanes | 0 |
+
+## Lane testbench
+
+`benches/lane.sh` is the sign-off command bench. Run it from the project root with the `SIGNOFF_` variables set. It needs `lane_stimulus`, `lane_compare`, `lane_eye` and `lane_energy` in `$BUILD/bin` (make tools), fills in `benches/lane/lane_deck.sp`, writes `.spiceinit`, `stimulus.spice`, `codes.spice` and `sent.txt` into `$SIGNOFF_DIR`, runs ngspice once and then the three measurement programs. It exits non-zero when ngspice fails, when `run.log` reports an error, when the run stops short, or when any figure is missing.
+
+The bench must list these cells: cml_clock_buffer, clock_line, c2c, c2c_tap_load, clock_chain, mux4, driver_slice, pad, termination, clock_receiver, rccr_quadrature, rx_phase_trim, slicer_clock_buffer, slicer_clock_tap_load, rx_retimer, threshold_dac, strongarm_slicer, INVx1_ASAP7_75t_L, DFFHQNx1_ASAP7_75t_L, TIEHIx1_ASAP7_75t_L and TIELOx1_ASAP7_75t_L. The deck includes `circuits/clock_tree.sp`, `tx_lane.sp`, `rx_lane.sp`, `lane.sp` and `channel/channel3.sp` by path. Give the bench `minutes = 120` or more, because the 80-word run needs about 95 CPU-minutes at tt (see the runs below).
+
+For a run outside the sign-off command, lay out the header with `benches/ngrun`, concatenate the blocks above and the kit cells (with their `PM_` subcircuits, device names changed from M to N and `W=` removed) into one netlist, export the variables and run `bash benches/lane.sh`. `LANE_WORDS` shortens the stimulus for a trial run and `LANE_CODES` names another codes file. Neither is set by the sign-off command.
+
+### Stimulus
+
+The I and Q clocks are 2 GHz pulses of 0.35 V to 0.55 V per side with 25 ps edges through 50 Ω, Q 125 ps after I. `lane_stimulus` draws PAM4 symbols from PRBS7 (x^7 + x^6 + 1, seed 127), two bits a symbol as a Gray code (levels 0 to 3 are 00, 01, 11, 10), and writes the MSB plane as the Gray MSB and the LSB plane as the XOR of the two Gray bits. Each of the sixteen nibble bits is a PWL source with 20 ps edges through 200 Ω, and the words change every 500 ps from 600 ps on, which is near the rise of ck0 at the mux pins and inside the data window of mux4. The post-tap planes carry each symbol one slot later. The replica mux data pins are tied to 1010 by TIEHIx1 and TIELOx1 cells. The four neighbours of the two channels are PAM4 sources from PRBS15 with seeds 101, 202, 303 and 404, with levels of 0 to VDD behind 50 Ω, a pad at each end and a termination at the far end.
+
+The run is 80 words (40 ns). The first 8 ns are left for the AC-coupled clock receiver and the slicer references to settle, and every measurement starts there.
+
+### Figures
+
+| Figure | Meaning |
+|---|---|
+| symbol_errors | retimed symbols that differ from the ones sent, after the one alignment. A thermometer bubble counts as an error |
+| symbols | symbols compared |
+| bubbles, latency_ps | bubbles among them, and the time from a symbol's nibble change to its retimer edge |
+| eye_height_mv, eye_width_ui | smallest height and width of the three eyes at the slicer input |
+| eye\<k\>_height_mv, eye\<k\>_width_ui, eye\<k\>_centre_mv | each eye, with the voltage midway across it at its best phase |
+| eye_centre_delay_ps | sampling delay of the lane's eye centre after the nibble change |
+| power_\<group\>_mw | average power of each supply group |
+| energy_pj_per_bit | the weighted power over 16 Gb/s |
+| cpu_seconds | CPU time of the ngspice run |
+
+`lane_compare` samples each stream in the middle of its own hold window (halfway between two rises of its retimer clock), decodes the three thresholds into a level, orders the samples by their retimer edges and checks that they come one UI apart. It finds the alignment once, on the first 64 symbols, and then counts every symbol. It fails when no alignment has fewer than a quarter of the window wrong. `lane_eye` samples the slicer input a delay after each symbol's nibble change and sweeps that delay in 1 ps steps over 0 to 3 ns. Eye k at one delay is the lowest sample of the symbols above it less the highest sample of the symbols at or below it. The lane's centre is the middle of the open span around the delay with the largest smallest eye. Each eye's height is its best value within half a UI of that centre, and its width is its open span around that best delay. `lane_energy` averages each group's supply current by the trapezoid rule over the same window.
+
+`doc/img/eye_tt.png` is drawn by `tools/lane/plot_eye.sh RUN_DIR doc/img/eye_tt.png` from a lane run folder.
+
+## Codes
+
+The codes are fixed in `benches/lane/codes.sh` until the training logic and the model set them.
+
+| Code | Value | How it was derived |
+|---|---|---|
+| post tap | 4 | The channel's pulse cursors (0.3648 V main, 0.0368 V first post-cursor) superposed over the PRBS7 symbols for post codes 0 to 6 at tt with an ideal 50 Ω driver. Code 4 cancels the first post-cursor and gives the largest smallest eye (63 mV against 45 mV with the tap off) |
+| thresholds | 86, 163, 240 | The centre voltages of the three eyes in that same superposition at code 4, in mV, which are the DAC codes at 0.70 V |
+| slicer trims | 32 | the centre |
+| level trim | none | `tx_lane` has no level-trim pins yet |
+| receive phase | 23 | `rx_delay.sp` gives 368.6 ps from the pad crossing to the rise of `clk` at code 0 and 3.08 ps a code at tt. The rise must fall half a UI after a symbol boundary, modulo 125 ps, so 437.5 ps is needed, plus about 2 ps for the spine segment beyond t15 and a few ps because the lane's transmit clocks arrive after the replica's |
+
+## Runs
+
+All runs are schematic (transistors with estimated wire loads) at tt, through `benches/lane.sh` with the header of `benches/ngrun` and the cells concatenated as above. The sign-off command itself was not run, and no other corner was run.
+
+| Run | Stimulus | CPU seconds | Symbol errors | Result |
+|---|---|---|---|---|
+| behavioural stand-ins (kept outside the project) for the five receive blocks not yet built and for the channel, kit buffers on the data pins, operating point | 12 words | stopped after 660 | none | the transient crawled |
+| every block as transistors, kit buffers, operating point | 24 words | about 900 | none | timestep too small at the first timepoint |
+| every block as transistors, kit buffers, `uic` | 200 ps trials | stopped | none | stalled between 110 ps and 150 ps |
+| `uic`, 200 Ω data sources, codes as in `codes.sh` | 28 words (14.1 ns) | 2022 | not measured by `lane_compare`, see below | eye and energy measured |
+| the same deck to 8.1 ns, with the slicer clock divider started in a consistent state by `.ic` | 28 words, stopped at 8.1 ns | about 1,200 | not measured | `rck0` timing unchanged, which exposed the net clash below |
+
+The 28-word run takes 143 CPU seconds a nanosecond (2.3 CPU seconds a bit), so the 80-word sign-off run needs about 95 CPU-minutes, against the 20 CPU-minutes of the plan. The 80-word run was not made.
+
+Figures of the 28-word run at tt, measured from 8 ns to 14.1 ns (25 symbols in the eye window, so the eye is optimistic):
+
+| Figure | Value |
+|---|---|
+| eye0_height_mv, eye1_height_mv, eye2_height_mv | 60.75, 67.45, 72.08 |
+| eye0_width_ui, eye1_width_ui, eye2_width_ui | 0.760, 0.688, 0.896 |
+| eye_height_mv, eye_width_ui | 60.75, 0.688 |
+| eye0_centre_mv, eye1_centre_mv, eye2_centre_mv | 87.68, 157.69, 234.47 |
+| eye_centre_delay_ps | 790.5 |
+| power_tx_mw, power_drv_mw, power_rx_mw | 0.431, 3.407, 0.437 |
+| power_cml_mw, power_fwd_mw (counted at 1/16) | 19.00, 4.42 |
+| power_load_mw (not counted) | 5.19 |
+| energy_pj_per_bit | 0.359 |
+
+The eye centres agree with the thresholds of `codes.sh` within 6 mV. At code 23 the rises of `clk` and `clkb` fall 1 ps to 15 ps after the eye centre (modulo one UI), so the phase code is close to the centre.
+
+`lane_compare` refused this run because the retimed symbols do not come one UI apart. In the lane, `rck0` rose about 50 ps after a rise of `clk`, while `rck0b` rose 28 ps after a fall, so the two were not complementary. The cause was a net clash in `lane.sp`: the replica's ck0 phase from `clock_tree` was named `rck0`, the same as the retimer clock port, so the replica chain and the slicer clock buffer drove one net. The replica phases are now `rep_ck0` to `rep_ck270`. Both runs above were made before this fix, and the lane has not been run since. The clash also loaded the replica mux's ck0, so the forwarded clock in these runs was not clean either. The eye and the transmit powers come from the lane's own clock chains and are not affected.
+
+A separate check that aligned each of the four retimer streams on its own, which the product tool does not do, found that the streams on `rck0b`, `rck1` and `rck1b` decode all their symbols correctly (17, 18 and 17 symbols, latency about 950 ps), while the stream on `rck0` reads 10 of 18 symbols wrong. So the slicers, thresholds and phase code work at tt, and the next run with the fixed netlist must show whether `lane_compare` accepts the streams and counts zero errors.
+
+## Facts for other blocks
+
+| Block | Fact |
+|---|---|
+| tx_lane | one supply pin, so the energy of the muxes cannot be told from the driver's |
+| mux4 (replica) | drives the msb and lsb pins of the forwarded-clock `tx_driver`, twice a data mux's load |
+| rccr_quadrature | `i` is unloaded in the lane, `q` feeds `rx_phase_trim` |
+| channel3 | the two instances add about 2,000 nodes. Each run logs that the K couplings of each section are incomplete, which the generator intends |
+
+## Design failures
+
+The failures met in this block, with their causes and fixes, are in the design notes (doc/design_notes.md).

@@ -1,0 +1,112 @@
+# Transmit clock path
+
+The transmit clock path carries the bench's 2 GHz I and Q clocks to the mux clock pins. Two shared CML buffers (`cml_clock_buffer`) drive four 1 mm RC lines (`clock_line`, one per wire I+, I-, Q+, Q-) from their near ends. Every lane's converter input hangs on one tap of the line, and the simulated lane sits at the far end. There, two converters (`c2c`) turn the CML clocks into rail-to-rail CMOS, and four tapered inverter chains (`clock_chain`) drive the mux clock pins. `c2c_tap_load` is the converter's input pair alone and loads the other 15 taps of each line.
+
+## Connections
+
+| Phase | Source |
+|---|---|
+| ck0 | chain on outp of the I converter |
+| ck180 | chain on outn of the I converter |
+| ck90 | chain on outp of the Q converter |
+| ck270 | chain on outn of the Q converter |
+
+The I converter sits on the far ends of the I+ and I- lines (inp on I+), and the Q converter on Q+ and Q-. The replica's converters take tap t08, and the testbench puts a `c2c_tap_load` there, which has the same input.
+
+## Facts for other blocks
+
+| Item | Value at tt |
+|---|---|
+| c2c and c2c_tap_load input capacitance | 2.57 fF per input at the far-end common mode (limit 4 fF) |
+| c2c polarity | outp high when inp is above inn, rail to rail |
+| c2c static supply current | 0.25 mA (resistor tail, 640 ohm) |
+| clock_chain polarity | non-inverting, two stages, out follows in |
+| clock_chain load | ck pins of four mux4 blocks (4.5 fF per phase, see below) plus a 2-fin inverter (logic clock buffer or its dummy) |
+| clock_chain edge at the mux pins, 10-90 % | 14.5 ps at tt |
+| cml_clock_buffer load and tail | 30 ohm, about 12 mA at tt, from a resistor-referenced mirror |
+| far-end common mode of the line | 0.52 V at tt |
+| kit cells used | none |
+
+Every phase must see the same load. The testbench puts a 2-fin inverter on each chain output, which is the logic clock buffer on ck0 and a dummy on the other three, and loads the ck0 buffer with an estimated 2 fF. The mux4 blocks carry their own dummies on ck90 and ck270. Measured as the charge each phase draws on a 15 ps rise at tt, the four mux4 blocks take 4.53 fF on ck0, 4.94 fF on ck90, 4.52 fF on ck180 and 4.95 fF on ck270. The remaining difference shows as the Q phases arriving about 0.5 ps before the I phases, which is most of the nominal quadrature error at tt.
+
+## Sizing basis
+
+| Block | Device | Fins or value | Target and equation |
+|---|---|---|---|
+| cml_clock_buffer | Rlp, Rln | 30 ohm | far-end 10-90 % edge. Below 60 ohm because the line and taps alone give 36 ps from an ideal driver |
+| cml_clock_buffer | Np, Nn | 1145 | tail current 12 mA = 0.36 V / 30 ohm through one side at about 11 uA per fin, input high 0.55 V, tail node 0.13 V |
+| cml_clock_buffer | Nref | 67 | 12 uA per fin at 0.42 V with the reference current (vdd - Vgs) / rref |
+| cml_clock_buffer | Ntail | 1336 | 20 times Nref, widened for its 0.13 V drain against the diode's 0.42 V |
+| cml_clock_buffer | Rref | 330 ohm | 0.36 V nominal swing at tt so that ss_hot keeps 0.30 V |
+| clock_line | sections | 32 pi sections | 150 ohm and 180 fF per mm, two sections per tap segment |
+| c2c | Nip, Nin | 48 | 2.2 fF of gate per input (input 2.57 fF with Miller), offset 5.1 mV sigma from 25 mV / sqrt(48) on each side |
+| c2c | Rtail | 640 ohm | about 0.14 mA a side at the crossing with the tail near 0.18 V |
+| c2c | Nloadp, Nloadn | 16 PMOS | diode load puts the amplifier output near the inverter trip point |
+| c2c | Ncrossp, Ncrossn | 10 PMOS | cross pair below the diode width (ratio 0.63) for gain without hysteresis |
+| c2c | first inverters | 2 N, 2 P | smallest load on the amplifier nodes |
+| c2c | output inverters | 4 N, 4 P | drive the chain input |
+| c2c | keepers | 4 N, 4 P | equal to the output inverters so outp and outn cross together |
+| clock_chain | stage 1 | 4 N, 4 P | C_in = 0.5 fF |
+| clock_chain | stage 2 | 13 N, 13 P | gamma = 3.52 (tt, from FO1 and FO4 delays with junction areas, `benches/blocks/tx_clock_gamma.sp`) gives alpha = 5.3 from alpha (ln alpha - 1) = gamma. With C_load = 5.2 fF (mux pins, logic buffer and wire), n = ln(5.2 / 0.5) / ln 5.3 = 1.4, and the fewest even count is 2, so the stage ratio is sqrt(10.4) = 3.2 |
+
+Gamma measured the same way is 4.12 at ss_cold, 3.84 at ss_hot and 3.11 at ff_cold.
+
+## Clock testbench
+
+`benches/clock.sh` is a command bench. It needs `clock_jitter_sum` and `clock_quadrature` built into `$BUILD/bin` (make builds them), and the sign-off netlist must hold these cells: cml_clock_buffer, clock_line, c2c, c2c_tap_load, clock_chain, mux4, and for the receive sweep pad, termination, clock_receiver, rccr_quadrature, rx_phase_trim, slicer_clock_buffer and slicer_clock_tap_load. It runs these decks one after another in `$SIGNOFF_DIR`:
+
+1. `path_nominal`, `path_low` and `path_high` are the whole path from the bench sources to the clock pins of four mux4 blocks (`benches/clock/path_body.sp` with `path_control.sp` and `mux_loads_mux4.sp`) at vdd and at vdd minus and plus 10 mV. The bench sources swing 0.35 V to 0.55 V on each side through 50 ohm with linear 31.25 ps ramps (25 ps from 10 % to 90 %), and Q lags I by 125 ps. Edges are taken after 1 ns, by which time every node has settled.
+2. `pin` measures the charge that the ck0 pins of the four mux4 blocks draw on a rise.
+3. `bias` finds the far-end common mode and the two chain inputs that put each chain stage at its trip point.
+4. `noise` holds each stage at its crossing with noiseless sources and runs one `.noise` analysis per stage from 1 MHz to 100 GHz.
+5. `rx_delay` is the receive clock path's phase-code sweep, run with the corner's header and netlist linked as `header.spice` and `cells.spice`.
+
+For every stage only its own devices count. The script picks their integrated output noise by instance path from the per-device totals of ngspice, and the jitter tool adds them in quadrature. The converter and the buffer are held at zero differential input, where their differential nodes cross. Each chain stage is held where its own output is at vdd/2, using a separate chain copy for each stage, because a single bias cannot put both inverters at their trip points. In the noise deck the mux4 pins are a capacitor equal to the charge per volt from `pin`, because the mux4 latches have no operating point with a clock held at mid-rail. The slew of each stage comes from the nominal transient at the same crossing, and the smaller of the rising and falling slews is used. The supply sensitivity of a stage is the larger of its rising and falling delay shifts over the 20 mV step.
+
+Note that the keepers make the converter's symmetric bias point a metastable one. The `.noise` result there is finite and is taken as the converter output's noise, but it moves between corners with the common mode (2.2 mV at ff_cold against 11.7 mV at tt).
+
+### Figures
+
+| Figure | Meaning |
+|---|---|
+| rj_ps | random jitter at the mux pins, per-stage sigma_v over slew, in quadrature |
+| supply_jitter_ps | per-stage supply sensitivity times 2 mV rms, added linearly |
+| supply_noise_assumed_mv | the assumed supply noise, 2 mV rms |
+| quadrature_nominal_ps | largest deviation from 125 ps between consecutive slot boundaries, worst pairing of the two edges of each boundary, no mismatch |
+| duty_error_ps | largest deviation of a phase's high time from 250 ps |
+| cml_swing_mv | far-end swing of I+ |
+| cml_edge_ps | far-end 10-90 % edge of I+, the slower of rise and fall |
+| pin_edge_ps | 10-90 % edge at ck0, the slower of rise and fall |
+| clock_supply_power_mw | power from the clock supply of the whole testbench: both CML buffers, 30 tap loads, the lane's converters, chains and mux4 blocks |
+| rx_delay_min_ps, rx_delay_max_ps, rx_delay_range_ps, rx_delay_step_max_ps, rx_delay_reversals, rx_clk_duty_error_ps | from `rx_delay.sp`, whose owner's notes define them |
+
+### Results
+
+Each row is one run of `benches/clock.sh`, emulating the sign-off command with `benches/ngrun`'s header and cells, with four mux4 blocks on the pins.
+
+| Corner | rj_ps | supply_jitter_ps | quadrature_nominal_ps | duty_error_ps | cml_swing_mv | cml_edge_ps | pin_edge_ps | rx_delay_range_ps | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.175 | 0.159 | 0.53 | 0.09 | 358.7 | 57.2 | 14.5 | 95.6 | 809 s |
+| ss_hot | 0.243 | 0.229 | 0.91 | 0.30 | 300.2 | 66.5 | 20.0 | 126.2 | 695 s |
+| ss_cold | 0.163 | 0.264 | 0.94 | 0.36 | 327.5 | 66.5 | 16.8 | 116.4 | 780 s |
+
+At tt the receive sweep gave rx_delay_min_ps 368.6, rx_delay_max_ps 464.3, rx_delay_step_max_ps 3.35, no reversals and rx_clk_duty_error_ps -3.5. At ss_hot it gave 455.4, 581.5, 4.48 (above the 4 ps step budget of the phase trim), no reversals and -5.8, and at ss_cold 431.6, 548.0, 4.11 (also above 4 ps), no reversals and -3.1. The tt run stopped with status 1 after the sweep, because the error check then also matched a singular-matrix warning that gmin stepping had recovered from. The check no longer matches warnings, and the tt figures above were read from that run's outputs.
+
+Per-stage jitter at tt:
+
+| Stage | sigma_v (mV) | slew (mV/ps) | sigma_t (ps) | d t_d / d VDD (ps/mV) |
+|---|---|---|---|---|
+| buffer_line | 0.398 | 15.8 | 0.025 | 0.0036 |
+| converter_amp | 2.07 | 35.6 | 0.058 | 0.0153 |
+| converter_inverter | 5.65 | 78.1 | 0.072 | 0.0289 |
+| converter_output | 11.7 | 105.5 | 0.111 | 0.0054 |
+| chain_first | 4.74 | 54.3 | 0.087 | 0.0131 |
+| chain_second | 1.92 | 49.2 | 0.039 | 0.0133 |
+
+The transmit part takes about 230 CPU-seconds a corner and the receive sweep another 460 to 580, so the testbench is over its 5 CPU-minute budget by the sweep alone.
+
+Before the chains were resized, the same testbench with the 24 fF estimate on the pins gave rj_ps of 0.273 at ss_hot, 0.189 at ss_cold and 0.162 at ff_cold, and 0.281 and 0.194 at the two slow corners with wire_scale 2. Those runs are superseded. The ff_cold and wire_scale 2 runs have not been repeated with the mux4 pins. The 24-seed mismatch run, which prints quadrature_error_ps, is not part of this testbench yet.
+
+## Design failures
+
+The failures met in this block, with their causes and fixes, are in the design notes (doc/design_notes.md).

@@ -1,0 +1,103 @@
+# Transmit data path
+
+The transmit data path serialises the MSB and LSB planes with four quarter-rate muxes (main and post tap of each plane) into a segmented SST driver of 48 unit-equivalents, which drives the channel through the transmit pad. The blocks are mux4, driver_slice, pad and termination. The level tx_lane in circuits/tx_lane.sp contains two subcircuits: tx_driver (the slices and the transmit pad) and tx_lane (four mux4 and one tx_driver). No kit cell is used inside these blocks. The testbenches use BUFx2_ASAP7_75t_L for the data pins and INVx3_ASAP7_75t_L and INVx8_ASAP7_75t_L for the clock pins.
+
+## mux4
+
+Each input is captured by a static master-slave flip-flop of two pass-gate latches on the rise of ck180. The latches use ck0 as the complement of ck180, so the block has no local clock inverter. A third latch, open while ck0 is high, holds d2 and d3 through slots 2 and 3 (the second capture on the rise of ck0). Every latch has a clocked keeper, because dynamic storage loses its level within the 250 ps hold at ss_hot (PMOS leakage is 3.6 nA per fin there). Slot i is gated by a NAND3 of its data and the two clock phases, the four slot gates are merged by a NAND4, and three inverters (3, 10 and 32 fins per device) drive the output.
+
+| Pin | Load or timing (tt unless stated) |
+|---|---|
+| ck0, ck90, ck180, ck270 | 1.04 to 1.27 fF per mux on each phase, rise and fall, depending on data. Idle inverters on ck90 and ck270 (6 fins per device) balance the latch load on ck0 and ck180, so the lane needs no dummy for the muxes |
+| d0 to d3 | 0.75 fF while the input latch is open (ck0 high), 0.14 fF while it is shut |
+| y | drives the 48 unit-equivalents of one driver input pin, rail to rail |
+
+The latch samples between 20 ps and 10 ps before the 50 % point of the ck180 rise at every corner (sweep of the data edge in 5 ps steps, 20 ps data edges, ideal clocks). Data at the mux pins must therefore be stable from 40 ps before to 10 ps after the rise of ck180. Referred to the rise of ck0 at 0 ps, the data may change between 260 ps and 710 ps, which is the same as from 240 ps before to 210 ps after a ck0 rise. Logic launched on the rise of ck0 therefore has up to 210 ps for its insertion delay and clock-to-output time.
+
+The post-tap muxes (msbp and lsbp pins of tx_lane) must be fed the nibble one slot later, with the previous word's d3 in slot 0, so that msbp_d0 carries the previous word's msb_d3 and msbp_d1 to msbp_d3 carry msb_d0 to msb_d2. The same holds for the LSB plane.
+
+The shared replica mux for the forwarded clock is not instantiated in tx_lane. It needs its own load on y equal to one driver input pin if its edges are to match the data edges.
+
+## driver_slice
+
+A slice holds a 2/3-unit MSB leg and a 1/3-unit LSB leg. Each leg is a CMOS inverter with one series resistor, its own predriver inverter, and a select stage that passes the main data through a pass gate while post is low, or the inverse of the post data through a tri-state inverter while post is high. The parameter weight is 1 for a whole slice and 0.5 for a half slice. A second parameter, count, merges identical slices into one instance, because ngspice does not pass an X-line multiplier m to the OSDI transistors (see the failures below). The 38 main slices of tx_driver are one instance with count=38.
+
+| Post code | Slices carrying the post tap | Unit-equivalents on the post tap |
+|---|---|---|
+| 0 to 8 | post01 to post08 (whole slices) | 0 to 8 |
+| 9 to 12 | also post09 to post12 (half slices) | 8.5 to 10 |
+
+The logic must assert post01 to postNN as a thermometer code. The register clamps codes above 12.
+
+## pad and termination
+
+The pad has 70 fF of ESD capacitance on its core side and 50 fF of pad and bump on its pin side, with 0.5 Ω of bump and redistribution metal between them. The 0.5 Ω is an estimate. It adds 1 % to the 50 Ω source and does not change the level ratios. The termination is 50 Ω to vss. Both scale with res_scale and cap_scale.
+
+## Driver bench
+
+benches/driver.sh runs under the sign-off command with the cells driver_slice, pad and termination, and includes circuits/tx_lane.sp as a level. It needs build/bin/unit_segments and build/bin/driver_figures (make tools). It runs one DC deck for the four static levels with the post tap off, then one 850 ps transient per post code with symbols 0, 0, 3, 3, 0, 0 on both planes and the post planes one symbol later. The driver inputs are fed from 200 Ω sources with 20 ps edges in place of the mux output stage. De-emphasis is 20 log10 of the transition swing over the steady swing, each averaged over the centre 40 % of its symbols. unit_segments counts m × count × weight over the driver_slice instances of tx_driver. The bench prints rlm_untrimmed and never rlm, because level trim is not built.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | ss_hot, wires 2x | ss_cold, wires 2x |
+|---|---|---|---|---|---|---|
+| unit_segments | 48 | 48 | 48 | 48 | 48 | 48 |
+| level0_mv | 0.00 | 0.02 | 0.00 | 0.00 | 0.02 | 0.00 |
+| level1_mv | 115.24 | 106.09 | 108.49 | 122.55 | 106.09 | 108.49 |
+| level2_mv | 231.26 | 213.98 | 218.15 | 245.34 | 213.98 | 218.15 |
+| level3_mv | 347.58 | 322.94 | 328.39 | 368.02 | 322.94 | 328.39 |
+| rlm_untrimmed | 0.9947 | 0.9854 | 0.9911 | 0.9990 | 0.9854 | 0.9911 |
+| driver_supply_ma | 4.248 | 3.408 | 3.482 | 5.308 | 3.408 | 3.482 |
+| deemphasis_min_db | 0.000 | -0.001 | -0.001 | 0.000 | -0.002 | -0.001 |
+| deemphasis_max_db | 4.673 | 4.665 | 4.669 | 4.676 | 4.663 | 4.668 |
+| deemphasis_step_db | 0.526 | 0.525 | 0.526 | 0.526 | 0.525 | 0.526 |
+| deemphasis_reversals | 0 | 0 | 0 | 0 | 0 | 0 |
+| CPU seconds | 68 | 64 | 67 | 69 | 66 | 62 |
+
+These figures come from benches/driver.sh run with the header and cells that benches/ngrun lays out for each corner, with the SIGNOFF variables exported. The sign-off command itself was not run. The CPU seconds are the user time of the whole bench with one ngspice thread. The transient uses a 2 ps step, which gave the same de-emphasis as a 1 ps step to 0.001 dB at ff_cold (code 12) in 40 % less time. The static levels do not depend on the wire loads, because they are DC.
+
+driver_supply_ma is the mean supply current of the four static levels at post code 0, which equals the average over random symbols. The bench also prints deemphasis_codeNN_db for every code.
+
+## tx_lane testbench
+
+benches/blocks/tx_data_lane.sp drives tx_lane at post code 4 with 31 random PAM4 symbols through the pad into 50 Ω. The clocks come from 2 GHz bench sources through 100 Ω and two kit inverters, and the data pins come from kit buffers, with each word launched 100 ps after the rise of ck0. The deck includes kit_cells.spice from its run folder, so you must copy BUFx2_ASAP7_75t_L, INVx3_ASAP7_75t_L and INVx8_ASAP7_75t_L with their PM_ subcircuits there first, with the device names changed from M to N and the W= fields removed. At tt every symbol sampled 156 ps after its slot opens is within 2.9 mV of the ideal level. The samples stay within 10 mV of the ideal level from 148 ps to 230 ps after the slot opens (0.66 UI). The latency from the rise of the bench clock source that opens a slot to the start of the symbol at the pin is therefore about 100 ps. The supply draws 4.74 mA on average, which includes the kit clock inverters and data buffers. The run takes 6 minutes for 5.5 ns, and its operating point needs source stepping because the latches are bistable. At ss_hot the latency is longer, so the fixed samples at 156 ps land on edges. Measured against the static levels of ss_hot, every symbol is within 10 mV from 195 ps to 248 ps after its slot opens (0.42 UI), and the data sequence is correct. ss_cold and ff_cold were not run for this testbench.
+
+## Transistor count
+
+| Level | Devices simulated | Note |
+|---|---|---|
+| mux4 | 122 | 10 latches of 8, 4 slot gates of 6, merge gate 8, output taper 6, clock balance 4 |
+| driver_slice | 22 | legs 4, predrivers 4, select 12, post inverter 2 |
+| tx_driver | 286 | 13 instances, the 38 main slices merged |
+| tx_lane | 774 | four mux4 and tx_driver |
+
+A driver of 48 separate slice instances would hold 1,056 devices. The merged instance simulates the same circuit with fewer nodes.
+
+## Sizing basis
+
+| Device | Fins or value | Target and equation |
+|---|---|---|
+| MSB leg NMOS | 12 × weight | triode resistance 5.85 kΩ per fin at tt (Vgs 0.70 V, Vds 0.1 V), 5.85k/12 = 490 Ω, 14 % of the 3.6 kΩ leg |
+| MSB leg PMOS | 16 × weight | 7.9 kΩ per fin at tt, 7.9k/16 = 490 Ω, equal to the pull-down so the levels stay symmetric |
+| MSB leg resistor | 3150 Ω / (weight × count) | 3.6 kΩ leg (2/3 of a 2.4 kΩ unit) less 490 Ω of device, trimmed by simulation to 347.6 mV at level 3 |
+| LSB leg NMOS, PMOS | 6, 8 × weight | half the MSB leg, so the 2:1 ratio holds in the devices too |
+| LSB leg resistor | 6300 Ω / (weight × count) | 7.2 kΩ leg less 980 Ω of device |
+| predrivers | 4 (MSB), 2 (LSB) × weight | fan-out 3.5 into the leg gates |
+| select pass gate | 1 | smallest device, about 3 kΩ into 0.6 fF |
+| select tri-state inverter | 3 | stacked pairs hold the post path within 3 ps of the pass-gate path (simulated) |
+| mux latches | 1 | smallest device, one slot of slack |
+| mux slot NAND3 | 3 (N), 2 (P) | three NMOS in series, opening edge near 10 ps |
+| mux merge NAND4 | 4 (N), 2 (P) | four NMOS in series, pull-down near one 1-fin inverter |
+| mux output taper | 3, 10, 32 | fan-out about 3.2 per stage into about 30 fF |
+| mux clock balance | 6 (N and P) on ck90 and ck270 | gate charge of ten latch pass-gate pairs, set by simulation |
+
+## Design failures
+
+The failures met in this block, with their causes and fixes, are in the design notes (doc/design_notes.md).
+
+## Sign-off entry
+
+The driver bench needs a [[bench]] entry named driver with command `bash benches/driver.sh` and the cells driver_slice, pad and termination. Its rows are deemphasis_zero, deemphasis_range, deemphasis_step, deemphasis_monotonic and driver_segments. level_mismatch and level_mismatch_wire2x stay pending, because the bench prints rlm_untrimmed only.
+
+## Not done
+
+- Level trim (the fractional legs that move MSB to LSB weight and pull-up against pull-down strength) is not built. rlm_untrimmed is printed, and level_mismatch stays pending.
+- tx_data_lane.sp was run at tt and ss_hot only, and its samples are placed for tt.
