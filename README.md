@@ -34,7 +34,38 @@ make test      # build everything, then the unit tests and the netlist checks
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from a simulation of the schematic (transistors with junction areas and estimated wire loads, no layout), named by the bench and corner that made it. No figure comes from the model, which is not built yet. Rows not met, or not yet judged, are listed in `signoff/pending` with their reasons.
+
+| Figure | Limit | Corner | Value | Run |
+|---|---|---|---|---|
+| Symbol errors, PAM4 PRBS7 through pads and channel | 0 | tt | LANE_ERRORS | LANE_RUN |
+| Symbols compared | at least 254 | tt | LANE_SYMBOLS | LANE_RUN |
+| Smallest eye height at the slicer input | at least 25 mV (slow corner) | tt | LANE_EYE_H | LANE_RUN |
+| Smallest eye width at the slicer input | at least 0.3 UI (slow corner) | tt | LANE_EYE_W | LANE_RUN |
+| Energy | at most 1.3 pJ/bit | tt | LANE_ENERGY | LANE_RUN |
+| De-emphasis, post tap off | at most 0.1 dB | all four, and wires 2x at ss | -0.002 to 0.000 dB | driver bench |
+| Largest de-emphasis | at least 4.0 dB | all four, and wires 2x at ss | 4.663 to 4.676 dB | driver bench |
+| Largest de-emphasis step | at most 0.6 dB | all four, and wires 2x at ss | 0.525 to 0.526 dB | driver bench |
+| De-emphasis reversals | 0 | all four, and wires 2x at ss | 0 | driver bench |
+| Unit-equivalent driver segments | 48 | all four | 48 | driver bench |
+| Random jitter at the mux clock pins | at most 0.35 ps (slow corner) | ss_hot, ss_cold, ff_cold, tt | 0.243, 0.163, 0.154, 0.175 ps | clock bench |
+| Quadrature error, no mismatch | (4 ps over 24 seeds, not built) | ss_hot, ss_cold, ff_cold, tt | 0.91, 0.94, 0.37, 0.53 ps | clock bench |
+| DAC largest step | at most 1.5 mV | all four | 1.135 to 1.187 mV | dac bench |
+| DAC smallest step | at least 0.5 mV | all four | 0.667 to 1.029 mV | dac bench |
+| DAC span | at least 400 mV | all four | 485.2 to 536.4 mV | dac bench |
+| Channel loss at 4 GHz | 5.0 ± 0.2 dB | (bench part) | 5.003 dB | `make test-channel` |
+| Far-end crosstalk per neighbour | under 1 % | (bench part) | 0.53 % (step), 0.71 % (random PAM4) | `make test-channel`, and one PAM4 run |
+| Pulse response against the inverse FFT of S21 | within 2 % of the peak | (bench part) | 0.15 % | `make test-channel` |
+
+The driver, clock and dac figures were printed by `signoff sim signoff/gorva.toml BENCH` or by the same bench script run with the corner files of `benches/ngrun`, at the corners named. The clock bench's ff_cold figures come from `signoff sim`. Random jitter with doubled wires was 0.281 ps at ss_hot and 0.194 ps at ss_cold in a clock bench run made before the chains were resized for the real mux pins, and has not been repeated since. The largest receive phase trim step is 4.48 ps at ss_hot against the 4 ps of the plan.
+
+![Loss and far-end crosstalk of the package channel](doc/img/channel_loss.png)
+
+![Eye at the slicer input, tt](doc/img/eye_tt.png)
+
+EYE_CAPTION
+
+CI_TIMES
 
 ## Repository
 
