@@ -3,6 +3,7 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
+source "$root/benches/common.sh"
 decks=$root/benches/clock
 build=${BUILD:-build}
 [[ $build == /* ]] || build=$root/$build
@@ -26,22 +27,12 @@ work=$SIGNOFF_DIR
 mkdir -p "$work"
 echo "clock: corner $SIGNOFF_CORNER, vdd $SIGNOFF_VDD V, $SIGNOFF_TEMP C, wire scale $SIGNOFF_WIRE_SCALE, in $work"
 
-# load the device model with one thread, from the sign-off start-up file where there is one
-if [ -f "$root/build/.spiceinit" ]; then
-    cp "$root/build/.spiceinit" "$work/.spiceinit"
-else
-    if [ -z "${PDK_ROOT:-}" ]; then
-        echo "clock: PDK_ROOT is not set and $root/build/.spiceinit is missing" >&2
-        exit 1
-    fi
-    cat > "$work/.spiceinit" <<INIT
-set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi
-INIT
+# load the device model with one thread
+if [ -z "${PDK_ROOT:-}" ]; then
+    echo "clock: PDK_ROOT is not set" >&2
+    exit 1
 fi
+write_spiceinit "$work"
 if ! grep -q "num_threads=1" "$work/.spiceinit"; then
     echo "clock: $work/.spiceinit does not set one thread" >&2
     exit 1

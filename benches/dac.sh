@@ -3,6 +3,7 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
+source "$root/benches/common.sh"
 
 # check the environment from the sign-off command
 for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR; do
@@ -21,13 +22,7 @@ echo "dac: corner ${SIGNOFF_CORNER:-unknown}, vdd ${SIGNOFF_VDD:-unknown}, in $S
 # lay out the run folder the way benches/ngrun does
 [ "$SIGNOFF_HEADER" -ef header.spice ] || cp "$SIGNOFF_HEADER" header.spice
 [ "$SIGNOFF_NETLIST" -ef cells.spice ] || cp "$SIGNOFF_NETLIST" cells.spice
-cat > .spiceinit <<INIT
-set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi
-INIT
+write_spiceinit .
 cp "$root/benches/dac/sweep.sp" sweep.sp
 rm -f sweep.txt
 

@@ -3,6 +3,7 @@
 set -euo pipefail
 
 root=$(pwd)
+source "$root/benches/common.sh"
 build=${BUILD:-build}
 for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD; do
     if [ -z "${!name:-}" ]; then
@@ -23,13 +24,7 @@ level=$root/circuits/tx_lane.sp
 echo "driver: corner $SIGNOFF_CORNER, vdd $SIGNOFF_VDD, work in $work"
 
 # start ngspice with one thread and the kit model
-cat > "$work/.spiceinit" <<INIT
-set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi
-INIT
+write_spiceinit "$work"
 
 # Run one deck in the work folder. ngspice can exit 0 after an aborted run, so the log is read too.
 simulate() {

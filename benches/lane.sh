@@ -3,6 +3,7 @@
 set -uo pipefail
 
 root=$(pwd)
+source "$root/benches/common.sh"
 bin=$root/${BUILD:-build}/bin
 here=$root/benches/lane
 
@@ -82,13 +83,7 @@ echo "lane: post tap $post_tap, thresholds ${thresholds[*]}, phase $rx_phase, tr
 # fill in the deck
 sed -e "s|@HEADER@|$header|" -e "s|@NETLIST@|$netlist|" -e "s|@ROOT@|$root|g" -e "s|@STOP@|$stop|" \
   "$here/lane_deck.sp" > "$dir/lane.sp"
-cat > "$dir/.spiceinit" <<INIT
-set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi
-INIT
+write_spiceinit "$dir"
 
 # run the transistor lane
 echo "lane: ngspice to $stop s in $dir" >&2
