@@ -34,9 +34,11 @@ echo "lane: corner $SIGNOFF_CORNER, vdd $SIGNOFF_VDD V, $SIGNOFF_TEMP C, wire sc
 codes=${LANE_CODES:-$here/codes.sh}
 source "$codes" || fail "cannot read $codes"
 
-# 82 words of 500 ps, the first 8 ns left for the clocks and the AC-coupled paths to settle.
+# 32 words of 500 ps by default, the first 8 ns left for the clocks and the AC-coupled paths to settle.
+# Sign-off runs 32 words so that a corner fits in CI. LANE_WORDS=82 compares at least 254 symbols
+# and takes about 80 CPU-minutes at tt (make lane-long).
 # The first word changes at the rise of ck0 at the mux pins, in the middle of the data window.
-words=${LANE_WORDS:-82}
+words=${LANE_WORDS:-32}
 change=600e-12
 settle=8e-9
 stop=$(awk -v c=$change -v w=$words 'BEGIN { printf "%.4e", c + (w - 1) * 500e-12 }')

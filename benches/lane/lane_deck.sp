@@ -94,6 +94,8 @@ Xnc_b_term nc_b_far_core 0 termination
 .options klu
 * The kit cells' extracted networks cannot meet the default abstol of 1 pA, which stalls the run.
 .options abstol=1e-11
+* Gear integration, because the trapezoidal rule ran into a time step too small at the RC-CR limiter after 13 ns.
+.options method=gear
 
 .tran 1p @STOP@ 0 5p uic
 
