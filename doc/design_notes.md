@@ -90,6 +90,10 @@ Edge emphasis was tried in a scratch copy of the buffer, with the line's taps as
 
 **The whole-lane transient costs far more than one CPU second per bit.** KLU is used because the 18,000-equation matrix made Sparse 1.3 slower still. Matrix load (the BSIM-CMG device evaluation) takes about 80 % of the time.
 
+**The trapezoidal rule stopped at the RC-CR limiter.** A 41 ns tt run with the trapezoidal rule, a largest step of 5 ps and the kit buffers failed at 2.48 ns with a time step too small at the bench clock input `ip`, while the replica's ck0 still clashed with `rck0`. After that clash was mended, the same run failed at 13.2 ns with a time step too small at `xlane.xfwd_quad.q1`, the first limiter of the RC-CR output. The deck now uses Gear integration.
+
+**A lane run long enough for 254 symbols does not fit in CI.** The trapezoidal run above reached 13.2 ns in 20 to 25 CPU-minutes, so the 82-word run that compares 254 symbols costs about 80 CPU-minutes a corner, and six of them side by side would take CI past its time. The sign-off lane runs 32 words (about 60 symbols compared), and `make lane-long` runs 82. This is open: the run length row stays unmet until the lane is faster.
+
 ## Kit tables and sizer
 
 | What failed | Cause | Fix |
