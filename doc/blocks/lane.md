@@ -42,15 +42,15 @@ Slicer 2k decides threshold k on `clk` and slicer 2k+1 on `clkb`. The retimed st
 
 `benches/lane.sh` is the sign-off command bench. Run it from the project root with the `SIGNOFF_` variables set. It needs `lane_stimulus`, `lane_compare`, `lane_eye` and `lane_energy` in `$BUILD/bin` (make tools), fills in `benches/lane/lane_deck.sp`, writes `.spiceinit`, `stimulus.spice`, `codes.spice` and `sent.txt` into `$SIGNOFF_DIR`, runs ngspice once and then the three measurement programs. It exits non-zero when ngspice fails, when `run.log` reports an error, when the run stops short, or when any figure is missing.
 
-The bench must list these cells: cml_clock_buffer, clock_line, c2c, c2c_tap_load, clock_chain, mux4, driver_slice, pad, termination, clock_receiver, rccr_quadrature, rx_phase_trim, slicer_clock_buffer, slicer_clock_tap_load, rx_retimer, threshold_dac, strongarm_slicer, INVx1_ASAP7_75t_L, DFFHQNx1_ASAP7_75t_L, TIEHIx1_ASAP7_75t_L and TIELOx1_ASAP7_75t_L. The deck includes `circuits/clock_tree.sp`, `tx_lane.sp`, `rx_lane.sp`, `lane.sp` and `channel/channel3.sp` by path. Give the bench `minutes = 120` or more, because the 80-word run needs about 95 CPU-minutes at tt (see the runs below).
+The bench must list these cells: cml_clock_buffer, clock_line, c2c, c2c_tap_load, clock_chain, mux4, driver_slice, pad, termination, clock_receiver, rccr_quadrature, rx_phase_trim, slicer_clock_buffer, slicer_clock_tap_load, rx_retimer, threshold_dac, strongarm_slicer, BUFx2_ASAP7_75t_L, INVx1_ASAP7_75t_L, DFFHQNx1_ASAP7_75t_L, TIEHIx1_ASAP7_75t_L and TIELOx1_ASAP7_75t_L. The deck includes `circuits/clock_tree.sp`, `tx_lane.sp`, `rx_lane.sp`, `lane.sp` and `channel/channel3.sp` by path. The bench may run for 80 minutes before the sign-off command stops it.
 
 For a run outside the sign-off command, lay out the header with `benches/ngrun`, concatenate the blocks above and the kit cells (with their `PM_` subcircuits, device names changed from M to N and `W=` removed) into one netlist, export the variables and run `bash benches/lane.sh`. `LANE_WORDS` shortens the stimulus for a trial run and `LANE_CODES` names another codes file. Neither is set by the sign-off command.
 
 ### Stimulus
 
-The I and Q clocks are 2 GHz pulses of 0.35 V to 0.55 V per side with 25 ps edges through 50 Ω, Q 125 ps after I. `lane_stimulus` draws PAM4 symbols from PRBS7 (x^7 + x^6 + 1, seed 127), two bits a symbol as a Gray code (levels 0 to 3 are 00, 01, 11, 10), and writes the MSB plane as the Gray MSB and the LSB plane as the XOR of the two Gray bits. Each of the sixteen nibble bits is a PWL source with 20 ps edges through 200 Ω, and the words change every 500 ps from 600 ps on, which is near the rise of ck0 at the mux pins and inside the data window of mux4. The post-tap planes carry each symbol one slot later. The replica mux data pins are tied to 1010 by TIEHIx1 and TIELOx1 cells. The four neighbours of the two channels are PAM4 sources from PRBS15 with seeds 101, 202, 303 and 404, with levels of 0 to VDD behind 50 Ω, a pad at each end and a termination at the far end.
+The I and Q clocks are 2 GHz pulses of 0.35 V to 0.55 V per side with 25 ps edges through 50 Ω, Q 125 ps after I. `lane_stimulus` draws PAM4 symbols from PRBS7 (x^7 + x^6 + 1, seed 127), two bits a symbol as a Gray code (levels 0 to 3 are 00, 01, 11, 10), and writes the MSB plane as the Gray MSB and the LSB plane as the XOR of the two Gray bits. Each of the sixteen nibble bits is a PWL source with 20 ps edges into a kit BUFx2_ASAP7_75t_L cell, and the words change every 500 ps from 600 ps on, which is near the rise of ck0 at the mux pins and inside the data window of mux4. The post-tap planes carry each symbol one slot later. The replica mux data pins are tied to 1010 by TIEHIx1 and TIELOx1 cells. The four neighbours of the two channels are PAM4 sources from PRBS15 with seeds 101, 202, 303 and 404, with levels of 0 to VDD behind 50 Ω, a pad at each end and a termination at the far end.
 
-The run is 80 words (40 ns). The first 8 ns are left for the AC-coupled clock receiver and the slicer references to settle, and every measurement starts there.
+The sign-off run is 32 words (16.1 ns, about 60 symbols compared), and `LANE_WORDS=82` (`make lane-long`) makes the 41 ns run that compares at least 254 symbols. The deck uses Gear integration, a largest step of 5 ps and `.options abstol=1e-11`. The first 8 ns are left for the AC-coupled clock receiver and the slicer references to settle, and every measurement starts there.
 
 ### Figures
 
@@ -94,7 +94,7 @@ All runs are schematic (transistors with estimated wire loads) at tt, through `b
 | `uic`, 200 Ω data sources, codes as in `codes.sh` | 28 words (14.1 ns) | 2022 | not measured by `lane_compare`, see below | eye and energy measured |
 | the same deck to 8.1 ns, with the slicer clock divider started in a consistent state by `.ic` | 28 words, stopped at 8.1 ns | about 1,200 | not measured | `rck0` timing unchanged, which exposed the net clash below |
 
-The 28-word run takes 143 CPU seconds a nanosecond (2.3 CPU seconds a bit), so the 80-word sign-off run needs about 95 CPU-minutes, against the 20 CPU-minutes of the plan. The 80-word run was not made.
+The 28-word run took 143 CPU seconds a nanosecond with a 1 ps step (2.3 CPU seconds a bit). With a largest step of 5 ps, the abstol fix and the kit buffers, a trapezoidal 41 ns run reached 13.2 ns in 20 to 25 CPU-minutes before it stopped (see the design notes), so an 82-word run costs about 80 CPU-minutes, against the 20 CPU-minutes of the plan. No 82-word run has reached its end.
 
 Figures of the 28-word run at tt, measured from 8 ns to 14.1 ns (25 symbols in the eye window, so the eye is optimistic):
 
