@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - Doubled wire loads only at the two slow corners, pulse responses by superposition, faults aimed at short benches, and the flow held near 10 minutes.
      - ``.ci/run`` printing each stage's time, recorded in the README's results.
-     - covered
+     - built (stage times), open (the lane costs about 100 CPU seconds a nanosecond, so the sign-off lane runs 32 words and 254 symbols stay unmet)
    * - R10
      - Moving a whole unit from main to post changed one plane's weight by two units, so the level-mismatch ratio fell to 0.875 to 0.90 before trim, and single-unit codes gave 0.64 dB steps.
      - serious
