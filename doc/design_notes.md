@@ -94,6 +94,8 @@ Edge emphasis was tried in a scratch copy of the buffer, with the line's taps as
 
 **A lane run long enough for 254 symbols does not fit in CI.** The trapezoidal run above reached 13.2 ns in 20 to 25 CPU-minutes, so the 82-word run that compares 254 symbols costs about 80 CPU-minutes a corner, and six of them side by side would take CI past its time. The sign-off lane runs 32 words (about 60 symbols compared), and `make lane-long` runs 82. This is open: the run length row stays unmet until the lane is faster.
 
+**The lane stops early at ff_cold (open).** The 32-word run at ff_cold, with Gear integration, stopped at 3.95 ns with a time step too small at `ip`, the bench's I input into the CML buffer, as a trapezoidal tt run had at 2.48 ns before the `rck0` clash was mended. The cause is not found yet. A run with `.options itl4=100` was started to test the iteration limit, and its result is not recorded here.
+
 ## Kit tables and sizer
 
 | What failed | Cause | Fix |
