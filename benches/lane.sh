@@ -116,7 +116,7 @@ awk -v e="$end" -v s="$stop" 'BEGIN { exit !(e >= s * 0.999) }' || fail "the run
 
 # measure symbols, eye and energy
 "$bin/lane_compare" --table "$dir/retimed.txt" --sent "$dir/sent.txt" --vdd "$SIGNOFF_VDD" \
-  --from $settle > "$dir/compare.out"
+  --from $settle --window 32 > "$dir/compare.out"
 compare_status=$?
 "$bin/lane_eye" --table "$dir/slicer.txt" --column slicer_in --sent "$dir/sent.txt" --from $settle \
   --to "$end" --delay-min 0 --delay-max 3e-9 > "$dir/eye.out"
