@@ -33,6 +33,6 @@ $(BUILD)/.deps: scripts/install_deps.sh
 
 tools test lane: | $(BUILD)/.deps
 
-# the lane long enough for 254 compared symbols, about 80 CPU-minutes a corner
+# the lane long enough for 254 compared symbols, about 50 to 70 CPU-minutes a corner
 lane-long: tools
 	LANE_WORDS=82 signoff sim signoff/gorva.toml lane --corner $(CORNER)

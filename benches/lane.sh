@@ -36,7 +36,7 @@ source "$codes" || fail "cannot read $codes"
 
 # 32 words of 500 ps by default, the first 8 ns left for the clocks and the AC-coupled paths to settle.
 # Sign-off runs 32 words so that a corner fits in CI. LANE_WORDS=82 compares at least 254 symbols
-# and takes about 80 CPU-minutes at tt (make lane-long).
+# and takes about 50 to 70 CPU-minutes a corner (make lane-long).
 # The first word changes at the rise of ck0 at the mux pins, in the middle of the data window.
 words=${LANE_WORDS:-32}
 change=600e-12
