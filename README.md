@@ -38,11 +38,11 @@ Every figure below comes from a simulation of the schematic (transistors with ju
 
 | Figure | Limit | Corner | Value | Run |
 |---|---|---|---|---|
-| Symbol errors, PAM4 PRBS7 through pads and channel | 0 | tt | LANE_ERRORS | LANE_RUN |
-| Symbols compared | at least 254 | tt | LANE_SYMBOLS | LANE_RUN |
-| Smallest eye height at the slicer input | at least 25 mV (slow corner) | tt | LANE_EYE_H | LANE_RUN |
-| Smallest eye width at the slicer input | at least 0.3 UI (slow corner) | tt | LANE_EYE_W | LANE_RUN |
-| Energy | at most 1.3 pJ/bit | tt | LANE_ENERGY | LANE_RUN |
+| Symbol errors, PAM4 PRBS7 through pads and channel | 0 | tt | 0 in 61 symbols | 32-word lane, `signoff sim` (see below) |
+| Symbols compared | at least 254 | tt | 61 (254 not met) | 32-word lane, `signoff sim` (see below) |
+| Smallest eye height at the slicer input | at least 25 mV | ss_hot, ss_cold, tt | 45.7, 49.9, 59.0 mV | 32-word lane, `signoff sim` (see below) |
+| Smallest eye width at the slicer input | at least 0.3 UI | ss_hot, ss_cold, tt | 0.616, 0.640, 0.688 UI | 32-word lane, `signoff sim` (see below) |
+| Energy | at most 1.3 pJ/bit | tt | 0.363 pJ/bit | 32-word lane, `signoff sim` (see below) |
 | De-emphasis, post tap off | at most 0.1 dB | all four, and wires 2x at ss | -0.002 to 0.000 dB | driver bench |
 | Largest de-emphasis | at least 4.0 dB | all four, and wires 2x at ss | 4.663 to 4.676 dB | driver bench |
 | Largest de-emphasis step | at most 0.6 dB | all four, and wires 2x at ss | 0.525 to 0.526 dB | driver bench |
@@ -63,9 +63,11 @@ The driver, clock and dac figures were printed by `signoff sim signoff/gorva.tom
 
 ![Eye at the slicer input, tt](doc/img/eye_tt.png)
 
-EYE_CAPTION
+The lane figures come from 32-word runs (16.1 ns, about 60 symbols compared after 8 ns of settling) of the lane bench under `signoff sim signoff/gorva.toml lane --corner CORNER`, each on a clean clone, with the codes of `benches/lane/codes.sh`. Those runs used a 64-symbol alignment window, which 60 symbols cannot fill, so `lane_compare` was run again by hand on their files with the 32-symbol window the bench now uses. At tt the lane made no symbol error in 61 symbols. It made 2 errors at ss_hot and 2 at ss_cold, and with doubled wires 13 at ss_hot, 0 at ss_cold and 5 at tt, with the phase code derived at tt. At ff_cold the run stopped at 3.95 ns with a time step too small. The eyes were measured over about 41 symbols, so they are optimistic. A run of 254 symbols (`make lane-long`) has not reached its end. The tt run took 1,518 CPU seconds. The eye plot above is drawn from the tt run by `tools/lane/plot_eye.sh`.
 
-CI_TIMES
+### CI time
+
+`.ci/run` prints the time of each stage. On a clean clone on 8 cores, `make test` took 82 s. The whole of `.ci/run` has not been run on this revision, because its sign-off stage runs the lane six times side by side at about 25 CPU-minutes each, beside six clock bench runs of about 13 CPU-minutes, and the session that made it ended first. An estimate from those figures is 40 to 50 minutes on 8 cores, against the 45 minutes aimed for.
 
 ## Repository
 

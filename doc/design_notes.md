@@ -94,7 +94,9 @@ Edge emphasis was tried in a scratch copy of the buffer, with the line's taps as
 
 **A lane run long enough for 254 symbols does not fit in CI.** The trapezoidal run above reached 13.2 ns in 20 to 25 CPU-minutes, so the 82-word run that compares 254 symbols costs about 80 CPU-minutes a corner, and six of them side by side would take CI past its time. The sign-off lane runs 32 words (about 60 symbols compared), and `make lane-long` runs 82. This is open: the run length row stays unmet until the lane is faster.
 
-**The lane stops early at ff_cold (open).** The 32-word run at ff_cold, with Gear integration, stopped at 3.95 ns with a time step too small at `ip`, the bench's I input into the CML buffer, as a trapezoidal tt run had at 2.48 ns before the `rck0` clash was mended. The cause is not found yet. A run with `.options itl4=100` was started to test the iteration limit, and its result is not recorded here.
+**The lane stops early at ff_cold (open).** The 32-word run at ff_cold, with Gear integration, stopped at 3.95 ns with a time step too small at `ip`, the bench's I input into the CML buffer, as a trapezoidal tt run had at 2.48 ns before the `rck0` clash was mended. The cause is not found yet. A run with `.options itl4=100` stopped at the same time point, and with doubled wires at 1.64 ns at `xlane.xfwd_quad.q2`, so the iteration limit is not the cause.
+
+**Symbol errors with an open eye (open).** The 32-word runs kept the eye open at every corner that finished (45.7 mV at ss_hot, 49.9 mV at ss_cold, 59.0 mV at tt), yet made 2 symbol errors at ss_hot and at ss_cold, 13 at ss_hot with doubled wires and 5 at tt with doubled wires, where tt with normal wires made none. The errors follow the receive timing rather than the voltage margin: the phase code 23 was derived at tt, and the plan's sampling phase needs codes near 27 at ss_hot and 0 at ss_cold. The trained phase code, which the logic and the model will set, is the intended fix.
 
 ## Kit tables and sizer
 
