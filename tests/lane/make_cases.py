@@ -174,12 +174,31 @@ def stimulus_cases():
                first=300e-12 - 4 * 125e-12)
 
 
+def alternation_cases():
+    # consecutive periods of one edge alternate 250 - a and 250 + a ps, so that edge's figure is a
+    def clock(rise_alternation, fall_alternation):
+        points = [(0.0, 0.0)]
+        rise, fall = 100e-12, 225e-12
+        for cycle in range(16):
+            sign = 1 if cycle % 2 else -1
+            points += [(rise - 10e-12, 0.0), (rise + 10e-12, 0.7), (fall - 10e-12, 0.7),
+                       (fall + 10e-12, 0.0)]
+            rise += 250e-12 + sign * rise_alternation
+            fall += 250e-12 + sign * fall_alternation
+        return points
+
+    rows = merge([clock(10e-12, 4e-12), clock(3e-12, 8e-12)])
+    write_table(os.path.join(CASES, "lane_alternation.txt"), ["time", "rise_worse", "fall_worse"],
+                rows)
+
+
 def main():
     os.makedirs(CASES, exist_ok=True)
     eye_cases()
     compare_cases()
     energy_cases()
     stimulus_cases()
+    alternation_cases()
     return 0
 
 

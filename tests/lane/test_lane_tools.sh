@@ -162,5 +162,32 @@ report "eye plot: a PNG under 150 kB" $?
 expect_fail "eye plot fails on a missing column" $bin/lane_eye_plot --table $cases/lane_eye_a.txt \
   --column none --sent $cases/lane_eye_sent.txt --from 0 --to 6.9e-9 --delay 265e-12 --title x --out "$scratch/x.png"
 
+# alternation: rising edges worse (10 ps against 4), then falling edges worse (8 ps against 3)
+alt_args="--table $cases/lane_alternation.txt --vdd 0.7 --from 0 --name alt"
+$bin/lane_alternation $alt_args --column rise_worse > "$scratch/alt_a"
+report "alternation runs" $?
+near "$(figure alt "$scratch/alt_a")" 10 0.05 && near "$(figure alt_rise "$scratch/alt_a")" 10 0.05 &&
+  near "$(figure alt_fall "$scratch/alt_a")" 4 0.05
+report "alternation: rising edges 10 ps, falling 4 ps, worst 10 ps" $?
+$bin/lane_alternation $alt_args --column fall_worse > "$scratch/alt_b"
+near "$(figure alt "$scratch/alt_b")" 8 0.05 && near "$(figure alt_rise "$scratch/alt_b")" 3 0.05
+report "alternation: falling edges worse, worst 8 ps" $?
+expect_fail "alternation fails on a missing column" $bin/lane_alternation $alt_args --column none
+expect_fail "alternation fails with fewer than three edges" $bin/lane_alternation $alt_args \
+  --column rise_worse --to 0.5e-9
+expect_fail "alternation fails on a garbled table" $bin/lane_alternation --table $cases/channel_garbled_ac.txt \
+  --column rise_worse --vdd 0.7 --from 0
+
+# agreement: 10 % when the model reads 44 mV against 40, 9.09 % the other way round
+$bin/lane_agreement --model 44 --transistor 40 > "$scratch/agree_a"
+near "$(figure model_error_pct "$scratch/agree_a")" 10 0.01
+report "agreement: 44 mV against 40 mV is 10 %" $?
+$bin/lane_agreement --model 40 --transistor 44 > "$scratch/agree_b"
+near "$(figure model_error_pct "$scratch/agree_b")" 9.09 0.01
+report "agreement: 40 mV against 44 mV is 9.09 %, the transistor eye is the reference" $?
+expect_fail "agreement fails on a closed transistor eye" $bin/lane_agreement --model 10 --transistor 0
+expect_fail "agreement fails on a garbled figure" $bin/lane_agreement --model ten --transistor 40
+expect_fail "agreement fails without the model figure" $bin/lane_agreement --transistor 40
+
 echo "$passed passed, $failed failed"
 [ "$failed" = 0 ]
