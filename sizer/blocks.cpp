@@ -665,55 +665,31 @@ void size_slicer_clock_tap_load(Sizing& s)
                       "same as slicer_clock_buffer " + std::string(name));
 }
 
-// Threshold DAC, three outputs on one string, each a coarse pair of trees and a fine tree
+// Threshold DAC, three 9-bit R-2R ladders, each arm driven by an inverter switch behind a predriver
 void size_threshold_dac(Sizing& s)
 {
     const std::string block = "threshold_dac";
     s.report.note("");
     s.report.note(block);
 
-    int coarse = static_cast<int>(s.in(block, "coarse_switch_fins"));
-    int fine = static_cast<int>(s.in(block, "fine_switch_fins"));
-    int nmos_top = static_cast<int>(s.in(block, "nmos_top_code"));
-    int pmos_bottom = static_cast<int>(s.in(block, "pmos_bottom_code"));
-    s.report.note("coarse switches NMOS up to code " + std::to_string(nmos_top) + ", PMOS from code "
-                  + std::to_string(pmos_bottom) + ", pass gates between");
+    double arm = 2 * s.in(block, "r_ohm");
+    double target = s.in(block, "switch_ohm");
+    int predriver = static_cast<int>(s.in(block, "predriver_fins"));
+    double r_n = s.kit.ron_ohm("nmos_lvt"), r_p = s.kit.ron_ohm("pmos_lvt");
+    s.report.note("arm 2R = " + with(arm, "ohm") + ", switch " + with(target, "ohm") + " = "
+                  + number(100 * target / arm) + " % of the arm");
 
-    // name every switch of one tree by level and index, the switch type set by the codes it passes
-    auto tree = [&](const std::string& output, const std::string& prefix, int levels, int first_code, int span,
-                    bool gates_only, int fins, const std::string& reason) {
-        std::vector<std::pair<int, int>> codes;
-        for (int leaf = 0; leaf < (1 << levels); ++leaf)
-            codes.emplace_back(first_code + span * leaf, first_code + span * leaf);
-        for (int level = 1; level <= levels; ++level) {
-            std::vector<std::pair<int, int>> next;
-            for (size_t index = 0; index < codes.size(); ++index) {
-                std::string name = output + ".X" + prefix + std::to_string(level) + "_" + std::to_string(index);
-                auto [low, high] = codes[index];
-                bool nmos = !gates_only && high <= nmos_top;
-                bool pmos = !gates_only && low >= pmos_bottom;
-                if (nmos || pmos) {
-                    s.report.rule(block, name + ".N1", fins, std::string(nmos ? "NMOS" : "PMOS") + " switch, " + reason);
-                } else {
-                    s.report.rule(block, name + ".N1", fins, "pass gate NMOS, " + reason);
-                    s.report.rule(block, name + ".N2", fins, "pass gate PMOS, " + reason);
-                }
-                if (index % 2)
-                    next.emplace_back(codes[index - 1].first, high);
-            }
-            codes = next;
+    // size every bit of every output alike, so each arm carries the same switch share
+    for (int output = 0; output < 3; ++output)
+        for (int bit = 0; bit < 9; ++bit) {
+            std::string name = "Xout" + std::to_string(output) + ".Xbit" + std::to_string(bit) + ".";
+            s.report.rule(block, name + "Npn", predriver, "sets the switch gates soon after a start from zero");
+            s.report.same(block, name + "Npp", name + "Npn", "equal fins");
+            s.report.device(block, name + "Nsn", round_nearest(r_n / target),
+                            "R_on,fin / R_switch = " + with(r_n, "ohm") + " / " + with(target, "ohm"));
+            s.report.device(block, name + "Nsp", round_nearest(r_p / target),
+                            "R_on,fin / R_switch = " + with(r_p, "ohm") + " / " + with(target, "ohm"));
         }
-    };
-
-    for (int output = 0; output < 3; ++output) {
-        std::string name = "Xout" + std::to_string(output);
-        for (int bit = 0; bit < 9; ++bit)
-            s.minimum(block, {name + ".Xinv" + std::to_string(bit) + ".N1", name + ".Xinv" + std::to_string(bit) + ".N2"},
-                      "static code bit");
-        tree(name, "lo", 5, 0, 16, false, coarse, "coarse tree, five in series against the 1.6 MOhm sub-string");
-        tree(name, "hi", 5, 16, 16, false, coarse, "coarse tree, five in series against the 1.6 MOhm sub-string");
-        tree(name, "f", 4, 0, 1, true, fine, "fine tree, carries no DC current");
-    }
 }
 
 // StrongARM slicer with a PMOS pair and a current-steering offset trim

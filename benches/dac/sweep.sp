@@ -35,75 +35,27 @@ V2_6 c2_6 0 {b2_6*vdd}
 V2_7 c2_7 0 {b2_7*vdd}
 V2_8 c2_8 0 {b2_8*vdd}
 
-* start every operating point from the right complement levels, without which each point needs gmin stepping
-.nodeset v(xdac.xout0.c0b)={vdd*(1-b0_0)} v(xdac.xout0.c1b)={vdd*(1-b0_1)} v(xdac.xout0.c2b)={vdd*(1-b0_2)} v(xdac.xout0.c3b)={vdd*(1-b0_3)} v(xdac.xout0.c4b)={vdd*(1-b0_4)} v(xdac.xout0.c5b)={vdd*(1-b0_5)} v(xdac.xout0.c6b)={vdd*(1-b0_6)} v(xdac.xout0.c7b)={vdd*(1-b0_7)} v(xdac.xout0.c8b)={vdd*(1-b0_8)} v(xdac.xout1.c0b)={vdd*(1-b1_0)} v(xdac.xout1.c1b)={vdd*(1-b1_1)} v(xdac.xout1.c2b)={vdd*(1-b1_2)} v(xdac.xout1.c3b)={vdd*(1-b1_3)} v(xdac.xout1.c4b)={vdd*(1-b1_4)} v(xdac.xout1.c5b)={vdd*(1-b1_5)} v(xdac.xout1.c6b)={vdd*(1-b1_6)} v(xdac.xout1.c7b)={vdd*(1-b1_7)} v(xdac.xout1.c8b)={vdd*(1-b1_8)} v(xdac.xout2.c0b)={vdd*(1-b2_0)} v(xdac.xout2.c1b)={vdd*(1-b2_1)} v(xdac.xout2.c2b)={vdd*(1-b2_2)} v(xdac.xout2.c3b)={vdd*(1-b2_3)} v(xdac.xout2.c4b)={vdd*(1-b2_4)} v(xdac.xout2.c5b)={vdd*(1-b2_5)} v(xdac.xout2.c6b)={vdd*(1-b2_6)} v(xdac.xout2.c7b)={vdd*(1-b2_7)} v(xdac.xout2.c8b)={vdd*(1-b2_8)}
+* Every operating point starts from the switch levels of its code. From a cold start the kit's
+* devices need dynamic gmin stepping at every point, and so does a .dc sweep over the code.
+.nodeset v(xdac.xout0.xbit0.cb)={vdd*(1-b0_0)} v(xdac.xout0.arm0)={vdd*b0_0} v(xdac.xout0.xbit1.cb)={vdd*(1-b0_1)} v(xdac.xout0.arm1)={vdd*b0_1} v(xdac.xout0.xbit2.cb)={vdd*(1-b0_2)} v(xdac.xout0.arm2)={vdd*b0_2} v(xdac.xout0.xbit3.cb)={vdd*(1-b0_3)} v(xdac.xout0.arm3)={vdd*b0_3} v(xdac.xout0.xbit4.cb)={vdd*(1-b0_4)} v(xdac.xout0.arm4)={vdd*b0_4} v(xdac.xout0.xbit5.cb)={vdd*(1-b0_5)} v(xdac.xout0.arm5)={vdd*b0_5} v(xdac.xout0.xbit6.cb)={vdd*(1-b0_6)} v(xdac.xout0.arm6)={vdd*b0_6} v(xdac.xout0.xbit7.cb)={vdd*(1-b0_7)} v(xdac.xout0.arm7)={vdd*b0_7} v(xdac.xout0.xbit8.cb)={vdd*(1-b0_8)} v(xdac.xout0.arm8)={vdd*b0_8}
+.nodeset v(xdac.xout1.xbit0.cb)={vdd*(1-b1_0)} v(xdac.xout1.arm0)={vdd*b1_0} v(xdac.xout1.xbit1.cb)={vdd*(1-b1_1)} v(xdac.xout1.arm1)={vdd*b1_1} v(xdac.xout1.xbit2.cb)={vdd*(1-b1_2)} v(xdac.xout1.arm2)={vdd*b1_2} v(xdac.xout1.xbit3.cb)={vdd*(1-b1_3)} v(xdac.xout1.arm3)={vdd*b1_3} v(xdac.xout1.xbit4.cb)={vdd*(1-b1_4)} v(xdac.xout1.arm4)={vdd*b1_4} v(xdac.xout1.xbit5.cb)={vdd*(1-b1_5)} v(xdac.xout1.arm5)={vdd*b1_5} v(xdac.xout1.xbit6.cb)={vdd*(1-b1_6)} v(xdac.xout1.arm6)={vdd*b1_6} v(xdac.xout1.xbit7.cb)={vdd*(1-b1_7)} v(xdac.xout1.arm7)={vdd*b1_7} v(xdac.xout1.xbit8.cb)={vdd*(1-b1_8)} v(xdac.xout1.arm8)={vdd*b1_8}
+.nodeset v(xdac.xout2.xbit0.cb)={vdd*(1-b2_0)} v(xdac.xout2.arm0)={vdd*b2_0} v(xdac.xout2.xbit1.cb)={vdd*(1-b2_1)} v(xdac.xout2.arm1)={vdd*b2_1} v(xdac.xout2.xbit2.cb)={vdd*(1-b2_2)} v(xdac.xout2.arm2)={vdd*b2_2} v(xdac.xout2.xbit3.cb)={vdd*(1-b2_3)} v(xdac.xout2.arm3)={vdd*b2_3} v(xdac.xout2.xbit4.cb)={vdd*(1-b2_4)} v(xdac.xout2.arm4)={vdd*b2_4} v(xdac.xout2.xbit5.cb)={vdd*(1-b2_5)} v(xdac.xout2.arm5)={vdd*b2_5} v(xdac.xout2.xbit6.cb)={vdd*(1-b2_6)} v(xdac.xout2.arm6)={vdd*b2_6} v(xdac.xout2.xbit7.cb)={vdd*(1-b2_7)} v(xdac.xout2.arm7)={vdd*b2_7} v(xdac.xout2.xbit8.cb)={vdd*(1-b2_8)} v(xdac.xout2.arm8)={vdd*b2_8}
 
 Xdac c0_0 c0_1 c0_2 c0_3 c0_4 c0_5 c0_6 c0_7 c0_8 c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c1_6 c1_7 c1_8 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 c2_6 c2_7 c2_8 th0 th1 th2 vdd 0 threshold_dac
 
 .control
 set appendwrite
-let last = 511
 let c = 0
-while c <= last
+while c < 512
 
-  * output k takes code c + 171 k, so the outputs sit on different segments
-  let code = c + 0 - 512*floor((c + 0)/512)
-  let bit = floor(code/1) - 2*floor(code/2)
-  alterparam b0_0=$&bit
-  let bit = floor(code/2) - 2*floor(code/4)
-  alterparam b0_1=$&bit
-  let bit = floor(code/4) - 2*floor(code/8)
-  alterparam b0_2=$&bit
-  let bit = floor(code/8) - 2*floor(code/16)
-  alterparam b0_3=$&bit
-  let bit = floor(code/16) - 2*floor(code/32)
-  alterparam b0_4=$&bit
-  let bit = floor(code/32) - 2*floor(code/64)
-  alterparam b0_5=$&bit
-  let bit = floor(code/64) - 2*floor(code/128)
-  alterparam b0_6=$&bit
-  let bit = floor(code/128) - 2*floor(code/256)
-  alterparam b0_7=$&bit
-  let bit = floor(code/256) - 2*floor(code/512)
-  alterparam b0_8=$&bit
-  let code = c + 171 - 512*floor((c + 171)/512)
-  let bit = floor(code/1) - 2*floor(code/2)
-  alterparam b1_0=$&bit
-  let bit = floor(code/2) - 2*floor(code/4)
-  alterparam b1_1=$&bit
-  let bit = floor(code/4) - 2*floor(code/8)
-  alterparam b1_2=$&bit
-  let bit = floor(code/8) - 2*floor(code/16)
-  alterparam b1_3=$&bit
-  let bit = floor(code/16) - 2*floor(code/32)
-  alterparam b1_4=$&bit
-  let bit = floor(code/32) - 2*floor(code/64)
-  alterparam b1_5=$&bit
-  let bit = floor(code/64) - 2*floor(code/128)
-  alterparam b1_6=$&bit
-  let bit = floor(code/128) - 2*floor(code/256)
-  alterparam b1_7=$&bit
-  let bit = floor(code/256) - 2*floor(code/512)
-  alterparam b1_8=$&bit
-  let code = c + 342 - 512*floor((c + 342)/512)
-  let bit = floor(code/1) - 2*floor(code/2)
-  alterparam b2_0=$&bit
-  let bit = floor(code/2) - 2*floor(code/4)
-  alterparam b2_1=$&bit
-  let bit = floor(code/4) - 2*floor(code/8)
-  alterparam b2_2=$&bit
-  let bit = floor(code/8) - 2*floor(code/16)
-  alterparam b2_3=$&bit
-  let bit = floor(code/16) - 2*floor(code/32)
-  alterparam b2_4=$&bit
-  let bit = floor(code/32) - 2*floor(code/64)
-  alterparam b2_5=$&bit
-  let bit = floor(code/64) - 2*floor(code/128)
-  alterparam b2_6=$&bit
-  let bit = floor(code/128) - 2*floor(code/256)
-  alterparam b2_7=$&bit
-  let bit = floor(code/256) - 2*floor(code/512)
-  alterparam b2_8=$&bit
+  * set output k to code c + 171 k, so the outputs pass their carries at different points
+  foreach out 0 1 2
+    let code = c + 171*$out - 512*floor((c + 171*$out)/512)
+    foreach bit 0 1 2 3 4 5 6 7 8
+      let value = floor(code/2^$bit) - 2*floor(code/2^($bit + 1))
+      alterparam b{$out}_{$bit}=$&value
+    end
+  end
 
   * solve, keep the three outputs and drop the plot so memory stays flat
   reset
