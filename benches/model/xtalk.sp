@@ -1,0 +1,38 @@
+* Model tables, one full-swing pulse on neighbour a seen at the victim
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/circuits/tx_lane.sp
+.include @ROOT@/channel/channel3.sp
+.include @STIMULUS@
+
+Vdd vdd 0 {vdd}
+
+* channel, victim in the middle
+Xchannel na_pin na_far tx_pin rx_pin nb_near nb_far 0 channel3
+
+* far pads and terminations of the victim and of neighbour a
+Xrx_pad slicer_in rx_pin 0 pad
+Xrx_term slicer_in 0 termination
+Cslicers slicer_in 0 {6*2.56f*cap_scale}
+Xna_far_pad na_far_core na_far 0 pad
+Xna_term na_far_core 0 termination
+
+* quiet neighbour b, 50 ohm and a pad at both ends
+Rnb_source nb_core 0 50
+Xnb_near_pad nb_core nb_near 0 pad
+Xnb_far_pad nb_far_core nb_far 0 pad
+Xnb_term nb_far_core 0 termination
+
+* The kit buffers hold their outputs only with many tiny steps at the default abstol.
+.options abstol=1e-11
+.tran 1p @STOP@ 0 @TMAX@
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata @OUT@ v(@PROBE@) v(slicer_in)
+quit
+.endc
+.end

@@ -1,0 +1,453 @@
+#!/bin/bash
+# Model tables at one corner
+# usage: bash benches/model_tables.sh DIR
+set -uo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+source "$root/benches/common.sh"
+decks=$root/benches/model
+build=${BUILD:-build}
+[[ $build == /* ]] || build=$root/$build
+tool=$build/bin/model_tables
+
+fail() {
+    echo "model_tables: $*" >&2
+    exit 1
+}
+
+# check the corner settings
+[ $# -eq 1 ] || fail "usage: bash benches/model_tables.sh DIR"
+dir=$1
+for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD; do
+    [ -n "${!name:-}" ] || fail "$name is not set"
+done
+for file in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$root/circuits/tx_lane.sp" "$root/channel/channel3.sp"; do
+    [ -r "$file" ] || fail "cannot read $file"
+done
+[ -x "$tool" ] || fail "$tool is not built (make tools)"
+for cell in driver_slice pad termination threshold_dac strongarm_slicer BUFx2_ASAP7_75t_L; do
+    if ! grep -q -i "^\.subckt $cell " "$SIGNOFF_NETLIST"; then
+        fail "$cell is not in $SIGNOFF_NETLIST"
+    fi
+done
+mkdir -p "$dir" || fail "cannot make $dir"
+dir=$(cd "$dir" && pwd)
+header=$(cd "$(dirname "$SIGNOFF_HEADER")" && pwd)/$(basename "$SIGNOFF_HEADER")
+netlist=$(cd "$(dirname "$SIGNOFF_NETLIST")" && pwd)/$(basename "$SIGNOFF_NETLIST")
+corner=$SIGNOFF_CORNER
+vdd=$SIGNOFF_VDD
+write_spiceinit "$dir"
+echo "model_tables: corner $corner, vdd $vdd V, in $dir"
+
+# MODEL_TABLES_ONLY names a subset of the tables while you work on one of them
+tables=${MODEL_TABLES_ONLY:-pulse levels dac slicer rx_delay jitter}
+wanted() { [[ " $tables " == *" $1 "* ]]; }
+
+ticks=$(getconf CLK_TCK)
+children_cpu() { awk '{ print $16 + $17 }' /proc/$$/stat; }
+start_cpu=$(children_cpu)
+
+# fill in a deck template
+fill() {
+    local template=$1
+    shift
+    sed -e "s|@HEADER@|$header|" -e "s|@NETLIST@|$netlist|" -e "s|@ROOT@|$root|g" -e "s|@VDD@|$vdd|g" "$@" \
+        "$template"
+}
+
+# run one deck and stop on any simulator error
+run_deck() {
+    local name=$1 before after
+    before=$(children_cpu)
+    if ! (cd "$dir" && ngspice -b "$name.sp" > "$name.log" 2>&1); then
+        tail -10 "$dir/$name.log" >&2
+        fail "ngspice failed on $name"
+    fi
+    if grep -q -i -E "^error|fatal|aborted|timestep too small|could not find|singular" "$dir/$name.log"; then
+        grep -i -E "^error|fatal|aborted|timestep too small|could not find|singular" "$dir/$name.log" | head -5 >&2
+        fail "errors in $name.log"
+    fi
+    after=$(children_cpu)
+    echo "model_tables: $name done in $(awk -v a="$before" -v b="$after" -v t="$ticks" 'BEGIN { printf "%.1f", (b - a) / t }') CPU seconds"
+}
+
+# Use the driver merged by code where the file has it, since it is the same circuit with far fewer devices.
+driver_cell=tx_driver
+grep -q "^\.subckt tx_driver_merged " "$root/circuits/tx_lane.sp" && driver_cell=tx_driver_merged
+driver_ports=$(awk -v cell="$driver_cell" '
+    $1 == ".subckt" && $2 == cell { on = 1; for (i = 3; i <= NF; i++) if ($i !~ /=/) print $i; next }
+    on && /^\+/ { for (i = 2; i <= NF; i++) if ($i !~ /=/) print $i; next }
+    on { exit }' "$root/circuits/tx_lane.sp")
+[ -n "$driver_ports" ] || fail "no $driver_cell subcircuit in circuits/tx_lane.sp"
+trimmed=0
+for port in $driver_ports; do
+    case $port in
+        post0[1-9] | post1[0-2] | msb | msb_post | lsb | lsb_post | pin | vdd | vss) ;;
+        wtrim[0-3] | ptrim[0-3]) trimmed=1 ;;
+        *) fail "$driver_cell has a port '$port' that this script cannot drive" ;;
+    esac
+done
+echo "model_tables: driver $driver_cell, level trim $([ $trimmed = 1 ] && echo present || echo absent)"
+
+# Write a driver instance with static sources on its code ports. The trim fields follow the
+# parameters weight_code and pull_code.
+driver_instance() {
+    local instance=$1 prefix=$2 pin=$3 post_code=$4 port net value bit
+    local line="X$instance"
+    for port in $driver_ports; do
+        case $port in
+            vdd) net=vdd ;;
+            vss) net=0 ;;
+            pin) net=$pin ;;
+            *) net=$prefix$port ;;
+        esac
+        line="$line $net"
+        case $port in
+            post0[1-9] | post1[0-2])
+                value=0
+                [ "$((10#${port#post}))" -le "$post_code" ] && value={vdd}
+                echo "V$prefix$port $prefix$port 0 $value"
+                ;;
+            wtrim[0-3] | ptrim[0-3])
+                bit=${port: -1}
+                [[ $port == w* ]] && value=weight_code || value=pull_code
+                echo "V$prefix$port $prefix$port 0 {vdd*(floor($value/$((1 << bit))) - 2*floor($value/$((2 << bit))))}"
+                ;;
+        esac
+    done
+    [ $driver_cell = tx_driver_merged ] && line="$line $driver_cell post=$post_code" || line="$line $driver_cell"
+    echo "$line"
+}
+
+# Drive one plane input. A pulse comes from five BUFx2 in parallel (30 output fins, near the
+# 32-fin output inverter of mux4), and a static plane is held through 200 ohm.
+plane() {
+    local net=$1 mode=$2 back i
+    case $mode in
+        low) printf "V%s_source %s_source 0 0\nR%s %s_source %s 200\n" "$net" "$net" "$net" "$net" "$net" ;;
+        pulse | notch)
+            if [ "$mode" = notch ]; then
+                back=$notch_back
+                echo "V${net}_source ${net}_source 0 PWL(0 {vdd} 40p {vdd} 60p 0 ${back}p 0 $((back + 20))p {vdd})"
+            else
+                [[ $net == *lsb ]] && back=$lsb_back || back=$msb_back
+                echo "V${net}_source ${net}_source 0 PWL(0 0 40p 0 60p {vdd} ${back}p {vdd} $((back + 20))p 0)"
+            fi
+            for i in 1 2 3 4 5; do
+                echo "Xbuf_${net}_$i 0 vdd ${net}_source $net BUFx2_ASAP7_75t_L"
+            done
+            ;;
+    esac
+}
+
+# Sources rise at 40 ps with 20 ps edges. The bank rises and falls at different speeds, so a
+# short run first measures each input's width from 125 ps source pulses, and the later edge of
+# every source is then moved to make the pulse at the driver input one UI wide.
+msb_back=165
+lsb_back=165
+notch_back=165
+span=2.0e-9
+stop=2.15n
+tmax=${MODEL_TABLES_TMAX:-2p}
+
+# write the stimulus of one victim run
+victim_stimulus() {
+    local msb=$1 lsb=$2 msb_post=$3 lsb_post=$4 post_code=$5
+    echo "* $6"
+    echo ".param weight_code=8 pull_code=8"
+    driver_instance driver "" tx_pin "$post_code"
+    plane msb "$msb"
+    plane lsb "$lsb"
+    plane msb_post "$msb_post"
+    plane lsb_post "$lsb_post"
+}
+
+# run one pulse
+pulse_run() {
+    local name=$1 deck=$2 probe=$3
+    rm -f "$dir/run_$name.txt"
+    fill "$decks/$deck.sp" -e "s|@STIMULUS@|stimulus_$name.spice|" -e "s|@STOP@|$stop|" -e "s|@TMAX@|$tmax|" \
+        -e "s|@OUT@|run_$name.txt|" -e "s|@PROBE@|$probe|" > "$dir/pulse_$name.sp"
+    run_deck "pulse_$name"
+    [ -s "$dir/run_$name.txt" ] || fail "pulse_$name wrote no waveform"
+}
+
+if wanted pulse; then
+    echo "model_tables: pulses, largest step $tmax, resampled every 1 ps"
+    victim_stimulus pulse pulse notch notch 1 "input widths" > "$dir/stimulus_widths.spice"
+    fill "$decks/widths.sp" -e "s|@STIMULUS@|stimulus_widths.spice|" > "$dir/widths.sp"
+    run_deck widths
+    for name in msb lsb notch; do
+        width=$(awk -v n="width_$name" '$1 == n && $2 == "=" { print $3; exit }' "$dir/widths.log")
+        [[ $width =~ ^[0-9.]+([eE][-+]?[0-9]+)?$ ]] || fail "no width_$name in widths.log"
+        back=$(awk -v w="$width" 'BEGIN { printf "%.0f", 165 + 125 - w * 1e12 }')
+        awk -v b="$back" 'BEGIN { exit !(b > 140 && b < 190) }' || fail "width_$name of $width s is far from one UI"
+        printf -v "${name}_back" "%s" "$back"
+        echo "model_tables: $name input $(awk -v w="$width" 'BEGIN { printf "%.1f", w * 1e12 }') ps wide from a 125 ps source, source edge moved to ${back} ps"
+    done
+
+    victim_stimulus pulse low low low 0 "MSB plane pulse" > "$dir/stimulus_msb.spice"
+    pulse_run msb pulse msb
+    victim_stimulus low pulse low low 0 "LSB plane pulse" > "$dir/stimulus_lsb.spice"
+    pulse_run lsb pulse lsb
+    victim_stimulus pulse pulse low low 0 "both planes at once, for the superposition check" > "$dir/stimulus_both.spice"
+    pulse_run both pulse msb
+
+    # The post slice drives the inverse of its post planes, so they are held high and dropped for one UI.
+    victim_stimulus low low notch notch 1 "post slice 1, both legs high for one UI" > "$dir/stimulus_post.spice"
+    pulse_run post pulse msb_post
+
+    # the neighbour's own driver goes from level 0 to level 3, the victim holds level 0
+    {
+        echo "* neighbour a full swing, victim at level 0"
+        echo ".param weight_code=8 pull_code=8"
+        driver_instance driver "" tx_pin 0
+        plane msb low
+        plane lsb low
+        plane msb_post low
+        plane lsb_post low
+        driver_instance neighbour na_ na_pin 0
+        plane na_msb pulse
+        plane na_lsb pulse
+        plane na_msb_post low
+        plane na_lsb_post low
+    } > "$dir/stimulus_xtalk.spice"
+    pulse_run xtalk xtalk na_msb
+
+    "$tool" pulse --vdd "$vdd" --ui 125e-12 --step 1e-12 --span $span --msb "$dir/run_msb.txt" --lsb "$dir/run_lsb.txt" \
+        --post "$dir/run_post.txt" --xtalk "$dir/run_xtalk.txt" --both "$dir/run_both.txt" --out "$dir/pulse.txt" \
+        --note "pulse.txt, generated by benches/model_tables.sh at $corner (vdd $vdd V), do not edit" \
+        --note "$driver_cell of circuits/tx_lane.sp with its pad, channel3, far pad, 50 ohm and 15.4 fF for six slicer inputs" \
+        --note "Plane inputs come from five BUFx2_ASAP7_75t_L in parallel, post code 0 except post slice 1 in post, both trim fields at 8." \
+        --note "Every source rises at 40 ps with a 20 ps edge, and its later edge is placed for one UI at the driver input." \
+        --note "Time 0 is the MSB input crossing vdd/2 in the msb run, and every column is read from that time." \
+        --note "Each column is its run minus that run's operating point with every input static." \
+        --note "Transient with a largest step of $tmax, resampled linearly every 1 ps." \
+        --note "xtalk: neighbour a's own $driver_cell from level 0 to level 3, the victim's at level 0." \
+        > "$dir/pulse.out" || { cat "$dir/pulse.out" >&2; fail "pulse table failed"; }
+    cat "$dir/pulse.out"
+fi
+
+# static levels at every code of one trim field with the other at 8
+if wanted levels; then
+    if [ $trimmed = 1 ]; then
+        weights="$(seq -s ' ' 0 15) $(printf '8 %.0s' $(seq 1 15))"
+        pulls="$(printf '8 %.0s' $(seq 1 16))$(seq -s ' ' 0 7) $(seq -s ' ' 9 15)"
+        level_note="Every code of one trim field with the other at 8."
+    else
+        weights=8
+        pulls=8
+        level_note="$driver_cell has no level trim yet, so only the row with both fields at 8 is given."
+    fi
+
+    # One window for each level of each row, trim bits and planes from PWL sources. Odd rows run
+    # from level 3 down, so no step is larger than one level, because a step settles with about 45 ps.
+    window=300
+    {
+        echo "* static levels"
+        echo ".param weight_code=8 pull_code=8"
+        driver_instance driver "" tx_pin 0 | grep -v -E "^V(wtrim|ptrim)"
+        echo "Vmsb_post msb_post 0 0"
+        echo "Vlsb_post lsb_post 0 0"
+        awk -v weights="$weights" -v pulls="$pulls" -v window=$window -v vdd="$vdd" -v trimmed=$trimmed '
+            function bit(code, k) { return int(code / 2 ^ k) % 2 }
+            function source(name, values, count,    i, text, start) {
+                text = "V" name " " name " 0 PWL(0 " values[0] * vdd
+                for (i = 1; i < count; i++) {
+                    start = i * window
+                    text = text sprintf(" %dp %g %dp %g", start, values[i - 1] * vdd, start + 10, values[i] * vdd)
+                }
+                print text ")"
+            }
+            BEGIN {
+                rows = split(weights, weight, " ")
+                split(pulls, pull, " ")
+                count = 4 * rows
+                for (r = 0; r < rows; r++)
+                    for (position = 0; position < 4; position++) {
+                        i = 4 * r + position
+                        level = r % 2 ? 3 - position : position
+                        msb[i] = int(level / 2)
+                        lsb[i] = level % 2
+                        for (k = 0; k < 4; k++) {
+                            w[k, i] = bit(weight[r + 1], k)
+                            p[k, i] = bit(pull[r + 1], k)
+                        }
+                    }
+                source("msb", msb, count)
+                source("lsb", lsb, count)
+                if (trimmed)
+                    for (k = 0; k < 4; k++) {
+                        for (i = 0; i < count; i++) { wk[i] = w[k, i]; pk[i] = p[k, i] }
+                        source("wtrim" k, wk, count)
+                        source("ptrim" k, pk, count)
+                    }
+            }'
+    } > "$dir/stimulus_levels.spice"
+    level_stop=$(awk -v n="$(echo $weights | wc -w)" -v w=$window 'BEGIN { printf "%dp", 4 * n * w }')
+
+    # the channel at DC is the sum of the victim line's series resistors
+    channel_r=$(awk '$1 ~ /^Rv[0-9]+$/ { sum += $4; n++ } END { if (n) printf "%.6g", sum }' "$root/channel/channel3.sp")
+    [ -n "$channel_r" ] || fail "no series resistors of the victim line in channel/channel3.sp"
+    echo "model_tables: static levels, $(echo $weights | wc -w) trim rows, channel DC resistance $channel_r ohm"
+    rm -f "$dir/levels_raw.txt"
+    fill "$decks/levels.sp" -e "s|@CHANNEL_R@|$channel_r|" -e "s|@STIMULUS@|stimulus_levels.spice|" \
+        -e "s|@OUT@|levels_raw.txt|" -e "s|@WEIGHTS@|$weights|" -e "s|@PULLS@|$pulls|" -e "s|@WINDOW@|${window}p|" \
+        -e "s|@STOP@|$level_stop|" > "$dir/levels.sp"
+    run_deck levels
+    settling=$(awk '$1 == "levels_settling_v" && $2 == "=" { print $3 }' "$dir/levels.log")
+    awk -v s="$settling" 'BEGIN { exit !(s != "" && s + 0 < 1e-4) }' ||
+        fail "levels did not settle within their windows (last 40 ps moved '$settling' V)"
+    "$tool" levels --in "$dir/levels_raw.txt" --out "$dir/levels.txt" \
+        --note "levels.txt, generated by benches/model_tables.sh at $corner (vdd $vdd V), do not edit" \
+        --note "Static levels of $driver_cell, its pad, the channel's $channel_r ohm, the far pad and 50 ohm, post code 0." \
+        --note "Each is the end of a $window ps window of one transient, which moved at most $settling V in its last 40 ps." \
+        --note "$level_note" \
+        > "$dir/levels.out" || { cat "$dir/levels.out" >&2; fail "levels table failed"; }
+    cat "$dir/levels.out"
+fi
+
+# DAC transfer of output 0, the other outputs at code 0
+if wanted dac; then
+    dac_ports=$(awk '
+        $1 == ".subckt" && $2 == "threshold_dac" { on = 1; for (i = 3; i <= NF; i++) if ($i !~ /=/) print $i; next }
+        on && /^\+/ { for (i = 2; i <= NF; i++) if ($i !~ /=/) print $i; next }
+        on { exit }' "$netlist")
+    [ -n "$dac_ports" ] || fail "no threshold_dac subcircuit in $netlist"
+    dac_bits=""
+    dac_line="Xdac"
+    for port in $dac_ports; do
+        case $port in
+            c0_[0-8])
+                bit=${port#c0_}
+                dac_bits+=$'\n'"V$port $port 0 {vdd*(floor(code/$((1 << bit))) - 2*floor(code/$((2 << bit))))}"
+                dac_line="$dac_line $port"
+                ;;
+            c[12]_[0-8]) dac_line="$dac_line 0" ;;
+            th[0-2]) dac_line="$dac_line $port" ;;
+            vdd) dac_line="$dac_line vdd" ;;
+            vss) dac_line="$dac_line 0" ;;
+            *) fail "threshold_dac has a port '$port' that this script cannot drive" ;;
+        esac
+    done
+    dac_line="$dac_line threshold_dac"
+
+    # Start each point from the switch levels of its code, or every point needs gmin stepping.
+    # The node names follow the DAC's own structure, the R-2R bit cells or the older string.
+    if grep -q -i "^\.subckt dac_bit c arm " "$netlist"; then
+        for bit in 0 1 2 3 4 5 6 7 8; do
+            level="(floor(code/$((1 << bit))) - 2*floor(code/$((2 << bit))))"
+            dac_bits+=$'\n'".nodeset v(xdac.xout0.xbit$bit.cb)={vdd*(1 - $level)} v(xdac.xout0.arm$bit)={vdd*$level}"
+            dac_bits+=$'\n'".nodeset v(xdac.xout1.xbit$bit.cb)={vdd} v(xdac.xout1.arm$bit)=0"
+            dac_bits+=$'\n'".nodeset v(xdac.xout2.xbit$bit.cb)={vdd} v(xdac.xout2.arm$bit)=0"
+        done
+    elif grep -q -i "^\.subckt dac_output " "$netlist" && grep -q "^Xinv0 c0 c0b " "$netlist"; then
+        for bit in 0 1 2 3 4 5 6 7 8; do
+            dac_bits+=$'\n'".nodeset v(xdac.xout0.c${bit}b)={vdd*(1 - floor(code/$((1 << bit))) + 2*floor(code/$((2 << bit))))}"
+            dac_bits+=$'\n'".nodeset v(xdac.xout1.c${bit}b)={vdd} v(xdac.xout2.c${bit}b)={vdd}"
+        done
+    fi
+
+    # Take every MODEL_TABLES_DAC_EVERY-th code and code 511, linear in between, where every code costs too much.
+    dac_every=${MODEL_TABLES_DAC_EVERY:-8}
+    dac_codes="$(seq -s ' ' 0 "$dac_every" 510) 511"
+    printf '%s\n' "$dac_bits" > "$dir/dac_bits.spice"
+    echo "$dac_line" > "$dir/dac_instance.spice"
+    rm -f "$dir/dac_raw.txt"
+    fill "$decks/dac.sp" -e "s|@BITS@|.include dac_bits.spice|" -e "s|@INSTANCE@|.include dac_instance.spice|" \
+        -e "s|@CODES@|$dac_codes|" -e "s|@OUT@|dac_raw.txt|" > "$dir/dac.sp"
+    echo "model_tables: DAC output 0, $(echo $dac_codes | wc -w) codes"
+    run_deck dac
+    if [ "$dac_every" = 1 ]; then
+        dac_note="Every code was simulated."
+    else
+        dac_note="Every ${dac_every}th code and code 511 were simulated, the codes between are linear interpolation."
+    fi
+    "$tool" dac --in "$dir/dac_raw.txt" --out "$dir/dac.txt" \
+        --note "dac.txt, generated by benches/model_tables.sh at $corner (vdd $vdd V), do not edit" \
+        --note "DC operating points of threshold_dac output th0, the other outputs at code 0." \
+        --note "$dac_note" \
+        > "$dir/dac.out" || { cat "$dir/dac.out" >&2; fail "DAC table failed"; }
+    cat "$dir/dac.out"
+fi
+
+# slicer trim step from the trip points of two codes, bisected at the bottom and top thresholds
+if wanted slicer; then
+    slicer_bits() {
+        local code=$1 bit bits=""
+        for bit in 0 1 2 3 4 5; do
+            [ $(((code >> bit) & 1)) = 1 ] && bits="$bits hi" || bits="$bits lo"
+        done
+        echo $bits
+    }
+    low_code=16
+    high_code=48
+    rm -f "$dir/slicer_raw.txt"
+    fill "$decks/slicer.sp" -e "s|@BOTTOM@|0.0833|g" -e "s|@TOP@|0.4167|g" -e "s|@LOW@|$low_code|g" \
+        -e "s|@HIGH@|$high_code|g" -e "s|@LOW_BITS@|$(slicer_bits $low_code)|" -e "s|@HIGH_BITS@|$(slicer_bits $high_code)|" \
+        -e "s|@WINDOW@|0.1|g" -e "s|@ROUNDS@|9|" -e "s|@OUT@|slicer_raw.txt|" > "$dir/slicer.sp"
+    echo "model_tables: slicer trip points at codes $low_code and $high_code"
+    run_deck slicer
+
+    # offset sigma of the input pair alone, from its fin count
+    pair_fins=$(awk '$1 == "Nin" { for (i = 1; i <= NF; i++) if ($i ~ /^nfin=/) { sub(/nfin=/, "", $i); print $i } }' \
+        "$root/circuits/strongarm_slicer.sp")
+    [[ $pair_fins =~ ^[0-9]+$ ]] || fail "cannot read the input pair's fin count from circuits/strongarm_slicer.sp"
+    sigma=$(awk -v n="$pair_fins" 'BEGIN { printf "%.4e", 0.025 * sqrt(2 / n) }')
+    "$tool" slicer --in "$dir/slicer_raw.txt" --sigma "$sigma" --out "$dir/slicer.txt" \
+        --note "slicer.txt, generated by benches/model_tables.sh at $corner (vdd $vdd V), do not edit" \
+        --note "Trim step is the trip point's change from trim code $low_code to $high_code over $((high_code - low_code)) codes, found by bisection to 0.4 mV." \
+        --note "Offset sigma is 25 mV/sqrt(nfin) for each device of the $pair_fins-fin input pair, sqrt(2) of that for the pair." \
+        --note "It leaves out the latch devices, and no mismatch run was made." \
+        > "$dir/slicer.out" || { cat "$dir/slicer.out" >&2; fail "slicer table failed"; }
+    cat "$dir/slicer.out"
+    echo "slicer_offset_sigma_mv = $(awk -v s="$sigma" 'BEGIN { printf "%.3f", s * 1e3 }')"
+fi
+
+# receive delay against interpolator code
+if wanted rx_delay; then
+    rx_script=$root/benches/clock/rx_delay_table.sh
+    if [ -f "$rx_script" ]; then
+        echo "model_tables: receive delay from benches/clock/rx_delay_table.sh"
+        mkdir -p "$dir/rx_delay_run"
+        bash "$rx_script" "$dir/rx_delay_run" > "$dir/rx_delay_run.log" 2>&1 || {
+            tail -10 "$dir/rx_delay_run.log" >&2
+            fail "benches/clock/rx_delay_table.sh failed"
+        }
+        # The sweep may name its columns in a comment line, which is made the header here.
+        sed 's/^# *code delay_s$/code delay_s/' "$dir/rx_delay_run/rx_delay.txt" > "$dir/rx_delay_raw.txt"
+        "$tool" rx-delay --in "$dir/rx_delay_raw.txt" --out "$dir/rx_delay.txt" \
+            --note "rx_delay.txt, generated by benches/model_tables.sh at $corner (vdd $vdd V), do not edit" \
+            --note "Delay from the forwarded clock's rise at the far pad to the even slicer clock's rise, unwrapped." \
+            --note "Measured by benches/clock/rx_delay_table.sh." \
+            > "$dir/rx_delay.out" || { cat "$dir/rx_delay.out" >&2; fail "receive delay table failed"; }
+    else
+        fail "benches/clock/rx_delay_table.sh is missing, so rx_delay.txt cannot be made"
+    fi
+    cat "$dir/rx_delay.out"
+fi
+
+# Jitter is assumed, not simulated here, because the per-stage noise runs cost more than the budget.
+if wanted jitter; then
+    rj=0.5e-12
+    dj=2.0e-12
+    {
+        echo "# jitter.txt, generated by benches/model_tables.sh at $corner (vdd $vdd V), do not edit"
+        echo "# Assumed values, not simulated: rj_s covers the transmit clock's 0.24 ps at ss_hot and a receive"
+        echo "# path of similar length, rounded up. dj_s is the 2 ps limit on the slicer clock's alternation."
+        echo "# supply_rms_v is the assumed supply noise. No lane skew is given."
+        echo "rj_s = $rj"
+        echo "dj_s = $dj"
+        echo "supply_rms_v = 0.002"
+    } > "$dir/jitter.txt"
+    echo "jitter_assumed_rj_ps = $(awk -v v=$rj 'BEGIN { print v * 1e12 }')"
+    echo "jitter_assumed_dj_ps = $(awk -v v=$dj 'BEGIN { print v * 1e12 }')"
+fi
+
+# every table must be there
+for table in $tables; do
+    [ -s "$dir/$table.txt" ] || fail "$table.txt was not written"
+done
+
+echo "model_tables: done"
+awk -v a="$start_cpu" -v b="$(children_cpu)" -v t="$ticks" 'BEGIN { printf "tables_cpu_seconds = %.0f\n", (b - a) / t }'

@@ -1,0 +1,121 @@
+// Analog lane: driver, channel, slicers
+#pragma once
+
+#include "random.hpp"
+#include "tables.hpp"
+
+#include <array>
+#include <cstdint>
+#include <map>
+#include <memory>
+#include <optional>
+#include <vector>
+
+namespace gorva {
+
+constexpr double symbol_period = 125e-12;
+
+struct LaneCodes {
+    int post_tap = 0;
+    int level_trim = 0x88;
+    std::array<int, 3> threshold{};
+    std::array<int, 6> slicer_trim{32, 32, 32, 32, 32, 32};
+    int slicer_cal = 0;
+    int rx_phase = 0;
+};
+
+// One symbol as the driver sends it: the main legs' bits and the post legs' bits (the plane one
+// slot later, before the driver inverts it), with the two neighbours' levels beside it
+struct Symbol {
+    std::uint8_t msb = 0, lsb = 0, msb_post = 0, lsb_post = 0;
+    std::uint8_t neighbour_a = 0, neighbour_b = 0;
+};
+
+// Post weight in slices: whole slices up to code 8, half slices above
+double post_slices(int post_tap);
+
+// Slicer-input response of one symbol at the table step, for each of the sixteen combinations of
+// its main and post bits, and of one neighbour level step
+struct Responses {
+    std::array<std::vector<double>, 16> symbol;
+    std::vector<double> neighbour;
+    double baseline = 0;
+};
+
+// Responses by post-tap and level-trim code, shared by lanes with the same codes
+class ResponseCache {
+public:
+    explicit ResponseCache(const LinkTables& tables) : tables_(tables) {}
+    std::shared_ptr<const Responses> get(int post_tap, int level_trim);
+
+private:
+    const LinkTables& tables_;
+    std::map<int, std::shared_ptr<const Responses>> built_;
+};
+
+class AnalogLane {
+public:
+    AnalogLane(const LinkTables& tables, int lane, std::uint64_t seed,
+               std::shared_ptr<ResponseCache> cache = nullptr);
+
+    void set_codes(const LaneCodes& codes);
+    const LaneCodes& codes() const { return codes_; }
+
+    // symbol m launches at m * symbol_period
+    void launch(std::int64_t index, Symbol symbol);
+    void launch_bits(std::int64_t index, int msb, int lsb, int msb_post, int lsb_post);
+
+    double input_at(double time) const;
+    double input_at(double time, double extra_isi) const;
+
+    // decisions of the three thresholds at one sample, even or odd slicers
+    int decide(double time, bool odd);
+    // sample j of an rck0 group, the first on the even slicers
+    double sample_time(double first_time, int j);
+    int sent_level(std::int64_t index) const;
+
+    // slicer trip point and its parts
+    double threshold_volts(int k) const;
+    double offset(int slicer) const;
+    double trip_point(int slicer) const;
+    void set_offset(int slicer, double volts) {
+        offset_override_[slicer] = volts;
+        update_trip_points();
+    }
+    void set_stuck_input(std::optional<double> volts) { stuck_input_ = volts; }
+    void set_jitter(double rj, double dj) { rj_ = rj; dj_ = dj; }
+    void set_neighbours(bool on) { neighbours_on_ = on; }
+
+    // steady levels of the driver at the present codes
+    std::array<double, 4> dc_levels() const;
+    double cursor_delay() const { return cursor_delay_; }
+
+private:
+    void build_responses();
+    void update_trip_points();
+
+    const LinkTables& tables_;
+    LaneCodes codes_;
+    bool built_ = false;
+
+    std::shared_ptr<ResponseCache> cache_;
+    std::shared_ptr<const Responses> responses_;
+    double cursor_delay_ = 0;
+    std::array<double, 6> trip_{};
+
+    static constexpr int history = 64;
+    std::array<Symbol, history> symbols_{};
+    std::array<std::uint8_t, history> kind_{};
+    std::array<std::uint8_t, history> neighbour_sum_{};
+    int stride_ = 0;
+    std::int64_t newest_ = -1;
+
+    std::array<double, 6> offset_unit_{};
+    std::array<std::optional<double>, 6> offset_override_{};
+    std::optional<double> stuck_input_;
+    Gaussian jitter_draw_;
+    double rj_ = 0, dj_ = 0;
+    bool neighbours_on_ = true;
+};
+
+}  // namespace gorva

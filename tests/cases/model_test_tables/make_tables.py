@@ -1,0 +1,99 @@
+#!/usr/bin/env python3
+# Small typical table set for the model tests
+#
+# These tables are drawn from simple formulas, not from block runs. They only give the model
+# and the logic bench a plausible lane (0.7 V, a 5 dB channel, 1 % crosstalk) to work on.
+import math
+import os
+import sys
+
+VDD = 0.70
+UI = 125e-12
+STEP = 1e-12
+here = os.path.dirname(os.path.abspath(__file__))
+out = sys.argv[1] if len(sys.argv) > 1 else here
+
+
+def gamma_step(x, tau):
+    # step response of a third-order gamma impulse
+    if x <= 0:
+        return 0.0
+    u = x / tau
+    return 1.0 - math.exp(-u) * (1.0 + u + u * u / 2.0)
+
+
+def step(t):
+    # delayed channel step, fast part and a slow skin-effect tail
+    x = t - 120e-12
+    if x <= 0:
+        return 0.0
+    return 0.86 * gamma_step(x, 26e-12) + 0.14 * (1.0 - math.exp(-x / 200e-12))
+
+
+def pulse(t):
+    return step(t) - step(t - UI)
+
+
+def levels(weight_code, pull_code):
+    # SST levels with an MSB to LSB weight error and a pull-up compression, both trimmed
+    a = -0.030 + 0.006 * (weight_code - 8)
+    b = 0.040 - 0.008 * (pull_code - 8)
+    fractions = [0.0, (1 + a) / 3, 2 * (1 - a / 2) / 3, 1.0]
+    return [0.0006 + VDD / 2 * x * (1 - b * x) for x in fractions]
+
+
+def write(name, header, rows):
+    with open(os.path.join(out, name), "w") as f:
+        f.write("# %s, drawn from formulas by make_tables.py for the model tests\n" % name)
+        f.write(header + "\n")
+        for row in rows:
+            f.write(" ".join(row) + "\n")
+    print("make_tables: wrote %s" % name, file=sys.stderr)
+
+
+# pulses, crosstalk as the derivative of the full-swing pulse
+times = [i * STEP for i in range(2201)]
+full = [pulse(t) for t in times]
+slope = [(full[min(i + 1, len(full) - 1)] - full[max(i - 1, 0)]) / (2 * STEP) for i in range(len(full))]
+peak_slope = max(abs(s) for s in slope)
+xtalk = [-0.0028 * s / peak_slope for s in slope]
+base = levels(8, 8)
+msb_dc = base[2] - base[0]
+lsb_dc = base[1] - base[0]
+rows = []
+for i, t in enumerate(times):
+    rows.append(["%.4e" % t, "%.6e" % (msb_dc * full[i]), "%.6e" % (lsb_dc * full[i]),
+                 "%.6e" % ((msb_dc + lsb_dc) / 48 * full[i]), "%.6e" % xtalk[i]])
+write("pulse.txt", "time_s msb lsb post xtalk", rows)
+
+# levels against each trim field, the other at 8
+rows = []
+for code in range(16):
+    rows.append(["%d" % code, "8"] + ["%.6f" % v for v in levels(code, 8)])
+for code in range(16):
+    if code != 8:
+        rows.append(["8", "%d" % code] + ["%.6f" % v for v in levels(8, code)])
+write("levels.txt", "weight_code pull_code level0 level1 level2 level3", rows)
+
+# threshold DAC, 1 mV steps with a small bow
+rows = [["%d" % c, "%.6f" % (c * VDD / 700 + 0.0003 * math.sin(c / 80.0))] for c in range(512)]
+write("dac.txt", "code volts", rows)
+
+write("slicer.txt", "threshold_v trim_step_v offset_sigma_v",
+      [["0.058", "0.0042", "0.011"], ["0.292", "0.0014", "0.010"]])
+
+rows = [["%d" % c, "%.4e" % (372e-12 + 3.9e-12 * c + 0.4e-12 * math.sin(c / 5.0))] for c in range(64)]
+write("rx_delay.txt", "code delay_s", rows)
+
+with open(os.path.join(out, "jitter.txt"), "w") as f:
+    f.write("# jitter.txt, drawn from formulas by make_tables.py for the model tests\n")
+    f.write("rj_s = 0.45e-12\n")
+    f.write("dj_s = 3.0e-12\n")
+    f.write("supply_rms_v = 0.002\n")
+    for lane in range(16):
+        f.write("skew_s_%d = %.2e\n" % (lane, 6e-12 * math.sin(1.7 * lane + 0.3)))
+print("make_tables: wrote jitter.txt", file=sys.stderr)
+
+ratio_spacings = [base[i + 1] - base[i] for i in range(3)]
+print("make_tables: untrimmed level ratio %.4f" % (3 * min(ratio_spacings) / (base[3] - base[0])),
+      file=sys.stderr)

@@ -1,0 +1,111 @@
+#!/bin/bash
+# Model table command tests
+set -uo pipefail
+
+tool=$1 cases=$2
+out=$(mktemp -d)
+trap 'rm -rf "$out"' EXIT
+failures=0
+
+# run the tool and expect success
+accept() {
+    local what=$1
+    shift
+    if "$tool" "$@" > "$out/stdout" 2> "$out/stderr"; then
+        echo "pass $what"
+    else
+        echo "FAIL $what: refused ($(head -1 "$out/stderr"))"
+        failures=$((failures + 1))
+    fi
+}
+
+# run the tool and expect a refusal
+refuse() {
+    local what=$1
+    shift
+    if "$tool" "$@" > "$out/stdout" 2> "$out/stderr"; then
+        echo "FAIL $what: accepted"
+        failures=$((failures + 1))
+    else
+        echo "pass $what (refused: $(head -1 "$out/stderr"))"
+    fi
+}
+
+# compare one field of a table row, or of a printed figure, with its known value
+expect() {
+    local what=$1 got=$2 want=$3 tolerance=$4
+    if [ -n "$got" ] && awk -v g="$got" -v w="$want" -v t="$tolerance" 'BEGIN { d = g - w; if (d < 0) d = -d; exit !(d <= t) }'; then
+        echo "pass $what = $got"
+    else
+        echo "FAIL $what = '$got', expected $want"
+        failures=$((failures + 1))
+    fi
+}
+field() { awk -v key="$2" -v column="$3" '$1 !~ /^#/ && $1 == key { print $column; exit }' "$1"; }
+figure() { awk -v name="$1" '$1 == name && $2 == "=" { print $3 }' "$out/stdout"; }
+
+echo "test_cli: pulse"
+pulse_args=(--vdd 0.7 --step 1e-12 --span 40e-12 --lsb "$cases/model_tables_pulse_lsb.txt"
+    --post "$cases/model_tables_pulse_post.txt" --xtalk "$cases/model_tables_pulse_xtalk.txt"
+    --both "$cases/model_tables_pulse_both.txt" --out "$out/pulse.txt" --note "first line")
+accept "pulse table" pulse --msb "$cases/model_tables_pulse_msb.txt" "${pulse_args[@]}"
+expect "msb 10 ps after the launch" "$(field "$out/pulse.txt" 1.0000e-11 2)" 0.2 1e-6
+expect "lsb 10 ps after the launch" "$(field "$out/pulse.txt" 1.0000e-11 3)" 0.1 1e-6
+expect "post 10 ps after the launch" "$(field "$out/pulse.txt" 1.0000e-11 4)" 0.005 1e-6
+expect "xtalk 10 ps after the launch" "$(field "$out/pulse.txt" 1.0000e-11 5)" -0.002 1e-6
+expect "msb at the launch" "$(field "$out/pulse.txt" 0.0000e+00 2)" 0 1e-9
+expect "superposition error in mV" "$(figure superposition_error_mv)" 3.0 1e-3
+expect "rows from 0 to 40 ps" "$(grep -c -v -E '^#|^time' "$out/pulse.txt")" 41 0
+[ "$(head -1 "$out/pulse.txt")" = "# first line" ] && echo "pass note first" || {
+    echo "FAIL note is not the first line"
+    failures=$((failures + 1))
+}
+accept "input 20 ps wide against a 20 ps UI" pulse --msb "$cases/model_tables_pulse_msb.txt" "${pulse_args[@]}" --ui 20e-12
+refuse "input 20 ps wide against a 125 ps UI" pulse --msb "$cases/model_tables_pulse_msb.txt" "${pulse_args[@]}" --ui 125e-12
+refuse "run too short for the span" pulse --msb "$cases/model_tables_pulse_short.txt" "${pulse_args[@]}"
+refuse "garbled run" pulse --msb "$cases/model_tables_pulse_garbled.txt" "${pulse_args[@]}"
+refuse "input between the rails" pulse --msb "$cases/model_tables_pulse_midrail.txt" "${pulse_args[@]}"
+refuse "MSB input falling at the launch" pulse --msb "$cases/model_tables_pulse_post.txt" "${pulse_args[@]}"
+refuse "missing run file" pulse --msb "$cases/model_tables_pulse_nonexistent.txt" "${pulse_args[@]}"
+refuse "missing xtalk run" pulse --msb "$cases/model_tables_pulse_msb.txt" --vdd 0.7 --step 1e-12 --span 40e-12 \
+    --lsb "$cases/model_tables_pulse_lsb.txt" --post "$cases/model_tables_pulse_post.txt" --out "$out/pulse.txt"
+
+echo "test_cli: DAC"
+accept "every 8th code" dac --in "$cases/model_tables_dac_every8.txt" --out "$out/dac.txt"
+expect "code 100" "$(field "$out/dac.txt" 100 2)" 0.1 1e-9
+expect "code 511" "$(field "$out/dac.txt" 511 2)" 0.511 1e-9
+expect "rows" "$(grep -c -v -E '^#|^code' "$out/dac.txt")" 512 0
+refuse "codes out of order" dac --in "$cases/model_tables_dac_unordered.txt" --out "$out/dac.txt"
+refuse "code 511 missing" dac --in "$cases/model_tables_dac_no511.txt" --out "$out/dac.txt"
+
+echo "test_cli: slicer"
+accept "two thresholds" slicer --in "$cases/model_tables_slicer_known.txt" --sigma 5.59e-3 --out "$out/slicer.txt"
+expect "bottom step" "$(field "$out/slicer.txt" 5.830000e-02 2)" 3.0e-3 1e-9
+expect "top step" "$(field "$out/slicer.txt" 2.917000e-01 2)" 2.5e-3 1e-9
+expect "sigma" "$(field "$out/slicer.txt" 2.917000e-01 3)" 5.59e-3 1e-9
+refuse "thresholds falling" slicer --in "$cases/model_tables_slicer_swapped.txt" --sigma 5.59e-3 --out "$out/slicer.txt"
+refuse "trip point falling with the code" slicer --in "$cases/model_tables_slicer_reversed.txt" --sigma 5.59e-3 --out "$out/slicer.txt"
+refuse "one threshold" slicer --in "$cases/model_tables_slicer_one.txt" --sigma 5.59e-3 --out "$out/slicer.txt"
+refuse "no sigma" slicer --in "$cases/model_tables_slicer_known.txt" --out "$out/slicer.txt"
+
+echo "test_cli: levels"
+accept "two rows" levels --in "$cases/model_tables_levels_known.txt" --out "$out/levels.txt"
+expect "level 3 at both 8" "$(figure level3_mv)" 323.594 1e-3
+refuse "levels 1 and 2 swapped" levels --in "$cases/model_tables_levels_swapped.txt" --out "$out/levels.txt"
+refuse "garbled level" levels --in "$cases/model_tables_levels_garbled.txt" --out "$out/levels.txt"
+refuse "no row with both at 8" levels --in "$cases/model_tables_levels_no_neutral.txt" --out "$out/levels.txt"
+
+echo "test_cli: receive delay"
+accept "64 codes" rx-delay --in "$cases/model_tables_rx_delay_64.txt" --out "$out/rx_delay.txt"
+expect "code 63" "$(field "$out/rx_delay.txt" 63 2)" 426e-12 1e-16
+refuse "32 codes without --stretch" rx-delay --in "$cases/model_tables_rx_delay_32.txt" --out "$out/rx_delay.txt"
+accept "32 codes stretched" rx-delay --stretch --in "$cases/model_tables_rx_delay_32.txt" --out "$out/rx_delay.txt"
+expect "stretched code 63" "$(field "$out/rx_delay.txt" 63 2)" 424e-12 1e-16
+refuse "delay not rising" rx-delay --in "$cases/model_tables_rx_delay_falling.txt" --out "$out/rx_delay.txt"
+refuse "unknown command" nothing --in "$cases/model_tables_rx_delay_64.txt" --out "$out/rx_delay.txt"
+
+if [ $failures -ne 0 ]; then
+    echo "test_cli: $failures failed"
+    exit 1
+fi
+echo "test_cli: all passed"

@@ -1,0 +1,267 @@
+// Model tables from block runs
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "tables.hpp"
+
+using namespace model_tables;
+
+namespace {
+
+const char* usage =
+    "usage: model_tables pulse --vdd V --span S --step S --msb RUN --lsb RUN --post RUN --xtalk RUN [--both RUN]\n"
+    "                          [--ui S]\n"
+    "       model_tables levels --in RAW\n"
+    "       model_tables dac --in RAW\n"
+    "       model_tables slicer --in RAW --sigma V\n"
+    "       model_tables rx-delay --in RAW [--stretch]\n"
+    "       each also takes --out FILE and any number of --note TEXT, written as # lines first\n";
+
+struct Options {
+    std::map<std::string, std::string> values;
+    std::vector<std::string> notes;
+    bool stretch = false;
+
+    const std::string& get(const std::string& name) const {
+        auto found = values.find(name);
+        if (found == values.end()) throw InputError("--" + name + " is missing");
+        return found->second;
+    }
+    bool has(const std::string& name) const { return values.count(name) != 0; }
+    double number(const std::string& name) const {
+        const std::string& text = get(name);
+        char* end = nullptr;
+        double value = std::strtod(text.c_str(), &end);
+        if (end == text.c_str() || *end != '\0' || !std::isfinite(value))
+            throw InputError("--" + name + " '" + text + "' is not a number");
+        return value;
+    }
+};
+
+Options parse(int argc, char** argv) {
+    Options options;
+    for (int i = 2; i < argc; ++i) {
+        std::string word = argv[i];
+        if (word == "--stretch") {
+            options.stretch = true;
+            continue;
+        }
+        if (word.rfind("--", 0) != 0 || i + 1 >= argc) throw InputError("unexpected argument '" + word + "'");
+        std::string name = word.substr(2);
+        std::string value = argv[++i];
+        if (name == "note")
+            options.notes.push_back(value);
+        else if (!options.values.emplace(name, value).second)
+            throw InputError("--" + name + " is given twice");
+    }
+    return options;
+}
+
+int whole(double value, const std::string& what) {
+    if (value != std::floor(value) || std::fabs(value) > 1e6) throw InputError(what + " is not a whole number");
+    return static_cast<int>(value);
+}
+
+void check_names(const Table& table, const std::vector<std::string>& names) {
+    if (table.names != names) {
+        std::string expected;
+        for (const auto& name : names) expected += (expected.empty() ? "" : " ") + name;
+        throw InputError(table.path + ": expected the columns '" + expected + "'");
+    }
+}
+
+// Write the notes, the header and the rows, then rename into place
+void write_table(const Options& options, const std::string& header, const std::vector<std::string>& rows) {
+    const std::string& path = options.get("out");
+    std::string partial = path + ".partial";
+    {
+        std::ofstream out(partial);
+        if (!out) throw InputError(partial + ": cannot write");
+        for (const auto& note : options.notes) out << "# " << note << "\n";
+        out << header << "\n";
+        for (const auto& row : rows) out << row << "\n";
+        if (!out) throw InputError(partial + ": write failed");
+    }
+    if (std::rename(partial.c_str(), path.c_str()) != 0) throw InputError(path + ": cannot rename into place");
+}
+
+std::string format(const char* pattern, double a, double b = 0, double c = 0, double d = 0, double e = 0,
+                   double f = 0) {
+    char buffer[256];
+    std::snprintf(buffer, sizeof buffer, pattern, a, b, c, d, e, f);
+    return buffer;
+}
+
+double peak_of(const std::vector<double>& values) {
+    double peak = 0;
+    for (double value : values)
+        if (std::fabs(value) > std::fabs(peak)) peak = value;
+    return peak;
+}
+
+int pulse(const Options& options) {
+    double vdd = options.number("vdd");
+    double step = options.number("step");
+    double span = options.number("span");
+    if (!(step > 0) || !(span >= step)) throw InputError("--step and --span must be positive");
+    std::size_t count = static_cast<std::size_t>(std::llround(span / step)) + 1;
+
+    // Every source rises at the same time, so all runs are read from the launch of the MSB run.
+    std::map<std::string, std::vector<double>> responses;
+    double reference = 0;
+    for (const char* name : {"msb", "lsb", "post", "xtalk", "both"}) {
+        if (!options.has(name)) {
+            if (std::string(name) == "both") continue;
+            throw InputError(std::string("--") + name + " is missing");
+        }
+        PulseRun run = pulse_run(read_table(options.get(name), 3));
+        Launch launch = find_launch(run, vdd);
+        if (std::string(name) == "msb") {
+            if (!launch.rising) throw InputError(run.path + ": the MSB input must rise at the launch");
+            reference = launch.time;
+        }
+        responses[name] = pulse_response(run, reference, step, count);
+        double peak = peak_of(responses[name]);
+        std::cout << "pulse_" << name << "_launch_ps = " << format("%.2f", launch.time * 1e12) << "\n";
+        double width = input_width(run, vdd);
+        std::cout << "pulse_" << name << "_width_ps = " << format("%.2f", width * 1e12) << "\n";
+        if (options.has("ui") && std::fabs(width - options.number("ui")) > 3e-12)
+            throw InputError(run.path + ": the input pulse is " + format("%.1f", width * 1e12) +
+                             " ps wide, more than 3 ps from one UI");
+        std::cout << "pulse_" << name << "_peak_mv = " << format("%.4f", peak * 1e3) << "\n";
+    }
+
+    // sum of the planes against both at once
+    if (responses.count("both")) {
+        Superposition check = superposition(responses["msb"], responses["lsb"], responses["both"]);
+        std::cout << "superposition_error_mv = " << format("%.4f", check.error_v * 1e3) << "\n";
+        std::cout << "superposition_error_at_peak_mv = " << format("%.4f", check.error_at_peak_v * 1e3) << "\n";
+        std::cout << "superposition_error_pct = " << format("%.3f", 100 * check.error_v / check.peak_v) << "\n";
+    }
+
+    std::vector<std::string> rows;
+    for (std::size_t k = 0; k < count; ++k)
+        rows.push_back(format("%.4e %.6e %.6e %.6e %.6e", k * step, responses["msb"][k], responses["lsb"][k],
+                              responses["post"][k], responses["xtalk"][k]));
+    write_table(options, "time_s msb lsb post xtalk", rows);
+    return 0;
+}
+
+int levels(const Options& options) {
+    Table table = read_table(options.get("in"), 6);
+    check_names(table, {"weight_code", "pull_code", "level0", "level1", "level2", "level3"});
+    std::vector<LevelRow> levels;
+    for (const auto& values : table.rows) {
+        LevelRow row;
+        row.weight_code = whole(values[0], "weight_code");
+        row.pull_code = whole(values[1], "pull_code");
+        for (int level = 0; level < 4; ++level) row.level[level] = values[2 + level];
+        levels.push_back(row);
+    }
+    check_levels(levels);
+
+    std::vector<std::string> rows;
+    for (const auto& row : levels) {
+        rows.push_back(std::to_string(row.weight_code) + " " + std::to_string(row.pull_code) +
+                       format(" %.6e %.6e %.6e %.6e", row.level[0], row.level[1], row.level[2], row.level[3]));
+        if (row.weight_code == 8 && row.pull_code == 8)
+            for (int level = 0; level < 4; ++level)
+                std::cout << "level" << level << "_mv = " << format("%.3f", row.level[level] * 1e3) << "\n";
+    }
+    std::cout << "level_rows = " << levels.size() << "\n";
+    write_table(options, "weight_code pull_code level0 level1 level2 level3", rows);
+    return 0;
+}
+
+int dac(const Options& options) {
+    Table table = read_table(options.get("in"), 2);
+    check_names(table, {"code", "volts"});
+    std::vector<int> codes;
+    std::vector<double> volts;
+    for (const auto& row : table.rows) {
+        codes.push_back(whole(row[0], "code"));
+        volts.push_back(row[1]);
+    }
+    std::vector<double> filled = fill_codes(codes, volts, 511);
+    std::cout << "dac_codes_simulated = " << codes.size() << "\n";
+    std::cout << "dac_code0_mv = " << format("%.3f", filled.front() * 1e3) << "\n";
+    std::cout << "dac_code511_mv = " << format("%.3f", filled.back() * 1e3) << "\n";
+
+    std::vector<std::string> rows;
+    for (std::size_t code = 0; code < filled.size(); ++code)
+        rows.push_back(std::to_string(code) + format(" %.6e", filled[code]));
+    write_table(options, "code volts", rows);
+    return 0;
+}
+
+int slicer(const Options& options) {
+    double sigma = options.number("sigma");
+    if (!(sigma >= 0)) throw InputError("--sigma must not be negative");
+    Table table = read_table(options.get("in"), 5);
+    check_names(table, {"threshold_v", "low_code", "low_offset_v", "high_code", "high_offset_v"});
+
+    std::vector<std::string> rows;
+    double previous = -1;
+    for (const auto& row : table.rows) {
+        if (!(row[0] > previous)) throw InputError(table.path + ": thresholds must rise");
+        previous = row[0];
+        double step = trim_step(whole(row[1], "low_code"), row[2], whole(row[3], "high_code"), row[4]);
+        std::cout << "trim_step_mv_at_" << format("%.0f", row[0] * 1e3) << "mv = " << format("%.4f", step * 1e3)
+                  << "\n";
+        rows.push_back(format("%.6e %.6e %.6e", row[0], step, sigma));
+    }
+    if (rows.size() < 2) throw InputError(table.path + ": needs the bottom and the top threshold");
+    write_table(options, "threshold_v trim_step_v offset_sigma_v", rows);
+    return 0;
+}
+
+int rx_delay(const Options& options) {
+    Table table = read_table(options.get("in"), 2);
+    check_names(table, {"code", "delay_s"});
+    std::vector<int> codes;
+    std::vector<double> delays;
+    for (const auto& row : table.rows) {
+        codes.push_back(whole(row[0], "code"));
+        delays.push_back(row[1]);
+    }
+    if (codes.size() != 64 && !options.stretch)
+        throw InputError(table.path + ": expected codes 0 to 63, found " + std::to_string(codes.size()));
+    std::vector<double> stretched = stretch_delays(codes, delays, 64);
+    std::cout << "rx_delay_codes_simulated = " << codes.size() << "\n";
+    std::cout << "rx_delay_min_ps = " << format("%.2f", stretched.front() * 1e12) << "\n";
+    std::cout << "rx_delay_max_ps = " << format("%.2f", stretched.back() * 1e12) << "\n";
+
+    std::vector<std::string> rows;
+    for (std::size_t code = 0; code < stretched.size(); ++code)
+        rows.push_back(std::to_string(code) + format(" %.6e", stretched[code]));
+    write_table(options, "code delay_s", rows);
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc < 2) {
+        std::cerr << usage;
+        return 2;
+    }
+    std::string command = argv[1];
+    try {
+        Options options = parse(argc, argv);
+        if (command == "pulse") return pulse(options);
+        if (command == "levels") return levels(options);
+        if (command == "dac") return dac(options);
+        if (command == "slicer") return slicer(options);
+        if (command == "rx-delay") return rx_delay(options);
+        std::cerr << "model_tables: unknown command '" << command << "'\n" << usage;
+        return 2;
+    } catch (const std::exception& error) {
+        std::cerr << "model_tables " << command << ": " << error.what() << "\n";
+        return 1;
+    }
+}

@@ -1,0 +1,73 @@
+# Link model
+
+The model runs the 16 lanes of Gorva symbol by symbol around the Verilated training logic (`gorva_logic`). The logic drives the transmit nibbles and every analog code, and the model answers with the slicer decisions of each lane on that lane's own `rck0`. The analog side of a lane is built from tables of block runs made at one corner, so the model and the transistor lane describe the same corner.
+
+## Analog lane
+
+The slicer input is a sum of pulse responses. Each symbol adds the MSB and LSB pulses of the main slices, scaled by (48 - w)/48 for a post weight of w slices, and the post pulse of the w post slices, which drive the inverse of the previous symbol's bits. Codes 0 to 8 move whole slices and codes 9 to 12 half slices, so code 12 is 10 slices. The pulse tables set the shape only. The level table sets the size, so that a held level L reaches the level of `levels.txt` at the lane's level-trim code. The two trim fields are taken as independent (the row of one field at the other's neutral code, less the neutral row). The excess of level 3 over the sum of the two planes is added with the mean shape of the two pulses. Each lane's two neighbours carry their own seeded PRBS15 and add the crosstalk pulse, scaled by level/3.
+
+Each slicer trips at its DAC threshold plus its offset plus (trim - 32) times the trim step at that threshold, so a higher code moves the trip point up. The offset is a fixed Gaussian draw per lane and slicer times the sigma of `slicer.txt` at the threshold. The trim step and the sigma are linear between the rows of `slicer.txt` and held at the end rows. A slicer with its calibration bit set sees its own threshold.
+
+The even slicers sample at the forwarded clock's rising crossing plus the receive delay of the phase code plus the lane's skew. The crossing is found from the pulses by folding a 1010 pattern onto one 250 ps period. The odd slicers sample one UI later. The deterministic jitter `dj_s` is taken as the spacing of two Diracs: even samples move by +dj/2 and odd samples by -dj/2. Random jitter adds a Gaussian of `rj_s` to every sample. A phase code change moves every lane's clock by the nearest equivalent step modulo 250 ps, so a step from code 63 to code 0 moves the clock by one step and not by a period.
+
+## Timing around the logic
+
+| Signal | Model |
+|---|---|
+| `ck_2g` | 500 ps period, rising at every multiple of 500 ps |
+| nibbles | read after each `ck_2g` rise, slot j launched 375 ps + j x 125 ps later |
+| `rck0` | rises 125 ps after each second even sample, so it moves with the phase code and the skew |
+| `rx_bits` | set at the fall of `rck0` for the next rise, holding the samples 625 to 250 ps before that rise |
+| APB | driven between `word_clk` rises, PREADY taken just before the rise that ends the access |
+
+## Tables
+
+The tables are those of the block-run table format (pulse.txt, levels.txt, dac.txt, slicer.txt, rx_delay.txt and jitter.txt, one folder per corner). A missing file, a missing column, a garbled number, a level row missing a code, a DAC or delay table with other than 512 or 64 codes, or a delay that falls with the code stops the model with the file and line.
+
+## Command line
+
+```
+build/bin/gorva_model --tables DIR [--lanes 16] [--symbols N] [--seed S]
+                      [--eye-symbols N] [--bathtub FILE] [--write-codes FILE]
+                      [--other-rx-delay FILE]
+build/bin/gorva_model --tables DIR --level-loop
+build/bin/gorva_model --tables DIR --eye-over SENT [--codes FILE] [--from S] [--to S]
+                      [--neighbour-seed N --neighbour-seed N]
+```
+
+Before training, the model chooses the post tap by its own eye. It measures the smallest eye over 600 PRBS7 symbols with crosstalk at every code from 0 to 12, at neutral level trim, and writes the best code (the lower code on a tie) to every lane. It then starts a PAM4 training through the mode register and waits for it. With `--symbols N` it clears the error counters and runs N symbols a lane of PRBS7. Every sample is compared with the symbol whose pulse peak lies within half a UI of it, so the model counts its own symbol errors beside the logic's PRBS checkers.
+
+`--other-rx-delay FILE` keeps the trained phase code and moves every lane's clock to the receive delay of another corner's `rx_delay.txt` (for example a code trained at ss_cold on the delay of ss_hot). It prints the shift, the margin left (`cross_corner_margin_ui`, half the eye width less the distance of the moved sample from the eye centre, less dj/2 and 7.03 rj) and the symbol errors over up to 200,000 symbols a lane on the moved clocks.
+
+`--write-codes FILE` writes lane 0's trained codes in the format of the lane bench's codes file. `--level-loop` trains lane 0 alone, since the level loop is a step of the training, and prints the kept `level_trim`. `--eye-over SENT` measures the eye over the symbols of a lane bench `sent.txt`, with the bench's data neighbours (PRBS15 seeds 101 and 202) and the codes of `--codes` or of a training. Its default window starts a pulse length and a cursor delay after the first symbol.
+
+| Output | Meaning |
+|---|---|
+| `post_tap` | post-tap code chosen by the model's eye |
+| `trained_lanes` | lanes that ended training with no calibration or level flag and with PRBS lock |
+| `symbol_errors` | the model's own symbol errors over the long run, all lanes |
+| `symbols` | symbols compared on the lane with the fewest |
+| `prbs_bit_errors` | bit errors of the logic's checkers over the same run (each counter saturates at 65535) |
+| `eyeK_height_mv`, `eyeK_width_ui` | eye K (0 lowest) over the first `--eye-symbols` symbols of the run, worst lane |
+| `eye_height_mv`, `eye_width_ui` | the smallest of the three eyes |
+| `horizontal_margin_ui` | estimate at 1e-12 from the eye width, with `assumed_rj_ps` and `assumed_dj_ps` |
+| `model_symbols_per_second` | symbols of all lanes over the CPU time of the long run, one core |
+
+The eye is measured by the lane bench's own code (tools/lane/eye.cpp, linked with its `main` renamed). The model writes the slicer input without clock jitter at the pulse table's step, and the measurement sweeps the sampling delay over 1.5 UI either side of the pulse peak. The height of eye k at a delay is the lowest sample of the symbols above it less the highest sample of those below it. An eye's height is that of its best delay and its width is the span of delays with a positive height.
+
+The horizontal margin is an estimate and is printed as one. It takes the smallest eye width W, the sampling clock's deterministic jitter DJ (dual Dirac, peak to peak) and random jitter RJ, and gives W - DJ - 2 x 7.03 x RJ, where 7.03 is the Gaussian tail at 1e-12. `--bathtub FILE` writes the bathtub from the same assumptions.
+
+## Logic bench
+
+`bash benches/logic.sh` builds `gorva_logic_bench`, runs its cases on the typical tables (tests/cases/model_typical, or the formula set tests/cases/model_test_tables until that folder exists), runs the logic's reset test and prints `failures`, `checks` and `reset_unknowns`. Every case that fails stays in the count. `--case NAME` runs one case.
+
+| Case | Checks |
+|---|---|
+| normal | training ends with no time-out, 16 lanes trained, thresholds within 6 mV of the level midpoints, every slicer within a trim step of its threshold, true level ratio at least 0.95, no symbol error over 65,536 symbols a lane |
+| post-tap writes | 13 and 15 read back and drive 12, 12 and 7 stay |
+| phase retrain | with every lane sampling 39 ps late, a retrain with PRBS running ends, `word_clk` keeps running, the new code sits at the centre of its window and takes back the 39 ps within 0.15 UI (modulo a UI), no errors after it |
+| offsets | a 3 sigma offset on slicer 2 (the sweeping slicer), the others 5.5 trim steps off, and 120 mV on slicer 5 of lane 5: only that slicer is flagged, the other 15 lanes train and pass the normal code checks |
+| quantisation | every level midway between two DAC codes with a true ratio of 0.947 at every trim code: every lane is flagged |
+| time-out | lane 9's `rck0` stopped and time-outs of 4096 words: the offset calibration's time-out fires and the training ends |
+| modes | idle, PAM4, idle, NRZ, PAM4: idle sends level 0 with the post tap off and `word_clk` running, each training completes, NRZ sends only levels 0 and 3, no errors |
+| wrap | interpolator steps finer near code 63 and the eye centre placed between codes 63 and 0: the kept window passes code 63 and the code sits at its centre |
