@@ -19,11 +19,15 @@ $(BUILD)/bin/driver_figures: $(TXDATA_OBJ)/driver_figures.o $(TXDATA_LIB)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $^ -o $@
 
+$(BUILD)/bin/driver_levels: $(TXDATA_OBJ)/driver_levels.o $(TXDATA_LIB)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) $^ -o $@
+
 $(BUILD)/bin/test_driver: $(TXDATA_OBJ)/test_driver.o $(TXDATA_LIB)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $^ -o $@
 
-TOOLS += $(BUILD)/bin/unit_segments $(BUILD)/bin/driver_figures $(BUILD)/bin/test_driver
+TOOLS += $(BUILD)/bin/unit_segments $(BUILD)/bin/driver_figures $(BUILD)/bin/driver_levels $(BUILD)/bin/test_driver
 TESTS += test-driver
 
 .PHONY: test-driver

@@ -1,4 +1,4 @@
-* Driver de-emphasis at one post code
+* Driver de-emphasis at one post code, merged driver
 .include @HEADER@
 .include @NETLIST@
 .include @LEVEL@
@@ -42,9 +42,12 @@ Rpost10 post10_source post10 1k
 Rpost11 post11_source post11 1k
 Rpost12 post12_source post12 1k
 
+* trim code 8 on both fields
+Von on 0 {vdd}
+
 * driver, pad and far-end termination
 Xdriver post01 post02 post03 post04 post05 post06 post07 post08 post09 post10 post11 post12
-+ msb msb_post lsb lsb_post pin vdd vss tx_driver
++ msb msb_post lsb lsb_post vss vss vss on vss vss vss on pin vdd vss tx_driver_merged post=@CODE@
 Xterm pin vss termination
 
 * A 2 ps step gives the same de-emphasis as 1 ps to 0.001 dB at ff_cold, in 40 % less time.

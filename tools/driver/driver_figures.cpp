@@ -10,20 +10,21 @@
 
 int main(int argc, char** argv) {
     if (argc < 6) {
-        std::fprintf(stderr, "usage: driver_figures LEVELS START_S UI_S WAVE_CODE0 WAVE_CODE1 ...\n");
+        std::fprintf(stderr, "usage: driver_figures LEVEL_POINTS START_S UI_S WAVE_CODE0 WAVE_CODE1 ...\n");
         return 2;
     }
     try {
-        // read the static levels
-        std::vector<driver::StaticLevel> levels = driver::read_levels(argv[1]);
+        // levels at trim code 8 on both fields
+        std::vector<driver::LevelPoint> points = driver::read_level_points(argv[1]);
+        const driver::LevelPoint& neutral = driver::find_point(points, driver::neutral_code, driver::neutral_code);
         double start = std::stod(argv[2]);
         double unit_interval = std::stod(argv[3]);
         std::vector<double> volts;
         double supply = 0;
-        for (size_t i = 0; i < levels.size(); ++i) {
-            std::printf("level%zu_mv = %.2f\n", i, 1e3 * levels[i].volts);
-            volts.push_back(levels[i].volts);
-            supply += levels[i].supply_amps / levels.size();
+        for (int i = 0; i < 4; ++i) {
+            std::printf("level%d_mv = %.2f\n", i, 1e3 * neutral.volts[i]);
+            volts.push_back(neutral.volts[i]);
+            supply += neutral.supply_amps[i] / 4;
         }
         std::printf("rlm_untrimmed = %.4f\n", driver::level_mismatch(volts));
         std::printf("driver_supply_ma = %.3f\n", 1e3 * supply);

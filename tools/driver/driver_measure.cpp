@@ -5,6 +5,7 @@
 #include <algorithm>
 #include <cctype>
 #include <cmath>
+#include <cstdio>
 #include <fstream>
 #include <map>
 #include <sstream>
@@ -94,6 +95,50 @@ double window_average(const std::vector<Sample>& wave, double centre, double hal
     if (count < 2)
         throw std::runtime_error("too few samples near " + std::to_string(centre * 1e12) + " ps");
     return sum / count;
+}
+
+// Read a whitespace table of exactly columns numbers a line, skipping blank and '#' lines.
+std::vector<std::vector<double>> read_columns(const std::string& path, size_t columns) {
+    std::ifstream file(path);
+    if (!file)
+        throw std::runtime_error("cannot open " + path);
+    std::vector<std::vector<double>> rows;
+    std::string line;
+    int line_number = 0;
+    while (std::getline(file, line)) {
+        ++line_number;
+        size_t first = line.find_first_not_of(" \t\r");
+        if (first == std::string::npos || line[first] == '#')
+            continue;
+        std::vector<double> values = numbers_on_line(line, path, line_number);
+        if (values.size() != columns)
+            throw std::runtime_error(path + " line " + std::to_string(line_number) + ": expected "
+                                     + std::to_string(columns) + " columns, found " + std::to_string(values.size()));
+        rows.push_back(values);
+    }
+    if (rows.empty())
+        throw std::runtime_error(path + ": no data");
+    return rows;
+}
+
+int whole_code(double value, int highest, const std::string& what) {
+    if (value != std::floor(value) || value < 0 || value > highest)
+        throw std::runtime_error(what + " " + std::to_string(value) + " is not a whole number from 0 to "
+                                 + std::to_string(highest));
+    return static_cast<int>(value);
+}
+
+// time of the first rising crossing of level after start_time
+double first_rise(const std::vector<Sample>& wave, double level, double start_time) {
+    for (size_t i = 1; i < wave.size(); ++i) {
+        if (wave[i - 1].time < start_time)
+            continue;
+        if (wave[i - 1].value < level && wave[i].value >= level) {
+            double fraction = (level - wave[i - 1].value) / (wave[i].value - wave[i - 1].value);
+            return wave[i - 1].time + fraction * (wave[i].time - wave[i - 1].time);
+        }
+    }
+    throw std::runtime_error("no rising crossing of " + std::to_string(level) + " V");
 }
 
 }  // namespace
@@ -239,7 +284,20 @@ double unit_segments(const std::string& level_path, const std::string& slice_pat
     if (default_weight <= 0)
         throw std::runtime_error(slice_path + ": no driver_slice with a default weight");
 
-    // sum m times count times weight over the slices of the level
+    // default units of the trim legs, from whichever file defines them
+    double default_units = -1;
+    for (const std::string& path : {slice_path, level_path}) {
+        for (const std::string& line : spice_lines(path)) {
+            std::vector<std::string> tokens = tokens_of(line);
+            if (tokens.size() < 2 || lower(tokens[0]) != ".subckt" || lower(tokens[1]) != "driver_trim")
+                continue;
+            for (const std::string& token : tokens)
+                if (lower(token).rfind("units=", 0) == 0)
+                    default_units = parse_number(token.substr(6), "units in " + path);
+        }
+    }
+
+    // sum m times count times weight over the slices of the level, and the trim units
     bool inside = false, found_level = false;
     int instances = 0;
     double units = 0;
@@ -266,9 +324,17 @@ double unit_segments(const std::string& level_path, const std::string& slice_pat
             else
                 params[lower(tokens[i].substr(0, equals))] = tokens[i].substr(equals + 1);
         }
-        if (cell != "driver_slice")
+        if (cell != "driver_slice" && cell != "driver_trim")
             continue;
         double multiplier = params.count("m") ? parse_number(params["m"], "m of " + tokens[0]) : 1.0;
+        if (cell == "driver_trim") {
+            double trim_units = params.count("units") ? parse_number(params["units"], "units of " + tokens[0])
+                                                      : default_units;
+            if (multiplier <= 0 || trim_units <= 0)
+                throw std::runtime_error(tokens[0] + ": driver_trim needs positive m and units");
+            units += multiplier * trim_units;
+            continue;
+        }
         double weight = params.count("weight") ? parse_number(params["weight"], "weight of " + tokens[0]) : default_weight;
         double count = params.count("count") ? parse_number(params["count"], "count of " + tokens[0]) : default_count;
         if (multiplier <= 0 || weight <= 0 || count <= 0)
@@ -281,6 +347,123 @@ double unit_segments(const std::string& level_path, const std::string& slice_pat
     if (instances == 0)
         throw std::runtime_error(level_path + ": no driver_slice in " + level_name);
     return units;
+}
+
+std::vector<LevelPoint> read_level_points(const std::string& path) {
+    std::vector<LevelPoint> points;
+    std::map<std::pair<int, int>, std::vector<int>> seen;
+    for (const std::vector<double>& row : read_columns(path, 5)) {
+        int weight = whole_code(row[0], 15, "weight code");
+        int pull = whole_code(row[1], 15, "pull code");
+        int symbol = whole_code(row[2], 3, "symbol");
+        std::vector<int>& symbols = seen[{weight, pull}];
+        if (symbols.empty()) {
+            symbols.assign(4, 0);
+            points.push_back({weight, pull, {0, 0, 0, 0}, {0, 0, 0, 0}});
+        }
+        if (symbols[symbol]++)
+            throw std::runtime_error(path + ": symbol " + std::to_string(symbol) + " repeated at codes "
+                                     + std::to_string(weight) + " " + std::to_string(pull));
+        for (LevelPoint& point : points) {
+            if (point.weight_code == weight && point.pull_code == pull) {
+                point.volts[symbol] = row[3];
+                point.supply_amps[symbol] = row[4];
+            }
+        }
+    }
+    for (const auto& [codes, symbols] : seen)
+        for (int symbol = 0; symbol < 4; ++symbol)
+            if (!symbols[symbol])
+                throw std::runtime_error(path + ": symbol " + std::to_string(symbol) + " missing at codes "
+                                         + std::to_string(codes.first) + " " + std::to_string(codes.second));
+    return points;
+}
+
+const LevelPoint& find_point(const std::vector<LevelPoint>& points, int weight_code, int pull_code) {
+    for (const LevelPoint& point : points)
+        if (point.weight_code == weight_code && point.pull_code == pull_code)
+            return point;
+    throw std::runtime_error("no levels at weight code " + std::to_string(weight_code) + ", pull code "
+                             + std::to_string(pull_code));
+}
+
+void write_level_table(const std::vector<LevelPoint>& points, const std::string& path) {
+    // every weight code with pull 8, then every other pull code with weight 8
+    std::vector<const LevelPoint*> rows;
+    for (int code = 0; code < 16; ++code)
+        rows.push_back(&find_point(points, code, neutral_code));
+    for (int code = 0; code < 16; ++code)
+        if (code != neutral_code)
+            rows.push_back(&find_point(points, neutral_code, code));
+
+    std::ofstream file(path);
+    if (!file)
+        throw std::runtime_error("cannot write " + path);
+    file << "# static levels of the data driver at the far-end pad core, DC into 50 ohm, post code 0, volts\n";
+    file << "weight_code pull_code level0 level1 level2 level3\n";
+    char text[160];
+    for (const LevelPoint* row : rows) {
+        std::snprintf(text, sizeof text, "%d %d %.7e %.7e %.7e %.7e\n", row->weight_code, row->pull_code,
+                      row->volts[0], row->volts[1], row->volts[2], row->volts[3]);
+        file << text;
+    }
+    if (!file)
+        throw std::runtime_error("cannot write " + path);
+}
+
+TrimCode read_level_trim(const std::string& path) {
+    std::ifstream file(path);
+    if (!file)
+        throw std::runtime_error("cannot open " + path);
+    std::string line;
+    int found = 0;
+    double value = -1;
+    while (std::getline(file, line)) {
+        std::istringstream stream(line);
+        std::string name, equals, number, extra;
+        if (!(stream >> name) || name != "level_trim")
+            continue;
+        if (!(stream >> equals >> number) || equals != "=" || (stream >> extra))
+            throw std::runtime_error(path + ": cannot read '" + line + "'");
+        value = parse_number(number, "level_trim in " + path);
+        ++found;
+    }
+    if (found != 1)
+        throw std::runtime_error(path + ": expected one level_trim line, found " + std::to_string(found));
+    int code = whole_code(value, 255, "level_trim");
+    return {code & 15, code >> 4};
+}
+
+MergedComparison compare_merged(const LevelPoint& full, const LevelPoint& merged, const std::string& wave_path,
+                                double start_time, double unit_interval) {
+    MergedComparison result{0, 0, 0, 0, 0};
+    for (int symbol = 0; symbol < 4; ++symbol)
+        result.level_error = std::max(result.level_error, std::fabs(full.volts[symbol] - merged.volts[symbol]));
+
+    // split the waveform columns
+    std::vector<Sample> waves[4];
+    for (const std::vector<double>& row : read_columns(wave_path, 5)) {
+        for (int column = 0; column < 4; ++column) {
+            if (!waves[column].empty() && row[0] <= waves[column].back().time)
+                throw std::runtime_error(wave_path + ": time does not increase");
+            waves[column].push_back({row[0], row[column + 1]});
+        }
+    }
+
+    // de-emphasis of both data drivers
+    result.deemphasis_full_db = measure_deemphasis(waves[0], start_time, unit_interval).deemphasis_db;
+    result.deemphasis_merged_db = measure_deemphasis(waves[1], start_time, unit_interval).deemphasis_db;
+
+    // clock drivers, sample by sample and at the first rise
+    double top = 0;
+    for (size_t i = 0; i < waves[2].size(); ++i) {
+        result.clock_wave_error = std::max(result.clock_wave_error, std::fabs(waves[2][i].value - waves[3][i].value));
+        top = std::max(top, waves[2][i].value);
+    }
+    if (top <= 0)
+        throw std::runtime_error(wave_path + ": the clock driver never rises");
+    result.clock_edge_error = first_rise(waves[3], 0.5 * top, start_time) - first_rise(waves[2], 0.5 * top, start_time);
+    return result;
 }
 
 }  // namespace driver
