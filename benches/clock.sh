@@ -17,7 +17,7 @@ for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VD
         exit 1
     fi
 done
-for file in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$bin/clock_jitter_sum" "$bin/clock_quadrature"; do
+for file in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$bin/clock_jitter_sum" "$bin/clock_quadrature" "$bin/clock_alternation"; do
     if [ ! -e "$file" ]; then
         echo "clock: $file is missing" >&2
         exit 1
@@ -166,6 +166,28 @@ done
 echo "clock: quadrature at the mux clock pins, no mismatch"
 "$bin/clock_quadrature" "$edges" | tee "$work/quadrature.txt"
 
+# run the replica mux on its own converters and chains
+make_deck "$decks/replica.sp" > "$work/replica.sp"
+run_deck replica
+
+# write the replica pin edges and the mux output edges
+spacing=$work/replica_edges.txt
+echo "clock_period_s 250e-12" > "$spacing"
+for k in 1 2 3; do
+    for name in ck0_rise ck180_rise ck90_fall ck270_fall; do
+        value=$(measure replica "${name}_$k")
+        echo "${name}_s $value" >> "$spacing"
+    done
+done
+for k in 1 2 3 4 5; do
+    for name in mux_rise mux_fall; do
+        value=$(measure replica "${name}_$k")
+        echo "${name}_s $value" >> "$spacing"
+    done
+done
+echo "clock: replica spacing at its mux pins and alternation of its mux output, no mismatch"
+"$bin/clock_alternation" "$spacing" | tee "$work/alternation.txt"
+
 # print the buffer figures
 swing=$(measure path_nominal far_swing)
 rise=$(measure path_nominal far_rise)
@@ -179,13 +201,20 @@ awk -v s="$swing" -v r="$rise" -v f="$fall" -v pr="$pin_rise" -v pf="$pin_fall" 
     printf "pin_edge_ps = %.2f\n", (pr > pf ? pr : pf) * 1e12
     printf "clock_supply_power_mw = %.3f\n", (i < 0 ? -i : i) * v * 1e3
 }'
-# run the receive clock delay sweep, which includes the corner files under fixed names
-[ "$SIGNOFF_HEADER" -ef "$work/header.spice" ] || ln -sf "$SIGNOFF_HEADER" "$work/header.spice"
-[ "$SIGNOFF_NETLIST" -ef "$work/cells.spice" ] || ln -sf "$SIGNOFF_NETLIST" "$work/cells.spice"
-cp "$decks/rx_delay.sp" "$work/rx_delay.sp"
-run_deck rx_delay
-for name in rx_delay_min_ps rx_delay_max_ps rx_delay_range_ps rx_delay_step_max_ps rx_delay_reversals rx_clk_duty_error_ps; do
-    value=$(measure rx_delay "$name")
+# sweep the receive phase interpolator over its 64 codes
+echo "clock: receive phase sweep"
+if ! bash "$decks/rx_delay_table.sh" "$work/rx" > "$work/rx_delay_table.log" 2>&1; then
+    tail -5 "$work/rx_delay_table.log" >&2
+    echo "clock: receive phase sweep failed" >&2
+    exit 1
+fi
+for name in rx_delay_code0_ps rx_phase_range_ps rx_phase_step_max_ps rx_phase_step_min_ps rx_phase_reversals \
+            rx_spine_edge_ps rx_clk_duty_error_ps; do
+    value=$(awk -v n="$name" '$1 == n && $2 == "=" {print $3; exit}' "$work/rx/rx_phase.txt")
+    if ! [[ $value =~ ^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$ ]]; then
+        echo "clock: measure $name missing or not a number in the receive sweep ('$value')" >&2
+        exit 1
+    fi
     echo "$name = $value"
 done
 echo "clock: done"

@@ -1,0 +1,108 @@
+* Replica mux4 on its own converters and chains, sending 1010
+.include @HEADER@
+.include @NETLIST@
+
+* supplies
+Vclk vdd 0 {vdd}
+Vss vss 0 0
+
+* bench clocks, 0.35 V to 0.55 V a side with 25 ps 10-90 edges through 50 ohm
+.param tedge=31.25p period=500p
+Vsip sip 0 pulse(0.35 0.55 0 tedge tedge {period/2-tedge} period)
+Vsin sin 0 pulse(0.55 0.35 0 tedge tedge {period/2-tedge} period)
+Vsqp sqp 0 pulse(0.35 0.55 {period/4} tedge tedge {period/2-tedge} period)
+Vsqn sqn 0 pulse(0.55 0.35 {period/4} tedge tedge {period/2-tedge} period)
+Rsip sip bip 50
+Rsin sin bin 50
+Rsqp sqp bqp 50
+Rsqn sqn bqn 50
+
+* shared buffers
+XbufI bip bin nip nin vdd vss cml_clock_buffer
+XbufQ bqp bqn nqp nqn vdd vss cml_clock_buffer
+
+* transmit lines
+Xlineip nip fip ip01 ip02 ip03 ip04 ip05 ip06 ip07 ip08 ip09 ip10 ip11 ip12 ip13 ip14 ip15 vss clock_line
+Xlinein nin fin in01 in02 in03 in04 in05 in06 in07 in08 in09 in10 in11 in12 in13 in14 in15 vss clock_line
+Xlineqp nqp fqp qp01 qp02 qp03 qp04 qp05 qp06 qp07 qp08 qp09 qp10 qp11 qp12 qp13 qp14 qp15 vss clock_line
+Xlineqn nqn fqn qn01 qn02 qn03 qn04 qn05 qn06 qn07 qn08 qn09 qn10 qn11 qn12 qn13 qn14 qn15 vss clock_line
+
+* converter inputs of the other lanes
+XtapI01 ip01 in01 vdd vss c2c_tap_load
+XtapQ01 qp01 qn01 vdd vss c2c_tap_load
+XtapI02 ip02 in02 vdd vss c2c_tap_load
+XtapQ02 qp02 qn02 vdd vss c2c_tap_load
+XtapI03 ip03 in03 vdd vss c2c_tap_load
+XtapQ03 qp03 qn03 vdd vss c2c_tap_load
+XtapI04 ip04 in04 vdd vss c2c_tap_load
+XtapQ04 qp04 qn04 vdd vss c2c_tap_load
+XtapI05 ip05 in05 vdd vss c2c_tap_load
+XtapQ05 qp05 qn05 vdd vss c2c_tap_load
+XtapI06 ip06 in06 vdd vss c2c_tap_load
+XtapQ06 qp06 qn06 vdd vss c2c_tap_load
+XtapI07 ip07 in07 vdd vss c2c_tap_load
+XtapQ07 qp07 qn07 vdd vss c2c_tap_load
+XtapI09 ip09 in09 vdd vss c2c_tap_load
+XtapQ09 qp09 qn09 vdd vss c2c_tap_load
+XtapI10 ip10 in10 vdd vss c2c_tap_load
+XtapQ10 qp10 qn10 vdd vss c2c_tap_load
+XtapI11 ip11 in11 vdd vss c2c_tap_load
+XtapQ11 qp11 qn11 vdd vss c2c_tap_load
+XtapI12 ip12 in12 vdd vss c2c_tap_load
+XtapQ12 qp12 qn12 vdd vss c2c_tap_load
+XtapI13 ip13 in13 vdd vss c2c_tap_load
+XtapQ13 qp13 qn13 vdd vss c2c_tap_load
+XtapI14 ip14 in14 vdd vss c2c_tap_load
+XtapQ14 qp14 qn14 vdd vss c2c_tap_load
+XtapI15 ip15 in15 vdd vss c2c_tap_load
+XtapQ15 qp15 qn15 vdd vss c2c_tap_load
+
+* lane converter inputs at the far end
+XtapIfar fip fin vdd vss c2c_tap_load
+XtapQfar fqp fqn vdd vss c2c_tap_load
+
+* replica converters and chains at t08
+XconvI ip08 in08 rep_i rep_ib vdd vss c2c
+XconvQ qp08 qn08 rep_q rep_qb vdd vss c2c
+Xchain0 rep_i rck0 vdd vss clock_chain
+Xchain90 rep_q rck90 vdd vss clock_chain
+Xchain180 rep_ib rck180 vdd vss clock_chain
+Xchain270 rep_qb rck270 vdd vss clock_chain
+
+* replica mux with 1010 held on its inputs
+Xrep vdd vss vdd vss rck0 rck90 rck180 rck270 fwd_data vdd vss mux4
+
+* The forwarded driver stands as the charge its msb and lsb pins draw on an edge at tt (125 fF).
+Cfwd fwd_data vss {125f*cap_scale}
+
+.csparam vsupply={vdd}
+
+.control
+tran 1p 4.3n
+let half = vsupply/2
+
+* pin edges and mux output edges after 2.5 ns of settling
+meas tran ck0_rise_1 when v(rck0)=$&half td=2.5n rise=1
+meas tran ck180_rise_1 when v(rck180)=$&half td=2.5n rise=1
+meas tran ck90_fall_1 when v(rck90)=$&half td=2.5n fall=1
+meas tran ck270_fall_1 when v(rck270)=$&half td=2.5n fall=1
+meas tran ck0_rise_2 when v(rck0)=$&half td=2.5n rise=2
+meas tran ck180_rise_2 when v(rck180)=$&half td=2.5n rise=2
+meas tran ck90_fall_2 when v(rck90)=$&half td=2.5n fall=2
+meas tran ck270_fall_2 when v(rck270)=$&half td=2.5n fall=2
+meas tran ck0_rise_3 when v(rck0)=$&half td=2.5n rise=3
+meas tran ck180_rise_3 when v(rck180)=$&half td=2.5n rise=3
+meas tran ck90_fall_3 when v(rck90)=$&half td=2.5n fall=3
+meas tran ck270_fall_3 when v(rck270)=$&half td=2.5n fall=3
+meas tran mux_rise_1 when v(fwd_data)=$&half td=2.5n rise=1
+meas tran mux_fall_1 when v(fwd_data)=$&half td=2.5n fall=1
+meas tran mux_rise_2 when v(fwd_data)=$&half td=2.5n rise=2
+meas tran mux_fall_2 when v(fwd_data)=$&half td=2.5n fall=2
+meas tran mux_rise_3 when v(fwd_data)=$&half td=2.5n rise=3
+meas tran mux_fall_3 when v(fwd_data)=$&half td=2.5n fall=3
+meas tran mux_rise_4 when v(fwd_data)=$&half td=2.5n rise=4
+meas tran mux_fall_4 when v(fwd_data)=$&half td=2.5n fall=4
+meas tran mux_rise_5 when v(fwd_data)=$&half td=2.5n rise=5
+meas tran mux_fall_5 when v(fwd_data)=$&half td=2.5n fall=5
+.endc
+.end

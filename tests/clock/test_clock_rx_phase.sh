@@ -1,0 +1,87 @@
+#!/bin/bash
+# Receive phase sweep tests
+set -uo pipefail
+
+bin=$1 cases=$2
+tool=$bin/clock_rx_phase
+failures=0
+scratch=$(mktemp -d)
+trap 'rm -rf "$scratch"' EXIT
+
+# check one figure against its known value
+expect() {
+    local input=$1 name=$2 want=$3 output got
+    if ! output=$("$tool" "$cases/$input" 2>&1); then
+        echo "FAIL $input: exited non-zero"; echo "$output" | sed 's/^/  /'; failures=$((failures + 1)); return
+    fi
+    got=$(echo "$output" | awk -v n="$name" '$1 == n && $2 == "=" {print $3}')
+    if [ -z "$got" ]; then
+        echo "FAIL $input: no $name"; failures=$((failures + 1)); return
+    fi
+    if awk -v g="$got" -v w="$want" 'BEGIN {d = g - w; if (d < 0) d = -d; exit !(d <= 0.0015)}'; then
+        echo "pass $input: $name = $got"
+    else
+        echo "FAIL $input: $name = $got, expected $want"; failures=$((failures + 1))
+    fi
+}
+
+# check that a bad input is refused
+refuse() {
+    local input=$1 output
+    if output=$("$tool" "$cases/$input" "$scratch/refused.txt" 2>&1); then
+        echo "FAIL $input: accepted"; failures=$((failures + 1))
+    else
+        echo "pass $input: refused ($(echo "$output" | head -1))"
+    fi
+}
+
+echo "test_clock_rx_phase: even steps"
+expect clock_rx_phase_ideal.txt rx_delay_code0_ps 300
+expect clock_rx_phase_ideal.txt rx_phase_range_ps 246.094
+expect clock_rx_phase_ideal.txt rx_phase_step_max_ps 3.906
+expect clock_rx_phase_ideal.txt rx_phase_reversals 0
+expect clock_rx_phase_ideal.txt rx_spine_edge_ps 33
+expect clock_rx_phase_ideal.txt rx_clk_duty_error_ps -3
+
+echo "test_clock_rx_phase: uneven steps, worst values early and late"
+expect clock_rx_phase_uneven.txt rx_phase_step_max_ps 8.906
+expect clock_rx_phase_uneven.txt rx_phase_step_min_ps -1.094
+expect clock_rx_phase_uneven.txt rx_phase_reversals 1
+expect clock_rx_phase_uneven.txt rx_spine_edge_ps 35
+expect clock_rx_phase_uneven.txt rx_clk_duty_error_ps 4
+expect clock_rx_phase_wrap.txt rx_phase_step_max_ps 5.906
+expect clock_rx_phase_wrap.txt rx_phase_range_ps 244.094
+expect clock_rx_phase_wrap.txt rx_spine_edge_ps 35
+expect clock_rx_phase_wrap.txt rx_clk_duty_error_ps -4
+
+echo "test_clock_rx_phase: an edge on the pad edge"
+expect clock_rx_phase_on_pad.txt rx_delay_code0_ps 171.875
+expect clock_rx_phase_on_pad.txt rx_phase_step_max_ps 3.916
+expect clock_rx_phase_on_pad.txt rx_phase_reversals 0
+
+echo "test_clock_rx_phase: model table"
+if "$tool" "$cases/clock_rx_phase_ideal.txt" "$scratch/rx_delay.txt" > /dev/null 2>&1 &&
+   [ "$(grep -c -v '^#' "$scratch/rx_delay.txt")" -eq 64 ] &&
+   awk '$1 == 63 {exit !($2 > 5.4609e-10 && $2 < 5.4610e-10)}' "$scratch/rx_delay.txt"; then
+    echo "pass table: 64 rows, code 63 at 546.094 ps"
+else
+    echo "FAIL table"; failures=$((failures + 1))
+fi
+
+echo "test_clock_rx_phase: bad input"
+refuse clock_rx_phase_missing.txt
+refuse clock_rx_phase_twice.txt
+refuse clock_rx_phase_garbled.txt
+refuse clock_rx_phase_no_chain.txt
+refuse clock_rx_phase_chain_order.txt
+refuse clock_rx_phase_chain_mismatch.txt
+refuse clock_rx_phase_long_delay.txt
+refuse clock_rx_phase_unknown.txt
+refuse clock_rx_phase_empty.txt
+refuse clock_rx_phase_no_such_file.txt
+
+if [ "$failures" -ne 0 ]; then
+    echo "test_clock_rx_phase: $failures failed"
+    exit 1
+fi
+echo "test_clock_rx_phase: all passed"
