@@ -22,7 +22,7 @@ for tool in gorva_model model_tables; do
 done
 
 # make every table at this corner, figures through and progress aside
-bash benches/model_tables.sh "$dir/tables" > "$dir/tables.out"
+RX_DELAY_STRIDE=4 bash benches/model_tables.sh "$dir/tables" > "$dir/tables.out"
 status=$?
 grep -E '^[a-z0-9_]+ = ' "$dir/tables.out"
 grep -v -E '^[a-z0-9_]+ = ' "$dir/tables.out" >&2

@@ -17,7 +17,7 @@
 namespace {
 
 const char* const usage =
-    "usage: gorva_model --tables DIR [--lanes N] [--symbols N] [--seed S] [--eye-symbols N]\n"
+    "usage: gorva_model --tables DIR [--lanes N] [--symbols N] [--seed S] [--eye-symbols N] [--nominal-lane0]\n"
     "                   [--bathtub FILE] [--write-codes FILE] [--other-rx-delay FILE] [--level-loop]\n"
     "       gorva_model --tables DIR --eye-over SENT [--codes FILE] [--from S] [--to S]\n"
     "                   [--neighbour-seed N --neighbour-seed N]\n";
@@ -50,7 +50,7 @@ Arguments parse(int argc, char** argv) {
     const std::set<std::string> with_value = {"tables", "lanes", "symbols", "seed", "eye-symbols", "bathtub",
                                               "write-codes", "eye-over", "codes", "from", "to",
                                               "neighbour-seed", "other-rx-delay"};
-    const std::set<std::string> flags = {"level-loop"};
+    const std::set<std::string> flags = {"level-loop", "nominal-lane0"};
     Arguments arguments;
     for (int i = 1; i < argc; ++i) {
         std::string word = argv[i];
@@ -181,6 +181,11 @@ int long_run(const Arguments& arguments, const gorva::LinkTables& tables, std::u
 
     // train every lane through the logic
     gorva::Link link(tables, seed);
+    if (arguments.has("nominal-lane0")) {
+        // The transistor lane carries no mismatch, so lane 0 stands for it with no slicer offset.
+        for (int slicer = 0; slicer < 6; ++slicer) link.lane(0).set_offset(slicer, 0.0);
+        std::cerr << "gorva_model: lane 0 without slicer offsets\n";
+    }
     std::uint32_t enable = lanes == 16 ? 0xffff : (1u << lanes) - 1;
     link.write(gorva::reg::lane_enable, enable);
     std::printf("post_tap = %d\n", set_post_tap(link, tables));
