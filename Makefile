@@ -9,7 +9,7 @@ CORNER ?= tt
 TOOLS :=
 TESTS :=
 
-.PHONY: all test lane lane-long clean
+.PHONY: all test lane clean
 
 all: tools
 
@@ -32,7 +32,3 @@ $(BUILD)/.deps: scripts/install_deps.sh
 	@mkdir -p $(BUILD) && touch $@
 
 tools test lane: | $(BUILD)/.deps
-
-# the lane long enough for 254 compared symbols, about 50 to 70 CPU-minutes a corner
-lane-long: tools
-	LANE_WORDS=82 signoff sim signoff/gorva.toml lane --corner $(CORNER)

@@ -21,7 +21,7 @@ for file in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" circuits/clock_tree.sp circuits
   circuits/rx_lane.sp circuits/lane.sp channel/channel3.sp; do
   [ -f "$file" ] || fail "$file is missing"
 done
-for tool in lane_stimulus lane_compare lane_eye lane_energy; do
+for tool in lane_stimulus lane_compare lane_eye lane_energy lane_alternation lane_agreement gorva_model; do
   [ -x "$bin/$tool" ] || fail "$bin/$tool is not built (make tools)"
 done
 dir=$SIGNOFF_DIR
@@ -30,23 +30,44 @@ header=$(cd "$(dirname "$SIGNOFF_HEADER")" && pwd)/$(basename "$SIGNOFF_HEADER")
 netlist=$(cd "$(dirname "$SIGNOFF_NETLIST")" && pwd)/$(basename "$SIGNOFF_NETLIST")
 echo "lane: corner $SIGNOFF_CORNER, vdd $SIGNOFF_VDD V, $SIGNOFF_TEMP C, wire scale $SIGNOFF_WIRE_SCALE" >&2
 
-# load the codes
-codes=${LANE_CODES:-$here/codes.sh}
+# make the block runs of this corner for the model
+echo "lane: block runs for the model" >&2
+RX_DELAY_STRIDE=4 bash "$root/benches/model_tables.sh" "$dir/tables" > "$dir/tables.out" 2> "$dir/tables.log" ||
+  { tail -5 "$dir/tables.log" >&2; fail "the block runs for the model failed"; }
+
+# train 16 lanes on the model and take the codes of lane 0, which has no slicer offset like the deck
+echo "lane: training on the model" >&2
+"$bin/gorva_model" --tables "$dir/tables" --lanes 16 --symbols 20000 --seed 1 --nominal-lane0 \
+  --write-codes "$dir/codes.sh" > "$dir/model.out" 2> "$dir/model.log" ||
+  { tail -5 "$dir/model.log" >&2; fail "training on the model failed"; }
+grep -q "^trained_lanes = 16$" "$dir/model.out" || fail "the model trained fewer than 16 lanes"
+codes=$dir/codes.sh
 source "$codes" || fail "cannot read $codes"
 
-# 32 words of 500 ps by default, the first 8 ns left for the clocks and the AC-coupled paths to settle.
-# Sign-off runs 32 words so that a corner fits in CI. LANE_WORDS=82 compares at least 254 symbols
-# and takes about 50 to 70 CPU-minutes a corner (make lane-long).
+# 77 words of 500 ps: 5 ns of start-up, then at least 254 compared symbols and the latency.
+# The forwarded clock reaches the far pad after about 1 ns, and the receive path's AC-coupled and
+# mixing nodes then hold the slicer clock within 1 ps of its final phase only from about 5 ns.
 # The first word changes at the rise of ck0 at the mux pins, in the middle of the data window.
-words=${LANE_WORDS:-32}
+words=${LANE_WORDS:-77}
 change=600e-12
-settle=8e-9
+settle=5e-9
 stop=$(awk -v c=$change -v w=$words 'BEGIN { printf "%.4e", c + (w - 1) * 500e-12 }')
 
 # write the stimulus
 "$bin/lane_stimulus" --out-dir "$dir" --vdd "$SIGNOFF_VDD" --words "$words" --change $change \
   --seed 127 --neighbour-seed 101 --neighbour-seed 202 --neighbour-seed 303 --neighbour-seed 404 \
   > "$dir/stimulus.out" || fail "stimulus generator failed"
+
+# find the receive amplifier's self-bias, where its AC-coupled nodes start
+sed -e "s|@HEADER@|$header|" -e "s|@NETLIST@|$netlist|" "$here/rx_bias.sp" > "$dir/rx_bias.sp"
+write_spiceinit "$dir"
+(cd "$dir" && ngspice -b rx_bias.sp > rx_bias.log 2>&1) || fail "the receive bias point failed"
+rx_trip=$(awk '$1 == "rx_trip_v" && $2 == "=" { print $3 }' "$dir/rx_bias.log")
+rx_vm=$(awk '$1 == "rx_vm_v" && $2 == "=" { print $3 }' "$dir/rx_bias.log")
+for value in "$rx_trip" "$rx_vm"; do
+  [[ $value =~ ^[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$ ]] || fail "no receive bias point in rx_bias.log"
+done
+echo "lane: receive amplifier trip $rx_trip V, RC-CR bias $rx_vm V" >&2
 
 # write the codes as static levels
 bit() { [ $((($1 >> $2) & 1)) = 1 ] && echo "{vdd}" || echo 0; }
@@ -67,25 +88,40 @@ thresholds=("$threshold0" "$threshold1" "$threshold2")
     done
     echo "Vcal$s cal$s 0 0"
   done
-  for b in $(seq 0 4); do
+  for b in $(seq 0 5); do
     echo "Vphase$b phase$b 0 $(bit "$rx_phase" "$b")"
   done
+  for b in 0 1 2 3; do
+    echo "Vwtrim$b wtrim$b 0 $(bit $((level_trim & 15)) "$b")"
+    echo "Vptrim$b ptrim$b 0 $(bit $((level_trim >> 4)) "$b")"
+  done
 
-  # start the DAC outputs and the slicer reference gates at their thresholds
+  # start the DAC outputs, its switches and the slicer reference gates at their thresholds
   for k in 0 1 2; do
+    for b in $(seq 0 8); do
+      if [ $(((${thresholds[$k]} >> b) & 1)) = 1 ]; then
+        echo ".ic v(xlane.xrx.xdac.xout$k.xbit$b.cb)=0 v(xlane.xrx.xdac.xout$k.arm$b)={vdd}"
+      else
+        echo ".ic v(xlane.xrx.xdac.xout$k.xbit$b.cb)={vdd} v(xlane.xrx.xdac.xout$k.arm$b)=0"
+      fi
+    done
     level="{${thresholds[$k]}*vdd/700}"
     echo ".ic v(xlane.xrx.th$k)=$level"
     for s in $((2 * k)) $((2 * k + 1)); do
       echo ".ic v(xlane.xrx.xslicer$s.gref)=$level v(xlane.xrx.xslicer$s.gtrim)=$level"
     done
   done
+
+  # start the receive amplifier and the RC-CR bias at their operating point
+  echo ".ic v(xlane.fwd_amp)=$rx_trip v(xlane.xfwd_amp.g)=$rx_trip v(xlane.xfwd_amp.a)=$rx_trip"
+  echo ".ic v(xlane.xfwd_quad.vm)=$rx_vm"
 } > "$dir/codes.spice"
 echo "lane: post tap $post_tap, thresholds ${thresholds[*]}, phase $rx_phase, trims ${slicer_trim[*]}" >&2
 
 # fill in the deck
 sed -e "s|@HEADER@|$header|" -e "s|@NETLIST@|$netlist|" -e "s|@ROOT@|$root|g" -e "s|@STOP@|$stop|" \
+  -e "s|@POST@|$post_tap|" \
   "$here/lane_deck.sp" > "$dir/lane.sp"
-write_spiceinit "$dir"
 
 # run the transistor lane
 echo "lane: ngspice to $stop s in $dir" >&2
@@ -125,18 +161,36 @@ eye_status=$?
   --bitrate 16e9 --group tx=1 --group drv=1 --group rx=1 --group cml=0.0625 --group fwd=0.0625 \
   --group load=0 > "$dir/energy.out"
 energy_status=$?
+"$bin/lane_alternation" --table "$dir/slicer.txt" --column slicer_clock --vdd "$SIGNOFF_VDD" \
+  --from $settle --to "$end" --name sampling_clock_alternation_ps > "$dir/alternation.out"
+alternation_status=$?
+
+# measure the model's eye over the same symbols
+"$bin/gorva_model" --tables "$dir/tables" --eye-over "$dir/sent.txt" --codes "$codes" --from $settle \
+  --neighbour-seed 101 --neighbour-seed 202 > "$dir/model_eye.out" 2> "$dir/model_eye.log"
+model_status=$?
+model_eye=$(awk '$1 == "eye_height_mv" && $2 == "=" { print $3 }' "$dir/model_eye.out")
+lane_eye=$(awk '$1 == "eye_height_mv" && $2 == "=" { print $3 }' "$dir/eye.out")
+"$bin/lane_agreement" --model "$model_eye" --transistor "$lane_eye" > "$dir/agreement.out"
+agreement_status=$?
 
 # print the figures
-cat "$dir/compare.out" "$dir/eye.out" "$dir/energy.out"
+cat "$dir/compare.out" "$dir/eye.out" "$dir/energy.out" "$dir/alternation.out" "$dir/agreement.out"
+sed -e 's/^eye/model_eye/' "$dir/model_eye.out"
 echo "cpu_seconds = $cpu_seconds"
+awk -v c="$cpu_seconds" -v s="$stop" 'BEGIN { printf "cpu_seconds_per_ns = %.1f\n", c / (s * 1e9) }'
 missing=0
-for name in symbol_errors symbols eye_height_mv eye_width_ui energy_pj_per_bit; do
-  if ! grep -q -h "^$name = " "$dir/compare.out" "$dir/eye.out" "$dir/energy.out"; then
+for name in symbol_errors symbols eye_height_mv eye_width_ui energy_pj_per_bit sampling_clock_alternation_ps \
+  model_error_pct; do
+  if ! grep -q -h "^$name = " "$dir/compare.out" "$dir/eye.out" "$dir/energy.out" "$dir/alternation.out" \
+    "$dir/agreement.out"; then
     echo "lane: $name was not measured" >&2
     missing=1
   fi
 done
-if [ $compare_status != 0 ] || [ $eye_status != 0 ] || [ $energy_status != 0 ] || [ $missing != 0 ]; then
-  fail "a measurement failed (compare $compare_status, eye $eye_status, energy $energy_status)"
+if [ $compare_status != 0 ] || [ $eye_status != 0 ] || [ $energy_status != 0 ] ||
+  [ $alternation_status != 0 ] || [ $model_status != 0 ] || [ $agreement_status != 0 ] || [ $missing != 0 ]; then
+  fail "a measurement failed (compare $compare_status, eye $eye_status, energy $energy_status," \
+    "alternation $alternation_status, model eye $model_status, agreement $agreement_status)"
 fi
 echo "lane: done" >&2

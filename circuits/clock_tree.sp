@@ -69,4 +69,11 @@ Xdummy_ck90 vss vdd_tx ck90 dummy_ck90 INVx1_ASAP7_75t_L
 Xdummy_ck180 vss vdd_tx ck180 dummy_ck180 INVx1_ASAP7_75t_L
 Xdummy_ck270 vss vdd_tx ck270 dummy_ck270 INVx1_ASAP7_75t_L
 
+* estimated divider input and wires behind the logic clock buffer and its dummies
+Clogic logic_ck0 vss {2f*cap_scale}
+Cw_logic_ck0 logic_ck0 vss {0.15f*wire_scale*cap_scale}
+Cw_dummy_ck90 dummy_ck90 vss {0.15f*wire_scale*cap_scale}
+Cw_dummy_ck180 dummy_ck180 vss {0.15f*wire_scale*cap_scale}
+Cw_dummy_ck270 dummy_ck270 vss {0.15f*wire_scale*cap_scale}
+
 .ends clock_tree

@@ -56,14 +56,15 @@ Xtie_rep3 0 vdd_logic rep_d3 TIELOx1_ASAP7_75t_L
 * lane
 Xlane ip in qp qn msb_d0 msb_d1 msb_d2 msb_d3 msbp_d0 msbp_d1 msbp_d2 msbp_d3 lsb_d0 lsb_d1 lsb_d2
 + lsb_d3 lsbp_d0 lsbp_d1 lsbp_d2 lsbp_d3 rep_d0 rep_d1 rep_d2 rep_d3 post01 post02 post03 post04
-+ post05 post06 post07 post08 post09 post10 post11 post12 tx_pin fwd_tx_pin rx_pin fwd_rx_pin c0_0
++ post05 post06 post07 post08 post09 post10 post11 post12 wtrim0 wtrim1 wtrim2 wtrim3 ptrim0 ptrim1
++ ptrim2 ptrim3 tx_pin fwd_tx_pin rx_pin fwd_rx_pin c0_0
 + c0_1 c0_2 c0_3 c0_4 c0_5 c0_6 c0_7 c0_8 c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c1_6 c1_7 c1_8 c2_0 c2_1
 + c2_2 c2_3 c2_4 c2_5 c2_6 c2_7 c2_8 trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5 trim1_0 trim1_1
 + trim1_2 trim1_3 trim1_4 trim1_5 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5 trim3_0 trim3_1
 + trim3_2 trim3_3 trim3_4 trim3_5 trim4_0 trim4_1 trim4_2 trim4_3 trim4_4 trim4_5 trim5_0 trim5_1
-+ trim5_2 trim5_3 trim5_4 trim5_5 cal0 cal1 cal2 cal3 cal4 cal5 phase0 phase1 phase2 phase3 phase4
++ trim5_2 trim5_3 trim5_4 trim5_5 cal0 cal1 cal2 cal3 cal4 cal5 phase0 phase1 phase2 phase3 phase4 phase5
 + d0e0 d0e1 d0o0 d0o1 d1e0 d1e1 d1o0 d1o1 d2e0 d2e1 d2o0 d2o1 rck0 rck0b rck1 rck1b vdd_tx vdd_drv
-+ vdd_rx vdd_cml vdd_fwd vdd_load 0 lane
++ vdd_rx vdd_cml vdd_fwd vdd_load 0 lane post=@POST@
 
 * data and forwarded clock channels
 Xchannel_data nd_a_near nd_a_far tx_pin rx_pin nd_b_near nd_b_far 0 channel3
@@ -88,16 +89,25 @@ Xnc_b_far_pad nc_b_far_core nc_b_far 0 pad
 Xnc_b_term nc_b_far_core 0 termination
 
 * Start from initial conditions, because the operating point of the whole lane does not converge.
-* The RC-CR limiters start low, and the DAC outputs and slicer reference gates start at their
-* thresholds (codes.spice), since the 1 pF DAC outputs would otherwise take far longer than the run.
+* The RC-CR limiters and the interpolator's comparator start on one side. The receive amplifier and the RC-CR bias start at their operating
+* point, and the DAC switches, the DAC outputs and the slicer reference gates at their codes
+* (codes.spice), so that the lane settles within 3 ns.
 .ic v(xlane.xfwd_quad.q1)=0 v(xlane.xfwd_quad.i1)=0
+.ic v(xlane.xphase.mixp)={vdd/2} v(xlane.xphase.mixn)={vdd/2} v(xlane.xphase.slowp)={vdd/2}
+.ic v(xlane.xphase.slown)={vdd/2} v(xlane.xphase.gp)={vdd/2} v(xlane.xphase.gn)={vdd/2}
+.ic v(xlane.xphase.vm)={vdd/2} v(xlane.xphase.k1p)=0 v(xlane.xphase.k1n)={vdd}
 .options klu
 * The kit cells' extracted networks cannot meet the default abstol of 1 pA, which stalls the run.
 .options abstol=1e-11
 * Gear integration, because the trapezoidal rule ran into a time step too small at the RC-CR limiter after 13 ns.
 .options method=gear
+* Looser tolerances cut the run by about a quarter. On the same 14.1 ns tt run the smallest eye moved
+* from 56.94 to 56.59 mV, within the 1 mV allowed for this change.
+.options reltol=2e-3 trtol=10
 
-.tran 1p @STOP@ 0 5p uic
+* Keep the largest step at 3 ps. At 5 ps the ff_cold run stopped near a clock edge with a time step
+* too small, and ngspice named ip only because it is first in its node list.
+.tran 1p @STOP@ 0 3p uic
 
 .save v(xlane.xrx.slicer_in) v(xlane.xrx.th0) v(xlane.xrx.th1) v(xlane.xrx.th2)
 .save v(xlane.spine_b_far) v(xlane.fwd_rx_core) v(xlane.ck0) v(xlane.xrx.sclk)
