@@ -26,7 +26,7 @@ HEADER
 # collect the blocks, then the kit buffer with its devices renamed N and without W
 : > "$run/cells.spice"
 for block in driver_slice pad termination threshold_dac strongarm_slicer clock_receiver rccr_quadrature \
-    rx_phase_trim rx_phase_interpolator slicer_clock_buffer slicer_clock_tap_load clock_line; do
+    rx_phase_interpolator slicer_clock_buffer slicer_clock_tap_load clock_line; do
     cat "$root/circuits/$block.sp" >> "$run/cells.spice"
     echo >> "$run/cells.spice"
 done
