@@ -203,7 +203,7 @@ awk -v s="$swing" -v r="$rise" -v f="$fall" -v pr="$pin_rise" -v pf="$pin_fall" 
 }'
 # sweep the receive phase interpolator over its 64 codes
 echo "clock: receive phase sweep"
-if ! bash "$decks/rx_delay_table.sh" "$work/rx" > "$work/rx_delay_table.log" 2>&1; then
+if ! RX_DELAY_STRIDE=1 bash "$decks/rx_delay_table.sh" "$work/rx" > "$work/rx_delay_table.log" 2>&1; then
     tail -5 "$work/rx_delay_table.log" >&2
     echo "clock: receive phase sweep failed" >&2
     exit 1

@@ -259,16 +259,16 @@ Nkx1p k2p k2n vdd vdd pmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={
 Nkx1n k2p k2n vss vss nmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ cross-coupled keeper, half the stage, makes both outputs switch together
 Nkx2p k2n k2p vdd vdd pmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ cross-coupled keeper, half the stage
 Nkx2n k2n k2p vss vss nmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ cross-coupled keeper, half the stage
-Nkdp kd k2n vdd vdd pmos_lvt l=21n nfin=16 asej={16*1e-15} adej={16*1e-15} psej={16*0.13u} pdej={16*0.13u} $ dummy, gives the complement side the load of the next stage
-Nkdn kd k2n vss vss nmos_lvt l=21n nfin=16 asej={16*1e-15} adej={16*1e-15} psej={16*0.13u} pdej={16*0.13u} $ dummy, gives the complement side the load of the next stage
+Nkdp kd k2n vdd vdd pmos_lvt l=21n nfin=20 asej={20*1e-15} adej={20*1e-15} psej={20*0.13u} pdej={20*0.13u} $ dummy, gives the complement side the load of the next stage
+Nkdn kd k2n vss vss nmos_lvt l=21n nfin=20 asej={20*1e-15} adej={20*1e-15} psej={20*0.13u} pdej={20*0.13u} $ dummy, gives the complement side the load of the next stage
 
 * drive the spine
-Nl3p s3 k2p vdd vdd pmos_lvt l=21n nfin=16 asej={16*1e-15} adej={16*1e-15} psej={16*0.13u} pdej={16*0.13u} $ fan-out 2
-Nl3n s3 k2p vss vss nmos_lvt l=21n nfin=16 asej={16*1e-15} adej={16*1e-15} psej={16*0.13u} pdej={16*0.13u} $ fan-out 2
-Nprep s4 s3 vdd vdd pmos_lvt l=21n nfin=60 asej={60*1e-15} adej={60*1e-15} psej={60*0.13u} pdej={60*0.13u} $ fan-out 4
-Npren s4 s3 vss vss nmos_lvt l=21n nfin=60 asej={60*1e-15} adej={60*1e-15} psej={60*0.13u} pdej={60*0.13u} $ fan-out 4
-Ndrvp out s4 vdd vdd pmos_lvt l=21n nfin=240 asej={240*1e-15} adej={240*1e-15} psej={240*0.13u} pdej={240*0.13u} $ fan-out 4 into about 190 fF of spine and taps
-Ndrvn out s4 vss vss nmos_lvt l=21n nfin=240 asej={240*1e-15} adej={240*1e-15} psej={240*0.13u} pdej={240*0.13u} $ fan-out 4 into about 190 fF of spine and taps
+Nl3p s3 k2p vdd vdd pmos_lvt l=21n nfin=20 asej={20*1e-15} adej={20*1e-15} psej={20*0.13u} pdej={20*0.13u} $ fan-out 4 into the pre-driver
+Nl3n s3 k2p vss vss nmos_lvt l=21n nfin=20 asej={20*1e-15} adej={20*1e-15} psej={20*0.13u} pdej={20*0.13u} $ fan-out 4 into the pre-driver
+Nprep s4 s3 vdd vdd pmos_lvt l=21n nfin=75 asej={75*1e-15} adej={75*1e-15} psej={75*0.13u} pdej={75*0.13u} $ fan-out 4 into the driver
+Npren s4 s3 vss vss nmos_lvt l=21n nfin=75 asej={75*1e-15} adej={75*1e-15} psej={75*0.13u} pdej={75*0.13u} $ fan-out 4 into the driver
+Ndrvp out s4 vdd vdd pmos_lvt l=21n nfin=300 asej={300*1e-15} adej={300*1e-15} psej={300*0.13u} pdej={300*0.13u} $ keeps the far-end edge of the spine under 40 ps at ss_hot with doubled wires
+Ndrvn out s4 vss vss nmos_lvt l=21n nfin=300 asej={300*1e-15} adej={300*1e-15} psej={300*0.13u} pdej={300*0.13u} $ keeps the far-end edge of the spine under 40 ps at ss_hot with doubled wires
 
 * add the wire loads
 Cw_codeb0 codeb0 vss {0.15f*wire_scale*cap_scale}

@@ -71,10 +71,10 @@ echo "rx_phase_period_s 250e-12"
 if loads > 0.5
 
 * The pre-driver output s4 is where the sweep measures. Trace its rise through the spine to the slicer clock
-* in the last two periods, after the slicer clock buffer's divider has settled.
+* in two periods ahead of the last, after the slicer clock buffer's divider has settled.
   let n = 0
   while n < 2
-    let tstart = tstop - (2 - n)*250p
+    let tstart = tstop - (3 - n)*250p
     let ts4 = -1
     let ts4f = -1
     let tout = -1
@@ -104,7 +104,7 @@ if loads > 0.5
     meas tran bf0 when v(far_b)=$&vhigh fall=1 td=$&tstart
     meas tran bf when v(far_b)=$&vlow fall=1 td=$&bf0
     let back = tclk - ts4
-    let order = (ts4 > 0) * (tout > ts4) * (tfar > tout) * (tclk > tfar)
+    let order = (ts4 gt 0) * (tout gt ts4) * (tfar gt tout) * (tclk gt tfar)
     let stretch = (tclkf - tclk) - (ts4f - ts4)
     let ar = ar - ar0
     let af = af - af0
@@ -114,32 +114,46 @@ if loads > 0.5
     let n = n + 1
   end
 
+* time the arm A rise from the pad rise, for the code schedule of the sweep
+  let tpada = -1
+  let tax = -1
+  meas tran vmean avg v(pad) from=1n to=$&tstop
+  let tstart = tstop - 750p
+  meas tran tpada when v(pad)=$&vmean rise=1 td=$&tstart
+  meas tran tax when v(xphase.ax)=$&vhalf rise=1 td=$&tpada
+  let lead = tax - tpada
+  echo "rx_phase_arm_s $&lead"
+
 else
 
-* trace the code-0 edge from the pad through i to the pre-driver output
+* trace a code-0 edge from the pad through i to the pre-driver output
   let tpad0 = -1
   let ti0 = -1
   let ts40 = -1
-  let tstart = tsettle - 250p
+  let tstart = tsettle + leadin*tslot + textra + tphase + 250p - 500p
   meas tran vmean avg v(pad) from=1n to=$&tsettle
   meas tran tpad0 when v(pad)=$&vmean rise=1 td=$&tstart
   meas tran ti0 when v(i)=$&vhalf rise=1 td=$&tpad0
   meas tran ts40 when v(xphase.s4)=$&vhalf rise=1 td=$&ti0
   echo "rx_phase_chain_s $&tpad0 $&ti0 $&ts40"
 
-* measure in the last period of each code's hold, and code 0 once more at the end
+* Measure the last pre-driver rise of each code's hold, the pad rise before it and the fall before it, and
+* code 0 once more at the end. Each hold ends at the arm phase of its quadrant, as in the schedule.
   let n = 0
   while n <= nmeasured
-    let tstart = tsettle + n*tslot + textra*floor(n*stride/16) - 250p
+    let entered = 1 + floor(n*stride/16)
+    let tend = tsettle + (leadin + n)*tslot + (textra + 62.5p)*entered + tphase + 187.5p
     let k = n*stride
     let tpad = -1
     let ts4 = -1
-    let ts4f = -1
+    let tfall = -1
+    let tstart = tend - 250p
+    meas tran ts4 when v(xphase.s4)=$&vhalf rise=1 td=$&tstart
+    let tstart = ts4 - 250p
     meas tran tpad when v(pad)=$&vmean rise=1 td=$&tstart
-    meas tran ts4 when v(xphase.s4)=$&vhalf rise=1 td=$&tpad
-    meas tran ts4f when v(xphase.s4)=$&vhalf fall=1 td=$&ts4
+    meas tran tfall when v(xphase.s4)=$&vhalf fall=1 td=$&tstart
     let delay = ts4 - tpad
-    let high = ts4f - ts4
+    let high = 250p - (ts4 - tfall)
     if n < nmeasured
       echo "rx_phase_code $&k $&delay $&high"
     else

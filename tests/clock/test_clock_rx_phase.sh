@@ -35,6 +35,19 @@ refuse() {
     fi
 }
 
+# check that a figure is left out
+absent() {
+    local input=$1 name=$2 output
+    if ! output=$("$tool" "$cases/$input" 2>&1); then
+        echo "FAIL $input: exited non-zero"; failures=$((failures + 1)); return
+    fi
+    if echo "$output" | grep -q "^$name = "; then
+        echo "FAIL $input: $name printed"; failures=$((failures + 1))
+    else
+        echo "pass $input: no $name"
+    fi
+}
+
 echo "test_clock_rx_phase: even steps"
 expect clock_rx_phase_ideal.txt rx_delay_code0_ps 300
 expect clock_rx_phase_ideal.txt rx_phase_range_ps 246.094
@@ -48,20 +61,37 @@ expect clock_rx_phase_uneven.txt rx_phase_step_max_ps 8.906
 expect clock_rx_phase_uneven.txt rx_phase_step_min_ps -1.094
 expect clock_rx_phase_uneven.txt rx_phase_reversals 1
 expect clock_rx_phase_uneven.txt rx_spine_edge_ps 35
-expect clock_rx_phase_uneven.txt rx_clk_duty_error_ps 4
+expect clock_rx_phase_uneven.txt rx_clk_duty_error_ps -7
+
+echo "test_clock_rx_phase: code 0 measured again at the end"
 expect clock_rx_phase_wrap.txt rx_phase_step_max_ps 5.906
-expect clock_rx_phase_wrap.txt rx_phase_range_ps 244.094
-expect clock_rx_phase_wrap.txt rx_spine_edge_ps 35
-expect clock_rx_phase_wrap.txt rx_clk_duty_error_ps -4
+expect clock_rx_phase_wrap.txt rx_phase_wrap_drift_ps 2
+expect clock_rx_phase_wrap.txt rx_phase_range_ps 246.094
 
 echo "test_clock_rx_phase: an edge on the pad edge"
-expect clock_rx_phase_on_pad.txt rx_delay_code0_ps 171.875
-expect clock_rx_phase_on_pad.txt rx_phase_step_max_ps 3.916
+expect clock_rx_phase_on_pad.txt rx_delay_code0_ps 309.99
+expect clock_rx_phase_on_pad.txt rx_phase_step_max_ps 3.906
 expect clock_rx_phase_on_pad.txt rx_phase_reversals 0
+
+echo "test_clock_rx_phase: every fourth code"
+expect clock_rx_phase_stride4.txt rx_phase_codes_measured 16
+expect clock_rx_phase_stride4.txt rx_delay_code0_ps 300
+absent clock_rx_phase_stride4.txt rx_phase_step_max_ps
+absent clock_rx_phase_stride4.txt rx_phase_reversals
+if "$tool" "$cases/clock_rx_phase_stride4.txt" "$scratch/stride4.txt" > /dev/null 2>&1 &&
+   [ "$(grep -c -v '^#' "$scratch/stride4.txt")" -eq 64 ] &&
+   grep -q "^# measured codes 0 to 60 in steps of 4" "$scratch/stride4.txt" &&
+   awk '$1 == 34 {exit !($2 > 4.33808e-10 && $2 < 4.33818e-10)}' "$scratch/stride4.txt" &&
+   awk '$1 == 63 {exit !($2 > 5.46089e-10 && $2 < 5.46099e-10)}' "$scratch/stride4.txt"; then
+    echo "pass stride4 table: 64 rows, code 34 at 433.813 ps, code 63 at 546.094 ps"
+else
+    echo "FAIL stride4 table"; failures=$((failures + 1))
+fi
 
 echo "test_clock_rx_phase: model table"
 if "$tool" "$cases/clock_rx_phase_ideal.txt" "$scratch/rx_delay.txt" > /dev/null 2>&1 &&
    [ "$(grep -c -v '^#' "$scratch/rx_delay.txt")" -eq 64 ] &&
+   ! grep -q "interpolated" "$scratch/rx_delay.txt" &&
    awk '$1 == 63 {exit !($2 > 5.4609e-10 && $2 < 5.4610e-10)}' "$scratch/rx_delay.txt"; then
     echo "pass table: 64 rows, code 63 at 546.094 ps"
 else
@@ -77,6 +107,12 @@ refuse clock_rx_phase_chain_order.txt
 refuse clock_rx_phase_chain_mismatch.txt
 refuse clock_rx_phase_long_delay.txt
 refuse clock_rx_phase_unknown.txt
+refuse clock_rx_phase_no_wrap.txt
+refuse clock_rx_phase_no_spine.txt
+refuse clock_rx_phase_spine_order.txt
+refuse clock_rx_phase_spine_drift.txt
+refuse clock_rx_phase_stride_gap.txt
+refuse clock_rx_phase_stride_off.txt
 refuse clock_rx_phase_empty.txt
 refuse clock_rx_phase_no_such_file.txt
 

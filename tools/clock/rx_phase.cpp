@@ -49,10 +49,12 @@ int main(int argc, char** argv) {
         std::ifstream file(argv[1]);
         if (!file) throw std::runtime_error(std::string("cannot open ") + argv[1]);
 
-        // read the period, the traced code-0 edge chain and one row per code
+        // read the period, the traced code-0 chain, one row per measured code, the wrap and the spine runs
         double period = -1;
         std::vector<double> chain;
         std::vector<Code> rows(codes);
+        Code wrap;
+        std::vector<Spine> spines;
         std::string raw;
         int line = 0;
         while (std::getline(file, raw)) {
@@ -66,73 +68,123 @@ int main(int argc, char** argv) {
             std::string text;
             while (fields >> text) values.push_back(parse(text, line));
             if (key == "rx_phase_period_s") {
-                if (values.size() != 1 || period > 0) throw std::runtime_error("line " + std::to_string(line) + ": bad or repeated period");
+                if (values.size() != 1 || period > 0) throw std::runtime_error(at(line) + "bad or repeated period");
                 period = values[0];
             } else if (key == "rx_phase_chain_s") {
-                if (values.size() != 5 || !chain.empty()) throw std::runtime_error("line " + std::to_string(line) + ": bad or repeated chain");
+                if (values.size() != 3 || !chain.empty()) throw std::runtime_error(at(line) + "bad or repeated chain");
                 chain = values;
             } else if (key == "rx_phase_code") {
-                if (values.size() != 7) throw std::runtime_error("line " + std::to_string(line) + ": a code row needs 7 fields");
+                if (values.size() != 3) throw std::runtime_error(at(line) + "a code row needs 3 fields");
                 double whole = values[0];
                 if (whole != std::floor(whole) || whole < 0 || whole >= codes)
-                    throw std::runtime_error("line " + std::to_string(line) + ": code out of range");
+                    throw std::runtime_error(at(line) + "code out of range");
                 Code& row = rows[static_cast<int>(whole)];
-                if (row.seen) throw std::runtime_error("line " + std::to_string(line) + ": code given twice");
+                if (row.seen) throw std::runtime_error(at(line) + "code given twice");
                 row.seen = true;
                 row.delay = values[1];
                 row.high = values[2];
-                row.edges.assign(values.begin() + 3, values.end());
+            } else if (key == "rx_phase_wrap") {
+                if (values.size() != 2 || wrap.seen) throw std::runtime_error(at(line) + "bad or repeated wrap");
+                wrap.seen = true;
+                wrap.delay = values[0];
+                wrap.high = values[1];
+            } else if (key == "rx_phase_spine") {
+                if (values.size() != 7) throw std::runtime_error(at(line) + "a spine row needs 7 fields");
+                if (values[1] != 1) throw std::runtime_error(at(line) + "the spine edges are out of order");
+                Spine spine;
+                spine.back = values[0];
+                spine.stretch = values[2];
+                spine.edges.assign(values.begin() + 3, values.end());
+                spines.push_back(spine);
             } else {
-                throw std::runtime_error("line " + std::to_string(line) + ": unknown key '" + key + "'");
+                throw std::runtime_error(at(line) + "unknown key '" + key + "'");
             }
         }
 
         // check that every figure found its event
         if (period <= 0) throw std::runtime_error("rx_phase_period_s is missing");
         if (chain.empty()) throw std::runtime_error("rx_phase_chain_s is missing");
-        for (int k = 0; k < codes; ++k) {
-            const Code& row = rows[k];
-            if (!row.seen) throw std::runtime_error("code " + std::to_string(k) + " is missing");
-            // A slicer clock edge that lands on the pad edge can interpolate a hair before it.
-            if (row.delay < -period * 0.01 || row.delay > period * 1.01)
-                throw std::runtime_error("code " + std::to_string(k) + ": delay outside one period");
-            if (row.high <= 0 || row.high >= period)
-                throw std::runtime_error("code " + std::to_string(k) + ": high time outside the period");
-            for (double edge : row.edges)
-                if (edge <= 0 || edge >= period / 2)
-                    throw std::runtime_error("code " + std::to_string(k) + ": spine edge outside half a period");
+        if (!wrap.seen) throw std::runtime_error("rx_phase_wrap is missing");
+        if (spines.empty()) throw std::runtime_error("rx_phase_spine is missing");
+        std::vector<Code*> checked;
+        for (Code& row : rows)
+            if (row.seen) checked.push_back(&row);
+        checked.push_back(&wrap);
+        for (const Code* row : checked) {
+            // A pre-driver edge that lands on the pad edge can interpolate a hair before it.
+            if (row->delay < -period * 0.01 || row->delay > period * 1.01)
+                throw std::runtime_error("a delay lies outside one period");
+            if (row->high <= 0 || row->high >= period) throw std::runtime_error("a high time lies outside the period");
         }
-        for (int n = 1; n < 5; ++n)
+        for (int n = 1; n < 3; ++n)
             if (chain[n] <= chain[n - 1]) throw std::runtime_error("the code-0 edge chain is not in time order");
 
+        // find the stride from the measured codes
+        if (!rows[0].seen) throw std::runtime_error("code 0 is missing");
+        int stride = 1;
+        while (stride < codes && !rows[stride].seen) ++stride;
+        if (codes % stride != 0) throw std::runtime_error("the measured codes are not evenly spaced");
+        for (int k = 0; k < codes; ++k)
+            if (rows[k].seen != (k % stride == 0))
+                throw std::runtime_error("code " + std::to_string(k) + (rows[k].seen ? " is off the stride" : " is missing"));
+        const bool every = stride == 1;
+
+        // The spine runs give the delay from the pre-driver output on, which must not drift between periods.
+        double back = 0, stretch = 0, edge_max = 0, back_min = 1, back_max = -1;
+        for (const Spine& spine : spines) {
+            if (spine.back <= 0 || spine.back >= period) throw std::runtime_error("spine delay outside one period");
+            for (double edge : spine.edges)
+                if (edge <= 0 || edge >= period / 2) throw std::runtime_error("spine edge outside half a period");
+            back += spine.back / spines.size();
+            stretch += spine.stretch / spines.size();
+            back_min = std::min(back_min, spine.back);
+            back_max = std::max(back_max, spine.back);
+            for (double edge : spine.edges) edge_max = std::max(edge_max, edge);
+        }
+        if (back_max - back_min > 0.2e-12) throw std::runtime_error("the spine delay moves between periods");
+
         // Take whole periods from the traced chain, which the measured delay at code 0 must match.
-        const double traced = chain[4] - chain[0];
+        const double traced = chain[2] - chain[0];
         const double turns = std::round((traced - rows[0].delay) / period);
         if (std::fabs(rows[0].delay + turns * period - traced) > period / 8)
             throw std::runtime_error("the traced code-0 delay does not match the swept one");
 
-        // unwrap each code against the one before, since no step comes near half a period
-        std::vector<double> delay(codes);
-        delay[0] = rows[0].delay + turns * period;
-        for (int k = 1; k < codes; ++k)
-            delay[k] = rows[k].delay + std::round((delay[k - 1] - rows[k].delay) / period) * period;
+        // unwrap each measured code against the one before, since no step comes near half a period
+        std::vector<double> measured;
+        measured.push_back(rows[0].delay + turns * period + back);
+        for (int k = stride; k < codes; k += stride) {
+            double value = rows[k].delay + back;
+            measured.push_back(value + std::round((measured.back() - value) / period) * period);
+        }
+        double closing = wrap.delay + back;
+        closing += std::round((measured.back() - closing) / period) * period;
+        if (std::fabs(closing - measured[0] - period) > period / 8)
+            throw std::runtime_error("code 0 at the end is not one period after code 0 at the start");
 
-        // The step from code 63 back to code 0 closes the circle, one period later.
+        // Fill the codes in between linearly, taking code 0 at the end as code 64.
+        measured.push_back(closing);
+        std::vector<double> delay(codes);
+        for (int k = 0; k < codes; ++k) {
+            int n = k / stride;
+            double part = static_cast<double>(k % stride) / stride;
+            delay[k] = measured[n] + part * (measured[n + 1] - measured[n]);
+        }
+
+        // The step from code 63 back to code 0 is taken from code 0 measured again at the end.
         double step_max = -1e9, step_min = 1e9;
         int reversals = 0;
         for (int k = 1; k <= codes; ++k) {
-            double step = (k < codes ? delay[k] : delay[0] + period) - delay[k - 1];
+            double step = (k < codes ? delay[k] : closing) - delay[k - 1];
             step_max = std::max(step_max, step);
             step_min = std::min(step_min, step);
             if (step < 0) ++reversals;
         }
 
-        // take the worst duty error and the slowest spine edge
-        double duty = 0, edge_max = 0;
-        for (const Code& row : rows) {
-            double error = row.high - period / 2;
+        // take the worst duty error over the measured codes
+        double duty = 0;
+        for (const Code* row : checked) {
+            double error = row->high + stretch - period / 2;
             if (std::fabs(error) > std::fabs(duty)) duty = error;
-            for (double edge : row.edges) edge_max = std::max(edge_max, edge);
         }
 
         // write the model table
@@ -140,6 +192,9 @@ int main(int argc, char** argv) {
             std::ofstream table(argv[2]);
             if (!table) throw std::runtime_error(std::string("cannot write ") + argv[2]);
             table << "# receive delay from the forwarded clock rise at the far pad to the rise of sclk, unwrapped\n";
+            if (!every)
+                table << "# measured codes 0 to " << codes - stride << " in steps of " << stride
+                      << ", the others interpolated linearly (code 64 is code 0 measured again, one period later)\n";
             table << "# code delay_s\n";
             char text[64];
             for (int k = 0; k < codes; ++k) {
@@ -149,12 +204,17 @@ int main(int argc, char** argv) {
             if (!table) throw std::runtime_error(std::string("cannot write ") + argv[2]);
         }
 
-        for (int k = 0; k < codes; ++k) std::printf("code %2d: %.3f ps\n", k, delay[k] * 1e12);
+        for (int k = 0; k < codes; ++k)
+            std::printf("code %2d: %.3f ps%s\n", k, delay[k] * 1e12, k % stride ? " (interpolated)" : "");
+        std::printf("rx_phase_codes_measured = %d\n", codes / stride);
         std::printf("rx_delay_code0_ps = %.3f\n", delay[0] * 1e12);
         std::printf("rx_phase_range_ps = %.3f\n", (delay[codes - 1] - delay[0]) * 1e12);
-        std::printf("rx_phase_step_max_ps = %.3f\n", step_max * 1e12);
-        std::printf("rx_phase_step_min_ps = %.3f\n", step_min * 1e12);
-        std::printf("rx_phase_reversals = %d\n", reversals);
+        if (every) {
+            std::printf("rx_phase_step_max_ps = %.3f\n", step_max * 1e12);
+            std::printf("rx_phase_step_min_ps = %.3f\n", step_min * 1e12);
+            std::printf("rx_phase_reversals = %d\n", reversals);
+        }
+        std::printf("rx_phase_wrap_drift_ps = %.3f\n", (closing - period - delay[0]) * 1e12);
         std::printf("rx_spine_edge_ps = %.3f\n", edge_max * 1e12);
         std::printf("rx_clk_duty_error_ps = %.3f\n", duty * 1e12);
     } catch (const std::exception& error) {
