@@ -232,7 +232,7 @@ int rx_delay(const Options& options) {
     if (codes.size() != 64 && !options.stretch)
         throw InputError(table.path + ": expected codes 0 to 63, found " + std::to_string(codes.size()));
     std::vector<double> stretched = stretch_delays(codes, delays, 64);
-    std::cout << "rx_delay_codes_simulated = " << codes.size() << "\n";
+    std::cout << "rx_delay_rows = " << codes.size() << "\n";
     std::cout << "rx_delay_min_ps = " << format("%.2f", stretched.front() * 1e12) << "\n";
     std::cout << "rx_delay_max_ps = " << format("%.2f", stretched.back() * 1e12) << "\n";
 
