@@ -6,8 +6,9 @@ SIZER_LIB_OBJS := $(SIZER_LIB:%=$(SIZER_OBJ)/%.o)
 SIZER_HEADERS := $(wildcard sizer/*.hpp)
 
 SIZER_LEAVES := cml_clock_buffer clock_line c2c c2c_tap_load clock_chain mux4 driver_slice pad \
-	termination clock_receiver rccr_quadrature rx_phase_trim slicer_clock_buffer \
-	slicer_clock_tap_load rx_retimer threshold_dac strongarm_slicer
+	termination clock_receiver rccr_quadrature rx_phase_interpolator slicer_clock_buffer \
+	slicer_clock_tap_load rx_retimer threshold_dac strongarm_slicer driver_trim
+
 
 TOOLS += $(BUILD)/bin/gorva_sizer $(BUILD)/bin/gorva_sizecheck
 TESTS += sizer_unit sizer_netlists

@@ -390,17 +390,122 @@ void size_driver_slice(Sizing& s)
     int units = static_cast<int>(s.in(block, "unit_equivalents"));
     int post_whole = static_cast<int>(s.in(block, "post_whole_slices"));
     int post_half = static_cast<int>(s.in(block, "post_half_slices"));
-    double main_raw = units - post_whole - 0.5 * post_half;
+    int trim = static_cast<int>(s.in(block, "trim_units"));
+    double main_raw = units - post_whole - 0.5 * post_half - trim;
     if (main_raw != static_cast<int>(main_raw))
         throw std::runtime_error(block + ": main slices do not come to a whole number");
     int count = static_cast<int>(main_raw);
-    s.report.note("main slices = " + std::to_string(units) + " - " + std::to_string(post_whole) + " - 0.5 * "
-                  + std::to_string(post_half) + " = " + std::to_string(count) + ", one instance with count="
-                  + std::to_string(count));
+    s.report.note("main slices = units - post whole - 0.5 post half - trim units = " + std::to_string(units) + " - "
+                  + std::to_string(post_whole) + " - 0.5 * " + std::to_string(post_half) + " - " + std::to_string(trim)
+                  + " = " + std::to_string(count) + ", one instance with count=" + std::to_string(count));
     const std::string merged = block + "(count=" + std::to_string(count) + ")";
     for (const auto& line : whole)
         s.report.rule(merged, line.device, count * line.nfin,
                       "count * nfin = " + std::to_string(count) + " * " + std::to_string(line.nfin));
+}
+
+// Level trim legs beside the slices, a weight bank and a pull bank
+void size_driver_trim(Sizing& s)
+{
+    const std::string block = "driver_trim";
+    s.report.note("");
+    s.report.note(block);
+
+    double unit = s.in("driver_slice", "unit_ohm");
+    double units = s.in("driver_slice", "trim_units");
+    double vds = s.in("driver_slice", "leg_vds_v");
+    double r_n = s.kit.ron_static_ohm("nmos_lvt", vds), r_p = s.kit.ron_static_ohm("pmos_lvt", vds);
+    double step_weight = units / 84, step_pull = 3 * units / 32;
+    s.report.note("weight step = units / 84 = " + number(step_weight) + " unit, pull step = 3 units / 32 = "
+                  + number(step_pull) + " unit, R_on,fin at " + with(vds, "V") + " = " + with(r_n, "ohm") + " and "
+                  + with(r_p, "ohm"));
+
+    // take NMOS fins in whole steps and the PMOS at the nearest whole ratio of the on-resistances
+    int step_n = static_cast<int>(s.in(block, "fin_step"));
+    Rounded step_p = round_nearest(step_n * r_p / r_n);
+    s.report.note("PMOS fins per NMOS step = " + std::to_string(step_n) + " R_on,p / R_on,n = " + number(step_n * r_p / r_n)
+                  + ", nearest " + std::to_string(step_p.value));
+
+    // keep the code complements and the weight selects at minimum
+    for (const char* bank : {"w", "p"}) {
+        for (int bit = 0; bit < 4; ++bit) {
+            std::string name = std::string("N") + bank + "bar" + std::to_string(bit);
+            s.minimum(block, {name + "_p", name + "_n"}, "static code complement");
+        }
+    }
+    for (int bit = 0; bit < 4; ++bit) {
+        std::string name = "Nw" + std::to_string(bit);
+        s.minimum(block, {name + "_tgm_n", name + "_tgm_p", name + "_tgl_n", name + "_tgl_p"}, "static select");
+    }
+
+    // hold each weight leg device under its share of the leg, rounding up to whole steps
+    double share_weight = s.in(block, "weight_device_share");
+    auto weight_leg = [&](const std::string& name, double steps) {
+        double leg = unit / (steps * step_weight);
+        double raw = r_n / (share_weight * leg);
+        Rounded fins{step_n * round_up(raw / step_n).value, raw, "round up to whole steps of " + std::to_string(step_n)};
+        int nmos = s.report.device(block, name + "_leg_n", fins,
+                                   "R_on,n / (share R_leg) = " + with(r_n, "ohm") + " / (" + number(share_weight) + " * "
+                                       + with(leg, "ohm") + ")");
+        s.report.rule(block, name + "_leg_p", nmos / step_n * step_p.value,
+                      "nfin(" + name + "_leg_n) * " + std::to_string(step_p.value) + " / " + std::to_string(step_n)
+                          + ", pulls up as strongly as the NMOS pulls down");
+    };
+    for (int bit = 0; bit < 4; ++bit)
+        weight_leg("Nw" + std::to_string(bit), 1 << bit);
+    weight_leg("Nwfix", s.in(block, "weight_fixed_steps"));
+
+    // put each pull leg stack at its share of the leg, the MSB part with 2/3 of the conductance
+    double share_pull = s.in(block, "pull_stack_share");
+    for (int bit = 0; bit < 4; ++bit) {
+        for (const char* plane : {"m", "l"}) {
+            std::string name = "Np" + std::to_string(bit) + plane;
+            double fraction = plane[0] == 'm' ? 2.0 / 3 : 1.0 / 3;
+            double leg = unit / (fraction * (1 << bit) * step_pull);
+            double raw = 2 * r_n / (share_pull * leg);
+            Rounded fins{step_n * round_nearest(raw / step_n).value, raw, "nearest whole step of " + std::to_string(step_n)};
+            int nmos = s.report.device(block, name + "_data_n", fins,
+                                       "2 R_on,n / (share R_leg) = 2 * " + with(r_n, "ohm") + " / (" + number(share_pull)
+                                           + " * " + with(leg, "ohm") + ")",
+                                       "stack of two, the leg resistor takes the rest");
+            s.report.same(block, name + "_en_n", name + "_data_n", "stack of two");
+            s.report.rule(block, name + "_data_p", nmos / step_n * step_p.value,
+                          "nfin(" + name + "_data_n) * " + std::to_string(step_p.value) + " / " + std::to_string(step_n)
+                              + ", pulls up as strongly as the NMOS pulls down");
+            s.report.same(block, name + "_en_p", name + "_data_p", "stack of two");
+        }
+    }
+
+    // hold the fixed pull-down legs under the weight share, single devices
+    for (const char* plane : {"m", "l"}) {
+        double fraction = plane[0] == 'm' ? 2.0 / 3 : 1.0 / 3;
+        double leg = unit / (fraction * step_pull);
+        s.report.device(block, std::string("Npfix") + plane + "_n", round_up(r_n / (share_weight * leg)),
+                        "R_on,n / (share R_leg) = " + with(r_n, "ohm") + " / (" + number(share_weight) + " * "
+                            + with(leg, "ohm") + ")",
+                        "pull-down only");
+    }
+
+    // drive the leg gates of each plane at the target fan-out, every weight leg counted on both
+    double fanout = s.in(block, "inverter_fanout");
+    int weight_gates = 0;
+    for (int bit = 0; bit < 4; ++bit) {
+        std::string name = "Nw" + std::to_string(bit);
+        weight_gates += s.report.fins(block, name + "_leg_n") + s.report.fins(block, name + "_leg_p");
+    }
+    for (const char* plane : {"msb", "lsb"}) {
+        std::string suffix = plane[0] == 'm' ? "m" : "l";
+        int gates = weight_gates + s.report.fins(block, "Npfix" + suffix + "_n");
+        if (suffix == "m")
+            gates += s.report.fins(block, "Nwfix_leg_n") + s.report.fins(block, "Nwfix_leg_p");
+        for (int bit = 0; bit < 4; ++bit) {
+            std::string name = "Np" + std::to_string(bit) + suffix;
+            gates += s.report.fins(block, name + "_data_n") + s.report.fins(block, name + "_data_p");
+        }
+        s.inverter(block, "N" + std::string(plane) + "_inv_n", "N" + std::string(plane) + "_inv_p",
+                   round_up(gates / (2 * fanout)),
+                   "leg gate fins / (2 h) = " + std::to_string(gates) + " / (2 * " + number(fanout) + ")");
+    }
 }
 
 // Quarter-rate mux
@@ -411,36 +516,25 @@ void size_mux4(Sizing& s)
     s.report.note(block);
 
     // keep the capture, hold and retime latches at minimum
-    for (const char* latch : {"m0", "s0", "m1", "s1", "m2", "s2", "r2", "m3", "s3", "r3"}) {
-        std::string name = std::string("N") + latch;
-        s.minimum(block, {name + "_tg_n", name + "_tg_p", name + "_inv_p", name + "_inv_n", name + "_fb_p",
-                          name + "_fb_n", name + "_fbtg_n", name + "_fbtg_p"},
-                  "latch with a slot of slack");
+    for (const char* slot : {"0", "1", "2", "3"}) {
+        for (const char* stage : {"m", "s", "r"}) {
+            std::string name = std::string("N") + stage + slot;
+            s.minimum(block, {name + "_tg_n", name + "_tg_p", name + "_inv_p", name + "_inv_n", name + "_fb_p",
+                              name + "_fb_n", name + "_fbtg_n", name + "_fbtg_p"},
+                      "latch with a slot of slack");
+        }
     }
 
-    // size the slot gates, three NMOS in series
-    int unit = static_cast<int>(s.in(block, "gate_unit_fins"));
-    int pull_up = static_cast<int>(s.in(block, "gate_pull_up_fins"));
+    // size the clocked inverter of every slot alike
+    int slot_fins = static_cast<int>(s.in(block, "slot_fins"));
     for (int slot = 0; slot < 4; ++slot) {
-        std::string name = "Na" + std::to_string(slot);
-        for (const char* device : {"_n_open", "_n_data", "_n_close"})
-            s.report.rule(block, name + device, 3 * unit,
-                          "stack of 3 * unit " + std::to_string(unit) + ", as strong as one " + std::to_string(unit)
-                              + "-fin device");
-        for (const char* device : {"_p_open", "_p_data", "_p_close"})
-            s.report.rule(block, name + device, pull_up, "parallel pull-up, one of three conducts");
+        std::string name = "Nt" + std::to_string(slot);
+        for (const char* device : {"_n_open", "_n_close", "_n_data", "_p_open", "_p_close", "_p_data"})
+            s.report.rule(block, name + device, slot_fins,
+                          "clocked slot inverter, every slot alike, fins held by the clock pin charge");
     }
 
-    // size the merge gate, four NMOS in series
-    for (int slot = 0; slot < 4; ++slot) {
-        std::string index = std::to_string(slot);
-        s.report.rule(block, "Nb_n" + index, 4 * unit,
-                      "stack of 4 * unit " + std::to_string(unit) + ", as strong as one " + std::to_string(unit)
-                          + "-fin device");
-        s.report.rule(block, "Nb_p" + index, pull_up, "parallel pull-up, one slot at a time");
-    }
-
-    // taper from the merge gate to the slice inputs
+    // taper from the merge node to the slice inputs
     double alpha = alpha_from_gamma(s.gamma());
     double first = s.in(block, "taper_first_fins");
     double c_in = first * s.inverter_fin_ff() + wire_ff;
@@ -460,7 +554,7 @@ void size_mux4(Sizing& s)
     for (int stage = 0; stage < stages; ++stage) {
         std::string name = names[stage];
         if (stage == 0) {
-            s.report.rule(block, name + "_n", static_cast<int>(first), "first taper stage, fan-out from the merge gate");
+            s.report.rule(block, name + "_n", static_cast<int>(first), "first taper stage, by simulation");
             s.report.same(block, name + "_p", name + "_n", "equal fins put the trip near vdd/2");
             continue;
         }
@@ -473,9 +567,15 @@ void size_mux4(Sizing& s)
     int dummy = static_cast<int>(s.in(block, "clock_dummy_fins"));
     for (const char* phase : {"ck90", "ck270"}) {
         std::string name = std::string("Ndummy_") + phase;
-        s.report.rule(block, name + "_n", dummy, "idle inverter with the gate charge of ten latch pass-gate pairs, by simulation");
+        s.report.rule(block, name + "_n", dummy,
+                      "idle inverter with the gate charge of the twelve latches' pass gates, by simulation");
         s.report.same(block, name + "_p", name + "_n", "pairs the NMOS dummy");
     }
+    int latch_fins = 12 * (s.report.fins(block, "Nm0_tg_n") + s.report.fins(block, "Nm0_fbtg_n"));
+    s.report.note("gate fins on each pin: ck0 and ck180 " + std::to_string(latch_fins) + " of pass gates + "
+                  + std::to_string(4 * slot_fins) + " of slot inverters, ck90 and ck270 " + std::to_string(4 * slot_fins)
+                  + " of slot inverters + " + std::to_string(2 * dummy)
+                  + " of dummy. A pass-gate fin draws less charge than an inverter fin, so the dummy has fewer fins");
 }
 
 // Limiting inverters of the RC-CR splitter
@@ -526,68 +626,126 @@ void size_clock_receiver(Sizing& s)
                    + with(gm_fin, "uS"));
 }
 
-// Receive phase trim, a chain of inverters loaded by switched unit loads
-void size_rx_phase_trim(Sizing& s)
+// Receive phase interpolator, two weighted arms per polarity into a matched comparator
+void size_rx_phase_interpolator(Sizing& s)
 {
-    const std::string block = "rx_phase_trim";
+    const std::string block = "rx_phase_interpolator";
     s.report.note("");
     s.report.note(block);
 
-    // keep the static code inverters at minimum
-    for (int bit = 0; bit < 5; ++bit) {
-        std::string index = std::to_string(bit);
-        s.minimum(block, {"Ncb" + index + "p", "Ncb" + index + "n"}, "static code");
+    // hold the code lines against the switch kickback
+    int code = static_cast<int>(s.in(block, "code_inverter_fins"));
+    for (int bit = 0; bit < 6; ++bit) {
+        std::string name = "Ncb" + std::to_string(bit);
+        s.report.rule(block, name + "n", code, "static code complement, holds the switch gates against the arm edges");
+        s.report.same(block, name + "p", name + "n", "equal fins");
     }
 
-    // balance rise and fall of every stage driver with the PMOS to NMOS current ratio
-    int stages = static_cast<int>(s.in(block, "stages"));
-    int driver = static_cast<int>(s.in(block, "driver_nmos_fins"));
-    double vdd = s.kit.vdd();
-    double i_n = s.kit.current_ua("nmos_lvt", vdd, vdd / 2), i_p = s.kit.current_ua("pmos_lvt", vdd, vdd / 2);
-    for (int stage = 1; stage <= stages; ++stage) {
-        std::string index = std::to_string(stage);
-        s.report.rule(block, "Nd" + index + "n", driver, "stage driver, step per unit set by simulation");
-        s.report.device(block, "Nd" + index + "p", round_nearest(driver * i_n / i_p),
-                        "nfin(Nd" + index + "n) I_n / I_p at vdd, vdd/2 = " + std::to_string(driver) + " * "
-                            + with(i_n, "uA") + " / " + with(i_p, "uA"));
+    // decode the quadrant
+    int decode = static_cast<int>(s.in(block, "decode_fins"));
+    for (int quadrant = 0; quadrant < 4; ++quadrant) {
+        std::string index = std::to_string(quadrant);
+        s.report.rule(block, "Nd" + index + "na", decode, "static NOR");
+        for (const char* device : {"nb", "pa", "pb"})
+            s.report.same(block, "Nd" + index + device, "Nd" + index + "na", "static NOR");
+        s.report.same(block, "Nsb" + index + "n", "Nd" + index + "na", "static select complement");
+        s.report.same(block, "Nsb" + index + "p", "Nd" + index + "na", "static select complement");
     }
 
-    // give every code bit 2^b identical unit loads
-    int unit_load = static_cast<int>(s.in(block, "unit_load_fins"));
-    int unit_switch = static_cast<int>(s.in(block, "unit_switch_fins"));
-    double step = s.in(block, "unit_step_ps");
-    int units = 0;
-    for (int bit = 4; bit >= 0; --bit) {
-        for (int unit = 0; unit < (1 << bit); ++unit) {
-            std::string name = std::to_string(bit) + std::string(1, static_cast<char>('a' + unit));
-            s.report.rule(block, "Nt" + name + "n", unit_switch, "unit switch, charges the unit within the edge");
-            s.report.same(block, "Nt" + name + "p", "Nt" + name + "n", "pairs the NMOS for the high half of the swing");
-            s.report.rule(block, "Nz" + name, 1, "minimum size, grounds the unit while it is off");
-            s.report.rule(block, "Nk" + name + "n", unit_load, "unit gate load, " + with(step, "ps") + " a unit by simulation");
-            s.report.same(block, "Nk" + name + "p", "Nk" + name + "n", "even load over the swing");
-            ++units;
+    // split i and q into true and complement, one gate delay each
+    int split = static_cast<int>(s.in(block, "split_fins"));
+    int aligner = static_cast<int>(s.in(block, "aligner_fins"));
+    for (const char* phase : {"i", "q"}) {
+        std::string name = std::string("N") + phase;
+        s.report.rule(block, name + "gn", split, "always-on pass gate with the delay of the complement inverter");
+        s.report.same(block, name + "gp", name + "gn", "pairs the NMOS");
+        s.report.same(block, name + "cn", name + "gn", "complement inverter, same fins as the pass gate");
+        s.report.same(block, name + "cp", name + "gn", "complement inverter, same fins as the pass gate");
+        for (const char* device : {"x1n", "x1p", "x2n", "x2p"})
+            s.report.rule(block, name + device, aligner, "weak aligner, the true and complement outputs cross together");
+    }
+
+    // select the phase of each arm with tri-state inverters and buffer the arm
+    int tristate = static_cast<int>(s.in(block, "tristate_fins"));
+    int arm_fins = static_cast<int>(s.in(block, "arm_fins"));
+    for (const char* arm : {"a", "b", "ac", "bc"}) {
+        std::string name = std::string("N") + arm;
+        for (int phase = 0; phase < 4; ++phase) {
+            std::string index = std::to_string(phase);
+            s.report.rule(block, name + index + "ni", tristate, "tri-state input, every phase drives one in each arm");
+            for (const char* device : {"pi", "pe", "ne"})
+                s.report.same(block, name + index + device, name + index + "ni", "same fins through the tri-state stack");
         }
+        s.report.rule(block, name + "xn", arm_fins, "arm buffer into sixteen units, droop by simulation");
+        s.report.same(block, name + "xp", name + "xn", "equal fins");
     }
-    s.report.note("range = units * step = " + std::to_string(units) + " * " + with(step, "ps") + " = "
-                  + with(units * step, "ps") + " against at least " + with(s.in(block, "range_min_ps"), "ps")
-                  + ", step " + with(step, "ps") + " against at most " + with(s.in(block, "step_max_ps"), "ps"));
 
-    // taper from the last stage to the spine with an even count of extra stages
-    double alpha = alpha_from_gamma(s.gamma());
-    double c_in = (driver + s.report.fins(block, "Nd" + std::to_string(stages) + "p")) / 2.0 * s.inverter_fin_ff();
-    double c_load = s.in(block, "spine_load_ff");
-    int extra = static_cast<int>(s.in(block, "spine_driver_stages"));
-    double ratio = std::pow(c_load / c_in, 1.0 / (extra + 1));
-    s.report.note("spine taper ratio = (C_load / C_in)^(1/" + std::to_string(extra + 1) + ") = (" + with(c_load, "fF")
-                  + " / " + with(c_in, "fF") + ")^(1/" + std::to_string(extra + 1) + ") = " + number(ratio)
-                  + " against alpha " + number(alpha));
-    double last = (driver + s.report.fins(block, "Nd" + std::to_string(stages) + "p")) / 2.0;
-    for (int stage = 1; stage <= extra; ++stage) {
-        std::string index = std::to_string(stage);
-        s.inverter(block, "Nb" + index + "n", "Nb" + index + "p", round_nearest(last * std::pow(ratio, stage)),
-                   "nfin(Nd" + std::to_string(stages) + ") ratio^" + index + " = " + number(last) + " * "
-                       + number(ratio) + "^" + index);
+    // check the arm droop under the sixteen units in parallel
+    double unit_ohm = s.in(block, "unit_ohm");
+    int unit = static_cast<int>(s.in(block, "unit_switch_fins"));
+    double r_n = s.kit.ron_ohm("nmos_lvt"), r_p = s.kit.ron_ohm("pmos_lvt");
+    double pass = r_n * r_p / (r_n + r_p) / unit;
+    double parallel = (unit_ohm + pass) / 16;
+    s.report.note("arm droop = (R_on,fin / N_arm) / (R_on,fin / N_arm + (R_unit + R_pass) / 16) = "
+                  + number(100 * (r_n / arm_fins) / (r_n / arm_fins + parallel)) + " % pulling down, "
+                  + number(100 * (r_p / arm_fins) / (r_p / arm_fins + parallel)) + " % pulling up");
+
+    // weigh bit b at 2^b units, so each switch stays the same share of its resistor
+    s.report.note("unit pass gate R_on,n || R_on,p / N_unit = " + with(pass, "ohm") + " = "
+                  + number(100 * pass / unit_ohm) + " % of the " + with(unit_ohm, "ohm") + " unit");
+    for (const char* side : {"p", "n"}) {
+        for (int bit = 0; bit < 4; ++bit) {
+            std::string weight = std::string("w") + side + std::to_string(bit);
+            std::string dummy = std::string("z") + side + std::to_string(bit);
+            int fins = unit << bit;
+            for (const char* device : {"an", "ap", "bn", "bp"}) {
+                s.report.rule(block, "N" + weight + device, fins,
+                              "N_unit 2^" + std::to_string(bit) + " = " + std::to_string(unit) + " * "
+                                  + std::to_string(1 << bit) + ", the switch scales with its resistor");
+                s.report.same(block, "N" + dummy + device, "N" + weight + device,
+                              "dummy on the other arm keeps both arm loads fixed");
+            }
+        }
+        for (const char* device : {"an", "ap", "bn", "bp"})
+            s.report.rule(block, std::string("Nw") + side + "f" + device, unit,
+                          "N_unit, the sixteenth unit on arm A and its load on arm B");
     }
+
+    // compare the two mixed waves with a matched pair of inverter stages
+    int comparator = static_cast<int>(s.in(block, "comparator_fins"));
+    for (const char* stage : {"Nk1", "Nk2"}) {
+        std::string name = stage;
+        s.report.rule(block, name + "pn", comparator, "comparator stage, resolves the small mid-quadrant wave, by simulation");
+        s.report.same(block, name + "pp", name + "pn", "equal fins, trip at the bias replica");
+        s.report.same(block, name + "nn", name + "pn", "matched complement side");
+        s.report.same(block, name + "np", name + "pn", "matched complement side");
+    }
+    s.inverter(block, "Nvmn", "Nvmp", round_nearest(comparator / 2.0),
+               "nfin(Nk1pn) / 2 = " + std::to_string(comparator) + " / 2, so vm sits at the first stage trip");
+    int keeper = static_cast<int>(s.in(block, "keeper_fins"));
+    for (const char* device : {"Nkx1n", "Nkx1p", "Nkx2n", "Nkx2p"})
+        s.report.rule(block, device, keeper, "cross-coupled keeper on the second stage, weak so the pair never latches");
+
+    // size the spine driver for its far-end edge and drive it at the target fan-out
+    int first = static_cast<int>(s.in(block, "spine_first_fins"));
+    s.report.rule(block, "Nl3n", first, "first spine stage");
+    s.report.same(block, "Nl3p", "Nl3n", "equal fins");
+    s.report.same(block, "Nkdn", "Nl3n", "dummy gives k2n the load of the first spine stage");
+    s.report.same(block, "Nkdp", "Nl3p", "dummy gives k2n the load of the first spine stage");
+    int driver = static_cast<int>(s.in(block, "spine_driver_fins"));
+    s.report.rule(block, "Ndrvn", driver, "far-end spine edge under 40 ps at ss_hot with doubled wires, by simulation");
+    s.report.same(block, "Ndrvp", "Ndrvn", "equal fins");
+    double fanout = s.in(block, "spine_fanout");
+    s.inverter(block, "Npren", "Nprep", round_up(driver / fanout),
+               "nfin(Ndrvn) / h = " + std::to_string(driver) + " / " + number(fanout));
+
+    // compare with the equal-ratio taper, which sets delay rather than the edge
+    double c_in = first * s.inverter_fin_ff();
+    double c_load = s.in(block, "spine_load_ff");
+    double ratio = std::pow(c_load / c_in, 1.0 / 3);
+    s.report.note("check: equal-ratio taper (C_load / C_in)^(1/3) = (" + with(c_load, "fF") + " / " + with(c_in, "fF")
+                  + ")^(1/3) = " + number(ratio) + " against alpha " + number(alpha_from_gamma(s.gamma()))
+                  + ", fan-out of the driver on the spine " + number(c_load / (driver * s.inverter_fin_ff())));
 }
 
 // Slicer clock buffer, complementary 4 GHz clocks and the 2 GHz retimer clocks
@@ -665,7 +823,63 @@ void size_slicer_clock_tap_load(Sizing& s)
                       "same as slicer_clock_buffer " + std::string(name));
 }
 
-// Threshold DAC, three 9-bit R-2R ladders, each arm driven by an inverter switch behind a predriver
+// Slicer retimer pair, two static master-slave flip-flops on ck and ckb
+void size_rx_retimer(Sizing& s)
+{
+    const std::string block = "rx_retimer";
+    s.report.note("");
+    s.report.note(block);
+
+    // keep both latches of each flop at minimum
+    for (const char* flop : {"0", "1"}) {
+        std::string master = std::string("Na") + flop, slave = std::string("Nb") + flop;
+        s.minimum(block, {master + "_tg_n", master + "_tg_p", master + "_inv_p", master + "_inv_n"},
+                  "master latch, the slicer holds d for 250 ps");
+        s.minimum(block, {master + "_fb_p", master + "_fb_n", master + "_fbtg_n", master + "_fbtg_p"},
+                  "master keeper");
+        s.minimum(block, {slave + "_tg_n", slave + "_tg_p"}, "slave pass gate, the master settles 125 ps ahead");
+        s.minimum(block, {slave + "_fb_p", slave + "_fb_n", slave + "_fbtg_n", slave + "_fbtg_p"},
+                  "slave keeper");
+    }
+
+    // make each flop's clock complement locally, its delay sets the master-slave overlap
+    int clock_pairs = s.report.fins(block, "Na0_tg_n") + s.report.fins(block, "Nb0_fbtg_n");
+    double c_clock = clock_pairs * s.inverter_fin_ff() + wire_ff;
+    double overlap = s.in(block, "clock_overlap_ps");
+    s.report.note("complement clock load = " + std::to_string(clock_pairs) + " NMOS and PMOS pass-gate fin pairs + wire = "
+                  + std::to_string(clock_pairs) + " * " + with(s.inverter_fin_ff(), "fF") + " + " + with(wire_ff, "fF")
+                  + " = " + with(c_clock, "fF"));
+    for (const char* flop : {"0", "1"}) {
+        std::string name = std::string("Nck") + flop;
+        s.inverter(block, name + "_inv_n", name + "_inv_p", round_up(0.69 * s.drive_ohm_fin() * c_clock * 1e-3 / overlap),
+                   "0.69 R_fin C_clock / t_overlap = 0.69 * " + with(s.drive_ohm_fin(), "ohm") + " * "
+                       + with(c_clock, "fF") + " / " + with(overlap, "ps"));
+    }
+
+    // stand in for the D pin of the receive logic on each output
+    int pin = static_cast<int>(s.in(block, "logic_pin_fins"));
+    for (const char* flop : {"0", "1"}) {
+        std::string name = std::string("Nload") + flop;
+        s.report.rule(block, name + "_n", pin, "one D pin of the receive logic");
+        s.report.same(block, name + "_p", name + "_n", "pairs the NMOS");
+    }
+
+    // drive q into the logic pin, the slave keeper gate and the wire within the delay target, t = 0.69 R C
+    double keeper = s.report.fins(block, "Nb0_fb_n");
+    double c_q = (pin + keeper) * s.inverter_fin_ff() + wire_ff;
+    double delay = s.in(block, "q_delay_ps");
+    Rounded out = round_up(0.69 * s.drive_ohm_fin() * c_q * 1e-3 / delay);
+    s.report.note("q load = (logic pin + keeper) C_inv + wire = (" + number(pin) + " + " + number(keeper) + ") * "
+                  + with(s.inverter_fin_ff(), "fF") + " + " + with(wire_ff, "fF") + " = " + with(c_q, "fF"));
+    for (const char* flop : {"0", "1"}) {
+        std::string name = std::string("Nb") + flop;
+        s.inverter(block, name + "_inv_n", name + "_inv_p", out,
+                   "0.69 R_fin C_q / t = 0.69 * " + with(s.drive_ohm_fin(), "ohm") + " * " + with(c_q, "fF") + " / "
+                       + with(delay, "ps"));
+    }
+}
+
+// Threshold DAC, three 9-bit R-2R ladders with an inverter switch on every arm
 void size_threshold_dac(Sizing& s)
 {
     const std::string block = "threshold_dac";
@@ -679,17 +893,29 @@ void size_threshold_dac(Sizing& s)
     s.report.note("arm 2R = " + with(arm, "ohm") + ", switch " + with(target, "ohm") + " = "
                   + number(100 * target / arm) + " % of the arm");
 
-    // size every bit of every output alike, so each arm carries the same switch share
-    for (int output = 0; output < 3; ++output)
+    // Round the switches to the nearest fin. The arm resistor is cut by the switch resistance, so the
+    // switch is a value to match rather than a limit.
+    Rounded nmos = round_nearest(r_n / target), pmos = round_nearest(r_p / target);
+    for (int output = 0; output < 3; ++output) {
         for (int bit = 0; bit < 9; ++bit) {
             std::string name = "Xout" + std::to_string(output) + ".Xbit" + std::to_string(bit) + ".";
-            s.report.rule(block, name + "Npn", predriver, "sets the switch gates soon after a start from zero");
+            s.report.rule(block, name + "Npn", predriver, "static predriver, switch gates set after a start from zero, by simulation");
             s.report.same(block, name + "Npp", name + "Npn", "equal fins");
-            s.report.device(block, name + "Nsn", round_nearest(r_n / target),
+            s.report.device(block, name + "Nsn", nmos,
                             "R_on,fin / R_switch = " + with(r_n, "ohm") + " / " + with(target, "ohm"));
-            s.report.device(block, name + "Nsp", round_nearest(r_p / target),
-                            "R_on,fin / R_switch = " + with(r_p, "ohm") + " / " + with(target, "ohm"));
+            s.report.device(block, name + "Nsp", pmos,
+                            "R_on,fin / R_switch = " + with(r_p, "ohm") + " / " + with(target, "ohm"),
+                            "the same resistance as the NMOS");
         }
+    }
+
+    // check the predriver against the switch gates it charges
+    double half = s.kit.vdd() / 2;
+    double gates = nmos.value * s.kit.cgg_ff("nmos_lvt", half, half) + pmos.value * s.kit.cgg_ff("pmos_lvt", half, half)
+                   + wire_ff;
+    s.report.note("check: predriver delay 0.69 R_fin C_gates / nfin = 0.69 * " + with(s.drive_ohm_fin(), "ohm") + " * "
+                  + with(gates, "fF") + " / " + std::to_string(predriver) + " = "
+                  + with(0.69 * s.drive_ohm_fin() * gates * 1e-3 / predriver, "ps"));
 }
 
 // StrongARM slicer with a PMOS pair and a current-steering offset trim
@@ -745,9 +971,10 @@ void size_strongarm_slicer(Sizing& s)
     // size the tail for the pair and the trim at a small drop
     double i_fin = s.kit.current_ua("pmos_lvt", vsg, vsd);
     double i_tail_fin = s.kit.current_ua("pmos_lvt", vdd, drop);
-    double current = (2 * pair + trim) * i_fin;
+    double trim_current = s.in(block, "trim_current_fins");
+    double current = (2 * pair + trim_current) * i_fin;
     s.report.device(block, "Ntail", round_up(current / i_tail_fin),
-                    "(2 N_pair + N_trim) I_p(" + with(vsg, "V") + ", " + with(vsd, "V") + ") / I_p(vdd, " + with(drop, "V")
+                    "(2 N_pair + N_trim,on) I_p(" + with(vsg, "V") + ", " + with(vsd, "V") + ") / I_p(vdd, " + with(drop, "V")
                         + ") = " + with(current, "uA") + " / " + with(i_tail_fin, "uA"));
 
     // switch the tail gate and the four reset gates on ckb within the delay target, t = 0.69 R C
@@ -777,23 +1004,31 @@ void size_strongarm_slicer(Sizing& s)
     s.minimum(block, {"Nscn", "Nscp"}, "no current in calibration, light leakage on the DAC output");
     s.minimum(block, {"Nstn", "Nstp"}, "slow on purpose, so trim kickback stays on gtrim");
 
-    // weigh bit b of the trim at 2^(b-1) fins, bit 0 as a stack of two single fins
+    // Weigh bit b of the trim at 2^(b-1) fins on each side. Bit 0 is one fin on the in side alone,
+    // which moves the difference by half of bit 1, and a fixed fin on the ref side balances code 32.
+    double per_driver = s.in(block, "trim_switch_fins_per_driver_fin");
     for (int bit = 0; bit < 6; ++bit) {
         std::string index = std::to_string(bit);
-        s.minimum(block, {"Ntn" + index, "Ntp" + index}, "static trim bit");
         int weight = bit == 0 ? 1 : 1 << (bit - 1);
         for (const char* side : {"i", "r"}) {
-            std::string name = side;
+            if (bit == 0 && side[0] == 'r')
+                continue;
             for (const char* device : {"Ne", "Nc"})
-                s.report.rule(block, device + name + index, weight,
-                              bit == 0 ? "one fin, two in series make the half-fin unit"
+                s.report.rule(block, device + std::string(side) + index, weight,
+                              bit == 0 ? "one fin on the in side alone, half of bit 1"
                                        : "binary weight 2^" + std::to_string(bit - 1) + " fins");
-            if (bit == 0)
-                s.report.rule(block, "Nd" + name + index, 1, "one fin, two in series make the half-fin unit");
+        }
+
+        // hold each switch gate against the tail edge, one driver per side
+        s.inverter(block, "Ntn" + index, "Ntp" + index, round_up(weight / per_driver),
+                   "switch fins / k = " + std::to_string(weight) + " / " + number(per_driver));
+        if (bit > 0) {
+            s.report.same(block, "Nun" + index, "Ntn" + index, "ref-side switch gate driver");
+            s.report.same(block, "Nup" + index, "Ntp" + index, "ref-side switch gate driver");
         }
     }
-    for (const char* name : {"Nerf", "Ncrf", "Ndrf"})
-        s.report.rule(block, name, 1, "fixed half unit on the ref side balances code 32");
+    for (const char* name : {"Nerf", "Ncrf"})
+        s.report.rule(block, name, 1, "fixed fin on the ref side balances code 32 against the in-side bit 0");
 
     // size the output buffers and the set-reset latch
     int buffer = static_cast<int>(s.in(block, "buffer_fins"));
@@ -819,11 +1054,13 @@ void size_blocks(const Kit& kit, const Targets& targets, Report& report)
     size_clock_chain(s);
     size_mux4(s);
     size_driver_slice(s);
+    size_driver_trim(s);
     size_clock_receiver(s);
     size_rccr_quadrature(s);
-    size_rx_phase_trim(s);
+    size_rx_phase_interpolator(s);
     size_slicer_clock_buffer(s);
     size_slicer_clock_tap_load(s);
+    size_rx_retimer(s);
     size_threshold_dac(s);
     size_strongarm_slicer(s);
 }

@@ -160,16 +160,33 @@ CheckResult check_sizes(const std::string& sizes_path, const std::vector<std::st
     std::vector<int> listed_state(listed.size(), 0);
     const int matched = 1, other_numbers = 2;
 
-    // read every file, then take as blocks the subcircuits that their own file does not instantiate
+    // Read every file, then take as blocks the subcircuits that their own file does not instantiate.
+    // A file given as path:name, such as a level file, yields only the subcircuit it names.
     std::vector<Subcircuit> all;
-    for (const auto& path : netlists)
+    std::map<std::string, std::string> selected;
+    for (const auto& argument : netlists) {
+        std::string path = argument;
+        size_t colon = argument.rfind(':');
+        if (colon != std::string::npos && argument.find('/', colon) == std::string::npos) {
+            path = argument.substr(0, colon);
+            std::string name = lower(argument.substr(colon + 1));
+            if (name.empty())
+                throw std::runtime_error(argument + ": no subcircuit named after the colon");
+            selected[path] = name;
+        }
+        bool found = !selected.count(path);
         for (auto& block : read_netlist(path)) {
             for (const auto& other : all)
                 if (other.name == block.name)
                     throw std::runtime_error(path + ": subcircuit " + block.name + " is also defined in "
                                              + other.file);
+            if (selected.count(path) && selected[path] == block.name)
+                found = true;
             all.push_back(std::move(block));
         }
+        if (!found)
+            throw std::runtime_error(path + ": no subcircuit " + selected[path]);
+    }
     std::set<std::pair<std::string, std::string>> used;
     for (const auto& block : all)
         for (const auto& instance : block.instances)
@@ -178,9 +195,14 @@ CheckResult check_sizes(const std::string& sizes_path, const std::vector<std::st
     CheckResult result;
     std::set<std::string> checked;
     for (const auto& block : all) {
-        // skip helpers, nested or used by another subcircuit of the same file
-        if (!block.parent.empty() || used.count({block.file, block.name}))
+        // skip helpers, nested or used by another subcircuit of the same file, and the unnamed ones of a level file
+        auto selection = selected.find(block.file);
+        if (selection != selected.end()) {
+            if (block.name != selection->second)
+                continue;
+        } else if (!block.parent.empty() || used.count({block.file, block.name})) {
             continue;
+        }
         checked.insert(block.name);
 
         // compare the default parameters and every variant the sizer lists

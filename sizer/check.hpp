@@ -26,7 +26,8 @@ struct CheckResult {
 };
 
 // Throws when a file is missing or garbled. A difference that matches a listed miss exactly is
-// not a problem, and a listed miss that no longer matches a difference is one.
+// not a problem, and a listed miss that no longer matches a difference is one. A netlist given as
+// path:name is checked for that one subcircuit only.
 CheckResult check_sizes(const std::string& sizes_path, const std::vector<std::string>& netlists,
                         std::ostream& log, const std::vector<ListedMiss>& listed = {});
 

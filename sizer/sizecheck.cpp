@@ -15,7 +15,7 @@ int main(int argc, char** argv)
         first = 3;
     }
     if (argc - first < 2) {
-        std::cerr << "usage: gorva_sizecheck [--listed-misses LIST] SIZES NETLIST...\n";
+        std::cerr << "usage: gorva_sizecheck [--listed-misses LIST] SIZES NETLIST[:SUBCIRCUIT]...\n";
         return 2;
     }
     std::string sizes = argv[first];
