@@ -21,7 +21,7 @@ test: $(TESTS)
 	@echo "make test: all unit tests passed"
 
 lane: tools
-	signoff sim signoff/gorva.toml lane --corner $(CORNER)
+	signoff sim signoff/gorva.toml lane --corner $(CORNER) --at wire_scale=1
 
 clean:
 	rm -rf $(BUILD)

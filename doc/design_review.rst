@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it at the worst corner and reported only faults they could show. A second reading of the plan and the specification added the cases S1 to S3, found on paper with nothing simulated. Every fix below is in the plan the blocks are built to. The status column says what stands today: *built* means the fix is in the netlists or code, *covered* means the named test or run exists and judges it, and *open* means the part or the run is not built yet and is listed in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it at the worst corner and reported only faults they could show. A second reading of the plan and the specification added the cases S1 to S3, found on paper with nothing simulated. After the first transistor lane, its runs were measured and the revised plan was read again, which gave R13 to R22. Every fix below is in the plan the blocks are built to. The status column says what stands today: *built* means the fix is in the netlists or code, *covered* means the named test or run exists and judges it, and *open* means the part or the run is not built yet and is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - RC-CR fed from the linear amplifier. Shared receive phase trim of at least 70 ps in steps of at most 4 ps, set by a phase sweep in training. Receive spine fed at its middle, lane skew budgeted at ±8 ps.
      - ``prbs_every_corner`` and ``prbs_wire2x`` with the trained phase code, the model at 16 lanes with each lane's skew, and the clock bench's receive delay against phase code at every corner.
-     - built (phase trim and spine), open (trained code, model). The trim's largest step is 4.48 ps at ss_hot against the 4 ps aimed for.
+     - built: the delay trim was replaced by a 64-code phase interpolator over the whole period (R16), trained by the phase sweep. Open: its largest step is 4.7 to 6.2 ps against 4 ps, and the model does not yet take each lane's skew.
    * - R2
      - Converter offset (5.3 mV sigma at 2 fF per input) moves each edge by 1.3 ps sigma, and ck180 clocked 16 flops while ck90 and ck270 clocked none, giving 4.4 ps at ss_hot with no mismatch.
      - serious
@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - Two-step string: a 5-bit coarse pair of trees and a 4-bit fine sub-string, about 200 transistors per output, and a lane of about 2,100 transistors.
      - ``dac_step_max``, ``dac_step_min`` and ``dac_range`` at every corner, and the lane bench's CPU time.
-     - built, covered
+     - superseded by R18: the two-step string was replaced by an R-2R ladder of 36 transistors an output, and the three DAC rows are met at every corner.
    * - R5
      - The divide-by-two toggled on the edge on which one slicer group decides, whose decision takes 25 to 44 ps, so the three bits of one symbol could come from different symbols.
      - serious
@@ -48,13 +48,13 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - Idle holds the driver at level 0 with the post tap off, and every clock keeps running.
      - Logic bench case idle, PAM4, idle, NRZ, PAM4 with training completing each time, and the Icarus reset test.
-     - open (logic not built)
+     - built (logic), covered by the logic bench case idle, PAM4, idle, NRZ, PAM4 and by the Icarus reset test.
    * - R7
      - The level loop stopped at the first code that read 0.95, and a true 0.946 reads 0.951 through 1 mV steps. Offsets between slicers added up to 0.17.
      - serious
      - One slicer reads all four levels, every level-trim code is tried, the best is kept, 0.97 measured is required, and a lane that misses is flagged.
      - ``level_mismatch`` and ``level_mismatch_wire2x`` with codes from the model's loop, and a logic bench case with levels on a quantisation boundary.
-     - open (logic, model)
+     - built (level trim, logic), covered by the logic bench case with levels on a quantisation boundary. Open: the driver bench's trimmed rlm at every corner, see ``signoff/pending``.
    * - R8
      - With 3 % crosstalk the slow-corner eye closed to 9 mV against 25.
      - serious
@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - Doubled wire loads only at the two slow corners, pulse responses by superposition, faults aimed at short benches, and the flow held near 10 minutes.
      - ``.ci/run`` printing each stage's time, recorded in the README's results.
-     - built (stage times), open (the lane costs about 100 CPU seconds a nanosecond, so the sign-off lane runs 32 words and 254 symbols stay unmet)
+     - built (stage times and total CPU printed by ``.ci/run``). Open: the whole of CI is over the 200 CPU-minutes aimed for, see the README.
    * - R10
      - Moving a whole unit from main to post changed one plane's weight by two units, so the level-mismatch ratio fell to 0.875 to 0.90 before trim, and single-unit codes gave 0.64 dB steps.
      - serious
@@ -84,22 +84,82 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - minor
      - Complementary slicer clocks from the slicer clock buffer, and the model takes the measured duty error.
      - The clock bench printing the receive clock's duty error, and the lane rows.
-     - built (blocks), open (model)
+     - built (complementary slicer clocks). Open: the model takes the assumed deterministic jitter, not the measured duty error.
    * - S1
      - The four retimed streams of one threshold change 125 ps apart and all four are valid together for only 125 ps, less flip-flop delay and setup. The logic takes them on one 2 GHz edge whose insertion delay nothing aligns, so between ff and ss a symbol can come from the neighbouring nibble. Neither the transistor lane nor slack would show it.
      - serious
      - A second flip-flop per stream, all clocked by the rise of rck0, so the twelve bits change together, and rx_bits constrained in the flow from that edge.
      - The logic's flow constraints and the logic bench, once built.
-     - open (logic not built)
+     - built (logic: a second flip-flop per stream on the rise of rck0), covered by the logic bench. Open: the flow constraints, with the flow.
    * - S2
      - Each lane's divide-by-two has no reset, so rck0 starts in either phase and a lane that starts opposite reads s2 s3 s0 s1. That is a permutation, which the checker's alignment cannot undo.
      - serious
      - rck1 is derived from rck0 through a latch so their order is fixed, and each lane's receive registers and 4:16 stage are clocked from that lane's own rck0.
      - The slicer clock buffer's block bench from both divider start states (rck1 rises 117 ps after rck0 from either state at tt), and the logic bench, once built.
-     - built (latch order), open (logic)
+     - built (latch order, and each lane's receive registers on its own rck0), covered by the slicer clock buffer's block bench and the logic bench.
    * - S3
      - The trim of the sweeping slicer is valid near one threshold only. Trimmed at the top threshold, a 24 mV raw offset is over-corrected by about 12 mV at the lowest levels, so the levels and the bottom threshold are placed 12 mV wrong.
      - serious
      - The sweeping slicer is recalibrated near each level before that level is measured, and the model's trim step depends on the input level, from the slicer bench's top and bottom results.
      - The slicer bench at top and bottom thresholds, the logic bench and the model, once built.
-     - open (logic, model)
+     - built (logic recalibrates the sweeping slicer at a first reading of each level, model trim step linear between the bottom and top thresholds), covered by the logic bench. Open: the slicer bench.
+   * - R13
+     - The lane deck cost 56 to 63 CPU seconds a simulated nanosecond at tt with 3,314 transistors, so 254 symbols did not fit in CI.
+     - serious
+     - The DAC as R-2R ladders (108 transistors against 693), the lane's data driver merged by code and the forwarded-clock driver merged into one instance (146 transistors against 572), the retimers' kit flip-flops replaced by the retimer's own static flip-flops, and a run of 77 words that compares at least 254 symbols.
+     - The lane bench printing ``cpu_seconds`` and ``cpu_seconds_per_ns`` at every corner, and CI's recorded time.
+     - built. Open: the lane still costs about twice the 30 CPU seconds a nanosecond aimed for, and its start-up is 5 ns against 3, see ``signoff/pending``.
+   * - R14
+     - The ff_cold lane stopped at 3.95 ns with a time step too small at the bench's clock input.
+     - serious
+     - Cause: steps of 5 ps across the fastest clock edges together with the kit inverters' gate current at the fast corner, with ``ip`` named only because it is first in ngspice's node list. The lane deck's largest step is 3 ps, which ran the clock tree to its end at every corner, eight start times out of eight.
+     - ``prbs_every_corner`` and ``prbs_wire2x``, which need the lane to reach its stop time, and the block testbench ``tx_clock_cml_steps.sp``.
+     - built, covered
+   * - R15
+     - The sampling clock alternated period by period by up to ±30.7 ps at ss_hot, because mux4 merged its slots in a four-high NAND stack, so slots 1 and 3 saw other inner nodes than 0 and 2.
+     - serious
+     - Every slot drives the mux output through its own clocked inverter, and every input passes three equal latches.
+     - ``sampling_clock_alternation`` (lane, at most 2 ps) and the clock bench's ``mux_alternation_ps`` and replica spacing rows.
+     - built, covered. Open: the replica spacing over 24 mismatch seeds, and the mux's rise-against-fall skew at the slow corners.
+   * - R16
+     - The receive trim could not reach the eye centre at every corner, because the path's delay moves by more than a UI.
+     - serious
+     - A phase interpolator on i, q and their complements over the whole 250 ps period in 64 codes, driving the spine.
+     - The clock bench's ``rx_phase_range``, ``rx_phase_step``, ``rx_phase_monotonic`` and ``rx_spine_edge`` rows.
+     - built. Open: step and spine edge, see ``signoff/pending``.
+   * - R17
+     - 47 device sizes differed from the sizer.
+     - serious
+     - The sizer's equations and targets carry the corrections that simulation showed.
+     - The size check in ``make test``.
+     - open, see ``signoff/pending``
+   * - R18
+     - A 9-bit R-2R ladder steps by VDD/512, 1.44 mV at ff_cold against the 1.5 mV limit.
+     - serious
+     - Each output is loaded with 512/188 R to ground for steps of VDD/700, and the switches are compensated in the arms.
+     - ``dac_step_max``, ``dac_step_min`` and ``dac_range`` at every corner.
+     - built, covered (0.86 to 1.17 mV steps, 485 to 537 mV span)
+   * - R19
+     - Trim residuals of up to half a step make the level spacing read up to 4.6 mV off, and a slicer trimmed at the top level keeps most of its offset at the bottom threshold.
+     - serious
+     - Read each level's offset more finely than a trim step, and calibrate all six slicers again at their final thresholds.
+     - Logic bench cases with a 3 sigma offset on the sweeping slicer and residuals at the half-step extremes, ``level_mismatch`` and ``slicer_offset``.
+     - built (recalibration at the final thresholds, a two-trim interpolation of each level), covered by the logic bench. Open: a noiseless slicer still reads a level only to half a trim step, because the calibration switch has no second reference.
+   * - R20
+     - The trained phase drifts by about 39 ps from 0 to 110 °C at the slow process.
+     - serious
+     - The model runs a code trained at ss_cold on ss_hot's receive delay and the reverse, and the logic retrains the phase on a register write with every clock running.
+     - The model's ``--other-rx-delay`` run and the logic bench's phase retrain case.
+     - built (logic, model option), covered by the logic bench. Open: the cross-corner run in a bench and the datasheet's rule.
+   * - R21
+     - A full-period sweep finds two passing windows half the codes apart, and their average can land on a crossing.
+     - serious
+     - The sweep centres the longest circular run of passing codes.
+     - The logic bench case whose window wraps past the last code.
+     - built, covered
+   * - R22
+     - The plotting library was imported but never installed, and the eye plot used a hand-made raster.
+     - minor
+     - Install the plotting library and draw every plot with it.
+     - ``.ci/run`` on a fresh machine drawing the plots.
+     - open, see ``signoff/pending``

@@ -12,12 +12,14 @@ Gorva is one lane of a 16-lane die-to-die link for chiplets on an organic packag
                                     replica mux4 (1010) --> clock driver --> pad          |
                                                                                  20 mm channel x2
                                                                                           |
-  pad + termination --> clock_receiver --> rccr_quadrature --> rx_phase_trim --> spine 1 mm
+  pad + termination --> clock_receiver --> rccr_quadrature --> rx_phase_interpolator --> spine 1 mm
                                                                                    |
   pad + termination --> strongarm_slicer x6 (threshold_dac) --> rx_retimer x6 <-- slicer_clock_buffer
 ```
 
-The transmit side serialises the MSB and LSB planes with quarter-rate 4:1 muxes into a segmented single-ended SST driver with one post-cursor tap. A replica mux sending 1010 launches the 4 GHz forwarded clock, so its edges track the data. The far end terminates each pin in 50 Ω, moves the forwarded clock by a quarter period in an RC-CR network and a trimmed delay, and decides each symbol with six half-rate StrongARM slicers against a resistor-ladder threshold DAC.
+The transmit side serialises the MSB and LSB planes with quarter-rate 4:1 muxes into a segmented single-ended SST driver with one post-cursor tap. A replica mux sending 1010 launches the 4 GHz forwarded clock, so its edges track the data. The far end terminates each pin in 50 Ω, splits the forwarded clock into quadrature phases in an RC-CR network, places the sampling edge anywhere in the clock period with a 64-code phase interpolator, and decides each symbol with six half-rate StrongARM slicers against R-2R threshold DACs.
+
+SystemVerilog logic under `rtl/` serves 16 lanes at 500 MHz: PRBS7 generator and checker, 16:4 and 4:16 stages, the register block and a training sequencer (offset calibration, level sweep with level trim, thresholds, phase sweep). The C++ model under `model/` wraps the Verilated logic and runs 16 lanes symbol by symbol from tables that block runs make at the same corner, so the lane bench runs the transistors with codes that the logic found on the model.
 
 The blocks are described in [circuits/README.md](circuits/README.md), the design failures met along the way in [doc/design_notes.md](doc/design_notes.md), and the review of the plan in [doc/design_review.rst](doc/design_review.rst).
 
@@ -30,7 +32,9 @@ make lane      # build everything, then the whole transistor lane at the typical
 make test      # build everything, then the unit tests and the netlist checks
 ```
 
-`make lane CORNER=ss_cold` runs another corner. `.ci/run` builds everything, runs `make test` and then `signoff run signoff/gorva.toml`, the whole sign-off at every corner. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing row is on the list of open items in `signoff/pending`, which CI prints.
+`make lane CORNER=ss_cold` runs another corner. A corner of `make lane` takes about 30 to 40 minutes: about 2 CPU-minutes of block runs for the model, half a minute of training 16 lanes on the model, and then the 38.6 ns transistor run, which prints nothing until it ends. Its last lines are the sign-off command's verdict on each lane row at that corner. A missed row makes `make lane` end with a non-zero exit status, and a met one prints `met on the schematic`.
+
+`.ci/run` builds everything, runs `make test` and then `signoff run signoff/gorva.toml`, the whole sign-off at every corner, and prints the time of each stage and the total CPU time. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing row is on the list of open items in `signoff/pending`, which CI prints.
 
 ## Results
 
@@ -74,8 +78,10 @@ The lane figures come from 32-word runs (16.1 ns, about 60 symbols compared afte
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit per block, and the levels tx_lane, rx_lane, clock_tree and lane |
+| rtl/ | the SystemVerilog logic, its SystemRDL register map and the generated register block and C header |
+| model/ | the C++ link model around the Verilated logic, with its command-line program |
 | channel/ | the 20 mm package channel, its generator and its plot script |
-| benches/ | the sign-off command's benches (lane, clock, driver, dac) and block testbenches |
+| benches/ | the sign-off command's benches (lane, model, clock, driver, dac, logic) and block testbenches |
 | tools/ | the C++ measurement programs |
 | sizer/, tables/ | the kit tables and the C++ sizer |
 | tests/ | unit tests, with their inputs in tests/cases/ |

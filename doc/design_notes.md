@@ -20,6 +20,47 @@ Edge emphasis was tried in a scratch copy of the buffer, with the line's taps as
 
 **Noise operating point with mux4 on the pins.** With four mux4 blocks on a chain held at mid-rail, every clock pin of those latches sat at vdd/2, and the operating point failed through gmin and source stepping and ran for over 10 minutes. The noise deck now loads the chain copies with a capacitor equal to the pins' measured charge per volt, and the transient decks keep the real mux4 blocks.
 
+**The lane stops at ff_cold, and ngspice blames the wrong node.** The whole lane stopped at ff_cold at 3.95 ns with a time step too small "at `ip`". The clock tree reproduces this alone, with no lane around it. Driven exactly as the lane deck drives it (50 ohm sources with 25 ps edges, KLU, Gear, abstol 1e-11, largest step 5 ps, `uic`), it stops at 61 ps at ff_cold, and at 462 ps at tt. Started at eight source delays 0.37 ps apart, it stopped in every one of the eight runs, between 52 ps and 564 ps. Every stop falls about 10 ps before a clock edge at the mux pins, while the converter and the chain of that phase switch. `ip` is only the first node in the list that ngspice checks for convergence, and the name says nothing about where the fault lies. Reversing the order of the four bench resistors made it name `in`. Putting the clock tree first made it name the drain of the logic clock inverter. With one node at a time moved to the head of the list, every node of the I path failed its check at the stop: `ip_near`, `ip_far`, the converter nodes, `ck0` and the inverter output. The Q nodes passed theirs.
+
+**The CML buffer is not the cause.** With the buffer's four devices set to `igcmod=0`, the run still stopped at the same 61.48 ps. With a behavioural stand-in for the buffer (tanh steering into the same 30 ohm loads, scratch only) and no capacitance on its inputs, all eight runs stopped. With 5 fF to 50 fF of plain capacitance added on `ip`, `in`, `qp` and `qn`, the real buffer still stopped in one to four runs of eight. The 1145-fin pair, the 1336-fin tail and the 30 ohm loads were left as they are.
+
+**Cause: 5 ps steps over the fastest edges, with the kit inverters' gate current.** The stop needs three things together: the fast corner, a largest step of 5 ps, and the kit inverters (`INVx1_ASAP7_75t_L`, the logic clock buffer and its dummies) with the kit model's gate tunnelling current. Taking away any one of them removed every stop in the same eight runs. Ensemble results at ff_cold, eight runs to 3 ns each:
+
+| Change | Runs stopped |
+|---|---|
+| none | 8 of 8 |
+| largest step 4 ps | 2 of 8 |
+| largest step 3 ps | 0 of 8 |
+| largest step 2 ps | 0 of 8 |
+| kit inverters removed | 0 of 8 |
+| `igcmod=0` in the kit inverters only | 0 of 8 |
+| `igcmod=0` in their PMOS only, or NMOS only | 2 of 8, 8 of 8 |
+| `igcmod=0` in the whole model card | 0 of 8 |
+| inverters as two plain devices, no extracted network | 1 of 8 |
+| extracted network without its capacitors | 4 of 8 |
+| extracted resistors held at 1 ohm or more | 8 of 8 |
+| 2.15 fF on `logic_ck0` and 0.15 fF on each dummy output | 2 of 8 |
+| abstol 1e-10 or 1e-9 | 8 of 8 |
+| `itl4=200` (one run) | stopped at the same point |
+
+The gate current of a kit inverter is about 1 pA, so it cannot matter at a real operating point. Once a 5 ps step across a regenerating edge fails to converge, ngspice retries smaller steps from the failed iterate, and the BSIM-CMG model has no voltage limiting. The likely reading is that the exponential tunnelling terms dominate the tiny gate nodes of the extracted cell at such far-off voltages, so the retries never return. This is inferred from the ensemble and was not traced iteration by iteration. Ngspice does not report the node that actually failed.
+
+**Fix: a largest step of 3 ps.** At 3 ps the clock tree with the four lane muxes, the replica mux on its TIE cells and the forwarded-clock driver into 50 ohm ran to 12 ns at every corner. In the clock tree alone, 3 ns took 9.6 CPU seconds on average at 3 ps, about what the runs at 5 ps that did not stop took (9.9 to 11.9 s), because steps of 5 ps were often rejected near the edges. The block testbench `benches/blocks/tx_clock_cml_steps.sp` runs the clock tree this way and fails if it stops early.
+
+| Corner | Stop time reached | CPU |
+|---|---|---|
+| ff_cold | 12 ns of 12 ns | 275 s |
+| tt | 12 ns of 12 ns | 270 s |
+| ss_hot | 12 ns of 12 ns | 253 s |
+| ss_cold | 12 ns of 12 ns | 255 s |
+| ss_hot, wires 2x | 12 ns of 12 ns | 218 s |
+
+The whole lane deck from the committed netlists of that time (before the new mux4 and threshold DAC), with only its largest step changed to 3 ps, ran the full 32-word run at ff_cold to 16.1 ns in 2,296 CPU seconds. The same deck at 5 ps stopped at 3.952 ns at `ip` after 606 CPU seconds, as the sign-off run had. Its symbols were not compared in that run. The same run at tt with 5 ps steps had taken 1,518 CPU seconds, so the smaller step may cost the lane up to half as much again.
+
+**The logic clock inverter output carries no load in the clock tree.** The clock bench loads the logic clock buffer with an estimated 2 fF and gives every inverter output a 0.15 fF wire, but the clock tree leaves `logic_ck0` and the three dummy outputs bare. Adding the same loads cut the stops from 8 to 2 of 8, so it is not a fix on its own, but the tree and the bench should agree.
+
+**Far-end edge still over 50 ps (open).** The buffer was not changed, so the far-end edge stays at 57.2 ps at tt and 66.5 ps at ss_hot and ss_cold in the clock bench. The block testbench above gives 47.0 ps (rise) and 41.1 ps (fall) at ff_cold with a swing of 399 mV, on the clock tree alone. Edge emphasis was not tried again.
+
 ## Transmit data path
 
 **An X-line multiplier did not multiply the transistors.** The first driver put the 38 main slices in one instance with m=38. The levels came out at 0, 48, 99 and 154 mV with slow two-step edges. ngspice 45 multiplies resistors and capacitors inside a subcircuit by m but ignores m for OSDI devices (one BSIM-CMG device in a subcircuit with m=4 drew the current of one). The fix is the count parameter, which scales fins, junction areas, resistors and wire loads explicitly. Any block that relies on m for transistors has the same fault.
@@ -35,6 +76,30 @@ Edge emphasis was tried in a scratch copy of the buffer, with the line's taps as
 **The first driver bench pattern was too long.** Runs of four symbols needed 16 s of CPU per post code at tt. Runs of two symbols give the same transition and steady samples with a one-symbol post tap.
 
 **The post tap arrived late.** With 1-fin tri-state inverters in the post path, the post edge came 14 ps (tt) to 29 ps (ss_hot, wires 2x) after its slot boundary. The transition symbol grew and the steady symbol shrank, which cut the largest de-emphasis at ss_hot with doubled wires to 3.97 dB. At 3 fins the spacing from the main edge to the post edge is 125.9 ps at tt and 128.3 ps at ss_hot with doubled wires, and the largest de-emphasis is 4.66 dB or more at every corner.
+
+**The mux timed its slots unequally.** With 1010 on its inputs and clean phases at its pins (ck0 to ck180 and ck90 to ck270 both 250.00 ps), the replica mux output's falling periods alternated between 240.44 and 259.56 ps and its rising periods between 245.47 and 254.53 ps at tt, into the forwarded driver, pad and 50 Ω. The cause was the NAND4 that merged the four slot gates. Slots 1 and 3 sat second and fourth in its four-high NMOS stack, so ending slot 3 had to discharge the three inner stack nodes that slot 1 found already low, and the same held for slots 0 and 2. Reversing the order of the stack reversed the alternation (263.35 and 236.65 ps falling, 258.30 and 241.70 ps rising), which the difference between the keeper nodes s0f and s1f and the latch outputs r2b and r3b cannot do. Every slot now drives the merge node through its own clocked inverter (opening clock next to the output, data device at the rail), and every input passes three equal static latches, the third of d0 and d1 opening with the second. In the clock bench's replica deck the mux output now alternates by 0.001 ps or less at all four corners and by 0.007 ps at ss_hot with doubled wires, against 5.8 to 17.4 ps and 20.5 ps before.
+
+**The clocked inverters fight at each slot boundary.** The edge that opens a slot also closes the one before it, and the outgoing device turns off only near the far end of the clock edge. With 2-fin stacks this delays the output's fall more than its rise, so the replica's high time is 130.0 ps at tt, 154.3 ps at ss_hot, 138.5 ps at ss_cold, 128.1 ps at ff_cold and 174.9 ps at ss_hot with doubled wires, against 125 ps. A 3-fin PMOS stack turned it into a rise 42 ps slower than the fall, so the skew cannot be balanced over the corners by the fin ratio. All four slots share it, so it shows as duty error of the forwarded clock and as a skew between rising and falling data edges, not as alternation. The old mux erred the other way, with average high times of 112.3, 87.2, 98.3, 119.3 and 84.5 ps in the same runs, so the new one is better at every corner but ss_hot with doubled wires. A trial with the old static NAND3 slot gates and a NAND4 merge split into four 1-fin stacks, each slot in a different position in each, also alternated by only 0.005 ps at tt and at ss_hot, settled at once and has no contention. Its weak 4-high pull-down gave high times of 109.3 ps at tt and 90.8 ps at ss_hot, so its skew would have to be sized out, and it puts 34 gate fins on ck0 and ck180 against 32. This is open.
+
+**The mux output settles slowly at ss_hot.** Inner nodes of a slot stack whose data device is off float while their slot is shut. They reach their periodic level through leakage, so the output periods drift by up to 1 ps over the first 1.5 ns at ss_hot and by 2.6 ps with doubled wires, and settle within 0.05 ps by 2.5 ns. The bench takes its edges after 2.5 ns for this reason. The same floating nodes may make the edge depend on the slot's earlier data. This has not been measured.
+
+**Pin load with a third latch on d0 and d1.** Twelve latches put 24 pass-gate fins on ck0 and ck180. With 3-fin slot stacks the four muxes drew 5.46 fF on ck0, against the 4.5 to 4.9 fF the chains were sized for. The stacks are 2 fins and the ck90 and ck270 dummies 8 fins, which gives 4.74 fF on ck0 and ck180 and 4.72 fF on ck90 and ck270 (rises, tt), against 4.53 and 4.94 fF before.
+
+**The pull bank at first counted double.** The first pull bank was sized as 1.5 unit-equivalents of resistors, but each of its legs pulls only one way, so at code 8 half of them conduct at any symbol. The driver held 47.25 effective units while the count read 48, and level 3 fell by about 1 %. The pull step is now defined by the conductance that conducts (step_p = 3*units/32, 1.5 units at code 8), so the resistors halved and the fins doubled.
+
+**Every operating point of the level deck needed gmin stepping.** With the trim legs a DC point of tx_driver took about 1.1 s, against 0.54 s before, and a sweep of 124 points took 157 CPU seconds. Neither rshunt, gmin, abstol, reltol nor itl1 helped, and a DC sweep with small steps still iterated about 80 times a point. Nodesets on the logic nodes of the slices and trim legs (select, predriver input and output, data complements, code complements, weight gates) cut the first point to 0.19 s, but about half the points still fall back to gmin stepping. The sweep now runs on tx_driver_merged, which is the same circuit at DC (0.001 mV from tx_driver at code 8), and takes about 40 s.
+
+**The merged driver changes the bench cost, not the figures.** De-emphasis on tx_driver took 6.8 s a post code with the trim legs, so the 13 codes alone would take 88 s. The sweep now runs on tx_driver_merged (about 2.5 s a code), and every run compares it with tx_driver at post code 4. They agree within 0.0002 dB and 0.001 mV at every corner run.
+
+**The trim legs switch slightly ahead of the slices.** The trim legs see the data through one inverter, the slices through a pass gate and a predriver. With the tap off, the transition swing now comes out 0.05 to 0.06 dB under the steady swing (deemphasis_min_db -0.046 at tt, -0.058 at ss_hot), against 0.000 before. The row deemphasis_zero (at most 0.1 dB) is met and the figure is taken as printed.
+
+**The native bow needs the pull-up side.** Untrimmed, level 1 is the lowest step at every corner, because the pull-up devices carry more current at level 1 than at level 3 and their triode resistance rises with it. The bow is 1.4 % of a step at ss_hot and under 0.1 % at ff_cold. Each pull code moves it by about 0.27 % of a step, so ss_hot wants about +5 codes and ff_cold about 0. The weight error is under 0.2 % of a step at every corner.
+
+**The model's level loop is sensitive to microvolts in the table.** At tt the same levels written with six and with seven significant digits (differences of 1 µV) led the loop to weight 7, pull 10 (model ratio 0.9984, transistors 0.9983) and to weight 6, pull 15 (model ratio 0.9858, transistors 0.9882). Both meet the 0.97 guard band, but the second is the worse code by the model's own reckoning. The loop's reading through DAC steps and slicer offsets decides between codes whose ratios differ by less than its resolution, so this is expected behaviour, but it means the trimmed ratio in the driver bench can move by about 0.01 between runs that differ only in rounding.
+
+**A tighter reltol does not converge at ss_cold.** With the default reltol of 1e-3 each static level is solved to within about 0.1 mV (level 2 at ss_hot reads 213.19 mV against 213.09 mV at reltol 1e-5), which moves the ratio by up to 0.0002. A reltol of 1e-5 cost nothing at tt and ss_hot, but at ss_cold the operating point of level 3 failed gmin and source stepping and fell into a transient operating point that ran for more than 8 CPU minutes. A reltol of 1e-4 failed the same way. The level deck keeps the default, so the printed ratios carry about ±0.0002 of solver error.
+
+**A bench that exits non-zero voids every row.** The first version of the bench stopped with status 1 when the model or its tables were missing, and the sign-off command then reported all seven driver rows as not measured, the met de-emphasis rows included. The bench now prints every figure it has, states on stderr why the level loop did not run, and exits 0 without an rlm line, so only level_mismatch and level_mismatch_wire2x fail as not measured. A model that is present but fails still stops the bench with status 1.
 
 ## Package channel
 
@@ -54,11 +119,37 @@ Edge emphasis was tried in a scratch copy of the buffer, with the line's taps as
 
 **Sampling phase.** With four trim stages and `i` into the trim, the code-15 delay at tt was 343 ps, which is 93 ps modulo 125 ps against the 62.5 ps aimed for. The trim now has six stages and takes `q`, which gives 408 ps at code 15 (33 ps modulo 125 ps). The aim of 62.5 ps is met at code 24 at tt.
 
-**Corner spread of the trim (open).** The trim's delay scales with the drive strength of its stages, and its range grows 1.66 times from ff_cold (76.2 ps) to ss_hot (126.2 ps). With 31 steps, a range of at least 70 ps at ff_cold and steps of at most 4 ps at ss_hot allow a spread of no more than 1.77 divided by the ratio of the largest to the average step (1.10 at ss_hot). The largest step is 4.48 ps at ss_hot, so the limit is missed. A smaller unit cannot fix it, because ff_cold has only 6 ps of range to spare. Smaller transmission gates, which shield more of the unit at the slow corners, did not narrow the spread (1.57 against 1.58 in a four-stage version). The likely fix is a trim whose step is a fraction of the quadrature spacing, which does not scale with device speed, for example a phase interpolator between `i` and `q`.
+**Corner spread of the trim.** The trim's delay scales with the drive strength of its stages, and its range grows 1.66 times from ff_cold (76.2 ps) to ss_hot (126.2 ps). With 31 steps, a range of at least 70 ps at ff_cold and steps of at most 4 ps at ss_hot allow a spread of no more than 1.77 divided by the ratio of the largest to the average step (1.10 at ss_hot). The largest step is 4.48 ps at ss_hot, so the limit is missed. A smaller unit cannot fix it, because ff_cold has only 6 ps of range to spare. Smaller transmission gates, which shield more of the unit at the slow corners, did not narrow the spread (1.57 against 1.58 in a four-stage version). The likely fix is a trim whose step is a fraction of the quadrature spacing, which does not scale with device speed, for example a phase interpolator between `i` and `q`.
 
-**Sampling phase over corners (open).** The path's delay at code 0 moves from 311 ps at ff_cold to 455 ps at ss_hot, much more than the ±20 ps that the Gorva architecture (Signalling) allows for, because the trim base, the spine driver, the limiters and the slicer clock buffer add up to many gate delays. The target is reached at codes 1, 24, 27 and 0 at ff_cold, tt, ss_hot and ss_cold, so ff_cold and ss_cold have almost no room for lane skew. A fixed change of the path delay only trades margin between corners. Estimated from the windows measured with the 3 fF slicer pins, about 13 ps less delay at tt would leave ff_cold, tt and ss_cold about 13 ps from the ends of their ranges, but ss_hot only about 3 ps.
+**Sampling phase over corners.** The path's delay at code 0 moves from 311 ps at ff_cold to 455 ps at ss_hot, much more than the ±20 ps that the Gorva architecture (Signalling) allows for, because the trim base, the spine driver, the limiters and the slicer clock buffer add up to many gate delays. The target is reached at codes 1, 24, 27 and 0 at ff_cold, tt, ss_hot and ss_cold, so ff_cold and ss_cold have almost no room for lane skew. A fixed change of the path delay only trades margin between corners. Estimated from the windows measured with the 3 fF slicer pins, about 13 ps less delay at tt would leave ff_cold, tt and ss_cold about 13 ps from the ends of their ranges, but ss_hot only about 3 ps. The delay trim was replaced by the phase interpolator described below, whose step is a fraction of the quadrature spacing and whose range is a whole clock period.
 
 **Edge chain past one period.** At ss_hot the trim and spine delay exceeds 250 ps from code 25 upward, and the deck's edge chain found the spine edge one clock period early, so the reported range was negative. The deck now unwraps each code's delay against the previous code.
+
+**The arm drivers drooped under the mixing resistors.** The first interpolator mixed the two selected phases through sixteen 40 kΩ unit resistors (2.5 kΩ in parallel) from 8-fin arm buffers. The arm that carried all sixteen units reached only 0.60 V of a 0.70 V swing, and its droop changed with the number of units it carried, which bends the weighting. The units are now 160 kΩ (10 kΩ in parallel) and the arm buffers 32 fins, so the droop is about 1 %.
+
+**Arm delay followed the number of units on the arm.** Each unit's switch and wire load sits on whichever arm drives it, so the arm carrying more units was slower (about 2.7 ps between 4 and 12 units with 24-fin buffers). Because the earlier phase carries 16 − k units and the later one k, this bows the step profile. Every weighting switch now has a dummy of the same size on the opposite arm, so both arms always carry sixteen units of load.
+
+**Code lines kicked by the switches.** 1-fin code complement inverters drove the gates of up to eight units. The switch channels coupled the arm edges onto them, and `codeb3` swung from 0.56 V to 0.86 V. The complements are 4 fins now.
+
+**A single-ended limiter cut the mixed wave off its mean.** The mixed wave swings about ±40 mV around a level set by the duty of the arms (0.344 V at tt), and an inverter trips within a few tens of millivolts of that, so the first version gave a 60 ps high time on the slicer clock. AC coupling the limiter fixed the duty but turned every change of the arms' duty with the code into a slow shift of the limiter bias. The mixer is now differential: the complement arms drive a second, identical weighting network, both mixed waves are AC coupled onto a bias at the comparator's trip, and the comparator is a matched pseudo-differential pair.
+
+**The comparator's operating point did not converge** (timestep too small in the transient op) once its cross-coupled keepers were weakened, because both halves sit at their trip. The decks hold `xphase.k1p` low and `xphase.k1n` high with `.ic` during the operating point, beside the RC-CR limiters, and start `mixp`, `mixn`, `slowp` and `slown` at vdd/2. A keeper as strong as half the first stage latched the pair for good, so there is no keeper on the first stage.
+
+**The comparator delay followed the code.** The mixed wave's amplitude falls towards the middle of a quadrant, and a slow first stage (4 fins into 8 fins and keepers) took 2 to 3 ps longer to resolve the smaller wave. The last steps of each quadrant shrank to about 1 ps. Both stages are 16 fins now, which brings the last step to about 2.6 ps. This is open.
+
+**A 5 ps time step limit gave ±1 ps of step noise.** The edge timing from the pad to `i` moved by 0.6 ps between a 5 ps and a 1 ps step limit, and neither `reltol=1e-4`, `trtol=1` nor Gear integration cured it. The sweep runs with a 2 ps limit, which agrees with 1 ps within 0.15 ps.
+
+**Code steps settle slowly in one transient.** Changing the code inside one transient leaves a transient in the mixing nodes (time constant about 300 ps) and in the comparator's AC coupling. With two periods a code the steps came out up to 3 ps wrong near the quadrant starts. Each code is now held for three periods and each quadrant's first code for six, and only the last period is measured.
+
+**Entering a quadrant kicks the mixing nodes.** At the step from code 31 to 32 the slicer clock's high time read 137 ps one period after the change and took about 3 ns to come back to 122 ps, and the code-32 delay was 12 ps early in the sweep. The weighting switches move to arm A a few tens of picoseconds before the quadrant decode has moved arm A to its new phase, so for that time fifteen units see the old phase. This only costs settling time after a code change in the lane. The sweep holds each quadrant's first code 3.75 ns longer.
+
+**Step profile within a quadrant (open).** With the 16-fin comparator the steps at tt run from about 3.8 ps at the start of a quadrant to about 4.2 ps in the middle and 2.1 to 2.8 ps on the last step, and the RC-CR outputs are 60.6 ps apart instead of 62.5 ps, so the quadrants are 60.6 to 64.4 ps long. No choice of mixing time constant moved the last step above 2.6 ps in the static runs. A faster comparator or a current-summing integrator in place of the RC mixing node are the likely fixes, and the RC-CR quadrature error must come under about 0.5 ps before steps of at most 4 ps are possible.
+
+**Spine edge over 40 ps at ss_hot (open).** The 240-fin spine driver gives a far-end 10-90 % edge of 27.1 ps at tt and 42.2 ps at ss_hot (43.9 ps with doubled wires). A driver of about 300 fins behind a 75-fin pre-driver should bring ss_hot under 40 ps. It has not been simulated.
+
+**Reversal at the wrap from code 63 to code 0 at ss_hot (open).** The swept delays span 250.34 ps over codes 0 to 63 at ss_hot, so the step back to code 0 is −0.34 ps. The sweep measures code 63 about 58 ns after code 0, so a slow drift of the path ahead of the interpolator adds directly to this step. The sweep should measure code 0 again at its end and take the wrap step from that.
+
+**A slicer clock edge on the pad edge.** At tt with doubled wires the rise of `sclk` for code 58 fell on the pad's rise, and the interpolated crossing came out 0.01 ps before it. The sweep tool now accepts a delay down to −1 % of a period and unwraps it.
 
 ## Threshold DAC and slicers
 
@@ -68,21 +159,25 @@ Edge emphasis was tried in a scratch copy of the buffer, with the line's taps as
 
 **Stacked trim branches behind a steering node gave a 14 mV step at the 31 to 32 carry.** The small branches charged their internal nodes and wire loads more slowly than the 32-fin branch. The switch now sits at the tail end of each branch, and only the half-fin unit is stacked.
 
-**A 100 fF DAC output could not hold the threshold.** One slicer moved `ref` by about 8 mV a decision, and the decision with 2 mV of input stayed low after the first cycles. The DAC output capacitor is 1 pF, which costs the 2 µs settling noted above.
-
 **The slicer bench operating point fails at ss_cold** (timestep too small, trouble with node `clk`, after gmin and source stepping). The slicer decks start from `.ic` on `ref`, `gref`, `gtrim`, `q` and `qb` with `uic`, and they measure from the third clock cycle on.
 
 **The kit flip-flop as a bench load stalled the transient.** With `DFFHQNx1_ASAP7_75t_L` (devices renamed to N, widths dropped) on `q`, a 200 ps run took 300 s with 26 Newton iterations per time point. Without it the same run took 0.2 s. The lane bench will meet this when it loads the slicers with `rx_retimer`.
 
-**Every DAC operating point needed dynamic gmin stepping.** A DC sweep over the code, or `alter` and `op` from the previous point, took about 4 s a point with 693 MOS, so the bench would have run for 35 CPU-minutes. Newton converged directly only when the bit complements inside the block started near their final levels (ideal complements, or nodesets). The options gmin, rshunt, itl1, itl2, abstol, vntol, klu, gminsteps, srcsteps and optran did not help. The bench now resets before each point with a nodeset on every complement, which takes about 0.2 s a point. Without `destroy all` after each point the kept plots slowed the loop tenfold.
+**The switch spread moved the major carry.** The on-resistance of one switch fin at the rail is 5.3, 7.4, 6.4 and 4.3 kΩ for NMOS and 7.3, 11.2, 9.0 and 5.4 kΩ for PMOS (tt, ss_hot, ss_cold, ff_cold). The ratio of PMOS to NMOS runs from 1.27 to 1.50, and neither follows the resistor spread. At the major carry the MSB arm changes from the NMOS to the PMOS switch while the eight lower arms change the other way, so the carry step moves by about 160 LSB times the relative error of the MSB arm. A nodal model of the ladder with R = 5 kΩ and 100 Ω switches gave a carry step of 0.49 mV at ss_hot. The switches are now 20 Ω at tt, a third of a percent of the arm, and each arm resistor is 22 Ω short of 2R. That value lies a little above the tt switch and centres the carry error between ss_hot (0.86 mV) and ff_cold (1.17 mV).
+
+**A DC sweep over the code needed gmin stepping at every point.** With `.dc` over one code source and the bits made by B sources in the testbench, every one of the 512 points fell back to dynamic gmin stepping (153 CPU s at tt), and `itl2=300` made it slower. Sweeping in sixteenths of a code with ramped bits did not help either. A chain of two kit inverters needs gmin stepping on a 0.7 V input step as well, so the cause is the kit's devices and not the ladder. The bench sets the bits with `alterparam`, resets and solves one operating point a code, with a nodeset on every switch gate and arm node. That takes 11 to 16 CPU s a corner with no gmin stepping.
+
+**A 100 fF output moved by several mV under one slicer.** A slicer draws charge from its ref at the rise of its clock and gives it back at the fall. The output cannot recover within a 125 ps half period, so it carries a square wave. With R = 5 kΩ and 100 fF at tt, one slicer clocked at 4 GHz saw its threshold 4.4 mV low at each of its decisions, with the output 3.2 mV high during evaluation. Halving R changed this by less than 10 %, and doubling C halved it, so the shift is set by C and not by the source resistance. In the lane the two slicers on an output run on clk and clkb, and their square waves nearly cancel. The output was then 1.17 mV low at every decision with 100 fF and 0.64 mV low with 200 fF. The output is now 200 fF, and R was lowered from 5 kΩ to 3 kΩ to hold the time constant near 0.44 ns. The shift is the same for the even and odd decisions, and at 100 fF it was within 0.1 mV for alternating and constant data. It therefore acts as a fixed offset of the threshold, which the level sweep reads along with the levels.
+
+**Switch gates start at zero in the lane.** The lane deck starts each output at its threshold with `.ic`, but under `uic` every switch gate and arm starts at 0 V, so for about 60 ps some arms sit at the wrong rail. The outputs move by up to 2.8 mV (3.3 mV at ss_hot) and are back within 0.1 mV of their thresholds after 1.5 ns (1.9 ns at ss_hot) and within 0.01 mV after 2.4 ns (2.7 ns). An `.ic` on every switch gate (`xlane.xrx.xdac.xoutK.xbitB.cb` at vdd for a clear bit and 0 for a set one) and arm (`xlane.xrx.xdac.xoutK.armB` at the bit level) removes this.
 
 ## Whole lane
 
-**The operating point of the whole lane does not converge.** Dynamic gmin stepping, true gmin stepping and source stepping all fail, and the transient op that follows runs for many minutes. The AC-coupled forwarded-clock path sits at its trip points, the slicer latches and the retimer flip-flops have symmetric states, and the DAC has hundreds of switched nodes. The deck now starts from initial conditions (`uic`). The RC-CR first limiters start low as in the receive clock decks, and the DAC outputs and each slicer's `gref` and `gtrim` start at their threshold (written by the bench into `codes.spice`), because the 1 pF DAC outputs settle through the 100 kΩ fine string far more slowly than the run.
+**The operating point of the whole lane does not converge.** Dynamic gmin stepping, true gmin stepping and source stepping all fail, and the transient op that follows runs for many minutes. The AC-coupled forwarded-clock path sits at its trip points, the slicer latches and the retimer flip-flops have symmetric states, and the DAC has hundreds of switched nodes. The deck now starts from initial conditions (`uic`). The RC-CR first limiters start low as in the receive clock decks, and the DAC outputs and each slicer's `gref` and `gtrim` start at their threshold (written by the bench into `codes.spice`), because the first DAC's 1 pF outputs settled through its 100 kΩ fine string far more slowly than the run. The R-2R DAC's switches and arms start at their code as well, and the receive amplifier and the RC-CR bias at their operating point (see the start-up entry below).
 
 **Kit buffers on the data pins stalled the transient.** With the sixteen BUFx2_ASAP7_75t_L cells between the PWL sources and the mux data pins, the whole-lane transient slowed to a crawl between 110 ps and 150 ps and did not reach 150 ps in 150 CPU seconds, with KLU or Sparse and with trapezoidal or Gear integration. The kit cells' extracted networks of sub-ohm resistors and attofarad capacitors cannot meet the default abstol of 1 pA, as the driver bench had found. The deck now sets `.options abstol=1e-11`, and the kit buffers are back on the data pins. A 1 ns trial of the whole lane with them took 88 CPU seconds, against 68 without them.
 
-**The default time step limit doubled the run.** With `.tran 1p` the largest step is 1 ps, and the first nanosecond of the lane took 138 CPU seconds over 1,086 points. A largest step of 5 ps took 68 CPU seconds over 422 points, and 10 ps took 87, because each point then needed more Newton iterations. The deck uses 5 ps.
+**The default time step limit doubled the run.** With `.tran 1p` the largest step is 1 ps, and the first nanosecond of the lane took 138 CPU seconds over 1,086 points. A largest step of 5 ps took 68 CPU seconds over 422 points, and 10 ps took 87, because each point then needed more Newton iterations. The deck used 5 ps, and now uses 3 ps, because 5 ps stopped the fast corner (see the transmit clock path).
 
 **An X-line multiplier does not reach the OSDI devices.** The first forwarded-clock driver was one `driver_slice` with `m=48`, which ngspice applies to no OSDI transistor, so it was a single slice. The forwarded clock now uses `tx_driver` from `circuits/tx_lane.sp`, the same driver and pad as the data lane.
 
@@ -94,9 +189,65 @@ Edge emphasis was tried in a scratch copy of the buffer, with the line's taps as
 
 **A lane run long enough for 254 symbols does not fit in CI.** The trapezoidal run above reached 13.2 ns in 20 to 25 CPU-minutes, so the 82-word run that compares 254 symbols costs about 80 CPU-minutes a corner, and six of them side by side would take CI past its time. The sign-off lane runs 32 words (about 60 symbols compared), and `make lane-long` runs 82. This is open: the run length row stays unmet until the lane is faster.
 
-**The lane stops early at ff_cold (open).** The 32-word run at ff_cold, with Gear integration, stopped at 3.95 ns with a time step too small at `ip`, the bench's I input into the CML buffer, as a trapezoidal tt run had at 2.48 ns before the `rck0` clash was mended. The cause is not found yet. A run with `.options itl4=100` stopped at the same time point, and with doubled wires at 1.64 ns at `xlane.xfwd_quad.q2`, so the iteration limit is not the cause.
-
 **Symbol errors with an open eye (open).** The 32-word runs kept the eye open at every corner that finished (45.7 mV at ss_hot, 49.9 mV at ss_cold, 59.0 mV at tt), yet made 2 symbol errors at ss_hot and at ss_cold, 13 at ss_hot with doubled wires and 5 at tt with doubled wires, where tt with normal wires made none. The errors follow the receive timing rather than the voltage margin: the phase code 23 was derived at tt, and the plan's sampling phase needs codes near 27 at ss_hot and 0 at ss_cold. The trained phase code, which the logic and the model will set, is the intended fix.
+
+**Start-up took 8 ns.** In the 7 ns tt run with the 400 fF coupling capacitor, the slicer clock first toggled at 2.5 ns and its phase against ck0 moved from 166 to 190 ps over the next 3 ns. The receiver's bias node charged through its 6 kohm feedback resistor into the 400 fF coupling capacitor (about 2.4 ns), and the RC-CR bias node (200 fF on two 2-fin diodes) started at 0 V and settled over about 2.5 ns. The coupling capacitor is now 100 fF, which puts the coupling corner near 450 MHz, and the lane bench finds the amplifier's self-bias and the RC-CR bias in a small operating-point run of those two blocks and starts both from there. The slicer clock then toggled from 1.3 ns. With the phase interpolator in the path the clock still moved by about 25 ps between 3 and 5 ns, because the interpolator's mixing nodes follow the duty of the RC-CR outputs, which settles only once the forwarded clock at the far pad and the receiver's coupling have settled (about 2 ns and 3 ns). The lane compares symbols from 5 ns (open, against the 3 ns aimed for).
+
+**Kit flip-flops in the retimers.** Each kit flip-flop carries about 800 extracted resistors and capacitors, and the twelve in the retimers were most of the deck's nodes. The retimer now holds two static transmission-gate flip-flops of its own (16 transistors each, with wire loads), clocked by the slicer clock buffer's rck and its complement so no local inverter skews master against slave. Clock to output is 24.5 ps at ss_hot.
+
+**The retimer's flip-flops raced through when rck0 and rck0b overlapped.** The first own flip-flops took ck and ckb from the slicer clock buffer as the two phases of their pass gates. In the lane, rck0b rose 12 ps before rck0 fell, so during each overlap the master and the slave of the flip-flop clocked by ckb were both open, and the next decision reached q1. A 14 ns tt run made 5 and 6 symbol errors, every one on the streams of the ckb flip-flops, with the slicer input clear of its thresholds at every sampling edge. Each flip-flop now makes the complement of its own clock with a local 2-fin inverter, as a kit flip-flop does, and a block run with 15 ps of overlap between ck and ckb captures correctly at tt, ss_hot and ff_cold.
+
+**Looser tolerances.** The first trained 14.1 ns tt run cost 824 CPU seconds (58.4 s/ns on a loaded machine). With `reltol=2e-3` and `trtol=10` the same run cost 636 CPU seconds, and its smallest eye moved from 56.94 to 56.59 mV and its width from 0.680 to 0.688 UI, so the deck keeps the looser tolerances. In a 1 ns profile of the earlier deck, device evaluation was 88 % of the time, and the looser tolerances cut the Newton iterations from 1,993 to 1,259 over 479 and 328 time points.
+
+**Trims trained on offsets that the transistors do not have.** The model draws a fixed offset for every slicer of every lane, and its lane 0 trained trims of 24 to 31 against them. The transistor lane carries no mismatch, so those trims put up to 11 mV of offset into its slicers. The lane bench now trains with lane 0 free of slicer offsets (`--nominal-lane0`), which gives trims of 31 on every slicer.
+
+**Thresholds midway between held levels (open).** Training reads each level with the transmitter holding it, so with the post tap on it measures the DC levels, which differ from the centres of the PRBS eyes by the sum of the cursors other than the main one. At tt with post code 5 the outer thresholds came out about 13 mV from the eye centres (79 and 252 mV against eye centres near 91 and 240 mV). The middle threshold is not affected.
+
+**The trained phase samples late (open).** In 14.1 ns runs the trained code put the even slicers' edge 25 ps (tt) and 27 ps (ss_hot) and the odd slicers' edge 20 ps and 19 ps after the eye centre of the transistor lane. At ss_hot, where the eye is 0.552 UI wide, this and the threshold offsets above made 12 symbol errors in 69, and at tt 1 in 69. The receive delay is not the cause: at tt the lane's delay from the forwarded clock's mid-swing rise at the far pad to the slicer clock is 81.9 ps modulo 250 ps, against 78.4 ps in the model's table at the trained code. The transmit side is. The model takes the forwarded clock to leave like data, folding the data pulses into a 1010 pattern, which puts the eye centre 93.1 ps after the clock's rising crossing modulo a UI. In the lane it is 60.7 ps after, so the forwarded clock arrives about 32 ps later against the data than the model assumes. The replica mux drives both planes of the forwarded-clock driver, twice a data mux's load (about 130 fF against 68 fF), through the same 10 and 32 fin output stage, and its high time is 130 ps, so its edges lag the data muxes' edges. The fix is either a replica that drives each plane from a mux of its own, so that each carries exactly a data mux's load, or a model that takes the forwarded clock's launch from a block run of the replica mux and its driver. Neither is built yet.
+
+## Training logic
+
+**The first sequencer was too large for the flow and for Icarus.** Calibrating all six slicers of every lane at once needed a 16-bit count, a comparison and a stored count per slicer, so the receive lanes returned 96 counts and the sequencer held 1,536 flip-flops of counts alone. Yosys made 118,049 cells with 14,338 flip-flops, and Icarus had not finished compiling that netlist after 15 minutes. The slicers are now calibrated one after another, and a reading returns the count of the one slicer selected, which brought the design to 77,998 cells. Offset calibration takes six times as many readings (48 instead of 8 a step), which is small beside the 1,572 readings of the level sweep. The choice between trims r and r+1 and the threshold sums were then moved from per-lane logic into the shared lane loop, which brought the design to 69,859 cells with 11,402 flip-flops (sequencer 39,317, register block 6,942, each receive lane 1,181).
+
+**Icarus compile time grows faster than the netlist.** A 2-lane netlist (16,682 cells) compiled in 7.5 s and ran the reset test in 1.9 s, while the 16-lane netlist (77,998 cells) did not compile within 5 minutes, even with its nets split into single bits. With the hierarchy kept (`read_slang --best-effort-hierarchy`), the whole reset test, synthesis included, takes 3 min 45 s and reads `reset_unknowns = 0` over 1,593 output bits. It is still too slow for `make test`. A planted fault (the post-tap flip-flops without reset, 2 lanes) read `reset_unknowns = 8`, exactly its 8 bits.
+
+**A self-synchronous PRBS checker passes a stuck-low input.** The prediction b[n] = b[n-6] xor b[n-7] holds for an all-zero stream, which is the generator's lock-up state, so a lane whose slicers read nothing would check clean in the phase sweep. The checker counts an all-zero word as a whole word of errors. PRBS7 has no run of more than six zeros, so a real stream never trips this.
+
+**No deterministic reading of an offset finer than a trim step.** The calibration switch ties a slicer's input to its own reference, and there is no second DAC output to apply a known small difference. In calibration a noiseless slicer reports only the sign of its residual offset. The level sweep reads each level at trims r and r+1 and interpolates with the calibration counts, which resolves below a step only where slicer noise spans a step. A noiseless slicer keeps up to half a trim step of residual at each level (about 2.1 mV at level 0 and 0.7 mV at level 3 from the review's step sizes), so the spacing of levels 0 and 1 can read about 2.8 mV off, against the 2.3 mV that the 0.97 guard band leaves over 0.95 on a 117 mV spacing. This stays open until the model bench reports the level mismatch read by the logic against the true one.
+
+**The sweeping slicer was calibrated at fixed codes.** Slicer 2 was first calibrated at the nominal levels 0, 117, 233 and 350 mV before each level was read. With the post tap on, the levels sit at about 44, 132, 218 and 307 mV, and a trim of many codes then reads a level several mV off, because the trim step changes with the input level. In the behavioural testbench, a lane with its levels at 40 to 302 mV and 24 mV of offset on slicer 2 read a level 5.9 mV off. Each level is now read once first, and slicer 2 is calibrated at that reading, which brought the largest error to 1.25 mV for 44 more readings.
+
+**Coordinate search of the level trim.** Searching the two 4-bit fields one after the other (32 codes instead of 256) reaches the best code only when the fields act independently. In the behavioural testbench the pull field also moves level 3, and the search kept weight 14 and pull 0 (ratio 0.986) where weight 13 and pull 3 would give 0.991. Both pass 0.97. The model's level tables give one field at a time with the other at 8, which also assumes independent fields.
+
+## Link model
+
+**No phase code passed on the formula tables.** The first formula set for the model tests had a slow tail of 22 % of the step, so the main cursor was 0.71 and the following cursors summed to about 0.29. With the post tap at its reset code 0 the eye was closed (2 mV), the model's own symbol comparison found errors at every phase code, and the phase sweep found no window. The tail is now 14 % with a 200 ps time constant, which gives about 16 mV of eye with the tap off and 48 mV at post code 6, near the eye budget of the plan. The model also chooses the post tap by its own eye before it starts a training (codes 0 to 12 over 600 PRBS7 symbols with crosstalk), as the plan asks, instead of training with the tap off.
+
+**Level readings up to 11 mV off at the top level.** The slicer's trim step was extrapolated linearly past the top row of slicer.txt. The sweeping slicer is calibrated at threshold code 350, above the 0.292 V row, where the extrapolated step shrank to half, so the same trim code moved the trip point by a different amount at the level it read. Trim step and offset sigma are now held at the end rows outside the table. With that change the four readings sit within about 2 mV of the true levels.
+
+**Eye heights 1.6 % low in the known-eye test.** The delay sweep started at the cursor less 1.5 UI, 62.5 ps off the table's 1 ps grid, so no sampled delay fell on the pulse peak. The sweep now starts a whole number of table steps from the cursor, and the triangle-pulse eye reads 100.00 mV against 100 mV.
+
+**The first analog lane took 1.25 us a sample,** 20 s for 16 million symbols before any logic was added. Each sample summed six scaled pulses per symbol with a branch on every weight, and the threshold, trim step and DAC tables were read again for every decision. The pulse sums are now built once per post-tap and level-trim code for the sixteen bit combinations of a symbol and shared between lanes, the table index advances by one UI per symbol, trip points are kept until a code changes, the input sum is skipped while all three slicers of a parity are on their calibration input, and the receive clock edges are evaluated on a 10 ps grid so that lanes with nearby skews share one evaluation of the logic. With the logic in place, the long run went from 0.98 to 1.8 million symbols a second (16 million symbols in about 9 s), and a training from 34 to 18 CPU seconds.
+
+**The wrapping-window case kept the other window.** A UI's shift swaps the even and odd slicers, so the model gives two passing windows of exactly the same length, 32 codes apart. The logic keeps the first of two equal runs, so a sampling point moved to the wrap kept the window at codes 26 to 35 and the check could not tell a circular search from a plain one. The case now makes the interpolator's steps finer around code 63 than around code 31 (0.7 against 1.3 times the mean), so the wrapping window holds more codes. The logic then keeps codes 56 to 4 and sets code 62, its centre.
+
+**The retrain check assumed even interpolator steps.** The first phase-retrain check expected the code to move by about -10 for a 39 ps drift, from a mean step of 3.9 ps. On the typical tables the steps run from 1.6 to about 5 ps, and the retrain moved the code from 56 to 38, which takes back 28.3 ps modulo a UI and leaves 10.7 ps, because each window is centred in codes rather than in time. The check now asks for the new code at the centre of its window and for the drift taken back to within 0.15 UI, half of a 0.3 UI eye.
+
+**One lane flagged for level mismatch on the formula tables.** With an earlier version of the training logic and post code 7, lane 8 ended training with its level-fail bit set, although its kept code gave a true ratio of 0.98 and the best code reaches 0.998. The levels at post code 7 lie at about 44, 132, 218 and 307 mV, while the sweeping slicer was calibrated at the default calibration codes 0, 117, 233 and 350. The trim step changes by about 0.2 mV a code between 117 and 132 mV, so a slicer that needs ten codes of trim read its level up to 2 mV off, which moved the ratio by about 0.02 against the 0.97 guard band. With the logic as committed, all 16 lanes of the formula set train and lane 8 keeps a code with a true ratio of 0.990.
+
+**A 1 ps time step cost 28 s for one pulse.** The first pulse deck (tx_driver with its 286 devices, five BUFx2 per plane, channel3) took 28 CPU seconds for 2.3 ns at a 1 ps largest step. A 5 ps step took 6 s but moved the pulse edge by 1.4 ps and the peak by 1.1 mV, because the channel's 0.5 mm sections (3.4 ps each) need steps near 1 ps while the edge is on the line. A PWL source with a corner every picosecond, meant to force small steps only near the edge, made the run slower (34 s), because ngspice cuts its step after every breakpoint. Gear integration was worse than trapezoidal at 3 and 5 ps. The decks now run tx_driver_merged with a 2 ps largest step, resampled every 1 ps, which is within 1.2 mV of the 1 ps run at the edge, 0.35 mV at the peak and 0.01 mV after 600 ps, for 6 to 12 s a run at tt.
+
+**The sum of the MSB and LSB pulses misses the joint pulse by 7 mV.** With each run aligned on its own input crossing, the LSB pulse sat 2 ps early, because the LSB input carries half the predriver load and switches faster. All runs now share the source timing and are read from the MSB run's launch. The sum then misses the joint pulse by 1.5 mV at the peak (0.6 %) and by up to 7 mV (2.8 % of the peak) on the falling edge of the pulse at tt. The rest is the legs' own nonlinearity near the edges, so the model's superposition carries that error. The bench prints it as superposition_error_mv on every run.
+
+**Each static level as an operating point needed gmin stepping.** Every `op` of the driver with its trim legs started dynamic gmin stepping, and 31 trim rows of four levels took 94 s with the channel ladder in the deck and 37 to 45 s with its 7 ohm DC resistance. The gmin-stepped points also came out 2.3 mV low at level 3 (321.2 mV against 323.6 mV from a clean operating point and from a held transient). The levels now come from one transient that holds each level for 300 ps, with odd rows running from level 3 down so that no step is larger than one level. It takes 8 to 13 s, and a 500 ps window gave the same levels within 0.02 mV.
+
+**The new DAC's operating points went singular without nodesets.** With the R-2R DAC, operating points from a cold start printed singular-matrix warnings on the bit drivers and needed gmin stepping. The deck sets `.nodeset` on each bit cell's complement and arm from the code, as the DAC bench does. Every code took 52 s at tt. Every 8th code and code 511 take 1.3 s, and the linear fill between them is within 0.06 mV of the full sweep at tt. The ladder is also linear in its bits to 0.7 uV, so the nine bit weights alone would give the table, but that holds for this ladder only.
+
+**The bottom-threshold trim is not monotonic around code 32.** The slicer bench found code 32 tripping 9 mV below code 31 at the bottom threshold, so a step from codes 31 and 33 would be negative there. The table takes the slope from code 16 to code 48, bisected to 0.4 mV with four slicers in one deck (11 to 14 s). At tt that gives 3.3 mV a code at the bottom threshold and 2.7 mV at the top, well above the 0.75 mV step measured around code 32 at the top, because the trim is strongly nonlinear away from the centre.
+
+**The buffer bank narrowed the pulse at the driver input.** Five BUFx2 in parallel rise more slowly than they fall into the driver's input load, so a 125 ps source pulse arrived 121 ps wide on the MSB input at tt and 116 ps wide at ss_hot. A train of such pulses sums to about 96 % of the true level, which would put a level error of several millivolts into the model. Each table run now starts with a 320 ps deck that measures the width on every input from 125 ps sources and moves the later source edge by the difference. The inputs then stay within 0.5 ps of 125 ps, and the pulse command refuses any input more than 3 ps from one UI.
+
+**The receive delay sweep costs more than every other table together.** benches/clock/rx_delay_table.sh took 367 CPU seconds at tt (the sweep alone 373 s of wall time), against about 90 s for the other five tables, so one corner takes about 7.6 CPU minutes against the 2 minutes aimed for. Its rx_delay.txt names the columns in a comment line (`# code delay_s`), which neither the model nor `model_tables rx-delay` reads as a header, so the bench turns that comment into the header line before it checks the table. An earlier version of the sweep fell by 12.3 ps from code 31 to code 32 at tt, and `model_tables rx-delay` refuses such a table. The version run last rises at every code (283.7 to 532.4 ps at tt).
 
 ## Kit tables and sizer
 

@@ -1,6 +1,6 @@
 # Lane
 
-The lane levels join the leaf blocks into one transistor lane that carries a PAM4 PRBS7 from the mux data pins through the transmit pad, the package channel and the far-end pad to the retimed slicer decisions. Three level files hold it. `circuits/clock_tree.sp` carries the bench's I and Q clocks from the two shared CML buffers over the four 1 mm transmit lines to the lane's converters and chains at the far end (ck0 to ck270) and to the replica's converters and chains at the middle tap t08 (rck0 to rck270). `circuits/rx_lane.sp` is the far-end data pad and termination, the threshold DAC, the six slicers, the slicer clock buffer and the six retimers. `circuits/lane.sp` joins the clock tree, `tx_lane`, the forwarded clock (replica mux, a second `tx_driver`, far-end pad and termination, clock receiver, RC-CR, phase trim and the receive spine) and `rx_lane`. The channels are bench parts and sit outside `lane`.
+The lane levels join the leaf blocks into one transistor lane that carries a PAM4 PRBS7 from the mux data pins through the transmit pad, the package channel and the far-end pad to the retimed slicer decisions. Three level files hold it. `circuits/clock_tree.sp` carries the bench's I and Q clocks from the two shared CML buffers over the four 1 mm transmit lines to the lane's converters and chains at the far end (ck0 to ck270) and to the replica's converters and chains at the middle tap t08 (rck0 to rck270). `circuits/rx_lane.sp` is the far-end data pad and termination, the threshold DAC, the six slicers, the slicer clock buffer and the six retimers. `circuits/lane.sp` joins the clock tree, `tx_lane_merged`, the forwarded clock (replica mux, `tx_clock_driver`, far-end pad and termination, clock receiver, RC-CR, phase interpolator and the receive spine) and `rx_lane`. The channels are bench parts and sit outside `lane`.
 
 ## Connections
 
@@ -9,12 +9,12 @@ The lane levels join the leaf blocks into one transistor lane that carries a PAM
 | ck0, ck90, ck180, ck270 | lane chains on the far-end converters (I outp, Q outp, I outn, Q outn) | four mux4 of `tx_lane`, plus one INVx1_ASAP7_75t_L each (the logic clock buffer on ck0, equal dummies on the others) |
 | rep_ck0 to rep_ck270 | replica chains on the converters at tap t08 (clock_tree outputs rck0 to rck270) | the replica mux4 |
 | other taps of the transmit lines | | one `c2c_tap_load` per line pair at t01 to t07 and t09 to t15 |
-| fwd_data | replica mux, pattern 1010 | msb and lsb pins of the forwarded-clock `tx_driver`, so it carries twice a data mux's load |
-| spine_mid | `rx_phase_trim`, fed from the `q` output of `rccr_quadrature` | two 0.5 mm `clock_line` halves |
+| fwd_data | replica mux, pattern 1010 | the data pin of `tx_clock_driver`, the 48 slices' MSB and LSB legs in one instance, so it carries twice a data mux's load |
+| spine_mid | `rx_phase_interpolator`, fed from both outputs of `rccr_quadrature` | two 0.5 mm `clock_line` halves |
 | spine taps | | `slicer_clock_tap_load` at the even taps of both halves and at the far end of half a, 15 in all |
 | spine_b_far | | `rx_lane` (the simulated lane) |
 
-The `i` output of `rccr_quadrature` is left without a load, because a level file holds only blocks. Note that `benches/clock/rx_delay.sp` loads it with a copy of the trim input stage and places the far lane at tap t15 of one half, 1/32 mm short of the far end used here.
+The lane's data driver is `tx_driver_merged`: the lane carries no mismatch, so the slices with equal codes are one instance each, and the driver bench shows it gives the levels and de-emphasis of `tx_driver` within 0.031 mV and 0.0004 dB.
 
 Slicer 2k decides threshold k on `clk` and slicer 2k+1 on `clkb`. The retimed stream `d<k><e|o><0|1>` is threshold k of the even (e) or odd (o) slicer, taken by the retimer output q0 or q1.
 
@@ -35,22 +35,22 @@ Slicer 2k decides threshold k on `clk` and slicer 2k+1 on `clkb`. The retimed st
 | vdd_drv | `tx_lane` (four mux4, driver, the termination's current) | 1 |
 | vdd_rx | `rx_lane` | 1 |
 | vdd_cml | both CML buffers | 1/16 |
-| vdd_fwd | replica mux, converters and chains, forwarded-clock driver, clock receiver, RC-CR, phase trim | 1/16 |
+| vdd_fwd | replica mux, converters and chains, forwarded-clock driver, clock receiver, RC-CR, phase interpolator and spine driver | 1/16 |
 | vdd_load | tap loads that stand for the other 15 lanes | 0 |
 
 ## Lane testbench
 
-`benches/lane.sh` is the sign-off command bench. Run it from the project root with the `SIGNOFF_` variables set. It needs `lane_stimulus`, `lane_compare`, `lane_eye` and `lane_energy` in `$BUILD/bin` (make tools), fills in `benches/lane/lane_deck.sp`, writes `.spiceinit`, `stimulus.spice`, `codes.spice` and `sent.txt` into `$SIGNOFF_DIR`, runs ngspice once and then the three measurement programs. It exits non-zero when ngspice fails, when `run.log` reports an error, when the run stops short, or when any figure is missing.
+`benches/lane.sh` is the sign-off command bench. Run it from the project root with the `SIGNOFF_` variables set. It needs the lane programs and `gorva_model` in `$BUILD/bin` (make tools). It first makes the model's block-run tables at its corner (`benches/model_tables.sh`, with the receive delay measured at every fourth code), trains 16 lanes on the model with lane 0 free of slicer offsets like the deck, and takes lane 0's codes. It then finds the receive amplifier's bias point, fills in `benches/lane/lane_deck.sp`, writes `.spiceinit`, `stimulus.spice`, `codes.spice` and `sent.txt` into `$SIGNOFF_DIR`, runs ngspice once, and measures symbols, eyes, energy, the slicer clock's alternation and the model's eye over the same symbols. It exits non-zero when ngspice fails, when `run.log` reports an error, when the run stops short, or when any figure is missing.
 
-The bench must list these cells: cml_clock_buffer, clock_line, c2c, c2c_tap_load, clock_chain, mux4, driver_slice, pad, termination, clock_receiver, rccr_quadrature, rx_phase_trim, slicer_clock_buffer, slicer_clock_tap_load, rx_retimer, threshold_dac, strongarm_slicer, BUFx2_ASAP7_75t_L, INVx1_ASAP7_75t_L, DFFHQNx1_ASAP7_75t_L, TIEHIx1_ASAP7_75t_L and TIELOx1_ASAP7_75t_L. The deck includes `circuits/clock_tree.sp`, `tx_lane.sp`, `rx_lane.sp`, `lane.sp` and `channel/channel3.sp` by path. The bench may run for 80 minutes before the sign-off command stops it.
+The bench must list these cells: cml_clock_buffer, clock_line, c2c, c2c_tap_load, clock_chain, mux4, driver_slice, driver_trim, pad, termination, clock_receiver, rccr_quadrature, rx_phase_interpolator, slicer_clock_buffer, slicer_clock_tap_load, rx_retimer, threshold_dac, strongarm_slicer, BUFx2_ASAP7_75t_L, INVx1_ASAP7_75t_L, TIEHIx1_ASAP7_75t_L and TIELOx1_ASAP7_75t_L. The deck includes `circuits/clock_tree.sp`, `tx_lane.sp`, `rx_lane.sp`, `lane.sp` and `channel/channel3.sp` by path. The bench may run for 60 minutes before the sign-off command stops it.
 
-For a run outside the sign-off command, lay out the header with `benches/ngrun`, concatenate the blocks above and the kit cells (with their `PM_` subcircuits, device names changed from M to N and `W=` removed) into one netlist, export the variables and run `bash benches/lane.sh`. `LANE_WORDS` shortens the stimulus for a trial run and `LANE_CODES` names another codes file. Neither is set by the sign-off command.
+For a run outside the sign-off command, lay out the header with `benches/ngrun`, concatenate the blocks above and the kit cells (with their `PM_` subcircuits, device names changed from M to N and `W=` removed) into one netlist, export the variables and run `bash benches/lane.sh`. `LANE_WORDS` shortens the stimulus for a trial run. The sign-off command does not set it.
 
 ### Stimulus
 
 The I and Q clocks are 2 GHz pulses of 0.35 V to 0.55 V per side with 25 ps edges through 50 Ω, Q 125 ps after I. `lane_stimulus` draws PAM4 symbols from PRBS7 (x^7 + x^6 + 1, seed 127), two bits a symbol as a Gray code (levels 0 to 3 are 00, 01, 11, 10), and writes the MSB plane as the Gray MSB and the LSB plane as the XOR of the two Gray bits. Each of the sixteen nibble bits is a PWL source with 20 ps edges into a kit BUFx2_ASAP7_75t_L cell, and the words change every 500 ps from 600 ps on, which is near the rise of ck0 at the mux pins and inside the data window of mux4. The post-tap planes carry each symbol one slot later. The replica mux data pins are tied to 1010 by TIEHIx1 and TIELOx1 cells. The four neighbours of the two channels are PAM4 sources from PRBS15 with seeds 101, 202, 303 and 404, with levels of 0 to VDD behind 50 Ω, a pad at each end and a termination at the far end.
 
-The sign-off run is 32 words (16.1 ns, about 60 symbols compared), and `LANE_WORDS=82` (`make lane-long`) makes the 41 ns run that compares at least 254 symbols. The deck uses Gear integration, a largest step of 5 ps and `.options abstol=1e-11`. The first 8 ns are left for the AC-coupled clock receiver and the slicer references to settle, and every measurement starts there.
+The sign-off run is 77 words (38.6 ns), which compares at least 254 symbols. The deck uses Gear integration, a largest step of 3 ps, `reltol=2e-3`, `trtol=10` and `abstol=1e-11`. The first 5 ns are left for the forwarded clock and the receive path to settle, and every measurement starts there.
 
 ### Figures
 
@@ -64,7 +64,9 @@ The sign-off run is 32 words (16.1 ns, about 60 symbols compared), and `LANE_WOR
 | eye_centre_delay_ps | sampling delay of the lane's eye centre after the nibble change |
 | power_\<group\>_mw | average power of each supply group |
 | energy_pj_per_bit | the weighted power over 16 Gb/s |
-| cpu_seconds | CPU time of the ngspice run |
+| cpu_seconds, cpu_seconds_per_ns | CPU time of the ngspice run, and per simulated nanosecond |
+| sampling_clock_alternation_ps | half the largest difference between consecutive periods of the even slicer clock, either edge |
+| model_error_pct | the model's smallest eye over the same symbols against the transistors', in percent of the transistor eye |
 
 `lane_compare` samples each stream in the middle of its own hold window (halfway between two rises of its retimer clock), decodes the three thresholds into a level, orders the samples by their retimer edges and checks that they come one UI apart. It finds the alignment once, on the first 64 symbols, and then counts every symbol. It fails when no alignment has fewer than a quarter of the window wrong. `lane_eye` samples the slicer input a delay after each symbol's nibble change and sweeps that delay in 1 ps steps over 0 to 3 ns. Eye k at one delay is the lowest sample of the symbols above it less the highest sample of the symbols at or below it. The lane's centre is the middle of the open span around the delay with the largest smallest eye. Each eye's height is its best value within half a UI of that centre, and its width is its open span around that best delay. `lane_energy` averages each group's supply current by the trapezoid rule over the same window.
 

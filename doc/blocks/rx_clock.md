@@ -1,12 +1,12 @@
 # Receive clock path
 
-The forwarded 4 GHz clock reaches the far-end pad as a near-sine of about 0.25 V peak to peak around 0.175 V. `clock_receiver` couples it through 400 fF and 2.5 kΩ into an inverter with 6 kΩ of feedback, so the amplifier biases itself at its trip point and stays linear with a gain of about 1.4. `rccr_quadrature` splits that output into an RC branch (lagging) and a CR branch (leading) of equal time constant (4 kΩ and 9.95 fF, 39.8 ps). The CR branch returns to a replica inverter's trip voltage, so both branches sit at the limiters' trip. Three inverters then limit each branch to rail-to-rail `i` (from CR) and `q` (from RC). Because both branches carry the same capacitor and the same limiter load, the two outputs stay 90° apart for any R and C.
+The forwarded 4 GHz clock reaches the far-end pad as a near-sine of about 0.25 V peak to peak around 0.175 V. `clock_receiver` couples it through 100 fF and 2.5 kΩ into an inverter with 6 kΩ of feedback, so the amplifier biases itself at its trip point and stays linear with a gain of about 1.4. `rccr_quadrature` splits that output into an RC branch (lagging) and a CR branch (leading) of equal time constant (4 kΩ and 9.95 fF, 39.8 ps). The CR branch returns to a replica inverter's trip voltage, so both branches sit at the limiters' trip. Three inverters then limit each branch to rail-to-rail `i` (from CR) and `q` (from RC). Because both branches carry the same capacitor and the same limiter load, the two outputs stay 90° apart for any R and C.
 
-`rx_phase_trim` takes `q` and drives the receive spine at its middle. It has six inverter stages and 31 identical switched load units (a transmission gate into a dummy inverter's gate, grounded while off). Code bit b switches 2^b units, each on its own net, so every unit carries the same wire load. Bits 1 to 4 place half their units on rising and half on falling stages, which keeps the steps even when PMOS and NMOS strength differ. A 24-fin and a 96-fin inverter drive the spine.
+`rx_phase_interpolator` takes both `i` and `q`, so the two outputs carry equal loads, and drives the receive spine at its middle. Each input passes a pass gate (true) and an inverter (complement) with weak cross-coupled aligners, so the four phases i, q, ib and qb come with matched delay. code5 and code4 select a quadrant by four tri-state arms: A and B carry the earlier and later phase of the quadrant, and A' and B' their complements. code3 to code0 move 2^b of sixteen units (1, 2, 4 and 8 fin switches into 160, 80, 40 and 20 kΩ) from arm A to arm B, and every switch has an equal dummy on the other arm, so the arms' loads never change with the code. A second, identical network mixes the complements. Each mixed node is slowed by 25 fF and then 2 kΩ and 6 fF, both mixed waves are AC coupled (20 fF, 15 kΩ) onto a replica of the comparator's trip, and a matched 16-fin pseudo-differential comparator and a 20, 75 and 300 fin driver drive the spine. The 64 codes cover the 250 ps period, so every corner's sampling phase is within reach. The previous block, a delay trim of 31 switched load units, reached only 76 ps at ff_cold and stepped by 4.48 ps at ss_hot, and its results below are kept for reference.
 
 `slicer_clock_buffer` takes one spine tap. After a 4-fin input stage, `clk` comes through two inverters and `clkb` through a pass gate and one inverter, and two cross-coupled inverter pairs align their crossings. A master-slave pass-gate divider clocked by both phases toggles at each fall of `clk` and gives `rck0` and `rck0b`. A pass-gate latch that is open while `clk` is high copies the divider output to `rck1` and `rck1b`, so `rck1` always rises half a clock period after `rck0`, whatever state the divider starts in. `slicer_clock_tap_load` is the 4-fin input stage alone.
 
-`rx_retimer` holds two kit flip-flops (`DFFHQNx1_ASAP7_75t_L`) on the same `d`, one clocked by `ck` and one by `ckb`, each followed by a kit inverter (`INVx1_ASAP7_75t_L`). Each output holds for 500 ps.
+`rx_retimer` holds two static master-slave pass-gate flip-flops of its own on the same `d`, one clocked by `ck` and one by `ckb`, each making its own clock complement with a local 2-fin inverter. Each output holds for 500 ps and drives a 1-fin inverter that stands for the D pin of the logic's second flip-flop.
 
 ## Pins
 
@@ -14,41 +14,31 @@ The forwarded 4 GHz clock reaches the far-end pad as a near-sine of about 0.25 V
 |---|---|---|---|
 | clock_receiver | in | AC coupled, input DC is free | pad node |
 | clock_receiver | out | inverted, linear, about 0.35 V peak to peak at 0.34 V | one rccr_quadrature input |
-| rccr_quadrature | i, q | rail to rail, `q` lags `i` by about 61 ps at tt | both outputs must carry equal loads. Put a copy of the trim input stage (8-fin NMOS, 10-fin PMOS inverter) on the output that does not feed the trim |
-| rx_phase_trim | in | from `q` | 8-fin NMOS and 10-fin PMOS inverter |
-| rx_phase_trim | out | not inverted, delay rises with the code | the spine at its middle |
-| rx_phase_trim | code0 to code4 | code0 is the LSB, static CMOS levels | one 1-fin inverter each |
+| rccr_quadrature | i, q | rail to rail, `q` lags `i` by about 61 ps at tt | both outputs must carry equal loads, as the interpolator gives them |
+| rx_phase_interpolator | i, q | from `rccr_quadrature` | equal input stages on both |
+| rx_phase_interpolator | out | delay rises with the code over the 250 ps period | the spine at its middle |
+| rx_phase_interpolator | code0 to code5 | code0 is the LSB, code5 and code4 select the quadrant, static CMOS levels | code inverters of 4 fins |
 | slicer_clock_buffer | in | `clk` is the inverse of the spine clock, `clkb` follows it | one spine tap |
 | slicer_clock_buffer | clk, clkb | even slicers decide on the rise of `clk`, odd ones on the rise of `clkb` | three slicer clock pins each (0.71 fF each) |
 | slicer_clock_buffer | rck0, rck0b | 2 GHz, rise about 42 ps and 30 ps after a fall of `clk` at tt | three rx_retimer clock pins each |
 | slicer_clock_buffer | rck1, rck1b | 2 GHz, `rck1` rises about 117 ps after `rck0` at tt, so at a rise of `clk` | three rx_retimer clock pins each |
 | rx_retimer | q0, q1 | true polarity, `q0` takes `d` on the rise of `ck`, `q1` on the rise of `ckb` | one logic input each |
 
-Kit cells used: `rx_retimer` needs `DFFHQNx1_ASAP7_75t_L` and `INVx1_ASAP7_75t_L` listed beside it in the sign-off configuration. No other block of this path uses kit cells.
+No block of this path uses kit cells.
 
-Note that the whole receive path is AC coupled and self-biased, so at the operating point every inverter sits at its trip point and ngspice does not converge. Every deck that holds `rccr_quadrature` must hold its first limiters during the operating point, for example `.ic v(xquad.q1)=0 v(xquad.i1)=0` with the instance name of that deck. The hold is released at time zero, and the decks measure from 0.9 ns on.
+Note that the whole receive path is AC coupled and self-biased, so at the operating point every inverter sits at its trip point and ngspice does not converge. Every deck that holds `rccr_quadrature` must hold its first limiters during the operating point, for example `.ic v(xquad.q1)=0 v(xquad.i1)=0` with the instance name of that deck, and a deck with the interpolator must hold its comparator (`k1p` low, `k1n` high) and start its mixing nodes at vdd/2. The hold is released at time zero, and the decks measure from 0.9 ns on.
 
-## Receive delay deck
+## Receive delay sweep
 
-`benches/clock/rx_delay.sp` runs the path from a 50 Ω source through `pad` and `termination`, `clock_receiver`, `rccr_quadrature`, `rx_phase_trim` and two 0.5 mm `clock_line` halves to the far lane at tap t15 of one half. That lane has a full `slicer_clock_buffer`, and the other 15 lanes sit on the odd taps of both halves as `slicer_clock_tap_load`. The slicer clock pins (0.71 fF each, from the slicer testbench) and the retimer clock pins (0.5 fF each) are bench capacitors, set by the parameters `cslicer` and `cretimer`. The deck sweeps the phase code from 0 to 31, one transient of 1.75 ns per code.
-
-The delay is measured from the pad's rising crossing of its own mean to the rise of `clk` at the far lane, following the edge through `q` and the spine tap. Because `clk` is the inverse of the spine clock, this rise comes from the pad's following fall, and the delay includes that half period.
-
-The deck needs these cells in `cells.spice`: `pad`, `termination`, `clock_receiver`, `rccr_quadrature`, `rx_phase_trim`, `clock_line`, `slicer_clock_buffer` and `slicer_clock_tap_load`. Run it from the repository root with:
-
-```
-benches/ngrun tt benches/clock/rx_delay.sp /tmp/rx_delay_tt pad termination clock_receiver rccr_quadrature rx_phase_trim clock_line slicer_clock_buffer slicer_clock_tap_load
-```
-
-It prints one `rx_delay_ps_codeN` line per code and then these figures. If any edge is not found, it prints no figures and exits with status 1.
+`benches/clock/rx_delay_table.sh DIR` runs at the corner of the sign-off environment and writes `DIR/rx_delay.txt`, the delay from the forwarded clock's rise at the far pad to the rise of the even slicer clock for codes 0 to 63, unwrapped. A 3 ns run with every lane load at code 0 gives the spine edges and the delay from the interpolator's pre-driver to `sclk`. A second run, without the tap loads and the slicer clock buffer, steps through every code in one transient with each change timed while arms A and B stand at the same level, holds each code two periods, and measures pad to pre-driver. Code 0 is measured again at the end for the wrap. `tools/clock/rx_phase.cpp` (`clock_rx_phase`) unwraps the delays and prints the figures below, which the clock bench passes on. With `RX_DELAY_STRIDE=4` it simulates every fourth code only and interpolates the rest, says so in the file, and prints no step figures. The model's block runs use that mode.
 
 | Figure | Meaning |
 |---|---|
-| rx_delay_min_ps, rx_delay_max_ps | smallest and largest delay over the 32 codes |
-| rx_delay_range_ps | delay at code 31 less delay at code 0 |
-| rx_delay_step_max_ps | largest delay increase between neighbouring codes |
-| rx_delay_reversals | number of codes whose delay is below the previous code's |
-| rx_clk_duty_error_ps | high time of `clk` less 125 ps, the code with the largest magnitude, signed |
+| rx_phase_range_ps | delay at code 63 less delay at code 0 |
+| rx_phase_step_max_ps | largest step between neighbouring codes, the wrap from 63 to 0 included |
+| rx_phase_reversals | steps whose delay does not rise |
+| rx_spine_edge_ps | 10 to 90 % edge at the far end of the spine |
+| rx_clk_duty_error_ps | high time of `clk` less 125 ps |
 
 ## Block testbenches
 
@@ -59,7 +49,7 @@ The testbenches in `benches/blocks/rx_clock_*.sp` run through `benches/ngrun`. T
 | rx_clock_quadrature.sp | pad termination clock_receiver rccr_quadrature | pad and receiver swing, gain, pad to `i` delay, `q` after `i` on both edges, duty error of `i` |
 | rx_clock_slicer_clock_buffer.sp | slicer_clock_buffer rx_retimer | duty error of `clk`, `clkb` offset, retimer clock timing, in both divider start states |
 | rx_clock_rx_retimer.sp | rx_retimer | eight captured bits against the expected ones, for decisions settling 25 ps and 90 ps after the slicer clock, and clock to output delay |
-| rx_clock_pin_caps.sp | slicer_clock_tap_load slicer_clock_buffer rx_phase_trim rx_retimer | input charge over a full swing divided by VDD for each pin |
+| rx_clock_pin_caps.sp | slicer_clock_tap_load slicer_clock_buffer rx_phase_interpolator rx_retimer | input charge over a full swing divided by VDD for each pin |
 
 ## Results
 
@@ -115,15 +105,15 @@ Delay from the pad to the rise of `clk` at the far lane at tt:
 
 | Block | Device | Fins or value | Target | Equation |
 |---|---|---|---|---|
-| clock_receiver | Cc | 400 fF | coupling corner far below 4 GHz | f = 1/(2π Cc Rin) = 160 MHz |
+| clock_receiver | Cc | 100 fF | coupling corner far below 4 GHz, bias settled within about 1 ns of the clock's arrival | f = 1/(2π Cc Rin) = 640 MHz from Rin alone, near 450 MHz with the amplifier's input |
 | clock_receiver | Rin, Rf | 2.5 kΩ, 6 kΩ | output about 0.35 V peak to peak, linear | gain = (Rf/Rin) T/(1+T), Rf/Rin = 2.4, measured 1.4 |
 | clock_receiver | Np, Nn | 24, 24 | loop gain T near 5 at 4 GHz into Rf and the RC-CR pair | T = gm (Rf ‖ Z_rccr), Z_rccr = 2.8 kΩ at 4 GHz |
 | rccr_quadrature | R, C | 4 kΩ, 9.95 fF | equal amplitudes at 4 GHz | ωRC = 1 |
 | rccr_quadrature | first limiter | 2, 2 | gate load a few percent of C | C_gate ≈ 0.045 fF per fin |
 | rccr_quadrature | limiter taper | 2, 4, 8 | rail to rail into the trim input | fan-out 2 per stage |
-| rx_phase_trim | stage driver | 8 NMOS, 10 PMOS | about 3 ps per unit at tt | step = 0.69 R_drive C_unit |
-| rx_phase_trim | unit | gates 5 and 5, load 6 and 6, park 1 | 31 units give at least 70 ps at ff_cold (76.2 ps measured) | range = 31 steps |
-| rx_phase_trim | spine driver | 24, 96 | about 190 fF of spine and taps | fan-out 4 |
+| rx_phase_interpolator | weighting units | 1, 2, 4, 8 fin switches into 160, 80, 40, 20 kΩ, dummies on the other arm | sixteen equal steps of a quadrant, arm load independent of the code | unit = 160 kΩ / 2^b |
+| rx_phase_interpolator | comparator | 16, 16 | last step of a quadrant near the others | delay within a few ps over the mixed amplitude |
+| rx_phase_interpolator | spine driver | 20, 75, 300 | far-end spine edge at most 40 ps at ss_hot with doubled wires | fan-out 4 |
 | slicer_clock_buffer | input stage | 4, 4 | one spine tap, fan-out 4 | |
 | slicer_clock_buffer | clk and clkb drivers | 16, 16 | about 10 fF each | edge = 2.2 R C |
 | slicer_clock_buffer | clkb pass gate | 4, 4 | same delay as the 6-fin inverter of the clk path | |

@@ -2,18 +2,14 @@
 
 ## Threshold DAC
 
-`threshold_dac` holds one resistor string from vss to vdd and three identical outputs. The string has 32 segments of `rcoarse` (1 kΩ) between the coarse nodes `s00` (vss) and `s32`, and 11.75 `rcoarse` from `s32` to vdd, so a segment is 16/700 of vdd (16 mV at 0.70 V) and every output is ratiometric, th_k = code_k x vdd/700.
-
-Each output (`dac_output`, nested in the block) selects one segment with two 5-bit trees, one for its low end and one for its high end, driven by code bits 4 to 8. A fine sub-string of 16 resistors of `rfine` (100 kΩ) hangs across the two selected ends, and a 4-bit tree of transmission gates on bits 0 to 3 taps it. The output carries 1 pF (`cout`) against slicer kickback.
-
-The coarse switches carry the sub-string current, so their resistance adds to the ends of the sub-string. The step from the last code of one segment to the first of the next is about (1 + (Rlow + Rhigh)/rfine) mV, which is why `rfine` is 100 kΩ and the coarse switches have 8 fins. The sub-string loads its segment by rcoarse/1.6 MΩ, which is 0.06 % per output. A coarse switch is an NMOS where all codes through it are at most 288, a PMOS where they are all at least 400, and a transmission gate in between, so no switch has less than about 0.3 V of drive at 0.665 V.
+Each of the three outputs of `threshold_dac` is a 9-bit R-2R ladder between the rails with R = 3 kΩ. Every 2R arm is driven by an inverter switch (267 NMOS and 361 PMOS fins, 20 Ω at tt) behind an 8-fin predriver, so a bit costs 4 transistors and an output 36. A 2R termination goes to vss, and a load of 512/188 R from the output to vss scales the span to 512/700 of vdd. A step is then vdd/700 (1.00 mV at 0.70 V) and stays ratiometric, th_k = code_k x vdd/700. The ladder's source resistance is R at every code, so the load scales every code alike, and the output sees 0.73 R (2.2 kΩ) against its 200 fF. Each arm resistor is 22 Ω short of 2R, which centres the major-carry error between ss_hot and ff_cold.
 
 | Pin | Meaning | Load |
 |---|---|---|
-| ck_b (c0_0 ... c2_8) | code bit b of output k, b = 0 is the LSB, static CMOS levels | one 1-fin inverter plus up to 32 switch gates of 8 fins, estimated at 20 fF for bits 4 to 8 and 3 fF for bits 0 to 3 (not simulated) |
-| th0, th1, th2 | threshold outputs | source resistance up to about 0.45 MΩ, settles in about 2 µs after a code change |
+| ck_b (c0_0 ... c2_8) | code bit b of output k, b = 0 is the LSB, static CMOS levels | one 8-fin predriver |
+| th0, th1, th2 | threshold outputs | source resistance 2.2 kΩ into 200 fF, a time constant of 434 ps at tt and 539 ps at ss_hot |
 
-Note that the output time constant is about 0.4 µs (up to 0.45 MΩ into 1 pF). When the logic changes a code, it must wait at least 2 µs (1,000 word clocks) before it trusts a slicer decision against the new threshold.
+Two slicers on an output, clocked on clk and clkb, hold its level 0.64 mV low at their decisions at tt, the same for even and odd decisions, so it acts as a fixed threshold offset that the level sweep reads with the levels.
 
 ## StrongARM slicer
 
@@ -40,21 +36,20 @@ The offset trim steers binary-weighted current from the tail to one drain node o
 | Nlpin, Nlpref | 8 | 25 mV x sqrt(2/8) = 12.5 mV, divided by the pair's gain of about 3 at the latch input |
 | Nlnin, Nlnref | 6 | 25 mV x sqrt(2/6) = 14 mV, divided by the same gain |
 | Ntail | 72 | tail drop below 60 mV with the pair (80 fins) and the trim (32 fins) conducting |
-| trim units | 0.5, 1, 2, 4, 8, 16 fins | 32 fins in all against 40 in the pair, the ratio that reaches ±45 mV at the top threshold |
+| trim units | 1 (in side only), 1, 2, 4, 8, 16 fins and a fixed 1-fin ref unit | the ratio to the 40-fin pair that reaches ±45 mV at the top threshold; switch gates driven on both sides by internal inverters of 1 fin per 4 switch fins, with 1 fF of decoupling per switch fin |
 | Nckn, Nckp | 6 | drives the 72-fin tail gate and the resets within about 8 ps |
 | Ctrim | 100 fF | kickback of the trim gates held to about 10 mV on `gtrim` |
-| rcoarse | 1 kΩ | loading of a segment by three sub-strings, 3 x 1 kΩ/1.6 MΩ, below 0.2 % |
-| rfine | 100 kΩ | boundary step 1 + (Rlow + Rhigh)/rfine mV below 1.3 mV with Rlow + Rhigh up to 30 kΩ |
-| coarse switches | 8 fins | about 4 kΩ a level at 0.33 V and ss_cold, five levels in series |
-| fine switches | 2 fins | no DC current, only settling |
-| cout | 1 pF | slicer kickback on `ref` below 1 mV (100 fF let `ref` move by 8 mV and hold the decision) |
+| R | 3 kΩ | output time constant near 0.44 ns with 200 fF, ladder power 0.42 mW for three outputs at tt |
+| switches | 267 NMOS, 361 PMOS | 20 Ω at tt, a third of a percent of the 6 kΩ arm |
+| predriver | 8 fins | switch gates set within about 100 ps of a start from zero |
+| cout | 200 fF | kickback of two slicers 0.64 mV at tt |
 
 ## Transistor counts
 
 | Block | MOS |
 |---|---|
-| threshold_dac | 693 (231 per output: 118 in transmission gates, 69 NMOS and 26 PMOS switches, 18 in bit inverters) |
-| strongarm_slicer | 76 |
+| threshold_dac | 108 (36 per output: 9 bits of predriver and switch) |
+| strongarm_slicer | 81 |
 
 Neither block uses kit standard cells.
 
@@ -100,12 +95,11 @@ The decision time is counted from the 50 % rise of `clk` to `q` crossing vdd/2. 
 
 ## Open items
 
-- At the bottom threshold the trim is not monotonic at the 31 to 32 carry: code 32 trips about 9 mV below code 31 at tt and ss_cold. The five small branches deliver more current than the 16-fin branch when the pair runs in strong inversion. A search that stops at the first toggle can leave up to about 10 mV there, which is the specification's limit for the residual offset. The branch weights must be corrected (for example by sizing the 16-fin switch above its current device) and rechecked at the bottom threshold.
+- The trim is monotonic at every corner at both thresholds (benches/blocks/rx_decision_slicer_monotonic.sp, 0 mV of reversal at 0.25 to 0.5 mV resolution), but its step near the centre is 2 to 2.5 mV at the top threshold against the 1.4 mV of the plan.
 - At the bottom threshold code 0 did not trip within 300 mV below `ref`, so the bench prints no downward range there and its run fails. The bottom-threshold range was not measured at ss_hot and ff_cold.
 - The upward trim range is not measured beyond code 40. Code 63 did not trip with the input 300 mV above `ref` at the top threshold.
 - No mismatch run was made, so the raw offset σ of 5.6 mV (pair) and about 8 mV with the latch share is an estimate from 25 mV/√nfin.
 - No run with `wire_scale` = 2 was made for either block.
-- The DAC bench takes about 100 CPU-seconds a corner, above the 1 CPU-minute aim.
 
 ## Design failures
 

@@ -37,7 +37,7 @@ Note that the junction areas of the netlist rules add about 0.059 fF of drain ju
 build/bin/gorva_sizer --tables build/tables/tt --targets sizer/targets.csv
 ```
 
-Each device gets one line, `block device nfin=K  # equation = value, rounding`. A device inside an instance is named by its path (`threshold_dac Xout0.Xlo1_0.N1`). A block parameter set other than the default is written after the block name, for example `driver_slice(weight=0.5)`. Lines that begin with `#` carry the kit figures, the intermediate results and the checks.
+Each device gets one line, `block device nfin=K  # equation = value, rounding`. A device inside an instance is named by its path (`threshold_dac Xout0.Xbit3.Nsn`). A block parameter set other than the default is written after the block name, for example `driver_slice(weight=0.5)`. Lines that begin with `#` carry the kit figures, the intermediate results and the checks.
 
 The rounding rules are printed at the top of the output. Currents, offsets and the drive for an edge or fan-out limit round up, capacitance limits round down, and ratios and tapers go to the nearest fin. No device has fewer than one fin.
 
@@ -54,24 +54,32 @@ The rounding rules are printed at the top of the output. Currents, offsets and t
 | c2c | Nloadp, Ncrossp | side current over the PMOS current per fin at the output common mode, split by the cross ratio |
 | c2c | output inverters, keepers | chain input and wire over the target fan-out |
 | clock_chain | every stage | alpha from alpha (ln alpha - 1) = gamma, n = ln(C_load / C_in) / ln alpha to the nearest even count |
-| mux4 | output taper | the same alpha, nearest odd count so that y stays true |
+| mux4 | Nt* | every slot's clocked inverter alike, fins held by the clock pin charge |
+| mux4 | output taper | the same alpha, nearest odd count so that y stays true, into the measured 68 fF pin |
 | driver_slice | legs | R_on per fin at the leg's drain voltage / (share x R_leg), MSB rounded up to even so the LSB leg is exactly half |
 | driver_slice | predrivers | leg gate fins / (2 x fan-out) |
-| driver_slice | variants | weight=0.5 halves legs and predrivers, count=38 (48 - 8 - 0.5 x 4 main slices) scales every device |
+| driver_slice | variants | weight=0.5 halves legs and predrivers, count=36 (48 - 8 - 0.5 x 4 - 2 trim units) scales every device |
+| driver_trim | weight legs | R_on,n / (8 % R_leg) rounded up to steps of 3 fins, PMOS at 4 fins a step, the nearest ratio to R_on,p / R_on,n |
+| driver_trim | pull legs | 2 R_on,n / (10 % R_leg) to the nearest step of 3 fins for the stack of two, PMOS at 4 fins a step |
+| driver_trim | data inverters | leg gate fins / (2 x 6), every weight leg counted on both planes |
 | clock_receiver | Nn, Np | T / (R_f parallel Z_rccr) over gm_n + gm_p per fin at the trip point, the PMOS at vdd - V_trip |
-| rx_phase_trim | Nd*p | nfin(Nd*n) x I_n / I_p, so rise and fall match |
-| rx_phase_trim | Nb1, Nb2 | equal ratio (C_load / C_in)^(1/3) from the last stage into the spine |
+| rx_phase_interpolator | weighting switches | 2^b unit switches, so each switch stays the same share of its resistor, with an equal dummy on the other arm |
+| rx_phase_interpolator | Nvm | half the first comparator stage, so vm sits at its trip |
+| rx_phase_interpolator | Ndrv, Npre | Ndrv set by simulation for a far-end spine edge under 40 ps at ss_hot with doubled wires, Npre = nfin(Ndrv) / 4 |
+| rx_retimer | Nb*_inv | 0.69 R_fin C_q / 3 ps, with C_q the logic pin, the slave keeper and the wire |
+| rx_retimer | Nck*_inv | 0.69 R_fin C_clock / 3 ps, the local clock complement whose delay is the master-slave overlap |
 | slicer_clock_buffer | Nk, Nb | 2.2 R_fin C_clk / edge, with R_fin from the inverter delay slope |
 | strongarm_slicer | Nin, Nref | 2 (25 mV / sigma_pair)^2, with sigma_pair the 12 mV budget less the latch share referred through the pair gain |
 | strongarm_slicer | Ntail | pair and trim current at the top threshold over the tail current per fin at a 60 mV drop |
 | strongarm_slicer | Nckn, Nckp | 0.69 R_fin C_ckb / 8 ps, with C_ckb the tail gate, the four reset gates and the wire |
-| threshold_dac | switches | one line per switch through the instance path, NMOS, PMOS or pass gate by the codes it passes |
+| strongarm_slicer | Ntn*, Ntp*, Nun*, Nup* | one driver fin per 4 switch fins, rounded up, on each side of every trim bit |
+| threshold_dac | Nsn, Nsp | R_on,fin / 20 ohm at the lowest drain voltage, to the nearest fin, because the arm resistor is shortened by the switch |
 
-The sizer also prints checks that set no size: the converter's edge shift sigma (offset sigma over the crossing slew), the trip point of an equal-fin inverter against the converter's output common mode, an Elmore bound on the CML load resistor from the far-end edge, the largest tap capacitance that the same Elmore sum allows at the chosen load, the slicer's trim range at the top threshold, and the phase trim's range and step. Devices set by simulation or by a plain rule (minimum size, matched, static select) carry that rule in their line.
+The sizer also prints checks that set no size: the gate fins on each mux clock pin, the DAC predriver delay into the switch gates, the interpolator's arm droop, unit switch share and spine taper, the converter's edge shift sigma (offset sigma over the crossing slew), the trip point of an equal-fin inverter against the converter's output common mode, an Elmore bound on the CML load resistor from the far-end edge, the largest tap capacitance that the same Elmore sum allows at the chosen load, and the slicer's trim range at the top threshold. Devices set by simulation or by a plain rule (minimum size, matched, static select) carry that rule in their line.
 
 ## Size check
 
-Two targets of `make test` belong to the sizer. `sizer_unit` runs the unit tests and the check cases in `tests/cases/sizer_*`. `sizer_netlists` runs `gorva_sizecheck` on `build/sizer/sizes.txt` and the leaf netlists in `circuits/`. For every N device of every block, through any instances of subcircuits in the same files, the check compares nfin with the sizer's line. It fails when a device is missing from the sizer's output, when the sizer lists a device the netlist lacks, when a fin count differs and is not a listed miss, when a file is missing or garbled, and when an instance or device has an `m=` other than 1. `sizer_netlists` builds the tt tables first, so it needs ngspice and the PDK like the benches.
+Two targets of `make test` belong to the sizer. `sizer_unit` runs the unit tests and the check cases in `tests/cases/sizer_*`. `sizer_netlists` runs `gorva_sizecheck` on `build/sizer/sizes.txt` and the leaf netlists in `circuits/`. For every N device of every block, through any instances of subcircuits in the same files, the check compares nfin with the sizer's line. A file given as `path:name` yields only that subcircuit, which is how the level trim legs (`circuits/tx_lane.sp:driver_trim`) are checked inside a level file. It fails when a device is missing from the sizer's output, when the sizer lists a device the netlist lacks, when a fin count differs and is not a listed miss, when a file is missing or garbled, and when an instance or device has an `m=` other than 1. `sizer_netlists` builds the tt tables first, so it needs ngspice and the PDK like the benches.
 
 ```
 build/bin/gorva_sizecheck --listed-misses tests/cases/sizer_listed_misses.txt build/sizer/sizes.txt circuits/c2c.sp ...
@@ -90,7 +98,7 @@ When you change a netlist or an equation so that a listed device agrees, remove 
 
 ## Differences from the netlists
 
-The netlists in `circuits/` are frozen for integration, so every fin difference from the tt output must either be modelled in the sizer or be listed. The candidate equations below come from the netlist comments and the owners' notes, with their inputs taken from `sizer/targets.csv`. None of them lands on a netlist value, so all 47 differences are listed misses.
+The netlists in `circuits/` are frozen for integration, so every fin difference from the tt output must either be modelled in the sizer or be listed. The candidate equations below come from the netlist comments and the owners' notes, with their inputs taken from `sizer/targets.csv`. None of them lands on a netlist value, so those differences are listed misses.
 
 ### Equations and checks added
 
@@ -100,6 +108,8 @@ The netlists in `circuits/` are frozen for integration, so every fin difference 
 | clock_receiver | the PMOS gm is taken at vsg = vdd - V_trip (0.36 V), not at 0.34 V | gm per fin pair from 119 to 126 uS, Nn and Np from 23 to 21 fins |
 | cml_clock_buffer | check of the tap capacitance that the Elmore sum allows for a 50 ps far-end edge at R_load = 30 ohm | 0.77 fF per tap, against 2.57 fF in the netlist and the 4 fF budget |
 | c2c | check of the equal-fin inverter trip point from the current tables | 0.337 V at tt against the 0.35 V output common mode target |
+| mux4 | output load from the charge that the tx_driver msb pin draws over a full swing | 30 fF to 68 fF, Ne and Ny from 13 and 52 to 16 and 90 fins |
+| driver_slice | the two unit-equivalents of the level trim come off the main slices | count=38 to count=36 |
 
 The Elmore sum agrees well with the transmit clock bench. With the netlist's 2.57 fF taps it gives about 57 ps, and the bench measured 57.2 ps at tt.
 
@@ -110,12 +120,12 @@ The Elmore sum agrees well with the transmit clock bench. With the netlist's 2.5
 | c2c Nip, Nin | tap capacitance from the 50 ps far-end edge at R_load = 30 ohm | at most 0.77 fF (14 fins), far below the netlist's 2.57 fF (48 fins) and the 4 fF that the offset budget uses |
 | c2c Nloadp, Ncrossp | output common mode at the table trip point of 0.337 V | 19 and 12 fins, against 16 and 10. The netlist's 26 fins a side put the common mode near 0.32 V |
 | c2c Ndown2, Nup2, keepers | fan-out 2 into the chain input plus the keeper gates, which also hang on outp and outn | 6 fins, against 4. With 4 fins the netlist drives a fan-out of 2.4 |
-| strongarm_slicer Nin, Nref | pair from the 45 mV trim range at the top threshold, N = N_trim (I/gm) / range | an upper bound of 54 fins, not a size. The offset budget sets the lower bound of 13, and the netlist's 40 gives about 60 mV of range |
+| strongarm_slicer Nin, Nref | pair from the 45 mV trim range at the top threshold, N = N_trim (I/gm) / range | an upper bound of 55 fins, not a size. The offset budget sets the lower bound of 13, and the netlist's 40 gives about 60 mV of range |
 | slicer_clock_buffer Nkn, Nkp | 25 ps edge with the driver's own load, edge = 2.2 R_fin (C_clk + N gamma C_inv) / N | 39 fins, because the self-load alone takes 13.7 ps of the 25 ps |
 
 ### Listed misses and findings
 
-`make sizer_netlists` passes with 47 listed misses at tt. Each row below stands for the lines of the list with the same reason.
+`make sizer_netlists` passes with 43 listed misses at tt. Each row below stands for the lines of the list with the same reason.
 
 | Block | Devices | Netlist | Sizer | Reason and finding |
 |---|---|---|---|---|
@@ -125,13 +135,12 @@ The Elmore sum agrees well with the transmit clock bench. With the netlist's 2.5
 | c2c, c2c_tap_load | Nip, Nin | 48 | 74 | the 4 fF budget and the line's edge conflict at a 30 ohm load (see above), so the edge must be settled before the pair can be sized |
 | c2c, c2c_tap_load | Nloadp, Nloadn, Ncrossp, Ncrossn | 16, 10 | 23, 14 | common mode near 0.32 V, below both the 0.337 V trip and the 0.35 V target |
 | c2c | Ndown2, Nup2, keepers | 4 | 3 | the sizer counts the chain input only, the netlist carries the keeper gates too |
-| mux4 | Ne_n, Ne_p, Ny_n, Ny_p | 10, 32 | 13, 52 | the output taper uses a fin ratio of 3.2 a stage, which leaves a fan-out of about 11 on y into 30 fF. The equal-ratio taper from 3 fins gives 4.18 a stage |
+| mux4 | Ne_n, Ne_p, Ny_n, Ny_p | 10, 32 | 16, 90 | the output taper uses a fin ratio of 3.2 a stage, which leaves a fan-out of about 24 on y. The tx_driver msb pin draws 68.1 fF over a full swing at tt and post code 0 (the lsb pin 56.0 fF), not the 30 fF once assumed, and the equal-ratio taper from 3 fins gives 5.49 a stage |
 | clock_receiver | Nn, Np | 24 | 21 | 24 fins give a loop gain of 5.8, and 20.7 fins give 5. Note that the inverter's own output conductance (4.4 uS a fin pair at the trip point) is not in the owner's loop gain, and with it 5 needs 26 fins |
-| rx_phase_trim | Nb1n, Nb1p, Nb2n, Nb2p | 24, 96 | 56, 350 | the spine driver uses a fin ratio of 4 and leaves a fan-out of about 23 on the 190 fF spine. The equal-ratio taper gives 6.23 a stage |
 | slicer_clock_buffer | Nkn, Nkp, Nbn, Nbp | 16 | 18 | 16 fins give about 27 ps into 10 fF against 25 ps |
 | slicer_clock_buffer | Nx3n, Nx3p, Nx4n, Nx4p | 4 | 5 | a quarter of the 16-fin netlist driver |
-| strongarm_slicer | Nin, Nref | 40 | 13 | the pair is set by the 31.5 to 40 trim ratio, between the 13 fins of the offset budget and the 54 fins that the 45 mV range allows |
-| strongarm_slicer | Ntail | 72 | 30 | follows the 40-fin pair, for which the same equation gives 57 |
+| strongarm_slicer | Nin, Nref | 40 | 13 | the pair is set by the 32 to 40 trim ratio, between the 13 fins of the offset budget and the 55 fins that the 45 mV range allows |
+| strongarm_slicer | Ntail | 72 | 31 | follows the 40-fin pair, for which the same equation gives 58 |
 | strongarm_slicer | Nckn, Nckp | 6 | 4 | follows the 72-fin tail, for which the same equation gives 7 |
 
 ## Sizes at the other corners

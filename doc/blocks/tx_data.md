@@ -4,11 +4,11 @@ The transmit data path serialises the MSB and LSB planes with four quarter-rate 
 
 ## mux4
 
-Each input is captured by a static master-slave flip-flop of two pass-gate latches on the rise of ck180. The latches use ck0 as the complement of ck180, so the block has no local clock inverter. A third latch, open while ck0 is high, holds d2 and d3 through slots 2 and 3 (the second capture on the rise of ck0). Every latch has a clocked keeper, because dynamic storage loses its level within the 250 ps hold at ss_hot (PMOS leakage is 3.6 nA per fin there). Slot i is gated by a NAND3 of its data and the two clock phases, the four slot gates are merged by a NAND4, and three inverters (3, 10 and 32 fins per device) drive the output.
+Each input passes three equal static pass-gate latches. The first two capture it on the rise of ck180, and the third holds it through its slot: it opens with the second for d0 and d1, whose slots follow the capture directly, and while ck0 is high for d2 and d3 (the second capture on the rise of ck0). The latches use ck0 as the complement of ck180, so the block has no local clock inverter. Every latch has a clocked keeper, because dynamic storage loses its level within the 250 ps hold at ss_hot (PMOS leakage is 3.6 nA per fin there). Each slot drives the merge node through its own clocked inverter of 2-fin devices in 3-high stacks, with the opening clock next to the output and the data device at the rail, the same for every slot, and three inverters (3, 10 and 32 fins per device) drive the output. An earlier merge by a NAND4 stack timed slots 1 and 3 differently from 0 and 2, which made every clock and data edge alternate period by period (see the design notes).
 
 | Pin | Load or timing (tt unless stated) |
 |---|---|
-| ck0, ck90, ck180, ck270 | 1.04 to 1.27 fF per mux on each phase, rise and fall, depending on data. Idle inverters on ck90 and ck270 (6 fins per device) balance the latch load on ck0 and ck180, so the lane needs no dummy for the muxes |
+| ck0, ck90, ck180, ck270 | 1.18 fF per mux on each phase (4.74 fF on ck0 and ck180 and 4.72 fF on ck90 and ck270 for the four muxes, rises at tt). Idle inverters on ck90 and ck270 (8 fins per device) balance the latch load on ck0 and ck180, so the lane needs no dummy for the muxes |
 | d0 to d3 | 0.75 fF while the input latch is open (ck0 high), 0.14 fF while it is shut |
 | y | drives the 48 unit-equivalents of one driver input pin, rail to rail |
 
@@ -33,9 +33,58 @@ The logic must assert post01 to postNN as a thermometer code. The register clamp
 
 The pad has 70 fF of ESD capacitance on its core side and 50 fF of pad and bump on its pin side, with 0.5 Ω of bump and redistribution metal between them. The 0.5 Ω is an estimate. It adds 1 % to the 50 Ω source and does not change the level ratios. The termination is 50 Ω to vss. Both scale with res_scale and cap_scale.
 
+## Level trim
+
+The level trim is a set of fractional legs, driver_trim (circuits/driver_trim.sp), that sits beside the slices on the pad node of tx_driver and takes two of the 48 unit-equivalents. The main slices are 36, so the driver still counts 48. Both fields are 4-bit offset binary and code 8 is neutral, where the trim behaves as two unit-equivalents of ordinary 2:1 slices.
+
+The weight bank holds 0.5 unit-equivalents in 21 steps of 1/42. Each bit k steers a leg of 2^k steps to the MSB plane while it is set and to the LSB plane while it is clear, and a fixed MSB leg of 6 steps makes the bank exactly 2:1 at code 8. One weight code moves level 1 down and level 2 up by about 0.17 mV (0.15 % of a step), and a higher code gives the MSB plane more weight.
+
+The pull bank conducts 1.5 unit-equivalents at code 8. Each bit k has a leg of 2^k steps (step 3/16, split 2:1 over the two planes) that pulls only up while the bit is set and only down while it is clear, and a fixed pull-down leg of one step makes code 8 pull equally both ways. A higher code strengthens the pull-up side. One pull code moves the bow of the levels (levels 1 and 2 against the line through levels 0 and 3) by about 0.27 % of a step.
+
+| Port | Meaning |
+|---|---|
+| wtrim0 to wtrim3 | level_trim[3:0], MSB against LSB weight, wtrim0 is the least significant bit |
+| ptrim0 to ptrim3 | level_trim[7:4], pull-up against pull-down strength, ptrim0 is the least significant bit |
+
+The port order of tx_driver and tx_driver_merged is post01 to post12, msb, msb_post, lsb, lsb_post, wtrim0 to wtrim3, ptrim0 to ptrim3, pin, vdd, vss. tx_lane takes the trim ports after post12 and before pin.
+
+Untrimmed, level 1 is the lowest step at every corner, because the pull-up devices carry more current at level 1 than at level 3. The table gives the ratio of level mismatch from the driver bench, with the best codes found by adding the two single-field sweeps.
+
+| Corner | Untrimmed | Best weight code alone | Best pull code alone | Best pair | Ratio at the pair |
+|---|---|---|---|---|---|
+| tt | 0.9948 | 7 (0.9963) | 10 (0.9986) | 8, 10 | 0.9986 |
+| ss_hot | 0.9857 | 5 (0.9903) | 13 (0.9988) | 7, 13 | 0.9994 |
+| ss_cold | 0.9913 | 6 (0.9943) | 11 (0.9989) | 8, 11 | 0.9989 |
+| ff_cold | 0.9991 | 8 (0.9991) | 8 (0.9991) | 8, 8 | 0.9991 |
+
+The pull field has two codes left above the ss_hot optimum and eight below it. The weight field has at least five codes either way for mismatch.
+
+## Merged drivers for the lane deck
+
+tx_driver_merged has the ports of tx_driver and a parameter post, which must equal the code on the post pins. Its main slices are one driver_slice instance and its post slices another. Each instance keeps the slice count of the slices it stands for, so the select stages, wire loads and data-pin load are those of tx_driver, and its weight is the units divided by the slices (for example 9 units over 10 slices at post code 10). Below code 1 the post instance holds post01 alone, which then acts as a main slice. The trim legs are the same instance as in tx_driver.
+
+tx_clock_driver (ports data, pin, vdd, vss) drives the forwarded clock on both planes with the post tap off. All 48 slices are one instance of count 48, which stands in for the trim legs at code 8 as two more units.
+
+| Driver | Devices simulated |
+|---|---|
+| tx_driver | 366 (13 slice instances of 22, trim 80) |
+| tx_driver_merged | 124 (2 slice instances of 22, trim 80) |
+| tx_clock_driver | 22 |
+
+The driver bench compares both with tx_driver at every corner. The sweeps of the static levels and of de-emphasis run on tx_driver_merged, which saves about 80 CPU seconds a corner. The static levels and the trimmed ratio are measured on tx_driver.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| merged_level_error_mv (code 8, post code 0) | 0.001 | 0.001 | 0.001 | 0.001 |
+| merged_deemphasis_error_db (post code 4) | 0.0002 | 0.0004 | 0.0003 | 0.0001 |
+| clock_wave_error_mv | 5.90 | 6.87 | 7.97 | 4.44 |
+| clock_edge_error_ps | 0.23 | 0.40 | 0.40 | 0.12 |
+
+clock_wave_error_mv is the largest difference at any time between tx_clock_driver and tx_driver fed as the forwarded clock. It occurs on the edges, where the trim legs of tx_driver switch slightly ahead of the slices. The settled levels differ by less than 0.05 mV.
+
 ## Driver bench
 
-benches/driver.sh runs under the sign-off command with the cells driver_slice, pad and termination, and includes circuits/tx_lane.sp as a level. It needs build/bin/unit_segments and build/bin/driver_figures (make tools). It runs one DC deck for the four static levels with the post tap off, then one 850 ps transient per post code with symbols 0, 0, 3, 3, 0, 0 on both planes and the post planes one symbol later. The driver inputs are fed from 200 Ω sources with 20 ps edges in place of the mux output stage. De-emphasis is 20 log10 of the transition swing over the steady swing, each averaged over the centre 40 % of its symbols. unit_segments counts m × count × weight over the driver_slice instances of tx_driver. The bench prints rlm_untrimmed and never rlm, because level trim is not built.
+benches/driver.sh runs under the sign-off command with the cells driver_slice, pad and termination, and includes circuits/tx_lane.sp as a level. It needs build/bin/unit_segments and build/bin/driver_figures (make tools). It runs one DC deck for the four static levels with the post tap off, then one 850 ps transient per post code with symbols 0, 0, 3, 3, 0, 0 on both planes and the post planes one symbol later. The driver inputs are fed from 200 Ω sources with 20 ps edges in place of the mux output stage. De-emphasis is 20 log10 of the transition swing over the steady swing, each averaged over the centre 40 % of its symbols. unit_segments counts m × count × weight over the driver_slice instances of tx_driver. The bench also prints rlm_untrimmed. It then measures the four levels at every code of each trim field, makes the model's other tables at its corner (benches/model_tables.sh), runs the logic's own level loop on the model (gorva_model --level-loop), and prints rlm on tx_driver at the code that the loop kept. When the model cannot run, it prints no rlm, so that row fails as not measured.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ss_hot, wires 2x | ss_cold, wires 2x |
 |---|---|---|---|---|---|---|
@@ -64,10 +113,13 @@ benches/blocks/tx_data_lane.sp drives tx_lane at post code 4 with 31 random PAM4
 
 | Level | Devices simulated | Note |
 |---|---|---|
-| mux4 | 122 | 10 latches of 8, 4 slot gates of 6, merge gate 8, output taper 6, clock balance 4 |
+| mux4 | 130 | 12 latches of 8, 4 slot inverters of 6, output taper 6, clock balance 4 |
 | driver_slice | 22 | legs 4, predrivers 4, select 12, post inverter 2 |
-| tx_driver | 286 | 13 instances, the 38 main slices merged |
-| tx_lane | 774 | four mux4 and tx_driver |
+| driver_trim | 80 | weight and pull banks with their data and code inverters |
+| tx_driver | 366 | 13 slice instances, the 36 main slices merged, and the trim legs |
+| tx_lane | 886 | four mux4 and tx_driver |
+| tx_driver_merged | 124 | the lane deck's driver, main and post slices one instance each |
+| tx_clock_driver | 22 | the forwarded clock's driver, all 48 slices one instance |
 
 A driver of 48 separate slice instances would hold 1,056 devices. The merged instance simulates the same circuit with fewer nodes.
 
@@ -99,5 +151,5 @@ The driver bench needs a [[bench]] entry named driver with command `bash benches
 
 ## Not done
 
-- Level trim (the fractional legs that move MSB to LSB weight and pull-up against pull-down strength) is not built. rlm_untrimmed is printed, and level_mismatch stays pending.
+- The mux4 output taper (10 and 32 fins) was sized for 30 fF, while the driver's msb pin draws 68 fF at tt. The replica mux's high time is 130 ps at tt and 154 ps at ss_hot against 125 ps.
 - tx_data_lane.sp was run at tt and ss_hot only, and its samples are placed for tt.
