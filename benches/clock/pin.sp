@@ -9,11 +9,12 @@ Vss vss 0 0
 .csparam vsupply={vdd}
 
 * four phases with 15 ps ramps, each pin taken alone
+* ck180 and ck270 start high, so every latch sees complementary clocks at the operating point.
 .param ramp=15p
 Vck0 ck0 0 pulse(0 {vdd} 0 ramp ramp {250p-ramp} 500p)
 Vck90 ck90 0 pulse(0 {vdd} 125p ramp ramp {250p-ramp} 500p)
-Vck180 ck180 0 pulse(0 {vdd} 250p ramp ramp {250p-ramp} 500p)
-Vck270 ck270 0 pulse(0 {vdd} 375p ramp ramp {250p-ramp} 500p)
+Vck180 ck180 0 pulse({vdd} 0 0 ramp ramp {250p-ramp} 500p)
+Vck270 ck270 0 pulse({vdd} 0 125p ramp ramp {250p-ramp} 500p)
 Xmux ck0 ck90 ck180 ck270 vdd vss mux_loads
 
 .control
