@@ -38,40 +38,46 @@ make test      # build everything, then the unit tests and the netlist checks
 
 ## Results
 
-Every figure below comes from a simulation of the schematic (transistors with junction areas and estimated wire loads, no layout), named by the bench and corner that made it. No figure comes from the model, which is not built yet. Rows not met, or not yet judged, are listed in `signoff/pending` with their reasons.
+Every transistor figure below comes from a simulation of the schematic (transistors with junction areas and estimated wire loads, no layout), and every model figure from the C++ model on tables that block runs made at the same corner. The run is the whole of `.ci/run` on a clean clone of revision 8d2127e (`signoff run signoff/gorva.toml`, 8 cores), except where the row names another. Rows not met are listed in `signoff/pending` with their reasons.
 
-| Figure | Limit | Corner | Value | Run |
+| Figure | Limit | Corners | Value | Source |
 |---|---|---|---|---|
-| Symbol errors, PAM4 PRBS7 through pads and channel | 0 | tt | 0 in 61 symbols | 32-word lane, `signoff sim` (see below) |
-| Symbols compared | at least 254 | tt | 61 (254 not met) | 32-word lane, `signoff sim` (see below) |
-| Smallest eye height at the slicer input | at least 25 mV | ss_hot, ss_cold, tt | 45.7, 49.9, 59.0 mV | 32-word lane, `signoff sim` (see below) |
-| Smallest eye width at the slicer input | at least 0.3 UI | ss_hot, ss_cold, tt | 0.616, 0.640, 0.688 UI | 32-word lane, `signoff sim` (see below) |
-| Energy | at most 1.3 pJ/bit | tt | 0.363 pJ/bit | 32-word lane, `signoff sim` (see below) |
-| De-emphasis, post tap off | at most 0.1 dB | all four, and wires 2x at ss | -0.002 to 0.000 dB | driver bench |
-| Largest de-emphasis | at least 4.0 dB | all four, and wires 2x at ss | 4.663 to 4.676 dB | driver bench |
-| Largest de-emphasis step | at most 0.6 dB | all four, and wires 2x at ss | 0.525 to 0.526 dB | driver bench |
-| De-emphasis reversals | 0 | all four, and wires 2x at ss | 0 | driver bench |
-| Unit-equivalent driver segments | 48 | all four | 48 | driver bench |
-| Random jitter at the mux clock pins | at most 0.35 ps (slow corner) | ss_hot, ss_cold, ff_cold, tt | 0.243, 0.163, 0.154, 0.175 ps | clock bench |
-| Quadrature error, no mismatch | (4 ps over 24 seeds, not built) | ss_hot, ss_cold, ff_cold, tt | 0.91, 0.94, 0.37, 0.53 ps | clock bench |
-| DAC largest step | at most 1.5 mV | all four | 1.135 to 1.187 mV | dac bench |
-| DAC smallest step | at least 0.5 mV | all four | 0.667 to 1.029 mV | dac bench |
-| DAC span | at least 400 mV | all four | 485.2 to 536.4 mV | dac bench |
-| Channel loss at 4 GHz | 5.0 ± 0.2 dB | (bench part) | 5.003 dB | `make test-channel` |
-| Far-end crosstalk per neighbour | under 1 % | (bench part) | 0.53 % (step), 0.71 % (random PAM4) | `make test-channel`, and one PAM4 run |
-| Pulse response against the inverse FFT of S21 | within 2 % of the peak | (bench part) | 0.15 % | `make test-channel` |
+| Symbol errors, trained lane, PAM4 PRBS7 through pads and channel | 0 | tt, ss_hot, ss_cold, ff_cold | 10, 54, 19, 10 (not met) | schematic |
+| Symbols compared | at least 254 | every corner | 264 to 265 | schematic |
+| Smallest eye height at the slicer input | at least 25 mV | ss_hot, ss_cold | 21.78 (not met), 38.27 mV | schematic |
+| Smallest eye width at the slicer input | at least 0.3 UI | ss_hot, ss_cold | 0.344, 0.504 UI | schematic |
+| Lane rows with doubled wires | as above | ss_hot, ss_cold | not measured (see `signoff/pending`) | schematic |
+| Energy | at most 1.3 pJ/bit | tt | 0.404 pJ/bit | schematic |
+| Model eye against the transistor eye | at most 20 % | tt, ss_hot, ss_cold, ff_cold | 14.5, 143, 46, 7.9 % (not met at ss) | model and schematic |
+| Slicer clock alternation (project row) | at most 2 ps | tt, ss_hot, ss_cold, ff_cold | 1.49, 2.76, 2.68, 1.34 ps (not met at ss) | schematic |
+| Level mismatch ratio after trim, code from the logic's loop on the model | at least 0.95 | tt, ss_hot, ss_cold, ff_cold; ss with doubled wires | 0.9953, 0.9777, 0.9951, 0.9991; 0.9809, 0.9778 | schematic |
+| De-emphasis, post tap off | at most 0.1 dB | every corner | -0.058 to -0.038 dB | schematic |
+| Largest de-emphasis / largest step / reversals | at least 4.0 dB / at most 0.6 dB / 0 | every corner | 4.570 to 4.615 dB / 0.520 to 0.524 dB / 0 | schematic |
+| Unit-equivalent driver segments | 48 | every corner | 48 | schematic |
+| DAC largest step / smallest step / span | at most 1.5 mV / at least 0.5 mV / at least 400 mV | every corner | 0.95 to 1.17 / 0.86 to 1.05 / 485.4 to 536.6 mV | schematic |
+| Random jitter at the mux clock pins | at most 0.35 ps | tt, ss_hot, ff_cold; ss_hot doubled wires | 0.176, 0.243, 0.154; 0.253 ps | schematic |
+| Quadrature error, no mismatch | (4 ps over 24 seeds, not built) | tt, ss_hot, ff_cold | 0.82, 0.95, 0.66 ps | schematic |
+| Replica spacing ck0 to ck180, ck90 to ck270 (project rows) | within ±1 ps | tt, ss_hot, ff_cold | 0.001 ps or less, no mismatch | schematic |
+| Mux output alternation | (none) | tt, ss_hot, ff_cold | 0.000 to 0.001 ps | schematic |
+| Receive phase span / largest step / spine edge (project rows) | 246 to 254 ps / at most 4 ps / at most 40 ps | tt, ss_hot, ff_cold | 248.9, 251.6, 248.2 ps / 4.89, 6.07, 5.31 ps (not met) / 23.7, 36.2, 16.9 ps | schematic |
+| Trained lanes / symbol errors / symbols a lane | 16 / 0 / at least 1,000,000 | every corner | 16 / 0 / 1,000,256 | model |
+| Horizontal margin at 1e-12 (stretch, estimate) | at least 0.2 UI | every corner | 0.584 to 0.624 UI, with an assumed 0.5 ps rms random and 2 ps deterministic jitter | model |
+| Model speed | (none) | every corner | 1.9 to 2.2 million symbols a second on one core | model |
+| Logic bench failures / reset unknowns | 0 / 0 | (no corner) | 0 of 139 checks / 0 of 1,593 output bits | Verilated logic and model; Icarus on the Yosys netlist |
 
-The driver, clock and dac figures were printed by `signoff sim signoff/gorva.toml BENCH` or by the same bench script run with the corner files of `benches/ngrun`, at the corners named. The clock bench's ff_cold figures come from `signoff sim`. Random jitter with doubled wires was 0.281 ps at ss_hot and 0.194 ps at ss_cold in a clock bench run made before the chains were resized for the real mux pins, and has not been repeated since. The largest receive phase trim step is 4.48 ps at ss_hot against the 4 ps of the plan.
+In that CI run the clock bench stopped at ss_cold, with and without doubled wires, because its pin-charge deck started the four phases low and the new mux4's operating point failed. The deck now starts the phases complementary. The clock rows at ss_cold come from `signoff sim signoff/gorva.toml clock --corner ss_cold` on the revision with that change: CLOCK_SS_COLD. The lane at ss_hot with doubled wires did not run, because its model block runs stopped on a level settling check, and at ss_cold with doubled wires its 79 symbol errors kept the comparison from aligning.
+
+The trained lane misses because the training's codes place the sampling phase 20 to 27 ps after the transistor eye centre and the outer thresholds 12 to 17 mV off the PRBS eye centres. The receive delay agrees with the model within 3.5 ps, but the forwarded clock leaves about 32 ps later against the data than the model assumes, since the replica mux drives both planes of the clock driver. The design notes (Whole lane) give both causes and their fixes.
 
 ![Loss and far-end crosstalk of the package channel](doc/img/channel_loss.png)
 
 ![Eye at the slicer input, tt](doc/img/eye_tt.png)
 
-The lane figures come from 32-word runs (16.1 ns, about 60 symbols compared after 8 ns of settling) of the lane bench under `signoff sim signoff/gorva.toml lane --corner CORNER`, each on a clean clone, with the codes of `benches/lane/codes.sh`. Those runs used a 64-symbol alignment window, which 60 symbols cannot fill, so `lane_compare` was run again by hand on their files with the 32-symbol window the bench now uses. At tt the lane made no symbol error in 61 symbols. It made 2 errors at ss_hot and 2 at ss_cold, and with doubled wires 13 at ss_hot, 0 at ss_cold and 5 at tt, with the phase code derived at tt. At ff_cold the run stopped at 3.95 ns with a time step too small. The eyes were measured over about 41 symbols, so they are optimistic. A run of 254 symbols (`make lane-long`) has not reached its end. The tt run took 1,518 CPU seconds. The eye plot above is drawn from the tt run by `tools/lane/plot_eye.sh`.
+The eye plot is from a tt lane run of an earlier revision, drawn by `tools/lane/plot_eye.sh`, and has not been drawn again from the trained lane.
 
 ### CI time
 
-`.ci/run` prints the time of each stage. On a clean clone on 8 cores, `make test` took 82 s. The whole of `.ci/run` has not been run on this revision, because its sign-off stage runs the lane six times side by side at about 25 CPU-minutes each, beside six clock bench runs of about 13 CPU-minutes, and the session that made it ended first. An estimate from those figures is 40 to 50 minutes on 8 cores, against the 45 minutes aimed for.
+`.ci/run` prints the time of each stage and the total CPU time of its children. The clean-clone run of revision 8d2127e on 8 cores took 3,492 s (58 minutes) and 295.7 CPU-minutes: install 11 s, build 43 s, kit tables 31 s, `make test` 27 s, and the sign-off 3,379 s. Each lane corner took 1,924 to 2,704 CPU seconds of ngspice (50 to 70 CPU seconds a simulated nanosecond with every core busy) plus about 3.5 CPU-minutes of block runs and training. This is over the 200 CPU-minutes aimed for, so a 2-core machine would not finish within CI's 120 minutes.
 
 ## Repository
 

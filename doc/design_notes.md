@@ -187,9 +187,9 @@ The whole lane deck from the committed netlists of that time (before the new mux
 
 **The trapezoidal rule stopped at the RC-CR limiter.** A 41 ns tt run with the trapezoidal rule, a largest step of 5 ps and the kit buffers failed at 2.48 ns with a time step too small at the bench clock input `ip`, while the replica's ck0 still clashed with `rck0`. After that clash was mended, the same run failed at 13.2 ns with a time step too small at `xlane.xfwd_quad.q1`, the first limiter of the RC-CR output. The deck now uses Gear integration.
 
-**A lane run long enough for 254 symbols does not fit in CI.** The trapezoidal run above reached 13.2 ns in 20 to 25 CPU-minutes, so the 82-word run that compares 254 symbols costs about 80 CPU-minutes a corner, and six of them side by side would take CI past its time. The sign-off lane runs 32 words (about 60 symbols compared), and `make lane-long` runs 82. This is open: the run length row stays unmet until the lane is faster.
+**A lane run long enough for 254 symbols did not fit in CI.** The trapezoidal run above reached 13.2 ns in 20 to 25 CPU-minutes, so an 82-word run would have cost about 80 CPU-minutes a corner. With the R-2R DAC, the merged drivers, the retimers' own flip-flops, Gear integration with 3 ps steps and the looser tolerances, the 77-word run (38.6 ns) took 1,924 to 2,704 CPU seconds of ngspice a corner in CI with every core busy, 50 to 70 CPU seconds a simulated nanosecond against the 30 aimed for. The row now compares 264 or 265 symbols at every corner, and its cost stays open.
 
-**Symbol errors with an open eye (open).** The 32-word runs kept the eye open at every corner that finished (45.7 mV at ss_hot, 49.9 mV at ss_cold, 59.0 mV at tt), yet made 2 symbol errors at ss_hot and at ss_cold, 13 at ss_hot with doubled wires and 5 at tt with doubled wires, where tt with normal wires made none. The errors follow the receive timing rather than the voltage margin: the phase code 23 was derived at tt, and the plan's sampling phase needs codes near 27 at ss_hot and 0 at ss_cold. The trained phase code, which the logic and the model will set, is the intended fix.
+**Symbol errors with an open eye (open).** The 32-word runs of the first lane kept the eye open at every corner that finished, yet made errors at the slow corners with the phase code derived at tt. With codes trained on the model, the 77-word CI runs made 10, 54, 19 and 10 errors in 265 symbols at tt, ss_hot, ss_cold and ff_cold, with smallest eyes of 50.6, 21.8, 38.3 and 55.1 mV. The trained phase and thresholds miss the transistor eye centre for the two reasons given in the entries on the trained phase and on the thresholds below, and the ss_hot eye over 265 symbols (21.8 mV, 0.344 UI) is smaller than over the 49 symbols of a 14 ns run (40.7 mV, 0.552 UI).
 
 **Start-up took 8 ns.** In the 7 ns tt run with the 400 fF coupling capacitor, the slicer clock first toggled at 2.5 ns and its phase against ck0 moved from 166 to 190 ps over the next 3 ns. The receiver's bias node charged through its 6 kohm feedback resistor into the 400 fF coupling capacitor (about 2.4 ns), and the RC-CR bias node (200 fF on two 2-fin diodes) started at 0 V and settled over about 2.5 ns. The coupling capacitor is now 100 fF, which puts the coupling corner near 450 MHz, and the lane bench finds the amplifier's self-bias and the RC-CR bias in a small operating-point run of those two blocks and starts both from there. The slicer clock then toggled from 1.3 ns. With the phase interpolator in the path the clock still moved by about 25 ps between 3 and 5 ns, because the interpolator's mixing nodes follow the duty of the RC-CR outputs, which settles only once the forwarded clock at the far pad and the receiver's coupling have settled (about 2 ns and 3 ns). The lane compares symbols from 5 ns (open, against the 3 ns aimed for).
 

@@ -74,57 +74,39 @@ The sign-off run is 77 words (38.6 ns), which compares at least 254 symbols. The
 
 ## Codes
 
-The codes are fixed in `benches/lane/codes.sh` until the training logic and the model set them.
+The lane bench trains 16 lanes on the model at its own corner and runs the transistors with lane 0's codes. Lane 0 of the model carries no slicer offset, like the deck. The model chooses the post tap by its own eye before training, and the logic's training sets the rest.
 
-| Code | Value | How it was derived |
-|---|---|---|
-| post tap | 4 | The channel's pulse cursors (0.3648 V main, 0.0368 V first post-cursor) superposed over the PRBS7 symbols for post codes 0 to 6 at tt with an ideal 50 Ω driver. Code 4 cancels the first post-cursor and gives the largest smallest eye (63 mV against 45 mV with the tap off) |
-| thresholds | 86, 163, 240 | The centre voltages of the three eyes in that same superposition at code 4, in mV, which are the DAC codes at 0.70 V |
-| slicer trims | 32 | the centre |
-| level trim | none | `tx_lane` has no level-trim pins yet |
-| receive phase | 23 | `rx_delay.sp` gives 368.6 ps from the pad crossing to the rise of `clk` at code 0 and 3.08 ps a code at tt. The rise must fall half a UI after a symbol boundary, modulo 125 ps, so 437.5 ps is needed, plus about 2 ps for the spine segment beyond t15 and a few ps because the lane's transmit clocks arrive after the replica's |
+| Code | tt | ss_hot | ss_cold | ff_cold | Source |
+|---|---|---|---|---|---|
+| post tap | 5 | 5 | 5 | 4 | the model's eye over 600 symbols at every code |
+| thresholds | 79, 164, 250 | 74, 159, 245 | 79, 166, 252 | 74, 162, 251 | midway between the levels read by the logic's level sweep |
+| slicer trims | 31 on every slicer | 31 | 31 | 31 | the logic's offset calibration on a slicer with no offset |
+| receive phase | 18 | 30 | 61 | 34 | the centre of the longest circular run of codes that pass PRBS on every lane |
+
+The codes are those of the CI run below, which prints them in each corner's `command.log`.
 
 ## Runs
 
-All runs are schematic (transistors with estimated wire loads) at tt, through `benches/lane.sh` with the header of `benches/ngrun` and the cells concatenated as above. The sign-off command itself was not run, and no other corner was run.
+The sign-off runs are the whole of `.ci/run` on a clean clone of revision 8d2127e. Every figure is from the schematic.
 
-| Run | Stimulus | CPU seconds | Symbol errors | Result |
-|---|---|---|---|---|
-| behavioural stand-ins (kept outside the project) for the five receive blocks not yet built and for the channel, kit buffers on the data pins, operating point | 12 words | stopped after 660 | none | the transient crawled |
-| every block as transistors, kit buffers, operating point | 24 words | about 900 | none | timestep too small at the first timepoint |
-| every block as transistors, kit buffers, `uic` | 200 ps trials | stopped | none | stalled between 110 ps and 150 ps |
-| `uic`, 200 Ω data sources, codes as in `codes.sh` | 28 words (14.1 ns) | 2022 | not measured by `lane_compare`, see below | eye and energy measured |
-| the same deck to 8.1 ns, with the slicer clock divider started in a consistent state by `.ic` | 28 words, stopped at 8.1 ns | about 1,200 | not measured | `rck0` timing unchanged, which exposed the net clash below |
+| Corner | Symbol errors | Symbols | Eye height, width | Alternation | Model error | ngspice CPU seconds |
+|---|---|---|---|---|---|---|
+| tt | 10 | 265 | 50.59 mV, 0.624 UI | 1.494 ps | 14.45 % | 2,104 |
+| ss_hot | 54 | 265 | 21.78 mV, 0.344 UI | 2.755 ps | 143.43 % | 1,924 |
+| ss_cold | 19 | 264 | 38.27 mV, 0.504 UI | 2.682 ps | 46.41 % | 2,217 |
+| ff_cold | 10 | 265 | 55.14 mV, 0.672 UI | 1.343 ps | 7.91 % | 2,704 |
+| ss_cold, doubled wires | 79, the comparison did not align | 265 | 29.64 mV, 0.400 UI | 3.207 ps | 81.98 % | 2,116 |
+| ss_hot, doubled wires | not run, the model's level table failed its settling check | | | | | |
 
-The 28-word run took 143 CPU seconds a nanosecond with a 1 ps step (2.3 CPU seconds a bit). With a largest step of 5 ps, the abstol fix and the kit buffers, a trapezoidal 41 ns run reached 13.2 ns in 20 to 25 CPU-minutes before it stopped (see the design notes), so an 82-word run costs about 80 CPU-minutes, against the 20 CPU-minutes of the plan. No 82-word run has reached its end.
-
-Figures of the 28-word run at tt, measured from 8 ns to 14.1 ns (25 symbols in the eye window, so the eye is optimistic):
-
-| Figure | Value |
-|---|---|
-| eye0_height_mv, eye1_height_mv, eye2_height_mv | 60.75, 67.45, 72.08 |
-| eye0_width_ui, eye1_width_ui, eye2_width_ui | 0.760, 0.688, 0.896 |
-| eye_height_mv, eye_width_ui | 60.75, 0.688 |
-| eye0_centre_mv, eye1_centre_mv, eye2_centre_mv | 87.68, 157.69, 234.47 |
-| eye_centre_delay_ps | 790.5 |
-| power_tx_mw, power_drv_mw, power_rx_mw | 0.431, 3.407, 0.437 |
-| power_cml_mw, power_fwd_mw (counted at 1/16) | 19.00, 4.42 |
-| power_load_mw (not counted) | 5.19 |
-| energy_pj_per_bit | 0.359 |
-
-The eye centres agree with the thresholds of `codes.sh` within 6 mV. At code 23 the rises of `clk` and `clkb` fall 1 ps to 15 ps after the eye centre (modulo one UI), so the phase code is close to the centre.
-
-`lane_compare` refused this run because the retimed symbols do not come one UI apart. In the lane, `rck0` rose about 50 ps after a rise of `clk`, while `rck0b` rose 28 ps after a fall, so the two were not complementary. The cause was a net clash in `lane.sp`: the replica's ck0 phase from `clock_tree` was named `rck0`, the same as the retimer clock port, so the replica chain and the slicer clock buffer drove one net. The replica phases are now `rep_ck0` to `rep_ck270`. Both runs above were made before this fix, and the lane has not been run since. The clash also loaded the replica mux's ck0, so the forwarded clock in these runs was not clean either. The eye and the transmit powers come from the lane's own clock chains and are not affected.
-
-A separate check that aligned each of the four retimer streams on its own, which the product tool does not do, found that the streams on `rck0b`, `rck1` and `rck1b` decode all their symbols correctly (17, 18 and 17 symbols, latency about 950 ps), while the stream on `rck0` reads 10 of 18 symbols wrong. So the slicers, thresholds and phase code work at tt, and the next run with the fixed netlist must show whether `lane_compare` accepts the streams and counts zero errors.
+Energy was 0.404 pJ/bit at tt. The trained phase samples 20 to 27 ps after the eye centre and the outer thresholds sit 12 to 17 mV from the PRBS eye centres, which the design notes trace to the forwarded clock's launch and to thresholds placed between held levels.
 
 ## Facts for other blocks
 
 | Block | Fact |
 |---|---|
 | tx_lane | one supply pin, so the energy of the muxes cannot be told from the driver's |
-| mux4 (replica) | drives the msb and lsb pins of the forwarded-clock `tx_driver`, twice a data mux's load |
-| rccr_quadrature | `i` is unloaded in the lane, `q` feeds `rx_phase_trim` |
+| mux4 (replica) | drives both planes of `tx_clock_driver`, twice a data mux's load, so the forwarded clock leaves later against the data than the model assumes |
+| rccr_quadrature | `i` and `q` both feed `rx_phase_interpolator`, with equal loads |
 | channel3 | the two instances add about 2,000 nodes. Each run logs that the K couplings of each section are incomplete, which the generator intends |
 
 ## Design failures
