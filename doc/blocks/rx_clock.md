@@ -80,10 +80,10 @@ Block testbenches at tt:
 | rx_clock_slicer_clock_buffer | `rck0` and `rck0b` rise after a fall of `clk` | 41.7 ps, 30.3 ps |
 | rx_clock_slicer_clock_buffer | `rck1` rise after `rck0` rise, both divider start states | 117.3 ps |
 | rx_clock_rx_retimer | captured bits, decisions settling 25 ps and 90 ps after the slicer clock | 16 of 16 correct |
-| rx_clock_rx_retimer | clock to `q0` | 48.6 ps |
+| rx_clock_rx_retimer | clock to `q0`, with the first cut's kit flip-flops | 48.6 ps |
 | rx_clock_pin_caps | slicer_clock_tap_load and slicer_clock_buffer `in` | 0.47 fF |
-| rx_clock_pin_caps | rx_phase_trim `in` | 1.07 fF |
-| rx_clock_pin_caps | rx_retimer `ck` (and `ckb`) | 0.49 fF |
+| rx_clock_pin_caps | the first cut's phase trim `in` | 1.07 fF |
+| rx_clock_pin_caps | rx_retimer `ck` (and `ckb`), with the first cut's kit flip-flops | 0.49 fF |
 | rx_clock_pin_caps | rx_retimer `d` | 1.18 fF |
 
 Energy of the path was not measured. The measurement code in the `.control` blocks has no separate known-answer test yet, and the deck's exit with status 1 on a missing edge has not been exercised.
@@ -119,7 +119,7 @@ Delay from the pad to the rise of `clk` at the far lane at tt:
 | slicer_clock_buffer | clkb pass gate | 4, 4 | same delay as the 6-fin inverter of the clk path | |
 | slicer_clock_buffer | latches | pass gates 2, forward 2, keeper 1 | 2 GHz toggle | |
 | slicer_clock_buffer | rck drivers | 4, 4 | three flip-flop clock pins | |
-| rx_retimer | flip-flops and inverters | DFFHQNx1, INVx1 | 500 ps hold for the logic | |
+| rx_retimer | pass gates, latch inverters and keepers | 1 fin, output inverters 2 fins, local clock inverters 2 fins | 500 ps hold for the logic, race-free with rck0 and rck0b overlapping | |
 
 ## Design failures
 

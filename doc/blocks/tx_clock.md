@@ -53,7 +53,7 @@ Gamma measured the same way is 4.12 at ss_cold, 3.84 at ss_hot and 3.11 at ff_co
 
 ## Clock testbench
 
-`benches/clock.sh` is a command bench. It needs `clock_jitter_sum` and `clock_quadrature` built into `$BUILD/bin` (make builds them), and the sign-off netlist must hold these cells: cml_clock_buffer, clock_line, c2c, c2c_tap_load, clock_chain, mux4, and for the receive sweep pad, termination, clock_receiver, rccr_quadrature, rx_phase_trim, slicer_clock_buffer and slicer_clock_tap_load. It runs these decks one after another in `$SIGNOFF_DIR`:
+`benches/clock.sh` is a command bench. It needs `clock_jitter_sum`, `clock_quadrature`, `clock_alternation` and `clock_rx_phase` built into `$BUILD/bin` (make builds them), and the sign-off netlist must hold these cells: cml_clock_buffer, clock_line, c2c, c2c_tap_load, clock_chain, mux4, and for the receive sweep pad, termination, clock_receiver, rccr_quadrature, rx_phase_interpolator, slicer_clock_buffer and slicer_clock_tap_load. It runs these decks one after another in `$SIGNOFF_DIR`:
 
 1. `path_nominal`, `path_low` and `path_high` are the whole path from the bench sources to the clock pins of four mux4 blocks (`benches/clock/path_body.sp` with `path_control.sp` and `mux_loads_mux4.sp`) at vdd and at vdd minus and plus 10 mV. The bench sources swing 0.35 V to 0.55 V on each side through 50 ohm with linear 31.25 ps ramps (25 ps from 10 % to 90 %), and Q lags I by 125 ps. Edges are taken after 1 ns, by which time every node has settled.
 2. `pin` measures the charge that the ck0 pins of the four mux4 blocks draw on a rise.
