@@ -289,54 +289,24 @@ void Link::record_symbols(std::size_t count) {
     record_left_ = count;
 }
 
-std::uint32_t Link::read(std::uint32_t address) {
-    auto& top = logic_->top;
-    auto next_word = [&] {
-        for (int c = 0; c < 8; ++c) {
-            cycle_once();
-            if (word_rose_) return;
-        }
-        throw std::runtime_error("word_clk does not run");
-    };
-    next_word();
-    top.s_apb_psel = 1;
-    top.s_apb_penable = 0;
-    top.s_apb_pwrite = 0;
-    top.s_apb_paddr = address;
-    settle_inputs();
-    next_word();
-    top.s_apb_penable = 1;
-    settle_inputs();
-    for (int w = 0; w < 32; ++w) {
-        next_word();
-        if (ready_before_) {
-            std::uint32_t data = data_before_;
-            bool error = error_before_;
-            top.s_apb_psel = 0;
-            top.s_apb_penable = 0;
-            settle_inputs();
-            if (error) throw std::runtime_error("APB read of a bad address");
-            return data;
-        }
+void Link::next_word() {
+    for (int c = 0; c < 8; ++c) {
+        cycle_once();
+        if (word_rose_) return;
     }
-    throw std::runtime_error("APB read never completes");
+    throw std::runtime_error("word_clk does not run");
 }
 
-void Link::write(std::uint32_t address, std::uint32_t data) {
+std::uint32_t Link::access(std::uint32_t address, bool write, std::uint32_t data) {
     auto& top = logic_->top;
-    auto next_word = [&] {
-        for (int c = 0; c < 8; ++c) {
-            cycle_once();
-            if (word_rose_) return;
-        }
-        throw std::runtime_error("word_clk does not run");
-    };
+
+    // setup phase, then access phase until PREADY
     next_word();
     top.s_apb_psel = 1;
     top.s_apb_penable = 0;
-    top.s_apb_pwrite = 1;
+    top.s_apb_pwrite = write;
     top.s_apb_paddr = address;
-    top.s_apb_pwdata = data;
+    if (write) top.s_apb_pwdata = data;
     settle_inputs();
     next_word();
     top.s_apb_penable = 1;
@@ -344,17 +314,24 @@ void Link::write(std::uint32_t address, std::uint32_t data) {
     for (int w = 0; w < 32; ++w) {
         next_word();
         if (ready_before_) {
+            std::uint32_t value = data_before_;
             bool error = error_before_;
             top.s_apb_psel = 0;
             top.s_apb_penable = 0;
             top.s_apb_pwrite = 0;
             settle_inputs();
-            if (error) throw std::runtime_error("APB write of a bad address");
-            if (address == reg::ctrl) mode_ = data & 3;
-            return;
+            if (error) throw std::runtime_error(write ? "APB write of a bad address" : "APB read of a bad address");
+            return value;
         }
     }
-    throw std::runtime_error("APB write never completes");
+    throw std::runtime_error(write ? "APB write never completes" : "APB read never completes");
+}
+
+std::uint32_t Link::read(std::uint32_t address) { return access(address, false, 0); }
+
+void Link::write(std::uint32_t address, std::uint32_t data) {
+    access(address, true, data);
+    if (address == reg::ctrl) mode_ = data & 3;
 }
 
 TrainingResult Link::train(std::uint32_t mode, std::int64_t limit_words) {

@@ -105,6 +105,8 @@ public:
 private:
     struct Logic;
     void cycle_once();
+    void next_word();
+    std::uint32_t access(std::uint32_t address, bool write, std::uint32_t data);
     void read_codes();
     void lane_fall(int n, double rise);
     void settle_inputs();
