@@ -47,7 +47,8 @@ fi
 
 # fill in a deck template
 make_deck() {
-    sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@LOADS@|$loads|" "$@"
+    sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@LOADS@|$loads|" \
+        -e "s|@LEVEL@|$root/circuits/tx_lane.sp|" "$@"
 }
 
 # run one deck and stop on any simulator error

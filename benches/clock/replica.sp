@@ -1,6 +1,7 @@
 * Replica mux4 on its own converters and chains, sending 1010
 .include @HEADER@
 .include @NETLIST@
+.include @LEVEL@
 
 * supplies
 Vclk vdd 0 {vdd}
@@ -72,8 +73,9 @@ Xchain270 rep_qb rck270 vdd vss clock_chain
 * replica mux with 1010 held on its inputs
 Xrep vdd vss vdd vss rck0 rck90 rck180 rck270 fwd_data vdd vss mux4
 
-* The forwarded driver stands as the charge its msb and lsb pins draw on an edge at tt (125 fF).
-Cfwd fwd_data vss {125f*cap_scale}
+* forwarded-clock driver into its pad and the far end's 50 ohm
+Xfwd_driver fwd_data fwd_pin vdd vss tx_clock_driver
+Xfwd_term fwd_pin vss termination
 
 .csparam vsupply={vdd}
 

@@ -65,7 +65,7 @@ Every transistor figure below comes from a simulation of the schematic (transist
 | Model speed | (none) | every corner | 1.9 to 2.2 million symbols a second on one core | model |
 | Logic bench failures / reset unknowns | 0 / 0 | (no corner) | 0 of 139 checks / 0 of 1,593 output bits | Verilated logic and model; Icarus on the Yosys netlist |
 
-In that CI run the clock bench stopped at ss_cold, with and without doubled wires, because its pin-charge deck started the four phases low and the new mux4's operating point failed. The deck now starts the phases complementary. The clock rows at ss_cold come from `signoff sim signoff/gorva.toml clock --corner ss_cold` on the revision with that change: random jitter 0.164 ps (0.171 ps with doubled wires), replica spacings 0.001 ps or less, receive phase span 251.0 ps, largest step 6.16 ps with one reversal (both not met, as at ss_hot), and spine edge 31.3 ps. The lane at ss_hot with doubled wires did not run, because its model block runs stopped on a level settling check, and at ss_cold with doubled wires its 79 symbol errors kept the comparison from aligning.
+In that CI run the clock bench stopped at ss_cold, with and without doubled wires, because its pin-charge deck started the four phases low and the new mux4's operating point failed. The deck now starts the phases complementary. The clock rows at ss_cold come from `signoff sim signoff/gorva.toml clock --corner ss_cold` on the revision with that change: random jitter 0.164 ps (0.171 ps with doubled wires), replica spacings 0.001 ps or less, receive phase span 251.0 ps, largest step 6.16 ps with one reversal (both not met, as at ss_hot), and spine edge 31.3 ps. After that run the clock bench's replica deck was given the real forwarded-clock driver, pad and 50 Ω in place of a 125 fF capacitor: single runs of that deck at tt and ss_hot gave replica spacings within 0.001 ps of 250 ps and no mux alternation, as before. The lane at ss_hot with doubled wires did not run, because its model block runs stopped on a level settling check, and at ss_cold with doubled wires its 79 symbol errors kept the comparison from aligning.
 
 The trained lane misses because the training's codes place the sampling phase 20 to 27 ps after the transistor eye centre and the outer thresholds 12 to 17 mV off the PRBS eye centres. The receive delay agrees with the model within 3.5 ps, but the forwarded clock leaves about 32 ps later against the data than the model assumes, since the replica mux drives both planes of the clock driver. The design notes (Whole lane) give both causes and their fixes.
 
