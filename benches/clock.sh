@@ -40,10 +40,14 @@ fi
 
 # load every phase with the clock pins of the lane's four mux4 blocks
 loads=$decks/mux_loads_mux4.sp
-if ! grep -q -i "^\.subckt mux4 " "$SIGNOFF_NETLIST"; then
-    echo "clock: mux4 is not in $SIGNOFF_NETLIST" >&2
-    exit 1
-fi
+
+# check the cells of the mux loads and of the replica deck's drivers
+for cell in mux4 driver_slice driver_trim; do
+    if ! grep -q -i "^\.subckt $cell " "$SIGNOFF_NETLIST"; then
+        echo "clock: $cell is not in $SIGNOFF_NETLIST" >&2
+        exit 1
+    fi
+done
 
 # fill in a deck template
 make_deck() {
@@ -167,7 +171,7 @@ done
 echo "clock: quadrature at the mux clock pins, no mismatch"
 "$bin/clock_quadrature" "$edges" | tee "$work/quadrature.txt"
 
-# run the replica mux on its own converters and chains
+# run the replica muxes and the data path on the replica converters and chains
 make_deck "$decks/replica.sp" > "$work/replica.sp"
 run_deck replica
 
@@ -188,6 +192,50 @@ for k in 1 2 3 4 5; do
 done
 echo "clock: replica spacing at its mux pins and alternation of its mux output, no mismatch"
 "$bin/clock_alternation" "$spacing" | tee "$work/alternation.txt"
+
+# collect the launch edges at both driver pins and the mux output edges
+declare -A edges=()
+for name in fwd_rise fwd_fall data_rise data_fall mux_rise mux_fall data_mux_rise data_mux_fall; do
+    for k in 1 2 3 4 5; do
+        value=$(measure replica "${name}_$k")
+        edges[$name]+=" $value"
+    done
+done
+
+# Pair each clock pin edge with the data pin edge within half a clock period of it. An edge near
+# the start of the window can lack its partner on the other pin, so it is left out.
+launch() {
+    awk -v clock="${edges[fwd_$1]}" -v data="${edges[data_$1]}" -v name="replica_launch_$1_ps" 'BEGIN {
+        n = split(clock, c, " "); m = split(data, d, " ")
+        for (i = 1; i <= n; i++)
+            for (j = 1; j <= m; j++)
+                if ((c[i] - d[j])^2 < (125e-12)^2) { sum += c[i] - d[j]; pairs++ }
+        if (pairs < 3) {
+            printf "clock: %s has %d clock and data pin edges paired, 3 needed\n", name, pairs > "/dev/stderr"
+            exit 1
+        }
+        printf "%s = %.3f\n", name, sum / pairs * 1e12
+    }'
+}
+
+# average the high time from each rise to the next fall
+high_time() {
+    awk -v rise="${edges[$1_rise]}" -v fall="${edges[$1_fall]}" -v name="$2" 'BEGIN {
+        n = split(rise, r, " "); m = split(fall, f, " ")
+        for (i = 1; i <= n; i++)
+            for (j = 1; j <= m; j++)
+                if (f[j] > r[i]) { sum += f[j] - r[i]; count++; break }
+        if (count == 0) { print "clock: no fall after a rise for " name > "/dev/stderr"; exit 1 }
+        printf "%s = %.3f\n", name, sum / count * 1e12
+    }'
+}
+
+# print the forwarded clock's launch against the data
+echo "clock: forwarded clock pin less data pin at mid-swing, and mux high times on the MSB plane"
+launch rise
+launch fall
+high_time mux replica_mux_high_ps
+high_time data_mux data_mux_high_ps
 
 # print the buffer figures
 swing=$(measure path_nominal far_swing)

@@ -242,7 +242,9 @@ if wanted levels; then
 
     # One window for each level of each row, trim bits and planes from PWL sources. Odd rows run
     # from level 3 down, so no step is larger than one level, because a step settles with about 45 ps.
-    window=300
+    # The window is 400 ps because the slow tail at ss_hot with doubled wires still moved 0.101 mV in
+    # the last 40 ps of a 300 ps window.
+    window=400
     {
         echo "* static levels"
         echo ".param weight_code=8 pull_code=8"

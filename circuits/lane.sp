@@ -25,9 +25,10 @@ Xtx msb_d0 msb_d1 msb_d2 msb_d3 msbp_d0 msbp_d1 msbp_d2 msbp_d3 lsb_d0 lsb_d1 ls
 + tx_pin vdd_drv vss tx_lane_merged post={post}
 
 * forwarded clock transmitter, 1010 through the data driver's slices merged into one instance
-* The replica mux drives both driver planes, so it carries twice a data mux's load.
-Xrep_mux rep_d0 rep_d1 rep_d2 rep_d3 rep_ck0 rep_ck90 rep_ck180 rep_ck270 fwd_data vdd_fwd vss mux4
-Xfwd_driver fwd_data fwd_tx_pin vdd_fwd vss tx_clock_driver
+* Each driver plane has a replica mux of its own, so each carries exactly a data mux's load.
+Xrep_mux_msb rep_d0 rep_d1 rep_d2 rep_d3 rep_ck0 rep_ck90 rep_ck180 rep_ck270 fwd_msb vdd_fwd vss mux4
+Xrep_mux_lsb rep_d0 rep_d1 rep_d2 rep_d3 rep_ck0 rep_ck90 rep_ck180 rep_ck270 fwd_lsb vdd_fwd vss mux4
+Xfwd_driver fwd_msb fwd_lsb fwd_tx_pin vdd_fwd vss tx_clock_driver
 
 * forwarded clock receiver
 Xfwd_rx_pad fwd_rx_core fwd_rx_pin vss pad

@@ -161,12 +161,12 @@ Nt3_p_close t3_p1 ck0 t3_p2 vdd pmos_lvt nfin=2 l=21n asej={2*1e-15} adej={2*1e-
 Nt3_p_data t3_p2 r3f vdd vdd pmos_lvt nfin=2 l=21n asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ data at the rail, settled a slot before the opening
 
 * output taper
-Nc_p c b vdd vdd pmos_lvt nfin=3 l=21n asej={3*1e-15} adej={3*1e-15} psej={3*0.13u} pdej={3*0.13u} $ 3 fins, a 2-fin first stage was 2 ps slower at tt
-Nc_n c b vss vss nmos_lvt nfin=3 l=21n asej={3*1e-15} adej={3*1e-15} psej={3*0.13u} pdej={3*0.13u} $ 3 fins, a 2-fin first stage was 2 ps slower at tt
-Ne_p e c vdd vdd pmos_lvt nfin=10 l=21n asej={10*1e-15} adej={10*1e-15} psej={10*0.13u} pdej={10*0.13u} $ fan-out 3.3
-Ne_n e c vss vss nmos_lvt nfin=10 l=21n asej={10*1e-15} adej={10*1e-15} psej={10*0.13u} pdej={10*0.13u} $ fan-out 3.3
-Ny_p y e vdd vdd pmos_lvt nfin=32 l=21n asej={32*1e-15} adej={32*1e-15} psej={32*0.13u} pdej={32*0.13u} $ fan-out 3.2, drives 48 slice inputs, about 30 fF
-Ny_n y e vss vss nmos_lvt nfin=32 l=21n asej={32*1e-15} adej={32*1e-15} psej={32*0.13u} pdej={32*0.13u} $ fan-out 3.2, drives 48 slice inputs, about 30 fF
+Nc_p c b vdd vdd pmos_lvt nfin=2 l=21n asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ weak pull-up puts the trip point low, so the slow rise of b is caught early
+Nc_n c b vss vss nmos_lvt nfin=6 l=21n asej={6*1e-15} adej={6*1e-15} psej={6*0.13u} pdej={6*0.13u} $ trip point below mid-supply, which evens the high time over the corners
+Ne_p e c vdd vdd pmos_lvt nfin=8 l=21n asej={8*1e-15} adej={8*1e-15} psej={8*0.13u} pdej={8*0.13u} $ fan-out about 3 with the NMOS, skewed with it
+Ne_n e c vss vss nmos_lvt nfin=12 l=21n asej={12*1e-15} adej={12*1e-15} psej={12*0.13u} pdej={12*0.13u} $ strong pull-down hastens the rise of y, high time 119 to 128 ps over corners
+Ny_p y e vdd vdd pmos_lvt nfin=36 l=21n asej={36*1e-15} adej={36*1e-15} psej={36*0.13u} pdej={36*0.13u} $ strong pull-up for the rise of y, 64 fins in all for the driver's 68 fF
+Ny_n y e vss vss nmos_lvt nfin=28 l=21n asej={28*1e-15} adej={28*1e-15} psej={28*0.13u} pdej={28*0.13u} $ weaker pull-down, the fall of y follows the fast fall of b
 
 * The latches load only ck0 and ck180, so idle inverters give ck90 and ck270 the same pin charge.
 Ndummy_ck90_p dummy_ck90 ck90 vdd vdd pmos_lvt nfin=8 l=21n asej={8*1e-15} adej={8*1e-15} psej={8*0.13u} pdej={8*0.13u} $ matches the pin charge of the twelve latches on ck0 and ck180, set by simulation

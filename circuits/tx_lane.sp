@@ -54,10 +54,11 @@ Xpad core pin vss pad
 .ends tx_driver_merged
 
 * Forwarded clock driver. Both planes carry the clock and the post tap is off, so the 48 slices
-* merge into one instance, and the trim legs at code 8 stand in it as two more units.
-.subckt tx_clock_driver data pin vdd vss
+* merge into one instance, and the trim legs at code 8 stand in it as two more units. Each plane
+* has its own input, so that each replica mux carries the load of one data mux.
+.subckt tx_clock_driver msb lsb pin vdd vss
 
-Xslices vss data vss data vss core vdd vss driver_slice weight=1 count=48
+Xslices vss msb vss lsb vss core vdd vss driver_slice weight=1 count=48
 
 * transmit pad
 Xpad core pin vss pad

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it at the worst corner and reported only faults they could show. A second reading of the plan and the specification added the cases S1 to S3, found on paper with nothing simulated. After the first transistor lane, its runs were measured and the revised plan was read again, which gave R13 to R22. Every fix below is in the plan the blocks are built to. The status column says what stands today: *built* means the fix is in the netlists or code, *covered* means the named test or run exists and judges it, and *open* means the part or the run is not built yet and is listed in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it at the worst corner and reported only faults they could show. A second reading of the plan and the specification added the cases S1 to S3, found on paper with nothing simulated. After the first transistor lane, its runs were measured and the revised plan was read again, which gave R13 to R22. The trained lane's own runs gave L1 to L3. Every fix below is in the plan the blocks are built to. The status column says what stands today: *built* means the fix is in the netlists or code, *covered* means the named test or run exists and judges it, and *open* means the part or the run is not built yet and is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -163,3 +163,21 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Install the plotting library and draw every plot with it.
      - ``.ci/run`` on a fresh machine drawing the plots.
      - open, see ``signoff/pending``
+   * - L1
+     - Training placed each threshold midway between the levels read while the transmitter held them. With the post tap on these are the DC levels, so the outer thresholds sat 12 to 17 mV from the PRBS eye centres, and the trained lane made 10 to 54 symbol errors in 265.
+     - serious
+     - After the first phase sweep, each threshold is stepped over 64 codes with PRBS running and moved to the middle of its lane's longest error-free run, and the phase is swept again.
+     - The logic bench's check of every lane's thresholds against the PRBS eye centres at the trained phase, and the lane rows ``prbs_typical`` and ``prbs_every_corner``.
+     - built, covered by the logic bench (1.7 to 3.7 mV from the eye centres)
+   * - L2
+     - One replica mux drove both planes of the forwarded-clock driver, twice a data mux's load, so the forwarded clock left 15 to 18 ps later than the data and the trained phase sampled 20 to 27 ps late.
+     - serious
+     - A replica mux on each plane of the forwarded-clock driver.
+     - The clock bench's ``replica_launch_rise_ps`` and ``replica_launch_fall_ps`` (information) and the lane rows.
+     - built, covered by the clock bench at every corner (about -0.5 ps at tt and ss_hot)
+   * - L3
+     - The mux's merge node rises more slowly than it falls, so the output's high time with 1010 was 127.6 to 157.0 ps against 125 ps over the corners, which closed the middle eye at ss_hot and showed as duty error of the forwarded clock.
+     - serious
+     - A skewed output taper whose first inverter trips well below mid-supply.
+     - The clock bench's ``replica_mux_high_ps`` and ``data_mux_high_ps`` (information), and the lane's eye rows at the slow corners.
+     - built (119.2 to 128.0 ps in block runs), open as a budget in ``signoff/pending``

@@ -6,9 +6,9 @@ CLOCK_BINS := $(BUILD)/bin/clock_jitter_sum $(BUILD)/bin/clock_quadrature $(BUIL
 TOOLS += $(CLOCK_BINS)
 TESTS += test-clock
 
-$(CLOCK_OBJ)/%.o: tools/clock/%.cpp tools/clock/clock_input.hpp
+$(CLOCK_OBJ)/%.o: tools/clock/%.cpp tools/clock/clock_input.hpp tools/common/alternation.hpp
 	@mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) -c $< -o $@
+	$(CXX) $(CXXFLAGS) -Itools/common -c $< -o $@
 
 $(BUILD)/bin/clock_jitter_sum: $(CLOCK_OBJ)/jitter_sum.o
 	@mkdir -p $(@D)

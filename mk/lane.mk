@@ -8,9 +8,9 @@ LANE_BINS := $(addprefix $(BUILD)/bin/,$(LANE_TOOLS))
 TOOLS += $(LANE_BINS) $(BUILD)/bin/test_lane_common
 TESTS += test-lane
 
-$(LANE_OBJ)/%.o: tools/lane/%.cpp tools/lane/lane_common.hpp
+$(LANE_OBJ)/%.o: tools/lane/%.cpp tools/lane/lane_common.hpp tools/common/alternation.hpp
 	@mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) -c $< -o $@
+	$(CXX) $(CXXFLAGS) -Itools/common -c $< -o $@
 
 $(LANE_OBJ)/test_lane_common.o: tests/lane/test_lane_common.cpp tools/lane/lane_common.hpp
 	@mkdir -p $(@D)

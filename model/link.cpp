@@ -5,6 +5,7 @@
 #include "verilated.h"
 
 #include <algorithm>
+#include <limits>
 #include <cmath>
 #include <stdexcept>
 
@@ -266,6 +267,11 @@ void Link::lane_fall(int n, double rise) {
             if (expected >= 0) {
                 ++symbols_checked_[n];
                 if (ones(bits) != expected) ++symbol_errors_[n];
+                if (tracking_levels_) {
+                    double input = lane.input_at(time);
+                    level_low_[n][expected] = std::min(level_low_[n][expected], input);
+                    level_high_[n][expected] = std::max(level_high_[n][expected], input);
+                }
             }
         }
     }
@@ -282,6 +288,19 @@ void Link::clear_symbol_counts() {
     symbols_checked_.fill(0);
     for (auto& levels : sent_levels_) levels.fill(0);
     counting_ = true;
+}
+
+void Link::track_levels(bool on) {
+    tracking_levels_ = on;
+    if (!on) return;
+    for (auto& low : level_low_) low.fill(std::numeric_limits<double>::infinity());
+    for (auto& high : level_high_) high.fill(-std::numeric_limits<double>::infinity());
+}
+
+std::array<double, 3> Link::eye_centres(int n) const {
+    std::array<double, 3> centre{};
+    for (int k = 0; k < 3; ++k) centre[k] = 0.5 * (level_high_[n][k] + level_low_[n][k + 1]);
+    return centre;
 }
 
 void Link::record_symbols(std::size_t count) {

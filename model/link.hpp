@@ -94,6 +94,11 @@ public:
     std::array<std::int64_t, 4> sent_levels(int n) const { return sent_levels_[n]; }
     int word_clock_edges() const { return word_clock_edges_; }
 
+    // lowest and highest slicer input of each sent level over the counted symbols, cleared when
+    // tracking starts and kept when it stops
+    void track_levels(bool on);
+    std::array<double, 3> eye_centres(int n) const;
+
     // keep the next count symbols of each lane as sent, for the eye
     void record_symbols(std::size_t count);
     const std::vector<Symbol>& recorded(int n) const { return recorded_[n]; }
@@ -134,6 +139,8 @@ private:
     std::array<std::int64_t, lane_count> symbol_errors_{}, symbols_checked_{};
     std::array<std::array<std::int64_t, 4>, lane_count> sent_levels_{};
     bool counting_ = false;
+    bool tracking_levels_ = false;
+    std::array<std::array<double, 4>, lane_count> level_low_{}, level_high_{};
     std::array<std::vector<Symbol>, lane_count> recorded_;
     std::size_t record_left_ = 0;
 };

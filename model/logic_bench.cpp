@@ -87,14 +87,23 @@ void check_prbs(Link& link, std::uint32_t mode, const std::string& name, std::in
               std::to_string(errors.first) + ", logic bit errors " + std::to_string(errors.second));
 }
 
-// Thresholds midway between the lane's levels, every slicer cancelled to within a trim step
+// Track each level's spread at the trained phase over a PRBS run, for check_codes
+void measure_eyes(Link& link) {
+    link.track_levels(true);
+    run_prbs(link, reg::mode_pam4, 2048);
+    link.track_levels(false);
+}
+
+// Thresholds at the PRBS eye centres of measure_eyes, every slicer cancelled to within a trim step
 void check_codes(Link& link, const LinkTables& tables, int n, const std::string& name) {
     AnalogLane& lane = link.lane(n);
-    auto level = lane.dc_levels();
+    auto centre = link.eye_centres(n);
     double worst_threshold = 0, worst_residual = 0;
     int worst_slicer = 0;
+    bool centres_read = true;
     for (int k = 0; k < 3; ++k) {
-        double error = lane.threshold_volts(k) - 0.5 * (level[k] + level[k + 1]);
+        if (!std::isfinite(centre[k])) centres_read = false;
+        double error = lane.threshold_volts(k) - centre[k];
         if (std::fabs(error) > std::fabs(worst_threshold)) worst_threshold = error;
     }
     bool residual_ok = true;
@@ -109,8 +118,9 @@ void check_codes(Link& link, const LinkTables& tables, int n, const std::string&
     }
     double true_ratio = ratio(tables.levels_at(link.codes(n).level_trim));
     std::string lane_name = name + ": lane " + std::to_string(n);
-    check(std::fabs(worst_threshold) <= 0.006,
-          lane_name + " thresholds within 6 mV of the midpoints (worst " + millivolts(worst_threshold) + ")");
+    check(centres_read && std::fabs(worst_threshold) <= 0.006,
+          lane_name + " thresholds within 6 mV of the PRBS eye centres (worst " +
+              (centres_read ? millivolts(worst_threshold) : std::string("no eye read")) + ")");
     check(residual_ok, lane_name + " residual offsets within a trim step (worst slicer " +
                            std::to_string(worst_slicer) + ", " + millivolts(worst_residual) + ")");
     char text[64];
@@ -124,6 +134,7 @@ void normal_training(const LinkTables& tables, int post_tap) {
     set_post_tap(link, post_tap);
     auto result = link.train(reg::mode_pam4, training_limit);
     check_training(result, "normal");
+    measure_eyes(link);
     for (int n = 0; n < lane_count; ++n) check_codes(link, tables, n, "normal");
     check_prbs(link, reg::mode_pam4, "normal");
 
@@ -205,6 +216,7 @@ void offsets(const LinkTables& tables, int post_tap) {
     for (int n = 0; n < lane_count; ++n)
         if (n != 5 && lane_trained(result, n)) ++trained;
     check(trained == 15, "offsets: the other " + std::to_string(trained) + " of 15 lanes trained");
+    measure_eyes(link);
     for (int n = 0; n < lane_count; ++n)
         if (n != 5) check_codes(link, tables, n, "offsets");
 }

@@ -61,7 +61,8 @@ module gorva_train
     S2_READ_DONE, S2_NEXT_CODE, S2_FINE_START, S2_FINE_READ, S2_FINE_DONE, S2_FINE_NEXT,
     S2_NRZ_READ, S2_NRZ_DONE, S2_END,
     S3_SET, S3_END, S4_START,
-    S5_START, S5_CODE, S5_RECORD, S5_SCAN, S5_SET,
+    S5_BEGIN, S5_START, S5_CODE, S5_RECORD, S5_SCAN, S5_SET,
+    S5_EYE_START, S5_EYE_THRESHOLD, S5_EYE_CODE, S5_EYE_RECORD, S5_EYE_SET,
     S6_START, S6_RECORD
   } state_t;
 
@@ -103,6 +104,10 @@ module gorva_train
   logic [5:0]  best_end;
   logic [5:0]  phase_code;
   logic [5:0]  phase_before;
+  logic        eye_done;
+  logic        eye_scanning;
+  logic [1:0]  eye_threshold;
+  logic [5:0]  eye_index;
 
   // per-lane working values
   logic [LANES-1:0][5:0]       cal_work;
@@ -118,6 +123,10 @@ module gorva_train
   logic [LANES-1:0][12:0]      best_range;
   logic [LANES-1:0][7:0]       best_code;
   logic [LANES-1:0][3:0]       best_weight;
+  logic [LANES-1:0][8:0]       eye_base;
+  logic [LANES-1:0][6:0]       eye_run;
+  logic [LANES-1:0][6:0]       eye_best;
+  logic [LANES-1:0][5:0]       eye_end;
 
   // reading counts
   logic [14:0] total;
@@ -153,6 +162,25 @@ module gorva_train
   always_comb
     for (int k = 0; k < 3; k++)
       nominal_threshold[k] = 9'(({1'b0, cal_level[k]} + {1'b0, cal_level[k+1]}) >> 1);
+
+  // add a signed offset to a DAC code and hold it within the DAC's range
+  function automatic logic [8:0] offset_code(input logic [8:0] base, input logic signed [8:0] offset);
+    logic signed [10:0] sum;
+    sum = $signed({2'b00, base}) + 11'(offset);
+    if (sum < 0)              return 9'd0;
+    else if (sum > 11'sd511)  return 9'd511;
+    else                      return sum[8:0];
+  endfunction
+
+  // The eye scan steps the threshold by 2 codes from 64 codes below its start, so a run of
+  // passing steps ending at step e with length n is centred 2e - n - 63 codes from the start.
+  logic signed [8:0] eye_offset;
+
+  assign eye_offset = 9'(2 * eye_index) - 9'sd64;
+
+  function automatic logic signed [8:0] eye_centre(input logic [5:0] last, input logic [6:0] length);
+    return 9'(2 * last) - 9'(length) - 9'sd63;
+  endfunction
 
   // shared lane arithmetic
   logic [3:0][12:0] loop_reading;
@@ -305,6 +333,14 @@ module gorva_train
       best_end           <= '0;
       phase_code         <= '0;
       phase_before       <= '0;
+      eye_done           <= 1'b0;
+      eye_scanning       <= 1'b0;
+      eye_threshold      <= '0;
+      eye_index          <= '0;
+      eye_base           <= '0;
+      eye_run            <= '0;
+      eye_best           <= '0;
+      eye_end            <= '0;
       cal_work           <= '0;
       cal_ones_r         <= '0;
       dac_work           <= '0;
@@ -369,7 +405,7 @@ module gorva_train
         done       <= 1'b0;
         step       <= 3'd5;
         step_timer <= '0;
-        state      <= S5_START;
+        state      <= S5_BEGIN;
       end else if (busy && step != '0 && step_timer >= timeout[step - 3'd1]) begin
         // end a step on its time-out and go on
         timeout_flags[step - 3'd1] <= 1'b1;
@@ -380,11 +416,15 @@ module gorva_train
           3'd1: begin step <= 3'd2; state <= S2_START; end
           3'd2: begin step <= 3'd3; state <= S3_SET; end
           3'd3: begin step <= 3'd4; state <= S4_START; end
-          3'd4: begin step <= 3'd5; state <= S5_START; end
+          3'd4: begin step <= 3'd5; state <= S5_BEGIN; end
           3'd5: begin
-            step       <= 3'd6;
-            phase_code <= phase_before;
-            state      <= S6_START;
+            // Put back a threshold caught in the middle of its scan.
+            if (eye_scanning)
+              for (int l = 0; l < LANES; l++) threshold_reg[l][eye_threshold] <= eye_base[l];
+            eye_scanning <= 1'b0;
+            step         <= 3'd6;
+            phase_code   <= phase_before;
+            state        <= S6_START;
           end
           default: state <= S_DONE;
         endcase
@@ -718,16 +758,20 @@ module gorva_train
           S4_START: begin
             tx_select  <= TX_PRBS;
             cal_all    <= 1'b1;
-            cal_return <= S5_START;
+            cal_return <= S5_BEGIN;
             state      <= S_CAL_START;
           end
 
-          // step 5, sweep the receive phase
-          S5_START: begin
+          // step 5, sweep the receive phase, centre the thresholds in the eyes there, and sweep again
+          S5_BEGIN: begin
             if (step == 3'd4) begin
               step       <= 3'd5;
               step_timer <= '0;
             end
+            eye_done <= 1'b0;
+            state    <= S5_START;
+          end
+          S5_START: begin
             tx_select    <= TX_PRBS;
             phase_before <= phase_code;
             phase_pass   <= '0;
@@ -772,9 +816,65 @@ module gorva_train
             window_length <= best_length;
             phase_found   <= (best_length != '0);
             phase_code    <= (best_length == '0) ? phase_before : window_first + 6'(best_length >> 1);
-            step          <= 3'd6;
-            step_timer    <= '0;
-            state         <= S6_START;
+            if (!eye_done && !nrz && best_length != '0) begin
+              state <= S5_EYE_START;
+            end else begin
+              step       <= 3'd6;
+              step_timer <= '0;
+              state      <= S6_START;
+            end
+          end
+
+          // Held levels differ from the PRBS eye centres by the other cursors (the post tap above
+          // all), so each threshold is moved to the middle of its passing range at the phase found.
+          S5_EYE_START: begin
+            eye_threshold <= '0;
+            state         <= S5_EYE_THRESHOLD;
+          end
+          S5_EYE_THRESHOLD: begin
+            for (int l = 0; l < LANES; l++) begin
+              eye_base[l] <= threshold_reg[l][eye_threshold];
+              eye_run[l]  <= '0;
+              eye_best[l] <= '0;
+              eye_end[l]  <= '0;
+            end
+            eye_scanning <= 1'b1;
+            eye_index    <= '0;
+            state        <= S5_EYE_CODE;
+          end
+          S5_EYE_CODE: begin
+            for (int l = 0; l < LANES; l++)
+              threshold_reg[l][eye_threshold] <= offset_code(eye_base[l], eye_offset);
+            settle_count <= '0;
+            meas_return  <= S5_EYE_RECORD;
+            state        <= S_MEAS_SETTLE;
+          end
+          S5_EYE_RECORD: begin
+            for (int l = 0; l < LANES; l++)
+              if (meas_errors[l] == '0) begin
+                eye_run[l] <= eye_run[l] + 7'd1;
+                if (eye_run[l] + 7'd1 > eye_best[l]) begin
+                  eye_best[l] <= eye_run[l] + 7'd1;
+                  eye_end[l]  <= eye_index;
+                end
+              end else begin
+                eye_run[l] <= '0;
+              end
+            eye_index <= eye_index + 6'd1;
+            state     <= (eye_index == 6'd63) ? S5_EYE_SET : S5_EYE_CODE;
+          end
+          S5_EYE_SET: begin
+            for (int l = 0; l < LANES; l++)
+              threshold_reg[l][eye_threshold] <= (eye_best[l] == '0) ? eye_base[l]
+                                                 : offset_code(eye_base[l], eye_centre(eye_end[l], eye_best[l]));
+            eye_scanning <= 1'b0;
+            if (eye_threshold == 2'd2) begin
+              eye_done <= 1'b1;
+              state    <= S5_START;
+            end else begin
+              eye_threshold <= eye_threshold + 2'd1;
+              state         <= S5_EYE_THRESHOLD;
+            end
           end
 
           // step 6, check PRBS at the trained phase

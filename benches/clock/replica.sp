@@ -1,4 +1,4 @@
-* Replica mux4 on its own converters and chains, sending 1010
+* Replica muxes and a data path on the replica chains, sending 1010
 .include @HEADER@
 .include @NETLIST@
 .include @LEVEL@
@@ -70,12 +70,22 @@ Xchain90 rep_q rck90 vdd vss clock_chain
 Xchain180 rep_ib rck180 vdd vss clock_chain
 Xchain270 rep_qb rck270 vdd vss clock_chain
 
-* replica mux with 1010 held on its inputs
-Xrep vdd vss vdd vss rck0 rck90 rck180 rck270 fwd_data vdd vss mux4
+* replica muxes with 1010 held on their inputs, one for each driver plane
+Xrep_msb vdd vss vdd vss rck0 rck90 rck180 rck270 fwd_msb vdd vss mux4
+Xrep_lsb vdd vss vdd vss rck0 rck90 rck180 rck270 fwd_lsb vdd vss mux4
 
 * forwarded-clock driver into its pad and the far end's 50 ohm
-Xfwd_driver fwd_data fwd_pin vdd vss tx_clock_driver
+Xfwd_driver fwd_msb fwd_lsb fwd_pin vdd vss tx_clock_driver
 Xfwd_term fwd_pin vss termination
+
+* data muxes on the same phases and pattern, one for each plane
+Xdata_msb vdd vss vdd vss rck0 rck90 rck180 rck270 data_msb vdd vss mux4
+Xdata_lsb vdd vss vdd vss rck0 rck90 rck180 rck270 data_lsb vdd vss mux4
+
+* data driver at post code 0 and trim code 8 on both fields, into its pad and 50 ohm
+Xdata_driver vss vss vss vss vss vss vss vss vss vss vss vss data_msb vss data_lsb vss
++ vss vss vss vdd vss vss vss vdd data_pin vdd vss tx_driver_merged post=0
+Xdata_term data_pin vss termination
 
 .csparam vsupply={vdd}
 
@@ -83,7 +93,7 @@ Xfwd_term fwd_pin vss termination
 tran 1p 4.3n
 let half = vsupply/2
 
-* pin edges and mux output edges after 2.5 ns of settling
+* mux clock pin edges after 2.5 ns of settling
 meas tran ck0_rise_1 when v(rck0)=$&half td=2.5n rise=1
 meas tran ck180_rise_1 when v(rck180)=$&half td=2.5n rise=1
 meas tran ck90_fall_1 when v(rck90)=$&half td=2.5n fall=1
@@ -96,15 +106,55 @@ meas tran ck0_rise_3 when v(rck0)=$&half td=2.5n rise=3
 meas tran ck180_rise_3 when v(rck180)=$&half td=2.5n rise=3
 meas tran ck90_fall_3 when v(rck90)=$&half td=2.5n fall=3
 meas tran ck270_fall_3 when v(rck270)=$&half td=2.5n fall=3
-meas tran mux_rise_1 when v(fwd_data)=$&half td=2.5n rise=1
-meas tran mux_fall_1 when v(fwd_data)=$&half td=2.5n fall=1
-meas tran mux_rise_2 when v(fwd_data)=$&half td=2.5n rise=2
-meas tran mux_fall_2 when v(fwd_data)=$&half td=2.5n fall=2
-meas tran mux_rise_3 when v(fwd_data)=$&half td=2.5n rise=3
-meas tran mux_fall_3 when v(fwd_data)=$&half td=2.5n fall=3
-meas tran mux_rise_4 when v(fwd_data)=$&half td=2.5n rise=4
-meas tran mux_fall_4 when v(fwd_data)=$&half td=2.5n fall=4
-meas tran mux_rise_5 when v(fwd_data)=$&half td=2.5n rise=5
-meas tran mux_fall_5 when v(fwd_data)=$&half td=2.5n fall=5
+
+* mux output edges, MSB plane of each path
+meas tran mux_rise_1 when v(fwd_msb)=$&half td=2.5n rise=1
+meas tran mux_fall_1 when v(fwd_msb)=$&half td=2.5n fall=1
+meas tran mux_rise_2 when v(fwd_msb)=$&half td=2.5n rise=2
+meas tran mux_fall_2 when v(fwd_msb)=$&half td=2.5n fall=2
+meas tran mux_rise_3 when v(fwd_msb)=$&half td=2.5n rise=3
+meas tran mux_fall_3 when v(fwd_msb)=$&half td=2.5n fall=3
+meas tran mux_rise_4 when v(fwd_msb)=$&half td=2.5n rise=4
+meas tran mux_fall_4 when v(fwd_msb)=$&half td=2.5n fall=4
+meas tran mux_rise_5 when v(fwd_msb)=$&half td=2.5n rise=5
+meas tran mux_fall_5 when v(fwd_msb)=$&half td=2.5n fall=5
+meas tran data_mux_rise_1 when v(data_msb)=$&half td=2.5n rise=1
+meas tran data_mux_fall_1 when v(data_msb)=$&half td=2.5n fall=1
+meas tran data_mux_rise_2 when v(data_msb)=$&half td=2.5n rise=2
+meas tran data_mux_fall_2 when v(data_msb)=$&half td=2.5n fall=2
+meas tran data_mux_rise_3 when v(data_msb)=$&half td=2.5n rise=3
+meas tran data_mux_fall_3 when v(data_msb)=$&half td=2.5n fall=3
+meas tran data_mux_rise_4 when v(data_msb)=$&half td=2.5n rise=4
+meas tran data_mux_fall_4 when v(data_msb)=$&half td=2.5n fall=4
+meas tran data_mux_rise_5 when v(data_msb)=$&half td=2.5n rise=5
+meas tran data_mux_fall_5 when v(data_msb)=$&half td=2.5n fall=5
+
+* driver pin swings and their mid-swing edges
+meas tran fwd_top max v(fwd_pin) from=2.5n to=4.3n
+meas tran fwd_bottom min v(fwd_pin) from=2.5n to=4.3n
+meas tran data_top max v(data_pin) from=2.5n to=4.3n
+meas tran data_bottom min v(data_pin) from=2.5n to=4.3n
+let fwd_middle = (fwd_top + fwd_bottom)/2
+let data_middle = (data_top + data_bottom)/2
+meas tran fwd_rise_1 when v(fwd_pin)=$&fwd_middle td=2.5n rise=1
+meas tran fwd_fall_1 when v(fwd_pin)=$&fwd_middle td=2.5n fall=1
+meas tran fwd_rise_2 when v(fwd_pin)=$&fwd_middle td=2.5n rise=2
+meas tran fwd_fall_2 when v(fwd_pin)=$&fwd_middle td=2.5n fall=2
+meas tran fwd_rise_3 when v(fwd_pin)=$&fwd_middle td=2.5n rise=3
+meas tran fwd_fall_3 when v(fwd_pin)=$&fwd_middle td=2.5n fall=3
+meas tran fwd_rise_4 when v(fwd_pin)=$&fwd_middle td=2.5n rise=4
+meas tran fwd_fall_4 when v(fwd_pin)=$&fwd_middle td=2.5n fall=4
+meas tran fwd_rise_5 when v(fwd_pin)=$&fwd_middle td=2.5n rise=5
+meas tran fwd_fall_5 when v(fwd_pin)=$&fwd_middle td=2.5n fall=5
+meas tran data_rise_1 when v(data_pin)=$&data_middle td=2.5n rise=1
+meas tran data_fall_1 when v(data_pin)=$&data_middle td=2.5n fall=1
+meas tran data_rise_2 when v(data_pin)=$&data_middle td=2.5n rise=2
+meas tran data_fall_2 when v(data_pin)=$&data_middle td=2.5n fall=2
+meas tran data_rise_3 when v(data_pin)=$&data_middle td=2.5n rise=3
+meas tran data_fall_3 when v(data_pin)=$&data_middle td=2.5n fall=3
+meas tran data_rise_4 when v(data_pin)=$&data_middle td=2.5n rise=4
+meas tran data_fall_4 when v(data_pin)=$&data_middle td=2.5n fall=4
+meas tran data_rise_5 when v(data_pin)=$&data_middle td=2.5n rise=5
+meas tran data_fall_5 when v(data_pin)=$&data_middle td=2.5n fall=5
 .endc
 .end

@@ -26,7 +26,7 @@ Xmerged on on on on vss vss vss vss vss vss vss vss msb msb_post lsb lsb_post
 * forwarded clock drivers, the clock on both planes and the post tap off
 Xclock_full vss vss vss vss vss vss vss vss vss vss vss vss clock vss clock vss
 + vss vss vss on vss vss vss on clock_full_pin vdd vss tx_driver
-Xclock_merged clock clock_merged_pin vdd vss tx_clock_driver
+Xclock_merged clock clock clock_merged_pin vdd vss tx_clock_driver
 
 * far-end pads and terminations
 Xfull_pad full full_pin vss pad

@@ -13,6 +13,9 @@ Xrx_term slicer_in 0 termination
 
 * Hold every code and level for one window. Each operating point alone needs gmin stepping,
 * which costs ten times more than this transient.
+* Gear integration, because the trapezoidal rule stopped on a time step too small at a
+* predriver node of the 400 ps windows at ss_cold with doubled wires.
+.options method=gear
 .tran 1p @STOP@ 0 50p
 
 .control

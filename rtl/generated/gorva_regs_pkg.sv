@@ -17,7 +17,7 @@ package gorva_regs_pkg;
 
     typedef struct {
         logic [2:0] next;
-    } gorva_regs__status_bit_desc_e6878e82_w3__in_t;
+    } gorva_regs__status_bit_desc_1aedd30e_w3__in_t;
 
     typedef struct {
         logic next;
@@ -42,7 +42,7 @@ package gorva_regs_pkg;
     typedef struct {
         gorva_regs__status_bit_desc_040f443e__in_t busy;
         gorva_regs__status_bit_desc_2a4d25db__in_t done;
-        gorva_regs__status_bit_desc_e6878e82_w3__in_t step;
+        gorva_regs__status_bit_desc_1aedd30e_w3__in_t step;
         gorva_regs__status_bit_desc_b5735ca6__in_t phase_found;
         gorva_regs__status_bit_desc_f33d4cdf__in_t any_cal_fail;
         gorva_regs__status_bit_desc_feda387c__in_t any_level_fail;

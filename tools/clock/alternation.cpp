@@ -1,5 +1,6 @@
 // Replica spacing and mux output alternation
 
+#include "alternation.hpp"
 #include "clock_input.hpp"
 
 #include <algorithm>
@@ -43,12 +44,10 @@ double alternation(const std::vector<double>& edges, double clock_period, const 
                                      " ps, an edge is missing or extra");
         periods.push_back(period);
     }
-    double worst = 0;
-    for (size_t k = 1; k < periods.size(); ++k) worst = std::max(worst, std::fabs(periods[k] - periods[k - 1]));
     std::printf("%s periods:", what.c_str());
     for (double period : periods) std::printf(" %.3f", period * 1e12);
     std::printf(" ps\n");
-    return worst / 2;
+    return gorva::period_alternation(edges);
 }
 
 }  // namespace

@@ -1,4 +1,5 @@
 // Clock period alternation
+#include "alternation.hpp"
 #include "lane_common.hpp"
 
 #include <algorithm>
@@ -16,13 +17,7 @@ const char* const usage =
 double alternation(const std::vector<double>& edges, const std::string& which) {
     if (edges.size() < 3)
         throw lane::InputError("fewer than three " + which + " edges in the window");
-    double worst = 0;
-    for (std::size_t i = 2; i < edges.size(); ++i) {
-        double earlier = edges[i - 1] - edges[i - 2];
-        double later = edges[i] - edges[i - 1];
-        worst = std::max(worst, 0.5 * std::fabs(later - earlier));
-    }
-    return worst;
+    return gorva::period_alternation(edges);
 }
 
 std::vector<double> inside(const std::vector<double>& edges, double from, double to) {

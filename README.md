@@ -9,7 +9,7 @@ Gorva is one lane of a 16-lane die-to-die link for chiplets on an organic packag
                                               |                                   |
                                               +-- (t08) replica c2c, chains       v
   logic nibbles --> kit buffers --> mux4 x4 (MSB, MSB post, LSB, LSB post) --> driver_slice x48 eq. --> pad
-                                    replica mux4 (1010) --> clock driver --> pad          |
+                                    replica mux4 x2 (1010) --> clock driver --> pad       |
                                                                                  20 mm channel x2
                                                                                           |
   pad + termination --> clock_receiver --> rccr_quadrature --> rx_phase_interpolator --> spine 1 mm
@@ -17,9 +17,9 @@ Gorva is one lane of a 16-lane die-to-die link for chiplets on an organic packag
   pad + termination --> strongarm_slicer x6 (threshold_dac) --> rx_retimer x6 <-- slicer_clock_buffer
 ```
 
-The transmit side serialises the MSB and LSB planes with quarter-rate 4:1 muxes into a segmented single-ended SST driver with one post-cursor tap. A replica mux sending 1010 launches the 4 GHz forwarded clock, so its edges track the data. The far end terminates each pin in 50 Ω, splits the forwarded clock into quadrature phases in an RC-CR network, places the sampling edge anywhere in the clock period with a 64-code phase interpolator, and decides each symbol with six half-rate StrongARM slicers against R-2R threshold DACs.
+The transmit side serialises the MSB and LSB planes with quarter-rate 4:1 muxes into a segmented single-ended SST driver with one post-cursor tap. Two replica muxes sending 1010, one on each plane of the clock driver, launch the 4 GHz forwarded clock, so its edges track the data. The far end terminates each pin in 50 Ω, splits the forwarded clock into quadrature phases in an RC-CR network, places the sampling edge anywhere in the clock period with a 64-code phase interpolator, and decides each symbol with six half-rate StrongARM slicers against R-2R threshold DACs.
 
-SystemVerilog logic under `rtl/` serves 16 lanes at 500 MHz: PRBS7 generator and checker, 16:4 and 4:16 stages, the register block and a training sequencer (offset calibration, level sweep with level trim, thresholds, phase sweep). The C++ model under `model/` wraps the Verilated logic and runs 16 lanes symbol by symbol from tables that block runs make at the same corner, so the lane bench runs the transistors with codes that the logic found on the model.
+SystemVerilog logic under `rtl/` serves 16 lanes at 500 MHz: PRBS7 generator and checker, 16:4 and 4:16 stages, the register block and a training sequencer (offset calibration, level sweep with level trim, thresholds, phase sweep with an eye scan of each threshold). The C++ model under `model/` wraps the Verilated logic and runs 16 lanes symbol by symbol from tables that block runs make at the same corner, so the lane bench runs the transistors with codes that the logic found on the model.
 
 The blocks are described in [circuits/README.md](circuits/README.md), the design failures met along the way in [doc/design_notes.md](doc/design_notes.md), and the review of the plan in [doc/design_review.rst](doc/design_review.rst).
 

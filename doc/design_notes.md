@@ -81,6 +81,10 @@ The whole lane deck from the committed netlists of that time (before the new mux
 
 **The clocked inverters fight at each slot boundary.** The edge that opens a slot also closes the one before it, and the outgoing device turns off only near the far end of the clock edge. With 2-fin stacks this delays the output's fall more than its rise, so the replica's high time is 130.0 ps at tt, 154.3 ps at ss_hot, 138.5 ps at ss_cold, 128.1 ps at ff_cold and 174.9 ps at ss_hot with doubled wires, against 125 ps. A 3-fin PMOS stack turned it into a rise 42 ps slower than the fall, so the skew cannot be balanced over the corners by the fin ratio. All four slots share it, so it shows as duty error of the forwarded clock and as a skew between rising and falling data edges, not as alternation. The old mux erred the other way, with average high times of 112.3, 87.2, 98.3, 119.3 and 84.5 ps in the same runs, so the new one is better at every corner but ss_hot with doubled wires. A trial with the old static NAND3 slot gates and a NAND4 merge split into four 1-fin stacks, each slot in a different position in each, also alternated by only 0.005 ps at tt and at ss_hot, settled at once and has no contention. Its weak 4-high pull-down gave high times of 109.3 ps at tt and 90.8 ps at ss_hot, so its skew would have to be sized out, and it puts 34 gate fins on ck0 and ck180 against 32. This is open.
 
+**The merge node sets the mux's duty error.** Loaded by one plane of the data driver, the replica mux's high time with 1010 on its inputs is 130.95 ps at tt, 145.63 ps at ss_hot, 136.96 ps at ss_cold, 127.57 ps at ff_cold and 157.04 ps at ss_hot with doubled wires, against 125 ps. These runs used the replica chains with two muxes on one tx_driver_merged at post code 0. The merge node b carries about 2.5 fF and its stack about 10.7 kΩ at tt, so b has a time constant near 26 ps. Its rise through the 3-high PMOS stacks grows from 35 ps after the slot boundary at tt to 49 ps at ss_hot and 54 ps with doubled wires, while its fall stays near 21 to 25 ps. The fight between slots is a small part of this. Delaying every opening edge by a local inverter, so that each slot turns off before the next opens, moved the tt figure by only 0.55 ps, and 3-fin PMOS stacks then gave 107 to 111 ps at tt, more than 20 ps a fin. With a two-inverter opening delay and stacks of up to 4 fins, b did not reach the rails within a slot at ss_hot, and the high time was 148.2 to 148.5 ps. Every such variant was also slower from the slot boundary to y at tt, so none was adopted.
+
+**A skewed taper evens the high time over the corners.** The slow rise of b is a ramp that grows longer at the slow corners, so a first inverter with its trip point well below mid-supply catches it earlier by an amount that grows with the ramp, while the fast fall of b loses little. In the same deck at tt and ss_hot, a first inverter of 2 PMOS and 5 NMOS fins gave 113.3 and 114.6 ps against 131.0 and 145.6 ps with 3 and 3, and 3 and 4 fins gave 125.7 and 136.5 ps. Skewing the later stages toward the rise of y then lifts every corner, but also spreads them, because their own delay scales with the corner. The taper is now 2 and 6, 8 and 12, 36 and 28 fins (PMOS and NMOS), which gives 120.1 ps at tt, 124.6 ps at ss_hot, 124.5 ps at ss_cold, 119.2 ps at ff_cold and 128.0 ps at ss_hot with doubled wires. The mean delay from the slot boundary to y is unchanged at tt (76.2 ps against 75.4 ps), the output alternation stays at 0.0006 ps or less, and the clock pins see the same load. Other trials spanned 117.7 to 125.2 ps (2 and 5, 8 and 12, 32 and 32) and 116.5 to 118.5 ps with 1 and 3 fins first, which slowed the output by 12 ps at ss_hot with doubled wires. These are block runs of 4.3 ns, schematic.
+
 **The mux output settles slowly at ss_hot.** Inner nodes of a slot stack whose data device is off float while their slot is shut. They reach their periodic level through leakage, so the output periods drift by up to 1 ps over the first 1.5 ns at ss_hot and by 2.6 ps with doubled wires, and settle within 0.05 ps by 2.5 ns. The bench takes its edges after 2.5 ns for this reason. The same floating nodes may make the edge depend on the slot's earlier data. This has not been measured.
 
 **Pin load with a third latch on d0 and d1.** Twelve latches put 24 pass-gate fins on ck0 and ck180. With 3-fin slot stacks the four muxes drew 5.46 fF on ck0, against the 4.5 to 4.9 fF the chains were sized for. The stacks are 2 fins and the ck90 and ck270 dummies 8 fins, which gives 4.74 fF on ck0 and ck180 and 4.72 fF on ck90 and ck270 (rises, tt), against 4.53 and 4.94 fF before.
@@ -189,7 +193,7 @@ The whole lane deck from the committed netlists of that time (before the new mux
 
 **A lane run long enough for 254 symbols did not fit in CI.** The trapezoidal run above reached 13.2 ns in 20 to 25 CPU-minutes, so an 82-word run would have cost about 80 CPU-minutes a corner. With the R-2R DAC, the merged drivers, the retimers' own flip-flops, Gear integration with 3 ps steps and the looser tolerances, the 77-word run (38.6 ns) took 1,924 to 2,704 CPU seconds of ngspice a corner in CI with every core busy, 50 to 70 CPU seconds a simulated nanosecond against the 30 aimed for. The row now compares 264 or 265 symbols at every corner, and its cost stays open.
 
-**Symbol errors with an open eye (open).** The 32-word runs of the first lane kept the eye open at every corner that finished, yet made errors at the slow corners with the phase code derived at tt. With codes trained on the model, the 77-word CI runs made 10, 54, 19 and 10 errors in 265 symbols at tt, ss_hot, ss_cold and ff_cold, with smallest eyes of 50.6, 21.8, 38.3 and 55.1 mV. The trained phase and thresholds miss the transistor eye centre for the two reasons given in the entries on the trained phase and on the thresholds below, and the ss_hot eye over 265 symbols (21.8 mV, 0.344 UI) is smaller than over the 49 symbols of a 14 ns run (40.7 mV, 0.552 UI).
+**Symbol errors with an open eye.** The 32-word runs of the first lane kept the eye open at every corner that finished, yet made errors at the slow corners with the phase code derived at tt. With codes trained on the model, the 77-word CI runs made 10, 54, 19 and 10 errors in 265 symbols at tt, ss_hot, ss_cold and ff_cold, with smallest eyes of 50.6, 21.8, 38.3 and 55.1 mV. The trained phase and thresholds miss the transistor eye centre for the two reasons given in the entries on the trained phase and on the thresholds below, and the ss_hot eye over 265 symbols (21.8 mV, 0.344 UI) is smaller than over the 49 symbols of a 14 ns run (40.7 mV, 0.552 UI). The entry on attempts on the trained lane below gives what the fixes did.
 
 **Start-up took 8 ns.** In the 7 ns tt run with the 400 fF coupling capacitor, the slicer clock first toggled at 2.5 ns and its phase against ck0 moved from 166 to 190 ps over the next 3 ns. The receiver's bias node charged through its 6 kohm feedback resistor into the 400 fF coupling capacitor (about 2.4 ns), and the RC-CR bias node (200 fF on two 2-fin diodes) started at 0 V and settled over about 2.5 ns. The coupling capacitor is now 100 fF, which puts the coupling corner near 450 MHz, and the lane bench finds the amplifier's self-bias and the RC-CR bias in a small operating-point run of those two blocks and starts both from there. The slicer clock then toggled from 1.3 ns. With the phase interpolator in the path the clock still moved by about 25 ps between 3 and 5 ns, because the interpolator's mixing nodes follow the duty of the RC-CR outputs, which settles only once the forwarded clock at the far pad and the receiver's coupling have settled (about 2 ns and 3 ns). The lane compares symbols from 5 ns (open, against the 3 ns aimed for).
 
@@ -201,9 +205,22 @@ The whole lane deck from the committed netlists of that time (before the new mux
 
 **Trims trained on offsets that the transistors do not have.** The model draws a fixed offset for every slicer of every lane, and its lane 0 trained trims of 24 to 31 against them. The transistor lane carries no mismatch, so those trims put up to 11 mV of offset into its slicers. The lane bench now trains with lane 0 free of slicer offsets (`--nominal-lane0`), which gives trims of 31 on every slicer.
 
-**Thresholds midway between held levels (open).** Training reads each level with the transmitter holding it, so with the post tap on it measures the DC levels, which differ from the centres of the PRBS eyes by the sum of the cursors other than the main one. At tt with post code 5 the outer thresholds came out about 13 mV from the eye centres (79 and 252 mV against eye centres near 91 and 240 mV). The middle threshold is not affected.
+**Thresholds midway between held levels.** Training reads each level with the transmitter holding it, so with the post tap on it measures the DC levels, which differ from the centres of the PRBS eyes by the sum of the cursors other than the main one. At tt with post code 5 the outer thresholds came out about 13 mV from the eye centres (79 and 252 mV against eye centres near 91 and 240 mV). The middle threshold is not affected. Step 5 now scans each threshold over 64 codes 2 codes apart with PRBS running at the phase found, moves it to the middle of the lane's longest run of error-free codes, and sweeps the phase again. On the typical tables of the logic bench the scan moved the worst threshold of each lane 13.4 to 16.8 mV from the midpoint of its held levels, and left every lane's thresholds within 1.7 to 3.7 mV of the PRBS eye centres at the trained phase (0 of 139 checks failed, the check now judging against the eye centres), and a PAM4 training grew from about 49,000 to 56,320 word cycles in the behavioural testbench.
 
-**The trained phase samples late (open).** In 14.1 ns runs the trained code put the even slicers' edge 25 ps (tt) and 27 ps (ss_hot) and the odd slicers' edge 20 ps and 19 ps after the eye centre of the transistor lane. At ss_hot, where the eye is 0.552 UI wide, this and the threshold offsets above made 12 symbol errors in 69, and at tt 1 in 69. The receive delay is not the cause: at tt the lane's delay from the forwarded clock's mid-swing rise at the far pad to the slicer clock is 81.9 ps modulo 250 ps, against 78.4 ps in the model's table at the trained code. The transmit side is. The model takes the forwarded clock to leave like data, folding the data pulses into a 1010 pattern, which puts the eye centre 93.1 ps after the clock's rising crossing modulo a UI. In the lane it is 60.7 ps after, so the forwarded clock arrives about 32 ps later against the data than the model assumes. The replica mux drives both planes of the forwarded-clock driver, twice a data mux's load (about 130 fF against 68 fF), through the same 10 and 32 fin output stage, and its high time is 130 ps, so its edges lag the data muxes' edges. The fix is either a replica that drives each plane from a mux of its own, so that each carries exactly a data mux's load, or a model that takes the forwarded clock's launch from a block run of the replica mux and its driver. Neither is built yet.
+**The trained phase sampled late.** In 14.1 ns runs the trained code put the even slicers' edge 25 ps (tt) and 27 ps (ss_hot) and the odd slicers' edge 20 ps and 19 ps after the eye centre of the transistor lane. At ss_hot, where the eye is 0.552 UI wide, this and the threshold offsets above made 12 symbol errors in 69, and at tt 1 in 69. The receive delay is not the cause: at tt the lane's delay from the forwarded clock's mid-swing rise at the far pad to the slicer clock is 81.9 ps modulo 250 ps, against 78.4 ps in the model's table at the trained code. The transmit side is. The model takes the forwarded clock to leave like data, folding the data pulses into a 1010 pattern, which puts the eye centre 93.1 ps after the clock's rising crossing modulo a UI. In the lane it is 60.7 ps after, so the forwarded clock arrives about 32 ps later against the data than the model assumes. The replica mux drives both planes of the forwarded-clock driver, twice a data mux's load (about 130 fF against 68 fF), through the same 10 and 32 fin output stage, and its high time is 130 ps, so its edges lag the data muxes' edges. The fix chosen is a replica that drives each plane from a mux of its own, so that each carries exactly a data mux's load, as the next entry describes.
+
+**The replica mux carried both planes of the forwarded-clock driver.** One replica mux4 drove the MSB and LSB legs of all 48 slices of `tx_clock_driver`, twice a data mux's load, through the same 10 and 32 fin output stage. In the clock bench's replica deck, with a data path (two data mux4 into `tx_driver_merged` at post code 0 and trim code 8) clocked from the same replica phases, the forwarded clock pin crossed mid-swing 18.1 ps (rise) and 15.2 ps (fall) after the data pin at tt, and 13.8 ps and 17.0 ps after it at ss_hot. `tx_clock_driver` now has separate msb and lsb inputs, wired as in `tx_driver_merged`, and the lane drives each from a replica mux4 of its own, both on the same 1010 ties and replica phases. The clock pin then crosses 0.5 ps (rise) and 0.4 ps (fall) ahead of the data pin at tt, and 0.5 ps ahead at ss_hot. The replica mux's high time matches the data mux's within 0.07 ps (130.65 against 130.66 ps at tt, 144.65 against 144.72 ps at ss_hot), so the high time above 125 ps is the mux's own rise-fall skew and not its load. Replica spacing stayed within 0.003 ps and mux alternation within 0.0015 ps, and every mux output period was within 0.004 ps of 250 ps. These are single runs of the clock bench's replica deck alone at tt and ss_hot (wire scale 1) with the split driver. The earlier wiring was run in a scratch copy of the same deck. The earlier replica deck, one replica mux and no data path, gave a high time of 128.1 ps at tt and 150.5 ps at ss_hot. Every figure is from the schematic. The change accounts for about half of the 32 ps by which the forwarded clock left late in the lane runs. The rest is not explained by this deck, because it clocks the replica and the data muxes from the same chains. In the lane the replica chains at t08 carry two mux4 blocks, while the lane chains carry four and a logic inverter, and one more mux4 on the chains delayed the mux output edges by 1.5 ps at tt and 2.0 ps at ss_hot.
+
+**Attempts on the trained lane.** Each attempt below is a set of 77-word lane runs with codes trained on the model at the same corner (symbol errors in 264 or 265 symbols, smallest eye, slicer clock alternation). The mean offset of the slicer clock's edges from the transistor eye centre is taken at vdd/2 on the slicer clock, against the best sampling delay of the lane's own eye measurement.
+
+| Attempt | tt | ss_hot | ss_cold | ff_cold | ss_hot, wires 2x | ss_cold, wires 2x |
+|---|---|---|---|---|---|---|
+| Codes from the model, thresholds midway between held levels (CI run of revision 8d2127e) | 10, 50.6 mV, 1.49 ps | 54, 21.8 mV, 2.76 ps | 19, 38.3 mV, 2.68 ps | 10, 55.1 mV, 1.34 ps | block runs stopped | 79, not aligned |
+| 1. Thresholds centred by the eye scan of step 5 | 0, 50.4 mV, 1.93 ps | 8, 21.8 mV, 4.29 ps | | | | |
+| 2. and a replica mux on each plane of the forwarded-clock driver | 0, 50.3 mV, 2.02 ps | | | | | |
+| 3. and the skewed mux4 taper | 0, 49.9 mV, 2.20 ps | 3, 29.4 mV, 3.19 ps | 0, 40.3 mV, 1.97 ps | 0, 55.3 mV, 1.44 ps | not aligned | 5, 30.9 mV, 3.99 ps |
+
+The first attempt moved the trained thresholds to 93, 165 and 239 codes at tt (from 79, 164 and 250), and the slicer clock's rising and falling edges to 11.4 and 6.1 ps after the eye centre. The second moved them to 3.8 and 8.9 ps before it, which matches the 15 to 18 ps that the replica deck gave for the forwarded clock's earlier late launch. The third opened the ss_hot eye from 21.8 to 29.4 mV and its width from 0.344 to 0.424 UI. The ss_hot errors that remain are on the top threshold: read at the slicer clock's edges, the one symbol on the wrong side of a threshold is a level 3 at 222.6 mV against a top threshold of 224.5 mV. The model trained that threshold to code 237 (225 mV), while the transistor top eye is centred at 215 mV with a height of 29.6 mV, because the model's eye at ss_hot is 52.7 mV against the transistors' 29.4 mV. The model builds each symbol from the MSB and LSB pulses scaled to the static levels, and at ss_hot the joint pulse misses their sum by up to 4.1 % of its peak, so a joint pulse in the model's tables is the next step. With doubled wires at ss_hot the slicer clock toggled every period only from 5.6 ns and reached its final phase at about 7.6 ns, so the symbols from 5 ns could not be aligned. The runs of attempt 3 at tt, ss_hot, ff_cold and ss_hot with doubled wires used the trapezoidal level table, and a table made with Gear integration (see the entry on the level windows) gave the same trained codes there. At ss_cold the Gear table changed the trained level trim from 0xa7 to 0xc7, and both ss_cold runs above used it. Every run was made with `signoff sim` on the working tree of its attempt, on the schematic.
 
 ## Training logic
 
@@ -239,7 +256,7 @@ The whole lane deck from the committed netlists of that time (before the new mux
 
 **The sum of the MSB and LSB pulses misses the joint pulse by 7 mV.** With each run aligned on its own input crossing, the LSB pulse sat 2 ps early, because the LSB input carries half the predriver load and switches faster. All runs now share the source timing and are read from the MSB run's launch. The sum then misses the joint pulse by 1.5 mV at the peak (0.6 %) and by up to 7 mV (2.8 % of the peak) on the falling edge of the pulse at tt. The rest is the legs' own nonlinearity near the edges, so the model's superposition carries that error. The bench prints it as superposition_error_mv on every run.
 
-**Each static level as an operating point needed gmin stepping.** Every `op` of the driver with its trim legs started dynamic gmin stepping, and 31 trim rows of four levels took 94 s with the channel ladder in the deck and 37 to 45 s with its 7 ohm DC resistance. The gmin-stepped points also came out 2.3 mV low at level 3 (321.2 mV against 323.6 mV from a clean operating point and from a held transient). The levels now come from one transient that holds each level for 300 ps, with odd rows running from level 3 down so that no step is larger than one level. It takes 8 to 13 s, and a 500 ps window gave the same levels within 0.02 mV.
+**Each static level as an operating point needed gmin stepping.** Every `op` of the driver with its trim legs started dynamic gmin stepping, and 31 trim rows of four levels took 94 s with the channel ladder in the deck and 37 to 45 s with its 7 ohm DC resistance. The gmin-stepped points also came out 2.3 mV low at level 3 (321.2 mV against 323.6 mV from a clean operating point and from a held transient). The levels now come from one transient that holds each level for 300 ps, with odd rows running from level 3 down so that no step is larger than one level. It took 8 to 13 s, and a 500 ps window gave the same levels within 0.02 mV. At ss_hot with doubled wires the 300 ps window moved 0.101 mV in its last 40 ps, just over the 0.1 mV settling check, so the lane bench stopped in its block runs. The window is now 400 ps, which moved 0.054 mV there. With 400 ps windows the trapezoidal rule then stopped the ss_cold deck with doubled wires at 32.06 ns (time step too small at the predriver node `postb` of the merged slices). The deck now integrates with Gear, which ran that case to its end with 0.012 mV of settling and gave the tt levels within 0.019 mV of the trapezoidal run.
 
 **The new DAC's operating points went singular without nodesets.** With the R-2R DAC, operating points from a cold start printed singular-matrix warnings on the bit drivers and needed gmin stepping. The deck sets `.nodeset` on each bit cell's complement and arm from the code, as the DAC bench does. Every code took 52 s at tt. Every 8th code and code 511 take 1.3 s, and the linear fill between them is within 0.06 mV of the full sweep at tt. The ladder is also linear in its bits to 0.7 uV, so the nine bit weights alone would give the table, but that holds for this ladder only.
 

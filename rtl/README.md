@@ -53,7 +53,7 @@ Training starts when `ctrl.mode` changes to PAM4 or NRZ, or on `ctrl.start`. It 
 | 2 | Levels read by slicer 2 on threshold 1, level trim searched | 1572 |
 | 3 | Thresholds set midway between the measured levels | 0 |
 | 4 | Offset calibration of the six slicers at their final thresholds | 48 |
-| 5 | Receive phase sweep over the 64 codes | 64 |
+| 5 | Receive phase sweep over the 64 codes, eye scan of each threshold at the phase found, and the phase sweep again | 320 |
 | 6 | PRBS check at the trained phase | 1 |
 
 **Offset calibration.** The slicer's `slicer_cal` is set so that its input sits at its own reference, and its trim is found by a 6-bit successive approximation. A bit is kept when the slicer still reads high, because a higher code moves the trip point up. The result r is the highest code that reads high, and the slicer is read again at r and r+1 to keep whichever is closer to half. A slicer that ends at code 63 with every decision high, or at code 0 with none, is flagged in its lane's `status.cal_fail` bit and training goes on.
@@ -68,17 +68,19 @@ The kept code's levels are then read again more finely than a trim step. Each le
 
 **Phase sweep.** Each of the 64 phase codes is read with PRBS running. A code passes when every enabled lane without a calibration or level flag reads no error. The sweep centres `rx_phase` in the longest circular run of passing codes, so a window that wraps past code 63 is found whole. Because a shift of one UI swaps the even and odd slicers, every lane passes in two windows half the codes apart, and only the longer one is kept (the first one found from code 0 on a tie). If no code passes, the phase code returns to its value before the sweep and `status.phase_found` is cleared. `phase_ctrl.manual` overrides the trained code except during a sweep.
 
+**Eye scan.** The levels were read while the transmitter held them, so with the post tap on they are the DC levels, which differ from the centres of the PRBS eyes by the sum of the cursors other than the main one (about 13 mV for the outer thresholds at post code 5). After the first phase sweep, each threshold in turn is therefore stepped over 64 codes 2 codes apart, from 64 codes below its value, with PRBS running at the phase found, and a code passes when its lane reads no error. Each lane's threshold is moved to the middle of its own longest run of passing codes, or left where it was when none passes. The phase sweep then runs once more with the centred thresholds. The scan is skipped in NRZ and when the first sweep found no window. A threshold caught in its scan by the step's time-out goes back to its value before the scan.
+
 **PRBS check.** One reading at the trained phase is stored as each lane's `prbs.check`.
 
 ### Phase retrain, idle and time-outs
 
-`ctrl.phase_retrain` runs steps 5 and 6 again while every clock keeps running and PRBS is sent. It is ignored while a training runs. A change of `ctrl.mode` to idle stops any training at once and holds the transmitter at level 0. A later change to PAM4 or NRZ trains again from step 1, and `status.completed` counts every training and retrain that ends.
+`ctrl.phase_retrain` runs steps 5 (with its eye scan) and 6 again while every clock keeps running and PRBS is sent. It is ignored while a training runs. A change of `ctrl.mode` to idle stops any training at once and holds the transmitter at level 0. A later change to PAM4 or NRZ trains again from step 1, and `status.completed` counts every training and retrain that ends.
 
 Each step counts word cycles from its start. When the count reaches the step's `timeout_stepN` register, the step's bit in `timeout_flags` is set and the next step begins with whatever results exist. A lane that never answers a reading therefore holds up training only until the step's time-out.
 
 ### Duration
 
-A reading costs about `settle.cycles` + `dwell.words` + 9 word cycles, and a PAM4 training makes 1733 readings. With `dwell.words` at 16 and `settle.cycles` at 4, a PAM4 training took about 49,000 word cycles (98 µs) in the testbench, and an NRZ training about 6,400. The duration does not depend on the number of lanes. The default time-outs are sized for the default reading length of 64 words.
+A reading costs about `settle.cycles` + `dwell.words` + 9 word cycles, and a PAM4 training makes 1989 readings. With `dwell.words` at 16 and `settle.cycles` at 4, a PAM4 training took 56,320 word cycles (113 µs) in the testbench (`make logic-train`), a phase retrain 9,216 and an NRZ training 6,400. The duration does not depend on the number of lanes. The default time-outs are sized for the default reading length of 64 words.
 
 ## Register map
 
@@ -95,7 +97,7 @@ The APB port runs on `word_clk`. Every register is 32 bits wide, and the unused 
 |  |  | clear_errors | 6 | W1P | 0 | Write 1 to clear every lane's running PRBS error counter. |
 | 0x004 | status | busy | 0 | RO | - | Training or a phase retrain is running. |
 |  |  | done | 1 | RO | - | The last training or retrain ran to its end (cleared when the next one starts). |
-|  |  | step | 4:2 | RO | - | Step running: 0 none, 1 offset calibration, 2 level sweep, 3 thresholds, 4 final calibration, 5 phase sweep, 6 PRBS check. |
+|  |  | step | 4:2 | RO | - | Step running: 0 none, 1 offset calibration, 2 level sweep, 3 thresholds, 4 final calibration, 5 phase sweep and eye scan, 6 PRBS check. |
 |  |  | phase_found | 5 | RO | - | The last phase sweep found a passing window. |
 |  |  | any_cal_fail | 6 | RO | - | Some enabled lane has a slicer calibration failure. |
 |  |  | any_level_fail | 7 | RO | - | Some enabled lane missed the level mismatch ratio. |

@@ -1,15 +1,16 @@
 # Lane
 
-The lane levels join the leaf blocks into one transistor lane that carries a PAM4 PRBS7 from the mux data pins through the transmit pad, the package channel and the far-end pad to the retimed slicer decisions. Three level files hold it. `circuits/clock_tree.sp` carries the bench's I and Q clocks from the two shared CML buffers over the four 1 mm transmit lines to the lane's converters and chains at the far end (ck0 to ck270) and to the replica's converters and chains at the middle tap t08 (rck0 to rck270). `circuits/rx_lane.sp` is the far-end data pad and termination, the threshold DAC, the six slicers, the slicer clock buffer and the six retimers. `circuits/lane.sp` joins the clock tree, `tx_lane_merged`, the forwarded clock (replica mux, `tx_clock_driver`, far-end pad and termination, clock receiver, RC-CR, phase interpolator and the receive spine) and `rx_lane`. The channels are bench parts and sit outside `lane`.
+The lane levels join the leaf blocks into one transistor lane that carries a PAM4 PRBS7 from the mux data pins through the transmit pad, the package channel and the far-end pad to the retimed slicer decisions. Three level files hold it. `circuits/clock_tree.sp` carries the bench's I and Q clocks from the two shared CML buffers over the four 1 mm transmit lines to the lane's converters and chains at the far end (ck0 to ck270) and to the replica's converters and chains at the middle tap t08 (rck0 to rck270). `circuits/rx_lane.sp` is the far-end data pad and termination, the threshold DAC, the six slicers, the slicer clock buffer and the six retimers. `circuits/lane.sp` joins the clock tree, `tx_lane_merged`, the forwarded clock (two replica muxes, `tx_clock_driver`, far-end pad and termination, clock receiver, RC-CR, phase interpolator and the receive spine) and `rx_lane`. The channels are bench parts and sit outside `lane`.
 
 ## Connections
 
 | Net | Source | Load |
 |---|---|---|
 | ck0, ck90, ck180, ck270 | lane chains on the far-end converters (I outp, Q outp, I outn, Q outn) | four mux4 of `tx_lane`, plus one INVx1_ASAP7_75t_L each (the logic clock buffer on ck0, equal dummies on the others) |
-| rep_ck0 to rep_ck270 | replica chains on the converters at tap t08 (clock_tree outputs rck0 to rck270) | the replica mux4 |
+| rep_ck0 to rep_ck270 | replica chains on the converters at tap t08 (clock_tree outputs rck0 to rck270) | the two replica mux4 |
 | other taps of the transmit lines | | one `c2c_tap_load` per line pair at t01 to t07 and t09 to t15 |
-| fwd_data | replica mux, pattern 1010 | the data pin of `tx_clock_driver`, the 48 slices' MSB and LSB legs in one instance, so it carries twice a data mux's load |
+| fwd_msb | replica mux `Xrep_mux_msb`, pattern 1010 | the msb pin of `tx_clock_driver` (the MSB legs of its 48 slices), the load of the MSB data mux |
+| fwd_lsb | replica mux `Xrep_mux_lsb`, pattern 1010 | the lsb pin of `tx_clock_driver` (the LSB legs of its 48 slices), the load of the LSB data mux |
 | spine_mid | `rx_phase_interpolator`, fed from both outputs of `rccr_quadrature` | two 0.5 mm `clock_line` halves |
 | spine taps | | `slicer_clock_tap_load` at the even taps of both halves and at the far end of half a, 15 in all |
 | spine_b_far | | `rx_lane` (the simulated lane) |
@@ -35,7 +36,7 @@ Slicer 2k decides threshold k on `clk` and slicer 2k+1 on `clkb`. The retimed st
 | vdd_drv | `tx_lane` (four mux4, driver, the termination's current) | 1 |
 | vdd_rx | `rx_lane` | 1 |
 | vdd_cml | both CML buffers | 1/16 |
-| vdd_fwd | replica mux, converters and chains, forwarded-clock driver, clock receiver, RC-CR, phase interpolator and spine driver | 1/16 |
+| vdd_fwd | replica muxes, converters and chains, forwarded-clock driver, clock receiver, RC-CR, phase interpolator and spine driver | 1/16 |
 | vdd_load | tap loads that stand for the other 15 lanes | 0 |
 
 ## Lane testbench
@@ -48,7 +49,7 @@ For a run outside the sign-off command, lay out the header with `benches/ngrun`,
 
 ### Stimulus
 
-The I and Q clocks are 2 GHz pulses of 0.35 V to 0.55 V per side with 25 ps edges through 50 Ω, Q 125 ps after I. `lane_stimulus` draws PAM4 symbols from PRBS7 (x^7 + x^6 + 1, seed 127), two bits a symbol as a Gray code (levels 0 to 3 are 00, 01, 11, 10), and writes the MSB plane as the Gray MSB and the LSB plane as the XOR of the two Gray bits. Each of the sixteen nibble bits is a PWL source with 20 ps edges into a kit BUFx2_ASAP7_75t_L cell, and the words change every 500 ps from 600 ps on, which is near the rise of ck0 at the mux pins and inside the data window of mux4. The post-tap planes carry each symbol one slot later. The replica mux data pins are tied to 1010 by TIEHIx1 and TIELOx1 cells. The four neighbours of the two channels are PAM4 sources from PRBS15 with seeds 101, 202, 303 and 404, with levels of 0 to VDD behind 50 Ω, a pad at each end and a termination at the far end.
+The I and Q clocks are 2 GHz pulses of 0.35 V to 0.55 V per side with 25 ps edges through 50 Ω, Q 125 ps after I. `lane_stimulus` draws PAM4 symbols from PRBS7 (x^7 + x^6 + 1, seed 127), two bits a symbol as a Gray code (levels 0 to 3 are 00, 01, 11, 10), and writes the MSB plane as the Gray MSB and the LSB plane as the XOR of the two Gray bits. Each of the sixteen nibble bits is a PWL source with 20 ps edges into a kit BUFx2_ASAP7_75t_L cell, and the words change every 500 ps from 600 ps on, which is near the rise of ck0 at the mux pins and inside the data window of mux4. The post-tap planes carry each symbol one slot later. The data pins of both replica muxes are tied to 1010 by the same TIEHIx1 and TIELOx1 cells. The four neighbours of the two channels are PAM4 sources from PRBS15 with seeds 101, 202, 303 and 404, with levels of 0 to VDD behind 50 Ω, a pad at each end and a termination at the far end.
 
 The sign-off run is 77 words (38.6 ns), which compares at least 254 symbols. The deck uses Gear integration, a largest step of 3 ps, `reltol=2e-3`, `trtol=10` and `abstol=1e-11`. The first 5 ns are left for the forwarded clock and the receive path to settle, and every measurement starts there.
 
@@ -98,14 +99,14 @@ The sign-off runs are the whole of `.ci/run` on a clean clone of revision 8d2127
 | ss_cold, doubled wires | 79, the comparison did not align | 265 | 29.64 mV, 0.400 UI | 3.207 ps | 81.98 % | 2,116 |
 | ss_hot, doubled wires | not run, the model's level table failed its settling check | | | | | |
 
-Energy was 0.404 pJ/bit at tt. The trained phase samples 20 to 27 ps after the eye centre and the outer thresholds sit 12 to 17 mV from the PRBS eye centres, which the design notes trace to the forwarded clock's launch and to thresholds placed between held levels.
+Energy was 0.404 pJ/bit at tt. The trained phase samples 20 to 27 ps after the eye centre and the outer thresholds sit 12 to 17 mV from the PRBS eye centres, which the design notes trace to the forwarded clock's launch and to thresholds placed between held levels. These runs had one replica mux on both planes of `tx_clock_driver`, and the lane has not been run since each plane was given a mux of its own.
 
 ## Facts for other blocks
 
 | Block | Fact |
 |---|---|
 | tx_lane | one supply pin, so the energy of the muxes cannot be told from the driver's |
-| mux4 (replica) | drives both planes of `tx_clock_driver`, twice a data mux's load, so the forwarded clock leaves later against the data than the model assumes |
+| mux4 (replica) | two, one on each plane of `tx_clock_driver`, so each carries exactly a data mux's load and, on the same clock phases, the forwarded clock leaves with the data |
 | rccr_quadrature | `i` and `q` both feed `rx_phase_interpolator`, with equal loads |
 | channel3 | the two instances add about 2,000 nodes. Each run logs that the K couplings of each section are incomplete, which the generator intends |
 

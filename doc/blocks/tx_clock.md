@@ -53,13 +53,14 @@ Gamma measured the same way is 4.12 at ss_cold, 3.84 at ss_hot and 3.11 at ff_co
 
 ## Clock testbench
 
-`benches/clock.sh` is a command bench. It needs `clock_jitter_sum`, `clock_quadrature`, `clock_alternation` and `clock_rx_phase` built into `$BUILD/bin` (make builds them), and the sign-off netlist must hold these cells: cml_clock_buffer, clock_line, c2c, c2c_tap_load, clock_chain, mux4, and for the receive sweep pad, termination, clock_receiver, rccr_quadrature, rx_phase_interpolator, slicer_clock_buffer and slicer_clock_tap_load. It runs these decks one after another in `$SIGNOFF_DIR`:
+`benches/clock.sh` is a command bench. It needs `clock_jitter_sum`, `clock_quadrature`, `clock_alternation` and `clock_rx_phase` built into `$BUILD/bin` (make builds them), and the sign-off netlist must hold these cells: cml_clock_buffer, clock_line, c2c, c2c_tap_load, clock_chain, mux4, driver_slice, driver_trim, pad and termination, and for the receive sweep clock_receiver, rccr_quadrature, rx_phase_interpolator, slicer_clock_buffer and slicer_clock_tap_load. The bench stops when mux4, driver_slice or driver_trim is missing. It runs these decks one after another in `$SIGNOFF_DIR`:
 
 1. `path_nominal`, `path_low` and `path_high` are the whole path from the bench sources to the clock pins of four mux4 blocks (`benches/clock/path_body.sp` with `path_control.sp` and `mux_loads_mux4.sp`) at vdd and at vdd minus and plus 10 mV. The bench sources swing 0.35 V to 0.55 V on each side through 50 ohm with linear 31.25 ps ramps (25 ps from 10 % to 90 %), and Q lags I by 125 ps. Edges are taken after 1 ns, by which time every node has settled.
 2. `pin` measures the charge that the ck0 pins of the four mux4 blocks draw on a rise.
 3. `bias` finds the far-end common mode and the two chain inputs that put each chain stage at its trip point.
 4. `noise` holds each stage at its crossing with noiseless sources and runs one `.noise` analysis per stage from 1 MHz to 100 GHz.
-5. `rx_delay` is the receive clock path's phase-code sweep, run with the corner's header and netlist linked as `header.spice` and `cells.spice`.
+5. `replica` runs the forwarded clock's transmitter on its own converters and chains at tap t08 (`benches/clock/replica.sp`, with `circuits/tx_lane.sp` included). Two replica mux4 blocks send 1010, one into each plane of `tx_clock_driver`, which drives its pad and 50 ohm. For comparison, two data mux4 blocks on the same phases and pattern drive the MSB and LSB planes of `tx_driver_merged` at post code 0 and trim code 8 on both fields, into its own pad and 50 ohm. Edges are taken after 2.5 ns.
+6. `rx_delay` is the receive clock path's phase-code sweep, run with the corner's header and netlist linked as `header.spice` and `cells.spice`.
 
 For every stage only its own devices count. The script picks their integrated output noise by instance path from the per-device totals of ngspice, and the jitter tool adds them in quadrature. The converter and the buffer are held at zero differential input, where their differential nodes cross. Each chain stage is held where its own output is at vdd/2, using a separate chain copy for each stage, because a single bias cannot put both inverters at their trip points. In the noise deck the mux4 pins are a capacitor equal to the charge per volt from `pin`, because the mux4 latches have no operating point with a clock held at mid-rail. The slew of each stage comes from the nominal transient at the same crossing, and the smaller of the rising and falling slews is used. The supply sensitivity of a stage is the larger of its rising and falling delay shifts over the 20 mV step.
 
@@ -78,6 +79,10 @@ Note that the keepers make the converter's symmetric bias point a metastable one
 | cml_edge_ps | far-end 10-90 % edge of I+, the slower of rise and fall |
 | pin_edge_ps | 10-90 % edge at ck0, the slower of rise and fall |
 | clock_supply_power_mw | power from the clock supply of the whole testbench: both CML buffers, 30 tap loads, the lane's converters, chains and mux4 blocks |
+| replica_spacing_0_180_ps, replica_spacing_90_270_ps | worst spacing of the ck0 to ck180 rises and the ck90 to ck270 falls at the replica mux pins, less 250 ps |
+| mux_alternation_ps | half the largest change between consecutive periods of the MSB replica mux output, either edge |
+| replica_launch_rise_ps, replica_launch_fall_ps | mid-swing crossing of the forwarded clock pin less that of the data pin, rising and falling edges, averaged over the paired edges. Each pin's mid-swing is halfway between its own highest and lowest value after 2.5 ns. No sign-off row |
+| replica_mux_high_ps, data_mux_high_ps | mean high time at vdd/2 of the MSB replica mux output and of the MSB data mux output. No sign-off row |
 | rx_delay_min_ps, rx_delay_max_ps, rx_delay_range_ps, rx_delay_step_max_ps, rx_delay_reversals, rx_clk_duty_error_ps | from `rx_delay.sp`, whose owner's notes define them |
 
 ### Results
@@ -103,7 +108,27 @@ Per-stage jitter at tt:
 | chain_first | 4.74 | 54.3 | 0.087 | 0.0131 |
 | chain_second | 1.92 | 49.2 | 0.039 | 0.0133 |
 
-The transmit part takes about 230 CPU-seconds a corner and the receive sweep another 460 to 580, so the testbench is over its 5 CPU-minute budget by the sweep alone.
+The transmit part took about 230 CPU-seconds a corner with one replica mux and no data path, and the receive sweep takes another 460 to 580, so the testbench is over its 5 CPU-minute budget by the sweep alone. The second replica mux and the data path raised the replica deck from 65 to 168 CPU seconds at tt and from 64 to 146 at ss_hot.
+
+### Replica launch
+
+The replica deck was run alone at tt and ss_hot (wire scale 1), on revision 24e1c63 with the split driver applied, with the header and cells of `signoff sim signoff/gorva.toml clock` and driver_trim added to the cells, and its figures were read by the bench's own code. Every figure is from the schematic. The earlier wiring, one replica mux on both planes of the driver, was run in a scratch copy of the same deck.
+
+| Figure | tt, one mux | tt, mux per plane | ss_hot, one mux | ss_hot, mux per plane |
+|---|---|---|---|---|
+| replica_launch_rise_ps | 18.12 | -0.52 | 13.79 | -0.55 |
+| replica_launch_fall_ps | 15.24 | -0.40 | 16.99 | -0.46 |
+| replica_mux_high_ps | 127.79 | 130.65 | 149.02 | 144.65 |
+| data_mux_high_ps | 130.81 | 130.66 | 145.18 | 144.72 |
+| replica_spacing_0_180_ps | 0.001 | 0.002 | 0.002 | 0.003 |
+| replica_spacing_90_270_ps | 0.000 | 0.000 | 0.000 | 0.000 |
+| mux_alternation_ps | 0.000 | 0.000 | 0.0015 | 0.0005 |
+
+These runs used the mux4 with equal output inverters. The skewed output taper of mux4 that followed brings the high time to 120.1 ps at tt and 124.6 ps at ss_hot in a deck of two mux4 on the replica chains into one driver, and the clock bench prints both high times at every corner in CI.
+
+Every period of the replica mux output was within 0.004 ps of 250 ps. With a mux on each plane the forwarded clock crosses mid-swing about 0.5 ps ahead of the data, and the replica mux's high time matches the data mux's within 0.07 ps. The rest of the high time above 125 ps belongs to mux4 itself.
+
+Note that the data muxes share the replica phases in this deck, so each replica chain carries four mux4 blocks, against two in the lane. One more mux4 on the chains delayed the mux output edges by 1.5 ps at tt and 2.0 ps at ss_hot.
 
 Before the chains were resized, the same testbench with the 24 fF estimate on the pins gave rj_ps of 0.273 at ss_hot, 0.189 at ss_cold and 0.162 at ff_cold, and 0.281 and 0.194 at the two slow corners with wire_scale 2. Those runs are superseded. The ff_cold and wire_scale 2 runs have not been repeated with the mux4 pins. The 24-seed mismatch run, which prints quadrature_error_ps, is not part of this testbench yet.
 

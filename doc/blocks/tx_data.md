@@ -4,7 +4,7 @@ The transmit data path serialises the MSB and LSB planes with four quarter-rate 
 
 ## mux4
 
-Each input passes three equal static pass-gate latches. The first two capture it on the rise of ck180, and the third holds it through its slot: it opens with the second for d0 and d1, whose slots follow the capture directly, and while ck0 is high for d2 and d3 (the second capture on the rise of ck0). The latches use ck0 as the complement of ck180, so the block has no local clock inverter. Every latch has a clocked keeper, because dynamic storage loses its level within the 250 ps hold at ss_hot (PMOS leakage is 3.6 nA per fin there). Each slot drives the merge node through its own clocked inverter of 2-fin devices in 3-high stacks, with the opening clock next to the output and the data device at the rail, the same for every slot, and three inverters (3, 10 and 32 fins per device) drive the output. An earlier merge by a NAND4 stack timed slots 1 and 3 differently from 0 and 2, which made every clock and data edge alternate period by period (see the design notes).
+Each input passes three equal static pass-gate latches. The first two capture it on the rise of ck180, and the third holds it through its slot: it opens with the second for d0 and d1, whose slots follow the capture directly, and while ck0 is high for d2 and d3 (the second capture on the rise of ck0). The latches use ck0 as the complement of ck180, so the block has no local clock inverter. Every latch has a clocked keeper, because dynamic storage loses its level within the 250 ps hold at ss_hot (PMOS leakage is 3.6 nA per fin there). Each slot drives the merge node through its own clocked inverter of 2-fin devices in 3-high stacks, with the opening clock next to the output and the data device at the rail, the same for every slot, and three skewed inverters drive the output (PMOS and NMOS fins 2 and 6, 8 and 12, 36 and 28). The slot stacks pull the merge node up more slowly than down, by 12 ps at tt and 26 ps at ss_hot, so the first inverter has its trip point well below mid-supply and the later two favour the rise of the output. This holds the output's high time with 1010 on the inputs within 119.2 to 128.0 ps over the four corners and ss_hot with doubled wires, where equal inverters gave 127.6 to 157.0 ps (see the design notes). An earlier merge by a NAND4 stack timed slots 1 and 3 differently from 0 and 2, which made every clock and data edge alternate period by period (see the design notes).
 
 | Pin | Load or timing (tt unless stated) |
 |---|---|
@@ -16,7 +16,7 @@ The latch samples between 20 ps and 10 ps before the 50 % point of the ck180 ris
 
 The post-tap muxes (msbp and lsbp pins of tx_lane) must be fed the nibble one slot later, with the previous word's d3 in slot 0, so that msbp_d0 carries the previous word's msb_d3 and msbp_d1 to msbp_d3 carry msb_d0 to msb_d2. The same holds for the LSB plane.
 
-The shared replica mux for the forwarded clock is not instantiated in tx_lane. It needs its own load on y equal to one driver input pin if its edges are to match the data edges.
+The forwarded clock's replica muxes are not instantiated in tx_lane. The lane level places two of them, one on each plane of tx_clock_driver, so that each carries the load of one driver input pin and its edges match the data edges.
 
 ## driver_slice
 
@@ -63,7 +63,7 @@ The pull field has two codes left above the ss_hot optimum and eight below it. T
 
 tx_driver_merged has the ports of tx_driver and a parameter post, which must equal the code on the post pins. Its main slices are one driver_slice instance and its post slices another. Each instance keeps the slice count of the slices it stands for, so the select stages, wire loads and data-pin load are those of tx_driver, and its weight is the units divided by the slices (for example 9 units over 10 slices at post code 10). Below code 1 the post instance holds post01 alone, which then acts as a main slice. The trim legs are the same instance as in tx_driver.
 
-tx_clock_driver (ports data, pin, vdd, vss) drives the forwarded clock on both planes with the post tap off. All 48 slices are one instance of count 48, which stands in for the trim legs at code 8 as two more units.
+tx_clock_driver (ports msb, lsb, pin, vdd, vss) drives the forwarded clock with the post tap off. The slices' MSB legs hang on msb and their LSB legs on lsb, as in tx_driver_merged, and the post inputs are tied to vss. You must drive each plane from a mux4 of its own, because a single mux on both planes carries twice a data mux's load and launches the clock late. All 48 slices are one instance of count 48, which stands in for the trim legs at code 8 as two more units.
 
 | Driver | Devices simulated |
 |---|---|
@@ -151,5 +151,5 @@ The driver bench needs a [[bench]] entry named driver with command `bash benches
 
 ## Not done
 
-- The mux4 output taper (10 and 32 fins) was sized for 30 fF, while the driver's msb pin draws 68 fF at tt. The replica mux's high time is 130 ps at tt and 154 ps at ss_hot against 125 ps.
+- The mux4 output taper (64 fins in its last stage) drives the driver's msb pin of 68 fF at tt, for which the sizer's equation would give 16 and 90 fins. With the skewed taper the output's high time is 120.1 ps at tt, 124.6 ps at ss_hot, 124.5 ps at ss_cold, 119.2 ps at ff_cold and 128.0 ps at ss_hot with doubled wires, against 125 ps (block runs of two mux4 on the replica chains into one tx_driver_merged, schematic).
 - tx_data_lane.sp was run at tt and ss_hot only, and its samples are placed for tt.
