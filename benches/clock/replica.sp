@@ -90,7 +90,9 @@ Xdata_term data_pin vss termination
 .csparam vsupply={vdd}
 
 .control
-tran 1p 4.3n
+* Start from zero, because the operating point of this deck failed at ss_cold. At tt and ss_hot the
+* edges after 2.5 ns came out within 0.001 ps of the run from the operating point.
+tran 1p 4.3n uic
 let half = vsupply/2
 
 * mux clock pin edges after 2.5 ns of settling

@@ -42,14 +42,14 @@ Every transistor figure below comes from a simulation of the schematic (transist
 
 | Figure | Limit | Corners | Value | Source |
 |---|---|---|---|---|
-| Symbol errors, trained lane, PAM4 PRBS7 through pads and channel | 0 | tt, ss_hot, ss_cold, ff_cold | 10, 54, 19, 10 (not met) | schematic |
+| Symbol errors, trained lane, PAM4 PRBS7 through pads and channel | 0 | tt, ss_hot, ss_cold, ff_cold | 0, 3 (not met), 0, 0 | schematic |
 | Symbols compared | at least 254 | every corner | 264 to 265 | schematic |
-| Smallest eye height at the slicer input | at least 25 mV | ss_hot, ss_cold | 21.78 (not met), 38.27 mV | schematic |
-| Smallest eye width at the slicer input | at least 0.3 UI | ss_hot, ss_cold | 0.344, 0.504 UI | schematic |
-| Lane rows with doubled wires | as above | ss_hot, ss_cold | not measured (see `signoff/pending`) | schematic |
-| Energy | at most 1.3 pJ/bit | tt | 0.404 pJ/bit | schematic |
-| Model eye against the transistor eye | at most 20 % | tt, ss_hot, ss_cold, ff_cold | 14.5, 143, 46, 7.9 % (not met at ss) | model and schematic |
-| Slicer clock alternation (project row) | at most 2 ps | tt, ss_hot, ss_cold, ff_cold | 1.49, 2.76, 2.68, 1.34 ps (not met at ss) | schematic |
+| Smallest eye height at the slicer input | at least 25 mV | ss_hot, ss_cold | 29.39, 40.29 mV | schematic |
+| Smallest eye width at the slicer input | at least 0.3 UI | ss_hot, ss_cold | 0.424, 0.544 UI | schematic |
+| Lane with doubled wires: symbol errors, eye height, eye width | 0, at least 25 mV, at least 0.3 UI | ss_hot; ss_cold | comparison not aligned (not met); 5 (not met), 30.92 mV, 0.456 UI | schematic |
+| Energy | at most 1.3 pJ/bit | tt | 0.403 pJ/bit | schematic |
+| Model eye against the transistor eye | at most 20 % | tt, ss_hot, ss_cold, ff_cold | 16.0, 79.4, 39.0, 7.6 % (not met at ss) | model and schematic |
+| Slicer clock alternation (project row) | at most 2 ps | tt, ss_hot, ss_cold, ff_cold | 2.20, 3.19 (both not met), 1.97, 1.44 ps | schematic |
 | Level mismatch ratio after trim, code from the logic's loop on the model | at least 0.95 | tt, ss_hot, ss_cold, ff_cold; ss with doubled wires | 0.9953, 0.9777, 0.9951, 0.9991; 0.9809, 0.9778 | schematic |
 | De-emphasis, post tap off | at most 0.1 dB | every corner | -0.058 to -0.038 dB | schematic |
 | Largest de-emphasis / largest step / reversals | at least 4.0 dB / at most 0.6 dB / 0 | every corner | 4.570 to 4.615 dB / 0.520 to 0.524 dB / 0 | schematic |

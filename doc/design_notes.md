@@ -81,6 +81,8 @@ The whole lane deck from the committed netlists of that time (before the new mux
 
 **The clocked inverters fight at each slot boundary.** The edge that opens a slot also closes the one before it, and the outgoing device turns off only near the far end of the clock edge. With 2-fin stacks this delays the output's fall more than its rise, so the replica's high time is 130.0 ps at tt, 154.3 ps at ss_hot, 138.5 ps at ss_cold, 128.1 ps at ff_cold and 174.9 ps at ss_hot with doubled wires, against 125 ps. A 3-fin PMOS stack turned it into a rise 42 ps slower than the fall, so the skew cannot be balanced over the corners by the fin ratio. All four slots share it, so it shows as duty error of the forwarded clock and as a skew between rising and falling data edges, not as alternation. The old mux erred the other way, with average high times of 112.3, 87.2, 98.3, 119.3 and 84.5 ps in the same runs, so the new one is better at every corner but ss_hot with doubled wires. A trial with the old static NAND3 slot gates and a NAND4 merge split into four 1-fin stacks, each slot in a different position in each, also alternated by only 0.005 ps at tt and at ss_hot, settled at once and has no contention. Its weak 4-high pull-down gave high times of 109.3 ps at tt and 90.8 ps at ss_hot, so its skew would have to be sized out, and it puts 34 gate fins on ck0 and ck180 against 32. This is open.
 
+**The replica deck's operating point failed at ss_cold.** With two replica muxes and a data path of two more mux4 blocks and tx_driver_merged, the clock bench's replica deck stopped at ss_cold, with and without doubled wires, in the CI run of revision c458a38: dynamic and true gmin stepping, source stepping and the transient operating point all failed, and rshunt or more gmin and source steps did not help. The deck now starts its transient from zero (`uic`). At tt and ss_hot every edge after 2.5 ns came out within 0.001 ps of the run from the operating point, and ss_cold ran to its end.
+
 **The merge node sets the mux's duty error.** Loaded by one plane of the data driver, the replica mux's high time with 1010 on its inputs is 130.95 ps at tt, 145.63 ps at ss_hot, 136.96 ps at ss_cold, 127.57 ps at ff_cold and 157.04 ps at ss_hot with doubled wires, against 125 ps. These runs used the replica chains with two muxes on one tx_driver_merged at post code 0. The merge node b carries about 2.5 fF and its stack about 10.7 kΩ at tt, so b has a time constant near 26 ps. Its rise through the 3-high PMOS stacks grows from 35 ps after the slot boundary at tt to 49 ps at ss_hot and 54 ps with doubled wires, while its fall stays near 21 to 25 ps. The fight between slots is a small part of this. Delaying every opening edge by a local inverter, so that each slot turns off before the next opens, moved the tt figure by only 0.55 ps, and 3-fin PMOS stacks then gave 107 to 111 ps at tt, more than 20 ps a fin. With a two-inverter opening delay and stacks of up to 4 fins, b did not reach the rails within a slot at ss_hot, and the high time was 148.2 to 148.5 ps. Every such variant was also slower from the slot boundary to y at tt, so none was adopted.
 
 **A skewed taper evens the high time over the corners.** The slow rise of b is a ramp that grows longer at the slow corners, so a first inverter with its trip point well below mid-supply catches it earlier by an amount that grows with the ramp, while the fast fall of b loses little. In the same deck at tt and ss_hot, a first inverter of 2 PMOS and 5 NMOS fins gave 113.3 and 114.6 ps against 131.0 and 145.6 ps with 3 and 3, and 3 and 4 fins gave 125.7 and 136.5 ps. Skewing the later stages toward the rise of y then lifts every corner, but also spreads them, because their own delay scales with the corner. The taper is now 2 and 6, 8 and 12, 36 and 28 fins (PMOS and NMOS), which gives 120.1 ps at tt, 124.6 ps at ss_hot, 124.5 ps at ss_cold, 119.2 ps at ff_cold and 128.0 ps at ss_hot with doubled wires. The mean delay from the slot boundary to y is unchanged at tt (76.2 ps against 75.4 ps), the output alternation stays at 0.0006 ps or less, and the clock pins see the same load. Other trials spanned 117.7 to 125.2 ps (2 and 5, 8 and 12, 32 and 32) and 116.5 to 118.5 ps with 1 and 3 fins first, which slowed the output by 12 ps at ss_hot with doubled wires. These are block runs of 4.3 ns, schematic.
