@@ -38,7 +38,7 @@ make test      # build everything, then the unit tests and the netlist checks
 
 ## Results
 
-Every transistor figure below comes from a simulation of the schematic (transistors with junction areas and estimated wire loads, no layout), and every model figure from the C++ model on tables that block runs made at the same corner. The run is the whole of `.ci/run` on a clean clone of revision 8d2127e (`signoff run signoff/gorva.toml`, 8 cores), except where the row names another. Rows not met are listed in `signoff/pending` with their reasons.
+Every transistor figure below comes from a simulation of the schematic (transistors with junction areas and estimated wire loads, no layout), and every model figure from the C++ model on tables that block runs made at the same corner. The run is the whole of `.ci/run` on a clean clone of revision 1af38bc (`signoff run signoff/gorva.toml`, 8 cores), which ended in SIGNOFF OPEN, except where the row names another. Rows not met are listed in `signoff/pending` with their reasons.
 
 | Figure | Limit | Corners | Value | Source |
 |---|---|---|---|---|
@@ -65,9 +65,7 @@ Every transistor figure below comes from a simulation of the schematic (transist
 | Model speed | (none) | every corner | 1.9 to 2.2 million symbols a second on one core | model |
 | Logic bench failures / reset unknowns | 0 / 0 | (no corner) | 0 of 139 checks / 0 of 1,593 output bits | Verilated logic and model; Icarus on the Yosys netlist |
 
-In that CI run the clock bench stopped at ss_cold, with and without doubled wires, because its pin-charge deck started the four phases low and the new mux4's operating point failed. The deck now starts the phases complementary. The clock rows at ss_cold come from `signoff sim signoff/gorva.toml clock --corner ss_cold` on the revision with that change: random jitter 0.164 ps (0.171 ps with doubled wires), replica spacings 0.001 ps or less, receive phase span 251.0 ps, largest step 6.16 ps with one reversal (both not met, as at ss_hot), and spine edge 31.3 ps. After that run the clock bench's replica deck was given the real forwarded-clock driver, pad and 50 Ω in place of a 125 fF capacitor: single runs of that deck at tt and ss_hot gave replica spacings within 0.001 ps of 250 ps and no mux alternation, as before. The lane at ss_hot with doubled wires did not run, because its model block runs stopped on a level settling check, and at ss_cold with doubled wires its 79 symbol errors kept the comparison from aligning.
-
-The trained lane misses because the training's codes place the sampling phase 20 to 27 ps after the transistor eye centre and the outer thresholds 12 to 17 mV off the PRBS eye centres. The receive delay agrees with the model within 3.5 ps, but the forwarded clock leaves about 32 ps later against the data than the model assumes, since the replica mux drives both planes of the clock driver. The design notes (Whole lane) give both causes and their fixes.
+The trained lane now carries PRBS7 with no symbol error at tt, ss_cold and ff_cold. At ss_hot three symbols err on the top threshold, which training on the model places about 10 mV above the transistor eye centre, because the model's eye at ss_hot is wider than the transistors' (52.7 mV against 29.4 mV). With doubled wires the slicer clock reaches its final phase only at about 7.6 ns at ss_hot, after the 5 ns from which the lane compares, so that comparison does not align, and ss_cold makes 5 errors. The design notes (Whole lane, attempts on the trained lane) give each attempt with its figures.
 
 ![Loss and far-end crosstalk of the package channel](doc/img/channel_loss.png)
 
@@ -77,7 +75,7 @@ The eye plot is from a tt lane run of an earlier revision, drawn by `tools/lane/
 
 ### CI time
 
-`.ci/run` prints the time of each stage and the total CPU time of its children. The clean-clone run of revision 8d2127e on 8 cores took 3,492 s (58 minutes) and 295.7 CPU-minutes: install 11 s, build 43 s, kit tables 31 s, `make test` 27 s, and the sign-off 3,379 s. Each lane corner took 1,924 to 2,704 CPU seconds of ngspice (50 to 70 CPU seconds a simulated nanosecond with every core busy) plus about 3.5 CPU-minutes of block runs and training. This is over the 200 CPU-minutes aimed for, so a 2-core machine would not finish within CI's 120 minutes.
+`.ci/run` prints the time of each stage and the total CPU time of its children. The clean-clone run of revision 1af38bc on 8 cores took 3,308 s (55 minutes) and 328.4 CPU-minutes: install 15 s, build 42 s, kit tables 38 s, `make test` 26 s, and the sign-off 3,187 s. Each lane corner took 1,700 to 2,753 CPU seconds of ngspice (44 to 71 CPU seconds a simulated nanosecond with every core busy) plus about 3.5 CPU-minutes of block runs and training. This is over the 200 CPU-minutes aimed for, so a 2-core machine would not finish within CI's 120 minutes.
 
 ## Repository
 
