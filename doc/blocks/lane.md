@@ -43,7 +43,7 @@ Slicer 2k decides threshold k on `clk` and slicer 2k+1 on `clkb`. The retimed st
 
 `benches/lane.sh` is the sign-off command bench. Run it from the project root with the `SIGNOFF_` variables set. It needs the lane programs and `gorva_model` in `$BUILD/bin` (make tools). It first makes the model's block-run tables at its corner (`benches/model_tables.sh`, with the receive delay measured at every fourth code), trains 16 lanes on the model with lane 0 free of slicer offsets like the deck, and takes lane 0's codes. It then finds the receive amplifier's bias point, fills in `benches/lane/lane_deck.sp`, writes `.spiceinit`, `stimulus.spice`, `codes.spice` and `sent.txt` into `$SIGNOFF_DIR`, runs ngspice once, and measures symbols, eyes, energy, the slicer clock's alternation and the model's eye over the same symbols. It exits non-zero when ngspice fails, when `run.log` reports an error, when the run stops short, or when any figure is missing.
 
-The bench must list these cells: cml_clock_buffer, clock_line, c2c, c2c_tap_load, clock_chain, mux4, driver_slice, driver_trim, pad, termination, clock_receiver, rccr_quadrature, rx_phase_interpolator, slicer_clock_buffer, slicer_clock_tap_load, rx_retimer, threshold_dac, strongarm_slicer, BUFx2_ASAP7_75t_L, INVx1_ASAP7_75t_L, TIEHIx1_ASAP7_75t_L and TIELOx1_ASAP7_75t_L. The deck includes `circuits/clock_tree.sp`, `tx_lane.sp`, `rx_lane.sp`, `lane.sp` and `channel/channel3.sp` by path. The bench may run for 60 minutes before the sign-off command stops it.
+The bench must list these cells: cml_clock_buffer, clock_line, c2c, c2c_tap_load, clock_chain, mux4, driver_slice, driver_trim, pad, termination, clock_receiver, rccr_quadrature, rx_phase_interpolator, slicer_clock_buffer, slicer_clock_tap_load, rx_retimer, threshold_dac, strongarm_slicer, BUFx2_ASAP7_75t_L, INVx1_ASAP7_75t_L, TIEHIx1_ASAP7_75t_L and TIELOx1_ASAP7_75t_L. The deck includes `circuits/clock_tree.sp`, `tx_lane.sp`, `rx_lane.sp`, `lane.sp` and `channel/channel3.sp` by path. The bench may run for 80 minutes before the sign-off command stops it.
 
 For a run outside the sign-off command, lay out the header with `benches/ngrun`, concatenate the blocks above and the kit cells (with their `PM_` subcircuits, device names changed from M to N and `W=` removed) into one netlist, export the variables and run `bash benches/lane.sh`. `LANE_WORDS` shortens the stimulus for a trial run. The sign-off command does not set it.
 
@@ -80,26 +80,27 @@ The lane bench trains 16 lanes on the model at its own corner and runs the trans
 | Code | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|
 | post tap | 5 | 5 | 5 | 4 | the model's eye over 600 symbols at every code |
-| thresholds | 79, 164, 250 | 74, 159, 245 | 79, 166, 252 | 74, 162, 251 | midway between the levels read by the logic's level sweep |
+| level trim | 0x96 | 0xa0 | 0xc7 | 0x88 | the logic's level-trim search |
+| thresholds | 93, 165, 239 | 91, 164, 237 | 93, 168, 243 | 90, 164, 238 | midway between the levels read by the logic's level sweep, then moved to the middle of each threshold's error-free range by the eye scan |
 | slicer trims | 31 on every slicer | 31 | 31 | 31 | the logic's offset calibration on a slicer with no offset |
-| receive phase | 18 | 30 | 61 | 34 | the centre of the longest circular run of codes that pass PRBS on every lane |
+| receive phase | 16 | 57 | 60 | 0 | the centre of the longest circular run of codes that pass PRBS on every lane, swept again after the eye scan |
 
 The codes are those of the CI run below, which prints them in each corner's `command.log`.
 
 ## Runs
 
-The sign-off runs are the whole of `.ci/run` on a clean clone of revision 8d2127e. Every figure is from the schematic.
+The sign-off runs are the whole of `.ci/run` on a clean clone of revision 1af38bc. Every figure is from the schematic.
 
 | Corner | Symbol errors | Symbols | Eye height, width | Alternation | Model error | ngspice CPU seconds |
 |---|---|---|---|---|---|---|
-| tt | 10 | 265 | 50.59 mV, 0.624 UI | 1.494 ps | 14.45 % | 2,104 |
-| ss_hot | 54 | 265 | 21.78 mV, 0.344 UI | 2.755 ps | 143.43 % | 1,924 |
-| ss_cold | 19 | 264 | 38.27 mV, 0.504 UI | 2.682 ps | 46.41 % | 2,217 |
-| ff_cold | 10 | 265 | 55.14 mV, 0.672 UI | 1.343 ps | 7.91 % | 2,704 |
-| ss_cold, doubled wires | 79, the comparison did not align | 265 | 29.64 mV, 0.400 UI | 3.207 ps | 81.98 % | 2,116 |
-| ss_hot, doubled wires | not run, the model's level table failed its settling check | | | | | |
+| tt | 0 | 265 | 49.94 mV, 0.624 UI | 2.203 ps | 15.96 % | 1,979 |
+| ss_hot | 3 | 264 | 29.39 mV, 0.424 UI | 3.186 ps | 79.38 % | 1,700 |
+| ss_cold | 0 | 264 | 40.29 mV, 0.544 UI | 1.966 ps | 39.04 % | 2,050 |
+| ff_cold | 0 | 265 | 55.33 mV, 0.656 UI | 1.437 ps | 7.55 % | 2,753 |
+| ss_cold, doubled wires | 5 | 264 | 30.92 mV, 0.456 UI | 3.985 ps | 74.42 % | 2,080 |
+| ss_hot, doubled wires | the comparison did not align | | 3.65 mV, 0.112 UI | 4.721 ps | 1348 % | 1,865 |
 
-Energy was 0.404 pJ/bit at tt. The trained phase samples 20 to 27 ps after the eye centre and the outer thresholds sit 12 to 17 mV from the PRBS eye centres, which the design notes trace to the forwarded clock's launch and to thresholds placed between held levels. These runs had one replica mux on both planes of `tx_clock_driver`, and the lane has not been run since each plane was given a mux of its own.
+Energy was 0.403 pJ/bit at tt. At ss_hot the errors are on the top threshold, which training on the model placed about 10 mV above the transistor eye centre. With doubled wires at ss_hot the slicer clock reaches its final phase only at about 7.6 ns, so the figures from 5 ns include its start-up. The design notes (Whole lane, attempts on the trained lane) give the earlier runs.
 
 ## Facts for other blocks
 

@@ -124,7 +124,14 @@ The replica deck was run alone at tt and ss_hot (wire scale 1), on revision 24e1
 | replica_spacing_90_270_ps | 0.000 | 0.000 | 0.000 | 0.000 |
 | mux_alternation_ps | 0.000 | 0.000 | 0.0015 | 0.0005 |
 
-These runs used the mux4 with equal output inverters. The skewed output taper of mux4 that followed brings the high time to 120.1 ps at tt and 124.6 ps at ss_hot in a deck of two mux4 on the replica chains into one driver, and the clock bench prints both high times at every corner in CI.
+These runs used the mux4 with equal output inverters. With the skewed output taper of mux4 that followed, the clock bench in the clean-clone CI run of revision 1af38bc gave these figures (schematic).
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | ss_hot, wires 2x | ss_cold, wires 2x |
+|---|---|---|---|---|---|---|
+| replica_launch_rise_ps | -0.449 | -0.502 | -0.495 | -0.387 | -0.506 | -0.520 |
+| replica_launch_fall_ps | -0.484 | -0.538 | -0.478 | -0.462 | -0.563 | -0.502 |
+| replica_mux_high_ps | 119.64 | 123.49 | 123.87 | 118.95 | 126.78 | 126.82 |
+| data_mux_high_ps | 119.76 | 123.62 | 124.01 | 119.08 | 126.92 | 126.97 |
 
 Every period of the replica mux output was within 0.004 ps of 250 ps. With a mux on each plane the forwarded clock crosses mid-swing about 0.5 ps ahead of the data, and the replica mux's high time matches the data mux's within 0.07 ps. The rest of the high time above 125 ps belongs to mux4 itself.
 
