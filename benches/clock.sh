@@ -17,7 +17,8 @@ for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VD
         exit 1
     fi
 done
-for file in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$bin/clock_jitter_sum" "$bin/clock_quadrature" "$bin/clock_alternation"; do
+for file in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$bin/clock_jitter_sum" "$bin/clock_quadrature" "$bin/clock_alternation" \
+            "$bin/clock_launch"; do
     if [ ! -e "$file" ]; then
         echo "clock: $file is missing" >&2
         exit 1
@@ -202,40 +203,16 @@ for name in fwd_rise fwd_fall data_rise data_fall mux_rise mux_fall data_mux_ris
     done
 done
 
-# Pair each clock pin edge with the data pin edge within half a clock period of it. An edge near
+# Pair each clock pin edge with every data pin edge within half a clock period of it. An edge near
 # the start of the window can lack its partner on the other pin, so it is left out.
-launch() {
-    awk -v clock="${edges[fwd_$1]}" -v data="${edges[data_$1]}" -v name="replica_launch_$1_ps" 'BEGIN {
-        n = split(clock, c, " "); m = split(data, d, " ")
-        for (i = 1; i <= n; i++)
-            for (j = 1; j <= m; j++)
-                if ((c[i] - d[j])^2 < (125e-12)^2) { sum += c[i] - d[j]; pairs++ }
-        if (pairs < 3) {
-            printf "clock: %s has %d clock and data pin edges paired, 3 needed\n", name, pairs > "/dev/stderr"
-            exit 1
-        }
-        printf "%s = %.3f\n", name, sum / pairs * 1e12
-    }'
-}
+echo "clock: forwarded clock pin less data pin at mid-swing, and mux high times on the MSB plane"
+for edge in rise fall; do
+    "$bin/clock_launch" launch --name "replica_launch_${edge}_ps" --clock "${edges[fwd_$edge]}" --data "${edges[data_$edge]}"
+done
 
 # average the high time from each rise to the next fall
-high_time() {
-    awk -v rise="${edges[$1_rise]}" -v fall="${edges[$1_fall]}" -v name="$2" 'BEGIN {
-        n = split(rise, r, " "); m = split(fall, f, " ")
-        for (i = 1; i <= n; i++)
-            for (j = 1; j <= m; j++)
-                if (f[j] > r[i]) { sum += f[j] - r[i]; count++; break }
-        if (count == 0) { print "clock: no fall after a rise for " name > "/dev/stderr"; exit 1 }
-        printf "%s = %.3f\n", name, sum / count * 1e12
-    }'
-}
-
-# print the forwarded clock's launch against the data
-echo "clock: forwarded clock pin less data pin at mid-swing, and mux high times on the MSB plane"
-launch rise
-launch fall
-high_time mux replica_mux_high_ps
-high_time data_mux data_mux_high_ps
+"$bin/clock_launch" high --name replica_mux_high_ps --rise "${edges[mux_rise]}" --fall "${edges[mux_fall]}"
+"$bin/clock_launch" high --name data_mux_high_ps --rise "${edges[data_mux_rise]}" --fall "${edges[data_mux_fall]}"
 
 # print the buffer figures
 swing=$(measure path_nominal far_swing)

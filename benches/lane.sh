@@ -152,7 +152,7 @@ awk -v e="$end" -v s="$stop" 'BEGIN { exit !(e >= s * 0.999) }' || fail "the run
 
 # measure symbols, eye and energy
 "$bin/lane_compare" --table "$dir/retimed.txt" --sent "$dir/sent.txt" --vdd "$SIGNOFF_VDD" \
-  --from $settle --window 32 > "$dir/compare.out"
+  --from $settle --window 32 --start-regular > "$dir/compare.out"
 compare_status=$?
 "$bin/lane_eye" --table "$dir/slicer.txt" --column slicer_in --sent "$dir/sent.txt" --from $settle \
   --to "$end" --delay-min 0 --delay-max 3e-9 > "$dir/eye.out"
@@ -161,8 +161,12 @@ eye_status=$?
   --bitrate 16e9 --group tx=1 --group drv=1 --group rx=1 --group cml=0.0625 --group fwd=0.0625 \
   --group load=0 > "$dir/energy.out"
 energy_status=$?
+
+# measure the slicer clock from where the comparison started
+clock_from=$(awk '$1 == "compare_from_ns" && $2 == "=" { printf "%.4e", $3 * 1e-9 }' "$dir/compare.out")
+[ -n "$clock_from" ] || clock_from=$settle
 "$bin/lane_alternation" --table "$dir/slicer.txt" --column slicer_clock --vdd "$SIGNOFF_VDD" \
-  --from $settle --to "$end" --name sampling_clock_alternation_ps > "$dir/alternation.out"
+  --from $clock_from --to "$end" --name sampling_clock_alternation_ps > "$dir/alternation.out"
 alternation_status=$?
 
 # measure the model's eye over the same symbols

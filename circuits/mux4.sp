@@ -129,36 +129,36 @@ Nr3_fbtg_p r3f ck0 r3 vdd pmos_lvt nfin=1 l=21n asej={1*1e-15} adej={1*1e-15} ps
 * The opening clock is next to b in both stacks and the data device is at the rail, alike in every slot.
 
 * slot 0, open while ck0 and ck270 are high
-Nt0_n_open b ck0 t0_n1 vss nmos_lvt nfin=2 l=21n asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ opening clock next to b, it switches last
-Nt0_n_close t0_n1 ck270 t0_n2 vss nmos_lvt nfin=2 l=21n asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ 2 fins keep each phase near the pin charge the chains were sized for
-Nt0_n_data t0_n2 r0f vss vss nmos_lvt nfin=2 l=21n asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ data at the rail, settled a slot before the opening
-Nt0_p_open b ck180 t0_p1 vdd pmos_lvt nfin=2 l=21n asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ opening clock next to b, the complement of the NMOS opening clock
-Nt0_p_close t0_p1 ck90 t0_p2 vdd pmos_lvt nfin=2 l=21n asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ equal fins to the NMOS stack for equal rise and fall at b
-Nt0_p_data t0_p2 r0f vdd vdd pmos_lvt nfin=2 l=21n asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ data at the rail, settled a slot before the opening
+Nt0_n_open b ck0 t0_n1 vss nmos_lvt nfin=6 l=21n asej={6*1e-15} adej={6*1e-15} psej={6*0.13u} pdej={6*0.13u} $ 6 fins speed the merge node: data-dependent output jitter 7.3 ps rms at ss_hot against 10.5 with 2 fins
+Nt0_n_close t0_n1 ck270 t0_n2 vss nmos_lvt nfin=6 l=21n asej={6*1e-15} adej={6*1e-15} psej={6*0.13u} pdej={6*0.13u} $ equal to the opening device, so the 3-high stack conducts as one 2-fin device
+Nt0_n_data t0_n2 r0f vss vss nmos_lvt nfin=6 l=21n asej={6*1e-15} adej={6*1e-15} psej={6*0.13u} pdej={6*0.13u} $ data at the rail, settled a slot before the opening, sized with its stack
+Nt0_p_open b ck180 t0_p1 vdd pmos_lvt nfin=6 l=21n asej={6*1e-15} adej={6*1e-15} psej={6*0.13u} pdej={6*0.13u} $ 6 fins speed the merge node: data-dependent output jitter 7.3 ps rms at ss_hot against 10.5 with 2 fins
+Nt0_p_close t0_p1 ck90 t0_p2 vdd pmos_lvt nfin=6 l=21n asej={6*1e-15} adej={6*1e-15} psej={6*0.13u} pdej={6*0.13u} $ equal to the opening device, so the 3-high stack conducts as one 2-fin device
+Nt0_p_data t0_p2 r0f vdd vdd pmos_lvt nfin=6 l=21n asej={6*1e-15} adej={6*1e-15} psej={6*0.13u} pdej={6*0.13u} $ data at the rail, settled a slot before the opening, sized with its stack
 
 * slot 1, open while ck90 and ck0 are high
-Nt1_n_open b ck90 t1_n1 vss nmos_lvt nfin=2 l=21n asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ opening clock next to b, it switches last
-Nt1_n_close t1_n1 ck0 t1_n2 vss nmos_lvt nfin=2 l=21n asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ 2 fins keep each phase near the pin charge the chains were sized for
-Nt1_n_data t1_n2 r1f vss vss nmos_lvt nfin=2 l=21n asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ data at the rail, settled a slot before the opening
-Nt1_p_open b ck270 t1_p1 vdd pmos_lvt nfin=2 l=21n asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ opening clock next to b, the complement of the NMOS opening clock
-Nt1_p_close t1_p1 ck180 t1_p2 vdd pmos_lvt nfin=2 l=21n asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ equal fins to the NMOS stack for equal rise and fall at b
-Nt1_p_data t1_p2 r1f vdd vdd pmos_lvt nfin=2 l=21n asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ data at the rail, settled a slot before the opening
+Nt1_n_open b ck90 t1_n1 vss nmos_lvt nfin=6 l=21n asej={6*1e-15} adej={6*1e-15} psej={6*0.13u} pdej={6*0.13u} $ 6 fins speed the merge node: data-dependent output jitter 7.3 ps rms at ss_hot against 10.5 with 2 fins
+Nt1_n_close t1_n1 ck0 t1_n2 vss nmos_lvt nfin=6 l=21n asej={6*1e-15} adej={6*1e-15} psej={6*0.13u} pdej={6*0.13u} $ equal to the opening device, so the 3-high stack conducts as one 2-fin device
+Nt1_n_data t1_n2 r1f vss vss nmos_lvt nfin=6 l=21n asej={6*1e-15} adej={6*1e-15} psej={6*0.13u} pdej={6*0.13u} $ data at the rail, settled a slot before the opening, sized with its stack
+Nt1_p_open b ck270 t1_p1 vdd pmos_lvt nfin=6 l=21n asej={6*1e-15} adej={6*1e-15} psej={6*0.13u} pdej={6*0.13u} $ 6 fins speed the merge node: data-dependent output jitter 7.3 ps rms at ss_hot against 10.5 with 2 fins
+Nt1_p_close t1_p1 ck180 t1_p2 vdd pmos_lvt nfin=6 l=21n asej={6*1e-15} adej={6*1e-15} psej={6*0.13u} pdej={6*0.13u} $ equal to the opening device, so the 3-high stack conducts as one 2-fin device
+Nt1_p_data t1_p2 r1f vdd vdd pmos_lvt nfin=6 l=21n asej={6*1e-15} adej={6*1e-15} psej={6*0.13u} pdej={6*0.13u} $ data at the rail, settled a slot before the opening, sized with its stack
 
 * slot 2, open while ck180 and ck90 are high
-Nt2_n_open b ck180 t2_n1 vss nmos_lvt nfin=2 l=21n asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ opening clock next to b, it switches last
-Nt2_n_close t2_n1 ck90 t2_n2 vss nmos_lvt nfin=2 l=21n asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ 2 fins keep each phase near the pin charge the chains were sized for
-Nt2_n_data t2_n2 r2f vss vss nmos_lvt nfin=2 l=21n asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ data at the rail, settled a slot before the opening
-Nt2_p_open b ck0 t2_p1 vdd pmos_lvt nfin=2 l=21n asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ opening clock next to b, the complement of the NMOS opening clock
-Nt2_p_close t2_p1 ck270 t2_p2 vdd pmos_lvt nfin=2 l=21n asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ equal fins to the NMOS stack for equal rise and fall at b
-Nt2_p_data t2_p2 r2f vdd vdd pmos_lvt nfin=2 l=21n asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ data at the rail, settled a slot before the opening
+Nt2_n_open b ck180 t2_n1 vss nmos_lvt nfin=6 l=21n asej={6*1e-15} adej={6*1e-15} psej={6*0.13u} pdej={6*0.13u} $ 6 fins speed the merge node: data-dependent output jitter 7.3 ps rms at ss_hot against 10.5 with 2 fins
+Nt2_n_close t2_n1 ck90 t2_n2 vss nmos_lvt nfin=6 l=21n asej={6*1e-15} adej={6*1e-15} psej={6*0.13u} pdej={6*0.13u} $ equal to the opening device, so the 3-high stack conducts as one 2-fin device
+Nt2_n_data t2_n2 r2f vss vss nmos_lvt nfin=6 l=21n asej={6*1e-15} adej={6*1e-15} psej={6*0.13u} pdej={6*0.13u} $ data at the rail, settled a slot before the opening, sized with its stack
+Nt2_p_open b ck0 t2_p1 vdd pmos_lvt nfin=6 l=21n asej={6*1e-15} adej={6*1e-15} psej={6*0.13u} pdej={6*0.13u} $ 6 fins speed the merge node: data-dependent output jitter 7.3 ps rms at ss_hot against 10.5 with 2 fins
+Nt2_p_close t2_p1 ck270 t2_p2 vdd pmos_lvt nfin=6 l=21n asej={6*1e-15} adej={6*1e-15} psej={6*0.13u} pdej={6*0.13u} $ equal to the opening device, so the 3-high stack conducts as one 2-fin device
+Nt2_p_data t2_p2 r2f vdd vdd pmos_lvt nfin=6 l=21n asej={6*1e-15} adej={6*1e-15} psej={6*0.13u} pdej={6*0.13u} $ data at the rail, settled a slot before the opening, sized with its stack
 
 * slot 3, open while ck270 and ck180 are high
-Nt3_n_open b ck270 t3_n1 vss nmos_lvt nfin=2 l=21n asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ opening clock next to b, it switches last
-Nt3_n_close t3_n1 ck180 t3_n2 vss nmos_lvt nfin=2 l=21n asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ 2 fins keep each phase near the pin charge the chains were sized for
-Nt3_n_data t3_n2 r3f vss vss nmos_lvt nfin=2 l=21n asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ data at the rail, settled a slot before the opening
-Nt3_p_open b ck90 t3_p1 vdd pmos_lvt nfin=2 l=21n asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ opening clock next to b, the complement of the NMOS opening clock
-Nt3_p_close t3_p1 ck0 t3_p2 vdd pmos_lvt nfin=2 l=21n asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ equal fins to the NMOS stack for equal rise and fall at b
-Nt3_p_data t3_p2 r3f vdd vdd pmos_lvt nfin=2 l=21n asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ data at the rail, settled a slot before the opening
+Nt3_n_open b ck270 t3_n1 vss nmos_lvt nfin=6 l=21n asej={6*1e-15} adej={6*1e-15} psej={6*0.13u} pdej={6*0.13u} $ 6 fins speed the merge node: data-dependent output jitter 7.3 ps rms at ss_hot against 10.5 with 2 fins
+Nt3_n_close t3_n1 ck180 t3_n2 vss nmos_lvt nfin=6 l=21n asej={6*1e-15} adej={6*1e-15} psej={6*0.13u} pdej={6*0.13u} $ equal to the opening device, so the 3-high stack conducts as one 2-fin device
+Nt3_n_data t3_n2 r3f vss vss nmos_lvt nfin=6 l=21n asej={6*1e-15} adej={6*1e-15} psej={6*0.13u} pdej={6*0.13u} $ data at the rail, settled a slot before the opening, sized with its stack
+Nt3_p_open b ck90 t3_p1 vdd pmos_lvt nfin=6 l=21n asej={6*1e-15} adej={6*1e-15} psej={6*0.13u} pdej={6*0.13u} $ 6 fins speed the merge node: data-dependent output jitter 7.3 ps rms at ss_hot against 10.5 with 2 fins
+Nt3_p_close t3_p1 ck0 t3_p2 vdd pmos_lvt nfin=6 l=21n asej={6*1e-15} adej={6*1e-15} psej={6*0.13u} pdej={6*0.13u} $ equal to the opening device, so the 3-high stack conducts as one 2-fin device
+Nt3_p_data t3_p2 r3f vdd vdd pmos_lvt nfin=6 l=21n asej={6*1e-15} adej={6*1e-15} psej={6*0.13u} pdej={6*0.13u} $ data at the rail, settled a slot before the opening, sized with its stack
 
 * output taper
 Nc_p c b vdd vdd pmos_lvt nfin=2 l=21n asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ weak pull-up puts the trip point low, so the slow rise of b is caught early

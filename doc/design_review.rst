@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it at the worst corner and reported only faults they could show. A second reading of the plan and the specification added the cases S1 to S3, found on paper with nothing simulated. After the first transistor lane, its runs were measured and the revised plan was read again, which gave R13 to R22. The trained lane's own runs gave L1 to L3. Every fix below is in the plan the blocks are built to. The status column says what stands today: *built* means the fix is in the netlists or code, *covered* means the named test or run exists and judges it, and *open* means the part or the run is not built yet and is listed in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it at the worst corner and reported only faults they could show. A second reading of the plan and the specification added the cases S1 to S3, found on paper with nothing simulated. After the first transistor lane, its runs were measured and the revised plan was read again, which gave R13 to R22. The trained lane's own runs gave L1 to L4. Every fix below is in the plan the blocks are built to. The status column says what stands today: *built* means the fix is in the netlists or code, *covered* means the named test or run exists and judges it, and *open* means the part or the run is not built yet and is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -181,3 +181,9 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - A skewed output taper whose first inverter trips well below mid-supply.
      - The clock bench's ``replica_mux_high_ps`` and ``data_mux_high_ps`` (information), and the lane's eye rows at the slow corners.
      - built (119.2 to 128.0 ps in block runs), open as a budget in ``signoff/pending``
+   * - L4
+     - With PRBS data the mux's merge node does not settle within a slot, and the inner nodes of a slot's stack share charge with it, so each data edge moved with the data before it by 10.5 ps rms at ss_hot. The lane's eye at ss_hot was 29.4 mV where the model, whose pulse tables are driven by kit buffers, gave 52.7 mV.
+     - serious
+     - 6-fin slot stacks, and clock chains resized for their pin charge.
+     - The lane's eye rows at the slow corners and ``model_agreement``.
+     - built (7.3 ps rms at ss_hot in scratch runs), open: the model does not carry the remaining jitter, see ``model_agreement`` in ``signoff/pending``

@@ -1,7 +1,8 @@
 # Transmit clock measurement tools and tests
 
 CLOCK_OBJ := $(BUILD)/obj/clock
-CLOCK_BINS := $(BUILD)/bin/clock_jitter_sum $(BUILD)/bin/clock_quadrature $(BUILD)/bin/clock_alternation
+CLOCK_BINS := $(BUILD)/bin/clock_jitter_sum $(BUILD)/bin/clock_quadrature $(BUILD)/bin/clock_alternation \
+	$(BUILD)/bin/clock_launch
 
 TOOLS += $(CLOCK_BINS)
 TESTS += test-clock
@@ -22,6 +23,10 @@ $(BUILD)/bin/clock_alternation: $(CLOCK_OBJ)/alternation.o
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) $^ -o $@
 
+$(BUILD)/bin/clock_launch: $(CLOCK_OBJ)/launch.o
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $^ -o $@
+
 $(BUILD)/bin/clock_rx_phase: $(CLOCK_OBJ)/rx_phase.o
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) $^ -o $@
@@ -39,3 +44,4 @@ test-clock-rx: $(BUILD)/bin/clock_rx_phase
 test-clock: $(CLOCK_BINS)
 	bash tests/clock/test_clock_tools.sh $(BUILD)/bin tests/cases
 	bash tests/clock/test_alternation.sh $(BUILD)/bin tests/cases
+	bash tests/clock/test_launch.sh $(BUILD)/bin

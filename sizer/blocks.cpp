@@ -531,7 +531,7 @@ void size_mux4(Sizing& s)
         std::string name = "Nt" + std::to_string(slot);
         for (const char* device : {"_n_open", "_n_close", "_n_data", "_p_open", "_p_close", "_p_data"})
             s.report.rule(block, name + device, slot_fins,
-                          "clocked slot inverter, every slot alike, fins held by the clock pin charge");
+                          "clocked slot inverter, every slot alike, fins set by the merge node's data-dependent jitter by simulation");
     }
 
     // taper from the merge node to the slice inputs

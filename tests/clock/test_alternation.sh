@@ -26,8 +26,14 @@ expect() {
 # check that a bad input is refused
 refuse() {
     local input=$1 output
-    if output=$("$bin/$tool" "$cases/$input" 2>&1); then
+    output=$("$bin/$tool" "$cases/$input" 2>&1)
+    local status=$?
+
+    # refuse only by the tool's own error exits, so a missing binary (127) fails
+    if [ $status -eq 0 ]; then
         echo "FAIL $input: accepted"; failures=$((failures + 1))
+    elif [ $status -ne 1 ] && [ $status -ne 2 ]; then
+        echo "FAIL $input: exit $status ($(echo "$output" | head -1))"; failures=$((failures + 1))
     else
         echo "pass $input: refused ($(echo "$output" | head -1))"
     fi

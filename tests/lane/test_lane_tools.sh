@@ -79,6 +79,8 @@ report "compare runs on the clean case" $?
 report "compare: 106 symbols, no error" $?
 near "$(figure latency_ps "$scratch/ok")" 1300 1
 report "compare: latency 1300 ps" $?
+[ "$(figure compare_from_ns "$scratch/ok")" = 2.050 ] && [ -z "$(figure dropped_irregular "$scratch/ok")" ]
+report "compare: compares from the rck0b decision at 2.050 ns" $?
 
 $bin/lane_compare --table $cases/lane_compare_errors.txt $compare_args > "$scratch/errors"
 report "compare runs on the case with errors" $?
@@ -98,6 +100,49 @@ expect_fail "compare fails on a missing sent list" \
   $bin/lane_compare --table $cases/lane_compare_ok.txt --sent $cases/lane_none.txt --vdd 0.7 --from 2e-9
 sed '5s/ 0 / zero /' $cases/lane_compare_ok.txt > "$scratch/garbled.txt"
 expect_fail "compare fails on a garbled row" $bin/lane_compare --table "$scratch/garbled.txt" $compare_args
+
+# compare from a regular clock: the clean case with the rck0 pulse at 2.3 ns, 14.3 ns or both removed
+skip_pulses() {
+  awk -v early="$1" -v late="$2" '
+    NR > 1 && early && $1 > 2.28e-9 && $1 < 2.55e-9 { $2 = 0 }
+    NR > 1 && late && $1 > 14.28e-9 && $1 < 14.55e-9 { $2 = 0 }
+    { print }' $cases/lane_compare_ok.txt
+}
+cmp -s <(skip_pulses 1 0) $cases/lane_compare_skip_early.txt &&
+  cmp -s <(skip_pulses 0 1) $cases/lane_compare_skip_late.txt &&
+  cmp -s <(skip_pulses 1 1) $cases/lane_compare_skip_both.txt
+report "compare: the skip cases are the clean case less the rck0 pulses at 2.3 and 14.3 ns" $?
+
+$bin/lane_compare --table $cases/lane_compare_ok.txt $compare_args --start-regular > "$scratch/regular"
+report "compare runs from a regular clock on the clean case" $?
+[ "$(figure dropped_irregular "$scratch/regular")" = 0 ] && [ "$(figure compare_from_ns "$scratch/regular")" = 2.050 ] &&
+  [ "$(figure symbols "$scratch/regular")" = 106 ] && [ "$(figure symbol_errors "$scratch/regular")" = 0 ]
+report "compare: a regular clock drops nothing, 106 symbols from 2.050 ns" $?
+
+# the 2 UI gap ends at the rck1 decision at 2.425 ns, which drops the rck0b and rck1b decisions
+# at 2.05 and 2.175 ns and leaves sent symbols 9 to 111
+$bin/lane_compare --table $cases/lane_compare_skip_early.txt $compare_args --start-regular > "$scratch/early"
+report "compare runs from a regular clock after an early skip" $?
+[ "$(figure compare_from_ns "$scratch/early")" = 2.425 ] && [ "$(figure dropped_irregular "$scratch/early")" = 2 ]
+report "compare: early skip drops 2 decisions, compares from 2.425 ns" $?
+[ "$(figure symbols "$scratch/early")" = 103 ] && [ "$(figure symbol_errors "$scratch/early")" = 0 ] &&
+  near "$(figure latency_ps "$scratch/early")" 1300 1
+report "compare: early skip leaves 103 symbols, no error, latency 1300 ps" $?
+expect_fail "compare fails on an early skip without --start-regular" \
+  $bin/lane_compare --table $cases/lane_compare_skip_early.txt $compare_args
+grep -q "250.000000 ps apart near 2.425000 ns" "$scratch/err"
+report "compare: the early skip is reported as a 250 ps gap at 2.425 ns" $?
+
+# only the 8 decisions from 14.425 ns on follow the late gap, fewer than any window
+late_message="only 8 symbols were retimed after the last irregular gap near 14.425000 ns"
+expect_fail "compare fails on a late skip with --start-regular" \
+  $bin/lane_compare --table $cases/lane_compare_skip_late.txt $compare_args --start-regular
+grep -q "$late_message" "$scratch/err"
+report "compare: the late skip leaves 8 symbols after 14.425 ns" $?
+expect_fail "compare fails on an early and a late skip with --start-regular" \
+  $bin/lane_compare --table $cases/lane_compare_skip_both.txt $compare_args --start-regular
+grep -q "$late_message" "$scratch/err"
+report "compare: the late skip is not hidden behind the early one" $?
 
 # energy: groups of 1.4, 0.7 and 2.1 mW, weighted both ways round
 energy_args="--table $cases/lane_energy.txt --vdd 0.7 --from 0 --to 4e-9 --bitrate 16e9"

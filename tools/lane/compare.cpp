@@ -9,7 +9,7 @@ namespace {
 
 const char* const usage =
     "usage: lane_compare --table FILE --sent FILE --vdd V --from SECONDS\n"
-    "                    [--polarity true|inverted] [--window N]\n";
+    "                    [--polarity true|inverted] [--window N] [--start-regular]\n";
 
 struct Decision {
     double time;
@@ -24,8 +24,17 @@ const std::pair<const char*, const char*> streams[] = {
 
 int main(int argc, char** argv) {
     try {
-        auto options =
-            lane::parse_options(argc, argv, {"table", "sent", "vdd", "from", "polarity", "window"});
+        // take out --start-regular, the one option without a value
+        std::vector<char*> arguments;
+        bool start_regular = false;
+        for (int i = 0; i < argc; ++i) {
+            if (i > 0 && std::string(argv[i]) == "--start-regular")
+                start_regular = true;
+            else
+                arguments.push_back(argv[i]);
+        }
+        auto options = lane::parse_options(static_cast<int>(arguments.size()), arguments.data(),
+                                           {"table", "sent", "vdd", "from", "polarity", "window"});
         lane::Table table = lane::read_table(options.text("table"));
         lane::SentList sent = lane::read_sent(options.text("sent"));
         double vdd = options.number("vdd");
@@ -66,12 +75,24 @@ int main(int argc, char** argv) {
         if (received.size() < window)
             throw lane::InputError("only " + std::to_string(received.size()) +
                                    " symbols were retimed after --from");
+        std::size_t dropped = 0;
         for (std::size_t i = 1; i < received.size(); ++i) {
             double gap = received[i].time - received[i - 1].time;
-            if (gap < 0.5 * sent.ui || gap > 1.5 * sent.ui)
+            if (gap >= 0.5 * sent.ui && gap <= 1.5 * sent.ui) continue;
+            if (!start_regular)
                 throw lane::InputError("retimed symbols are " + std::to_string(gap * 1e12) +
                                        " ps apart near " +
                                        std::to_string(received[i].time * 1e9) + " ns");
+            dropped = i;
+        }
+
+        // compare from the first decision after the last irregular gap
+        if (dropped > 0) {
+            received.erase(received.begin(), received.begin() + dropped);
+            if (received.size() < window)
+                throw lane::InputError("only " + std::to_string(received.size()) +
+                                       " symbols were retimed after the last irregular gap near " +
+                                       std::to_string(received[0].time * 1e9) + " ns");
         }
 
         // find the alignment once, earliest latency first among equals
@@ -103,6 +124,8 @@ int main(int argc, char** argv) {
         std::printf("symbols = %zu\n", symbols);
         std::printf("bubbles = %zu\n", bubbles);
         std::printf("latency_ps = %.1f\n", (received[0].time - sent.times[best_offset]) * 1e12);
+        std::printf("compare_from_ns = %.3f\n", received[0].time * 1e9);
+        if (start_regular) std::printf("dropped_irregular = %zu\n", dropped);
         if (best_mismatch > window / 4) {
             std::cerr << "lane_compare: no alignment found, best window had " << best_mismatch
                       << " of " << window << " symbols wrong\n";

@@ -87,9 +87,29 @@ The whole lane deck from the committed netlists of that time (before the new mux
 
 **A skewed taper evens the high time over the corners.** The slow rise of b is a ramp that grows longer at the slow corners, so a first inverter with its trip point well below mid-supply catches it earlier by an amount that grows with the ramp, while the fast fall of b loses little. In the same deck at tt and ss_hot, a first inverter of 2 PMOS and 5 NMOS fins gave 113.3 and 114.6 ps against 131.0 and 145.6 ps with 3 and 3, and 3 and 4 fins gave 125.7 and 136.5 ps. Skewing the later stages toward the rise of y then lifts every corner, but also spreads them, because their own delay scales with the corner. The taper is now 2 and 6, 8 and 12, 36 and 28 fins (PMOS and NMOS), which gives 120.1 ps at tt, 124.6 ps at ss_hot, 124.5 ps at ss_cold, 119.2 ps at ff_cold and 128.0 ps at ss_hot with doubled wires. The mean delay from the slot boundary to y is unchanged at tt (76.2 ps against 75.4 ps), the output alternation stays at 0.0006 ps or less, and the clock pins see the same load. Other trials spanned 117.7 to 125.2 ps (2 and 5, 8 and 12, 32 and 32) and 116.5 to 118.5 ps with 1 and 3 fins first, which slowed the output by 12 ps at ss_hot with doubled wires. These are block runs of 4.3 ns, schematic.
 
-**The mux output settles slowly at ss_hot.** Inner nodes of a slot stack whose data device is off float while their slot is shut. They reach their periodic level through leakage, so the output periods drift by up to 1 ps over the first 1.5 ns at ss_hot and by 2.6 ps with doubled wires, and settle within 0.05 ps by 2.5 ns. The bench takes its edges after 2.5 ns for this reason. The same floating nodes may make the edge depend on the slot's earlier data. This has not been measured.
+**The mux output settles slowly at ss_hot.** Inner nodes of a slot stack whose data device is off float while their slot is shut. They reach their periodic level through leakage, so the output periods drift by up to 1 ps over the first 1.5 ns at ss_hot and by 2.6 ps with doubled wires, and settle within 0.05 ps by 2.5 ns. The bench takes its edges after 2.5 ns for this reason. The same floating nodes make each data edge depend on the earlier data, as the entry on data-dependent jitter below shows.
 
-**Pin load with a third latch on d0 and d1.** Twelve latches put 24 pass-gate fins on ck0 and ck180. With 3-fin slot stacks the four muxes drew 5.46 fF on ck0, against the 4.5 to 4.9 fF the chains were sized for. The stacks are 2 fins and the ck90 and ck270 dummies 8 fins, which gives 4.74 fF on ck0 and ck180 and 4.72 fF on ck90 and ck270 (rises, tt), against 4.53 and 4.94 fF before.
+**Pin load with a third latch on d0 and d1.** Twelve latches put 24 pass-gate fins on ck0 and ck180. With 3-fin slot stacks the four muxes drew 5.46 fF on ck0, against the 4.5 to 4.9 fF the chains were sized for. The stacks were then set to 2 fins and the ck90 and ck270 dummies to 8 fins, which gave 4.74 fF on ck0 and ck180 and 4.72 fF on ck90 and ck270 (rises, tt), against 4.53 and 4.94 fF before.
+
+**Data-dependent jitter of the mux output.** In the CI runs of revision 1af38bc the lane's smallest eye at the slicer input was 29.4 mV at ss_hot, while the model gave 52.7 mV over the same symbols. A scratch copy of the lane deck with the receive lane replaced by the far pad, the termination and 15.4 fF of slicer inputs (same clock tree, tx_lane_merged, channels, stimulus and codes, 22 ns) gave 29.9 mV, so the receive side is not the cause. The transmit clocks at the mux pins were clean (every period within 0.6 ps of 500 ps), but the mux outputs' edges moved with the data by 10.5 ps rms about their mean for each slot and direction, and an edge after four or more equal symbols came 15 to 20 ps later than the mean. The merge node b does not settle within a slot. It rises slowly through the 3-high PMOS stacks, so its level at the end of a slot depends on how long it has been high, and when a slot opens, the inner nodes of its stack share their charge with b (b dropped from 0.62 to 0.57 V at one handover). The model's pulse tables are driven by kit buffers, so they carry none of this. A first-order edge shift by run length, added to the model's pulse sums in a scratch script with shifts read from this deck, narrowed the model's eye from 53.6 to 43.6 mV against 27.9 mV of the transistors at the same sampling delay, so the run length explains part of the gap and the rest follows longer histories. Trials in the same deck, with the smallest eye and the rms edge jitter of the worst mux output:
+
+| Slot stacks (PMOS/NMOS fins), first taper inverter | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| 2/2, 2/6 (before) | 52.4 mV, 5.5 ps | 29.9 mV, 10.5 ps | 41.5 mV, 7.5 ps | 55.4 mV, 3.9 ps |
+| 4/4, 2/6 | | 36.5 mV, 8.0 ps | | |
+| 6/6, 2/6 (adopted) | 54.2 mV, 4.2 ps | 38.2 mV, 7.3 ps | 46.8 mV, 5.4 ps | 56.3 mV, 3.0 ps |
+| 8/8, 2/6 | | 38.8 mV, 7.0 ps | | |
+| 4/4, 3/5 | | 33.3 mV, 8.0 ps, high time 135.9 ps | | |
+| 6/6, 4/4 | | 29.8 mV, 7.5 ps, high time 146.8 ps | | |
+| 6/6, 1/3 | | 38.5 mV, 14.6 ps | | |
+| 6/4, 2/6 | | 22.1 mV, 31.2 ps, high time 102.1 ps | | |
+| 8/6, 3/5 | | 37.9 mV, 7.1 ps, high time 115.4 ps | | |
+| 10/6, 3/5 | | 32.4 mV, 7.8 ps, high time 100.1 ps | | |
+| 8/4, 4/4 | | 29.6 mV, 24.8 ps | | |
+
+The slot stacks are 6 fins now. Stronger PMOS stacks make b rise faster than it falls, which the skewed taper then doubles, and a balanced first inverter lets the slow rise through, so neither was adopted. 8-fin stacks gained only 0.6 mV for a third more clock load. With 6 fins about 7 ps rms remains at ss_hot, because the inner nodes still share charge with b. A merge that puts the data device and one select device in each slot, driven by locally decoded slot pulses, would remove the 3-high stack and is the likely next step. These are scratch runs of the schematic in /work/runs, not benches of the project.
+
+**The 6-fin slot stacks load the clock chains more.** A conducting stack draws more gate charge than one whose data device is off, so the pin charge depends on the held data. With 1010 held on all four muxes and bench sources on the pins (tt), ck0 drew 8.1 fF and ck90 5.9 fF, against 4.9 and 4.5 fF with 2-fin stacks in the same deck. The mean over the phases, which random data gives each phase, grew from 4.7 to 7.0 fF. The chains are sized for 7.5 fF now (the mux pins and the logic clock buffer), which makes their second stage 16 fins instead of 13, and the clock bench's mux loads hold 1010 on two muxes and 0101 on the other two, so every phase sees that mean. With the 13-fin chains and all four loads at 1010, the clock bench gave a nominal quadrature error of 1.71 ps at tt and 1.76 ps at ss_hot and a pin edge of 26.3 ps at ss_hot, against 0.94 ps and 20.0 ps with 2-fin stacks. With the 16-fin chains and the balanced loads it gave 0.39 ps at tt and 0.47 ps at ss_hot, a duty error of 0.15 and 0.10 ps, and a pin edge of 16.6 and 22.7 ps (single clock bench runs with `signoff sim`, schematic). The replica mux's high time with 1010 is 119.3 ps at tt and 119.0 ps at ss_hot there.
 
 **The pull bank at first counted double.** The first pull bank was sized as 1.5 unit-equivalents of resistors, but each of its legs pulls only one way, so at code 8 half of them conduct at any symbol. The driver held 47.25 effective units while the count read 48, and level 3 fell by about 1 %. The pull step is now defined by the conductance that conducts (step_p = 3*units/32, 1.5 units at code 8), so the resistors halved and the fins doubled.
 
@@ -221,8 +241,13 @@ The whole lane deck from the committed netlists of that time (before the new mux
 | 1. Thresholds centred by the eye scan of step 5 | 0, 50.4 mV, 1.93 ps | 8, 21.8 mV, 4.29 ps | | | | |
 | 2. and a replica mux on each plane of the forwarded-clock driver | 0, 50.3 mV, 2.02 ps | | | | | |
 | 3. and the skewed mux4 taper | 0, 49.9 mV, 2.20 ps | 3, 29.4 mV, 3.19 ps | 0, 40.3 mV, 1.97 ps | 0, 55.3 mV, 1.44 ps | not aligned | 5, 30.9 mV, 3.99 ps |
+| 4. and 6-fin mux4 slot stacks with chains resized for them | 0, 52.7 mV, 2.37 ps | 1, 37.5 mV, 3.35 ps | 0, 45.1 mV, 1.48 ps | 0, 56.6 mV, 1.23 ps | 39, 33.5 mV, 4.31 ps | 2, 43.0 mV, 3.80 ps |
 
-The first attempt moved the trained thresholds to 93, 165 and 239 codes at tt (from 79, 164 and 250), and the slicer clock's rising and falling edges to 11.4 and 6.1 ps after the eye centre. The second moved them to 3.8 and 8.9 ps before it, which matches the 15 to 18 ps that the replica deck gave for the forwarded clock's earlier late launch. The third opened the ss_hot eye from 21.8 to 29.4 mV and its width from 0.344 to 0.424 UI. The ss_hot errors that remain are on the top threshold: read at the slicer clock's edges, the one symbol on the wrong side of a threshold is a level 3 at 222.6 mV against a top threshold of 224.5 mV. The model trained that threshold to code 237 (225 mV), while the transistor top eye is centred at 215 mV with a height of 29.6 mV, because the model's eye at ss_hot is 52.7 mV against the transistors' 29.4 mV. The model builds each symbol from the MSB and LSB pulses scaled to the static levels, and at ss_hot the joint pulse misses their sum by up to 4.1 % of its peak, so a joint pulse in the model's tables is the next step. With doubled wires at ss_hot the slicer clock toggled every period only from 5.6 ns and reached its final phase at about 7.6 ns, so the symbols from 5 ns could not be aligned. The runs of attempt 3 at tt, ss_hot, ff_cold and ss_hot with doubled wires used the trapezoidal level table, and a table made with Gear integration (see the entry on the level windows) gave the same trained codes there. At ss_cold the Gear table changed the trained level trim from 0xa7 to 0xc7, and both ss_cold runs above used it. Every run was made with `signoff sim` on the working tree of its attempt, on the schematic.
+The first attempt moved the trained thresholds to 93, 165 and 239 codes at tt (from 79, 164 and 250), and the slicer clock's rising and falling edges to 11.4 and 6.1 ps after the eye centre. The second moved them to 3.8 and 8.9 ps before it, which matches the 15 to 18 ps that the replica deck gave for the forwarded clock's earlier late launch. The third opened the ss_hot eye from 21.8 to 29.4 mV and its width from 0.344 to 0.424 UI. The ss_hot errors that remain are on the top threshold: read at the slicer clock's edges, the one symbol on the wrong side of a threshold is a level 3 at 222.6 mV against a top threshold of 224.5 mV. The model trained that threshold to code 237 (225 mV), while the transistor top eye is centred at 215 mV with a height of 29.6 mV, because the model's eye at ss_hot is 52.7 mV against the transistors' 29.4 mV. The model builds each symbol from the MSB and LSB pulses scaled to the static levels, and at ss_hot the joint pulse misses their sum by up to 4.1 % of its peak, so a joint pulse in the model's tables is the next step. With doubled wires at ss_hot the slicer clock toggled every period only from 5.6 ns and reached its final phase at about 7.6 ns, so the symbols from 5 ns could not be aligned. The runs of attempt 3 at tt, ss_hot, ff_cold and ss_hot with doubled wires used the trapezoidal level table, and a table made with Gear integration (see the entry on the level windows) gave the same trained codes there. At ss_cold the Gear table changed the trained level trim from 0xa7 to 0xc7, and both ss_cold runs above used it. Every run was made with `signoff sim` on the working tree of its attempt, on the schematic. The two runs of attempt 4 with doubled wires already started the comparison and the alternation after the last irregular retimer clock period, the others from 5 ns. The fourth opened the ss_hot eye from 29.4 to 37.5 mV and its width from 0.424 to 0.520 UI, and brought the model's error there from 79 % to 40 % (24 % at ss_cold, 9.8 % at tt, 5.2 % at ff_cold). Its one error at ss_hot is not traced to a symbol. Read at the slicer clock's mid-swing crossings, every symbol is on its right side, the closest a level 3 sampled by an odd slicer 1.7 mV above the top threshold. The odd slicers sample on the complement clock, and the slicer clock's high time there is 116.5 ps against 123.0 ps on the spine, so they sample 12.2 ps before the eye centre while the even slicers sample 4.5 ps before it. The slicer clock buffer's block testbench (`benches/blocks/rx_clock_slicer_clock_buffer.sp`, a 40 ps spine edge through 100 ohm) gives a clk duty error of -7.2 ps at tt, -13.5 ps at ss_hot, -9.9 ps at ss_cold and -4.4 ps at ff_cold, and clkb rises 5.6 to 11.1 ps early. Its input stage and drivers have equal PMOS and NMOS fins, so every rise is slower than its fall. With 5 PMOS fins in the input stage and 20 in the clk and clkb drivers the same testbench gave duty errors of 0.9, -1.5, 0.4 and 1.8 ps and clkb offsets of 0.7, -2.0, 0.2 and 1.5 ps at tt, ss_hot, ss_cold and ff_cold, so this is the next change to the block (scratch runs of the testbench with edited copies of the cell).
+
+**The slicer clock's period changes follow the clock lane's neighbours.** The lane bench's alternation figure is half the largest change between consecutive periods of the slicer clock. In the CI runs of revision 1af38bc the mean difference between even and odd periods was only 0.07 to 0.31 ps at tt and ss_hot, while the periods themselves varied by 0.72 to 0.83 ps rms at tt and 1.30 to 1.37 ps at ss_hot, so the figure measures period jitter rather than alternation. A 12 ns scratch copy of the tt lane deck with the forwarded clock channel's two neighbours held at 0 V gave 0.23 to 0.24 ps rms at the slicer clock and a figure of 0.44 ps over 5 to 12 ns, against 0.85 to 0.93 ps rms and 1.80 ps over the same window of the CI run. The neighbours' far-end crosstalk moves the forwarded clock's crossings at the far pad by 0.29 ps rms, and the receive clock path triples it (0.88 to 0.94 ps rms at the spine). The jitter does not follow the lane's own data: regressing the slicer clock's edge times on the sampled levels left their spread unchanged.
+
+**The receive clock stalls during start-up at ss_hot with doubled wires.** In the CI run of revision 1af38bc the spine clock toggled at 1.0 and 2.6 ns and then not again until 5.1 ns, and reached its final phase at about 7 ns. An 8 ns scratch copy of that deck, with the data lanes removed and a tap load in place of the receive lane, shows the cause. The RC-CR's q output stayed high from 1.25 to 1.75 ns, so the mixing nodes' mean moved from 0.33 V to 0.50 V and back to 0.35 V only by 4.5 ns. The AC-coupled comparator inputs followed it, and from 2.75 to 4.5 ns gn sat about 50 mV above gp, so the comparator's output stayed low. The bias of the RC-CR limiters and of the receive amplifier settles within about 2.75 ns, and the mixing nodes' mean follows the limiters' duty. Starting these nodes at their running levels, or a faster bias for the comparator inputs, would shorten the start-up. The lane bench now starts its comparison after the last irregular period of the retimer clocks and prints the start as compare_from_ns. With the 6-fin mux stacks the same corner stalled from 2.6 to 4.9 ns, no period after 5 ns was irregular, and the comparison from 5.15 ns found 39 errors in 264 while the slicer clock's phase came in from 23 ps off at 5.1 ns to within 3 ps at about 7 ns.
 
 ## Training logic
 

@@ -54,7 +54,7 @@ The rounding rules are printed at the top of the output. Currents, offsets and t
 | c2c | Nloadp, Ncrossp | side current over the PMOS current per fin at the output common mode, split by the cross ratio |
 | c2c | output inverters, keepers | chain input and wire over the target fan-out |
 | clock_chain | every stage | alpha from alpha (ln alpha - 1) = gamma, n = ln(C_load / C_in) / ln alpha to the nearest even count |
-| mux4 | Nt* | every slot's clocked inverter alike, fins held by the clock pin charge |
+| mux4 | Nt* | every slot's clocked inverter alike, fins set by the merge node's data-dependent jitter by simulation |
 | mux4 | output taper | the same alpha, nearest odd count so that y stays true, into the measured 68 fF pin |
 | driver_slice | legs | R_on per fin at the leg's drain voltage / (share x R_leg), MSB rounded up to even so the LSB leg is exactly half |
 | driver_slice | predrivers | leg gate fins / (2 x fan-out) |

@@ -21,8 +21,8 @@ The I converter sits on the far ends of the I+ and I- lines (inp on I+), and the
 | c2c polarity | outp high when inp is above inn, rail to rail |
 | c2c static supply current | 0.25 mA (resistor tail, 640 ohm) |
 | clock_chain polarity | non-inverting, two stages, out follows in |
-| clock_chain load | ck pins of four mux4 blocks (4.5 fF per phase, see below) plus a 2-fin inverter (logic clock buffer or its dummy) |
-| clock_chain edge at the mux pins, 10-90 % | 14.5 ps at tt |
+| clock_chain load | ck pins of four mux4 blocks (7.0 fF per phase averaged over the data, see the design notes) plus a 2-fin inverter (logic clock buffer or its dummy) |
+| clock_chain edge at the mux pins, 10-90 % | 16.6 ps at tt |
 | cml_clock_buffer load and tail | 30 ohm, about 12 mA at tt, from a resistor-referenced mirror |
 | far-end common mode of the line | 0.52 V at tt |
 | kit cells used | none |
@@ -47,13 +47,13 @@ Every phase must see the same load. The testbench puts a 2-fin inverter on each 
 | c2c | output inverters | 4 N, 4 P | drive the chain input |
 | c2c | keepers | 4 N, 4 P | equal to the output inverters so outp and outn cross together |
 | clock_chain | stage 1 | 4 N, 4 P | C_in = 0.5 fF |
-| clock_chain | stage 2 | 13 N, 13 P | gamma = 3.52 (tt, from FO1 and FO4 delays with junction areas, `benches/blocks/tx_clock_gamma.sp`) gives alpha = 5.3 from alpha (ln alpha - 1) = gamma. With C_load = 5.2 fF (mux pins, logic buffer and wire), n = ln(5.2 / 0.5) / ln 5.3 = 1.4, and the fewest even count is 2, so the stage ratio is sqrt(10.4) = 3.2 |
+| clock_chain | stage 2 | 16 N, 16 P | gamma = 3.52 (tt, from FO1 and FO4 delays with junction areas, `benches/blocks/tx_clock_gamma.sp`) gives alpha = 5.3 from alpha (ln alpha - 1) = gamma. With C_load = 7.5 fF (mux pins, logic buffer and wire), n = ln(7.5 / 0.5) / ln 5.3 = 1.6, and the fewest even count is 2, so the stage ratio is sqrt(15.0) = 3.9 |
 
 Gamma measured the same way is 4.12 at ss_cold, 3.84 at ss_hot and 3.11 at ff_cold.
 
 ## Clock testbench
 
-`benches/clock.sh` is a command bench. It needs `clock_jitter_sum`, `clock_quadrature`, `clock_alternation` and `clock_rx_phase` built into `$BUILD/bin` (make builds them), and the sign-off netlist must hold these cells: cml_clock_buffer, clock_line, c2c, c2c_tap_load, clock_chain, mux4, driver_slice, driver_trim, pad and termination, and for the receive sweep clock_receiver, rccr_quadrature, rx_phase_interpolator, slicer_clock_buffer and slicer_clock_tap_load. The bench stops when mux4, driver_slice or driver_trim is missing. It runs these decks one after another in `$SIGNOFF_DIR`:
+`benches/clock.sh` is a command bench. It needs `clock_jitter_sum`, `clock_quadrature`, `clock_alternation`, `clock_launch` and `clock_rx_phase` built into `$BUILD/bin` (make builds them), and the sign-off netlist must hold these cells: cml_clock_buffer, clock_line, c2c, c2c_tap_load, clock_chain, mux4, driver_slice, driver_trim, pad and termination, and for the receive sweep clock_receiver, rccr_quadrature, rx_phase_interpolator, slicer_clock_buffer and slicer_clock_tap_load. The bench stops when mux4, driver_slice or driver_trim is missing. It runs these decks one after another in `$SIGNOFF_DIR`:
 
 1. `path_nominal`, `path_low` and `path_high` are the whole path from the bench sources to the clock pins of four mux4 blocks (`benches/clock/path_body.sp` with `path_control.sp` and `mux_loads_mux4.sp`) at vdd and at vdd minus and plus 10 mV. The bench sources swing 0.35 V to 0.55 V on each side through 50 ohm with linear 31.25 ps ramps (25 ps from 10 % to 90 %), and Q lags I by 125 ps. Edges are taken after 1 ns, by which time every node has settled.
 2. `pin` measures the charge that the ck0 pins of the four mux4 blocks draw on a rise.
@@ -81,7 +81,7 @@ Note that the keepers make the converter's symmetric bias point a metastable one
 | clock_supply_power_mw | power from the clock supply of the whole testbench: both CML buffers, 30 tap loads, the lane's converters, chains and mux4 blocks |
 | replica_spacing_0_180_ps, replica_spacing_90_270_ps | worst spacing of the ck0 to ck180 rises and the ck90 to ck270 falls at the replica mux pins, less 250 ps |
 | mux_alternation_ps | half the largest change between consecutive periods of the MSB replica mux output, either edge |
-| replica_launch_rise_ps, replica_launch_fall_ps | mid-swing crossing of the forwarded clock pin less that of the data pin, rising and falling edges, averaged over the paired edges. Each pin's mid-swing is halfway between its own highest and lowest value after 2.5 ns. No sign-off row |
+| replica_launch_rise_ps, replica_launch_fall_ps | mid-swing crossing of the forwarded clock pin less that of the data pin, rising and falling edges, averaged over the pairs of edges less than 125 ps apart (at least 3 pairs). Each pin's mid-swing is halfway between its own highest and lowest value after 2.5 ns. No sign-off row |
 | replica_mux_high_ps, data_mux_high_ps | mean high time at vdd/2 of the MSB replica mux output and of the MSB data mux output. No sign-off row |
 | rx_delay_min_ps, rx_delay_max_ps, rx_delay_range_ps, rx_delay_step_max_ps, rx_delay_reversals, rx_clk_duty_error_ps | from `rx_delay.sp`, whose owner's notes define them |
 
