@@ -38,31 +38,31 @@ make test      # build everything, then the unit tests and the netlist checks
 
 ## Results
 
-Every transistor figure below comes from a simulation of the schematic (transistors with junction areas and estimated wire loads, no layout), and every model figure from the C++ model on tables that block runs made at the same corner. The run is the whole of `.ci/run` on a clean clone of revision 1af38bc (`signoff run signoff/gorva.toml`, 8 cores), which ended in SIGNOFF OPEN, except where the row names another. Rows not met are listed in `signoff/pending` with their reasons.
+Every transistor figure below comes from a simulation of the schematic (transistors with junction areas and estimated wire loads, no layout), and every model figure from the C++ model on tables that block runs made at the same corner. The run is the whole of `.ci/run` on a clean clone of revision dede4db (`signoff run signoff/gorva.toml`, 8 cores), which ended in SIGNOFF OPEN, except where the row names another. Rows not met are listed in `signoff/pending` with their reasons.
 
 | Figure | Limit | Corners | Value | Source |
 |---|---|---|---|---|
-| Symbol errors, trained lane, PAM4 PRBS7 through pads and channel | 0 | tt, ss_hot, ss_cold, ff_cold | 0, 3 (not met), 0, 0 | schematic |
+| Symbol errors, trained lane, PAM4 PRBS7 through pads and channel | 0 | tt, ss_hot, ss_cold, ff_cold | 0, 1 (not met), 0, 0 | schematic |
 | Symbols compared | at least 254 | every corner | 264 to 265 | schematic |
-| Smallest eye height at the slicer input | at least 25 mV | ss_hot, ss_cold | 29.39, 40.29 mV | schematic |
-| Smallest eye width at the slicer input | at least 0.3 UI | ss_hot, ss_cold | 0.424, 0.544 UI | schematic |
-| Lane with doubled wires: symbol errors, eye height, eye width | 0, at least 25 mV, at least 0.3 UI | ss_hot; ss_cold | comparison not aligned (not met); 5 (not met), 30.92 mV, 0.456 UI | schematic |
-| Energy | at most 1.3 pJ/bit | tt | 0.403 pJ/bit | schematic |
-| Model eye against the transistor eye | at most 20 % | tt, ss_hot, ss_cold, ff_cold | 16.0, 79.4, 39.0, 7.6 % (not met at ss) | model and schematic |
-| Slicer clock alternation (project row) | at most 2 ps | tt, ss_hot, ss_cold, ff_cold | 2.20, 3.19 (both not met), 1.97, 1.44 ps | schematic |
+| Smallest eye height at the slicer input | at least 25 mV | ss_hot, ss_cold | 37.54, 45.05 mV | schematic |
+| Smallest eye width at the slicer input | at least 0.3 UI | ss_hot, ss_cold | 0.520, 0.584 UI | schematic |
+| Lane with doubled wires: symbol errors, eye height, eye width | 0, at least 25 mV, at least 0.3 UI | ss_hot; ss_cold | 39 (not met), 33.49 mV, 0.496 UI; 2 (not met), 43.00 mV, 0.592 UI | schematic |
+| Energy | at most 1.3 pJ/bit | tt | 0.406 pJ/bit | schematic |
+| Model eye against the transistor eye | at most 20 % | tt, ss_hot, ss_cold, ff_cold | 9.8, 40.4, 24.4, 5.2 % (not met at ss) | model and schematic |
+| Slicer clock alternation (project row) | at most 2 ps | tt, ss_hot, ss_cold, ff_cold | 2.37, 3.35 (both not met), 1.48, 1.23 ps | schematic |
 | Level mismatch ratio after trim, code from the logic's loop on the model | at least 0.95 | tt, ss_hot, ss_cold, ff_cold; ss with doubled wires | 0.9953, 0.9777, 0.9951, 0.9991; 0.9809, 0.9778 | schematic |
 | De-emphasis, post tap off | at most 0.1 dB | every corner | -0.058 to -0.038 dB | schematic |
 | Largest de-emphasis / largest step / reversals | at least 4.0 dB / at most 0.6 dB / 0 | every corner | 4.570 to 4.615 dB / 0.520 to 0.524 dB / 0 | schematic |
 | Unit-equivalent driver segments | 48 | every corner | 48 | schematic |
 | DAC largest step / smallest step / span | at most 1.5 mV / at least 0.5 mV / at least 400 mV | every corner | 0.95 to 1.17 / 0.86 to 1.05 / 485.4 to 536.6 mV | schematic |
-| Random jitter at the mux clock pins | at most 0.35 ps | tt, ss_hot, ff_cold; ss_hot doubled wires | 0.176, 0.243, 0.154; 0.253 ps | schematic |
-| Quadrature error, no mismatch | (4 ps over 24 seeds, not built) | tt, ss_hot, ff_cold | 0.82, 0.95, 0.66 ps | schematic |
-| Replica spacing ck0 to ck180, ck90 to ck270 (project rows) | within ±1 ps | tt, ss_hot, ff_cold | 0.001 ps or less, no mismatch | schematic |
+| Random jitter at the mux clock pins | at most 0.35 ps | tt, ss_hot, ff_cold; ss_hot doubled wires | 0.177, 0.244, 0.156; 0.253 ps | schematic |
+| Quadrature error, no mismatch | (4 ps over 24 seeds, not built) | tt, ss_hot, ff_cold | 0.39, 0.47, 0.39 ps | schematic |
+| Replica spacing ck0 to ck180, ck90 to ck270 (project rows) | within ±1 ps | tt, ss_hot, ff_cold | 0.002 ps or less, no mismatch | schematic |
 | Mux output alternation | (none) | tt, ss_hot, ff_cold | 0.000 to 0.001 ps | schematic |
 | Receive phase span / largest step / spine edge (project rows) | 246 to 254 ps / at most 4 ps / at most 40 ps | tt, ss_hot, ff_cold | 248.9, 251.6, 248.2 ps / 4.89, 6.07, 5.31 ps (not met) / 23.7, 36.2, 16.9 ps | schematic |
 | Trained lanes / symbol errors / symbols a lane | 16 / 0 / at least 1,000,000 | every corner | 16 / 0 / 1,000,256 | model |
 | Horizontal margin at 1e-12 (stretch, estimate) | at least 0.2 UI | every corner | 0.584 to 0.624 UI, with an assumed 0.5 ps rms random and 2 ps deterministic jitter | model |
-| Model speed | (none) | every corner | 1.9 to 2.2 million symbols a second on one core | model |
+| Model speed | (none) | every corner | 1.6 to 2.0 million symbols a second on one core, with every core busy | model |
 | Logic bench failures / reset unknowns | 0 / 0 | (no corner) | 0 of 139 checks / 0 of 1,593 output bits | Verilated logic and model; Icarus on the Yosys netlist |
 
 The trained lane now carries PRBS7 with no symbol error at tt, ss_cold and ff_cold. At ss_hot three symbols err on the top threshold, which training on the model places about 10 mV above the transistor eye centre, because the model's eye at ss_hot is wider than the transistors' (52.7 mV against 29.4 mV). With doubled wires the slicer clock reaches its final phase only at about 7.6 ns at ss_hot, after the 5 ns from which the lane compares, so that comparison does not align, and ss_cold makes 5 errors. The design notes (Whole lane, attempts on the trained lane) give each attempt with its figures.
@@ -75,7 +75,7 @@ The eye plot is from a tt lane run of an earlier revision, drawn by `tools/lane/
 
 ### CI time
 
-`.ci/run` prints the time of each stage and the total CPU time of its children. The clean-clone run of revision 1af38bc on 8 cores took 3,308 s (55 minutes) and 328.4 CPU-minutes: install 15 s, build 42 s, kit tables 38 s, `make test` 26 s, and the sign-off 3,187 s. Each lane corner took 1,700 to 2,753 CPU seconds of ngspice (44 to 71 CPU seconds a simulated nanosecond with every core busy) plus about 3.5 CPU-minutes of block runs and training. This is over the 200 CPU-minutes aimed for, so a 2-core machine would not finish within CI's 120 minutes.
+`.ci/run` prints the time of each stage and the total CPU time of its children. The clean-clone run of revision dede4db on 8 cores took 3,311 s (55 minutes) and 335.6 CPU-minutes: install 14 s, build 38 s, kit tables 30 s, `make test` 27 s, and the sign-off 3,202 s. Each lane corner took 1,775 to 2,601 CPU seconds of ngspice (46 to 67 CPU seconds a simulated nanosecond with every core busy) plus about 3.5 CPU-minutes of block runs and training. This is over the 200 CPU-minutes aimed for, so a 2-core machine would not finish within CI's 120 minutes.
 
 ## Repository
 

@@ -89,18 +89,18 @@ The codes are those of the CI run below, which prints them in each corner's `com
 
 ## Runs
 
-The sign-off runs are the whole of `.ci/run` on a clean clone of revision 1af38bc. Every figure is from the schematic.
+The sign-off runs are the whole of `.ci/run` on a clean clone of revision dede4db. Every figure is from the schematic.
 
 | Corner | Symbol errors | Symbols | Eye height, width | Alternation | Model error | ngspice CPU seconds |
 |---|---|---|---|---|---|---|
-| tt | 0 | 265 | 49.94 mV, 0.624 UI | 2.203 ps | 15.96 % | 1,979 |
-| ss_hot | 3 | 264 | 29.39 mV, 0.424 UI | 3.186 ps | 79.38 % | 1,700 |
-| ss_cold | 0 | 264 | 40.29 mV, 0.544 UI | 1.966 ps | 39.04 % | 2,050 |
-| ff_cold | 0 | 265 | 55.33 mV, 0.656 UI | 1.437 ps | 7.55 % | 2,753 |
-| ss_cold, doubled wires | 5 | 264 | 30.92 mV, 0.456 UI | 3.985 ps | 74.42 % | 2,080 |
-| ss_hot, doubled wires | the comparison did not align | | 3.65 mV, 0.112 UI | 4.721 ps | 1348 % | 1,865 |
+| tt | 0 | 265 | 52.73 mV, 0.656 UI | 2.367 ps | 9.82 % | 2,175 |
+| ss_hot | 1 | 264 | 37.54 mV, 0.520 UI | 3.350 ps | 40.44 % | 1,871 |
+| ss_cold | 0 | 264 | 45.05 mV, 0.584 UI | 1.482 ps | 24.35 % | 2,134 |
+| ff_cold | 0 | 265 | 56.55 mV, 0.680 UI | 1.225 ps | 5.23 % | 2,601 |
+| ss_cold, doubled wires | 2 | 264 | 43.00 mV, 0.592 UI | 3.796 ps | 25.42 % | 2,006 |
+| ss_hot, doubled wires | 39 | 264 | 33.49 mV, 0.496 UI | 4.309 ps | 57.84 % | 1,775 |
 
-Energy was 0.403 pJ/bit at tt. At ss_hot the errors are on the top threshold, which training on the model placed about 10 mV above the transistor eye centre. With doubled wires at ss_hot the slicer clock reaches its final phase only at about 7.6 ns, so the figures from 5 ns include its start-up. The design notes (Whole lane, attempts on the trained lane) give the earlier runs.
+Energy was 0.406 pJ/bit at tt. Every comparison started between 5.01 and 5.15 ns, and no irregular retimer clock period was dropped. At ss_hot the smallest margins at the slicer clock's crossings are level 3 symbols above the top threshold, which training on the model placed about 8 mV above the transistor eye centre, and the odd slicers sample 12 ps before the eye centre. With doubled wires at ss_hot the receive clock stalls from 2.6 to 4.9 ns and its phase is still settling until about 7 ns, while the comparison starts at 5.15 ns. The design notes (Whole lane, attempts on the trained lane) give the earlier runs.
 
 ## Facts for other blocks
 

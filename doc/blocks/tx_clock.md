@@ -124,16 +124,18 @@ The replica deck was run alone at tt and ss_hot (wire scale 1), on revision 24e1
 | replica_spacing_90_270_ps | 0.000 | 0.000 | 0.000 | 0.000 |
 | mux_alternation_ps | 0.000 | 0.000 | 0.0015 | 0.0005 |
 
-These runs used the mux4 with equal output inverters. With the skewed output taper of mux4 that followed, the clock bench in the clean-clone CI run of revision 1af38bc gave these figures (schematic).
+These runs used the mux4 with equal output inverters and 2-fin slot stacks. With the skewed output taper, 6-fin slot stacks and 16-fin chains, the clock bench in the clean-clone CI run of revision dede4db gave these figures (schematic).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ss_hot, wires 2x | ss_cold, wires 2x |
 |---|---|---|---|---|---|---|
-| replica_launch_rise_ps | -0.449 | -0.502 | -0.495 | -0.387 | -0.506 | -0.520 |
-| replica_launch_fall_ps | -0.484 | -0.538 | -0.478 | -0.462 | -0.563 | -0.502 |
-| replica_mux_high_ps | 119.64 | 123.49 | 123.87 | 118.95 | 126.78 | 126.82 |
-| data_mux_high_ps | 119.76 | 123.62 | 124.01 | 119.08 | 126.92 | 126.97 |
+| replica_launch_rise_ps | -0.451 | -0.512 | -0.497 | -0.388 | -0.530 | -0.532 |
+| replica_launch_fall_ps | -0.485 | -0.531 | -0.477 | -0.456 | -0.549 | -0.497 |
+| replica_mux_high_ps | 119.31 | 118.95 | 120.77 | 120.09 | 118.54 | 120.38 |
+| data_mux_high_ps | 119.43 | 119.05 | 120.89 | 120.22 | 118.62 | 120.50 |
+| quadrature_nominal_ps | 0.394 | 0.467 | 0.467 | 0.388 | 0.700 | 0.528 |
+| pin_edge_ps | 16.60 | 22.65 | 19.17 | 13.64 | 23.11 | 19.54 |
 
-Every period of the replica mux output was within 0.004 ps of 250 ps. With a mux on each plane the forwarded clock crosses mid-swing about 0.5 ps ahead of the data, and the replica mux's high time matches the data mux's within 0.07 ps. The rest of the high time above 125 ps belongs to mux4 itself.
+With a mux on each plane the forwarded clock crosses mid-swing about 0.5 ps ahead of the data, and the replica mux's high time matches the data mux's within 0.13 ps, so the difference from 125 ps belongs to mux4 itself.
 
 Note that the data muxes share the replica phases in this deck, so each replica chain carries four mux4 blocks, against two in the lane. One more mux4 on the chains delayed the mux output edges by 1.5 ps at tt and 2.0 ps at ss_hot.
 
