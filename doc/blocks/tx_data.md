@@ -136,10 +136,9 @@ A driver of 48 separate slice instances would hold 1,056 devices. The merged ins
 | select pass gate | 1 | smallest device, about 3 kΩ into 0.6 fF |
 | select tri-state inverter | 3 | stacked pairs hold the post path within 3 ps of the pass-gate path (simulated) |
 | mux latches | 1 | smallest device, one slot of slack |
-| mux slot NAND3 | 3 (N), 2 (P) | three NMOS in series, opening edge near 10 ps |
-| mux merge NAND4 | 4 (N), 2 (P) | four NMOS in series, pull-down near one 1-fin inverter |
-| mux output taper | 3, 10, 32 | fan-out about 3.2 per stage into about 30 fF |
-| mux clock balance | 6 (N and P) on ck90 and ck270 | gate charge of ten latch pass-gate pairs, set by simulation |
+| mux slot clocked inverter | 6 (N and P), 3-high stacks | the merge node settles faster with PRBS data, 7.3 ps rms of data-dependent jitter at ss_hot against 10.5 ps with 2 fins |
+| mux output taper | 2 and 6, 8 and 12, 36 and 28 (P and N) | skewed toward the rise of the output, high time with 1010 from 118.5 to 120.9 ps over the corners in CI |
+| mux clock balance | 8 (N and P) on ck90 and ck270 | gate charge of the twelve latches' pass gates on ck0 and ck180, set by simulation |
 
 ## Design failures
 
