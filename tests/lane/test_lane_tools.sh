@@ -133,12 +133,12 @@ expect_fail "compare fails on an early skip without --start-regular" \
 grep -q "250.000000 ps apart near 2.425000 ns" "$scratch/err"
 report "compare: the early skip is reported as a 250 ps gap at 2.425 ns" $?
 
-# only the 8 decisions from 14.425 ns on follow the late gap, fewer than any window
-late_message="only 8 symbols were retimed after the last irregular gap near 14.425000 ns"
+# a skip after a whole window of regular periods is a fault, not start-up, and fails as without the option
+late_message="ps apart near 14.425000 ns"
 expect_fail "compare fails on a late skip with --start-regular" \
   $bin/lane_compare --table $cases/lane_compare_skip_late.txt $compare_args --start-regular
 grep -q "$late_message" "$scratch/err"
-report "compare: the late skip leaves 8 symbols after 14.425 ns" $?
+report "compare: the late skip is reported as a gap at 14.425 ns" $?
 expect_fail "compare fails on an early and a late skip with --start-regular" \
   $bin/lane_compare --table $cases/lane_compare_skip_both.txt $compare_args --start-regular
 grep -q "$late_message" "$scratch/err"

@@ -75,15 +75,21 @@ int main(int argc, char** argv) {
         if (received.size() < window)
             throw lane::InputError("only " + std::to_string(received.size()) +
                                    " symbols were retimed after --from");
-        std::size_t dropped = 0;
+        // Drop start-up gaps only. Once the clock has run a whole window regularly, a skipped or
+        // extra period is a fault and fails as without --start-regular.
+        std::size_t dropped = 0, regular = 0;
         for (std::size_t i = 1; i < received.size(); ++i) {
             double gap = received[i].time - received[i - 1].time;
-            if (gap >= 0.5 * sent.ui && gap <= 1.5 * sent.ui) continue;
-            if (!start_regular)
+            if (gap >= 0.5 * sent.ui && gap <= 1.5 * sent.ui) {
+                ++regular;
+                continue;
+            }
+            if (!start_regular || regular >= window)
                 throw lane::InputError("retimed symbols are " + std::to_string(gap * 1e12) +
                                        " ps apart near " +
                                        std::to_string(received[i].time * 1e9) + " ns");
             dropped = i;
+            regular = 0;
         }
 
         // compare from the first decision after the last irregular gap

@@ -109,7 +109,7 @@ The whole lane deck from the committed netlists of that time (before the new mux
 
 The slot stacks are 6 fins now. Stronger PMOS stacks make b rise faster than it falls, which the skewed taper then doubles, and a balanced first inverter lets the slow rise through, so neither was adopted. 8-fin stacks gained only 0.6 mV for a third more clock load. With 6 fins about 7 ps rms remains at ss_hot, because the inner nodes still share charge with b. A merge that puts the data device and one select device in each slot, driven by locally decoded slot pulses, would remove the 3-high stack and is the likely next step. These are scratch runs of the schematic in /work/runs, not benches of the project.
 
-**The 6-fin slot stacks load the clock chains more.** A conducting stack draws more gate charge than one whose data device is off, so the pin charge depends on the held data. With 1010 held on all four muxes and bench sources on the pins (tt), ck0 drew 8.1 fF and ck90 5.9 fF, against 4.9 and 4.5 fF with 2-fin stacks in the same deck. The mean over the phases, which random data gives each phase, grew from 4.7 to 7.0 fF. The chains are sized for 7.5 fF now (the mux pins and the logic clock buffer), which makes their second stage 16 fins instead of 13, and the clock bench's mux loads hold 1010 on two muxes and 0101 on the other two, so every phase sees that mean. With the 13-fin chains and all four loads at 1010, the clock bench gave a nominal quadrature error of 1.71 ps at tt and 1.76 ps at ss_hot and a pin edge of 26.3 ps at ss_hot, against 0.94 ps and 20.0 ps with 2-fin stacks. With the 16-fin chains and the balanced loads it gave 0.39 ps at tt and 0.47 ps at ss_hot, a duty error of 0.15 and 0.10 ps, and a pin edge of 16.6 and 22.7 ps (single clock bench runs with `signoff sim`, schematic). The replica mux's high time with 1010 is 119.3 ps at tt and 119.0 ps at ss_hot there.
+**The 6-fin slot stacks load the clock chains more.** A conducting stack draws more gate charge than one whose data device is off, so the pin charge depends on the held data. With 1010 held on all four muxes and bench sources on the pins (tt, a scratch deck, schematic), ck0 drew 8.1 fF and ck90 5.9 fF, against 4.9 and 4.5 fF with 2-fin stacks in the same deck. The mean over the phases, which random data gives each phase, grew from 4.7 to 7.0 fF. The chains are sized for 7.5 fF now (the mux pins and the logic clock buffer), which makes their second stage 16 fins instead of 13, and the clock bench's mux loads hold 1010 on two muxes and 0101 on the other two, so every phase sees that mean. With the 13-fin chains and all four loads at 1010, the clock bench gave a nominal quadrature error of 1.71 ps at tt and 1.76 ps at ss_hot and a pin edge of 26.3 ps at ss_hot, against 0.94 ps and 20.0 ps with 2-fin stacks. With the 16-fin chains and the balanced loads it gave 0.39 ps at tt and 0.47 ps at ss_hot, a duty error of 0.15 and 0.10 ps, and a pin edge of 16.6 and 22.7 ps (single clock bench runs with `signoff sim`, schematic). The replica mux's high time with 1010 is 119.3 ps at tt and 119.0 ps at ss_hot there.
 
 **The pull bank at first counted double.** The first pull bank was sized as 1.5 unit-equivalents of resistors, but each of its legs pulls only one way, so at code 8 half of them conduct at any symbol. The driver held 47.25 effective units while the count read 48, and level 3 fell by about 1 %. The pull step is now defined by the conductance that conducts (step_p = 3*units/32, 1.5 units at code 8), so the resistors halved and the fins doubled.
 
@@ -245,9 +245,9 @@ The slot stacks are 6 fins now. Stronger PMOS stacks make b rise faster than it 
 
 The first attempt moved the trained thresholds to 93, 165 and 239 codes at tt (from 79, 164 and 250), and the slicer clock's rising and falling edges to 11.4 and 6.1 ps after the eye centre. The second moved them to 3.8 and 8.9 ps before it, which matches the 15 to 18 ps that the replica deck gave for the forwarded clock's earlier late launch. The third opened the ss_hot eye from 21.8 to 29.4 mV and its width from 0.344 to 0.424 UI. The ss_hot errors that remain are on the top threshold: read at the slicer clock's edges, the one symbol on the wrong side of a threshold is a level 3 at 222.6 mV against a top threshold of 224.5 mV. The model trained that threshold to code 237 (225 mV), while the transistor top eye is centred at 215 mV with a height of 29.6 mV, because the model's eye at ss_hot is 52.7 mV against the transistors' 29.4 mV. The model builds each symbol from the MSB and LSB pulses scaled to the static levels, and at ss_hot the joint pulse misses their sum by up to 4.1 % of its peak, so a joint pulse in the model's tables is the next step. With doubled wires at ss_hot the slicer clock toggled every period only from 5.6 ns and reached its final phase at about 7.6 ns, so the symbols from 5 ns could not be aligned. The runs of attempt 3 at tt, ss_hot, ff_cold and ss_hot with doubled wires used the trapezoidal level table, and a table made with Gear integration (see the entry on the level windows) gave the same trained codes there. At ss_cold the Gear table changed the trained level trim from 0xa7 to 0xc7, and both ss_cold runs above used it. Every run was made with `signoff sim` on the working tree of its attempt, on the schematic. The two runs of attempt 4 with doubled wires already started the comparison and the alternation after the last irregular retimer clock period, the others from 5 ns. The fourth opened the ss_hot eye from 29.4 to 37.5 mV and its width from 0.424 to 0.520 UI, and brought the model's error there from 79 % to 40 % (24 % at ss_cold, 9.8 % at tt, 5.2 % at ff_cold). Its one error at ss_hot is not traced to a symbol. Read at the slicer clock's mid-swing crossings, every symbol is on its right side, the closest a level 3 sampled by an odd slicer 1.7 mV above the top threshold. The odd slicers sample on the complement clock, and the slicer clock's high time there is 116.5 ps against 123.0 ps on the spine, so they sample 12.2 ps before the eye centre while the even slicers sample 4.5 ps before it. The slicer clock buffer's block testbench (`benches/blocks/rx_clock_slicer_clock_buffer.sp`, a 40 ps spine edge through 100 ohm) gives a clk duty error of -7.2 ps at tt, -13.5 ps at ss_hot, -9.9 ps at ss_cold and -4.4 ps at ff_cold, and clkb rises 5.6 to 11.1 ps early. Its input stage and drivers have equal PMOS and NMOS fins, so every rise is slower than its fall. With 5 PMOS fins in the input stage and 20 in the clk and clkb drivers the same testbench gave duty errors of 0.9, -1.5, 0.4 and 1.8 ps and clkb offsets of 0.7, -2.0, 0.2 and 1.5 ps at tt, ss_hot, ss_cold and ff_cold, so this is the next change to the block (scratch runs of the testbench with edited copies of the cell). A scratch lane run at ss_hot with that cell (and the same size in the tap loads) trained phase 59 and thresholds 89, 162 and 236, and its slicer clock's rising and falling edges sat 6.2 and 2.6 ps before the eye centre. Its eye was 38.5 mV and 0.528 UI and its alternation figure 2.51 ps, and it still made 1 error in 264. The error was not traced to a symbol. Every symbol then lies at least 7.0 mV from its thresholds at the slicer clock's crossings, and the six closest are all level 3 above the top threshold, which the model trained to 224 mV against a transistor eye centre of 217 mV, so a top threshold nearer the centre would widen the smallest margin. The cell change was not taken into this revision.
 
-**The slicer clock's period changes follow the clock lane's neighbours.** The lane bench's alternation figure is half the largest change between consecutive periods of the slicer clock. In the CI runs of revision 1af38bc the mean difference between even and odd periods was only 0.07 to 0.31 ps at tt and ss_hot, while the periods themselves varied by 0.72 to 0.83 ps rms at tt and 1.30 to 1.37 ps at ss_hot, so the figure measures period jitter rather than alternation. A 12 ns scratch copy of the tt lane deck with the forwarded clock channel's two neighbours held at 0 V gave 0.23 to 0.24 ps rms at the slicer clock and a figure of 0.44 ps over 5 to 12 ns, against 0.85 to 0.93 ps rms and 1.80 ps over the same window of the CI run. The neighbours' far-end crosstalk moves the forwarded clock's crossings at the far pad by 0.29 ps rms, and the receive clock path triples it (0.88 to 0.94 ps rms at the spine). The jitter does not follow the lane's own data: regressing the slicer clock's edge times on the sampled levels left their spread unchanged.
+**The slicer clock's period changes follow the clock lane's neighbours.** The lane bench's alternation figure is half the largest change between consecutive periods of the slicer clock. In the CI runs of revision 1af38bc the mean difference between even and odd periods was only 0.07 to 0.31 ps at tt and ss_hot, while the periods themselves varied by 0.72 to 0.83 ps rms at tt and 1.30 to 1.37 ps at ss_hot, so the figure measures period jitter rather than alternation. A 12 ns scratch copy of the tt lane deck (schematic) with the forwarded clock channel's two neighbours held at 0 V gave 0.23 to 0.24 ps rms at the slicer clock and a figure of 0.44 ps over 5 to 12 ns, against 0.85 to 0.93 ps rms and 1.80 ps over the same window of the CI run. The neighbours' far-end crosstalk moves the forwarded clock's crossings at the far pad by 0.29 ps rms, and the receive clock path triples it (0.88 to 0.94 ps rms at the spine). The jitter does not follow the lane's own data: regressing the slicer clock's edge times on the sampled levels left their spread unchanged.
 
-**The receive clock stalls during start-up at ss_hot with doubled wires.** In the CI run of revision 1af38bc the spine clock toggled at 1.0 and 2.6 ns and then not again until 5.1 ns, and reached its final phase at about 7 ns. An 8 ns scratch copy of that deck, with the data lanes removed and a tap load in place of the receive lane, shows the cause. The RC-CR's q output stayed high from 1.25 to 1.75 ns, so the mixing nodes' mean moved from 0.33 V to 0.50 V and back to 0.35 V only by 4.5 ns. The AC-coupled comparator inputs followed it, and from 2.75 to 4.5 ns gn sat about 50 mV above gp, so the comparator's output stayed low. The bias of the RC-CR limiters and of the receive amplifier settles within about 2.75 ns, and the mixing nodes' mean follows the limiters' duty. Starting these nodes at their running levels, or a faster bias for the comparator inputs, would shorten the start-up. The lane bench now starts its comparison after the last irregular period of the retimer clocks and prints the start as compare_from_ns. With the 6-fin mux stacks the same corner stalled from 2.6 to 4.9 ns, no period after 5 ns was irregular, and the comparison from 5.15 ns found 39 errors in 264 while the slicer clock's phase came in from 23 ps off at 5.1 ns to within 3 ps at about 7 ns.
+**The receive clock stalls during start-up at ss_hot with doubled wires.** In the CI run of revision 1af38bc the spine clock toggled at 1.0 and 2.6 ns and then not again until 5.1 ns, and reached its final phase at about 7 ns. An 8 ns scratch copy of that deck (schematic), with the data lanes removed and a tap load in place of the receive lane, shows the cause. The RC-CR's q output stayed high from 1.25 to 1.75 ns, so the mixing nodes' mean moved from 0.33 V to 0.50 V and back to 0.35 V only by 4.5 ns. The AC-coupled comparator inputs followed it, and from 2.75 to 4.5 ns gn sat about 50 mV above gp, so the comparator's output stayed low. The bias of the RC-CR limiters and of the receive amplifier settles within about 2.75 ns, and the mixing nodes' mean follows the limiters' duty. Starting these nodes at their running levels, or a faster bias for the comparator inputs, would shorten the start-up. The lane bench now starts its comparison after the last irregular period of the retimer clocks and prints the start as compare_from_ns. With the 6-fin mux stacks the same corner stalled from 2.6 to 4.9 ns, no period after 5 ns was irregular, and the comparison from 5.15 ns found 39 errors in 264 while the slicer clock's phase came in from 23 ps off at 5.1 ns to within 3 ps at about 7 ns.
 
 ## Training logic
 

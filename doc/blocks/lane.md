@@ -69,7 +69,7 @@ The sign-off run is 77 words (38.6 ns), which compares at least 254 symbols. The
 | sampling_clock_alternation_ps | half the largest difference between consecutive periods of the even slicer clock, either edge |
 | model_error_pct | the model's smallest eye over the same symbols against the transistors', in percent of the transistor eye |
 
-`lane_compare` samples each stream in the middle of its own hold window (halfway between two rises of its retimer clock), decodes the three thresholds into a level, orders the samples by their retimer edges and checks that they come one UI apart. The bench runs it with `--start-regular`, so a gap of more than 1.5 UI or less than 0.5 UI (a slicer clock that is not yet running every period) drops every decision up to that gap, and the comparison starts after the last such gap. It prints where it started (`compare_from_ns`) and how many decisions it dropped (`dropped_irregular`), and it fails when fewer than the window remain. It finds the alignment once, on the first 32 symbols, and then counts every symbol. The alternation is measured from the same start. It fails when no alignment has fewer than a quarter of the window wrong. `lane_eye` samples the slicer input a delay after each symbol's nibble change and sweeps that delay in 1 ps steps over 0 to 3 ns. Eye k at one delay is the lowest sample of the symbols above it less the highest sample of the symbols at or below it. The lane's centre is the middle of the open span around the delay with the largest smallest eye. Each eye's height is its best value within half a UI of that centre, and its width is its open span around that best delay. `lane_energy` averages each group's supply current by the trapezoid rule over the same window.
+`lane_compare` samples each stream in the middle of its own hold window (halfway between two rises of its retimer clock), decodes the three thresholds into a level, orders the samples by their retimer edges and checks that they come one UI apart. The bench runs it with `--start-regular`, so a gap of more than 1.5 UI or less than 0.5 UI (a slicer clock that is not yet running every period) drops every decision up to that gap, and the comparison starts after the last such gap. This holds only during start-up: a gap after a whole window of regular periods fails as it does without the option. It prints where it started (`compare_from_ns`) and how many decisions it dropped (`dropped_irregular`), and it fails when fewer than the window remain. It finds the alignment once, on the first 32 symbols, and then counts every symbol. The alternation is measured from the same start. It fails when no alignment has fewer than a quarter of the window wrong. `lane_eye` samples the slicer input a delay after each symbol's nibble change and sweeps that delay in 1 ps steps over 0 to 3 ns. Eye k at one delay is the lowest sample of the symbols above it less the highest sample of the symbols at or below it. The lane's centre is the middle of the open span around the delay with the largest smallest eye. Each eye's height is its best value within half a UI of that centre, and its width is its open span around that best delay. `lane_energy` averages each group's supply current by the trapezoid rule over the same window.
 
 `doc/img/eye_tt.png` is drawn by `tools/lane/plot_eye.sh RUN_DIR doc/img/eye_tt.png` from a lane run folder.
 

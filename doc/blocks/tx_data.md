@@ -4,7 +4,7 @@ The transmit data path serialises the MSB and LSB planes with four quarter-rate 
 
 ## mux4
 
-Each input passes three equal static pass-gate latches. The first two capture it on the rise of ck180, and the third holds it through its slot: it opens with the second for d0 and d1, whose slots follow the capture directly, and while ck0 is high for d2 and d3 (the second capture on the rise of ck0). The latches use ck0 as the complement of ck180, so the block has no local clock inverter. Every latch has a clocked keeper, because dynamic storage loses its level within the 250 ps hold at ss_hot (PMOS leakage is 3.6 nA per fin there). Each slot drives the merge node through its own clocked inverter of 6-fin devices in 3-high stacks, with the opening clock next to the output and the data device at the rail, the same for every slot, and three skewed inverters drive the output (PMOS and NMOS fins 2 and 6, 8 and 12, 36 and 28). The merge node does not quite settle within a slot, so each output edge moves with the data before it. With PRBS data this jitter is 7.3 ps rms at ss_hot and 4.2 ps at tt, against 10.5 and 5.5 ps with the earlier 2-fin stacks (see the design notes). The slot stacks pull the merge node up more slowly than down, by 12 ps at tt and 26 ps at ss_hot, so the first inverter has its trip point well below mid-supply and the later two favour the rise of the output. This holds the output's high time with 1010 on the inputs within 119.2 to 128.0 ps over the four corners and ss_hot with doubled wires, where equal inverters gave 127.6 to 157.0 ps (see the design notes). An earlier merge by a NAND4 stack timed slots 1 and 3 differently from 0 and 2, which made every clock and data edge alternate period by period (see the design notes).
+Each input passes three equal static pass-gate latches. The first two capture it on the rise of ck180, and the third holds it through its slot: it opens with the second for d0 and d1, whose slots follow the capture directly, and while ck0 is high for d2 and d3 (the second capture on the rise of ck0). The latches use ck0 as the complement of ck180, so the block has no local clock inverter. Every latch has a clocked keeper, because dynamic storage loses its level within the 250 ps hold at ss_hot (PMOS leakage is 3.6 nA per fin there). Each slot drives the merge node through its own clocked inverter of 6-fin devices in 3-high stacks, with the opening clock next to the output and the data device at the rail, the same for every slot, and three skewed inverters drive the output (PMOS and NMOS fins 2 and 6, 8 and 12, 36 and 28). The merge node does not quite settle within a slot, so each output edge moves with the data before it. With PRBS data this jitter is 7.3 ps rms at ss_hot and 4.2 ps at tt, against 10.5 and 5.5 ps with the earlier 2-fin stacks (scratch runs of the schematic, see the design notes). The slot stacks pull the merge node up more slowly than down, by 12 ps at tt and 26 ps at ss_hot, so the first inverter has its trip point well below mid-supply and the later two favour the rise of the output. This holds the output's high time with 1010 on the inputs within 119.2 to 128.0 ps over the four corners and ss_hot with doubled wires, where equal inverters gave 127.6 to 157.0 ps (see the design notes). An earlier merge by a NAND4 stack timed slots 1 and 3 differently from 0 and 2, which made every clock and data edge alternate period by period (see the design notes).
 
 | Pin | Load or timing (tt unless stated) |
 |---|---|
@@ -137,7 +137,7 @@ A driver of 48 separate slice instances would hold 1,056 devices. The merged ins
 | select tri-state inverter | 3 | stacked pairs hold the post path within 3 ps of the pass-gate path (simulated) |
 | mux latches | 1 | smallest device, one slot of slack |
 | mux slot clocked inverter | 6 (N and P), 3-high stacks | the merge node settles faster with PRBS data, 7.3 ps rms of data-dependent jitter at ss_hot against 10.5 ps with 2 fins |
-| mux output taper | 2 and 6, 8 and 12, 36 and 28 (P and N) | skewed toward the rise of the output, high time with 1010 from 118.5 to 120.9 ps over the corners in CI |
+| mux output taper | 2 and 6, 8 and 12, 36 and 28 (P and N) | skewed toward the rise of the output, high time with 1010 from 118.5 to 120.9 ps over the corners (clock bench in the CI run of revision dede4db, schematic) |
 | mux clock balance | 8 (N and P) on ck90 and ck270 | gate charge of the twelve latches' pass gates on ck0 and ck180, set by simulation |
 
 ## Design failures
