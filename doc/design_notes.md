@@ -109,7 +109,7 @@ The whole lane deck from the committed netlists of that time (before the new mux
 
 The slot stacks are 6 fins now. Stronger PMOS stacks make b rise faster than it falls, which the skewed taper then doubles, and a balanced first inverter lets the slow rise through, so neither was adopted. 8-fin stacks gained only 0.6 mV for a third more clock load. With 6 fins about 7 ps rms remains at ss_hot, because the inner nodes still share charge with b. A merge that puts the data device and one select device in each slot, driven by locally decoded slot pulses, would remove the 3-high stack and is the likely next step. These are scratch runs of the schematic in /work/runs, not benches of the project.
 
-**The 6-fin slot stacks load the clock chains more.** A conducting stack draws more gate charge than one whose data device is off, so the pin charge depends on the held data. With 1010 held on all four muxes and bench sources on the pins (tt, a scratch deck, schematic), ck0 drew 8.1 fF and ck90 5.9 fF, against 4.9 and 4.5 fF with 2-fin stacks in the same deck. The mean over the phases, which random data gives each phase, grew from 4.7 to 7.0 fF. The chains are sized for 7.5 fF now (the mux pins and the logic clock buffer), which makes their second stage 16 fins instead of 13, and the clock bench's mux loads hold 1010 on two muxes and 0101 on the other two, so every phase sees that mean. With the 13-fin chains and all four loads at 1010, the clock bench gave a nominal quadrature error of 1.71 ps at tt and 1.76 ps at ss_hot and a pin edge of 26.3 ps at ss_hot, against 0.94 ps and 20.0 ps with 2-fin stacks. With the 16-fin chains and the balanced loads it gave 0.39 ps at tt and 0.47 ps at ss_hot, a duty error of 0.15 and 0.10 ps, and a pin edge of 16.6 and 22.7 ps (single clock bench runs with `signoff sim`, schematic). The replica mux's high time with 1010 is 119.3 ps at tt and 119.0 ps at ss_hot there.
+**The 6-fin slot stacks load the clock chains more.** A conducting stack draws more gate charge than one whose data device is off, so the pin charge depends on the held data. With 1010 held on all four muxes and bench sources on the pins (tt, a scratch deck, schematic), ck0 drew 8.1 fF and ck90 5.9 fF, against 4.9 and 4.5 fF with 2-fin stacks in the same deck. The mean over the phases, which random data gives each phase, grew from 4.7 to 7.0 fF. With the balanced loads below, the clock bench's pin deck read 6.83 fF on ck0 at tt (single run with `signoff sim`, schematic). The ck90 and ck270 dummies were not sized again, and only the nominal quadrature error below checks their balance. The chains are sized for 7.5 fF now (the mux pins and the logic clock buffer), which makes their second stage 16 fins instead of 13, and the clock bench's mux loads hold 1010 on two muxes and 0101 on the other two, so every phase sees that mean. With the 13-fin chains and all four loads at 1010, the clock bench gave a nominal quadrature error of 1.71 ps at tt and 1.76 ps at ss_hot and a pin edge of 26.3 ps at ss_hot, against 0.94 ps and 20.0 ps with 2-fin stacks. With the 16-fin chains and the balanced loads it gave 0.39 ps at tt and 0.47 ps at ss_hot, a duty error of 0.15 and 0.10 ps, and a pin edge of 16.6 and 22.7 ps (single clock bench runs with `signoff sim`, schematic). The replica mux's high time with 1010 is 119.3 ps at tt and 119.0 ps at ss_hot there.
 
 **The pull bank at first counted double.** The first pull bank was sized as 1.5 unit-equivalents of resistors, but each of its legs pulls only one way, so at code 8 half of them conduct at any symbol. The driver held 47.25 effective units while the count read 48, and level 3 fell by about 1 %. The pull step is now defined by the conductance that conducts (step_p = 3*units/32, 1.5 units at code 8), so the resistors halved and the fins doubled.
 
