@@ -54,8 +54,8 @@ Xpad core pin vss pad
 .ends tx_driver_merged
 
 * Forwarded clock driver. Both planes carry the clock and the post tap is off, so the 48 slices
-* merge into one instance, and the trim legs at code 8 stand in it as two more units. Each plane
-* has its own input, so that each replica mux carries the load of one data mux.
+* merge into one instance, and the trim legs at code 8 stand in it as two more units. The lane ties
+* msb and lsb to one replica mux of count 2, which sees each plane as a data mux sees its own.
 .subckt tx_clock_driver msb lsb pin vdd vss
 
 Xslices vss msb vss lsb vss core vdd vss driver_slice weight=1 count=48

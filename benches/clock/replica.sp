@@ -1,4 +1,4 @@
-* Replica muxes and a data path on the replica chains, sending 1010
+* Replica mux and a data path on the replica chains, sending 1010
 .include @HEADER@
 .include @NETLIST@
 .include @LEVEL@
@@ -70,12 +70,11 @@ Xchain90 rep_q rck90 vdd vss clock_chain
 Xchain180 rep_ib rck180 vdd vss clock_chain
 Xchain270 rep_qb rck270 vdd vss clock_chain
 
-* replica muxes with 1010 held on their inputs, one for each driver plane
-Xrep_msb vdd vss vdd vss rck0 rck90 rck180 rck270 fwd_msb vdd vss mux4
-Xrep_lsb vdd vss vdd vss rck0 rck90 rck180 rck270 fwd_lsb vdd vss mux4
+* replica mux of count 2 with 1010 held on its inputs, on both driver planes
+Xrep vdd vss vdd vss rck0 rck90 rck180 rck270 fwd vdd vss mux4 count=2
 
 * forwarded-clock driver into its pad and the far end's 50 ohm
-Xfwd_driver fwd_msb fwd_lsb fwd_pin vdd vss tx_clock_driver
+Xfwd_driver fwd fwd fwd_pin vdd vss tx_clock_driver
 Xfwd_term fwd_pin vss termination
 
 * data muxes on the same phases and pattern, one for each plane
@@ -110,16 +109,16 @@ meas tran ck90_fall_3 when v(rck90)=$&half td=2.5n fall=3
 meas tran ck270_fall_3 when v(rck270)=$&half td=2.5n fall=3
 
 * mux output edges, MSB plane of each path
-meas tran mux_rise_1 when v(fwd_msb)=$&half td=2.5n rise=1
-meas tran mux_fall_1 when v(fwd_msb)=$&half td=2.5n fall=1
-meas tran mux_rise_2 when v(fwd_msb)=$&half td=2.5n rise=2
-meas tran mux_fall_2 when v(fwd_msb)=$&half td=2.5n fall=2
-meas tran mux_rise_3 when v(fwd_msb)=$&half td=2.5n rise=3
-meas tran mux_fall_3 when v(fwd_msb)=$&half td=2.5n fall=3
-meas tran mux_rise_4 when v(fwd_msb)=$&half td=2.5n rise=4
-meas tran mux_fall_4 when v(fwd_msb)=$&half td=2.5n fall=4
-meas tran mux_rise_5 when v(fwd_msb)=$&half td=2.5n rise=5
-meas tran mux_fall_5 when v(fwd_msb)=$&half td=2.5n fall=5
+meas tran mux_rise_1 when v(fwd)=$&half td=2.5n rise=1
+meas tran mux_fall_1 when v(fwd)=$&half td=2.5n fall=1
+meas tran mux_rise_2 when v(fwd)=$&half td=2.5n rise=2
+meas tran mux_fall_2 when v(fwd)=$&half td=2.5n fall=2
+meas tran mux_rise_3 when v(fwd)=$&half td=2.5n rise=3
+meas tran mux_fall_3 when v(fwd)=$&half td=2.5n fall=3
+meas tran mux_rise_4 when v(fwd)=$&half td=2.5n rise=4
+meas tran mux_fall_4 when v(fwd)=$&half td=2.5n fall=4
+meas tran mux_rise_5 when v(fwd)=$&half td=2.5n rise=5
+meas tran mux_fall_5 when v(fwd)=$&half td=2.5n fall=5
 meas tran data_mux_rise_1 when v(data_msb)=$&half td=2.5n rise=1
 meas tran data_mux_fall_1 when v(data_msb)=$&half td=2.5n fall=1
 meas tran data_mux_rise_2 when v(data_msb)=$&half td=2.5n rise=2

@@ -4,19 +4,31 @@ The transmit data path serialises the MSB and LSB planes with four quarter-rate 
 
 ## mux4
 
-Each input passes three equal static pass-gate latches. The first two capture it on the rise of ck180, and the third holds it through its slot: it opens with the second for d0 and d1, whose slots follow the capture directly, and while ck0 is high for d2 and d3 (the second capture on the rise of ck0). The latches use ck0 as the complement of ck180, so the block has no local clock inverter. Every latch has a clocked keeper, because dynamic storage loses its level within the 250 ps hold at ss_hot (PMOS leakage is 3.6 nA per fin there). Each slot drives the merge node through its own clocked inverter of 6-fin devices in 3-high stacks, with the opening clock next to the output and the data device at the rail, the same for every slot, and three skewed inverters drive the output (PMOS and NMOS fins 2 and 6, 8 and 12, 36 and 28). The merge node does not quite settle within a slot, so each output edge moves with the data before it. With PRBS data this jitter is 7.3 ps rms at ss_hot and 4.2 ps at tt, against 10.5 and 5.5 ps with the earlier 2-fin stacks (scratch runs of the schematic, see the design notes). The slot stacks pull the merge node up more slowly than down, by 12 ps at tt and 26 ps at ss_hot, so the first inverter has its trip point well below mid-supply and the later two favour the rise of the output. This holds the output's high time with 1010 on the inputs within 119.2 to 128.0 ps over the four corners and ss_hot with doubled wires, where equal inverters gave 127.6 to 157.0 ps (see the design notes). An earlier merge by a NAND4 stack timed slots 1 and 3 differently from 0 and 2, which made every clock and data edge alternate period by period (see the design notes).
+Each slot of mux4 drives the merge node b through a pass gate from a static inverter, and one inverter drives y from b. The pass gate of slot i conducts while phase i and phase i-1 are both high. Its NMOS gate is a 25 % pulse that the block decodes from those two phases with a NAND2 and an inverter, and its PMOS gate is the NAND2 output. Every node between a rail and b is driven at all times, and b sees the same devices in every slot, so an output edge depends only on the two symbols it separates. The block holds 80 transistors.
+
+All four inputs are captured by pass-gate latches that are transparent while ck0 is high, so the capture is on the rise of ck180. A second latch, transparent while ck180 is high, holds each input while ck0 is high. d0 and d1 drive their slot inverters from there. A pass gate that conducts while ck0 is high carries d2 and d3 on to the gates of their slot inverters, where the levels stay until slots 2 and 3 have closed. Every latch is dynamic and holds a level for 250 ps. The latches of d1 and d3 reopen on the edge that closes their slot, and the slot closes about two gate delays later, because its pulse passes a NAND2 and an inverter. Each new level must charge the 48 fins of a slot inverter's gate from a 1-fin device, so it arrives after the slot's pass gate is off. The slot inverters (24 fins) are stronger than their pass gates (14 fins), so the inverter output barely moves when a pass gate opens. Slots whose inverter gate is a stored node then switch like those whose gate is driven, which holds the alternation of the replica's edges down.
+
+Data at the mux pins must be stable from 40 ps before to 10 ps after the rise of ck180. Referred to a rise of ck0, the data may change from 240 ps before it to 210 ps after it, so logic launched on the rise of ck0 has up to 210 ps for its insertion delay and clock-to-output time.
+
+The parameter count scales the fins of every device and every wire load, so that one instance of count 2 is two muxes in parallel. The forwarded clock uses it to drive both planes of tx_clock_driver.
 
 | Pin | Load or timing (tt unless stated) |
 |---|---|
-| ck0, ck90, ck180, ck270 | 1.18 fF per mux on each phase (4.74 fF on ck0 and ck180 and 4.72 fF on ck90 and ck270 for the four muxes, rises at tt). Idle inverters on ck90 and ck270 (8 fins per device) balance the latch load on ck0 and ck180, so the lane needs no dummy for the muxes |
-| d0 to d3 | 0.75 fF while the input latch is open (ck0 high), 0.14 fF while it is shut |
-| y | drives the 48 unit-equivalents of one driver input pin, rail to rail |
+| ck0, ck90, ck180, ck270 | 1.36 fF per mux on each phase (5.41 fF on ck0 and ck180 and 5.51 fF on ck90 and ck270 for the four muxes, rises at tt). Two 8-fin NMOS gates on ck90 and ck270 balance the ten latch pass gates on ck0 and ck180, so the lane needs no dummy for the muxes |
+| d0 to d3 | one 1-fin pass gate into a 1-fin inverter |
+| y | 120 fins (count 1) into one driver input pin of 68 fF, rail to rail |
+| y delay | 42 to 43 ps at tt and 58 ps at ss_hot from the opening phase's rise at the mux pins to the output's mid-swing |
 
-The latch samples between 20 ps and 10 ps before the 50 % point of the ck180 rise at every corner (sweep of the data edge in 5 ps steps, 20 ps data edges, ideal clocks). Data at the mux pins must therefore be stable from 40 ps before to 10 ps after the rise of ck180. Referred to the rise of ck0 at 0 ps, the data may change between 260 ps and 710 ps, which is the same as from 240 ps before to 210 ps after a ck0 rise. Logic launched on the rise of ck0 therefore has up to 210 ps for its insertion delay and clock-to-output time.
+Each output edge must move with the data by at most 2 ps rms, and the high time with 1010 must stay within 122 to 128 ps. The output settles within a slot at every corner, which keeps the edge jitter well below the limit, and equal output devices keep the high time near 125 ps. The clock testbench measures both (figures defined in the transmit clock document), and the table gives its schematic runs.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | ss_hot, wires 2x | ss_cold, wires 2x |
+|---|---|---|---|---|---|---|
+| mux_edge_jitter_ps | 0.110 | 0.316 | 0.087 | 0.039 | 0.538 | 0.244 |
+| mux_high_time_ps | 124.52 | 124.93 | 125.01 | 124.39 | 124.56 | 124.80 |
 
 The post-tap muxes (msbp and lsbp pins of tx_lane) must be fed the nibble one slot later, with the previous word's d3 in slot 0, so that msbp_d0 carries the previous word's msb_d3 and msbp_d1 to msbp_d3 carry msb_d0 to msb_d2. The same holds for the LSB plane.
 
-The forwarded clock's replica muxes are not instantiated in tx_lane. The lane level places two of them, one on each plane of tx_clock_driver, so that each carries the load of one driver input pin and its edges match the data edges.
+The forwarded clock's replica mux is not instantiated in tx_lane. The lane level places one instance of count 2 on both planes of tx_clock_driver, on 1010 and the replica phases.
 
 ## driver_slice
 
@@ -63,7 +75,7 @@ The pull field has two codes left above the ss_hot optimum and eight below it. T
 
 tx_driver_merged has the ports of tx_driver and a parameter post, which must equal the code on the post pins. Its main slices are one driver_slice instance and its post slices another. Each instance keeps the slice count of the slices it stands for, so the select stages, wire loads and data-pin load are those of tx_driver, and its weight is the units divided by the slices (for example 9 units over 10 slices at post code 10). Below code 1 the post instance holds post01 alone, which then acts as a main slice. The trim legs are the same instance as in tx_driver.
 
-tx_clock_driver (ports msb, lsb, pin, vdd, vss) drives the forwarded clock with the post tap off. The slices' MSB legs hang on msb and their LSB legs on lsb, as in tx_driver_merged, and the post inputs are tied to vss. You must drive each plane from a mux4 of its own, because a single mux on both planes carries twice a data mux's load and launches the clock late. All 48 slices are one instance of count 48, which stands in for the trim legs at code 8 as two more units.
+tx_clock_driver (ports msb, lsb, pin, vdd, vss) drives the forwarded clock with the post tap off. The slices' MSB legs hang on msb and their LSB legs on lsb, as in tx_driver_merged, and the post inputs are tied to vss. The lane ties msb and lsb together to one replica mux4 of count 2, whose fins are doubled with its load. A mux4 of count 1 on both planes would launch the clock late. All 48 slices are one instance of count 48, which stands in for the trim legs at code 8 as two more units.
 
 | Driver | Devices simulated |
 |---|---|
@@ -113,11 +125,11 @@ benches/blocks/tx_data_lane.sp drives tx_lane at post code 4 with 31 random PAM4
 
 | Level | Devices simulated | Note |
 |---|---|---|
-| mux4 | 130 | 12 latches of 8, 4 slot inverters of 6, output taper 6, clock balance 4 |
+| mux4 | 80 | 8 latches of 4, 2 pass gates of 2, 4 pulse decoders of 6, 4 slots of 4, output 2, clock balance 2 |
 | driver_slice | 22 | legs 4, predrivers 4, select 12, post inverter 2 |
 | driver_trim | 80 | weight and pull banks with their data and code inverters |
 | tx_driver | 366 | 13 slice instances, the 36 main slices merged, and the trim legs |
-| tx_lane | 886 | four mux4 and tx_driver |
+| tx_lane | 686 | four mux4 and tx_driver |
 | tx_driver_merged | 124 | the lane deck's driver, main and post slices one instance each |
 | tx_clock_driver | 22 | the forwarded clock's driver, all 48 slices one instance |
 
@@ -136,9 +148,11 @@ A driver of 48 separate slice instances would hold 1,056 devices. The merged ins
 | select pass gate | 1 | smallest device, about 3 kΩ into 0.6 fF |
 | select tri-state inverter | 3 | stacked pairs hold the post path within 3 ps of the pass-gate path (simulated) |
 | mux latches | 1 | smallest device, one slot of slack |
-| mux slot clocked inverter | 6 (N and P), 3-high stacks | the merge node settles faster with PRBS data, 7.3 ps rms of data-dependent jitter at ss_hot against 10.5 ps with 2 fins |
-| mux output taper | 2 and 6, 8 and 12, 36 and 28 (P and N) | skewed toward the rise of the output, high time with 1010 from 118.5 to 120.9 ps over the corners (clock bench in the CI run of revision dede4db, schematic) |
-| mux clock balance | 8 (N and P) on ck90 and ck270 | gate charge of the twelve latches' pass gates on ck0 and ck180, set by simulation |
+| mux slot inverter | 24 (N and P) | stronger than the pass gate, which cut the alternation of the replica's falls from 0.52 to 0.19 ps at tt (ideal clocks, simulated) |
+| mux slot pass gate | 14 (N and P) | b settles within a slot at ss_hot against the 120-fin output inverter (simulated) |
+| mux pulse decode | NAND2 4 P and 5 N, inverter 5 and 5 | 14 gate fins of the pass gate over 10 input fins of the pulse inverter, a fan-out of 1.3, and the NAND2 sized for the same fan-out with its logical effort |
+| mux output inverter | 60 and 60 (P and N) | settles the 68 fF pin within a slot, equal fins for a high time near 125 ps with 1010 (simulated) |
+| mux clock balance | 8 (NMOS gate) on ck90 and ck270 | gate charge of the ten latch pass gates on ck0 and ck180, set by simulation |
 
 ## Design failures
 
@@ -150,5 +164,5 @@ The driver bench needs a [[bench]] entry named driver with command `bash benches
 
 ## Not done
 
-- The mux4 output taper (64 fins in its last stage) drives the driver's msb pin of 68 fF at tt, for which the sizer's equation would give 16 and 90 fins. With the skewed taper the output's high time is 120.1 ps at tt, 124.6 ps at ss_hot, 124.5 ps at ss_cold, 119.2 ps at ff_cold and 128.0 ps at ss_hot with doubled wires, against 125 ps (block runs of two mux4 on the replica chains into one tx_driver_merged, schematic).
-- tx_data_lane.sp was run at tt and ss_hot only, and its samples are placed for tt.
+- The sampling window of the capture latch was measured on the earlier static latch (20 ps to 10 ps before the ck180 rise) and has not been measured again for the dynamic latch of the same size.
+- tx_data_lane.sp was run at tt and ss_hot only with the earlier mux4, and its samples are placed for tt.
