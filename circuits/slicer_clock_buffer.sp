@@ -1,31 +1,54 @@
 * Slicer clock buffer
-.subckt slicer_clock_buffer in clk clkb rck0 rck0b rck1 rck1b vdd vss
+.subckt slicer_clock_buffer in clk clkb rck0 rck0b rck1 rck1b duty0 duty1 duty2 duty3 vdd vss
 
 * input stage
-Nip n1 in vdd vdd pmos_lvt l=21n nfin=4 asej={4*1e-15} adej={4*1e-15} psej={4*0.13u} pdej={4*0.13u} $ one spine tap, sharpens the spine edge with fan-out 4
-Nin n1 in vss vss nmos_lvt l=21n nfin=4 asej={4*1e-15} adej={4*1e-15} psej={4*0.13u} pdej={4*0.13u} $ equal to the PMOS, trip near the spine's mid level
+Nip n1 in vdd vdd pmos_lvt l=21n nfin=4 asej={4*1e-15} adej={4*1e-15} psej={4*0.13u} pdej={4*0.13u} $ one spine tap, one fin under the NMOS centres the mid-code high time over the corners
+Nin n1 in vss vss nmos_lvt l=21n nfin=5 asej={5*1e-15} adej={5*1e-15} psej={5*0.13u} pdej={5*0.13u} $ one spine tap, a light load on the spine
 
-* true phase, two inverters
-Nap a n1 vdd vdd pmos_lvt l=21n nfin=6 asej={6*1e-15} adej={6*1e-15} psej={6*0.13u} pdej={6*0.13u} $ fan-out 3 into the clk driver
-Nan a n1 vss vss nmos_lvt l=21n nfin=6 asej={6*1e-15} adej={6*1e-15} psej={6*0.13u} pdej={6*0.13u} $ fan-out 3 into the clk driver
-Nkp clk a vdd vdd pmos_lvt l=21n nfin=16 asej={16*1e-15} adej={16*1e-15} psej={16*0.13u} pdej={16*0.13u} $ three slicer clock pins and six latch gates, about 10 fF
-Nkn clk a vss vss nmos_lvt l=21n nfin=16 asej={16*1e-15} adej={16*1e-15} psej={16*0.13u} pdej={16*0.13u} $ three slicer clock pins and six latch gates, about 10 fF
+* trim stage
+Ntp a n1 vdd vdd pmos_lvt l=21n nfin=7 asej={7*1e-15} adej={7*1e-15} psej={7*0.13u} pdej={7*0.13u} $ fixed pull-up, about as strong as the trim legs, keeps the steps even
+Ntn a n1 vss vss nmos_lvt l=21n nfin=7 asej={7*1e-15} adej={7*1e-15} psej={7*0.13u} pdej={7*0.13u} $ fixed pull-down, equal to the pull-up
 
-* complement phase, pass gate in place of an inverter
-Ngn n1 vdd b vss nmos_lvt l=21n nfin=4 asej={4*1e-15} adej={4*1e-15} psej={4*0.13u} pdej={4*0.13u} $ always on, matches the delay of the 6-fin inverter
-Ngp n1 vss b vdd pmos_lvt l=21n nfin=4 asej={4*1e-15} adej={4*1e-15} psej={4*0.13u} pdej={4*0.13u} $ always on, matches the delay of the 6-fin inverter
-Nbp clkb b vdd vdd pmos_lvt l=21n nfin=16 asej={16*1e-15} adej={16*1e-15} psej={16*0.13u} pdej={16*0.13u} $ same load as clk
-Nbn clkb b vss vss nmos_lvt l=21n nfin=16 asej={16*1e-15} adej={16*1e-15} psej={16*0.13u} pdej={16*0.13u} $ same load as clk
+* A PMOS leg conducts while its bit is low and an NMOS leg while it is high. Each code step moves one
+* unit of drive from the pull-up of node a to its pull-down, which lengthens the high time of clk.
+Nu0p a n1 up0 vdd pmos_lvt l=21n nfin=1 asej={1*1e-15} adej={1*1e-15} psej={1*0.13u} pdej={1*0.13u} $ trim weight 1, one fin a unit
+Ne0p up0 duty0 vdd vdd pmos_lvt l=21n nfin=1 asej={1*1e-15} adej={1*1e-15} psej={1*0.13u} pdej={1*0.13u} $ enable at the rail, so the load on a does not move with the code
+Nu0n a n1 dn0 vss nmos_lvt l=21n nfin=1 asej={1*1e-15} adej={1*1e-15} psej={1*0.13u} pdej={1*0.13u} $ trim weight 1, one fin a unit
+Ne0n dn0 duty0 vss vss nmos_lvt l=21n nfin=1 asej={1*1e-15} adej={1*1e-15} psej={1*0.13u} pdej={1*0.13u} $ enable at the rail, so the load on a does not move with the code
+Nu1p a n1 up1 vdd pmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ trim weight 2, one fin a unit
+Ne1p up1 duty1 vdd vdd pmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ enable at the rail, so the load on a does not move with the code
+Nu1n a n1 dn1 vss nmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ trim weight 2, one fin a unit
+Ne1n dn1 duty1 vss vss nmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ enable at the rail, so the load on a does not move with the code
+Nu2p a n1 up2 vdd pmos_lvt l=21n nfin=4 asej={4*1e-15} adej={4*1e-15} psej={4*0.13u} pdej={4*0.13u} $ trim weight 4, one fin a unit
+Ne2p up2 duty2 vdd vdd pmos_lvt l=21n nfin=4 asej={4*1e-15} adej={4*1e-15} psej={4*0.13u} pdej={4*0.13u} $ enable at the rail, so the load on a does not move with the code
+Nu2n a n1 dn2 vss nmos_lvt l=21n nfin=4 asej={4*1e-15} adej={4*1e-15} psej={4*0.13u} pdej={4*0.13u} $ trim weight 4, one fin a unit
+Ne2n dn2 duty2 vss vss nmos_lvt l=21n nfin=4 asej={4*1e-15} adej={4*1e-15} psej={4*0.13u} pdej={4*0.13u} $ enable at the rail, so the load on a does not move with the code
+Nu3p a n1 up3 vdd pmos_lvt l=21n nfin=8 asej={8*1e-15} adej={8*1e-15} psej={8*0.13u} pdej={8*0.13u} $ trim weight 8, one fin a unit
+Ne3p up3 duty3 vdd vdd pmos_lvt l=21n nfin=8 asej={8*1e-15} adej={8*1e-15} psej={8*0.13u} pdej={8*0.13u} $ enable at the rail, so the load on a does not move with the code
+Nu3n a n1 dn3 vss nmos_lvt l=21n nfin=8 asej={8*1e-15} adej={8*1e-15} psej={8*0.13u} pdej={8*0.13u} $ trim weight 8, one fin a unit
+Ne3n dn3 duty3 vss vss nmos_lvt l=21n nfin=8 asej={8*1e-15} adej={8*1e-15} psej={8*0.13u} pdej={8*0.13u} $ enable at the rail, so the load on a does not move with the code
+
+* clk phase, pass gate in place of an inverter
+Ngn a vdd b vss nmos_lvt l=21n nfin=4 asej={4*1e-15} adej={4*1e-15} psej={4*0.13u} pdej={4*0.13u} $ always on, matches the delay of the clkb pre-driver
+Ngp a vss b vdd pmos_lvt l=21n nfin=4 asej={4*1e-15} adej={4*1e-15} psej={4*0.13u} pdej={4*0.13u} $ always on, pairs with the NMOS
+Nkp clk b vdd vdd pmos_lvt l=21n nfin=10 asej={10*1e-15} adej={10*1e-15} psej={10*0.13u} pdej={10*0.13u} $ about 4 fF of slicer and divider pins, two fins over the NMOS for equal edges
+Nkn clk b vss vss nmos_lvt l=21n nfin=8 asej={8*1e-15} adej={8*1e-15} psej={8*0.13u} pdej={8*0.13u} $ about 4 fF of slicer and divider pins
+
+* clkb phase, two inverters
+Ncp c a vdd vdd pmos_lvt l=21n nfin=4 asej={4*1e-15} adej={4*1e-15} psej={4*0.13u} pdej={4*0.13u} $ fan-out 4 into the clkb driver
+Ncn c a vss vss nmos_lvt l=21n nfin=3 asej={3*1e-15} adej={3*1e-15} psej={3*0.13u} pdej={3*0.13u} $ fan-out 4 into the clkb driver
+Nbp clkb c vdd vdd pmos_lvt l=21n nfin=10 asej={10*1e-15} adej={10*1e-15} psej={10*0.13u} pdej={10*0.13u} $ same pins as clk
+Nbn clkb c vss vss nmos_lvt l=21n nfin=8 asej={8*1e-15} adej={8*1e-15} psej={8*0.13u} pdej={8*0.13u} $ same pins as clk
 
 * cross-coupled aligners
-Nx1p b a vdd vdd pmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ weak, pulls the two phases to cross together
-Nx1n b a vss vss nmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ weak, pulls the two phases to cross together
-Nx2p a b vdd vdd pmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ weak, pulls the two phases to cross together
-Nx2n a b vss vss nmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ weak, pulls the two phases to cross together
-Nx3p clkb clk vdd vdd pmos_lvt l=21n nfin=4 asej={4*1e-15} adej={4*1e-15} psej={4*0.13u} pdej={4*0.13u} $ quarter of the driver, aligns the crossings at the pins
-Nx3n clkb clk vss vss nmos_lvt l=21n nfin=4 asej={4*1e-15} adej={4*1e-15} psej={4*0.13u} pdej={4*0.13u} $ quarter of the driver, aligns the crossings at the pins
-Nx4p clk clkb vdd vdd pmos_lvt l=21n nfin=4 asej={4*1e-15} adej={4*1e-15} psej={4*0.13u} pdej={4*0.13u} $ quarter of the driver, aligns the crossings at the pins
-Nx4n clk clkb vss vss nmos_lvt l=21n nfin=4 asej={4*1e-15} adej={4*1e-15} psej={4*0.13u} pdej={4*0.13u} $ quarter of the driver, aligns the crossings at the pins
+Nx1p c b vdd vdd pmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ weak, pulls the two phases to cross together
+Nx1n c b vss vss nmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ weak, pulls the two phases to cross together
+Nx2p b c vdd vdd pmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ weak, pulls the two phases to cross together
+Nx2n b c vss vss nmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ weak, pulls the two phases to cross together
+Nx3p clkb clk vdd vdd pmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ quarter of the NMOS driver, aligns the crossings at the pins
+Nx3n clkb clk vss vss nmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ quarter of the NMOS driver, aligns the crossings at the pins
+Nx4p clk clkb vdd vdd pmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ quarter of the NMOS driver, aligns the crossings at the pins
+Nx4n clk clkb vss vss nmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ quarter of the NMOS driver, aligns the crossings at the pins
 
 * divider master, open while clk is high
 Nmtn qb clk m1 vss nmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ pass gate, equal fins on clk and clkb
@@ -76,7 +99,16 @@ Nr1bn rck1b l2 vss vss nmos_lvt l=21n nfin=4 asej={4*1e-15} adej={4*1e-15} psej=
 * wire loads
 Cw_n1 n1 vss {0.15f*wire_scale*cap_scale}
 Cw_a a vss {0.15f*wire_scale*cap_scale}
+Cw_up0 up0 vss {0.15f*wire_scale*cap_scale}
+Cw_up1 up1 vss {0.15f*wire_scale*cap_scale}
+Cw_up2 up2 vss {0.15f*wire_scale*cap_scale}
+Cw_up3 up3 vss {0.15f*wire_scale*cap_scale}
+Cw_dn0 dn0 vss {0.15f*wire_scale*cap_scale}
+Cw_dn1 dn1 vss {0.15f*wire_scale*cap_scale}
+Cw_dn2 dn2 vss {0.15f*wire_scale*cap_scale}
+Cw_dn3 dn3 vss {0.15f*wire_scale*cap_scale}
 Cw_b b vss {0.15f*wire_scale*cap_scale}
+Cw_c c vss {0.15f*wire_scale*cap_scale}
 Cw_clk clk vss {0.15f*wire_scale*cap_scale}
 Cw_clkb clkb vss {0.15f*wire_scale*cap_scale}
 Cw_m1 m1 vss {0.15f*wire_scale*cap_scale}

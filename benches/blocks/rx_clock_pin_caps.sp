@@ -13,7 +13,7 @@ Vd d 0 PWL(0 0 100p 0 120p {vdd})
 
 * blocks, with the retimer's other pins held low
 Xtap tap vdd 0 slicer_clock_tap_load
-Xbuf buf k kb r0 r0b r1 r1b vdd 0 slicer_clock_buffer
+Xbuf buf k kb r0 r0b r1 r1b 0 0 0 vdd vdd 0 slicer_clock_buffer
 Xphase phase 0 out 0 0 0 0 0 0 vdd 0 rx_phase_interpolator
 Xck 0 ck 0 q0a q1a vdd 0 rx_retimer
 Xd d 0 0 q0b q1b vdd 0 rx_retimer

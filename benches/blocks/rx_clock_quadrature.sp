@@ -15,13 +15,19 @@ Xterm pad 0 termination
 Xrx pad rxo vdd 0 clock_receiver
 Xquad rxo i q vdd 0 rccr_quadrature
 
-* phase trim input stage on i and its copy on q
-Ndip di i vdd vdd pmos_lvt l=21n nfin=10 asej={10*1e-15} adej={10*1e-15} psej={10*0.13u} pdej={10*0.13u}
-Ndin di i 0 0 nmos_lvt l=21n nfin=8 asej={8*1e-15} adej={8*1e-15} psej={8*0.13u} pdej={8*0.13u}
-Ndqp dq q vdd vdd pmos_lvt l=21n nfin=10 asej={10*1e-15} adej={10*1e-15} psej={10*0.13u} pdej={10*0.13u}
-Ndqn dq q 0 0 nmos_lvt l=21n nfin=8 asej={8*1e-15} adej={8*1e-15} psej={8*0.13u} pdej={8*0.13u}
-Cdi di 0 2f
-Cdq dq 0 2f
+* interpolator input stage on i and its copy on q, with about the load of the select gates behind it
+Nign it vdd i 0 nmos_lvt l=21n nfin=4 asej={4*1e-15} adej={4*1e-15} psej={4*0.13u} pdej={4*0.13u}
+Nigp it 0 i vdd pmos_lvt l=21n nfin=4 asej={4*1e-15} adej={4*1e-15} psej={4*0.13u} pdej={4*0.13u}
+Nicp ic i vdd vdd pmos_lvt l=21n nfin=4 asej={4*1e-15} adej={4*1e-15} psej={4*0.13u} pdej={4*0.13u}
+Nicn ic i 0 0 nmos_lvt l=21n nfin=4 asej={4*1e-15} adej={4*1e-15} psej={4*0.13u} pdej={4*0.13u}
+Nqgn qt vdd q 0 nmos_lvt l=21n nfin=4 asej={4*1e-15} adej={4*1e-15} psej={4*0.13u} pdej={4*0.13u}
+Nqgp qt 0 q vdd pmos_lvt l=21n nfin=4 asej={4*1e-15} adej={4*1e-15} psej={4*0.13u} pdej={4*0.13u}
+Nqcp qc q vdd vdd pmos_lvt l=21n nfin=4 asej={4*1e-15} adej={4*1e-15} psej={4*0.13u} pdej={4*0.13u}
+Nqcn qc q 0 0 nmos_lvt l=21n nfin=4 asej={4*1e-15} adej={4*1e-15} psej={4*0.13u} pdej={4*0.13u}
+Cit it 0 1f
+Cic ic 0 1f
+Cqt qt 0 1f
+Cqc qc 0 1f
 
 * Hold the first limiters during the operating point, which otherwise sits at every trip point.
 .ic v(xquad.q1)=0 v(xquad.i1)=0
@@ -43,7 +49,9 @@ meas tran padmean avg v(pad) from=1n to=2n
 meas tran rxmax max v(rxo) from=1n to=2n
 meas tran rxmin min v(rxo) from=1n to=2n
 meas tran tpad when v(pad)=$&padmean rise=1 td=1.2n
-meas tran ti when v(i)=$&vhalf rise=1 td=$&tpad
+* Look for i from 100 ps before the pad edge, because i leads the pad by about 3 ps at ff_cold.
+let tearly = tpad - 100p
+meas tran ti when v(i)=$&vhalf rise=1 td=$&tearly
 meas tran tq when v(q)=$&vhalf rise=1 td=$&ti
 meas tran tif when v(i)=$&vhalf fall=1 td=$&ti
 meas tran tqf when v(q)=$&vhalf fall=1 td=$&tq

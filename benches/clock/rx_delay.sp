@@ -8,6 +8,7 @@ receive clock delay against interpolator code
 
 * supply, and the code schedule and run settings written by rx_delay_table.sh
 Vdd vdd 0 {vdd}
+Vrst rst 0 0
 .include rx_codes.spice
 
 * forwarded clock at the far-end pin, 0.25 V peak to peak at the pad
@@ -19,7 +20,7 @@ Xterm pad 0 termination
 * receive clock path
 Xrx pad rxo vdd 0 clock_receiver
 Xquad rxo i q vdd 0 rccr_quadrature
-Xphase i q spine code0 code1 code2 code3 code4 code5 vdd 0 rx_phase_interpolator
+Xphase i q spine code0 code1 code2 code3 code4 code5 code6 rst vdd 0 rx_phase_interpolator
 
 * receive spine, two 0.5 mm halves driven at the middle
 Xspine_a spine far_a a01 a02 a03 a04 a05 a06 a07 a08 a09 a10 a11 a12 a13 a14 a15 0 clock_line length=0.5
@@ -45,7 +46,7 @@ Xload_b14 b14 vdd 0 slicer_clock_tap_load
 Xload_afar far_a vdd 0 slicer_clock_tap_load
 
 * the data lane's slicer clock buffer at the far end of half b, its pins as capacitors
-Xsclk far_b sclk sclkb rck0 rck0b rck1 rck1b vdd 0 slicer_clock_buffer
+Xsclk far_b sclk sclkb rck0 rck0b rck1 rck1b 0 0 0 vdd vdd 0 slicer_clock_buffer
 Csclk sclk 0 {3*cslicer}
 Csclkb sclkb 0 {3*cslicer}
 Crck0 rck0 0 {3*cretimer}
@@ -54,9 +55,9 @@ Crck1 rck1 0 {3*cretimer}
 Crck1b rck1b 0 {3*cretimer}
 *- lane loads
 
-* Hold the first limiter of each RC-CR output low and start the mixing node at mid-supply. The AC-coupled
-* path sits at its trip points otherwise, and the solver does not converge.
-.ic v(xquad.q1)=0 v(xquad.i1)=0 v(xphase.mixp)={vdd/2} v(xphase.slowp)={vdd/2} v(xphase.mixn)={vdd/2} v(xphase.slown)={vdd/2} v(xphase.k1p)=0 v(xphase.k1n)={vdd}
+* Hold the first limiter of each RC-CR output low during the operating point. Both sit at their trip
+* points otherwise, and the solver does not converge.
+.ic v(xquad.q1)=0 v(xquad.i1)=0
 
 .options abstol=1e-11
 .csparam vsupply={vdd}
@@ -114,46 +115,82 @@ if loads > 0.5
     let n = n + 1
   end
 
-* time the arm A rise from the pad rise, for the code schedule of the sweep
-  let tpada = -1
+* q after i on both edges, in the last full period
+  let tstart = tstop - 500p
+  let ti = -1
+  let tq = -1
+  let tif = -1
+  let tqf = -1
+  meas tran ti when v(i)=$&vhalf rise=1 td=$&tstart
+  meas tran tq when v(q)=$&vhalf rise=1 td=$&ti
+  meas tran tif when v(i)=$&vhalf fall=1 td=$&ti
+  meas tran tqf when v(q)=$&vhalf fall=1 td=$&tif
+  echo "rx_phase_iq_s $&ti $&tq $&tif $&tqf"
+
+* Give the phase of the arm A rise within the period, for the code schedule of the sweep. Both runs start
+* the forwarded clock at time zero, so the phase is the same in both.
   let tax = -1
-  meas tran vmean avg v(pad) from=1n to=$&tstop
+  let tpada = -1
   let tstart = tstop - 750p
+  meas tran vmean avg v(pad) from=1n to=$&tstop
+  meas tran tax when v(xphase.ax)=$&vhalf rise=1 td=$&tstart
+  let tstart = tax - 250p
   meas tran tpada when v(pad)=$&vmean rise=1 td=$&tstart
-  meas tran tax when v(xphase.ax)=$&vhalf rise=1 td=$&tpada
+  let armphase = tax - 250p*floor(tax/250p)
   let lead = tax - tpada
-  echo "rx_phase_arm_s $&lead"
+  echo "rx_phase_arm_s $&armphase $&lead"
 
 else
 
-* trace a code-0 edge from the pad through i to the pre-driver output
+* Find the arm A rise that each code is measured on, with the holds of rx_delay_table.sh: two more periods for
+* the first code of a quadrant, and one more for the last, which is measured a period before its end.
+  let start = tsettle
+  let j = 1
+  let n = 0
+  let tarms = vector(nmeasured + 1)
+  while j <= leadin + nmeasured
+    let quadrant = floor((j - leadin)*stride/32)
+    let entry = quadrant ne floor((j - 1 - leadin)*stride/32)
+    let last = quadrant ne floor((j + 1 - leadin)*stride/32)
+    let periods = hold + 2*entry + last
+    if j >= leadin
+      let tarms[n] = start + (periods - last*(periods - hold))*250p + tarm0 + 62.5p*quadrant
+      let n = n + 1
+    end
+    let start = start + periods*250p
+    let j = j + 1
+  end
+
+* Trace a code-0 edge from the pad through i to the pre-driver output. At ff_cold i crosses a few ps
+* before the pad's mean, so its search starts 50 ps early.
   let tpad0 = -1
   let ti0 = -1
   let ts40 = -1
-  let tstart = tsettle + leadin*tslot + textra + tphase + 250p - 500p
+  let tarm = tarms[0]
+  let tstart = tarm - tlead - 20p
   meas tran vmean avg v(pad) from=1n to=$&tsettle
   meas tran tpad0 when v(pad)=$&vmean rise=1 td=$&tstart
-  meas tran ti0 when v(i)=$&vhalf rise=1 td=$&tpad0
+  let tfrom = tpad0 - 50p
+  meas tran ti0 when v(i)=$&vhalf rise=1 td=$&tfrom
   meas tran ts40 when v(xphase.s4)=$&vhalf rise=1 td=$&ti0
   echo "rx_phase_chain_s $&tpad0 $&ti0 $&ts40"
 
-* Measure the last pre-driver rise of each code's hold, the pad rise before it and the fall before it, and
-* code 0 once more at the end. Each hold ends at the arm phase of its quadrant, as in the schedule.
+* Measure the first pre-driver rise after each code's arm A rise, the pad rise before it and the fall after
+* it, and code 0 once more at the end.
   let n = 0
   while n <= nmeasured
-    let entered = 1 + floor(n*stride/16)
-    let tend = tsettle + (leadin + n)*tslot + (textra + 62.5p)*entered + tphase + 187.5p
+    let tarm = tarms[n]
     let k = n*stride
     let tpad = -1
     let ts4 = -1
     let tfall = -1
-    let tstart = tend - 250p
+    let tstart = tarm + 20p
     meas tran ts4 when v(xphase.s4)=$&vhalf rise=1 td=$&tstart
+    meas tran tfall when v(xphase.s4)=$&vhalf fall=1 td=$&ts4
     let tstart = ts4 - 250p
     meas tran tpad when v(pad)=$&vmean rise=1 td=$&tstart
-    meas tran tfall when v(xphase.s4)=$&vhalf fall=1 td=$&tstart
     let delay = ts4 - tpad
-    let high = 250p - (ts4 - tfall)
+    let high = tfall - ts4
     if n < nmeasured
       echo "rx_phase_code $&k $&delay $&high"
     else

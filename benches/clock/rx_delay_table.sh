@@ -6,6 +6,7 @@ set -euo pipefail
 dir=${1:?usage: rx_delay_table.sh DIR}
 root=$(cd "$(dirname "$0")/../.." && pwd)
 source "$root/benches/common.sh"
+refuse_settings rx_delay_table RX_DELAY_TMAX
 build=${BUILD:-build}
 [[ $build == /* ]] || build=$root/$build
 tool=$build/bin/clock_rx_phase
@@ -23,8 +24,8 @@ for file in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$tool"; do
         exit 1
     fi
 done
-if ! grep -q -i "^\.subckt rx_phase_interpolator " "$SIGNOFF_NETLIST"; then
-    echo "rx_delay_table: rx_phase_interpolator is not in $SIGNOFF_NETLIST" >&2
+if ! grep -q -i "^\.subckt rx_phase_interpolator i q out code0 code1 code2 code3 code4 code5 code6 rst " "$SIGNOFF_NETLIST"; then
+    echo "rx_delay_table: no rx_phase_interpolator with seven code bits and rst in $SIGNOFF_NETLIST" >&2
     exit 1
 fi
 if [ -z "${PDK_ROOT:-}" ]; then
@@ -44,22 +45,36 @@ case $stride in
     *) echo "rx_delay_table: RX_DELAY_STRIDE must be 1, 2, 4 or 8, not '$stride'" >&2; exit 1 ;;
 esac
 
-# Hold every code for two periods, and start three codes ahead of code 0. The AC coupling ahead of the
-# comparator carries a lag from the codes before, which is then about the same for every measured code, where
-# a code after a longer hold came out up to 0.6 ps early. A step limit of 3 ps moves every delay by about
-# 0.27 ps against 2 ps and every step by at most 0.11 ps.
-settle=4e-9 slot=500e-12 edge=10e-12 tmax=${RX_DELAY_TMAX:-3e-12} lead_in=3
+# Hold every code for two periods and start three codes ahead of code 0. The crossing of a code held for one
+# period still moved with the code before by up to 0.8 ps at ss_hot, which bent single steps by as much. The
+# last code of each quadrant is measured in the second of three periods and the first code of a quadrant in
+# the last of four, because the arms change their phase in between. The code edges take 20 ps, because one
+# run with 10 ps edges stopped at a code change with a time step too small.
+settle=2e-9 hold=2 edge=20e-12 tmax=${RX_DELAY_TMAX:-3e-12} lead_in=3
+echo "rx_delay_table: codes 0 to 127 in steps of $stride, $lead_in codes ahead, settle $settle s, $hold periods a code"
 
-# The mean of the mixed waves jumps where a quadrant starts, most at ss_hot, and the AC coupling takes about
-# 2 ns to follow it, so each quadrant's first code is held 2 ns longer.
-extra=2e-9
-
-# A larger stride moves the mixed waves' mean four times as fast, which the AC coupling follows with a lag of
-# several picoseconds. Hold such codes three periods and take 1 ns off the start instead.
-if [ "$stride" -gt 1 ]; then
-    settle=3e-9 slot=750e-12 lead_in=2 extra=0
+# Tie any duty trim pins of the slicer clock buffer to the middle code of the trim.
+sclk_ports=$(awk 'tolower($1) == ".subckt" && tolower($2) == "slicer_clock_buffer" {on = 1; for (k = 3; k <= NF; k++) print $k; next}
+                  on && $1 == "+" {for (k = 2; k <= NF; k++) print $k; next} {on = 0}' "$SIGNOFF_NETLIST")
+if [ -z "$sclk_ports" ]; then
+    echo "rx_delay_table: slicer_clock_buffer is not in $SIGNOFF_NETLIST" >&2
+    exit 1
 fi
-echo "rx_delay_table: codes 0 to 63 in steps of $stride, $lead_in codes ahead, settle $settle s, hold $slot s, quadrant starts $extra s longer"
+duty_bits=$(echo "$sclk_ports" | grep -c "^duty[0-9]*$" || true)
+sclk_line="Xsclk"
+for port in $sclk_ports; do
+    case $port in
+        in) sclk_line="$sclk_line far_b" ;;
+        clk | clkb) sclk_line="$sclk_line s$port" ;;
+        rck0 | rck0b | rck1 | rck1b | vdd) sclk_line="$sclk_line $port" ;;
+        vss) sclk_line="$sclk_line 0" ;;
+        duty[0-9]*)
+            if [ "${port#duty}" -eq $((duty_bits - 1)) ]; then sclk_line="$sclk_line vdd"; else sclk_line="$sclk_line 0"; fi ;;
+        *) echo "rx_delay_table: slicer_clock_buffer has a port '$port' that this script cannot drive" >&2; exit 1 ;;
+    esac
+done
+sclk_line="$sclk_line slicer_clock_buffer"
+[ "$duty_bits" -eq 0 ] || echo "rx_delay_table: slicer clock buffer duty trim at its middle code"
 
 # The spine and slicer clock run holds code 0 until the slicer clock buffer divider has settled.
 mkdir -p "$dir/spine"
@@ -67,10 +82,10 @@ write_spiceinit "$dir/spine"
 ln -sf "$dir/header.spice" "$dir/spine/header.spice"
 ln -sf "$dir/cells.spice" "$dir/spine/cells.spice"
 {
-    for b in 0 1 2 3 4 5; do echo "Vc$b code$b 0 0"; done
+    for b in 0 1 2 3 4 5 6; do echo "Vc$b code$b 0 0"; done
     printf ".csparam loads=1\n.csparam tstop=3e-9\n.csparam tmax=%g\n" $tmax
 } > "$dir/spine/rx_codes.spice"
-cp "$root/benches/clock/rx_delay.sp" "$dir/spine/rx_delay.sp"
+sed "s/^Xsclk .*/$sclk_line/" "$root/benches/clock/rx_delay.sp" > "$dir/spine/rx_delay.sp"
 
 # drop the lane loads from the sweep
 sed '/^\*+ lane loads/,/^\*- lane loads/d' "$root/benches/clock/rx_delay.sp" > "$dir/rx_delay.sp"
@@ -99,41 +114,48 @@ run_deck() {
 start=$(date +%s)
 echo "rx_delay_table: running the spine and slicer clock at code 0"
 run_deck "$dir/spine"
-lead=$(awk '$1 == "rx_phase_arm_s" {print $2}' "$dir/spine/rx_delay.out")
-if ! awk -v x="$lead" 'BEGIN {exit !(x + 0 > 0 && x + 0 < 250e-12)}'; then
-    echo "rx_delay_table: no arm timing from the spine run ('$lead')" >&2
+read -r armphase lead < <(awk '$1 == "rx_phase_arm_s" {print $2, $3}' "$dir/spine/rx_delay.out")
+if ! awk -v a="${armphase:-x}" -v l="${lead:-x}" 'BEGIN {exit !(a + 0 >= 0 && a + 0 < 250e-12 && l + 0 > 0 && l + 0 < 250e-12)}'; then
+    echo "rx_delay_table: no arm timing from the spine run ('${armphase:-}' '${lead:-}')" >&2
     exit 1
 fi
 
-# Change the code 62 ps after arm A of the current quadrant rises. Arm A and arm B are then at the same level
-# while the weighting switches and the quadrant decode move, so a quadrant change does not kick the AC
-# coupling (a kick took about 4 ns to decay below 0.2 ps). The change moves 62.5 ps later at every quadrant
-# change.
-phase=$(awk -v x="$lead" 'BEGIN {printf "%.6e", x + 62e-12}')
-awk -v stride=$stride -v lead_in=$lead_in -v settle=$settle -v slot=$slot -v extra=$extra -v edge=$edge -v tmax=$tmax -v phase=$phase 'BEGIN {
-    measured = 64 / stride
+# Change the weight bits 205 ps after arm A of the current quadrant rises, when arms A and B are both low and
+# the weights do not move the mixing nodes. The rise that a code is measured on is then decided before the
+# next change, also at ss_hot, where it comes about 175 ps after arm A. At a quadrant change every unit then
+# sits on arm A, and the quadrant bits follow 265 ps later, when the old and the new arm A are both low. The
+# arms stay high for only 111 ps at ss_hot, so their common high time is too short for the change. Changed
+# together with the weights, the quadrant bits gave the units the new phase of arm B for a moment and the
+# comparator missed an edge. The changes move 62.5 ps later at every quadrant change.
+awk -v stride=$stride -v lead_in=$lead_in -v settle=$settle -v hold=$hold -v edge=$edge -v tmax=$tmax \
+    -v armphase=$armphase -v lead=$lead -v late=265e-12 'function floor(x) { return x == int(x) ? x : (x < 0 ? int(x) - 1 : int(x)) }
+BEGIN {
+    period = 250e-12
+    measured = 128 / stride
     count = lead_in + measured
-    for (j = 0; j <= count; j++)
-        code[j] = (64 + (j - lead_in) * stride) % 64
-    entered = 0
-    for (j = 1; j <= count; j++) {
-        change[j] = settle + (j - 1) * slot + extra * entered + phase + 62.5e-12 * (entered + 3)
-        if (int(code[j] / 16) != int(code[j - 1] / 16)) entered++
+    for (j = 0; j <= count + 1; j++) {
+        code[j] = (128 + (j - lead_in) * stride) % 128
+        quadrant[j] = floor((j - lead_in) * stride / 32)
     }
-    for (b = 0; b < 6; b++) {
+    start = settle
+    for (j = 1; j <= count; j++) {
+        change[j] = start + armphase + 62.5e-12 * quadrant[j - 1] + 205e-12
+        start += (hold + 2 * (quadrant[j] != quadrant[j - 1]) + (quadrant[j + 1] != quadrant[j])) * period
+    }
+    for (b = 0; b < 7; b++) {
         old = int(code[0] / 2^b) % 2
         line = "Vc" b " code" b " 0 PWL(0 {" old "*vdd}"
         for (j = 1; j <= count; j++) {
             new = int(code[j] / 2^b) % 2
             if (old != new)
-                line = line sprintf(" %.6e {%d*vdd} %.6e {%d*vdd}", change[j], old, change[j] + edge, new)
+                line = line sprintf(" %.6e {%d*vdd} %.6e {%d*vdd}", change[j] + late * (b >= 5), old, change[j] + late * (b >= 5) + edge, new)
             old = new
         }
         print line ")"
     }
-    printf ".csparam loads=0\n.csparam stride=%d\n.csparam nmeasured=%d\n.csparam leadin=%d\n", stride, measured, lead_in
-    printf ".csparam tphase=%g\n.csparam tsettle=%g\n.csparam tslot=%g\n.csparam textra=%g\n", phase, settle, slot, extra
-    printf ".csparam tstop=%g\n.csparam tmax=%g\n", settle + count * slot + 5 * extra + phase + 62.5e-12 * 8 + 100e-12, tmax
+    printf ".csparam loads=0\n.csparam stride=%d\n.csparam nmeasured=%d\n.csparam leadin=%d\n.csparam hold=%d\n", stride, measured, lead_in, hold
+    printf ".csparam tarm0=%g\n.csparam tlead=%g\n.csparam tsettle=%g\n", armphase, lead, settle
+    printf ".csparam tstop=%g\n.csparam tmax=%g\n", start + armphase + 62.5e-12 * quadrant[count] + 600e-12, tmax
 }' > "$dir/rx_codes.spice"
 
 echo "rx_delay_table: running the code sweep in $dir"
@@ -143,7 +165,7 @@ echo "rx_delay_table: both runs took $(( $(date +%s) - start )) s"
 # unwrap the delays and write the table
 {
     grep "^rx_phase_" "$dir/rx_delay.out" | grep -v "^rx_phase_done"
-    grep "^rx_phase_spine" "$dir/spine/rx_delay.out"
+    grep -E "^rx_phase_(spine|iq_s)" "$dir/spine/rx_delay.out"
 } > "$dir/rx_edges.txt"
 "$tool" "$dir/rx_edges.txt" "$dir/rx_delay.txt" > "$dir/rx_phase.txt"
 grep -v "^code" "$dir/rx_phase.txt"

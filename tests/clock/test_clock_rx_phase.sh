@@ -50,50 +50,59 @@ absent() {
 
 echo "test_clock_rx_phase: even steps"
 expect clock_rx_phase_ideal.txt rx_delay_code0_ps 300
-expect clock_rx_phase_ideal.txt rx_phase_range_ps 246.094
-expect clock_rx_phase_ideal.txt rx_phase_step_max_ps 3.906
+# i a few ps ahead of the pad, as at ff_cold, gives the same code-0 delay
+expect clock_rx_phase_i_leads_pad.txt rx_delay_code0_ps 300
+expect clock_rx_phase_ideal.txt rx_phase_range_ps 248.047
+expect clock_rx_phase_ideal.txt rx_phase_step_max_ps 1.953
 expect clock_rx_phase_ideal.txt rx_phase_reversals 0
 expect clock_rx_phase_ideal.txt rx_spine_edge_ps 33
 expect clock_rx_phase_ideal.txt rx_clk_duty_error_ps -3
 
 echo "test_clock_rx_phase: uneven steps, worst values early and late"
-expect clock_rx_phase_uneven.txt rx_phase_step_max_ps 8.906
-expect clock_rx_phase_uneven.txt rx_phase_step_min_ps -1.094
+expect clock_rx_phase_uneven.txt rx_phase_step_max_ps 6.953
+expect clock_rx_phase_uneven.txt rx_phase_step_min_ps -4.047
 expect clock_rx_phase_uneven.txt rx_phase_reversals 1
 expect clock_rx_phase_uneven.txt rx_spine_edge_ps 35
 expect clock_rx_phase_uneven.txt rx_clk_duty_error_ps -7
+expect clock_rx_phase_late_duty.txt rx_clk_duty_error_ps 8
+
+echo "test_clock_rx_phase: i and q spacing, worst edge on the fall and on the rise"
+expect clock_rx_phase_ideal.txt rx_iq_rise_ps 62
+expect clock_rx_phase_ideal.txt rx_iq_fall_ps 63.2
+expect clock_rx_phase_ideal.txt rx_iq_spacing_ps 63.2
+expect clock_rx_phase_late_duty.txt rx_iq_spacing_ps 61
 
 echo "test_clock_rx_phase: code 0 measured again at the end"
-expect clock_rx_phase_wrap.txt rx_phase_step_max_ps 5.906
+expect clock_rx_phase_wrap.txt rx_phase_step_max_ps 3.953
 expect clock_rx_phase_wrap.txt rx_phase_wrap_drift_ps 2
-expect clock_rx_phase_wrap.txt rx_phase_range_ps 246.094
+expect clock_rx_phase_wrap.txt rx_phase_range_ps 248.047
 
 echo "test_clock_rx_phase: an edge on the pad edge"
 expect clock_rx_phase_on_pad.txt rx_delay_code0_ps 309.99
-expect clock_rx_phase_on_pad.txt rx_phase_step_max_ps 3.906
+expect clock_rx_phase_on_pad.txt rx_phase_step_max_ps 1.953
 expect clock_rx_phase_on_pad.txt rx_phase_reversals 0
 
 echo "test_clock_rx_phase: every fourth code"
-expect clock_rx_phase_stride4.txt rx_phase_codes_measured 16
+expect clock_rx_phase_stride4.txt rx_phase_codes_measured 32
 expect clock_rx_phase_stride4.txt rx_delay_code0_ps 300
 absent clock_rx_phase_stride4.txt rx_phase_step_max_ps
 absent clock_rx_phase_stride4.txt rx_phase_reversals
 if "$tool" "$cases/clock_rx_phase_stride4.txt" "$scratch/stride4.txt" > /dev/null 2>&1 &&
-   [ "$(grep -c -v '^#' "$scratch/stride4.txt")" -eq 64 ] &&
-   grep -q "^# measured codes 0 to 60 in steps of 4" "$scratch/stride4.txt" &&
-   awk '$1 == 34 {exit !($2 > 4.33808e-10 && $2 < 4.33818e-10)}' "$scratch/stride4.txt" &&
-   awk '$1 == 63 {exit !($2 > 5.46089e-10 && $2 < 5.46099e-10)}' "$scratch/stride4.txt"; then
-    echo "pass stride4 table: 64 rows, code 34 at 433.813 ps, code 63 at 546.094 ps"
+   [ "$(grep -c -v '^#' "$scratch/stride4.txt")" -eq 128 ] &&
+   grep -q "^# measured codes 0 to 124 in steps of 4" "$scratch/stride4.txt" &&
+   awk '$1 == 34 {exit !($2 > 3.66901e-10 && $2 < 3.66911e-10)}' "$scratch/stride4.txt" &&
+   awk '$1 == 127 {exit !($2 > 5.48042e-10 && $2 < 5.48052e-10)}' "$scratch/stride4.txt"; then
+    echo "pass stride4 table: 128 rows, code 34 at 366.906 ps, code 127 at 548.047 ps"
 else
     echo "FAIL stride4 table"; failures=$((failures + 1))
 fi
 
 echo "test_clock_rx_phase: model table"
 if "$tool" "$cases/clock_rx_phase_ideal.txt" "$scratch/rx_delay.txt" > /dev/null 2>&1 &&
-   [ "$(grep -c -v '^#' "$scratch/rx_delay.txt")" -eq 64 ] &&
+   [ "$(grep -c -v '^#' "$scratch/rx_delay.txt")" -eq 128 ] &&
    ! grep -q "interpolated" "$scratch/rx_delay.txt" &&
-   awk '$1 == 63 {exit !($2 > 5.4609e-10 && $2 < 5.4610e-10)}' "$scratch/rx_delay.txt"; then
-    echo "pass table: 64 rows, code 63 at 546.094 ps"
+   awk '$1 == 127 {exit !($2 > 5.48042e-10 && $2 < 5.48052e-10)}' "$scratch/rx_delay.txt"; then
+    echo "pass table: 128 rows, code 127 at 548.047 ps"
 else
     echo "FAIL table"; failures=$((failures + 1))
 fi
@@ -111,6 +120,8 @@ refuse clock_rx_phase_no_wrap.txt
 refuse clock_rx_phase_no_spine.txt
 refuse clock_rx_phase_spine_order.txt
 refuse clock_rx_phase_spine_drift.txt
+refuse clock_rx_phase_no_iq.txt
+refuse clock_rx_phase_iq_order.txt
 refuse clock_rx_phase_stride_gap.txt
 refuse clock_rx_phase_stride_off.txt
 refuse clock_rx_phase_empty.txt

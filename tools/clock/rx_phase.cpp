@@ -12,7 +12,7 @@
 
 namespace {
 
-const int codes = 64;
+const int codes = 128;
 
 struct Code {
     bool seen = false;
@@ -49,9 +49,10 @@ int main(int argc, char** argv) {
         std::ifstream file(argv[1]);
         if (!file) throw std::runtime_error(std::string("cannot open ") + argv[1]);
 
-        // read the period, the traced code-0 chain, one row per measured code, the wrap and the spine runs
+        // read the period, the traced code-0 chain, one row per measured code, the wrap, the spine runs and i and q
         double period = -1;
         std::vector<double> chain;
+        std::vector<double> iq;
         std::vector<Code> rows(codes);
         Code wrap;
         std::vector<Spine> spines;
@@ -73,6 +74,9 @@ int main(int argc, char** argv) {
             } else if (key == "rx_phase_chain_s") {
                 if (values.size() != 3 || !chain.empty()) throw std::runtime_error(at(line) + "bad or repeated chain");
                 chain = values;
+            } else if (key == "rx_phase_iq_s") {
+                if (values.size() != 4 || !iq.empty()) throw std::runtime_error(at(line) + "bad or repeated i and q edges");
+                iq = values;
             } else if (key == "rx_phase_code") {
                 if (values.size() != 3) throw std::runtime_error(at(line) + "a code row needs 3 fields");
                 double whole = values[0];
@@ -106,6 +110,7 @@ int main(int argc, char** argv) {
         if (chain.empty()) throw std::runtime_error("rx_phase_chain_s is missing");
         if (!wrap.seen) throw std::runtime_error("rx_phase_wrap is missing");
         if (spines.empty()) throw std::runtime_error("rx_phase_spine is missing");
+        if (iq.empty()) throw std::runtime_error("rx_phase_iq_s is missing");
         std::vector<Code*> checked;
         for (Code& row : rows)
             if (row.seen) checked.push_back(&row);
@@ -116,8 +121,16 @@ int main(int argc, char** argv) {
                 throw std::runtime_error("a delay lies outside one period");
             if (row->high <= 0 || row->high >= period) throw std::runtime_error("a high time lies outside the period");
         }
-        for (int n = 1; n < 3; ++n)
-            if (chain[n] <= chain[n - 1]) throw std::runtime_error("the code-0 edge chain is not in time order");
+        // The RC-CR's gain stages can put i a few ps ahead of the pad's mean crossing (ff_cold).
+        if (chain[1] <= chain[0] - period / 5 || chain[2] <= chain[1])
+            throw std::runtime_error("the code-0 edge chain is not in time order");
+
+        // q must follow i on both edges within half a period, and the i fall must follow its rise
+        const double iq_rise = iq[1] - iq[0], iq_fall = iq[3] - iq[2];
+        if (iq[2] <= iq[0] || iq_rise <= 0 || iq_rise >= period / 2 || iq_fall <= 0 || iq_fall >= period / 2)
+            throw std::runtime_error("the i and q edges are out of order");
+        const double quarter = period / 4;
+        const double iq_spacing = std::fabs(iq_fall - quarter) > std::fabs(iq_rise - quarter) ? iq_fall : iq_rise;
 
         // find the stride from the measured codes
         if (!rows[0].seen) throw std::runtime_error("code 0 is missing");
@@ -161,7 +174,7 @@ int main(int argc, char** argv) {
         if (std::fabs(closing - measured[0] - period) > period / 8)
             throw std::runtime_error("code 0 at the end is not one period after code 0 at the start");
 
-        // Fill the codes in between linearly, taking code 0 at the end as code 64.
+        // Fill the codes in between linearly, taking code 0 at the end as code 128.
         measured.push_back(closing);
         std::vector<double> delay(codes);
         for (int k = 0; k < codes; ++k) {
@@ -170,7 +183,7 @@ int main(int argc, char** argv) {
             delay[k] = measured[n] + part * (measured[n + 1] - measured[n]);
         }
 
-        // The step from code 63 back to code 0 is taken from code 0 measured again at the end.
+        // The step from code 127 back to code 0 is taken from code 0 measured again at the end.
         double step_max = -1e9, step_min = 1e9;
         int reversals = 0;
         for (int k = 1; k <= codes; ++k) {
@@ -194,7 +207,8 @@ int main(int argc, char** argv) {
             table << "# receive delay from the forwarded clock rise at the far pad to the rise of sclk, unwrapped\n";
             if (!every)
                 table << "# measured codes 0 to " << codes - stride << " in steps of " << stride
-                      << ", the others interpolated linearly (code 64 is code 0 measured again, one period later)\n";
+                      << ", the others interpolated linearly (code " << codes
+                      << " is code 0 measured again, one period later)\n";
             table << "# code delay_s\n";
             char text[64];
             for (int k = 0; k < codes; ++k) {
@@ -205,7 +219,7 @@ int main(int argc, char** argv) {
         }
 
         for (int k = 0; k < codes; ++k)
-            std::printf("code %2d: %.3f ps%s\n", k, delay[k] * 1e12, k % stride ? " (interpolated)" : "");
+            std::printf("code %3d: %.3f ps%s\n", k, delay[k] * 1e12, k % stride ? " (interpolated)" : "");
         std::printf("rx_phase_codes_measured = %d\n", codes / stride);
         std::printf("rx_delay_code0_ps = %.3f\n", delay[0] * 1e12);
         std::printf("rx_phase_range_ps = %.3f\n", (delay[codes - 1] - delay[0]) * 1e12);
@@ -217,6 +231,9 @@ int main(int argc, char** argv) {
         std::printf("rx_phase_wrap_drift_ps = %.3f\n", (closing - period - delay[0]) * 1e12);
         std::printf("rx_spine_edge_ps = %.3f\n", edge_max * 1e12);
         std::printf("rx_clk_duty_error_ps = %.3f\n", duty * 1e12);
+        std::printf("rx_iq_rise_ps = %.3f\n", iq_rise * 1e12);
+        std::printf("rx_iq_fall_ps = %.3f\n", iq_fall * 1e12);
+        std::printf("rx_iq_spacing_ps = %.3f\n", iq_spacing * 1e12);
     } catch (const std::exception& error) {
         std::fprintf(stderr, "clock_rx_phase: %s\n", error.what());
         return 1;
