@@ -20,103 +20,103 @@ vreft refst 0 {0.4167*vdd}
 vinb0 inb0 0 {0.0833*vdd+offb0}
 rrefb0 refsb refb0 400k
 crefb0 refb0 0 1p
-Xb0 inb0 refb0 clk lo lo lo lo lo lo lo q_b0 qb_b0 vdd 0 strongarm_slicer
+Xb0 inb0 refb0 clk lo lo lo hi hi hi hi lo lo lo hi hi hi lo q_b0 qb_b0 vdd 0 strongarm_slicer
 Cq_b0 q_b0 0 1.5f
 Cqb_b0 qb_b0 0 1.5f
 vinb8 inb8 0 {0.0833*vdd+offb8}
 rrefb8 refsb refb8 400k
 crefb8 refb8 0 1p
-Xb8 inb8 refb8 clk lo lo lo hi lo lo lo q_b8 qb_b8 vdd 0 strongarm_slicer
+Xb8 inb8 refb8 clk lo lo hi hi hi hi lo lo lo lo hi hi hi lo q_b8 qb_b8 vdd 0 strongarm_slicer
 Cq_b8 q_b8 0 1.5f
 Cqb_b8 qb_b8 0 1.5f
 vinb16 inb16 0 {0.0833*vdd+offb16}
 rrefb16 refsb refb16 400k
 crefb16 refb16 0 1p
-Xb16 inb16 refb16 clk lo lo lo lo hi lo lo q_b16 qb_b16 vdd 0 strongarm_slicer
+Xb16 inb16 refb16 clk lo lo lo hi hi hi hi hi lo lo lo hi hi lo q_b16 qb_b16 vdd 0 strongarm_slicer
 Cq_b16 q_b16 0 1.5f
 Cqb_b16 qb_b16 0 1.5f
 vinb24 inb24 0 {0.0833*vdd+offb24}
 rrefb24 refsb refb24 400k
 crefb24 refb24 0 1p
-Xb24 inb24 refb24 clk lo lo lo hi hi lo lo q_b24 qb_b24 vdd 0 strongarm_slicer
+Xb24 inb24 refb24 clk lo lo hi hi hi hi lo hi lo lo lo hi hi lo q_b24 qb_b24 vdd 0 strongarm_slicer
 Cq_b24 q_b24 0 1.5f
 Cqb_b24 qb_b24 0 1.5f
 vinb28 inb28 0 {0.0833*vdd+offb28}
 rrefb28 refsb refb28 400k
 crefb28 refb28 0 1p
-Xb28 inb28 refb28 clk lo lo hi hi hi lo lo q_b28 qb_b28 vdd 0 strongarm_slicer
+Xb28 inb28 refb28 clk lo hi hi hi hi lo lo hi lo lo lo hi hi lo q_b28 qb_b28 vdd 0 strongarm_slicer
 Cq_b28 q_b28 0 1.5f
 Cqb_b28 qb_b28 0 1.5f
 vinb29 inb29 0 {0.0833*vdd+offb29}
 rrefb29 refsb refb29 400k
 crefb29 refb29 0 1p
-Xb29 inb29 refb29 clk hi lo hi hi hi lo lo q_b29 qb_b29 vdd 0 strongarm_slicer
+Xb29 inb29 refb29 clk lo hi hi lo hi lo lo hi lo lo lo hi hi lo q_b29 qb_b29 vdd 0 strongarm_slicer
 Cq_b29 q_b29 0 1.5f
 Cqb_b29 qb_b29 0 1.5f
 vinb30 inb30 0 {0.0833*vdd+offb30}
 rrefb30 refsb refb30 400k
 crefb30 refb30 0 1p
-Xb30 inb30 refb30 clk lo hi hi hi hi lo lo q_b30 qb_b30 vdd 0 strongarm_slicer
+Xb30 inb30 refb30 clk hi hi hi hi lo lo lo hi lo lo lo hi hi lo q_b30 qb_b30 vdd 0 strongarm_slicer
 Cq_b30 q_b30 0 1.5f
 Cqb_b30 qb_b30 0 1.5f
 vinb31 inb31 0 {0.0833*vdd+offb31}
 rrefb31 refsb refb31 400k
 crefb31 refb31 0 1p
-Xb31 inb31 refb31 clk hi hi hi hi hi lo lo q_b31 qb_b31 vdd 0 strongarm_slicer
+Xb31 inb31 refb31 clk hi hi hi lo lo lo lo hi lo lo lo hi hi lo q_b31 qb_b31 vdd 0 strongarm_slicer
 Cq_b31 q_b31 0 1.5f
 Cqb_b31 qb_b31 0 1.5f
 vinb32 inb32 0 {0.0833*vdd+offb32}
 rrefb32 refsb refb32 400k
 crefb32 refb32 0 1p
-Xb32 inb32 refb32 clk lo lo lo lo lo hi lo q_b32 qb_b32 vdd 0 strongarm_slicer
+Xb32 inb32 refb32 clk lo lo lo hi hi hi hi hi hi lo lo lo hi lo q_b32 qb_b32 vdd 0 strongarm_slicer
 Cq_b32 q_b32 0 1.5f
 Cqb_b32 qb_b32 0 1.5f
 vinb33 inb33 0 {0.0833*vdd+offb33}
 rrefb33 refsb refb33 400k
 crefb33 refb33 0 1p
-Xb33 inb33 refb33 clk hi lo lo lo lo hi lo q_b33 qb_b33 vdd 0 strongarm_slicer
+Xb33 inb33 refb33 clk lo lo lo lo hi hi hi hi hi lo lo lo hi lo q_b33 qb_b33 vdd 0 strongarm_slicer
 Cq_b33 q_b33 0 1.5f
 Cqb_b33 qb_b33 0 1.5f
 vinb34 inb34 0 {0.0833*vdd+offb34}
 rrefb34 refsb refb34 400k
 crefb34 refb34 0 1p
-Xb34 inb34 refb34 clk lo hi lo lo lo hi lo q_b34 qb_b34 vdd 0 strongarm_slicer
+Xb34 inb34 refb34 clk hi lo lo hi lo hi hi hi hi lo lo lo hi lo q_b34 qb_b34 vdd 0 strongarm_slicer
 Cq_b34 q_b34 0 1.5f
 Cqb_b34 qb_b34 0 1.5f
 vinb35 inb35 0 {0.0833*vdd+offb35}
 rrefb35 refsb refb35 400k
 crefb35 refb35 0 1p
-Xb35 inb35 refb35 clk hi hi lo lo lo hi lo q_b35 qb_b35 vdd 0 strongarm_slicer
+Xb35 inb35 refb35 clk hi lo lo lo lo hi hi hi hi lo lo lo hi lo q_b35 qb_b35 vdd 0 strongarm_slicer
 Cq_b35 q_b35 0 1.5f
 Cqb_b35 qb_b35 0 1.5f
 vinb36 inb36 0 {0.0833*vdd+offb36}
 rrefb36 refsb refb36 400k
 crefb36 refb36 0 1p
-Xb36 inb36 refb36 clk lo lo hi lo lo hi lo q_b36 qb_b36 vdd 0 strongarm_slicer
+Xb36 inb36 refb36 clk lo hi lo hi hi lo hi hi hi lo lo lo hi lo q_b36 qb_b36 vdd 0 strongarm_slicer
 Cq_b36 q_b36 0 1.5f
 Cqb_b36 qb_b36 0 1.5f
 vinb40 inb40 0 {0.0833*vdd+offb40}
 rrefb40 refsb refb40 400k
 crefb40 refb40 0 1p
-Xb40 inb40 refb40 clk lo lo lo hi lo hi lo q_b40 qb_b40 vdd 0 strongarm_slicer
+Xb40 inb40 refb40 clk lo lo hi hi hi hi lo hi hi lo lo lo hi lo q_b40 qb_b40 vdd 0 strongarm_slicer
 Cq_b40 q_b40 0 1.5f
 Cqb_b40 qb_b40 0 1.5f
 vinb48 inb48 0 {0.0833*vdd+offb48}
 rrefb48 refsb refb48 400k
 crefb48 refb48 0 1p
-Xb48 inb48 refb48 clk lo lo lo lo hi hi lo q_b48 qb_b48 vdd 0 strongarm_slicer
+Xb48 inb48 refb48 clk lo lo lo hi hi hi hi hi hi hi lo lo lo lo q_b48 qb_b48 vdd 0 strongarm_slicer
 Cq_b48 q_b48 0 1.5f
 Cqb_b48 qb_b48 0 1.5f
 vinb56 inb56 0 {0.0833*vdd+offb56}
 rrefb56 refsb refb56 400k
 crefb56 refb56 0 1p
-Xb56 inb56 refb56 clk lo lo lo hi hi hi lo q_b56 qb_b56 vdd 0 strongarm_slicer
+Xb56 inb56 refb56 clk lo lo hi hi hi hi lo hi hi hi lo lo lo lo q_b56 qb_b56 vdd 0 strongarm_slicer
 Cq_b56 q_b56 0 1.5f
 Cqb_b56 qb_b56 0 1.5f
 vinb63 inb63 0 {0.0833*vdd+offb63}
 rrefb63 refsb refb63 400k
 crefb63 refb63 0 1p
-Xb63 inb63 refb63 clk hi hi hi hi hi hi lo q_b63 qb_b63 vdd 0 strongarm_slicer
+Xb63 inb63 refb63 clk hi hi hi lo lo lo lo hi hi hi lo lo lo lo q_b63 qb_b63 vdd 0 strongarm_slicer
 Cq_b63 q_b63 0 1.5f
 Cqb_b63 qb_b63 0 1.5f
 
@@ -124,103 +124,103 @@ Cqb_b63 qb_b63 0 1.5f
 vint0 int0 0 {0.4167*vdd+offt0}
 rreft0 refst reft0 400k
 creft0 reft0 0 1p
-Xt0 int0 reft0 clk lo lo lo lo lo lo lo q_t0 qb_t0 vdd 0 strongarm_slicer
+Xt0 int0 reft0 clk lo lo lo hi hi hi hi lo lo lo hi hi hi lo q_t0 qb_t0 vdd 0 strongarm_slicer
 Cq_t0 q_t0 0 1.5f
 Cqb_t0 qb_t0 0 1.5f
 vint8 int8 0 {0.4167*vdd+offt8}
 rreft8 refst reft8 400k
 creft8 reft8 0 1p
-Xt8 int8 reft8 clk lo lo lo hi lo lo lo q_t8 qb_t8 vdd 0 strongarm_slicer
+Xt8 int8 reft8 clk lo lo hi hi hi hi lo lo lo lo hi hi hi lo q_t8 qb_t8 vdd 0 strongarm_slicer
 Cq_t8 q_t8 0 1.5f
 Cqb_t8 qb_t8 0 1.5f
 vint16 int16 0 {0.4167*vdd+offt16}
 rreft16 refst reft16 400k
 creft16 reft16 0 1p
-Xt16 int16 reft16 clk lo lo lo lo hi lo lo q_t16 qb_t16 vdd 0 strongarm_slicer
+Xt16 int16 reft16 clk lo lo lo hi hi hi hi hi lo lo lo hi hi lo q_t16 qb_t16 vdd 0 strongarm_slicer
 Cq_t16 q_t16 0 1.5f
 Cqb_t16 qb_t16 0 1.5f
 vint24 int24 0 {0.4167*vdd+offt24}
 rreft24 refst reft24 400k
 creft24 reft24 0 1p
-Xt24 int24 reft24 clk lo lo lo hi hi lo lo q_t24 qb_t24 vdd 0 strongarm_slicer
+Xt24 int24 reft24 clk lo lo hi hi hi hi lo hi lo lo lo hi hi lo q_t24 qb_t24 vdd 0 strongarm_slicer
 Cq_t24 q_t24 0 1.5f
 Cqb_t24 qb_t24 0 1.5f
 vint28 int28 0 {0.4167*vdd+offt28}
 rreft28 refst reft28 400k
 creft28 reft28 0 1p
-Xt28 int28 reft28 clk lo lo hi hi hi lo lo q_t28 qb_t28 vdd 0 strongarm_slicer
+Xt28 int28 reft28 clk lo hi hi hi hi lo lo hi lo lo lo hi hi lo q_t28 qb_t28 vdd 0 strongarm_slicer
 Cq_t28 q_t28 0 1.5f
 Cqb_t28 qb_t28 0 1.5f
 vint29 int29 0 {0.4167*vdd+offt29}
 rreft29 refst reft29 400k
 creft29 reft29 0 1p
-Xt29 int29 reft29 clk hi lo hi hi hi lo lo q_t29 qb_t29 vdd 0 strongarm_slicer
+Xt29 int29 reft29 clk lo hi hi lo hi lo lo hi lo lo lo hi hi lo q_t29 qb_t29 vdd 0 strongarm_slicer
 Cq_t29 q_t29 0 1.5f
 Cqb_t29 qb_t29 0 1.5f
 vint30 int30 0 {0.4167*vdd+offt30}
 rreft30 refst reft30 400k
 creft30 reft30 0 1p
-Xt30 int30 reft30 clk lo hi hi hi hi lo lo q_t30 qb_t30 vdd 0 strongarm_slicer
+Xt30 int30 reft30 clk hi hi hi hi lo lo lo hi lo lo lo hi hi lo q_t30 qb_t30 vdd 0 strongarm_slicer
 Cq_t30 q_t30 0 1.5f
 Cqb_t30 qb_t30 0 1.5f
 vint31 int31 0 {0.4167*vdd+offt31}
 rreft31 refst reft31 400k
 creft31 reft31 0 1p
-Xt31 int31 reft31 clk hi hi hi hi hi lo lo q_t31 qb_t31 vdd 0 strongarm_slicer
+Xt31 int31 reft31 clk hi hi hi lo lo lo lo hi lo lo lo hi hi lo q_t31 qb_t31 vdd 0 strongarm_slicer
 Cq_t31 q_t31 0 1.5f
 Cqb_t31 qb_t31 0 1.5f
 vint32 int32 0 {0.4167*vdd+offt32}
 rreft32 refst reft32 400k
 creft32 reft32 0 1p
-Xt32 int32 reft32 clk lo lo lo lo lo hi lo q_t32 qb_t32 vdd 0 strongarm_slicer
+Xt32 int32 reft32 clk lo lo lo hi hi hi hi hi hi lo lo lo hi lo q_t32 qb_t32 vdd 0 strongarm_slicer
 Cq_t32 q_t32 0 1.5f
 Cqb_t32 qb_t32 0 1.5f
 vint33 int33 0 {0.4167*vdd+offt33}
 rreft33 refst reft33 400k
 creft33 reft33 0 1p
-Xt33 int33 reft33 clk hi lo lo lo lo hi lo q_t33 qb_t33 vdd 0 strongarm_slicer
+Xt33 int33 reft33 clk lo lo lo lo hi hi hi hi hi lo lo lo hi lo q_t33 qb_t33 vdd 0 strongarm_slicer
 Cq_t33 q_t33 0 1.5f
 Cqb_t33 qb_t33 0 1.5f
 vint34 int34 0 {0.4167*vdd+offt34}
 rreft34 refst reft34 400k
 creft34 reft34 0 1p
-Xt34 int34 reft34 clk lo hi lo lo lo hi lo q_t34 qb_t34 vdd 0 strongarm_slicer
+Xt34 int34 reft34 clk hi lo lo hi lo hi hi hi hi lo lo lo hi lo q_t34 qb_t34 vdd 0 strongarm_slicer
 Cq_t34 q_t34 0 1.5f
 Cqb_t34 qb_t34 0 1.5f
 vint35 int35 0 {0.4167*vdd+offt35}
 rreft35 refst reft35 400k
 creft35 reft35 0 1p
-Xt35 int35 reft35 clk hi hi lo lo lo hi lo q_t35 qb_t35 vdd 0 strongarm_slicer
+Xt35 int35 reft35 clk hi lo lo lo lo hi hi hi hi lo lo lo hi lo q_t35 qb_t35 vdd 0 strongarm_slicer
 Cq_t35 q_t35 0 1.5f
 Cqb_t35 qb_t35 0 1.5f
 vint36 int36 0 {0.4167*vdd+offt36}
 rreft36 refst reft36 400k
 creft36 reft36 0 1p
-Xt36 int36 reft36 clk lo lo hi lo lo hi lo q_t36 qb_t36 vdd 0 strongarm_slicer
+Xt36 int36 reft36 clk lo hi lo hi hi lo hi hi hi lo lo lo hi lo q_t36 qb_t36 vdd 0 strongarm_slicer
 Cq_t36 q_t36 0 1.5f
 Cqb_t36 qb_t36 0 1.5f
 vint40 int40 0 {0.4167*vdd+offt40}
 rreft40 refst reft40 400k
 creft40 reft40 0 1p
-Xt40 int40 reft40 clk lo lo lo hi lo hi lo q_t40 qb_t40 vdd 0 strongarm_slicer
+Xt40 int40 reft40 clk lo lo hi hi hi hi lo hi hi lo lo lo hi lo q_t40 qb_t40 vdd 0 strongarm_slicer
 Cq_t40 q_t40 0 1.5f
 Cqb_t40 qb_t40 0 1.5f
 vint48 int48 0 {0.4167*vdd+offt48}
 rreft48 refst reft48 400k
 creft48 reft48 0 1p
-Xt48 int48 reft48 clk lo lo lo lo hi hi lo q_t48 qb_t48 vdd 0 strongarm_slicer
+Xt48 int48 reft48 clk lo lo lo hi hi hi hi hi hi hi lo lo lo lo q_t48 qb_t48 vdd 0 strongarm_slicer
 Cq_t48 q_t48 0 1.5f
 Cqb_t48 qb_t48 0 1.5f
 vint56 int56 0 {0.4167*vdd+offt56}
 rreft56 refst reft56 400k
 creft56 reft56 0 1p
-Xt56 int56 reft56 clk lo lo lo hi hi hi lo q_t56 qb_t56 vdd 0 strongarm_slicer
+Xt56 int56 reft56 clk lo lo hi hi hi hi lo hi hi hi lo lo lo lo q_t56 qb_t56 vdd 0 strongarm_slicer
 Cq_t56 q_t56 0 1.5f
 Cqb_t56 qb_t56 0 1.5f
 vint63 int63 0 {0.4167*vdd+offt63}
 rreft63 refst reft63 400k
 creft63 reft63 0 1p
-Xt63 int63 reft63 clk hi hi hi hi hi hi lo q_t63 qb_t63 vdd 0 strongarm_slicer
+Xt63 int63 reft63 clk hi hi hi lo lo lo lo hi hi hi lo lo lo lo q_t63 qb_t63 vdd 0 strongarm_slicer
 Cq_t63 q_t63 0 1.5f
 Cqb_t63 qb_t63 0 1.5f
 

@@ -10,7 +10,7 @@ vref ref 0 {vth}
 vclk clk 0 pulse(0 {vdd} 200p 20p 20p 105p 250p)
 vhi hi 0 {vdd}
 vlo lo 0 0
-Xslicer in ref clk lo lo lo lo lo hi lo q qb vdd 0 strongarm_slicer
+Xslicer in ref clk lo lo lo hi hi hi hi hi hi lo lo lo hi lo q qb vdd 0 strongarm_slicer
 Cq q 0 1.5f
 Cqb qb 0 1.5f
 

@@ -18,7 +18,7 @@ cref ref 0 1p
 * slicer at trim code 32
 vtrim5 t5 0 {vdd}
 vlow tlow 0 0
-Xslicer in ref clk tlow tlow tlow tlow tlow t5 tlow q qb vdd 0 strongarm_slicer
+Xslicer in ref clk tlow tlow tlow t5 t5 t5 t5 t5 t5 tlow tlow tlow t5 tlow q qb vdd 0 strongarm_slicer
 
 * stand-in for the two retimer flip-flop inputs
 Nl0n l0 q 0 0 nmos_lvt nfin=2 l=21n

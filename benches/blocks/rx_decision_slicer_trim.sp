@@ -18,19 +18,19 @@ vhi hi 0 {vdd}
 vlo lo 0 0
 rref0 refs ref0 400k
 cref0 ref0 0 1p
-X0 in ref0 clk lo lo lo lo lo lo lo q0 qb0 vdd 0 strongarm_slicer
+X0 in ref0 clk lo lo lo hi hi hi hi lo lo lo hi hi hi lo q0 qb0 vdd 0 strongarm_slicer
 rref31 refs ref31 400k
 cref31 ref31 0 1p
-X31 in ref31 clk hi hi hi hi hi lo lo q31 qb31 vdd 0 strongarm_slicer
+X31 in ref31 clk hi hi hi lo lo lo lo hi lo lo lo hi hi lo q31 qb31 vdd 0 strongarm_slicer
 rref32 refs ref32 400k
 cref32 ref32 0 1p
-X32 in ref32 clk lo lo lo lo lo hi lo q32 qb32 vdd 0 strongarm_slicer
+X32 in ref32 clk lo lo lo hi hi hi hi hi hi lo lo lo hi lo q32 qb32 vdd 0 strongarm_slicer
 rref33 refs ref33 400k
 cref33 ref33 0 1p
-X33 in ref33 clk hi lo lo lo lo hi lo q33 qb33 vdd 0 strongarm_slicer
+X33 in ref33 clk lo lo lo lo hi hi hi hi hi lo lo lo hi lo q33 qb33 vdd 0 strongarm_slicer
 rref40 refs ref40 400k
 cref40 ref40 0 1p
-X40 in ref40 clk lo lo lo hi lo hi lo q40 qb40 vdd 0 strongarm_slicer
+X40 in ref40 clk lo lo hi hi hi hi lo hi hi lo lo lo hi lo q40 qb40 vdd 0 strongarm_slicer
 
 * stand-in for the retimer inputs on every output
 Cl0 q0 0 1.5f
