@@ -30,8 +30,13 @@ module gorva_logic
   input  logic [LANES-1:0][11:0]     rx_bits,
   output logic [LANES-1:0][2:0][8:0] threshold,
   output logic [LANES-1:0][5:0][5:0] slicer_trim,
+  output logic [LANES-1:0][5:0][3:0] slicer_trim_b,
+  output logic [LANES-1:0][5:0][2:0] slicer_unit,
+  output logic [LANES-1:0][5:0][2:0] slicer_unit_b,
   output logic [LANES-1:0][5:0]      slicer_cal,
-  output logic [5:0]                 rx_phase
+  output logic [PHASE_BITS-1:0]      rx_phase,
+  output logic                       rx_phase_rst,
+  output logic [LANES-1:0][3:0]      rx_duty
 );
 
   // refuse more lanes than the register map holds
@@ -92,14 +97,15 @@ module gorva_logic
   logic                        phase_found;
   logic [5:0]                  timeout_flags;
   logic [15:0]                 completed;
-  logic [5:0]                  window_start;
-  logic [6:0]                  window_length;
-  logic [63:0]                 phase_pass;
+  logic [PHASE_BITS-1:0]       window_start;
+  logic [PHASE_BITS:0]         window_length;
+  logic [PHASE_CODES-1:0]      phase_pass;
   logic [LANES-1:0][5:0]       cal_fail;
   logic [LANES-1:0]            level_fail;
   logic [LANES-1:0][3:0][12:0] levels;
   logic [LANES-1:0][15:0]      check_errors;
   logic [LANES-1:0]            lane_enable;
+  logic [PHASE_BITS-1:0]       phase_next;
 
   assign mode        = hwif_out.ctrl.mode.value;
   assign lane_enable = hwif_out.lane_enable.enable.value[LANES-1:0];
@@ -133,7 +139,7 @@ module gorva_logic
     .threshold(threshold),
     .slicer_trim(slicer_trim),
     .slicer_cal(slicer_cal),
-    .rx_phase(rx_phase),
+    .rx_phase(phase_next),
     .busy(busy),
     .done(done),
     .step(step),
@@ -148,6 +154,30 @@ module gorva_logic
     .levels(levels),
     .check_errors(check_errors)
   );
+
+  // Register the phase code, so that it and the interpolator reset change on the same edge. The
+  // reset shorts the mixing nodes for PHASE_RESET_CYCLES word cycles after each code change and
+  // after the logic's own reset.
+  localparam logic [1:0] PHASE_RESET_CYCLES = 2'd3;
+
+  logic [1:0] phase_reset_count;
+
+  always_ff @(posedge word_clk or negedge word_rst_n)
+    if (!word_rst_n) begin
+      rx_phase          <= '0;
+      rx_phase_rst      <= 1'b1;
+      phase_reset_count <= PHASE_RESET_CYCLES - 2'd1;
+    end else begin
+      rx_phase <= phase_next;
+      if (phase_next != rx_phase) begin
+        rx_phase_rst      <= 1'b1;
+        phase_reset_count <= PHASE_RESET_CYCLES - 2'd1;
+      end else if (phase_reset_count != '0) begin
+        phase_reset_count <= phase_reset_count - 2'd1;
+      end else begin
+        rx_phase_rst <= 1'b0;
+      end
+    end
 
   // turn the error clear into a toggle
   logic clear_toggle;
@@ -230,6 +260,23 @@ module gorva_logic
     assign hwif_in.lane[lane].level_high.level3.next = levels[lane][3];
     assign hwif_in.lane[lane].prbs.running.next      = running_errors[lane];
     assign hwif_in.lane[lane].prbs.check.next        = check_errors[lane];
+
+    // drive the receive duty trim from its register
+    assign rx_duty[lane] = hwif_out.lane[lane].rx_duty.code.value;
+  end
+
+  // decode each trim code for the slicer's switches
+  // Bits 0 to 3 go out with their complements and bits 4 and 5 as three equal thermometer units,
+  // so the carries into the upper bits switch one unit, never a binary pair against the rest.
+  for (genvar lane = 0; lane < LANES; lane++) begin : g_trim_decode
+    for (genvar slicer = 0; slicer < 6; slicer++) begin : g_slicer
+      logic [1:0] upper;
+
+      assign upper = slicer_trim[lane][slicer][5:4];
+      assign slicer_trim_b[lane][slicer] = ~slicer_trim[lane][slicer][3:0];
+      assign slicer_unit[lane][slicer]   = {&upper, upper[1], |upper};
+      assign slicer_unit_b[lane][slicer] = ~{&upper, upper[1], |upper};
+    end
   end
 
   // read absent lanes as zero
@@ -265,8 +312,9 @@ module gorva_logic
   assign hwif_in.phase_status.code.next          = rx_phase;
   assign hwif_in.phase_status.window_start.next  = window_start;
   assign hwif_in.phase_status.window_length.next = window_length;
-  assign hwif_in.phase_pass_low.pass.next   = phase_pass[31:0];
-  assign hwif_in.phase_pass_high.pass.next  = phase_pass[63:32];
+  for (genvar word = 0; word < PHASE_CODES / 32; word++) begin : g_phase_pass
+    assign hwif_in.phase_pass[word].pass.next = phase_pass[32 * word +: 32];
+  end
   assign hwif_in.lane_flags.cal_fail.next   = lane_cal_fail;
   assign hwif_in.lane_flags.level_fail.next = lane_level_fail;
   assign hwif_in.prbs_lock.lock.next        = lane_lock;

@@ -2,6 +2,11 @@
 
 package gorva_pkg;
 
+  // Receive phase code width of the 128-code interpolator. rtl/generate_regs.sh reads this
+  // line for the register map, so run make logic-regs after a change.
+  localparam int PHASE_BITS  = 7;
+  localparam int PHASE_CODES = 1 << PHASE_BITS;
+
   // mode register values
   localparam logic [1:0] MODE_IDLE = 2'd0;
   localparam logic [1:0] MODE_PAM4 = 2'd1;

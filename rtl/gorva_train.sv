@@ -16,7 +16,7 @@ module gorva_train
   input  logic [5:0][31:0]            timeout,
   input  logic [3:0][8:0]             cal_level,
   input  logic                        phase_manual,
-  input  logic [5:0]                  phase_manual_code,
+  input  logic [PHASE_BITS-1:0]       phase_manual_code,
 
   // readings from the receive lanes
   output logic                        meas_req,
@@ -32,7 +32,7 @@ module gorva_train
   output logic [LANES-1:0][2:0][8:0]  threshold,
   output logic [LANES-1:0][5:0][5:0]  slicer_trim,
   output logic [LANES-1:0][5:0]       slicer_cal,
-  output logic [5:0]                  rx_phase,
+  output logic [PHASE_BITS-1:0]       rx_phase,
 
   // status
   output logic                        busy,
@@ -41,9 +41,9 @@ module gorva_train
   output logic                        phase_found,
   output logic [5:0]                  timeout_flags,
   output logic [15:0]                 completed,
-  output logic [5:0]                  window_start,
-  output logic [6:0]                  window_length,
-  output logic [63:0]                 phase_pass,
+  output logic [PHASE_BITS-1:0]       window_start,
+  output logic [PHASE_BITS:0]         window_length,
+  output logic [PHASE_CODES-1:0]      phase_pass,
   output logic [LANES-1:0][5:0]       cal_fail,
   output logic [LANES-1:0]            level_fail,
   output logic [LANES-1:0][3:0][12:0] levels,
@@ -73,6 +73,11 @@ module gorva_train
   localparam int LANE_BITS = (LANES > 1) ? $clog2(LANES) : 1;
   localparam int SWEEP = 2;
 
+  // phase sweep bounds
+  localparam logic [PHASE_BITS-1:0] LAST_CODE  = PHASE_BITS'(PHASE_CODES - 1);
+  localparam logic [PHASE_BITS:0]   CODE_COUNT = (PHASE_BITS + 1)'(PHASE_CODES);
+  localparam logic [PHASE_BITS:0]   LAST_SCAN  = (PHASE_BITS + 1)'(2 * PHASE_CODES - 1);
+
   state_t   state;
   state_t   meas_return;
   state_t   cal_return;
@@ -97,13 +102,13 @@ module gorva_train
   logic        field;
   logic [3:0]  code;
   logic        fine_upper;
-  logic [5:0]  sweep_code;
-  logic [6:0]  scan_index;
-  logic [6:0]  run_length;
-  logic [6:0]  best_length;
-  logic [5:0]  best_end;
-  logic [5:0]  phase_code;
-  logic [5:0]  phase_before;
+  logic [PHASE_BITS-1:0] sweep_code;
+  logic [PHASE_BITS:0]   scan_index;
+  logic [PHASE_BITS:0]   run_length;
+  logic [PHASE_BITS:0]   best_length;
+  logic [PHASE_BITS-1:0] best_end;
+  logic [PHASE_BITS-1:0] phase_code;
+  logic [PHASE_BITS-1:0] phase_before;
   logic        eye_done;
   logic        eye_scanning;
   logic [1:0]  eye_threshold;
@@ -279,11 +284,11 @@ module gorva_train
   end
 
   // measure the passing window
-  logic [6:0] run_next;
-  logic [5:0] window_first;
+  logic [PHASE_BITS:0]   run_next;
+  logic [PHASE_BITS-1:0] window_first;
 
-  assign run_next     = (run_length == 7'd64) ? 7'd64 : run_length + 7'd1;
-  assign window_first = best_end - best_length[5:0] + 6'd1;
+  assign run_next     = (run_length == CODE_COUNT) ? CODE_COUNT : run_length + (PHASE_BITS + 1)'(1);
+  assign window_first = best_end - best_length[PHASE_BITS-1:0] + PHASE_BITS'(1);
 
   // step to the next level of this mode
   logic [1:0] next_level;
@@ -786,8 +791,8 @@ module gorva_train
           end
           S5_RECORD: begin
             phase_pass[sweep_code] <= all_pass;
-            sweep_code             <= sweep_code + 6'd1;
-            if (sweep_code == 6'd63) begin
+            sweep_code             <= sweep_code + PHASE_BITS'(1);
+            if (sweep_code == LAST_CODE) begin
               scan_index  <= '0;
               run_length  <= '0;
               best_length <= '0;
@@ -798,24 +803,24 @@ module gorva_train
             end
           end
           S5_SCAN: begin
-            // Scan the codes twice, so a window that wraps past code 63 is counted whole.
-            if (phase_pass[scan_index[5:0]]) begin
+            // Scan the codes twice, so a window that wraps past the last code is counted whole.
+            if (phase_pass[scan_index[PHASE_BITS-1:0]]) begin
               run_length <= run_next;
               if (run_next > best_length) begin
                 best_length <= run_next;
-                best_end    <= scan_index[5:0];
+                best_end    <= scan_index[PHASE_BITS-1:0];
               end
             end else begin
               run_length <= '0;
             end
-            scan_index <= scan_index + 7'd1;
-            if (scan_index == 7'd127) state <= S5_SET;
+            scan_index <= scan_index + (PHASE_BITS + 1)'(1);
+            if (scan_index == LAST_SCAN) state <= S5_SET;
           end
           S5_SET: begin
             window_start  <= window_first;
             window_length <= best_length;
             phase_found   <= (best_length != '0);
-            phase_code    <= (best_length == '0) ? phase_before : window_first + 6'(best_length >> 1);
+            phase_code    <= (best_length == '0) ? phase_before : window_first + PHASE_BITS'(best_length >> 1);
             if (!eye_done && !nrz && best_length != '0) begin
               state <= S5_EYE_START;
             end else begin
@@ -869,8 +874,12 @@ module gorva_train
                                                  : offset_code(eye_base[l], eye_centre(eye_end[l], eye_best[l]));
             eye_scanning <= 1'b0;
             if (eye_threshold == 2'd2) begin
-              eye_done <= 1'b1;
-              state    <= S5_START;
+              // Calibrate again at the centred thresholds, because each slicer's offset moves with its
+              // threshold and the calibration of step 4 was made where the thresholds were before the scan.
+              eye_done   <= 1'b1;
+              cal_all    <= 1'b1;
+              cal_return <= S5_START;
+              state      <= S_CAL_START;
             end else begin
               eye_threshold <= eye_threshold + 2'd1;
               state         <= S5_EYE_THRESHOLD;

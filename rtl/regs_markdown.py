@@ -39,6 +39,8 @@ def text(node) -> str:
 def rows(reg: RegNode, offset: int) -> list:
     lines = []
     name = reg.inst_name
+    if reg.is_array:
+        name += "".join(f"[{index}]" for index in reg.current_idx)
     title = text(reg) or reg.get_property("name")
     for number, field in enumerate(reg.fields()):
         head = f"0x{offset:03x} | {name}" if number == 0 else " | "
@@ -53,10 +55,10 @@ def table(top: AddrmapNode) -> str:
     common = list(header)
     lane = list(header)
     lane_note = ""
-    for child in top.children(unroll=False):
+    for child in top.children(unroll=True):
         if isinstance(child, RegNode):
-            common += rows(child, child.raw_address_offset)
-        elif isinstance(child, RegfileNode):
+            common += rows(child, child.absolute_address - top.absolute_address)
+        elif isinstance(child, RegfileNode) and not any(child.current_idx or []):
             stride = child.array_stride
             base = child.raw_address_offset
             count = child.array_dimensions[0]
@@ -69,13 +71,14 @@ def table(top: AddrmapNode) -> str:
 
 
 def main() -> int:
-    if len(sys.argv) != 3:
-        print("usage: regs_markdown.py RDL README", file=sys.stderr)
+    if len(sys.argv) < 3 or not all("=" in word for word in sys.argv[3:]):
+        print("usage: regs_markdown.py RDL README [MACRO=VALUE ...]", file=sys.stderr)
         return 2
     source, readme = sys.argv[1], sys.argv[2]
+    defines = dict(word.split("=", 1) for word in sys.argv[3:])
     compiler = RDLCompiler()
     try:
-        compiler.compile_file(source)
+        compiler.compile_file(source, defines=defines)
         top = compiler.elaborate().top
     except RDLCompileError:
         return 1

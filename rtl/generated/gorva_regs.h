@@ -82,31 +82,21 @@ extern "C" {
 #define GORVA_REGS__PHASE_CTRL__MANUAL_bp 0
 #define GORVA_REGS__PHASE_CTRL__MANUAL_bw 1
 #define GORVA_REGS__PHASE_CTRL__MANUAL_reset 0x0
-#define GORVA_REGS__PHASE_CTRL__CODE_bm 0x3f00
+#define GORVA_REGS__PHASE_CTRL__CODE_bm 0x7f00
 #define GORVA_REGS__PHASE_CTRL__CODE_bp 8
-#define GORVA_REGS__PHASE_CTRL__CODE_bw 6
+#define GORVA_REGS__PHASE_CTRL__CODE_bw 7
 #define GORVA_REGS__PHASE_CTRL__CODE_reset 0x0
 
 // reg - gorva_regs::phase_status
-#define GORVA_REGS__PHASE_STATUS__CODE_bm 0x3f
+#define GORVA_REGS__PHASE_STATUS__CODE_bm 0x7f
 #define GORVA_REGS__PHASE_STATUS__CODE_bp 0
-#define GORVA_REGS__PHASE_STATUS__CODE_bw 6
-#define GORVA_REGS__PHASE_STATUS__WINDOW_START_bm 0x3f00
+#define GORVA_REGS__PHASE_STATUS__CODE_bw 7
+#define GORVA_REGS__PHASE_STATUS__WINDOW_START_bm 0x7f00
 #define GORVA_REGS__PHASE_STATUS__WINDOW_START_bp 8
-#define GORVA_REGS__PHASE_STATUS__WINDOW_START_bw 6
-#define GORVA_REGS__PHASE_STATUS__WINDOW_LENGTH_bm 0x7f0000
+#define GORVA_REGS__PHASE_STATUS__WINDOW_START_bw 7
+#define GORVA_REGS__PHASE_STATUS__WINDOW_LENGTH_bm 0xff0000
 #define GORVA_REGS__PHASE_STATUS__WINDOW_LENGTH_bp 16
-#define GORVA_REGS__PHASE_STATUS__WINDOW_LENGTH_bw 7
-
-// reg - gorva_regs::phase_pass_low
-#define GORVA_REGS__PHASE_PASS_LOW__PASS_bm 0xffffffff
-#define GORVA_REGS__PHASE_PASS_LOW__PASS_bp 0
-#define GORVA_REGS__PHASE_PASS_LOW__PASS_bw 32
-
-// reg - gorva_regs::phase_pass_high
-#define GORVA_REGS__PHASE_PASS_HIGH__PASS_bm 0xffffffff
-#define GORVA_REGS__PHASE_PASS_HIGH__PASS_bp 0
-#define GORVA_REGS__PHASE_PASS_HIGH__PASS_bw 32
+#define GORVA_REGS__PHASE_STATUS__WINDOW_LENGTH_bw 8
 
 // reg - gorva_regs::cal_level_low
 #define GORVA_REGS__CAL_LEVEL_LOW__LEVEL0_bm 0x1ff
@@ -176,6 +166,11 @@ extern "C" {
 #define GORVA_REGS__TIMEOUT_STEP6__CYCLES_bp 0
 #define GORVA_REGS__TIMEOUT_STEP6__CYCLES_bw 32
 #define GORVA_REGS__TIMEOUT_STEP6__CYCLES_reset 0x10000
+
+// reg - gorva_regs::phase_pass
+#define GORVA_REGS__PHASE_PASS__PASS_bm 0xffffffff
+#define GORVA_REGS__PHASE_PASS__PASS_bp 0
+#define GORVA_REGS__PHASE_PASS__PASS_bw 32
 
 // reg - gorva_regs::lane::tx
 #define GORVA_REGS__LANE__TX__POST_TAP_bm 0xf
@@ -256,6 +251,12 @@ extern "C" {
 #define GORVA_REGS__LANE__PRBS__CHECK_bp 16
 #define GORVA_REGS__LANE__PRBS__CHECK_bw 16
 
+// reg - gorva_regs::lane::rx_duty
+#define GORVA_REGS__LANE__RX_DUTY__CODE_bm 0xf
+#define GORVA_REGS__LANE__RX_DUTY__CODE_bp 0
+#define GORVA_REGS__LANE__RX_DUTY__CODE_bw 4
+#define GORVA_REGS__LANE__RX_DUTY__CODE_reset 0x8
+
 // regfile - gorva_regs::lane
 typedef struct __attribute__ ((__packed__)) {
     uint32_t tx;
@@ -267,7 +268,8 @@ typedef struct __attribute__ ((__packed__)) {
     uint32_t level_low;
     uint32_t level_high;
     uint32_t prbs;
-    uint8_t RESERVED_24_3f[0x1c];
+    uint32_t rx_duty;
+    uint8_t RESERVED_28_3f[0x18];
 } gorva_regs__lane__stride40_t;
 
 // addrmap - gorva_regs
@@ -280,8 +282,7 @@ typedef struct __attribute__ ((__packed__)) {
     uint32_t dwell;
     uint32_t phase_ctrl;
     uint32_t phase_status;
-    uint32_t phase_pass_low;
-    uint32_t phase_pass_high;
+    uint8_t RESERVED_20_27[0x8];
     uint32_t cal_level_low;
     uint32_t cal_level_high;
     uint32_t lane_flags;
@@ -293,7 +294,9 @@ typedef struct __attribute__ ((__packed__)) {
     uint32_t timeout_step4;
     uint32_t timeout_step5;
     uint32_t timeout_step6;
-    uint8_t RESERVED_58_ff[0xa8];
+    uint8_t RESERVED_58_5f[0x8];
+    uint32_t phase_pass[4];
+    uint8_t RESERVED_70_ff[0x90];
     gorva_regs__lane__stride40_t lane[16];
 } gorva_regs_t;
 

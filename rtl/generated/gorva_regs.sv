@@ -90,8 +90,6 @@ module gorva_regs (
         logic dwell;
         logic phase_ctrl;
         logic phase_status;
-        logic phase_pass_low;
-        logic phase_pass_high;
         logic cal_level_low;
         logic cal_level_high;
         logic lane_flags;
@@ -102,6 +100,7 @@ module gorva_regs (
         logic timeout_step4;
         logic timeout_step5;
         logic timeout_step6;
+        logic phase_pass[4];
         struct {
             logic tx;
             logic status;
@@ -112,6 +111,7 @@ module gorva_regs (
             logic level_low;
             logic level_high;
             logic prbs;
+            logic rx_duty;
         } lane[16];
     } decoded_reg_strb_t;
     decoded_reg_strb_t decoded_reg_strb;
@@ -135,8 +135,6 @@ module gorva_regs (
         decoded_reg_strb.dwell = cpuif_req_masked & (cpuif_addr == 12'h14);
         decoded_reg_strb.phase_ctrl = cpuif_req_masked & (cpuif_addr == 12'h18);
         decoded_reg_strb.phase_status = cpuif_req_masked & (cpuif_addr == 12'h1c) & !cpuif_req_is_wr;
-        decoded_reg_strb.phase_pass_low = cpuif_req_masked & (cpuif_addr == 12'h20) & !cpuif_req_is_wr;
-        decoded_reg_strb.phase_pass_high = cpuif_req_masked & (cpuif_addr == 12'h24) & !cpuif_req_is_wr;
         decoded_reg_strb.cal_level_low = cpuif_req_masked & (cpuif_addr == 12'h28);
         decoded_reg_strb.cal_level_high = cpuif_req_masked & (cpuif_addr == 12'h2c);
         decoded_reg_strb.lane_flags = cpuif_req_masked & (cpuif_addr == 12'h30) & !cpuif_req_is_wr;
@@ -147,6 +145,9 @@ module gorva_regs (
         decoded_reg_strb.timeout_step4 = cpuif_req_masked & (cpuif_addr == 12'h4c);
         decoded_reg_strb.timeout_step5 = cpuif_req_masked & (cpuif_addr == 12'h50);
         decoded_reg_strb.timeout_step6 = cpuif_req_masked & (cpuif_addr == 12'h54);
+        for(int i0=0; i0<4; i0++) begin
+            decoded_reg_strb.phase_pass[i0] = cpuif_req_masked & (cpuif_addr == 12'h60 + (12)'(i0) * 12'h4) & !cpuif_req_is_wr;
+        end
         for(int i0=0; i0<16; i0++) begin
             decoded_reg_strb.lane[i0].tx = cpuif_req_masked & (cpuif_addr == 12'h100 + (12)'(i0) * 12'h40);
             decoded_reg_strb.lane[i0].status = cpuif_req_masked & (cpuif_addr == 12'h104 + (12)'(i0) * 12'h40) & !cpuif_req_is_wr;
@@ -157,6 +158,7 @@ module gorva_regs (
             decoded_reg_strb.lane[i0].level_low = cpuif_req_masked & (cpuif_addr == 12'h118 + (12)'(i0) * 12'h40) & !cpuif_req_is_wr;
             decoded_reg_strb.lane[i0].level_high = cpuif_req_masked & (cpuif_addr == 12'h11c + (12)'(i0) * 12'h40) & !cpuif_req_is_wr;
             decoded_reg_strb.lane[i0].prbs = cpuif_req_masked & (cpuif_addr == 12'h120 + (12)'(i0) * 12'h40) & !cpuif_req_is_wr;
+            decoded_reg_strb.lane[i0].rx_duty = cpuif_req_masked & (cpuif_addr == 12'h124 + (12)'(i0) * 12'h40);
         end
         decoded_err = '0;
     end
@@ -214,7 +216,7 @@ module gorva_regs (
                 logic load_next;
             } manual;
             struct {
-                logic [5:0] next;
+                logic [6:0] next;
                 logic load_next;
             } code;
         } phase_ctrl;
@@ -281,6 +283,12 @@ module gorva_regs (
                     logic load_next;
                 } post_tap;
             } tx;
+            struct {
+                struct {
+                    logic [3:0] next;
+                    logic load_next;
+                } code;
+            } rx_duty;
         } lane[16];
     } field_combo_t;
     field_combo_t field_combo;
@@ -320,7 +328,7 @@ module gorva_regs (
                 logic value;
             } manual;
             struct {
-                logic [5:0] value;
+                logic [6:0] value;
             } code;
         } phase_ctrl;
         struct {
@@ -375,6 +383,11 @@ module gorva_regs (
                     logic [3:0] value;
                 } post_tap;
             } tx;
+            struct {
+                struct {
+                    logic [3:0] value;
+                } code;
+            } rx_duty;
         } lane[16];
     } field_storage_t;
     field_storage_t field_storage;
@@ -574,12 +587,12 @@ module gorva_regs (
     assign hwif_out.phase_ctrl.manual.value = field_storage.phase_ctrl.manual.value;
     // Field: gorva_regs.phase_ctrl.code
     always_comb begin
-        automatic logic [5:0] next_c;
+        automatic logic [6:0] next_c;
         automatic logic load_next_c;
         next_c = field_storage.phase_ctrl.code.value;
         load_next_c = '0;
         if(decoded_reg_strb.phase_ctrl && decoded_req_is_wr) begin // SW write
-            next_c = (field_storage.phase_ctrl.code.value & ~decoded_wr_biten[13:8]) | (decoded_wr_data[13:8] & decoded_wr_biten[13:8]);
+            next_c = (field_storage.phase_ctrl.code.value & ~decoded_wr_biten[14:8]) | (decoded_wr_data[14:8] & decoded_wr_biten[14:8]);
             load_next_c = '1;
         end
         field_combo.phase_ctrl.code.next = next_c;
@@ -587,7 +600,7 @@ module gorva_regs (
     end
     always_ff @(posedge clk or negedge arst_n) begin
         if(~arst_n) begin
-            field_storage.phase_ctrl.code.value <= 6'h0;
+            field_storage.phase_ctrl.code.value <= 7'h0;
         end else begin
             if(field_combo.phase_ctrl.code.load_next) begin
                 field_storage.phase_ctrl.code.value <= field_combo.phase_ctrl.code.next;
@@ -852,6 +865,29 @@ module gorva_regs (
             end
         end
         assign hwif_out.lane[i0].tx.post_tap.value = field_storage.lane[i0].tx.post_tap.value;
+        // Field: gorva_regs.lane[].rx_duty.code
+        always_comb begin
+            automatic logic [3:0] next_c;
+            automatic logic load_next_c;
+            next_c = field_storage.lane[i0].rx_duty.code.value;
+            load_next_c = '0;
+            if(decoded_reg_strb.lane[i0].rx_duty && decoded_req_is_wr) begin // SW write
+                next_c = (field_storage.lane[i0].rx_duty.code.value & ~decoded_wr_biten[3:0]) | (decoded_wr_data[3:0] & decoded_wr_biten[3:0]);
+                load_next_c = '1;
+            end
+            field_combo.lane[i0].rx_duty.code.next = next_c;
+            field_combo.lane[i0].rx_duty.code.load_next = load_next_c;
+        end
+        always_ff @(posedge clk or negedge arst_n) begin
+            if(~arst_n) begin
+                field_storage.lane[i0].rx_duty.code.value <= 4'h8;
+            end else begin
+                if(field_combo.lane[i0].rx_duty.code.load_next) begin
+                    field_storage.lane[i0].rx_duty.code.value <= field_combo.lane[i0].rx_duty.code.next;
+                end
+            end
+        end
+        assign hwif_out.lane[i0].rx_duty.code.value = field_storage.lane[i0].rx_duty.code.value;
     end
 
     //--------------------------------------------------------------------------
@@ -904,18 +940,12 @@ module gorva_regs (
         end
         if(rd_mux_addr == 12'h18) begin
             readback_data_var[0] = field_storage.phase_ctrl.manual.value;
-            readback_data_var[13:8] = field_storage.phase_ctrl.code.value;
+            readback_data_var[14:8] = field_storage.phase_ctrl.code.value;
         end
         if(rd_mux_addr == 12'h1c) begin
-            readback_data_var[5:0] = hwif_in.phase_status.code.next;
-            readback_data_var[13:8] = hwif_in.phase_status.window_start.next;
-            readback_data_var[22:16] = hwif_in.phase_status.window_length.next;
-        end
-        if(rd_mux_addr == 12'h20) begin
-            readback_data_var[31:0] = hwif_in.phase_pass_low.pass.next;
-        end
-        if(rd_mux_addr == 12'h24) begin
-            readback_data_var[31:0] = hwif_in.phase_pass_high.pass.next;
+            readback_data_var[6:0] = hwif_in.phase_status.code.next;
+            readback_data_var[14:8] = hwif_in.phase_status.window_start.next;
+            readback_data_var[23:16] = hwif_in.phase_status.window_length.next;
         end
         if(rd_mux_addr == 12'h28) begin
             readback_data_var[8:0] = field_storage.cal_level_low.level0.value;
@@ -949,6 +979,11 @@ module gorva_regs (
         end
         if(rd_mux_addr == 12'h54) begin
             readback_data_var[31:0] = field_storage.timeout_step6.cycles.value;
+        end
+        for(int i0=0; i0<4; i0++) begin
+            if(rd_mux_addr == 12'h60 + (12)'(i0) * 12'h4) begin
+                readback_data_var[31:0] = hwif_in.phase_pass[i0].pass.next;
+            end
         end
         for(int i0=0; i0<16; i0++) begin
             if(rd_mux_addr == 12'h100 + (12)'(i0) * 12'h40) begin
@@ -988,6 +1023,9 @@ module gorva_regs (
             if(rd_mux_addr == 12'h120 + (12)'(i0) * 12'h40) begin
                 readback_data_var[15:0] = hwif_in.lane[i0].prbs.running.next;
                 readback_data_var[31:16] = hwif_in.lane[i0].prbs.check.next;
+            end
+            if(rd_mux_addr == 12'h124 + (12)'(i0) * 12'h40) begin
+                readback_data_var[3:0] = field_storage.lane[i0].rx_duty.code.value;
             end
         end
         readback_data = readback_data_var;

@@ -59,38 +59,22 @@ package gorva_regs_pkg;
     } gorva_regs__timeout_flags__in_t;
 
     typedef struct {
-        logic [5:0] next;
-    } gorva_regs__status_bit_desc_3b1ee73b_w6__in_t;
-
-    typedef struct {
-        logic [5:0] next;
-    } gorva_regs__status_bit_desc_4f951ecc_w6__in_t;
+        logic [6:0] next;
+    } gorva_regs__status_bit_desc_3b1ee73b_w7__in_t;
 
     typedef struct {
         logic [6:0] next;
-    } gorva_regs__status_bit_desc_89fbd9f7_w7__in_t;
+    } gorva_regs__status_bit_desc_4f951ecc_w7__in_t;
 
     typedef struct {
-        gorva_regs__status_bit_desc_3b1ee73b_w6__in_t code;
-        gorva_regs__status_bit_desc_4f951ecc_w6__in_t window_start;
-        gorva_regs__status_bit_desc_89fbd9f7_w7__in_t window_length;
+        logic [7:0] next;
+    } gorva_regs__status_bit_desc_89fbd9f7_w8__in_t;
+
+    typedef struct {
+        gorva_regs__status_bit_desc_3b1ee73b_w7__in_t code;
+        gorva_regs__status_bit_desc_4f951ecc_w7__in_t window_start;
+        gorva_regs__status_bit_desc_89fbd9f7_w8__in_t window_length;
     } gorva_regs__phase_status__in_t;
-
-    typedef struct {
-        logic [31:0] next;
-    } gorva_regs__status_bit_desc_f67b3f43_w32__in_t;
-
-    typedef struct {
-        gorva_regs__status_bit_desc_f67b3f43_w32__in_t pass;
-    } gorva_regs__phase_pass_low__in_t;
-
-    typedef struct {
-        logic [31:0] next;
-    } gorva_regs__status_bit_desc_a96fe556_w32__in_t;
-
-    typedef struct {
-        gorva_regs__status_bit_desc_a96fe556_w32__in_t pass;
-    } gorva_regs__phase_pass_high__in_t;
 
     typedef struct {
         logic [15:0] next;
@@ -112,6 +96,14 @@ package gorva_regs_pkg;
     typedef struct {
         gorva_regs__status_bit_desc_b9c95d4a_w16__in_t lock;
     } gorva_regs__prbs_lock__in_t;
+
+    typedef struct {
+        logic [31:0] next;
+    } gorva_regs__status_bit_desc_f39bc799_w32__in_t;
+
+    typedef struct {
+        gorva_regs__status_bit_desc_f39bc799_w32__in_t pass;
+    } gorva_regs__phase_pass__in_t;
 
     typedef struct {
         logic [3:0] next;
@@ -213,10 +205,9 @@ package gorva_regs_pkg;
         gorva_regs__status__in_t status;
         gorva_regs__timeout_flags__in_t timeout_flags;
         gorva_regs__phase_status__in_t phase_status;
-        gorva_regs__phase_pass_low__in_t phase_pass_low;
-        gorva_regs__phase_pass_high__in_t phase_pass_high;
         gorva_regs__lane_flags__in_t lane_flags;
         gorva_regs__prbs_lock__in_t prbs_lock;
+        gorva_regs__phase_pass__in_t phase_pass[4];
         gorva_regs__lane__in_t lane[16];
     } gorva_regs__in_t;
 
@@ -272,7 +263,7 @@ package gorva_regs_pkg;
     } gorva_regs__phase_ctrl__manual__out_t;
 
     typedef struct {
-        logic [5:0] value;
+        logic [6:0] value;
     } gorva_regs__phase_ctrl__code__out_t;
 
     typedef struct {
@@ -363,7 +354,16 @@ package gorva_regs_pkg;
     } gorva_regs__lane__tx__out_t;
 
     typedef struct {
+        logic [3:0] value;
+    } gorva_regs__lane__rx_duty__code__out_t;
+
+    typedef struct {
+        gorva_regs__lane__rx_duty__code__out_t code;
+    } gorva_regs__lane__rx_duty__out_t;
+
+    typedef struct {
         gorva_regs__lane__tx__out_t tx;
+        gorva_regs__lane__rx_duty__out_t rx_duty;
     } gorva_regs__lane__out_t;
 
     typedef struct {

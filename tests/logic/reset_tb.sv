@@ -3,7 +3,8 @@
 
 module reset_tb;
   localparam int LANES = 16;
-  localparam int OUTPUT_BITS = 41 + LANES * 97;
+  localparam int PHASE_BITS = gorva_pkg::PHASE_BITS;
+  localparam int OUTPUT_BITS = 36 + PHASE_BITS + LANES * 161;
 
   logic                   ck_2g = 1'b0;
   logic                   rst_n = 1'b0;
@@ -27,8 +28,13 @@ module reset_tb;
   wire [LANES*8-1:0]      level_trim;
   wire [LANES*27-1:0]     threshold;
   wire [LANES*36-1:0]     slicer_trim;
+  wire [LANES*24-1:0]     slicer_trim_b;
+  wire [LANES*18-1:0]     slicer_unit;
+  wire [LANES*18-1:0]     slicer_unit_b;
   wire [LANES*6-1:0]      slicer_cal;
-  wire [5:0]              rx_phase;
+  wire [PHASE_BITS-1:0]   rx_phase;
+  wire                    rx_phase_rst;
+  wire [LANES*4-1:0]      rx_duty;
 
   gorva_logic dut (
     .ck_2g(ck_2g), .rst_n(rst_n), .word_clk(word_clk),
@@ -39,14 +45,17 @@ module reset_tb;
     .lsb_nibble(lsb_nibble), .lsb_post_nibble(lsb_post_nibble),
     .post_tap(post_tap), .level_trim(level_trim),
     .rck0(rck0), .rx_bits(rx_bits),
-    .threshold(threshold), .slicer_trim(slicer_trim), .slicer_cal(slicer_cal), .rx_phase(rx_phase)
+    .threshold(threshold), .slicer_trim(slicer_trim), .slicer_trim_b(slicer_trim_b),
+    .slicer_unit(slicer_unit), .slicer_unit_b(slicer_unit_b), .slicer_cal(slicer_cal),
+    .rx_phase(rx_phase), .rx_phase_rst(rx_phase_rst), .rx_duty(rx_duty)
   );
 
   // collect every output bit in one vector
   wire [OUTPUT_BITS-1:0] outputs = {
     word_clk, s_apb_prdata, s_apb_pready, s_apb_pslverr,
     msb_nibble, msb_post_nibble, lsb_nibble, lsb_post_nibble, post_tap, level_trim,
-    threshold, slicer_trim, slicer_cal, rx_phase
+    threshold, slicer_trim, slicer_trim_b, slicer_unit, slicer_unit_b, slicer_cal,
+    rx_phase, rx_phase_rst, rx_duty
   };
 
   // run the 2 GHz clocks, the receive clocks a little after ck_2g
@@ -63,7 +72,13 @@ module reset_tb;
   integer                 unknowns;
   integer                 word_edges = 0;
 
+  integer                 phase_reset_edges = -1;
+
   always @(posedge word_clk) word_edges++;
+
+  // note when the interpolator reset first falls
+  always @(negedge rx_phase_rst)
+    if (phase_reset_edges < 0) phase_reset_edges = word_edges;
 
   always @(negedge ck_2g)
     if (watching)
@@ -80,6 +95,7 @@ module reset_tb;
         reset_count++;
       end
     $display("reset_tb: %0d output bits unknown while reset is held", reset_count);
+    $display("reset_tb: rx_phase_rst is %b while reset is held", rx_phase_rst);
 
     @(negedge ck_2g) rst_n = 1'b1;
     $display("reset_tb: reset released, running 400 ns with idle inputs");
@@ -91,6 +107,7 @@ module reset_tb;
     for (int i = 0; i < OUTPUT_BITS; i++)
       if (unknown_seen[i]) unknowns++;
     $display("reset_tb: %0d word clock edges seen", word_edges);
+    $display("reset_tb: rx_phase_rst fell after %0d word clock edges and is %b", phase_reset_edges, rx_phase_rst);
     $display("reset_unknowns = %0d", unknowns);
     $finish;
   end

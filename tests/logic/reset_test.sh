@@ -21,7 +21,7 @@ fi
 
 # compile and run the testbench
 echo "reset_test: compiling the testbench with Icarus"
-if ! iverilog -g2012 -o "$run/reset_tb.vvp" tests/logic/reset_tb.sv "$run/gorva_logic_net.v" > "$run/iverilog.out" 2>&1; then
+if ! iverilog -g2012 -o "$run/reset_tb.vvp" rtl/gorva_pkg.sv tests/logic/reset_tb.sv "$run/gorva_logic_net.v" > "$run/iverilog.out" 2>&1; then
   tail -20 "$run/iverilog.out" >&2
   echo "reset_test: iverilog failed" >&2
   exit 1

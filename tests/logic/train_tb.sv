@@ -26,14 +26,16 @@ module train_tb;
   logic [LANES-1:0][2:0][8:0] threshold;
   logic [LANES-1:0][5:0][5:0] slicer_trim;
   logic [LANES-1:0][5:0]      slicer_cal;
-  logic [5:0]                 rx_phase;
+  logic [6:0]                 rx_phase;
+  logic                       rx_phase_rst;
 
   gorva_logic #(.LANES(LANES)) dut (
     .ck_2g, .rst_n, .word_clk,
     .s_apb_psel(psel), .s_apb_penable(penable), .s_apb_pwrite(pwrite), .s_apb_paddr(paddr),
     .s_apb_pwdata(pwdata), .s_apb_prdata(prdata), .s_apb_pready(pready), .s_apb_pslverr(pslverr),
     .msb_nibble, .msb_post_nibble, .lsb_nibble, .lsb_post_nibble, .post_tap, .level_trim,
-    .rck0, .rx_bits, .threshold, .slicer_trim, .slicer_cal, .rx_phase
+    .rck0, .rx_bits, .threshold, .slicer_trim, .slicer_cal, .rx_phase,
+    .rx_phase_rst
   );
 
   // run the clocks
@@ -85,11 +87,11 @@ module train_tb;
   function automatic bit phase_passes(int lane, int code);
     int distance;
     int other;
-    distance = (code - window_centre[lane] + 64) % 64;
-    if (distance > 32) distance = 64 - distance;
-    other = (code - window_centre[lane] + 32 + 64) % 64;
-    if (other > 32) other = 64 - other;
-    return (distance <= 9) || (other <= 6);
+    distance = (code - window_centre[lane] + 128) % 128;
+    if (distance > 64) distance = 128 - distance;
+    other = (code - window_centre[lane] + 64 + 128) % 128;
+    if (other > 64) other = 128 - other;
+    return (distance <= 18) || (other <= 12);
   endfunction
 
   // keep the symbols sent, newest first
@@ -111,7 +113,7 @@ module train_tb;
         real input_mv;
         level    = sent[lane][symbol_delay + 3 - j];
         input_mv = level_volts(lane, level) + 0.5 * noise();
-        if (!phase_passes(lane, int'(rx_phase))) input_mv += 200.0 * noise();
+        if (!phase_passes(lane, int'(rx_phase)) || rx_phase_rst) input_mv += 200.0 * noise();
         for (int k = 0; k < 3; k++) begin
           int  slicer;
           real ref_mv;
@@ -131,6 +133,33 @@ module train_tb;
       end
       rx_bits[lane] <= bits;
     end
+  end
+
+  // watch the interpolator reset against the phase code once it first falls
+  int         phase_changes = 0;
+  int         reset_pulses = 0;
+  int         reset_misses = 0;
+  int         reset_length = 0;
+  bit         reset_seen_low = 1'b0;
+  logic [6:0] phase_seen = '0;
+
+  always @(posedge word_clk) begin
+    #1;
+    if (!rx_phase_rst) reset_seen_low = 1'b1;
+    if (reset_seen_low) begin
+      if (rx_phase != phase_seen) begin
+        phase_changes++;
+        if (!rx_phase_rst) reset_misses++;
+      end
+      if (rx_phase_rst) begin
+        reset_length++;
+      end else if (reset_length != 0) begin
+        reset_pulses++;
+        if (reset_length != 3) reset_misses++;
+        reset_length = 0;
+      end
+    end
+    phase_seen = rx_phase;
   end
 
   // APB access
@@ -190,7 +219,7 @@ module train_tb;
                low[12:0] / 16.0, low[28:16] / 16.0, high[12:0] / 16.0, high[28:16] / 16.0, prbs);
     end
     apb_read(12'h01c, value);
-    $display("train_tb: phase code %0d window start %0d length %0d", value[5:0], value[13:8], value[22:16]);
+    $display("train_tb: phase code %0d window start %0d length %0d", value[6:0], value[14:8], value[23:16]);
   endtask
 
   logic [31:0] status;
@@ -204,7 +233,7 @@ module train_tb;
       for (int l = 0; l < 4; l++) level_error[lane][l] = 0.0;
       level_floor[lane] = 0.0;
       level_gain[lane]  = 1.0;
-      window_centre[lane] = 62 - (lane % 3);
+      window_centre[lane] = 124 - 2 * (lane % 3);
     end
     slicer_offset[1][4] = 70.0;
     slicer_offset[2][2] = 24.0;
@@ -236,9 +265,9 @@ module train_tb;
     apb_read(12'h108 + 12'hc0, value);
     check(value[7:0] != 8'h88 && value[3:0] > 4'd8, "lane 3 level trim moves the weight up");
     apb_read(12'h01c, value);
-    check(value[5:0] == 6'd61 && value[13:8] == 6'd53 && value[22:16] == 7'd17,
-          "phase centred at code 61 in the window 53 to 5, which wraps past 63");
-    check(rx_phase == 6'd61, "rx_phase follows");
+    check(value[6:0] == 7'd122 && value[14:8] == 7'd106 && value[23:16] == 8'd33,
+          "phase centred at code 122 in the window 106 to 10, which wraps past 127");
+    check(rx_phase == 7'd122, "rx_phase follows");
     apb_read(12'h120, value);
     check(value[31:16] == 16'd0, "lane 0 checks PRBS without error");
 
@@ -294,11 +323,11 @@ module train_tb;
     check(status[1] && int'(status[31:16]) == completed + 2, "PAM4 training ends after idle");
 
     // move the window and retrain while PRBS runs
-    for (int lane = 0; lane < LANES; lane++) window_centre[lane] = 20;
+    for (int lane = 0; lane < LANES; lane++) window_centre[lane] = 40;
     apb_write(12'h000, 32'd1 | (32'd1 << 5));
     wait_done(100000, status);
     apb_read(12'h01c, value);
-    check(status[1] && value[5:0] == 6'd20, "phase retrain moves the code to 20");
+    check(status[1] && value[6:0] == 7'd40, "phase retrain moves the code to 40");
     apb_write(12'h000, 32'd1 | (32'd1 << 6));
     repeat (300) @(posedge word_clk);
     apb_read(12'h120, value);
@@ -322,6 +351,10 @@ module train_tb;
     wait_done(400000, status);
     apb_read(12'h008, value);
     check(status[1] && value[5:0] == 6'b000001, "step 1 times out and training goes on");
+
+    check(phase_changes > 0 && reset_pulses == phase_changes && reset_misses == 0,
+          $sformatf("rx_phase_rst pulses for 3 word cycles at each of %0d code changes (%0d pulses, %0d misses)",
+                    phase_changes, reset_pulses, reset_misses));
 
     $display("train_tb: %0d passed, %0d failed", passes, failures);
     $finish;

@@ -25,6 +25,8 @@ The word is loaded into the 16:4 stage on the `ck_2g` edge on which the divider 
 
 `rx_bits` is taken by a flip-flop on the rise of `rck0`, so all twelve decisions of a 4-symbol group change together. Four groups form a 16-symbol word, and each symbol's level is the number of thresholds below it. The word is handed to the receive word clock two `rck0` cycles before that clock rises.
 
+Each lane's `rx_duty[3:0]` drives the duty trim of that lane's slicer clock buffer from its `rx_duty` register, which resets to 8 (no trim). Training does not set it yet.
+
 The PRBS checker predicts each bit from the bits six and seven before it in the same stream. It therefore needs no alignment, and any rotation of the symbols within a word or across words checks clean. A single wrong bit is counted three times, once for itself and once for each later bit it predicts. An all-zero word is counted as a whole word of errors, because the generator's lock-up state would otherwise check clean. The checker locks after 32 clean words in a row and unlocks on any word with an error. The running error count saturates at 65535 and is cleared by `ctrl.clear_errors`.
 
 ## Clock-domain crossings
@@ -53,7 +55,7 @@ Training starts when `ctrl.mode` changes to PAM4 or NRZ, or on `ctrl.start`. It 
 | 2 | Levels read by slicer 2 on threshold 1, level trim searched | 1572 |
 | 3 | Thresholds set midway between the measured levels | 0 |
 | 4 | Offset calibration of the six slicers at their final thresholds | 48 |
-| 5 | Receive phase sweep over the 64 codes, eye scan of each threshold at the phase found, and the phase sweep again | 320 |
+| 5 | Receive phase sweep over every phase code, eye scan of each threshold at the phase found, offset calibration of the six slicers at the centred thresholds, and the phase sweep again | 496 |
 | 6 | PRBS check at the trained phase | 1 |
 
 **Offset calibration.** The slicer's `slicer_cal` is set so that its input sits at its own reference, and its trim is found by a 6-bit successive approximation. A bit is kept when the slicer still reads high, because a higher code moves the trip point up. The result r is the highest code that reads high, and the slicer is read again at r and r+1 to keep whichever is closer to half. A slicer that ends at code 63 with every decision high, or at code 0 with none, is flagged in its lane's `status.cal_fail` bit and training goes on.
@@ -66,21 +68,27 @@ The kept code's levels are then read again more finely than a trim step. Each le
 
 **Thresholds.** In PAM4 threshold k is set midway between levels k and k+1, rounded to a whole code. In NRZ all three thresholds are set midway between levels 0 and 3, so each symbol is decided by a majority of the three slicers. If step 2 timed out, the thresholds go back to midway between the nominal levels (`cal_level_low`, `cal_level_high`), where step 1 calibrated the slicers.
 
-**Phase sweep.** Each of the 64 phase codes is read with PRBS running. A code passes when every enabled lane without a calibration or level flag reads no error. The sweep centres `rx_phase` in the longest circular run of passing codes, so a window that wraps past code 63 is found whole. Because a shift of one UI swaps the even and odd slicers, every lane passes in two windows half the codes apart, and only the longer one is kept (the first one found from code 0 on a tie). If no code passes, the phase code returns to its value before the sweep and `status.phase_found` is cleared. `phase_ctrl.manual` overrides the trained code except during a sweep.
+**Phase sweep.** Each phase code is read with PRBS running. A code passes when every enabled lane without a calibration or level flag reads no error. The sweep centres `rx_phase` in the longest circular run of passing codes, so a window that wraps past the last code is found whole. Because a shift of one UI swaps the even and odd slicers, every lane passes in two windows half the codes apart, and only the longer one is kept (the first one found from code 0 on a tie). If no code passes, the phase code returns to its value before the sweep and `status.phase_found` is cleared. `phase_ctrl.manual` overrides the trained code except during a sweep.
 
-**Eye scan.** The levels were read while the transmitter held them, so with the post tap on they are the DC levels, which differ from the centres of the PRBS eyes by the sum of the cursors other than the main one (about 13 mV for the outer thresholds at post code 5). After the first phase sweep, each threshold in turn is therefore stepped over 64 codes 2 codes apart, from 64 codes below its value, with PRBS running at the phase found, and a code passes when its lane reads no error. Each lane's threshold is moved to the middle of its own longest run of passing codes, or left where it was when none passes. The phase sweep then runs once more with the centred thresholds. The scan is skipped in NRZ and when the first sweep found no window. A threshold caught in its scan by the step's time-out goes back to its value before the scan.
+**Eye scan.** The levels were read while the transmitter held them, so with the post tap on they are the DC levels, which differ from the centres of the PRBS eyes by the sum of the cursors other than the main one (about 13 mV for the outer thresholds at post code 5). After the first phase sweep, each threshold in turn is therefore stepped over 64 codes 2 codes apart, from 64 codes below its value, with PRBS running at the phase found, and a code passes when its lane reads no error. Each lane's threshold is moved to the middle of its own longest run of passing codes, or left where it was when none passes. A slicer's offset moves with its threshold (from about 21 mV at the bottom threshold to 13 mV at the top one at tt), so the six slicers are calibrated once more at the centred thresholds, and the phase sweep then runs again. The scan is skipped in NRZ and when the first sweep found no window. A threshold caught in its scan by the step's time-out goes back to its value before the scan.
 
 **PRBS check.** One reading at the trained phase is stored as each lane's `prbs.check`.
 
+### Phase code and interpolator reset
+
+`rx_phase[6:0]` selects one of the receive interpolator's 128 codes. Its width is `PHASE_BITS` in `gorva_pkg.sv`. `generate_regs.sh` reads the value from that line and passes it to the register map as the macro `PHASE_BITS`, so after you change it you must run `make logic-regs`. The sweep's bounds, its window arithmetic, the widths of the `phase_ctrl` and `phase_status` fields and the number of `phase_pass` registers (one for every 32 codes, from 0x060) follow from it.
+
+`rx_phase` leaves a register on `word_clk`, one cycle after the sequencer or `phase_ctrl` changes the code. `rx_phase_rst` is raised on the same edge as every change of `rx_phase` and is held for 3 word cycles (6 ns), while the interpolator shorts its mixing nodes. It is also high while reset is asserted and for 3 word cycles after the word clock's reset is released, with `rx_phase` at code 0. A phase sweep therefore pulses it once for each code. `settle.cycles` must cover the pulse and the interpolator's recovery after it. Its reset value of 16 leaves 26 ns after the pulse.
+
 ### Phase retrain, idle and time-outs
 
-`ctrl.phase_retrain` runs steps 5 (with its eye scan) and 6 again while every clock keeps running and PRBS is sent. It is ignored while a training runs. A change of `ctrl.mode` to idle stops any training at once and holds the transmitter at level 0. A later change to PAM4 or NRZ trains again from step 1, and `status.completed` counts every training and retrain that ends.
+`ctrl.phase_retrain` runs steps 5 (with its eye scan and the calibration after it) and 6 again while every clock keeps running and PRBS is sent. It is ignored while a training runs. A change of `ctrl.mode` to idle stops any training at once and holds the transmitter at level 0. A later change to PAM4 or NRZ trains again from step 1, and `status.completed` counts every training and retrain that ends.
 
 Each step counts word cycles from its start. When the count reaches the step's `timeout_stepN` register, the step's bit in `timeout_flags` is set and the next step begins with whatever results exist. A lane that never answers a reading therefore holds up training only until the step's time-out.
 
 ### Duration
 
-A reading costs about `settle.cycles` + `dwell.words` + 9 word cycles, and a PAM4 training makes 1989 readings. With `dwell.words` at 16 and `settle.cycles` at 4, a PAM4 training took 56,320 word cycles (113 µs) in the testbench (`make logic-train`), a phase retrain 9,216 and an NRZ training 6,400. The duration does not depend on the number of lanes. The default time-outs are sized for the default reading length of 64 words.
+A reading costs about `settle.cycles` + `dwell.words` + 9 word cycles, and a PAM4 training makes 2165 readings. With `dwell.words` at 16 and `settle.cycles` at 4, a PAM4 training took 61,440 word cycles (123 µs) in the testbench (`make logic-train`), a phase retrain 14,336 and an NRZ training 8,448. The duration does not depend on the number of lanes. The default time-outs are sized for the default reading length of 64 words.
 
 ## Register map
 
@@ -108,12 +116,10 @@ The APB port runs on `word_clk`. Every register is 32 bits wide, and the unused 
 | 0x010 | settle | cycles | 15:0 | RW | 16 | Word cycles waited after an analog code changes, before a reading starts. |
 | 0x014 | dwell | words | 11:0 | RW | 64 | Receive words counted in one reading (8 decisions per slicer a word). Must be 1 or more. |
 | 0x018 | phase_ctrl | manual | 0 | RW | 0 | 1 holds rx_phase at code instead of the trained code. |
-|  |  | code | 13:8 | RW | 0 | Receive phase code used when manual is 1. |
-| 0x01c | phase_status | code | 5:0 | RO | - | Receive phase code on rx_phase. |
-|  |  | window_start | 13:8 | RO | - | First code of the passing window kept by the last sweep. |
-|  |  | window_length | 22:16 | RO | - | Length of that window in codes (0 when none passed). |
-| 0x020 | phase_pass_low | pass | 31:0 | RO | - | Bit n is set when every enabled, unflagged lane checked PRBS without error at code n. |
-| 0x024 | phase_pass_high | pass | 31:0 | RO | - | Bit n is set for code n + 32. |
+|  |  | code | 14:8 | RW | 0 | Receive phase code used when manual is 1. |
+| 0x01c | phase_status | code | 6:0 | RO | - | Receive phase code on rx_phase. |
+|  |  | window_start | 14:8 | RO | - | First code of the passing window kept by the last sweep. |
+|  |  | window_length | 23:16 | RO | - | Length of that window in codes (0 when none passed). |
 | 0x028 | cal_level_low | level0 | 8:0 | RW | 0 | Nominal received levels as threshold codes. The first offset calibration runs at thresholds midway between them, and the thresholds return there when the level sweep times out. |
 |  |  | level1 | 24:16 | RW | 117 |  |
 | 0x02c | cal_level_high | level2 | 8:0 | RW | 233 | Nominal levels 2 and 3 |
@@ -127,6 +133,10 @@ The APB port runs on `word_clk`. Every register is 32 bits wide, and the unused 
 | 0x04c | timeout_step4 | cycles | 31:0 | RW | 0x10000 | Final calibration time-out |
 | 0x050 | timeout_step5 | cycles | 31:0 | RW | 0x20000 | Phase sweep time-out |
 | 0x054 | timeout_step6 | cycles | 31:0 | RW | 0x10000 | PRBS check time-out |
+| 0x060 | phase_pass[0] | pass | 31:0 | RO | - | Bit n of phase_pass[i] is set when every enabled, unflagged lane checked PRBS without error at code 32i + n. |
+| 0x064 | phase_pass[1] | pass | 31:0 | RO | - | Bit n of phase_pass[i] is set when every enabled, unflagged lane checked PRBS without error at code 32i + n. |
+| 0x068 | phase_pass[2] | pass | 31:0 | RO | - | Bit n of phase_pass[i] is set when every enabled, unflagged lane checked PRBS without error at code 32i + n. |
+| 0x06c | phase_pass[3] | pass | 31:0 | RO | - | Bit n of phase_pass[i] is set when every enabled, unflagged lane checked PRBS without error at code 32i + n. |
 
 ### Lane registers
 
@@ -154,6 +164,7 @@ Lane n (0 to 15) has its registers at 0x100 + 0x40 * n. The addresses below are 
 |  |  | level3 | 28:16 | RO | - |  |
 | 0x120 | prbs | running | 15:0 | RO | - | Running count of bit errors, saturating, cleared by ctrl.clear_errors. |
 |  |  | check | 31:16 | RO | - | Bit errors in the PRBS check that ended the last training, saturating. |
+| 0x124 | rx_duty | code | 3:0 | RW | 8 | Duty trim of the lane's slicer clock buffer, driven on rx_duty. 8 is no trim. |
 <!-- register map end -->
 
 ## Tests
@@ -162,10 +173,10 @@ Lane n (0 to 15) has its registers at 0x100 + 0x40 * n. The addresses below are 
 |---|---|---|
 | Lint of the top, `verilator --lint-only -Wall` | `make logic-lint` | clean, with waivers for the generated block only |
 | Generated files against `gorva_regs.rdl` | `make logic-regs-check` | match |
-| Reset test of the Yosys netlist under Icarus, 16 lanes | `make logic-reset` | `reset_unknowns = 0` over 1593 output bits |
-| Training against a behavioural lane, 4 lanes | `make logic-train` | 20 passed, 0 failed |
+| Reset test of the Yosys netlist under Icarus, 16 lanes | `make logic-reset` | `reset_unknowns = 0` over 2619 output bits |
+| Training against a behavioural lane, 4 lanes | `make logic-train` | 21 passed, 0 failed |
 
-The reset test holds `rst_n` low for 20 ns, releases it and runs 400 ns with `rck0` running and every other input idle. It counts the output bits that are x or z during reset or at any `ck_2g` cycle after it. The netlist is synthesised with the hierarchy kept, because Icarus compiles a flat netlist of the whole top far more slowly, and the test takes about 4 minutes. The training testbench models each slicer's offset and level-dependent trim step, the level trims and a phase window per lane. It checks a PAM4 training with a slicer out of trim reach, a lane that needs level trim, a lane whose levels are compressed to 40 to 302 mV with 24 mV of offset on its sweeping slicer, and a window that wraps past code 63, then idle, NRZ, idle and PAM4 again, a phase retrain, the count of one flipped decision, the post-tap clamp and a step time-out. The first two tests are part of `make test`.
+The reset test holds `rst_n` low for 20 ns, releases it and runs 400 ns with `rck0` running and every other input idle. It counts the output bits that are x or z during reset or at any `ck_2g` cycle after it, and prints when `rx_phase_rst` first falls. The netlist is synthesised with the hierarchy kept, because Icarus compiles a flat netlist of the whole top far more slowly, and the test takes about 4 minutes. The training testbench models each slicer's offset and level-dependent trim step, the level trims and a phase window per lane. It checks a PAM4 training with a slicer out of trim reach, a lane that needs level trim, a lane whose levels are compressed to 40 to 302 mV with 24 mV of offset on its sweeping slicer, and a window that wraps past code 127, then idle, NRZ, idle and PAM4 again, a phase retrain, the count of one flipped decision, the post-tap clamp and a step time-out. Its lane decides at random while `rx_phase_rst` is high, and the last check counts one 3-cycle pulse for every change of `rx_phase`. The first two tests are part of `make test`.
 
 ## Files
 
