@@ -4,6 +4,8 @@ set -uo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
+source benches/common.sh
+refuse_settings model
 build=${BUILD:-build}
 
 fail() {
@@ -21,12 +23,14 @@ for tool in gorva_model model_tables; do
   [ -x "$build/bin/$tool" ] || fail "$build/bin/$tool is not built (make tools)"
 done
 
-# make every table at this corner, figures through and progress aside
-RX_DELAY_STRIDE=4 bash benches/model_tables.sh "$dir/tables" > "$dir/tables.out"
+# make every table at this corner with the random terms, figures through and progress aside
+RX_DELAY_STRIDE=4 bash benches/model_tables.sh --random "$dir/tables" > "$dir/tables.out"
 status=$?
 grep -E '^[a-z0-9_]+ = ' "$dir/tables.out"
 grep -v -E '^[a-z0-9_]+ = ' "$dir/tables.out" >&2
 [ "$status" = 0 ] || fail "benches/model_tables.sh failed (exit $status)"
+grep -q -E '^rx_random_jitter_included = [01]$' "$dir/tables.out" ||
+  fail "the tables do not say whether the receive random jitter is included"
 
 # train 16 lanes through the logic and run the long PRBS7
 symbols=${MODEL_SYMBOLS:-1000000}
@@ -37,3 +41,4 @@ cat "$dir/model.out"
 [ "$status" = 0 ] || fail "gorva_model failed (exit $status)"
 grep -q '^trained_lanes = ' "$dir/model.out" || fail "gorva_model printed no training result"
 grep -q '^symbol_errors = ' "$dir/model.out" || fail "gorva_model printed no symbol count"
+grep -q '^random_jitter_terms = 1$' "$dir/model.out" || fail "gorva_model ran without the random jitter terms"

@@ -1,10 +1,11 @@
 #!/bin/bash
 # Model tables at one corner
-# usage: bash benches/model_tables.sh DIR
+# usage: bash benches/model_tables.sh [--random] DIR
 set -uo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 source "$root/benches/common.sh"
+refuse_settings model_tables MODEL_TABLES_TMAX MODEL_TABLES_DAC_EVERY MODEL_TABLES_SEEDS MODEL_TABLES_RX_TMAX
 decks=$root/benches/model
 build=${BUILD:-build}
 [[ $build == /* ]] || build=$root/$build
@@ -15,8 +16,16 @@ fail() {
     exit 1
 }
 
+# The model bench asks for the random terms, the noise runs of both clock paths and the seeded slicers.
+# The lane bench does not, because its transistor deck has no noise and no mismatch.
+random=0
+if [ "${1:-}" = --random ]; then
+    random=1
+    shift
+fi
+
 # check the corner settings
-[ $# -eq 1 ] || fail "usage: bash benches/model_tables.sh DIR"
+[ $# -eq 1 ] || fail "usage: bash benches/model_tables.sh [--random] DIR"
 dir=$1
 for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD; do
     [ -n "${!name:-}" ] || fail "$name is not set"
@@ -25,7 +34,21 @@ for file in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$root/circuits/tx_lane.sp" "$r
     [ -r "$file" ] || fail "cannot read $file"
 done
 [ -x "$tool" ] || fail "$tool is not built (make tools)"
-for cell in driver_slice pad termination threshold_dac strongarm_slicer BUFx2_ASAP7_75t_L; do
+[ $random = 0 ] || [ -x "$build/bin/clock_jitter_sum" ] || fail "$build/bin/clock_jitter_sum is not built (make tools)"
+# MODEL_TABLES_ONLY names a subset of the tables while you work on one of them
+tables=${MODEL_TABLES_ONLY:-pulse levels dac slicer rx_delay jitter}
+wanted() { [[ " $tables " == *" $1 "* ]]; }
+
+# check the cells of the wanted tables
+cells="driver_slice pad termination"
+wanted pulse && cells="$cells BUFx2_ASAP7_75t_L"
+wanted dac && cells="$cells threshold_dac"
+wanted slicer && cells="$cells strongarm_slicer"
+if wanted rx_delay || wanted jitter; then
+    cells="$cells clock_receiver rccr_quadrature rx_phase_interpolator clock_line slicer_clock_buffer slicer_clock_tap_load"
+fi
+wanted jitter && [ $random = 1 ] && cells="$cells cml_clock_buffer c2c_tap_load c2c clock_chain mux4 driver_trim"
+for cell in $cells; do
     if ! grep -q -i "^\.subckt $cell " "$SIGNOFF_NETLIST"; then
         fail "$cell is not in $SIGNOFF_NETLIST"
     fi
@@ -38,10 +61,6 @@ corner=$SIGNOFF_CORNER
 vdd=$SIGNOFF_VDD
 write_spiceinit "$dir"
 echo "model_tables: corner $corner, vdd $vdd V, in $dir"
-
-# MODEL_TABLES_ONLY names a subset of the tables while you work on one of them
-tables=${MODEL_TABLES_ONLY:-pulse levels dac slicer rx_delay jitter}
-wanted() { [[ " $tables " == *" $1 "* ]]; }
 
 ticks=$(getconf CLK_TCK)
 children_cpu() { awk '{ print $16 + $17 }' /proc/$$/stat; }
@@ -69,6 +88,82 @@ run_deck() {
     fi
     after=$(children_cpu)
     echo "model_tables: $name done in $(awk -v a="$before" -v b="$after" -v t="$ticks" 'BEGIN { printf "%.1f", (b - a) / t }') CPU seconds"
+}
+
+# ports of one subcircuit of the netlist
+ports_of() {
+    awk -v cell="$1" '
+        tolower($1) == ".subckt" && $2 == cell { on = 1; for (i = 3; i <= NF; i++) if ($i !~ /=/) print $i; next }
+        on && /^\+/ { for (i = 2; i <= NF; i++) if ($i !~ /=/) print $i; next }
+        on { exit }' "$netlist"
+}
+
+# The receive decks take the interpolator's and the buffer's pins from the netlist.
+if wanted rx_delay || wanted jitter; then
+    # The interpolator has one pin a code bit, so its pins give the number of phase codes. Every bit is held low.
+    interpolator_line="Xphase i q spine"
+    code_bits=0
+    for port in $(ports_of rx_phase_interpolator); do
+        case $port in
+            i | q | out) ;;
+            code[0-9] | code[0-9][0-9])
+                interpolator_line="$interpolator_line 0"
+                code_bits=$((code_bits + 1))
+                ;;
+            rst) interpolator_line="$interpolator_line 0" ;;
+            vdd) interpolator_line="$interpolator_line vdd" ;;
+            vss) interpolator_line="$interpolator_line 0" ;;
+            *) fail "rx_phase_interpolator has a port '$port' that this script cannot drive" ;;
+        esac
+    done
+    interpolator_line="$interpolator_line rx_phase_interpolator"
+    [ $code_bits -ge 4 ] || fail "rx_phase_interpolator has $code_bits code pins"
+    phase_codes=$((1 << code_bits))
+    echo "model_tables: receive interpolator with $code_bits code bits, $phase_codes phase codes"
+
+    # Write a slicer clock buffer instance. A duty trim, where the buffer has one, sits at its middle code.
+    buffer_line() {
+        local name=$1 input=$2 prefix=$3 port line top
+        top=$(ports_of slicer_clock_buffer | grep -E '^duty[0-9]$' | sort | tail -1)
+        line="X$name $input"
+        for port in $(ports_of slicer_clock_buffer); do
+            case $port in
+                in) ;;
+                clk | clkb) line="$line ${prefix:-s}$port" ;;
+                rck0 | rck0b | rck1 | rck1b) line="$line $prefix$port" ;;
+                duty[0-9]) [ "$port" = "$top" ] && line="$line vdd" || line="$line 0" ;;
+                vdd) line="$line vdd" ;;
+                vss) line="$line 0" ;;
+                *) fail "slicer_clock_buffer has a port '$port' that this script cannot drive" ;;
+            esac
+        done
+        echo "$line slicer_clock_buffer"
+    }
+    buffer_line sclk far_b "" > /dev/null
+fi
+
+# Copy the netlist with a threshold shift on every device of one cell, drawn with sigma 25 mV/sqrt(nfin)
+# from a fixed seed. The shift goes ahead of the device's comment.
+mismatch_netlist() {
+    awk -v seed="$1" -v cell="$2" '
+        function gauss(    u, v) {
+            do u = rand(); while (u == 0)
+            v = rand()
+            return sqrt(-2 * log(u)) * cos(6.283185307179586 * v)
+        }
+        BEGIN { srand(7919 * seed + 17) }
+        tolower($1) == ".subckt" { on = ($2 == cell) }
+        on && /^N/ {
+            fins = 0
+            for (i = 1; i <= NF; i++) if ($i ~ /^nfin=/) { fins = $i; sub(/nfin=/, "", fins) }
+            if (fins + 0 <= 0) { print "no nfin on " $1 > "/dev/stderr"; exit 1 }
+            shift = sprintf(" delvtrand=%.6e", 0.025 / sqrt(fins) * gauss())
+            comment = index($0, " $ ")
+            if (comment) $0 = substr($0, 1, comment - 1) shift substr($0, comment)
+            else $0 = $0 shift
+        }
+        tolower($1) == ".ends" { on = 0 }
+        { print }' "$netlist" || fail "cannot write the mismatched netlist of $2"
 }
 
 # Use the driver merged by code where the file has it, since it is the same circuit with far fewer devices.
@@ -375,35 +470,55 @@ fi
 
 # slicer trim step from the trip points of two codes, bisected at the bottom and top thresholds
 if wanted slicer; then
-    slicer_bits() {
-        local code=$1 bit bits=""
-        for bit in 0 1 2 3 4 5; do
-            [ $(((code >> bit) & 1)) = 1 ] && bits="$bits hi" || bits="$bits lo"
-        done
-        echo $bits
-    }
+    source "$root/benches/slicer/pins.sh"
+    slicer_bits() { slicer_trim_levels "$1" hi lo; }
     low_code=16
     high_code=48
-    rm -f "$dir/slicer_raw.txt"
-    fill "$decks/slicer.sp" -e "s|@BOTTOM@|0.0833|g" -e "s|@TOP@|0.4167|g" -e "s|@LOW@|$low_code|g" \
-        -e "s|@HIGH@|$high_code|g" -e "s|@LOW_BITS@|$(slicer_bits $low_code)|" -e "s|@HIGH_BITS@|$(slicer_bits $high_code)|" \
-        -e "s|@WINDOW@|0.1|g" -e "s|@ROUNDS@|9|" -e "s|@OUT@|slicer_raw.txt|" > "$dir/slicer.sp"
-    echo "model_tables: slicer trip points at codes $low_code and $high_code"
-    run_deck slicer
 
-    # offset sigma of the input pair alone, from its fin count
-    pair_fins=$(awk '$1 == "Nin" { for (i = 1; i <= NF; i++) if ($i ~ /^nfin=/) { sub(/nfin=/, "", $i); print $i } }' \
-        "$root/circuits/strongarm_slicer.sp")
-    [[ $pair_fins =~ ^[0-9]+$ ]] || fail "cannot read the input pair's fin count from circuits/strongarm_slicer.sp"
-    sigma=$(awk -v n="$pair_fins" 'BEGIN { printf "%.4e", 0.025 * sqrt(2 / n) }')
-    "$tool" slicer --in "$dir/slicer_raw.txt" --sigma "$sigma" --out "$dir/slicer.txt" \
+    # write one slicer deck with its search window and number of rounds
+    slicer_deck() {
+        local window=$1 rounds=$2 out=$3
+        fill "$decks/slicer.sp" -e "s|@BOTTOM@|0.0833|g" -e "s|@TOP@|0.4167|g" -e "s|@LOW@|$low_code|g" \
+            -e "s|@HIGH@|$high_code|g" -e "s|@LOW_BITS@|$(slicer_bits $low_code)|" -e "s|@HIGH_BITS@|$(slicer_bits $high_code)|" \
+            -e "s|@WINDOW@|$window|g" -e "s|@ROUNDS@|$rounds|" -e "s|@OUT@|$out|"
+    }
+    rm -f "$dir/slicer_raw.txt"
+    slicer_deck 0.1 9 slicer_raw.txt > "$dir/slicer.sp"
+    echo "model_tables: slicer trip points at codes $low_code and $high_code, second decision after the start"
+    run_deck slicer
+    [ -s "$dir/slicer_raw.txt" ] || fail "slicer wrote no trip points"
+
+    # For the model bench, rerun the same deck on slicers with a seeded threshold shift on every device.
+    # The seeds search 0.2 V either side in one more round, because a seed's offset adds to the 61 mV
+    # that code 16 moves the trip point.
+    seed_args=()
+    seed_note="No mismatch run was made, so every lane's slicers carry the systematic offset alone."
+    if [ $random = 1 ]; then
+        seeds=${MODEL_TABLES_SEEDS:-5}
+        echo "model_tables: $seeds mismatch seeds, delvtrand with sigma 25 mV/sqrt(nfin) on every strongarm_slicer device"
+        echo "seed threshold_v low_code low_offset_v high_code high_offset_v" > "$dir/slicer_seeds.txt"
+        for seed in $(seq 1 "$seeds"); do
+            mismatch_netlist "$seed" strongarm_slicer > "$dir/cells_seed$seed.spice"
+            slicer_deck 0.2 10 "slicer_seed${seed}_raw.txt" |
+                sed "s|^\.include $netlist\$|.include cells_seed$seed.spice|" > "$dir/slicer_seed$seed.sp"
+            grep -q "^\.include cells_seed$seed.spice$" "$dir/slicer_seed$seed.sp" || fail "no netlist line in slicer.sp to replace"
+            rm -f "$dir/slicer_seed${seed}_raw.txt"
+            run_deck "slicer_seed$seed"
+            [ -s "$dir/slicer_seed${seed}_raw.txt" ] || fail "slicer_seed$seed wrote no trip points"
+            awk -v s="$seed" 'NR > 1 { print s, $0 }' "$dir/slicer_seed${seed}_raw.txt" >> "$dir/slicer_seeds.txt"
+        done
+        seed_args=(--seeds "$dir/slicer_seeds.txt")
+        seed_note="Offset sigma is the spread of the trip point at code 32 over $seeds seeds of delvtrand with sigma 25 mV/sqrt(nfin) on every device."
+        echo "slicer_seeds = $seeds"
+    fi
+    "$tool" slicer --in "$dir/slicer_raw.txt" "${seed_args[@]}" --out "$dir/slicer.txt" \
         --note "slicer.txt, generated by benches/model_tables.sh at $corner (vdd $vdd V), do not edit" \
         --note "Trim step is the trip point's change from trim code $low_code to $high_code over $((high_code - low_code)) codes, found by bisection to 0.4 mV." \
-        --note "Offset sigma is 25 mV/sqrt(nfin) for each device of the $pair_fins-fin input pair, sqrt(2) of that for the pair." \
-        --note "It leaves out the latch devices, and no mismatch run was made." \
+        --note "Each trip point is read on the second decision after a start from zero, clocked every 250 ps." \
+        --note "Offset is the nominal slicer's trip point less its threshold at code 32, on the line through the two codes." \
+        --note "$seed_note" \
         > "$dir/slicer.out" || { cat "$dir/slicer.out" >&2; fail "slicer table failed"; }
     cat "$dir/slicer.out"
-    echo "slicer_offset_sigma_mv = $(awk -v s="$sigma" 'BEGIN { printf "%.3f", s * 1e3 }')"
 fi
 
 # receive delay against interpolator code
@@ -412,10 +527,12 @@ if wanted rx_delay; then
     if [ -f "$rx_script" ]; then
         echo "model_tables: receive delay from benches/clock/rx_delay_table.sh"
         mkdir -p "$dir/rx_delay_run"
+        before=$(children_cpu)
         bash "$rx_script" "$dir/rx_delay_run" > "$dir/rx_delay_run.log" 2>&1 || {
             tail -10 "$dir/rx_delay_run.log" >&2
             fail "benches/clock/rx_delay_table.sh failed"
         }
+        echo "model_tables: rx_delay_table done in $(awk -v a="$before" -v b="$(children_cpu)" -v t="$ticks" 'BEGIN { printf "%.1f", (b - a) / t }') CPU seconds"
         # The sweep may name its columns in a comment line, which is made the header here.
         sed 's/^# *code delay_s$/code delay_s/' "$dir/rx_delay_run/rx_delay.txt" > "$dir/rx_delay_raw.txt"
         # carry the sweep's own lines on which codes were simulated
@@ -423,7 +540,7 @@ if wanted rx_delay; then
         while IFS= read -r line; do
             sweep_notes+=(--note "Sweep: ${line#\# }")
         done < <(grep '^#' "$dir/rx_delay_run/rx_delay.txt" | grep -v '^# *code delay_s$')
-        "$tool" rx-delay --in "$dir/rx_delay_raw.txt" --out "$dir/rx_delay.txt" \
+        "$tool" rx-delay --in "$dir/rx_delay_raw.txt" --codes "$phase_codes" --out "$dir/rx_delay.txt" \
             --note "rx_delay.txt, generated by benches/model_tables.sh at $corner (vdd $vdd V), do not edit" \
             --note "Delay from the forwarded clock's rise at the far pad to the even slicer clock's rise, unwrapped." \
             --note "Measured by benches/clock/rx_delay_table.sh." "${sweep_notes[@]}" \
@@ -434,21 +551,185 @@ if wanted rx_delay; then
     cat "$dir/rx_delay.out"
 fi
 
-# Jitter is assumed, not simulated here, because the per-stage noise runs cost more than the budget.
+# read one figure from a deck's log, failing when it is missing or not a number
+measure() {
+    local name=$1 figure=$2 value
+    value=$(awk -v n="$figure" '$1 == n && $2 == "=" { print $3; exit }' "$dir/$name.log")
+    [[ $value =~ ^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$ ]] || fail "measure $figure missing or not a number in $name.log ('$value')"
+    echo "$value"
+}
+
+# sigma of each stage's own noise, the rows of noise_v for the jitter sum
+stage_noise() {
+    local log=$1 stage=$2 own=$3
+    awk -v s="$stage" '/^noise_stage /{ on = ($2 == s); next } on' "$dir/$log.log" |
+        grep -E "^onoise_total_[nr]\.($own) = " | awk '{ print "noise_v", $3 }'
+}
+
+# Write one stage of a jitter table from its noise, the slew at its output crossing in the nominal run
+# and its delay in the runs 10 mV either side.
+jitter_stage() {
+    local table=$1 stage=$2 devices=$3 prefix=$4 here=$5 last=$6 edge run
+    [ -n "$devices" ] || fail "no device noise found for $stage"
+    {
+        echo "stage $stage"
+        echo "$devices"
+        echo "slew_rise_v_per_s $(measure "${prefix}_nominal" "slew_${here}_r")"
+        echo "slew_fall_v_per_s $(measure "${prefix}_nominal" "slew_${here}_f")"
+        for edge in r f; do
+            for run in low high; do
+                awk -v w="$([ $edge = r ] && echo rise || echo fall)" -v r="$run" \
+                    -v a="$(measure "${prefix}_$run" "cross_${here}_$edge")" -v b="$(measure "${prefix}_$run" "cross_${last}_$edge")" \
+                    'BEGIN { if (a <= b) exit 1; printf "delay_%s_%s_s %.6e\n", w, r, a - b }' ||
+                    fail "$stage crosses before its input in ${prefix}_$run"
+            done
+        done
+    } >> "$table"
+}
+
+# Sampling clock jitter. The slicer clock's duty error and period jitter come from the receive clock path
+# at code 0. The model bench adds the transmit path's random term, each stage's own noise at its crossing
+# point over its slew there, and the supply terms of both paths.
 if wanted jitter; then
-    rj=0.5e-12
-    dj=2.0e-12
+    step=0.01
+    rx_stop=5n
+    rx_tmax=${MODEL_TABLES_RX_TMAX:-3p}
+    rx_runs="nominal"
+    [ $random = 1 ] && rx_runs="nominal low high"
+    for run in $rx_runs; do
+        case $run in
+            nominal) supply=0 ;;
+            low) supply=-$step ;;
+            high) supply=$step ;;
+        esac
+        fill "$decks/rx_clock.sp" -e "s|@INTERPOLATOR@|$interpolator_line|" -e "s|@STOP@|$rx_stop|g" \
+            -e "s|@BUFFER@|$(buffer_line sclk far_b "")|" \
+            -e "s|@TMAX@|$rx_tmax|" -e "s|@PERIODS@|4|" -e "s|^\.param dvdd=0$|.param dvdd=$supply|" > "$dir/rx_clock_$run.sp"
+        grep -q "^\.param dvdd=$supply$" "$dir/rx_clock_$run.sp" || fail "supply step not placed in rx_clock_$run.sp"
+        echo "model_tables: receive clock path at code 0, supply step $supply V"
+        run_deck "rx_clock_$run"
+        grep -q "^rx_clock_done" "$dir/rx_clock_$run.log" || fail "rx_clock_$run did not finish"
+    done
+    grep -E "^sclk_(rise|fall)_s " "$dir/rx_clock_nominal.log" > "$dir/sclk_edges.txt"
+    "$tool" clock --in "$dir/sclk_edges.txt" > "$dir/sclk.out" || { cat "$dir/sclk.out" >&2; fail "slicer clock edges failed"; }
+    cat "$dir/sclk.out"
+    duty=$(awk '$1 == "sclk_duty_error_ps" { printf "%.6e", $3 * 1e-12 }' "$dir/sclk.out")
+    period_jitter=$(awk '$1 == "sclk_period_jitter_ps" { printf "%.6e", $3 * 1e-12 }' "$dir/sclk.out")
+    [ -n "$duty" ] && [ -n "$period_jitter" ] || fail "no slicer clock figures"
+
+    if [ $random = 1 ]; then
+        # transmit path, the clock bench's decks loaded with the lane's four mux4 blocks
+        make_path() {
+            sed -e "s|@HEADER@|$header|" -e "s|@NETLIST@|$netlist|" -e "s|@LOADS@|$root/benches/clock/mux_loads_mux4.sp|" \
+                -e "s|@LEVEL@|$root/circuits/tx_lane.sp|" "$@"
+        }
+        make_path "$root/benches/clock/path_body.sp" "$root/benches/clock/path_control.sp" > "$dir/tx_path_nominal.sp"
+        make_path "$root/benches/clock/path_body.sp" "$root/benches/clock/path_control.sp" |
+            sed "s/^\.param dvdd=0$/.param dvdd=-$step/" > "$dir/tx_path_low.sp"
+        make_path "$root/benches/clock/path_body.sp" "$root/benches/clock/path_control.sp" |
+            sed "s/^\.param dvdd=0$/.param dvdd=$step/" > "$dir/tx_path_high.sp"
+        grep -q "^.param dvdd=-$step$" "$dir/tx_path_low.sp" && grep -q "^.param dvdd=$step$" "$dir/tx_path_high.sp" ||
+            fail "supply step not placed in the transmit path decks"
+        echo "model_tables: transmit clock path at nominal supply and $step V either side"
+        for run in nominal low high; do run_deck "tx_path_$run"; done
+        make_path "$root/benches/clock/pin.sp" > "$dir/tx_pin.sp"
+        run_deck tx_pin
+        make_path "$root/benches/clock/bias.sp" > "$dir/tx_bias.sp"
+        run_deck tx_bias
+        make_path "$root/benches/clock/noise.sp" | sed -e "s|@FAR_CM@|$(measure tx_bias far_cm)|g" \
+            -e "s|@MID_BIAS@|$(measure tx_bias mid_bias)|" -e "s|@OUT_BIAS@|$(measure tx_bias out_bias)|" \
+            -e "s|@PIN_CAP@|$(measure tx_pin pin_cap)|g" > "$dir/tx_noise.sp"
+        run_deck tx_noise
+        grep -q "^noise_done" "$dir/tx_noise.log" || fail "tx_noise did not finish"
+
+        # Each stage counts only its own devices, by instance path in the noise deck, as the clock bench does.
+        tx_table=$dir/tx_jitter_table.txt
+        printf "supply_step_v %s\nsupply_rms_v 0.002\n" $step > "$tx_table"
+        while read -r stage own here last; do
+            jitter_stage "$tx_table" "$stage" "$(stage_noise tx_noise "$stage" "$own")" tx_path "$here" "$last"
+        done <<'STAGES'
+buffer_line x(bufi|lineip|linein)\.[a-z0-9]+ far in
+converter_amp xconvs\.(nip|nin|rtail|nloadp|nloadn|ncrossp|ncrossn) amp far
+converter_inverter xconvs\.(ndown1p|ndown1n|nup1p|nup1n) inv amp
+converter_output xconvs\.(ndown2p|ndown2n|nup2p|nup2n|nkeepdownp|nkeepdownn|nkeepupp|nkeepupn) out inv
+chain_first xchaina\.(ndown1|nup1) mid out
+chain_second xchainb\.(ndown2|nup2) pin mid
+STAGES
+        echo "model_tables: transmit clock path, per-stage noise at each crossing"
+        "$build/bin/clock_jitter_sum" "$tx_table" > "$dir/tx_jitter.out" || { cat "$dir/tx_jitter.out" >&2; fail "transmit jitter sum failed"; }
+        sed 's/^/  /' "$dir/tx_jitter.out"
+
+        # Fail on a stage above 5 ps rms. A stage whose operating point is not at its crossing, such as a
+        # cross-coupled pair held at its metastable point, shows a small-signal gain far above its switching gain.
+        awk '$1 ~ /^[a-z_]+$/ && NF == 5 && $4 + 0 > 5 { print $1, $4; bad = 1 } END { exit bad }' "$dir/tx_jitter.out" > "$dir/tx_unphysical.txt" ||
+            fail "stages of the tx clock path above 5 ps rms, not biased at their crossing: $(tr '\n' ' ' < "$dir/tx_unphysical.txt")"
+        for figure in rj_ps supply_jitter_ps; do
+            value=$(awk -v n=$figure '$1 == n && $2 == "=" { printf "%.6e", $3 * 1e-12 }' "$dir/tx_jitter.out")
+            [ -n "$value" ] || fail "no $figure in tx_jitter.out"
+            printf -v "tx_${figure%_ps}" "%s" "$value"
+        done
+
+        # Leave out the receive path's random term. The interpolator's comparator and the slicer clock
+        # buffer's aligners latch, so they have no operating point at their crossing and .noise gives
+        # hundreds of ps there. The supply term comes from the transients and is kept.
+        rx_reason="the interpolator comparator and the slicer clock buffer aligners latch and have no operating point at their crossing"
+        echo "model_tables: receive random jitter left out of the sum, because $rx_reason" >&2
+        rx_table=$dir/rx_supply_table.txt
+        echo "stage rise_low_s rise_high_s fall_low_s fall_high_s" > "$rx_table"
+        number=0
+        while read -r stage here last; do
+            number=$((number + 1))
+            row=""
+            for edge in r f; do
+                for run in low high; do
+                    stage_out=$(measure "rx_clock_$run" "cross_${here}_$edge") || exit 1
+                    stage_in=$(measure "rx_clock_$run" "cross_${last}_$edge") || exit 1
+                    delay=$(awk -v a="$stage_out" -v b="$stage_in" 'BEGIN { if (a <= b) exit 1; printf "%.6e", a - b }') ||
+                        fail "$stage crosses before its input in rx_clock_$run"
+                    row="$row $delay"
+                done
+            done
+            echo "$number$row" >> "$rx_table"
+            echo "model_tables: receive stage $number $stage, delays$row"
+        done <<'STAGES'
+receiver rxo pad
+quadrature_first i1 rxo
+quadrature_second i2 i1
+quadrature_third i i2
+phase_split it i
+phase_mix g it
+phase_compare k g
+phase_predrive s4 k
+phase_drive spine s4
+buffer_input n1 spine
+buffer_output sclk n1
+STAGES
+        "$tool" supply --in "$rx_table" --step $step --rms 0.002 > "$dir/rx_supply.out" ||
+            { cat "$dir/rx_supply.out" >&2; fail "receive supply jitter failed"; }
+        sed 's/^/  /' "$dir/rx_supply.out"
+        rx_supply_jitter=$(awk '$1 == "supply_jitter_ps" && $2 == "=" { printf "%.6e", $3 * 1e-12 }' "$dir/rx_supply.out")
+        [ -n "$rx_supply_jitter" ] || fail "no supply_jitter_ps in rx_supply.out"
+        echo "rx_random_jitter_included = 0"
+    fi
+
+    # write every term with its source
     {
         echo "# jitter.txt, generated by benches/model_tables.sh at $corner (vdd $vdd V), do not edit"
-        echo "# Assumed values, not simulated: rj_s covers the transmit clock's 0.24 ps at ss_hot and a receive"
-        echo "# path of similar length, rounded up. dj_s is the 2 ps limit on the slicer clock's alternation."
-        echo "# supply_rms_v is the assumed supply noise. No lane skew is given."
-        echo "rj_s = $rj"
-        echo "dj_s = $dj"
-        echo "supply_rms_v = 0.002"
+        echo "# Every term was measured at this corner, and its source follows it."
+        echo "duty_error_s = $duty  # slicer clock high time less half its period at code 0, rx_clock_nominal"
+        echo "period_jitter_s = $period_jitter  # largest less smallest slicer clock period over 4 periods, rx_clock_nominal"
+        if [ $random = 1 ]; then
+            echo "random_terms = 1"
+            echo "rx_random_jitter_included = 0  # no receive random term, because $rx_reason"
+            echo "rj_tx_s = $tx_rj  # per-stage noise over crossing slew, transmit clock path to the mux pins, in quadrature"
+            echo "supply_tx_s = $tx_supply_jitter  # per-stage delay change with supply times supply_rms_v, transmit path, added linearly"
+            echo "supply_rx_s = $rx_supply_jitter  # the same for the receive path, pad to slicer clock at code 0, rx_clock_low and rx_clock_high"
+            echo "supply_rms_v = 0.002  # stated supply noise on the clock supplies"
+        else
+            echo "random_terms = 0  # the lane deck has no noise, so the model it is compared with takes none"
+        fi
     } > "$dir/jitter.txt"
-    echo "jitter_assumed_rj_ps = $(awk -v v=$rj 'BEGIN { print v * 1e12 }')"
-    echo "jitter_assumed_dj_ps = $(awk -v v=$dj 'BEGIN { print v * 1e12 }')"
+    grep -v "^#" "$dir/jitter.txt" | sed 's/^/model_tables: /'
 fi
 
 # every table must be there

@@ -69,6 +69,7 @@ AnalogLane::AnalogLane(const LinkTables& tables, int lane, std::uint64_t seed, s
     for (auto& unit : offset_unit_) unit = offset_draw();
     rj_ = tables.rj;
     dj_ = tables.dj;
+    alternation_ = tables.alternation;
     double stride = symbol_period / tables.pulse.step;
     if (std::fabs(stride - std::round(stride)) < 1e-6) stride_ = static_cast<int>(std::round(stride));
     const auto& msb = tables.pulse.msb;
@@ -92,7 +93,8 @@ void AnalogLane::build_responses() {
 void AnalogLane::update_trip_points() {
     for (int s = 0; s < 6; ++s) {
         double threshold = threshold_volts(s / 2);
-        trip_[s] = threshold + offset(s) + (codes_.slicer_trim[s] - 32) * tables_.trim_step(threshold);
+        trip_[s] = threshold + tables_.systematic_offset(threshold) + offset(s) +
+                   (codes_.slicer_trim[s] - 32) * tables_.trim_step(threshold);
     }
 }
 
@@ -130,7 +132,6 @@ void AnalogLane::launch_bits(std::int64_t index, int msb, int lsb, int msb_post,
 double AnalogLane::input_at(double time) const { return input_at(time, 0.0); }
 
 double AnalogLane::input_at(double time, double extra) const {
-    if (stuck_input_) return *stuck_input_;
     const double step = tables_.pulse.step;
     const Responses& r = *responses_;
     const std::int64_t n = static_cast<std::int64_t>(r.neighbour.size());
@@ -155,7 +156,7 @@ double AnalogLane::input_at(double time, double extra) const {
             neighbour_high += weight * neighbour[i + 1];
         }
         double sum = extra + own_low + fraction * (own_high - own_low);
-        if (neighbours_on_) sum += neighbour_low + fraction * (neighbour_high - neighbour_low);
+        sum += neighbour_low + fraction * (neighbour_high - neighbour_low);
         return r.baseline + sum;
     }
 
@@ -171,7 +172,7 @@ double AnalogLane::input_at(double time, double extra) const {
         double fraction = position - i;
         const double* own = r.symbol[symbol.msb | symbol.lsb << 1 | symbol.msb_post << 2 | symbol.lsb_post << 3].data();
         sum += own[i] + fraction * (own[i + 1] - own[i]);
-        int neighbours = neighbours_on_ ? symbol.neighbour_a + symbol.neighbour_b : 0;
+        int neighbours = symbol.neighbour_a + symbol.neighbour_b;
         if (neighbours) sum += neighbours * (r.neighbour[i] + fraction * (r.neighbour[i + 1] - r.neighbour[i]));
     }
     return r.baseline + sum;
@@ -200,8 +201,11 @@ int AnalogLane::decide(double time, bool odd) {
 }
 
 double AnalogLane::sample_time(double first_time, int j) {
-    // odd symbols come on the other clock edge, which alternates by the deterministic jitter
-    double time = first_time + j * symbol_period + ((j & 1) ? -0.5 * dj_ : 0.5 * dj_);
+    // Odd symbols are taken on the falling edge, so they move with the slicer clock's duty error.
+    double time = first_time + j * symbol_period + ((j & 1) ? alternation_ : 0.0);
+
+    // period jitter as two Diracs, random jitter as a Gaussian
+    if (dj_ > 0) time += jitter_draw_() > 0 ? 0.5 * dj_ : -0.5 * dj_;
     if (rj_ > 0) time += rj_ * jitter_draw_();
     return time;
 }

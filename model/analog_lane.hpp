@@ -22,6 +22,7 @@ struct LaneCodes {
     std::array<int, 6> slicer_trim{32, 32, 32, 32, 32, 32};
     int slicer_cal = 0;
     int rx_phase = 0;
+    int rx_duty = 8;
 };
 
 // One symbol as the driver sends it: the main legs' bits and the post legs' bits (the plane one
@@ -74,7 +75,7 @@ public:
     double sample_time(double first_time, int j);
     int sent_level(std::int64_t index) const;
 
-    // slicer trip point and its parts
+    // slicer trip point and its parts, the random offset apart from the systematic one
     double threshold_volts(int k) const;
     double offset(int slicer) const;
     double trip_point(int slicer) const;
@@ -82,9 +83,11 @@ public:
         offset_override_[slicer] = volts;
         update_trip_points();
     }
-    void set_stuck_input(std::optional<double> volts) { stuck_input_ = volts; }
-    void set_jitter(double rj, double dj) { rj_ = rj; dj_ = dj; }
-    void set_neighbours(bool on) { neighbours_on_ = on; }
+    void set_jitter(double rj, double dj, double alternation) {
+        rj_ = rj;
+        dj_ = dj;
+        alternation_ = alternation;
+    }
 
     // steady levels of the driver at the present codes
     std::array<double, 4> dc_levels() const;
@@ -112,10 +115,8 @@ private:
 
     std::array<double, 6> offset_unit_{};
     std::array<std::optional<double>, 6> offset_override_{};
-    std::optional<double> stuck_input_;
     Gaussian jitter_draw_;
-    double rj_ = 0, dj_ = 0;
-    bool neighbours_on_ = true;
+    double rj_ = 0, dj_ = 0, alternation_ = 0;
 };
 
 }  // namespace gorva

@@ -22,12 +22,14 @@ void write_codes_file(const std::string& path, const LaneCodes& codes, const std
     out << "slicer_trim=(";
     for (int s = 0; s < 6; ++s) out << (s ? " " : "") << codes.slicer_trim[s];
     out << ")\n\n";
-    out << "# receive phase code 0 to 63\n";
-    out << "rx_phase=" << codes.rx_phase << "\n";
+    out << "# receive phase code\n";
+    out << "rx_phase=" << codes.rx_phase << "\n\n";
+    out << "# receive duty trim, 8 is no trim\n";
+    out << "rx_duty=" << codes.rx_duty << "\n";
     if (!out) throw TableError(path + ": write failed");
 }
 
-LaneCodes read_codes_file(const std::string& path) {
+LaneCodes read_codes_file(const std::string& path, int phase_codes) {
     std::ifstream in(path);
     if (!in) throw TableError(path + ": cannot open");
 
@@ -66,7 +68,8 @@ LaneCodes read_codes_file(const std::string& path) {
         std::string name = "threshold" + std::to_string(k);
         codes.threshold[k] = whole(name, get(name), 0, 511);
     }
-    codes.rx_phase = whole("rx_phase", get("rx_phase"), 0, 63);
+    codes.rx_phase = whole("rx_phase", get("rx_phase"), 0, phase_codes - 1);
+    codes.rx_duty = values.count("rx_duty") ? whole("rx_duty", get("rx_duty"), 0, 15) : 8;
     std::string trims = get("slicer_trim");
     if (trims.size() < 2 || trims.front() != '(' || trims.back() != ')')
         throw TableError(path + ": slicer_trim must be a bash array of six codes");

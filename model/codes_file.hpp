@@ -8,6 +8,6 @@
 namespace gorva {
 
 void write_codes_file(const std::string& path, const LaneCodes& codes, const std::string& title);
-LaneCodes read_codes_file(const std::string& path);
+LaneCodes read_codes_file(const std::string& path, int phase_codes);
 
 }  // namespace gorva

@@ -63,6 +63,12 @@ struct Link::Logic {
 };
 
 Link::Link(const LinkTables& tables, std::uint64_t seed) : tables_(tables), logic_(new Logic) {
+    // The interpolator's code count comes from its sweep, and it must match the logic's rx_phase.
+    const int logic_codes = 1 << reg::phase_code_bits;
+    if (tables.phase_codes() != logic_codes)
+        throw TableError("rx_delay.txt has " + std::to_string(tables.phase_codes()) + " phase codes, but the logic's rx_phase has " +
+                         std::to_string(reg::phase_code_bits) + " bits (" + std::to_string(logic_codes) + " codes)");
+
     auto cache = std::make_shared<ResponseCache>(tables);
     for (int n = 0; n < lane_count; ++n) {
         lanes_.emplace_back(new AnalogLane(tables, n, seed, cache));
@@ -141,10 +147,6 @@ void Link::cycle_once() {
     events[count++] = {start, start, -1, true};
     events[count++] = {start + 0.5 * period_ps, start + 0.5 * period_ps, -1, false};
     for (int n = 0; n < lane_count; ++n) {
-        if (rck0_stopped_[n]) {
-            while (next_edge_[n] < end) next_edge_[n] += period_ps;
-            continue;
-        }
         while (next_edge_[n] < end) {
             double grid = event_grid_ps * std::round(next_edge_[n] / event_grid_ps);
             events[count++] = {grid, next_edge_[n], n, next_is_rise_[n]};
@@ -242,11 +244,12 @@ void Link::read_codes() {
         for (int k = 0; k < 3; ++k) codes.threshold[k] = field(top.threshold, 27 * n + 9 * k, 9);
         for (int s = 0; s < 6; ++s) codes.slicer_trim[s] = field(top.slicer_trim, 36 * n + 6 * s, 6);
         codes.slicer_cal = field(top.slicer_cal, 6 * n, 6);
+        codes.rx_duty = field(top.rx_duty, 4 * n, 4);
         codes.rx_phase = phase;
         const LaneCodes& old = lanes_[n]->codes();
         if (codes.post_tap != old.post_tap || codes.level_trim != old.level_trim ||
             codes.threshold != old.threshold || codes.slicer_trim != old.slicer_trim ||
-            codes.slicer_cal != old.slicer_cal || codes.rx_phase != old.rx_phase)
+            codes.slicer_cal != old.slicer_cal || codes.rx_phase != old.rx_phase || codes.rx_duty != old.rx_duty)
             lanes_[n]->set_codes(codes);
     }
 }

@@ -33,6 +33,7 @@ constexpr std::uint32_t lane_level_trim = offsetof(gorva_regs__lane__stride40_t,
 constexpr std::uint32_t lane_level_low = offsetof(gorva_regs__lane__stride40_t, level_low);
 constexpr std::uint32_t lane_level_high = offsetof(gorva_regs__lane__stride40_t, level_high);
 constexpr std::uint32_t lane_prbs = offsetof(gorva_regs__lane__stride40_t, prbs);
+constexpr int phase_code_bits = GORVA_REGS__PHASE_STATUS__CODE_bw;
 constexpr std::uint32_t lane(int n, std::uint32_t offset) {
     return offsetof(gorva_regs_t, lane) + n * sizeof(gorva_regs__lane__stride40_t) + offset;
 }
@@ -83,8 +84,7 @@ public:
     int rx_phase() const { return rx_phase_; }
     std::int64_t cycle() const { return cycle_; }
 
-    // faults and drifts the bench applies
-    void stop_rck0(int n, bool stopped) { rck0_stopped_[n] = stopped; }
+    // drift of a lane's sampling clock, as between cold and hot
     void shift_sampling(int n, double seconds);
 
     // symbol error count of the model, against the symbol under each sample
@@ -126,7 +126,7 @@ private:
 
     // receive clock of each lane, in picoseconds
     std::array<double, lane_count> next_edge_{}, last_rise_{}, pending_shift_{}, drift_{};
-    std::array<bool, lane_count> next_is_rise_{}, rck0_stopped_{};
+    std::array<bool, lane_count> next_is_rise_{};
     std::uint32_t mode_ = 0;
 
     // transmit word of each lane from the last clock rise

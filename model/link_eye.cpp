@@ -45,7 +45,7 @@ std::vector<double> slicer_waveform(const LinkTables& tables, const LaneCodes& c
                                     const std::vector<Symbol>& symbols) {
     AnalogLane lane(tables, 0, 1);
     lane.set_codes(codes);
-    lane.set_jitter(0, 0);
+    lane.set_jitter(0, 0, 0);
     double step = tables.pulse.step;
     std::size_t points = static_cast<std::size_t>(symbols.size() * symbol_period / step);
     std::vector<double> wave(points);

@@ -16,6 +16,7 @@ using namespace gorva;
 namespace {
 
 const std::int64_t training_limit = 4000000;
+const int phase_codes = 1 << reg::phase_code_bits;
 
 int failures = 0;
 int checks = 0;
@@ -46,6 +47,25 @@ double ratio(const std::array<double, 4>& level) {
 bool lane_trained(const TrainingResult& result, int n) {
     return result.finished && !((result.lane_flags >> n) & 1) && !((result.lane_flags >> (16 + n)) & 1) &&
            ((result.prbs_lock >> n) & 1);
+}
+
+struct PhaseStatus {
+    int code = 0, start = 0, length = 0;
+};
+
+PhaseStatus read_phase_status(Link& link) {
+    std::uint32_t value = link.read(reg::phase_status);
+    PhaseStatus status;
+    status.code = (value & GORVA_REGS__PHASE_STATUS__CODE_bm) >> GORVA_REGS__PHASE_STATUS__CODE_bp;
+    status.start = (value & GORVA_REGS__PHASE_STATUS__WINDOW_START_bm) >> GORVA_REGS__PHASE_STATUS__WINDOW_START_bp;
+    status.length = (value & GORVA_REGS__PHASE_STATUS__WINDOW_LENGTH_bm) >> GORVA_REGS__PHASE_STATUS__WINDOW_LENGTH_bp;
+    return status;
+}
+
+// distance between two phase codes around the circle
+int code_distance(int a, int b) {
+    int distance = std::abs(a - b) % phase_codes;
+    return std::min(distance, phase_codes - distance);
 }
 
 void set_post_tap(Link& link, int post_tap) {
@@ -171,12 +191,10 @@ void normal_training(const LinkTables& tables, int post_tap) {
               " edges in " + std::to_string(words_run) + " words)");
     // The new code must take back the 39 ps modulo a UI. Both codes are centred in codes, not in time,
     // so uneven interpolator steps leave some picoseconds, and half of a 0.3 UI eye is allowed.
-    std::uint32_t phase = link.read(reg::phase_status);
-    int start = (phase >> 8) & 63, length = (phase >> 16) & 127;
-    int middle = (start + length / 2) % 64;
-    int distance = std::abs(link.rx_phase() - middle);
-    distance = std::min(distance, 64 - distance);
-    check(distance <= 1, "new code " + std::to_string(link.rx_phase()) + " at the centre " + std::to_string(middle) +
+    PhaseStatus phase = read_phase_status(link);
+    int start = phase.start, length = phase.length;
+    int middle = (start + length / 2) % phase_codes;
+    check(code_distance(link.rx_phase(), middle) <= 1, "new code " + std::to_string(link.rx_phase()) + " at the centre " + std::to_string(middle) +
                              " of the window from code " + std::to_string(start) + ", " + std::to_string(length) +
                              " codes long");
     double taken = tables.delay(link.rx_phase()) - tables.delay(code_before);
@@ -248,7 +266,8 @@ void time_out(const LinkTables& tables, int post_tap) {
     // short time-outs, so every waiting step ends within a few thousand words
     for (int step = 0; step < 6; ++step)
         if (step != 2) link.write(reg::timeout_step1 + 4 * step, 0x1000);
-    link.stop_rck0(9, true);
+    // Delay lane 9's next receive clock rise by a second, which stops its rck0 for the rest of the case.
+    link.shift_sampling(9, 1.0);
     auto result = link.train(reg::mode_pam4, 200000);
     check(result.finished, "time-out: training ran to its end (status " + hex(result.status) + ", " +
                                std::to_string(result.words) + " words)");
@@ -309,22 +328,25 @@ void modes(const LinkTables& tables, int post_tap) {
 }
 
 void wrapping_window(const LinkTables& base, int post_tap) {
-    std::cerr << "case: a passing window that wraps past code 63\n";
+    std::cerr << "case: a passing window that wraps past the last phase code\n";
 
     // The two windows half the codes apart see the same eye, so make the interpolator's steps finer
-    // around code 63 than around code 31. The wrapping window then holds more codes and must be kept.
+    // around the last code than around the middle one. The wrapping window then holds more codes and
+    // must be kept.
     LinkTables tables = base;
+    const int last = phase_codes - 1;
+    auto weight = [&](int c) { return 1 - 0.3 * std::cos(2 * M_PI * (c - last) / phase_codes); };
     double weight_sum = 0;
-    for (int c = 0; c < 64; ++c) weight_sum += 1 - 0.3 * std::cos(2 * M_PI * (c - 63) / 64.0);
+    for (int c = 0; c < phase_codes; ++c) weight_sum += weight(c);
     double delay = base.rx_delay[0];
-    for (int c = 0; c < 64; ++c) {
+    for (int c = 0; c < phase_codes; ++c) {
         tables.rx_delay[c] = delay;
-        delay += 250e-12 * (1 - 0.3 * std::cos(2 * M_PI * (c - 63) / 64.0)) / weight_sum;
+        delay += 250e-12 * weight(c) / weight_sum;
     }
     Link link(tables, 1);
     set_post_tap(link, post_tap);
 
-    // move every lane's sampling so that the eye centre falls between codes 63 and 0
+    // move every lane's sampling so that the eye centre falls between the last code and code 0
     LaneCodes codes;
     codes.post_tap = post_tap;
     lane::Prbs data(7, 127);
@@ -335,7 +357,7 @@ void wrapping_window(const LinkTables& base, int post_tap) {
         symbol.lsb = level & 1;
     }
     double centre = symbol_eye(tables, codes, symbols).centre_delay;
-    double wrap = 0.5 * (link.sampling_offset(0, 63) + link.sampling_offset(0, 0) + 250e-12);
+    double wrap = 0.5 * (link.sampling_offset(0, last) + link.sampling_offset(0, 0) + 250e-12);
     double shift = centre - wrap;
     shift -= symbol_period * std::round(shift / symbol_period);
     for (int n = 0; n < lane_count; ++n) link.shift_sampling(n, shift);
@@ -343,14 +365,13 @@ void wrapping_window(const LinkTables& base, int post_tap) {
 
     auto result = link.train(reg::mode_pam4, training_limit);
     check_training(result, "wrap");
-    std::uint32_t phase = link.read(reg::phase_status);
-    int start = (phase >> 8) & 63, length = (phase >> 16) & 127, code = phase & 63;
-    check(start + length > 64, "wrap: window from code " + std::to_string(start) + ", " + std::to_string(length) +
-                                   " codes long, passes code 63");
-    int middle = (start + length / 2) % 64;
-    int distance = std::abs(code - middle);
-    distance = std::min(distance, 64 - distance);
-    check(distance <= 1, "wrap: trained code " + std::to_string(code) + " at the window's centre " +
+    PhaseStatus phase = read_phase_status(link);
+    int start = phase.start, length = phase.length, code = phase.code;
+    check(start + length > phase_codes, "wrap: window from code " + std::to_string(start) + ", " +
+                                            std::to_string(length) + " codes long, passes code " +
+                                            std::to_string(last));
+    int middle = (start + length / 2) % phase_codes;
+    check(code_distance(code, middle) <= 1, "wrap: trained code " + std::to_string(code) + " at the window's centre " +
                              std::to_string(middle));
     check_prbs(link, reg::mode_pam4, "wrap");
 }

@@ -72,6 +72,20 @@ Arguments parse(int argc, char** argv) {
 
 double cpu_seconds() { return static_cast<double>(std::clock()) / CLOCKS_PER_SEC; }
 
+// Dual-Dirac spacing: the period jitter, and the odd samples' shift by the duty error
+double deterministic_jitter(const gorva::LinkTables& tables) { return tables.dj + std::fabs(tables.alternation); }
+
+void print_jitter(const gorva::LinkTables& tables) {
+    std::cerr << "gorva_model: jitter terms of jitter.txt:";
+    for (const auto& term : tables.jitter_terms) std::cerr << " " << term.name << " " << term.value;
+    std::cerr << "\n";
+    std::printf("rj_ps = %.3f\n", tables.rj * 1e12);
+    std::printf("dj_ps = %.3f\n", deterministic_jitter(tables) * 1e12);
+    std::printf("duty_alternation_ps = %.3f\n", tables.alternation * 1e12);
+    std::printf("period_jitter_ps = %.3f\n", tables.dj * 1e12);
+    std::printf("random_jitter_terms = %d\n", tables.random_terms ? 1 : 0);
+}
+
 // Post tap from the model's own eye at neutral level trim, written to every lane before training
 int set_post_tap(gorva::Link& link, const gorva::LinkTables& tables) {
     int post_tap = gorva::choose_post_tap(tables, 0x88);
@@ -94,7 +108,7 @@ int eye_over(const Arguments& arguments, const gorva::LinkTables& tables, std::u
     lane::SentList sent = lane::read_sent(arguments.text("eye-over"));
     gorva::LaneCodes codes;
     if (arguments.has("codes")) {
-        codes = gorva::read_codes_file(arguments.text("codes"));
+        codes = gorva::read_codes_file(arguments.text("codes"), tables.phase_codes());
         std::cerr << "gorva_model: codes from " << arguments.text("codes") << "\n";
     } else {
         std::cerr << "gorva_model: training lane 0 for its codes\n";
@@ -142,15 +156,16 @@ int level_loop(const gorva::LinkTables& tables, std::uint64_t seed) {
 void cross_corner(const Arguments& arguments, const gorva::LinkTables& tables, gorva::Link& link,
                   const gorva::EyeFigures& eye, int lanes, long long symbols) {
     std::string path = arguments.text("other-rx-delay");
-    auto rows = gorva::read_columns(path, {"code", "delay_s"});
-    if (rows.size() != 64) throw gorva::TableError(path + ": expected codes 0 to 63");
+    auto other = gorva::read_rx_delay(path);
+    if (other.size() != tables.rx_delay.size())
+        throw gorva::TableError(path + ": " + std::to_string(other.size()) + " codes against " +
+                                std::to_string(tables.rx_delay.size()) + " in this corner's table");
     int code = link.rx_phase();
-    if (rows[code][0] != code) throw gorva::TableError(path + ": codes out of sequence");
-    double shift = rows[code][1] - tables.delay(code);
+    double shift = other.at(code) - tables.delay(code);
 
     // distance of every lane's moved sample from the eye centre, less the clock jitter
     const double ui = gorva::symbol_period;
-    double jitter = 0.5 * tables.dj + 7.034 * tables.rj;
+    double jitter = 0.5 * deterministic_jitter(tables) + 7.034 * tables.rj;
     double margin = 1e9;
     for (int n = 0; n < lanes; ++n) {
         double distance = std::remainder(link.sampling_offset(n, code) + shift - eye.centre_delay, ui);
@@ -243,21 +258,21 @@ int long_run(const Arguments& arguments, const gorva::LinkTables& tables, std::u
     }
     print_eye(eye);
 
-    // bathtub estimate from the eye width and the stated clock jitter
+    // bathtub estimate from the eye width and the measured clock jitter
+    double dj = deterministic_jitter(tables);
     double rj_ui = tables.rj / gorva::symbol_period;
-    double dj_ui = tables.dj / gorva::symbol_period;
+    double dj_ui = dj / gorva::symbol_period;
     auto tub = gorva::bathtub(eye.smallest_width, rj_ui, dj_ui, 1e-12);
     std::cerr << "gorva_model: horizontal margin at 1e-12 is an estimate, dual-Dirac with rj "
-              << tables.rj * 1e12 << " ps and dj " << tables.dj * 1e12 << " ps\n";
+              << tables.rj * 1e12 << " ps and dj " << dj * 1e12 << " ps\n";
     std::printf("horizontal_margin_ui = %.3f\n", tub.margin_ui);
-    std::printf("assumed_rj_ps = %.3f\n", tables.rj * 1e12);
-    std::printf("assumed_dj_ps = %.3f\n", tables.dj * 1e12);
-    std::printf("assumed_supply_rms_mv = %.2f\n", tables.supply_rms * 1e3);
+    print_jitter(tables);
+    if (tables.random_terms) std::printf("supply_rms_mv = %.2f\n", tables.supply_rms * 1e3);
     if (arguments.has("bathtub")) {
         std::FILE* out = std::fopen(arguments.text("bathtub").c_str(), "w");
         if (!out) throw gorva::TableError(arguments.text("bathtub") + ": cannot write");
         std::fprintf(out, "# bathtub estimate, rj %.3f ps, dj %.3f ps\noffset_ui ber\n", tables.rj * 1e12,
-                     tables.dj * 1e12);
+                     dj * 1e12);
         for (std::size_t i = 0; i < tub.ber.size(); ++i) std::fprintf(out, "%.3f %.3e\n", tub.offset_ui[i], tub.ber[i]);
         std::fclose(out);
     }

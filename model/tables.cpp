@@ -135,8 +135,103 @@ double LinkTables::trim_step(double threshold) const {
     return interpolate_rows(slicer, threshold, &SlicerRow::trim_step);
 }
 
+double LinkTables::systematic_offset(double threshold) const {
+    return interpolate_rows(slicer, threshold, &SlicerRow::offset);
+}
+
 double LinkTables::offset_sigma(double threshold) const {
     return interpolate_rows(slicer, threshold, &SlicerRow::offset_sigma);
+}
+
+std::vector<double> read_rx_delay(const std::string& path) {
+    auto rows = read_columns(path, {"code", "delay_s"});
+    std::size_t count = rows.size();
+    if (count < 16 || (count & (count - 1)) != 0)
+        throw TableError(path + ": " + std::to_string(count) + " codes, expected a power of two from 16");
+    std::vector<double> delays;
+    for (std::size_t i = 0; i < count; ++i) {
+        if (rows[i][0] != static_cast<double>(i))
+            throw TableError(path + ": code " + std::to_string(i) + " is out of sequence");
+        if (i > 0 && !(rows[i][1] > rows[i - 1][1]))
+            throw TableError(path + ": delay must rise with the code (unwrapped)");
+        delays.push_back(rows[i][1]);
+    }
+    return delays;
+}
+
+void read_jitter(const std::string& path, LinkTables& tables) {
+    auto settings = read_settings(path);
+    auto take = [&](const std::string& name) {
+        if (!settings.count(name)) throw TableError(path + ": " + name + " is missing");
+        tables.jitter_terms.push_back({name, settings[name]});
+        return settings[name];
+    };
+
+    // The first model typed in rj_s and dj_s, which no run measured.
+    for (const char* name : {"rj_s", "dj_s"})
+        if (settings.count(name))
+            throw TableError(path + ": " + name + " is an assumed figure, and the model takes measured terms only");
+
+    // deterministic terms of the slicer clock
+    tables.jitter_terms.clear();
+    double duty = take("duty_error_s");
+    double period = take("period_jitter_s");
+    if (std::fabs(duty) > 50e-12) throw TableError(path + ": duty_error_s out of range");
+    if (period < 0 || period > 50e-12) throw TableError(path + ": period_jitter_s out of range");
+    tables.alternation = duty;
+    tables.dj = period;
+
+    // random terms in quadrature, supply terms linearly, or none for a noiseless comparison
+    double flag = take("random_terms");
+    const std::vector<std::string> random_names = {"rj_tx_s", "rj_rx_s", "supply_tx_s", "supply_rx_s", "supply_rms_v"};
+    if (flag == 1) {
+        // The receive path's random term may be left out, and the table must then say so and omit it.
+        double rx_included = take("rx_random_jitter_included");
+        if (rx_included != 0 && rx_included != 1) throw TableError(path + ": rx_random_jitter_included must be 0 or 1");
+        std::map<std::string, double> value;
+        for (const auto& name : random_names) {
+            if (name == "rj_rx_s" && rx_included == 0) {
+                if (settings.count(name)) throw TableError(path + ": rj_rx_s is given with rx_random_jitter_included = 0");
+                value[name] = 0;
+                continue;
+            }
+            value[name] = take(name);
+            double limit = name == "supply_rms_v" ? 0.05 : 20e-12;
+            if (value[name] < 0 || value[name] > limit) throw TableError(path + ": " + name + " out of range");
+        }
+        if (!(value["supply_rms_v"] > 0)) throw TableError(path + ": supply_rms_v must be positive");
+        tables.rx_random_included = rx_included == 1;
+        double supply = value["supply_tx_s"] + value["supply_rx_s"];
+        tables.rj = std::sqrt(value["rj_tx_s"] * value["rj_tx_s"] + value["rj_rx_s"] * value["rj_rx_s"] + supply * supply);
+        tables.supply_rms = value["supply_rms_v"];
+        tables.random_terms = true;
+    } else if (flag == 0) {
+        for (const auto& name : random_names)
+            if (settings.count(name)) throw TableError(path + ": " + name + " is given with random_terms = 0");
+        if (settings.count("rx_random_jitter_included"))
+            throw TableError(path + ": rx_random_jitter_included is given with random_terms = 0");
+        tables.rj = 0;
+        tables.supply_rms = 0;
+        tables.random_terms = false;
+    } else {
+        throw TableError(path + ": random_terms must be 0 or 1");
+    }
+
+    // lane skew on the clock lines, where given
+    for (int lane = 0; lane < 16; ++lane) {
+        auto found = settings.find("skew_s_" + std::to_string(lane));
+        if (found == settings.end()) continue;
+        if (std::fabs(found->second) > 50e-12)
+            throw TableError(path + ": skew_s_" + std::to_string(lane) + " out of range");
+        tables.skew[lane] = found->second;
+    }
+
+    // every other name is a typing error or a term the model would drop
+    for (const auto& entry : settings) {
+        bool known = entry.first.rfind("skew_s_", 0) == 0;
+        for (const auto& term : tables.jitter_terms) known = known || term.name == entry.first;
+        if (!known) throw TableError(path + ": unknown term " + entry.first);
+    }
 }
 
 LinkTables read_tables(const std::string& directory) {
@@ -209,53 +304,23 @@ LinkTables read_tables(const std::string& directory) {
         }
     }
 
-    // slicer trim step and offset sigma against threshold
+    // slicer trim step, systematic offset and offset sigma against threshold
     {
         std::string path = directory + "/slicer.txt";
-        auto rows = read_columns(path, {"threshold_v", "trim_step_v", "offset_sigma_v"});
+        auto rows = read_columns(path, {"threshold_v", "trim_step_v", "offset_v", "offset_sigma_v"});
         if (rows.size() < 2) throw TableError(path + ": needs the bottom and the top threshold");
         for (const auto& row : rows) {
-            if (!(row[1] > 0) || !(row[2] >= 0))
+            if (!(row[1] > 0) || !(row[3] >= 0))
                 throw TableError(path + ": trim step must be positive and sigma not negative");
+            if (std::fabs(row[2]) > 0.1) throw TableError(path + ": offset beyond 100 mV");
             if (!tables.slicer.empty() && !(row[0] > tables.slicer.back().threshold))
                 throw TableError(path + ": thresholds must rise");
-            tables.slicer.push_back({row[0], row[1], row[2]});
+            tables.slicer.push_back({row[0], row[1], row[2], row[3]});
         }
     }
 
-    // receive delay against phase code
-    {
-        std::string path = directory + "/rx_delay.txt";
-        auto rows = read_columns(path, {"code", "delay_s"});
-        if (rows.size() != 64) throw TableError(path + ": expected codes 0 to 63");
-        for (std::size_t i = 0; i < rows.size(); ++i) {
-            if (rows[i][0] != static_cast<double>(i))
-                throw TableError(path + ": code " + std::to_string(i) + " is out of sequence");
-            if (i > 0 && !(rows[i][1] > rows[i - 1][1]))
-                throw TableError(path + ": delay must rise with the code (unwrapped)");
-            tables.rx_delay.push_back(rows[i][1]);
-        }
-    }
-
-    // jitter and skew
-    {
-        std::string path = directory + "/jitter.txt";
-        auto settings = read_settings(path);
-        for (const char* name : {"rj_s", "dj_s", "supply_rms_v"})
-            if (!settings.count(name)) throw TableError(path + ": " + name + " is missing");
-        tables.rj = settings["rj_s"];
-        tables.dj = settings["dj_s"];
-        tables.supply_rms = settings["supply_rms_v"];
-        if (tables.rj < 0 || tables.dj < 0 || tables.rj > 20e-12 || tables.dj > 100e-12)
-            throw TableError(path + ": rj_s or dj_s out of range");
-        for (int lane = 0; lane < 16; ++lane) {
-            auto found = settings.find("skew_s_" + std::to_string(lane));
-            if (found == settings.end()) continue;
-            if (std::fabs(found->second) > 50e-12)
-                throw TableError(path + ": skew_s_" + std::to_string(lane) + " out of range");
-            tables.skew[lane] = found->second;
-        }
-    }
+    tables.rx_delay = read_rx_delay(directory + "/rx_delay.txt");
+    read_jitter(directory + "/jitter.txt", tables);
     return tables;
 }
 

@@ -3,24 +3,23 @@
 .include @NETLIST@
 
 .param bottom={@BOTTOM@*vdd} top={@TOP@*vdd}
-.param in_bl=0 in_bh=0 in_tl=0 in_th=0
 
-* supplies and one decision on the rise of clk at 100 ps
+* supplies and two decisions, on the rises of clk at 30 ps and 280 ps
 Vdd vdd 0 {vdd}
-Vclk clk_source 0 PWL(0 0 90p 0 110p {vdd})
+Vclk clk_source 0 pulse(0 {vdd} 30p 20p 20p 105p 250p)
 Rclk clk_source clk 100
 Vhi hi 0 {vdd}
 Vlo lo 0 0
 
-* thresholds, and inputs offset from them by the search
+* thresholds, and inputs set by the search
 Vref_bottom ref_bottom 0 {bottom}
 Vref_top ref_top 0 {top}
-Vin_bl in_bl 0 {bottom + in_bl}
-Vin_bh in_bh 0 {bottom + in_bh}
-Vin_tl in_tl 0 {top + in_tl}
-Vin_th in_th 0 {top + in_th}
+Vin_bl in_bl 0 dc 0
+Vin_bh in_bh 0 dc 0
+Vin_tl in_tl 0 dc 0
+Vin_th in_th 0 dc 0
 
-* trim codes @LOW@ and @HIGH@, trim0 first
+* trim codes @LOW@ and @HIGH@ on the decoded trim pins
 Xbl in_bl ref_bottom clk @LOW_BITS@ lo q_bl qb_bl vdd 0 strongarm_slicer
 Xbh in_bh ref_bottom clk @HIGH_BITS@ lo q_bh qb_bh vdd 0 strongarm_slicer
 Xtl in_tl ref_top clk @LOW_BITS@ lo q_tl qb_tl vdd 0 strongarm_slicer
@@ -36,59 +35,73 @@ Cqb_bh qb_bh 0 1.5f
 Cqb_tl qb_tl 0 1.5f
 Cqb_th qb_th 0 1.5f
 
-* Start the trim gate followers at their thresholds, as the slicer benches do.
+* Start the trim gate followers at their thresholds, as the slicer bench does.
 .ic v(xbl.gtrim)={bottom} v(xbh.gtrim)={bottom} v(xtl.gtrim)={top} v(xth.gtrim)={top}
 .ic v(xbl.gref)={bottom} v(xbh.gref)={bottom} v(xtl.gref)={top} v(xth.gref)={top}
 
 .control
-* bisect every slicer's trip point within the window at once
-let low = vector(4)*0 - @WINDOW@
-let high = vector(4)*0 + @WINDOW@
-let middle = vector(4)*0
-let decided = vector(4)*0
-let spread = vector(4)*0
-let last = 0
-let round = 0
-while round < @ROUNDS@
-  let middle = (low + high)/2
-  let m0 = middle[0]
-  let m1 = middle[1]
-  let m2 = middle[2]
-  let m3 = middle[3]
-  alterparam in_bl = $&m0
-  alterparam in_bh = $&m1
-  alterparam in_tl = $&m2
-  alterparam in_th = $&m3
-  reset
-  tran 2p 240p uic
-  let last = length(time) - 1
-  let decided[0] = v(q_bl)[last] > v(qb_bl)[last]
-  let decided[1] = v(q_bh)[last] > v(qb_bh)[last]
-  let decided[2] = v(q_tl)[last] > v(qb_tl)[last]
-  let decided[3] = v(q_th)[last] > v(qb_th)[last]
-  let spread[0] = abs(v(q_bl)[last] - v(qb_bl)[last])
-  let spread[1] = abs(v(q_bh)[last] - v(qb_bh)[last])
-  let spread[2] = abs(v(q_tl)[last] - v(qb_tl)[last])
-  let spread[3] = abs(v(q_th)[last] - v(qb_th)[last])
-  if vecmin(spread) < 0.5*@VDD@
-    echo "slicer: a decision was not complete at 240 ps in round $&round"
-    quit 1
-  end
-  let high = decided*middle + (1 - decided)*high
-  let low = decided*low + (1 - decided)*middle
-  let round = round + 1
+* set up the search
+* Assign the search vectors by index only. A whole-vector let after a tran lands in the tran
+* plot, and the next round would read the stale copy in the constant plot.
+let supply = @VDD@
+let base = vector(4)
+let low = vector(4)
+let high = vector(4)
+let base[0] = @BOTTOM@*supply
+let base[1] = @BOTTOM@*supply
+let base[2] = @TOP@*supply
+let base[3] = @TOP@*supply
+let index = 0
+while index < 4
+  let low[index] = base[index] - @WINDOW@
+  let high[index] = base[index] + @WINDOW@
+  let index = index + 1
 end
 
-* a trip point at the window's edge lies outside it
-if (vecmax(high) > 0.999*@WINDOW@) | (vecmin(low) < -0.999*@WINDOW@)
+* bisect every trip point at once on the second decision
+* The first decision starts from zero on every node and trips several mV away from the
+* steady one, so it only sets up the second. Read the latch nodes rather than q, because near
+* the trip point the output latch can still hold the first decision at 400 ps.
+let round = 0
+while round < @ROUNDS@
+  setplot const
+  let index = 0
+  foreach name bl bh tl th
+    let middle = (low[index] + high[index])/2
+    alter vin_$name dc = $&middle
+    let index = index + 1
+  end
+  tran 2p 400p uic
+  let last = length(time) - 1
+  let index = 0
+  foreach name bl bh tl th
+    let lead = v(x{$name}.oref)[last] - v(x{$name}.oin)[last]
+    if abs(lead) < 1m
+      echo "slicer: no second decision for $name in round $&round"
+      quit 1
+    end
+    let middle = (low[index] + high[index])/2
+    if lead > 0
+      let high[index] = middle
+    else
+      let low[index] = middle
+    end
+    let index = index + 1
+  end
+  let round = round + 1
+  destroy all
+end
+
+* write the offsets, trip point less threshold
+setplot const
+let trip = (low + high)/2 - base
+let window = @WINDOW@
+if (vecmax(abs(trip)) > 0.999*window)
   echo "slicer: a trip point lies outside the window of @WINDOW@ V"
   quit 1
 end
-
-* offsets are trip point minus threshold
-let trip = (low + high)/2
-let vb = @BOTTOM@*@VDD@
-let vt = @TOP@*@VDD@
+let vb = base[0]
+let vt = base[2]
 let o0 = trip[0]
 let o1 = trip[1]
 let o2 = trip[2]

@@ -58,7 +58,7 @@ gorva::LinkTables triangle_tables() {
         if (code != 8) tables.levels.push_back({8, code, {0.01, 0.11, 0.21, 0.31}});
     }
     for (int code = 0; code < 512; ++code) tables.dac.push_back(code * 0.001);
-    tables.slicer = {{0.05, 0.004, 0.0}, {0.30, 0.0015, 0.0}};
+    tables.slicer = {{0.05, 0.004, 0.0, 0.0}, {0.30, 0.0015, 0.0, 0.0}};
     for (int code = 0; code < 64; ++code) tables.rx_delay.push_back(300e-12 + code * 3.9e-12);
     return tables;
 }
@@ -198,8 +198,14 @@ void test_tables(const std::string& cases) {
     std::cerr << "tables\n";
     std::string good = cases + "/model_test_tables";
     auto tables = gorva::read_tables(good);
-    check(tables.dac.size() == 512 && tables.rx_delay.size() == 64, "the typical test set reads");
-    near(tables.rj, 0.45e-12, 1e-18, "rj_s");
+    std::size_t phase_codes = tables.rx_delay.size();
+    check(tables.dac.size() == 512 && phase_codes >= 64 && (phase_codes & (phase_codes - 1)) == 0, "the typical test set reads");
+    near(tables.rj, std::sqrt(0.3e-12 * 0.3e-12 + 0.4e-12 * 0.4e-12 + 0.5e-12 * 0.5e-12), 1e-18,
+         "rj from two random terms in quadrature and two supply terms added first");
+    near(tables.dj, 1.5e-12, 1e-18, "period jitter");
+    near(tables.alternation, -2.0e-12, 1e-18, "duty error, sign kept");
+    near(tables.systematic_offset(0.058), -0.004, 1e-12, "systematic offset at the bottom threshold");
+    near(tables.systematic_offset(0.175), 0.0005, 1e-12, "systematic offset midway");
     near(tables.trim_step(0.292), 0.0014, 1e-12, "trim step at the top threshold");
     near(tables.trim_step(0.175), 0.0028, 1e-12, "trim step midway");
 
@@ -216,8 +222,72 @@ void test_tables(const std::string& cases) {
     fails([&] { gorva::read_tables(scratch); }, "expected the header", "swapped pulse columns");
 
     copy_tables(good, scratch);
-    replace_line(scratch + "/jitter.txt", 2, "# rj_s removed");
-    fails([&] { gorva::read_tables(scratch); }, "rj_s is missing", "a missing jitter line");
+    replace_line(scratch + "/jitter.txt", 2, "# duty_error_s removed");
+    fails([&] { gorva::read_tables(scratch); }, "duty_error_s is missing", "a missing duty error");
+
+    copy_tables(good, scratch);
+    replace_line(scratch + "/jitter.txt", 5, "# rj_rx_s removed");
+    fails([&] { gorva::read_tables(scratch); }, "rj_rx_s is missing", "a missing random term");
+
+    // the first model's two typed-in figures, alone or beside the measured terms
+    copy_tables(good, scratch);
+    {
+        std::ofstream out(scratch + "/jitter.txt");
+        out << "rj_s = 0.5e-12\ndj_s = 2.0e-12\nsupply_rms_v = 0.002\n";
+    }
+    fails([&] { gorva::read_tables(scratch); }, "rj_s is an assumed figure", "the old assumed jitter");
+    copy_tables(good, scratch);
+    replace_line(scratch + "/jitter.txt", -1, "dj_s = 2.0e-12");
+    fails([&] { gorva::read_tables(scratch); }, "dj_s is an assumed figure", "an assumed figure beside measured ones");
+
+    // the receive path's random term left out, which the table must state
+    copy_tables(good, scratch);
+    replace_line(scratch + "/jitter.txt", 10, "rx_random_jitter_included = 0");
+    fails([&] { gorva::read_tables(scratch); }, "rj_rx_s is given with rx_random_jitter_included = 0",
+          "a receive random term the table says is left out");
+    replace_line(scratch + "/jitter.txt", 5, "# rj_rx_s left out");
+    auto without_rx = gorva::read_tables(scratch);
+    near(without_rx.rj, std::sqrt(0.3e-12 * 0.3e-12 + 0.5e-12 * 0.5e-12), 1e-18, "rj with the receive random term left out");
+    check(!without_rx.rx_random_included && tables.rx_random_included, "the receive random term flag");
+    copy_tables(good, scratch);
+    replace_line(scratch + "/jitter.txt", 10, "# rx_random_jitter_included removed");
+    fails([&] { gorva::read_tables(scratch); }, "rx_random_jitter_included is missing", "a random table that does not say");
+    copy_tables(good, scratch);
+    replace_line(scratch + "/jitter.txt", 10, "rx_random_jitter_included = 0.5");
+    fails([&] { gorva::read_tables(scratch); }, "rx_random_jitter_included must be 0 or 1", "a garbled flag");
+
+    copy_tables(good, scratch);
+    replace_line(scratch + "/jitter.txt", 4, "random_terms = 0");
+    fails([&] { gorva::read_tables(scratch); }, "given with random_terms = 0", "random terms that are switched off");
+
+    copy_tables(good, scratch);
+    replace_line(scratch + "/jitter.txt", -1, "rj_extra_s = 1e-12");
+    fails([&] { gorva::read_tables(scratch); }, "unknown term rj_extra_s", "a term the model would drop");
+
+    // a noiseless comparison carries the deterministic terms only
+    copy_tables(good, scratch);
+    {
+        std::ofstream out(scratch + "/jitter.txt");
+        out << "duty_error_s = 3e-12  # measured\nperiod_jitter_s = 0.5e-12\nrandom_terms = 0\n";
+    }
+    auto nominal = gorva::read_tables(scratch);
+    near(nominal.rj, 0, 0, "no random jitter with random_terms = 0");
+    near(nominal.alternation, 3e-12, 1e-18, "duty error read with a trailing note");
+
+    // a 128-code interpolator sweep reads without a model change
+    copy_tables(good, scratch);
+    {
+        std::ofstream out(scratch + "/rx_delay.txt");
+        out << "code delay_s\n";
+        for (int code = 0; code < 128; ++code) out << code << " " << 300e-12 + code * 1.95e-12 << "\n";
+    }
+    check(gorva::read_tables(scratch).phase_codes() == 128, "128 phase codes from the delay table");
+    replace_line(scratch + "/rx_delay.txt", -1, "128 5.5e-10");
+    fails([&] { gorva::read_tables(scratch); }, "129 codes", "a code count that is not a power of two");
+
+    copy_tables(good, scratch);
+    replace_line(scratch + "/slicer.txt", 2, "threshold_v trim_step_v offset_sigma_v");
+    fails([&] { gorva::read_tables(scratch); }, "expected the header", "a slicer table without the systematic offset");
 
     copy_tables(good, scratch);
     replace_line(scratch + "/levels.txt", 5, "# weight code 2 removed");
@@ -239,12 +309,13 @@ void test_tables(const std::string& cases) {
     codes.slicer_trim = {30, 31, 33, 34, 35, 36};
     codes.rx_phase = 47;
     gorva::write_codes_file(scratch + "/codes.sh", codes, "test codes");
-    auto back = gorva::read_codes_file(scratch + "/codes.sh");
+    auto back = gorva::read_codes_file(scratch + "/codes.sh", 64);
     check(back.post_tap == 5 && back.level_trim == 0x9a && back.threshold == codes.threshold &&
               back.slicer_trim == codes.slicer_trim && back.rx_phase == 47,
           "codes read back as written");
     replace_line(scratch + "/codes.sh", -1, "rx_phase=64");
-    fails([&] { gorva::read_codes_file(scratch + "/codes.sh"); }, "rx_phase", "a phase code above 63");
+    fails([&] { gorva::read_codes_file(scratch + "/codes.sh", 64); }, "rx_phase", "a phase code above 63");
+    check(gorva::read_codes_file(scratch + "/codes.sh", 128).rx_phase == 64, "code 64 of 128");
     std::system(("rm -rf '" + scratch + "'").c_str());
 }
 

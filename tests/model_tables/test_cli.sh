@@ -79,14 +79,30 @@ refuse "codes out of order" dac --in "$cases/model_tables_dac_unordered.txt" --o
 refuse "code 511 missing" dac --in "$cases/model_tables_dac_no511.txt" --out "$out/dac.txt"
 
 echo "test_cli: slicer"
-accept "two thresholds" slicer --in "$cases/model_tables_slicer_known.txt" --sigma 5.59e-3 --out "$out/slicer.txt"
+accept "two thresholds, nominal" slicer --in "$cases/model_tables_slicer_known.txt" --out "$out/slicer.txt"
 expect "bottom step" "$(field "$out/slicer.txt" 5.830000e-02 2)" 3.0e-3 1e-9
 expect "top step" "$(field "$out/slicer.txt" 2.917000e-01 2)" 2.5e-3 1e-9
-expect "sigma" "$(field "$out/slicer.txt" 2.917000e-01 3)" 5.59e-3 1e-9
-refuse "thresholds falling" slicer --in "$cases/model_tables_slicer_swapped.txt" --sigma 5.59e-3 --out "$out/slicer.txt"
-refuse "trip point falling with the code" slicer --in "$cases/model_tables_slicer_reversed.txt" --sigma 5.59e-3 --out "$out/slicer.txt"
-refuse "one threshold" slicer --in "$cases/model_tables_slicer_one.txt" --sigma 5.59e-3 --out "$out/slicer.txt"
-refuse "no sigma" slicer --in "$cases/model_tables_slicer_known.txt" --out "$out/slicer.txt"
+expect "bottom offset at code 32" "$(field "$out/slicer.txt" 5.830000e-02 3)" 8.0e-3 1e-9
+expect "top offset at code 32" "$(field "$out/slicer.txt" 2.917000e-01 3)" 10.0e-3 1e-9
+expect "no sigma without seeds" "$(field "$out/slicer.txt" 2.917000e-01 4)" 0 0
+accept "three seeds" slicer --in "$cases/model_tables_slicer_known.txt" --seeds "$cases/model_tables_slicer_seeds.txt" \
+    --out "$out/slicer.txt"
+expect "bottom sigma" "$(field "$out/slicer.txt" 5.830000e-02 4)" 4.0e-3 1e-9
+expect "top sigma" "$(field "$out/slicer.txt" 2.917000e-01 4)" 10.0e-3 1e-9
+refuse "seeds at one threshold" slicer --in "$cases/model_tables_slicer_known.txt" \
+    --seeds "$cases/model_tables_slicer_seeds_one_threshold.txt" --out "$out/slicer.txt"
+refuse "thresholds falling" slicer --in "$cases/model_tables_slicer_swapped.txt" --out "$out/slicer.txt"
+refuse "trip point falling with the code" slicer --in "$cases/model_tables_slicer_reversed.txt" --out "$out/slicer.txt"
+refuse "one threshold" slicer --in "$cases/model_tables_slicer_one.txt" --out "$out/slicer.txt"
+refuse "the old sigma option" slicer --in "$cases/model_tables_slicer_known.txt" --sigma 5.59e-3 --out "$out/slicer.txt"
+
+echo "test_cli: slicer clock"
+accept "five rises" clock --in "$cases/model_tables_clock_known.txt"
+expect "duty error" "$(figure sclk_duty_error_ps)" -5.25 1e-3
+expect "period jitter" "$(figure sclk_period_jitter_ps)" 2.0 1e-3
+refuse "falls before rises" clock --in "$cases/model_tables_clock_swapped.txt"
+refuse "a negative time" clock --in "$cases/model_tables_clock_garbled.txt"
+refuse "no edges" clock --in "$cases/model_tables_rx_delay_64.txt"
 
 echo "test_cli: levels"
 accept "two rows" levels --in "$cases/model_tables_levels_known.txt" --out "$out/levels.txt"
@@ -96,12 +112,23 @@ refuse "garbled level" levels --in "$cases/model_tables_levels_garbled.txt" --ou
 refuse "no row with both at 8" levels --in "$cases/model_tables_levels_no_neutral.txt" --out "$out/levels.txt"
 
 echo "test_cli: receive delay"
-accept "64 codes" rx-delay --in "$cases/model_tables_rx_delay_64.txt" --out "$out/rx_delay.txt"
+accept "64 codes" rx-delay --codes 64 --in "$cases/model_tables_rx_delay_64.txt" --out "$out/rx_delay.txt"
 expect "code 63" "$(field "$out/rx_delay.txt" 63 2)" 426e-12 1e-16
-refuse "32 codes without --stretch" rx-delay --in "$cases/model_tables_rx_delay_32.txt" --out "$out/rx_delay.txt"
-accept "32 codes stretched" rx-delay --stretch --in "$cases/model_tables_rx_delay_32.txt" --out "$out/rx_delay.txt"
+refuse "64 codes of a 128-code interpolator" rx-delay --codes 128 --in "$cases/model_tables_rx_delay_64.txt" \
+    --out "$out/rx_delay.txt"
+refuse "32 codes without --stretch" rx-delay --codes 64 --in "$cases/model_tables_rx_delay_32.txt" --out "$out/rx_delay.txt"
+refuse "no code count" rx-delay --in "$cases/model_tables_rx_delay_64.txt" --out "$out/rx_delay.txt"
+accept "32 codes stretched" rx-delay --stretch --codes 64 --in "$cases/model_tables_rx_delay_32.txt" --out "$out/rx_delay.txt"
 expect "stretched code 63" "$(field "$out/rx_delay.txt" 63 2)" 424e-12 1e-16
-refuse "delay not rising" rx-delay --in "$cases/model_tables_rx_delay_falling.txt" --out "$out/rx_delay.txt"
+refuse "delay not rising" rx-delay --codes 64 --in "$cases/model_tables_rx_delay_falling.txt" --out "$out/rx_delay.txt"
+echo "test_cli: supply jitter"
+accept "two stages" supply --in "$cases/model_tables_supply_known.txt" --step 0.01 --rms 0.002
+expect "supply jitter" "$(awk '$1 == "supply_jitter_ps" { print $3 }' "$out/stdout")" 0.5 1e-6
+refuse "garbled delay" supply --in "$cases/model_tables_supply_garbled.txt" --step 0.01 --rms 0.002
+refuse "stages out of order" supply --in "$cases/model_tables_supply_unnumbered.txt" --step 0.01 --rms 0.002
+refuse "no supply step" supply --in "$cases/model_tables_supply_known.txt" --rms 0.002
+refuse "missing delay file" supply --in "$cases/model_tables_supply_nonexistent.txt" --step 0.01 --rms 0.002
+
 refuse "unknown command" nothing --in "$cases/model_tables_rx_delay_64.txt" --out "$out/rx_delay.txt"
 
 if [ $failures -ne 0 ]; then

@@ -68,6 +68,30 @@ int main() {
         check(std::fabs(late[290] - 0.2) < 1e-4, "a later launch moves the peak earlier in the table");
     }
     {
+        // a mux start-up glitch at 40 ps and a settling step on both runs, the pulse on one only
+        PulseRun quiet, run = triangle_run(0.7, false, 2.5e-9);
+        quiet.path = "quiet";
+        for (std::size_t i = 0; i < run.time.size(); ++i) {
+            double t = run.time[i];
+            double glitch = t > 40e-12 && t < 60e-12 ? 0.7 : 0.0;
+            double settling = 0.05 * (1 - std::exp(-t / 400e-12));
+            quiet.time.push_back(t);
+            quiet.input.push_back(glitch);
+            quiet.output.push_back(0.0015 + settling);
+            run.input[i] += glitch;
+            run.output[i] += settling;
+        }
+        PulseRun clean = less_quiet(run, quiet);
+        Launch launch = find_launch(clean, 0.7);
+        check(launch.rising && std::fabs(launch.time - 110e-12) < 0.01e-12, "launch found past the glitch");
+        auto response = pulse_response(clean, launch.time, 1e-12, 2001);
+        check(std::fabs(response[300] - 0.2) < 1e-4 && std::fabs(response[2000]) < 1e-9,
+              "the quiet run's settling drops out");
+        check(find_launch(run, 0.7).time < 100e-12, "without the quiet run the glitch is taken as the launch");
+        quiet.time.resize(100);
+        refuses([&] { less_quiet(run, quiet); }, "a quiet run shorter than the pulse run");
+    }
+    {
         PulseRun run = triangle_run(0.7, true, 2.5e-9);
         Launch launch = find_launch(run, 0.7);
         check(!launch.rising && std::fabs(launch.time - 110e-12) < 0.01e-12, "falling launch at 110 ps");
@@ -122,8 +146,41 @@ int main() {
 
     std::printf("test_model_tables: trim step\n");
     check(std::fabs(trim_step(31, -1.5e-3, 33, 1.5e-3) - 1.5e-3) < 1e-12, "3 mV over two codes is 1.5 mV a code");
+    check(std::fabs(centre_offset(16, -0.040, 48, 0.056, 32) - 0.008) < 1e-12, "offset at code 32 halfway along the line");
+    check(std::fabs(centre_offset(16, -0.040, 48, 0.056, 16) + 0.040) < 1e-12, "offset at a measured code is its own");
+    check(std::fabs(sample_sigma({0.002, 0.006, 0.010}) - 0.004) < 1e-12, "sigma of three seeds with n - 1");
+    check(std::fabs(sample_sigma({0.010, 0.006, 0.002}) - 0.004) < 1e-12, "same sigma in the other order");
+    refuses([] { sample_sigma({0.002}); }, "a sigma of one seed");
+    {
+        // 250 ps periods with one 2 ps long, 120 ps high
+        std::vector<double> rises = {1000e-12, 1250e-12, 1502e-12, 1752e-12, 2002e-12}, falls;
+        for (double rise : rises) falls.push_back(rise + 120e-12);
+        ClockFigures figures = clock_figures(rises, falls);
+        check(std::fabs(figures.duty_error + 5.25e-12) < 1e-16, "duty error of a 120 ps high time on 250.5 ps periods");
+        check(std::fabs(figures.period_jitter - 2e-12) < 1e-16, "period jitter from the long period");
+        refuses([&] { clock_figures(falls, rises); }, "falls taken as rises");
+        refuses([&] { clock_figures({1e-9, 1.25e-9}, {1.1e-9, 1.35e-9}); }, "two rises only");
+    }
     refuses([] { trim_step(31, 1.5e-3, 33, -1.5e-3); }, "trip point falling with the code");
     refuses([] { trim_step(33, -1.5e-3, 31, 1.5e-3); }, "codes given high first");
+
+    std::printf("test_model_tables: supply jitter\n");
+    {
+        // 100 ps/V on the rise of the first stage, 150 ps/V on the rise of the second, falling with supply
+        StageDelays first{10e-12, 12e-12, 10e-12, 11e-12};
+        StageDelays second{20e-12, 17e-12, 20e-12, 19.5e-12};
+        check(std::fabs(supply_sensitivity(first, 0.01) - 100e-12) < 1e-20, "rise of 2 ps over 20 mV");
+        check(std::fabs(supply_sensitivity(second, 0.01) - 150e-12) < 1e-20, "a delay falling with supply counts by size");
+        check(std::fabs(supply_jitter({first, second}, 0.01, 0.002) - 0.5e-12) < 1e-20, "two stages added linearly");
+        check(std::fabs(supply_jitter({second, first}, 0.01, 0.002) - 0.5e-12) < 1e-20, "the same in the other order");
+        StageDelays swapped{first.fall_low, first.fall_high, first.rise_low, first.rise_high};
+        check(std::fabs(supply_sensitivity(swapped, 0.01) - 100e-12) < 1e-20, "the larger edge wins when it is the fall");
+        check(std::fabs(supply_jitter({first}, 0.02, 0.002) - 0.1e-12) < 1e-20, "a step twice as large halves it");
+        refuses([&] { supply_jitter({}, 0.01, 0.002); }, "no stages");
+        refuses([&] { supply_jitter({first}, 0, 0.002); }, "a zero supply step");
+        refuses([&] { supply_jitter({first}, 0.01, 0); }, "no supply noise");
+        refuses([&] { supply_jitter({{10e-12, -1, 10e-12, 11e-12}}, 0.01, 0.002); }, "a negative delay");
+    }
 
     std::printf("test_model_tables: receive delay\n");
     {

@@ -1,9 +1,11 @@
 // Model tables from block runs
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
 #include <iostream>
 #include <map>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -15,11 +17,13 @@ namespace {
 
 const char* usage =
     "usage: model_tables pulse --vdd V --span S --step S --msb RUN --lsb RUN --post RUN --xtalk RUN [--both RUN]\n"
-    "                          [--ui S]\n"
+    "                          [--ui S] [--quiet RUN --post-quiet RUN]\n"
     "       model_tables levels --in RAW\n"
     "       model_tables dac --in RAW\n"
-    "       model_tables slicer --in RAW --sigma V\n"
-    "       model_tables rx-delay --in RAW [--stretch]\n"
+    "       model_tables slicer --in RAW [--seeds RAW]\n"
+    "       model_tables rx-delay --in RAW --codes N [--stretch]\n"
+    "       model_tables clock --in EDGES\n"
+    "       model_tables supply --in DELAYS --step V --rms V\n"
     "       each also takes --out FILE and any number of --note TEXT, written as # lines first\n";
 
 struct Options {
@@ -33,6 +37,11 @@ struct Options {
         return found->second;
     }
     bool has(const std::string& name) const { return values.count(name) != 0; }
+    void only(const std::vector<std::string>& known) const {
+        for (const auto& entry : values)
+            if (std::find(known.begin(), known.end(), entry.first) == known.end())
+                throw InputError("--" + entry.first + " is not an option of this command");
+    }
     double number(const std::string& name) const {
         const std::string& text = get(name);
         char* end = nullptr;
@@ -120,6 +129,8 @@ int pulse(const Options& options) {
             throw InputError(std::string("--") + name + " is missing");
         }
         PulseRun run = pulse_run(read_table(options.get(name), 3));
+        std::string quiet = std::string(name) == "post" ? "post-quiet" : "quiet";
+        if (std::string(name) != "xtalk" && options.has(quiet)) run = less_quiet(run, pulse_run(read_table(options.get(quiet), 3)));
         Launch launch = find_launch(run, vdd);
         if (std::string(name) == "msb") {
             if (!launch.rising) throw InputError(run.path + ": the MSB input must rise at the launch");
@@ -199,24 +210,77 @@ int dac(const Options& options) {
     return 0;
 }
 
+// Trim step and trip offset at code 32 of the nominal slicer, and the offset sigma over the seeds
 int slicer(const Options& options) {
-    double sigma = options.number("sigma");
-    if (!(sigma >= 0)) throw InputError("--sigma must not be negative");
+    options.only({"in", "seeds", "out"});
     Table table = read_table(options.get("in"), 5);
     check_names(table, {"threshold_v", "low_code", "low_offset_v", "high_code", "high_offset_v"});
+
+    // offsets at code 32 of every seeded slicer, by threshold
+    std::map<double, std::vector<double>> seeded;
+    if (options.has("seeds")) {
+        Table seeds = read_table(options.get("seeds"), 6);
+        check_names(seeds, {"seed", "threshold_v", "low_code", "low_offset_v", "high_code", "high_offset_v"});
+        for (const auto& row : seeds.rows)
+            seeded[row[1]].push_back(
+                centre_offset(whole(row[2], "low_code"), row[3], whole(row[4], "high_code"), row[5], 32));
+    }
 
     std::vector<std::string> rows;
     double previous = -1;
     for (const auto& row : table.rows) {
         if (!(row[0] > previous)) throw InputError(table.path + ": thresholds must rise");
         previous = row[0];
-        double step = trim_step(whole(row[1], "low_code"), row[2], whole(row[3], "high_code"), row[4]);
-        std::cout << "trim_step_mv_at_" << format("%.0f", row[0] * 1e3) << "mv = " << format("%.4f", step * 1e3)
-                  << "\n";
-        rows.push_back(format("%.6e %.6e %.6e", row[0], step, sigma));
+        int low = whole(row[1], "low_code"), high = whole(row[3], "high_code");
+        double step = trim_step(low, row[2], high, row[4]);
+        double offset = centre_offset(low, row[2], high, row[4], 32);
+        double sigma = 0;
+        if (options.has("seeds")) {
+            auto found = seeded.find(row[0]);
+            if (found == seeded.end()) throw InputError(options.get("seeds") + ": no seed at threshold " + format("%g", row[0]));
+            sigma = sample_sigma(found->second);
+            seeded.erase(found);
+        }
+        std::string at = format("%.0f", row[0] * 1e3);
+        std::cout << "trim_step_mv_at_" << at << "mv = " << format("%.4f", step * 1e3) << "\n";
+        std::cout << "slicer_offset_mv_at_" << at << "mv = " << format("%.3f", offset * 1e3) << "\n";
+        if (options.has("seeds"))
+            std::cout << "slicer_offset_sigma_mv_at_" << at << "mv = " << format("%.3f", sigma * 1e3) << "\n";
+        rows.push_back(format("%.6e %.6e %.6e %.6e", row[0], step, offset, sigma));
     }
     if (rows.size() < 2) throw InputError(table.path + ": needs the bottom and the top threshold");
-    write_table(options, "threshold_v trim_step_v offset_sigma_v", rows);
+    if (!seeded.empty()) throw InputError(options.get("seeds") + ": a threshold that the nominal run does not have");
+    write_table(options, "threshold_v trim_step_v offset_v offset_sigma_v", rows);
+    return 0;
+}
+
+// Duty error and period jitter of the slicer clock from its edges
+int clock(const Options& options) {
+    options.only({"in"});
+    std::ifstream in(options.get("in"));
+    if (!in) throw InputError(options.get("in") + ": cannot open");
+    std::vector<double> rises, falls;
+    std::string line;
+    int number = 0;
+    while (std::getline(in, line)) {
+        ++number;
+        std::istringstream words(line);
+        std::string name, value, extra;
+        if (!(words >> name)) continue;
+        if (!(words >> value) || (words >> extra) || (name != "sclk_rise_s" && name != "sclk_fall_s"))
+            throw InputError(options.get("in") + ":" + std::to_string(number) + ": expected 'sclk_rise_s T' or 'sclk_fall_s T'");
+        char* end = nullptr;
+        double time = std::strtod(value.c_str(), &end);
+        if (end == value.c_str() || *end != '\0' || !std::isfinite(time) || time <= 0)
+            throw InputError(options.get("in") + ":" + std::to_string(number) + ": '" + value + "' is not a time");
+        (name == "sclk_rise_s" ? rises : falls).push_back(time);
+    }
+    ClockFigures figures = clock_figures(rises, falls);
+    std::cout << "sclk_period_ps = " << format("%.3f", figures.period * 1e12) << "\n";
+    std::cout << "sclk_high_ps = " << format("%.3f", figures.high * 1e12) << "\n";
+    std::cout << "sclk_duty_error_ps = " << format("%.3f", figures.duty_error * 1e12) << "\n";
+    std::cout << "sclk_period_jitter_ps = " << format("%.3f", figures.period_jitter * 1e12) << "\n";
+    std::cout << "sclk_periods = " << rises.size() - 1 << "\n";
     return 0;
 }
 
@@ -229,10 +293,15 @@ int rx_delay(const Options& options) {
         codes.push_back(whole(row[0], "code"));
         delays.push_back(row[1]);
     }
-    if (codes.size() != 64 && !options.stretch)
-        throw InputError(table.path + ": expected codes 0 to 63, found " + std::to_string(codes.size()));
-    std::vector<double> stretched = stretch_delays(codes, delays, 64);
+    // the interpolator's code count, from its code pins
+    int count = whole(options.number("codes"), "--codes");
+    if (count < 16 || (count & (count - 1)) != 0) throw InputError("--codes must be a power of two from 16");
+    if (!options.stretch && codes.size() != static_cast<std::size_t>(count))
+        throw InputError(table.path + ": " + std::to_string(codes.size()) + " codes, the interpolator has " +
+                         std::to_string(count));
+    std::vector<double> stretched = stretch_delays(codes, delays, count);
     std::cout << "rx_delay_rows = " << codes.size() << "\n";
+    std::cout << "rx_phase_codes = " << stretched.size() << "\n";
     std::cout << "rx_delay_min_ps = " << format("%.2f", stretched.front() * 1e12) << "\n";
     std::cout << "rx_delay_max_ps = " << format("%.2f", stretched.back() * 1e12) << "\n";
 
@@ -240,6 +309,27 @@ int rx_delay(const Options& options) {
     for (std::size_t code = 0; code < stretched.size(); ++code)
         rows.push_back(std::to_string(code) + format(" %.6e", stretched[code]));
     write_table(options, "code delay_s", rows);
+    return 0;
+}
+
+int supply(const Options& options) {
+    options.only({"in", "step", "rms"});
+    Table table = read_table(options.get("in"), 5);
+    check_names(table, {"stage", "rise_low_s", "rise_high_s", "fall_low_s", "fall_high_s"});
+    double step = options.number("step");
+    double rms = options.number("rms");
+    std::vector<StageDelays> stages;
+    for (const auto& row : table.rows) {
+        if (whole(row[0], "stage") != static_cast<int>(stages.size()) + 1)
+            throw InputError(table.path + ": stages must be numbered from 1 in order");
+        stages.push_back({row[1], row[2], row[3], row[4]});
+    }
+    double total = supply_jitter(stages, step, rms);
+    for (std::size_t i = 0; i < stages.size(); ++i)
+        std::cout << "stage " << i + 1 << " " << format("%.5f", supply_sensitivity(stages[i], step) * 1e9)
+                  << " ps/mV\n";
+    std::cout << "supply_stages = " << stages.size() << "\n";
+    std::cout << "supply_jitter_ps = " << format("%.5f", total * 1e12) << "\n";
     return 0;
 }
 
@@ -258,6 +348,8 @@ int main(int argc, char** argv) {
         if (command == "dac") return dac(options);
         if (command == "slicer") return slicer(options);
         if (command == "rx-delay") return rx_delay(options);
+        if (command == "clock") return clock(options);
+        if (command == "supply") return supply(options);
         std::cerr << "model_tables: unknown command '" << command << "'\n" << usage;
         return 2;
     } catch (const std::exception& error) {

@@ -109,6 +109,18 @@ PulseRun pulse_run(const Table& table) {
     return run;
 }
 
+PulseRun less_quiet(const PulseRun& run, const PulseRun& quiet) {
+    if (quiet.time.front() > run.time.front() || quiet.time.back() < run.time.back())
+        throw InputError(quiet.path + ": the quiet run does not cover " + run.path);
+    PulseRun result = run;
+    result.path = run.path + " less " + quiet.path;
+    for (std::size_t i = 0; i < run.time.size(); ++i) {
+        result.input[i] = run.input[i] - sample(quiet.time, quiet.input, run.time[i]) + quiet.input.back();
+        result.output[i] = run.output[i] - sample(quiet.time, quiet.output, run.time[i]) + quiet.output.back();
+    }
+    return result;
+}
+
 Launch find_launch(const PulseRun& run, double vdd) {
     if (!(vdd > 0)) throw InputError("vdd must be positive");
     double start = run.input.front();
@@ -202,6 +214,48 @@ double trim_step(int low_code, double low_offset, int high_code, double high_off
     return step;
 }
 
+double centre_offset(int low_code, double low_offset, int high_code, double high_offset, int centre) {
+    return low_offset + (centre - low_code) * trim_step(low_code, low_offset, high_code, high_offset);
+}
+
+double sample_sigma(const std::vector<double>& values) {
+    if (values.size() < 2) throw InputError("a sigma needs at least two samples");
+    double mean = 0;
+    for (double value : values) mean += value;
+    mean /= values.size();
+    double sum = 0;
+    for (double value : values) sum += (value - mean) * (value - mean);
+    return std::sqrt(sum / (values.size() - 1));
+}
+
+ClockFigures clock_figures(const std::vector<double>& rises, const std::vector<double>& falls) {
+    if (rises.size() < 3 || falls.size() != rises.size())
+        throw InputError("need at least three rises, each with its fall");
+
+    // each fall lies between its rise and the next
+    for (std::size_t k = 0; k < rises.size(); ++k) {
+        if (!(falls[k] > rises[k])) throw InputError("fall " + std::to_string(k) + " is not after its rise");
+        if (k + 1 < rises.size() && !(rises[k + 1] > falls[k]))
+            throw InputError("rise " + std::to_string(k + 1) + " is not after fall " + std::to_string(k));
+    }
+
+    // periods of both edges, the high time and the spread
+    ClockFigures figures;
+    double low = 1e9, high = -1e9;
+    for (std::size_t k = 1; k < rises.size(); ++k) {
+        for (double period : {rises[k] - rises[k - 1], falls[k] - falls[k - 1]}) {
+            low = std::min(low, period);
+            high = std::max(high, period);
+        }
+    }
+    figures.period = (rises.back() - rises.front()) / (rises.size() - 1);
+    for (std::size_t k = 0; k < rises.size(); ++k) figures.high += falls[k] - rises[k];
+    figures.high /= rises.size();
+    figures.duty_error = figures.high - 0.5 * figures.period;
+    figures.period_jitter = high - low;
+    return figures;
+}
+
 std::vector<double> stretch_delays(const std::vector<int>& codes, const std::vector<double>& delays,
                                    std::size_t count) {
     if (codes.size() != delays.size() || codes.size() < 2 || count < 2)
@@ -222,6 +276,23 @@ std::vector<double> stretch_delays(const std::vector<int>& codes, const std::vec
         stretched[code] = delays[low] + fraction * (delays[low + 1] - delays[low]);
     }
     return stretched;
+}
+
+double supply_sensitivity(const StageDelays& stage, double step) {
+    if (!(step > 0)) throw InputError("the supply step must be positive");
+    for (double delay : {stage.rise_low, stage.rise_high, stage.fall_low, stage.fall_high})
+        if (!(delay > 0)) throw InputError("a stage delay is not positive");
+    double rise = (stage.rise_high - stage.rise_low) / (2 * step);
+    double fall = (stage.fall_high - stage.fall_low) / (2 * step);
+    return std::max(std::fabs(rise), std::fabs(fall));
+}
+
+double supply_jitter(const std::vector<StageDelays>& stages, double step, double rms) {
+    if (stages.empty()) throw InputError("no stages");
+    if (!(rms > 0)) throw InputError("the supply noise must be positive");
+    double sum = 0;
+    for (const auto& stage : stages) sum += supply_sensitivity(stage, step) * rms;
+    return sum;
 }
 
 void check_levels(const std::vector<LevelRow>& rows) {

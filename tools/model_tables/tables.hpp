@@ -32,6 +32,10 @@ struct PulseRun {
 
 PulseRun pulse_run(const Table& table);
 
+// A run less a quiet run of the same deck with the data held, so the mux's own start-up and clock
+// feedthrough drop out. Both signals are put back on the quiet run's final level.
+PulseRun less_quiet(const PulseRun& run, const PulseRun& quiet);
+
 struct Launch {
     double time = 0;
     bool rising = true;
@@ -61,9 +65,39 @@ std::vector<double> fill_codes(const std::vector<int>& codes, const std::vector<
 // Trim step per code from two trip offsets, positive when a higher code raises the trip point
 double trim_step(int low_code, double low_offset, int high_code, double high_offset);
 
+// Trip offset at the middle trim code, on the line through the two measured codes
+double centre_offset(int low_code, double low_offset, int high_code, double high_offset, int centre);
+
+// Sample standard deviation, n - 1 in the denominator
+double sample_sigma(const std::vector<double>& values);
+
+// Duty error and period jitter of a clock from its edges at mid-swing
+struct ClockFigures {
+    double period = 0;
+    double high = 0;
+    double duty_error = 0;
+    double period_jitter = 0;
+};
+
+ClockFigures clock_figures(const std::vector<double>& rises, const std::vector<double>& falls);
+
 // Delay against code, stretched onto count codes when the source has fewer
 std::vector<double> stretch_delays(const std::vector<int>& codes, const std::vector<double>& delays,
                                    std::size_t count);
+
+// Delays of one clock stage with the supply a step below and above nominal
+struct StageDelays {
+    double rise_low = 0;
+    double rise_high = 0;
+    double fall_low = 0;
+    double fall_high = 0;
+};
+
+// Delay change per volt of one stage, the larger of its two edges
+double supply_sensitivity(const StageDelays& stage, double step);
+
+// Supply jitter of a clock path, every stage's sensitivity times the supply noise, added linearly
+double supply_jitter(const std::vector<StageDelays>& stages, double step, double rms);
 
 struct LevelRow {
     int weight_code = 8;

@@ -79,17 +79,30 @@ write("levels.txt", "weight_code pull_code level0 level1 level2 level3", rows)
 rows = [["%d" % c, "%.6f" % (c * VDD / 700 + 0.0003 * math.sin(c / 80.0))] for c in range(512)]
 write("dac.txt", "code volts", rows)
 
-write("slicer.txt", "threshold_v trim_step_v offset_sigma_v",
-      [["0.058", "0.0042", "0.011"], ["0.292", "0.0014", "0.010"]])
+write("slicer.txt", "threshold_v trim_step_v offset_v offset_sigma_v",
+      [["0.058", "0.0042", "-0.004", "0.011"], ["0.292", "0.0014", "0.005", "0.010"]])
 
-rows = [["%d" % c, "%.4e" % (372e-12 + 3.9e-12 * c + 0.4e-12 * math.sin(c / 5.0))] for c in range(64)]
+# as many phase codes as the logic's rx_phase has, over the same 250 ps
+with open(os.path.join(here, "..", "..", "..", "rtl", "generated", "gorva_regs.h")) as f:
+    bits = [int(line.split()[2]) for line in f if line.startswith("#define GORVA_REGS__PHASE_STATUS__CODE_bw ")]
+if len(bits) != 1:
+    sys.exit("make_tables: no rx_phase width in rtl/generated/gorva_regs.h")
+codes = 1 << bits[0]
+scale = 64.0 / codes
+rows = [["%d" % c, "%.4e" % (372e-12 + 3.9e-12 * scale * c + 0.4e-12 * math.sin(scale * c / 5.0))] for c in range(codes)]
 write("rx_delay.txt", "code delay_s", rows)
 
 with open(os.path.join(out, "jitter.txt"), "w") as f:
     f.write("# jitter.txt, drawn from formulas by make_tables.py for the model tests\n")
-    f.write("rj_s = 0.45e-12\n")
-    f.write("dj_s = 3.0e-12\n")
+    f.write("duty_error_s = -2.0e-12\n")
+    f.write("period_jitter_s = 1.5e-12\n")
+    f.write("random_terms = 1\n")
+    f.write("rj_rx_s = 0.4e-12\n")
+    f.write("rj_tx_s = 0.3e-12\n")
+    f.write("supply_tx_s = 0.2e-12\n")
+    f.write("supply_rx_s = 0.3e-12\n")
     f.write("supply_rms_v = 0.002\n")
+    f.write("rx_random_jitter_included = 1\n")
     for lane in range(16):
         f.write("skew_s_%d = %.2e\n" % (lane, 6e-12 * math.sin(1.7 * lane + 0.3)))
 print("make_tables: wrote jitter.txt", file=sys.stderr)

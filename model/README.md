@@ -6,9 +6,11 @@ The model runs the 16 lanes of Gorva symbol by symbol around the Verilated train
 
 The slicer input is a sum of pulse responses. Each symbol adds the MSB and LSB pulses of the main slices, scaled by (48 - w)/48 for a post weight of w slices, and the post pulse of the w post slices, which drive the inverse of the previous symbol's bits. Codes 0 to 8 move whole slices and codes 9 to 12 half slices, so code 12 is 10 slices. The pulse tables set the shape only. The level table sets the size, so that a held level L reaches the level of `levels.txt` at the lane's level-trim code. The two trim fields are taken as independent (the row of one field at the other's neutral code, less the neutral row). The excess of level 3 over the sum of the two planes is added with the mean shape of the two pulses. Each lane's two neighbours carry their own seeded PRBS15 and add the crosstalk pulse, scaled by level/3.
 
-Each slicer trips at its DAC threshold plus its offset plus (trim - 32) times the trim step at that threshold, so a higher code moves the trip point up. The offset is a fixed Gaussian draw per lane and slicer times the sigma of `slicer.txt` at the threshold. The trim step and the sigma are linear between the rows of `slicer.txt` and held at the end rows. A slicer with its calibration bit set sees its own threshold.
+Each slicer trips at its DAC threshold plus the systematic offset of `slicer.txt`, plus its random offset, plus (trim - 32) times the trim step at that threshold, so a higher code moves the trip point up. The systematic offset is the nominal slicer's trip point at code 32 less its threshold, and every lane carries it. The random offset is a fixed Gaussian draw per lane and slicer times the sigma of `slicer.txt` at the threshold, which is zero in the lane bench's tables. The trim step, the offset and the sigma are linear between the rows of `slicer.txt` and held at the end rows. A slicer with its calibration bit set sees its own threshold.
 
-The even slicers sample at the forwarded clock's rising crossing plus the receive delay of the phase code plus the lane's skew. The crossing is found from the pulses by folding a 1010 pattern onto one 250 ps period. The odd slicers sample one UI later. The deterministic jitter `dj_s` is taken as the spacing of two Diracs: even samples move by +dj/2 and odd samples by -dj/2. Random jitter adds a Gaussian of `rj_s` to every sample. A phase code change moves every lane's clock by the nearest equivalent step modulo 250 ps, so a step from code 63 to code 0 moves the clock by one step and not by a period.
+The even slicers sample at the forwarded clock's rising crossing plus the receive delay of the phase code plus the lane's skew. The crossing is found from the pulses by folding a 1010 pattern onto one 250 ps period. The odd slicers sample on the slicer clock's fall, one UI later plus the clock's duty error (`duty_error_s`, negative when the high time is short). The period jitter (`period_jitter_s`) moves each sample by half its value either way, as two equally likely Diracs. Random jitter adds a Gaussian to every sample, whose sigma is the random terms of `jitter.txt` in quadrature with the sum of the two supply terms. A phase code change moves every lane's clock by the nearest equivalent step modulo 250 ps, so a step from the last code to code 0 moves the clock by one step and not by a period.
+
+The number of phase codes is the number of rows of `rx_delay.txt`. It must equal 2 to the power of the logic's `rx_phase` width (the `code` field of `phase_status`), or the model stops before it starts.
 
 ## Timing around the logic
 
@@ -22,7 +24,26 @@ The even slicers sample at the forwarded clock's rising crossing plus the receiv
 
 ## Tables
 
-The tables are those of the block-run table format (pulse.txt, levels.txt, dac.txt, slicer.txt, rx_delay.txt and jitter.txt, one folder per corner). A missing file, a missing column, a garbled number, a level row missing a code, a DAC or delay table with other than 512 or 64 codes, or a delay that falls with the code stops the model with the file and line.
+The tables are those of the block-run table format (pulse.txt, levels.txt, dac.txt, slicer.txt, rx_delay.txt and jitter.txt, one folder per corner), made by `benches/model_tables.sh` at one corner. A missing file, a missing column, a garbled number, a level row missing a code, a DAC table with other than 512 codes, a delay table whose code count is not a power of two from 16, or a delay that falls with the code stops the model with the file and line.
+
+Every jitter figure is measured, and `jitter.txt` names its source beside it. The model refuses a jitter file that lacks a measured term, that carries `rj_s` or `dj_s` (the figures the first model typed in), or that names a term it does not know.
+
+| Term | Meaning |
+|---|---|
+| `duty_error_s` | slicer clock high time less half its period, receive clock path at code 0 |
+| `period_jitter_s` | largest less smallest slicer clock period over four periods, same run |
+| `random_terms` | 1 when the random and supply terms below are given, 0 for a comparison with the noiseless transistor deck |
+| `rx_random_jitter_included` | given with the random terms, 1 when `rj_rx_s` is given and 0 when the receive path's random term is left out |
+| `rj_tx_s`, `rj_rx_s` | per-stage noise over crossing slew of the transmit path to the mux pins and of the receive path from the pad to the slicer clock, each in quadrature |
+| `supply_tx_s`, `supply_rx_s` | per-stage delay change with supply times `supply_rms_v`, added linearly |
+| `supply_rms_v` | the stated supply noise, 2 mV rms |
+| `skew_s_N` | lane N's skew on the clock lines, optional |
+
+`benches/model_tables.sh DIR` makes the lane bench's tables, with the deterministic terms only and no random slicer offset. `benches/model_tables.sh --random DIR` is the model bench's set. It adds the transmit clock path's per-stage `.noise` run (the clock bench's decks and `clock_jitter_sum`), the runs of both clock paths 10 mV either side of the supply, and five seeded slicer runs with `delvtrand` drawn as 25 mV/sqrt(nfin) on every device, whose spread at code 32 gives the offset sigma.
+
+Every slicer trip point is bisected on the second decision after a start from zero, with the clock at 250 ps periods, as in the slicer bench. The first decision starts with every node at zero and trips several millivolts away from the steady one, so it only sets up the second.
+
+The receive path's random term is left out, and `jitter.txt` then says `rx_random_jitter_included = 0`. The interpolator's comparator and the slicer clock buffer's aligners latch, so they have no operating point at their switching crossing. Biased from a noiseless source, they sit at their metastable point, where the small-signal gain is far above the switching gain, and `.noise` gives hundreds of picoseconds there. The model's random jitter therefore lacks the receive path's share. The receive supply term comes from the transients and is kept (`model_tables supply`, the larger edge of each stage added linearly). The script stops on any transmit stage above 5 ps rms rather than pass such a figure to the model. The model bench prints `rx_random_jitter_included` with its figures and gives the reason on stderr.
 
 ## Command line
 
@@ -37,7 +58,7 @@ build/bin/gorva_model --tables DIR --eye-over SENT [--codes FILE] [--from S] [--
 
 Before training, the model chooses the post tap by its own eye. It measures the smallest eye over 600 PRBS7 symbols with crosstalk at every code from 0 to 12, at neutral level trim, and writes the best code (the lower code on a tie) to every lane. It then starts a PAM4 training through the mode register and waits for it. With `--symbols N` it clears the error counters and runs N symbols a lane of PRBS7. Every sample is compared with the symbol whose pulse peak lies within half a UI of it, so the model counts its own symbol errors beside the logic's PRBS checkers.
 
-`--other-rx-delay FILE` keeps the trained phase code and moves every lane's clock to the receive delay of another corner's `rx_delay.txt` (for example a code trained at ss_cold on the delay of ss_hot). It prints the shift, the margin left (`cross_corner_margin_ui`, half the eye width less the distance of the moved sample from the eye centre, less dj/2 and 7.03 rj) and the symbol errors over up to 200,000 symbols a lane on the moved clocks.
+`--other-rx-delay FILE` keeps the trained phase code and moves every lane's clock to the receive delay of another corner's `rx_delay.txt` (for example a code trained at ss_cold on the delay of ss_hot), which must have as many codes. It prints the shift, the margin left (`cross_corner_margin_ui`, half the eye width less the distance of the moved sample from the eye centre, less dj/2 and 7.03 rj) and the symbol errors over up to 200,000 symbols a lane on the moved clocks.
 
 `--write-codes FILE` writes lane 0's trained codes in the format of the lane bench's codes file. `--level-loop` trains lane 0 alone, since the level loop is a step of the training, and prints the kept `level_trim`. `--eye-over SENT` measures the eye over the symbols of a lane bench `sent.txt`, with the bench's data neighbours (PRBS15 seeds 101 and 202) and the codes of `--codes` or of a training. Its default window starts a pulse length and a cursor delay after the first symbol.
 
@@ -50,12 +71,15 @@ Before training, the model chooses the post tap by its own eye. It measures the 
 | `prbs_bit_errors` | bit errors of the logic's checkers over the same run (each counter saturates at 65535) |
 | `eyeK_height_mv`, `eyeK_width_ui` | eye K (0 lowest) over the first `--eye-symbols` symbols of the run, worst lane |
 | `eye_height_mv`, `eye_width_ui` | the smallest of the three eyes |
-| `horizontal_margin_ui` | estimate at 1e-12 from the eye width, with `assumed_rj_ps` and `assumed_dj_ps` |
+| `horizontal_margin_ui` | estimate at 1e-12 from the eye width, with `rj_ps` and `dj_ps` |
+| `rj_ps`, `dj_ps` | random jitter sigma and dual-Dirac spacing the model used (the period jitter plus the size of the duty error) |
+| `duty_alternation_ps`, `period_jitter_ps` | the two deterministic terms of `jitter.txt` |
+| `random_jitter_terms` | 1 when the tables carried the random terms |
 | `model_symbols_per_second` | symbols of all lanes over the CPU time of the long run, one core |
 
 The eye is measured by the lane bench's own code (tools/lane/eye.cpp, linked with its `main` renamed). The model writes the slicer input without clock jitter at the pulse table's step, and the measurement sweeps the sampling delay over 1.5 UI either side of the pulse peak. The height of eye k at a delay is the lowest sample of the symbols above it less the highest sample of those below it. An eye's height is that of its best delay and its width is the span of delays with a positive height.
 
-The horizontal margin is an estimate and is printed as one. It takes the smallest eye width W, the sampling clock's deterministic jitter DJ (dual Dirac, peak to peak) and random jitter RJ, and gives W - DJ - 2 x 7.03 x RJ, where 7.03 is the Gaussian tail at 1e-12. `--bathtub FILE` writes the bathtub from the same assumptions.
+The horizontal margin is an estimate and is printed as one. It takes the smallest eye width W, the sampling clock's deterministic jitter DJ (dual Dirac, peak to peak) and random jitter RJ, and gives W - DJ - 2 x 7.03 x RJ, where 7.03 is the Gaussian tail at 1e-12. `--bathtub FILE` writes the bathtub from the same terms.
 
 ## Logic bench
 
