@@ -4,6 +4,7 @@ set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 source "$root/benches/common.sh"
+refuse_settings clock
 decks=$root/benches/clock
 build=${BUILD:-build}
 [[ $build == /* ]] || build=$root/$build
@@ -227,7 +228,7 @@ awk -v s="$swing" -v r="$rise" -v f="$fall" -v pr="$pin_rise" -v pf="$pin_fall" 
     printf "pin_edge_ps = %.2f\n", (pr > pf ? pr : pf) * 1e12
     printf "clock_supply_power_mw = %.3f\n", (i < 0 ? -i : i) * v * 1e3
 }'
-# sweep the receive phase interpolator over its 64 codes
+# sweep the receive phase interpolator over its 128 codes
 echo "clock: receive phase sweep"
 if ! RX_DELAY_STRIDE=1 bash "$decks/rx_delay_table.sh" "$work/rx" > "$work/rx_delay_table.log" 2>&1; then
     tail -5 "$work/rx_delay_table.log" >&2
@@ -235,7 +236,7 @@ if ! RX_DELAY_STRIDE=1 bash "$decks/rx_delay_table.sh" "$work/rx" > "$work/rx_de
     exit 1
 fi
 for name in rx_delay_code0_ps rx_phase_range_ps rx_phase_step_max_ps rx_phase_step_min_ps rx_phase_reversals \
-            rx_spine_edge_ps rx_clk_duty_error_ps; do
+            rx_spine_edge_ps rx_clk_duty_error_ps rx_iq_spacing_ps; do
     value=$(awk -v n="$name" '$1 == n && $2 == "=" {print $3; exit}' "$work/rx/rx_phase.txt")
     if ! [[ $value =~ ^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$ ]]; then
         echo "clock: measure $name missing or not a number in the receive sweep ('$value')" >&2
@@ -243,4 +244,6 @@ for name in rx_delay_code0_ps rx_phase_range_ps rx_phase_step_max_ps rx_phase_st
     fi
     echo "$name = $value"
 done
+MUX_REPLICA_RISE="${edges[mux_rise]}" MUX_REPLICA_FALL="${edges[mux_fall]}" bash "$decks/mux.sh"
+bash "$decks/sampling.sh" "$work/sampling"
 echo "clock: done"

@@ -4,6 +4,7 @@ set -euo pipefail
 
 root=$(pwd)
 source "$root/benches/common.sh"
+refuse_settings driver
 build=${BUILD:-build}
 for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD; do
     if [ -z "${!name:-}" ]; then
@@ -163,8 +164,8 @@ simulate merged_wave.sp merged_wave.log
 echo "driver: merged drivers compared"
 
 # The logic's own level loop picks the trim code on the model, which takes the other tables of this
-# corner from its own block runs. The level table is the one measured above. When the model cannot
-# run, no rlm is printed, so its row fails as not measured while the other rows are still judged.
+# corner from its own block runs. The level table is the one measured above. When the block runs or
+# the loop fail, the bench exits non-zero after the figures above, and no rlm is printed.
 model=$build/bin/gorva_model
 [ -x "$model" ] || { echo "driver: $model is not built (make tools)" >&2; exit 1; }
 echo "driver: block runs for the model's level loop"
@@ -172,14 +173,18 @@ MODEL_TABLES_ONLY="pulse dac slicer rx_delay jitter" RX_DELAY_STRIDE=4 \
     bash "$root/benches/model_tables.sh" "$work/tables" > "$work/tables.out" 2> "$work/tables.log" || {
     tail -5 "$work/tables.log" >&2
     echo "driver: the block runs for the model failed, so rlm is not measured" >&2
-    exit 0
+    exit 1
 }
 "$model" --level-loop --tables "$work/tables" > "$work/level_loop.txt" 2> "$work/level_loop.log" || {
     tail -5 "$work/level_loop.log" >&2
     echo "driver: the level loop failed, so rlm is not measured" >&2
-    exit 0
+    exit 1
 }
-read -r weight pull < <("$build/bin/driver_levels" code "$work/level_loop.txt")
+chosen=$("$build/bin/driver_levels" code "$work/level_loop.txt") || {
+    echo "driver: the level loop printed no trim code, so rlm is not measured" >&2
+    exit 1
+}
+read -r weight pull <<< "$chosen"
 echo "driver: level loop chose weight code $weight, pull code $pull"
 
 # measure the levels of tx_driver at the chosen code

@@ -4,7 +4,11 @@ set -uo pipefail
 
 root=$(pwd)
 source "$root/benches/common.sh"
-bin=$root/${BUILD:-build}/bin
+source "$root/benches/slicer/pins.sh"
+refuse_settings lane
+build=${BUILD:-build}
+[[ $build == /* ]] || build=$root/$build
+bin=$build/bin
 here=$root/benches/lane
 
 fail() {
@@ -18,7 +22,7 @@ for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VD
   [ -n "${!name:-}" ] || fail "$name is not set"
 done
 for file in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" circuits/clock_tree.sp circuits/tx_lane.sp \
-  circuits/rx_lane.sp circuits/lane.sp channel/channel3.sp; do
+  circuits/rx_lane.sp circuits/lane.sp channel/channel3.sp tools/lane/transistors.awk; do
   [ -f "$file" ] || fail "$file is missing"
 done
 for tool in lane_stimulus lane_compare lane_eye lane_energy lane_alternation lane_agreement gorva_model; do
@@ -43,19 +47,26 @@ echo "lane: training on the model" >&2
 grep -q "^trained_lanes = 16$" "$dir/model.out" || fail "the model trained fewer than 16 lanes"
 codes=$dir/codes.sh
 source "$codes" || fail "cannot read $codes"
+for name in rx_phase rx_duty post_tap level_trim threshold0 threshold1 threshold2; do
+  [[ ${!name:-} =~ ^[0-9]+$ ]] || fail "$codes gives no $name"
+done
 
-# 77 words of 500 ps: 5 ns of start-up, then at least 254 compared symbols and the latency.
-# The forwarded clock reaches the far pad after about 1 ns, and the receive path's AC-coupled and
-# mixing nodes then hold the slicer clock within 1 ps of its final phase only from about 5 ns.
-# The first word changes at the rise of ck0 at the mux pins, in the middle of the data window.
-words=${LANE_WORDS:-77}
+# Every measurement starts at the settle time. The forwarded clock reaches the far pad after about
+# 1 ns, and with the interpolator's mixing nodes held by its reset for the first nanosecond the
+# slicer clock is within 1 ps of its final phase by about 1.6 ns at every corner.
+settle=3e-9
+
+# Run 67 words of 500 ps past the settle time (73 words at 3 ns), which compares at least 254
+# symbols and covers the latency. The first word changes at the rise of ck0 at the mux pins, in the
+# middle of the data window.
+words=${LANE_WORDS:-$(awk -v s=$settle 'BEGIN { printf "%d", int(s / 500e-12 + 0.5) + 67 }')}
 change=600e-12
-settle=5e-9
 stop=$(awk -v c=$change -v w=$words 'BEGIN { printf "%.4e", c + (w - 1) * 500e-12 }')
 
 # write the stimulus
 "$bin/lane_stimulus" --out-dir "$dir" --vdd "$SIGNOFF_VDD" --words "$words" --change $change \
-  --seed 127 --neighbour-seed 101 --neighbour-seed 202 --neighbour-seed 303 --neighbour-seed 404 \
+  --nibble-polarity inverted --seed 127 --neighbour-seed 101 --neighbour-seed 202 --neighbour-seed 303 \
+  --neighbour-seed 404 \
   > "$dir/stimulus.out" || fail "stimulus generator failed"
 
 # find the receive amplifier's self-bias, where its AC-coupled nodes start
@@ -83,14 +94,22 @@ thresholds=("$threshold0" "$threshold1" "$threshold2")
     done
   done
   for s in $(seq 0 5); do
-    for b in $(seq 0 5); do
-      echo "Vtrim${s}_$b trim${s}_$b 0 $(bit "${slicer_trim[$s]}" "$b")"
+    read -r -a trim_nets <<< "$(slicer_trim_nets "$s")"
+    read -r -a trim_levels <<< "$(slicer_trim_levels "${slicer_trim[$s]}" "{vdd}" 0)"
+    for i in "${!trim_nets[@]}"; do
+      echo "V${trim_nets[$i]} ${trim_nets[$i]} 0 ${trim_levels[$i]}"
     done
     echo "Vcal$s cal$s 0 0"
   done
-  for b in $(seq 0 5); do
+  for b in $(seq 0 6); do
     echo "Vphase$b phase$b 0 $(bit "$rx_phase" "$b")"
   done
+  for b in 0 1 2 3; do
+    echo "Vduty$b duty$b 0 $(bit "$rx_duty" "$b")"
+  done
+
+  # hold the interpolator's mixing nodes in reset for the first nanosecond, as the logic does
+  echo "Vrx_phase_rst rx_phase_rst 0 PWL(0 {vdd} 1n {vdd} 1.02n 0)"
   for b in 0 1 2 3; do
     echo "Vwtrim$b wtrim$b 0 $(bit $((level_trim & 15)) "$b")"
     echo "Vptrim$b ptrim$b 0 $(bit $((level_trim >> 4)) "$b")"
@@ -116,7 +135,7 @@ thresholds=("$threshold0" "$threshold1" "$threshold2")
   echo ".ic v(xlane.fwd_amp)=$rx_trip v(xlane.xfwd_amp.g)=$rx_trip v(xlane.xfwd_amp.a)=$rx_trip"
   echo ".ic v(xlane.xfwd_quad.vm)=$rx_vm"
 } > "$dir/codes.spice"
-echo "lane: post tap $post_tap, thresholds ${thresholds[*]}, phase $rx_phase, trims ${slicer_trim[*]}" >&2
+echo "lane: post tap $post_tap, thresholds ${thresholds[*]}, phase $rx_phase, duty $rx_duty, trims ${slicer_trim[*]}" >&2
 
 # fill in the deck
 sed -e "s|@HEADER@|$header|" -e "s|@NETLIST@|$netlist|" -e "s|@ROOT@|$root|g" -e "s|@STOP@|$stop|" \
@@ -125,7 +144,7 @@ sed -e "s|@HEADER@|$header|" -e "s|@NETLIST@|$netlist|" -e "s|@ROOT@|$root|g" -e
 
 # run the transistor lane
 echo "lane: ngspice to $stop s in $dir" >&2
-rm -f "$dir/slicer.txt" "$dir/retimed.txt" "$dir/supplies.txt"
+rm -f "$dir/slicer.txt" "$dir/retimed.txt" "$dir/supplies.txt" "$dir/listing.txt"
 ticks=$(getconf CLK_TCK)
 children_cpu() { awk '{ print $16 + $17 }' /proc/$$/stat; }
 before=$(children_cpu)
@@ -141,7 +160,7 @@ if grep -q -i -E "$pattern" "$dir/run.log"; then
   grep -i -E "$pattern" "$dir/run.log" | head -5 >&2
   fail "errors in run.log"
 fi
-for table in slicer retimed supplies; do
+for table in slicer retimed supplies listing; do
   [ -s "$dir/$table.txt" ] || fail "ngspice wrote no $table.txt"
 done
 echo "lane: ngspice done in $cpu_seconds CPU seconds" >&2
@@ -149,6 +168,10 @@ echo "lane: ngspice done in $cpu_seconds CPU seconds" >&2
 # check the run reached its stop time
 end=$(awk 'NR > 1 { t = $1 } END { printf "%.6e", t }' "$dir/slicer.txt")
 awk -v e="$end" -v s="$stop" 'BEGIN { exit !(e >= s * 0.999) }' || fail "the run stopped at $end s, short of $stop s"
+
+# count the transistors of the expanded deck, kit cells included
+awk -f "$root/tools/lane/transistors.awk" "$dir/listing.txt" > "$dir/transistors.out"
+transistors_status=$?
 
 # measure symbols, eye and energy
 "$bin/lane_compare" --table "$dir/retimed.txt" --sent "$dir/sent.txt" --vdd "$SIGNOFF_VDD" \
@@ -166,7 +189,8 @@ energy_status=$?
 clock_from=$(awk '$1 == "compare_from_ns" && $2 == "=" { printf "%.4e", $3 * 1e-9 }' "$dir/compare.out")
 [ -n "$clock_from" ] || clock_from=$settle
 "$bin/lane_alternation" --table "$dir/slicer.txt" --column slicer_clock --vdd "$SIGNOFF_VDD" \
-  --from $clock_from --to "$end" --name sampling_clock_alternation_ps > "$dir/alternation.out"
+  --from $clock_from --to "$end" --name sampling_clock_alternation_ps \
+  --true-name sampling_clock_true_alternation_ps > "$dir/alternation.out"
 alternation_status=$?
 
 # measure the model's eye over the same symbols
@@ -179,22 +203,25 @@ lane_eye=$(awk '$1 == "eye_height_mv" && $2 == "=" { print $3 }' "$dir/eye.out")
 agreement_status=$?
 
 # print the figures
-cat "$dir/compare.out" "$dir/eye.out" "$dir/energy.out" "$dir/alternation.out" "$dir/agreement.out"
+cat "$dir/compare.out" "$dir/eye.out" "$dir/energy.out" "$dir/alternation.out" "$dir/agreement.out" \
+  "$dir/transistors.out"
 sed -e 's/^eye/model_eye/' "$dir/model_eye.out"
 echo "cpu_seconds = $cpu_seconds"
 awk -v c="$cpu_seconds" -v s="$stop" 'BEGIN { printf "cpu_seconds_per_ns = %.1f\n", c / (s * 1e9) }'
 missing=0
-for name in symbol_errors symbols eye_height_mv eye_width_ui energy_pj_per_bit sampling_clock_alternation_ps \
-  model_error_pct; do
+for name in symbol_errors symbols compare_from_ns eye_height_mv eye_width_ui energy_pj_per_bit \
+  sampling_clock_alternation_ps model_error_pct lane_transistors; do
   if ! grep -q -h "^$name = " "$dir/compare.out" "$dir/eye.out" "$dir/energy.out" "$dir/alternation.out" \
-    "$dir/agreement.out"; then
+    "$dir/agreement.out" "$dir/transistors.out"; then
     echo "lane: $name was not measured" >&2
     missing=1
   fi
 done
 if [ $compare_status != 0 ] || [ $eye_status != 0 ] || [ $energy_status != 0 ] ||
-  [ $alternation_status != 0 ] || [ $model_status != 0 ] || [ $agreement_status != 0 ] || [ $missing != 0 ]; then
+  [ $alternation_status != 0 ] || [ $model_status != 0 ] || [ $agreement_status != 0 ] ||
+  [ $transistors_status != 0 ] || [ $missing != 0 ]; then
   fail "a measurement failed (compare $compare_status, eye $eye_status, energy $energy_status," \
-    "alternation $alternation_status, model eye $model_status, agreement $agreement_status)"
+    "alternation $alternation_status, model eye $model_status, agreement $agreement_status," \
+    "transistors $transistors_status)"
 fi
 echo "lane: done" >&2

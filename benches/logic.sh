@@ -17,7 +17,8 @@ mkdir -p "$dir" || fail "cannot make $dir"
 # check the bench program is built
 [ -x "$build/bin/gorva_logic_bench" ] || fail "$build/bin/gorva_logic_bench is not built (make tools)"
 
-# take the typical tables from block runs
+# Take the typical tables kept in the tree (block runs at tt, remade by their make.sh), so the
+# cases do not follow the circuits of the day.
 tables=tests/cases/model_typical
 [ -f "$tables/pulse.txt" ] || fail "$tables holds no block-run tables"
 echo "logic: training cases on the tables in $tables" >&2

@@ -1,17 +1,16 @@
 * c2c_tap_load
 .subckt c2c_tap_load inp inn vdd vss
-.param rtail=640
+.param rtail=640 rside=2430 rbridge=20k
 
 * input pair
-Nip xn inp tail vss nmos_lvt nfin=48 l=21n asej={48*1e-15} adej={48*1e-15} psej={48*0.13u} pdej={48*0.13u} $ 2.2 fF of gate per input, offset 5 mV sigma from 25 mV/sqrt(48) on each side
+Nip xn inp tail vss nmos_lvt nfin=48 l=21n asej={48*1e-15} adej={48*1e-15} psej={48*0.13u} pdej={48*0.13u} $ same as c2c, 2.2 fF of gate per input
 Nin xp inn tail vss nmos_lvt nfin=48 l=21n asej={48*1e-15} adej={48*1e-15} psej={48*0.13u} pdej={48*0.13u} $ matches Nip
-Rtail tail vss {rtail*res_scale} $ about 0.14 mA a side at the crossing with the tail near 0.18 V
+Rtail tail vss {rtail*res_scale} $ same tail as c2c
 
-* pmos loads
-Nloadp xp xp vdd vdd pmos_lvt nfin=16 l=21n asej={16*1e-15} adej={16*1e-15} psej={16*0.13u} pdej={16*0.13u} $ diode sets the output common mode near the inverter trip point at 0.15 mA a side
-Nloadn xn xn vdd vdd pmos_lvt nfin=16 l=21n asej={16*1e-15} adej={16*1e-15} psej={16*0.13u} pdej={16*0.13u} $ matches Nloadp
-Ncrossp xp xn vdd vdd pmos_lvt nfin=10 l=21n asej={10*1e-15} adej={10*1e-15} psej={10*0.13u} pdej={10*0.13u} $ cross pair below the diode width, so gain rises without hysteresis
-Ncrossn xn xp vdd vdd pmos_lvt nfin=10 l=21n asej={10*1e-15} adej={10*1e-15} psej={10*0.13u} pdej={10*0.13u} $ matches Ncrossp
+* resistor loads in place of the diode and cross pair
+Rsidep vdd xp {rside*res_scale} $ drains at the converter's 0.32 V at the crossing, 0.16 mA a side
+Rsiden vdd xn {rside*res_scale} $ matches Rsidep
+Rbridge xp xn {rbridge*res_scale} $ a full clock edge draws the converter's 1.10 fC at tt, within 6 % at ss_hot and ff_cold
 
 * wire loads
 Cw_tail tail vss {0.15f*wire_scale*cap_scale}

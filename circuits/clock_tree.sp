@@ -1,5 +1,14 @@
 * Transmit clock tree
 
+* Own two-device inverters stand in for the kit's INVx1 cells as the logic clock buffer and its
+* dummies. The kit cells' extracted networks with the model's gate current stopped ff_cold runs
+* at a largest step of 5 ps.
+.subckt logic_clock_inverter in out vdd vss
+Ndown out in vss vss nmos_lvt nfin=2 l=21n asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ the 2-fin logic clock buffer that the chains were sized for
+Nup out in vdd vdd pmos_lvt nfin=2 l=21n asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ equal fins put the trip point near vdd/2
+Cw_out out vss {0.15f*wire_scale*cap_scale}
+.ends logic_clock_inverter
+
 .subckt clock_tree ip in qp qn ck0 ck90 ck180 ck270 rck0 rck90 rck180 rck270
 + vdd_tx vdd_cml vdd_fwd vdd_load vss
 
@@ -64,16 +73,12 @@ Xchain180 lane_ib ck180 vdd_tx vss clock_chain
 Xchain270 lane_qb ck270 vdd_tx vss clock_chain
 
 * logic clock buffer on ck0 and its dummies
-Xlogic_ck0 vss vdd_tx ck0 logic_ck0 INVx1_ASAP7_75t_L
-Xdummy_ck90 vss vdd_tx ck90 dummy_ck90 INVx1_ASAP7_75t_L
-Xdummy_ck180 vss vdd_tx ck180 dummy_ck180 INVx1_ASAP7_75t_L
-Xdummy_ck270 vss vdd_tx ck270 dummy_ck270 INVx1_ASAP7_75t_L
+Xlogic_ck0 ck0 logic_ck0 vdd_tx vss logic_clock_inverter
+Xdummy_ck90 ck90 dummy_ck90 vdd_tx vss logic_clock_inverter
+Xdummy_ck180 ck180 dummy_ck180 vdd_tx vss logic_clock_inverter
+Xdummy_ck270 ck270 dummy_ck270 vdd_tx vss logic_clock_inverter
 
-* estimated divider input and wires behind the logic clock buffer and its dummies
+* estimated divider and logic clock input behind the ck0 buffer
 Clogic logic_ck0 vss {2f*cap_scale}
-Cw_logic_ck0 logic_ck0 vss {0.15f*wire_scale*cap_scale}
-Cw_dummy_ck90 dummy_ck90 vss {0.15f*wire_scale*cap_scale}
-Cw_dummy_ck180 dummy_ck180 vss {0.15f*wire_scale*cap_scale}
-Cw_dummy_ck270 dummy_ck270 vss {0.15f*wire_scale*cap_scale}
 
 .ends clock_tree

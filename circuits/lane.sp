@@ -5,11 +5,17 @@
 + post04 post05 post06 post07 post08 post09 post10 post11 post12 wtrim0 wtrim1 wtrim2 wtrim3 ptrim0
 + ptrim1 ptrim2 ptrim3 tx_pin fwd_tx_pin rx_pin fwd_rx_pin
 + c0_0 c0_1 c0_2 c0_3 c0_4 c0_5 c0_6 c0_7 c0_8 c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c1_6 c1_7 c1_8 c2_0
-+ c2_1 c2_2 c2_3 c2_4 c2_5 c2_6 c2_7 c2_8 trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5 trim1_0
-+ trim1_1 trim1_2 trim1_3 trim1_4 trim1_5 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5 trim3_0
-+ trim3_1 trim3_2 trim3_3 trim3_4 trim3_5 trim4_0 trim4_1 trim4_2 trim4_3 trim4_4 trim4_5 trim5_0
-+ trim5_1 trim5_2 trim5_3 trim5_4 trim5_5 cal0 cal1 cal2 cal3 cal4 cal5 phase0 phase1 phase2 phase3
-+ phase4 phase5 d0e0 d0e1 d0o0 d0o1 d1e0 d1e1 d1o0 d1o1 d2e0 d2e1 d2o0 d2o1 rck0 rck0b rck1 rck1b vdd_tx
++ c2_1 c2_2 c2_3 c2_4 c2_5 c2_6 c2_7 c2_8 trim0_1 trim0_2 trim0_3 trimb0_0 trimb0_1 trimb0_2
++ trimb0_3 unit0_1 unit0_2 unit0_3 unitb0_1 unitb0_2 unitb0_3 trim1_1 trim1_2 trim1_3 trimb1_0
++ trimb1_1 trimb1_2 trimb1_3 unit1_1 unit1_2 unit1_3 unitb1_1 unitb1_2 unitb1_3 trim2_1 trim2_2
++ trim2_3 trimb2_0 trimb2_1 trimb2_2 trimb2_3 unit2_1 unit2_2 unit2_3 unitb2_1 unitb2_2 unitb2_3
++ trim3_1 trim3_2 trim3_3 trimb3_0 trimb3_1 trimb3_2 trimb3_3 unit3_1 unit3_2 unit3_3 unitb3_1
++ unitb3_2 unitb3_3 trim4_1 trim4_2 trim4_3 trimb4_0 trimb4_1 trimb4_2 trimb4_3 unit4_1 unit4_2
++ unit4_3 unitb4_1 unitb4_2 unitb4_3 trim5_1 trim5_2 trim5_3 trimb5_0 trimb5_1 trimb5_2 trimb5_3
++ unit5_1 unit5_2 unit5_3 unitb5_1 unitb5_2 unitb5_3 cal0 cal1 cal2 cal3 cal4 cal5 phase0 phase1
++ phase2 phase3
++ phase4 phase5 phase6 rx_phase_rst duty0 duty1 duty2 duty3 d0e0 d0e1 d0o0 d0o1 d1e0 d1e1 d1o0 d1o1
++ d2e0 d2e1 d2o0 d2o1 rck0 rck0b rck1 rck1b vdd_tx
 + vdd_drv vdd_rx vdd_cml vdd_fwd vdd_load vss post=0
 
 * transmit clocks
@@ -25,17 +31,17 @@ Xtx msb_d0 msb_d1 msb_d2 msb_d3 msbp_d0 msbp_d1 msbp_d2 msbp_d3 lsb_d0 lsb_d1 ls
 + tx_pin vdd_drv vss tx_lane_merged post={post}
 
 * forwarded clock transmitter, 1010 through the data driver's slices merged into one instance
-* Each driver plane has a replica mux of its own, so each carries exactly a data mux's load.
-Xrep_mux_msb rep_d0 rep_d1 rep_d2 rep_d3 rep_ck0 rep_ck90 rep_ck180 rep_ck270 fwd_msb vdd_fwd vss mux4
-Xrep_mux_lsb rep_d0 rep_d1 rep_d2 rep_d3 rep_ck0 rep_ck90 rep_ck180 rep_ck270 fwd_lsb vdd_fwd vss mux4
-Xfwd_driver fwd_msb fwd_lsb fwd_tx_pin vdd_fwd vss tx_clock_driver
+* One replica mux of count 2 drives both driver planes, twice a data mux's load with twice its fins.
+Xrep_mux rep_d0 rep_d1 rep_d2 rep_d3 rep_ck0 rep_ck90 rep_ck180 rep_ck270 fwd vdd_fwd vss mux4 count=2
+Xfwd_driver fwd fwd fwd_tx_pin vdd_fwd vss tx_clock_driver
 
 * forwarded clock receiver
 Xfwd_rx_pad fwd_rx_core fwd_rx_pin vss pad
 Xfwd_term fwd_rx_core vss termination
 Xfwd_amp fwd_rx_core fwd_amp vdd_fwd vss clock_receiver
 Xfwd_quad fwd_amp fwd_i fwd_q vdd_fwd vss rccr_quadrature
-Xphase fwd_i fwd_q spine_mid phase0 phase1 phase2 phase3 phase4 phase5 vdd_fwd vss rx_phase_interpolator
+Xphase fwd_i fwd_q spine_mid phase0 phase1 phase2 phase3 phase4 phase5 phase6 rx_phase_rst vdd_fwd vss
++ rx_phase_interpolator
 
 * receive spine, two 0.5 mm halves driven at the middle
 Xspine_a spine_mid spine_a_far spine_a_t01 spine_a_t02 spine_a_t03 spine_a_t04 spine_a_t05
@@ -64,10 +70,16 @@ Xspine_load_afar spine_a_far vdd_load vss slicer_clock_tap_load
 
 * data receive lane at the far end of half b
 Xrx rx_pin spine_b_far c0_0 c0_1 c0_2 c0_3 c0_4 c0_5 c0_6 c0_7 c0_8 c1_0 c1_1 c1_2 c1_3 c1_4 c1_5
-+ c1_6 c1_7 c1_8 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 c2_6 c2_7 c2_8 trim0_0 trim0_1 trim0_2 trim0_3
-+ trim0_4 trim0_5 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5 trim2_0 trim2_1 trim2_2 trim2_3
-+ trim2_4 trim2_5 trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 trim3_5 trim4_0 trim4_1 trim4_2 trim4_3
-+ trim4_4 trim4_5 trim5_0 trim5_1 trim5_2 trim5_3 trim5_4 trim5_5 cal0 cal1 cal2 cal3 cal4 cal5 d0e0
-+ d0e1 d0o0 d0o1 d1e0 d1e1 d1o0 d1o1 d2e0 d2e1 d2o0 d2o1 rck0 rck0b rck1 rck1b vdd_rx vss rx_lane
++ c1_6 c1_7 c1_8 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 c2_6 c2_7 c2_8 trim0_1 trim0_2 trim0_3 trimb0_0
++ trimb0_1 trimb0_2 trimb0_3 unit0_1 unit0_2 unit0_3 unitb0_1 unitb0_2 unitb0_3 trim1_1 trim1_2
++ trim1_3 trimb1_0 trimb1_1 trimb1_2 trimb1_3 unit1_1 unit1_2 unit1_3 unitb1_1 unitb1_2 unitb1_3
++ trim2_1 trim2_2 trim2_3 trimb2_0 trimb2_1 trimb2_2 trimb2_3 unit2_1 unit2_2 unit2_3 unitb2_1
++ unitb2_2 unitb2_3 trim3_1 trim3_2 trim3_3 trimb3_0 trimb3_1 trimb3_2 trimb3_3 unit3_1 unit3_2
++ unit3_3 unitb3_1 unitb3_2 unitb3_3 trim4_1 trim4_2 trim4_3 trimb4_0 trimb4_1 trimb4_2 trimb4_3
++ unit4_1 unit4_2 unit4_3 unitb4_1 unitb4_2 unitb4_3 trim5_1 trim5_2 trim5_3 trimb5_0 trimb5_1
++ trimb5_2 trimb5_3 unit5_1 unit5_2 unit5_3 unitb5_1 unitb5_2 unitb5_3 cal0 cal1 cal2 cal3 cal4 cal5
++ d0e0
++ d0e1 d0o0 d0o1 d1e0 d1e1 d1o0 d1o1 d2e0 d2e1 d2o0 d2o1 rck0 rck0b rck1 rck1b duty0 duty1 duty2 duty3
++ vdd_rx vss rx_lane
 
 .ends lane

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it at the worst corner and reported only faults they could show. A second reading of the plan and the specification added the cases S1 to S3, found on paper with nothing simulated. After the first transistor lane, its runs were measured and the revised plan was read again, which gave R13 to R22. The trained lane's own runs gave L1 to L4. Every fix below is in the plan the blocks are built to. The status column says what stands today: *built* means the fix is in the netlists or code, *covered* means the named test or run exists and judges it, and *open* means the part or the run is not built yet and is listed in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it at the worst corner and reported only faults they could show. A second reading of the plan and the specification added the cases S1 to S3, found on paper with nothing simulated. After the first transistor lane, its runs were measured and the revised plan was read again, which gave R13 to R22. The trained lane's own runs gave L1 to L4, and its review and a reading of the plan revised after it gave R23 to R45. The table holds those on the transistors, the model and the books. Those on the training logic (R31 to R36, R42, R43 and R45) enter it with the logic's repairs. Every fix below is in the plan the blocks are built to. The status column says what stands today: *built* means the fix is in the netlists or code, *covered* means the named test or run exists and judges it, and *open* means the part or the run is not built yet and is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -162,7 +162,91 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - minor
      - Install the plotting library and draw every plot with it.
      - ``.ci/run`` on a fresh machine drawing the plots.
-     - open, see ``signoff/pending``
+     - built: matplotlib and numpy come from Debian's packages, and ``make plots``, which CI runs after the sign-off, draws the eye and the channel loss
+   * - R23
+     - The mux's merge node kept charge from earlier symbols. Each slot drove it through a 3-high clocked stack whose inner nodes floated for four symbols and shared charge with it when the slot reopened, so each output edge moved with the data by 7.3 ps rms at ss_hot and 4.2 ps at tt, and the replica's high time with 1010 was 119 ps.
+     - serious
+     - Slot pulses decoded locally from each slot's two phases, at most two devices (pulse and data) or a static gate into the merge node, every node driven in every slot, at most 80 transistors, one replica mux for both driver planes through its fin count.
+     - The clock bench's ``mux_edge_jitter_ps`` (at most 2 ps rms) and ``mux_high_time_ps`` (122 to 128 ps) as own rows at every corner, ``prbs_every_corner`` and ``model_agreement``.
+     - built, covered by the clock bench at every corner (0.04 to 0.54 ps rms and 124.4 to 125.0 ps in block runs of the clock bench's decks)
+   * - R24
+     - One device set the sampling clock's duty. Each mixing node was compared through its own AC-coupled inverter against a bias copy with 44 mV of swing, and a 1 sigma threshold shift of one 16-fin device moved the slicer clock's high time from 120.8 to 131.9 ps.
+     - serious
+     - Differential mixing nodes with a pole of about 40 to 66 ps set mainly by R and C, and a DC-coupled differential comparator of mixp against mixn.
+     - The clock bench's ``sampling_high_time_ps`` (125 ± 2 ps) and ``sampling_high_time_worst_ps`` over 24 seeds of the comparator and the slicer clock buffer (125 ± 4 ps), as own rows.
+     - built, covered by the clock bench (126.69 and 125.56 ps at tt, 125.78 and 123.94 ps at ss_hot in runs of the sampling part)
+   * - R25
+     - 64 even codes average 3.906 ps a step, and the CR resistor returned to a 200 fF bias node put i and q 60.3 to 61.6 ps apart, so the quadrant ends compressed and the largest step was 4.9 to 6.2 ps.
+     - serious
+     - Both RC-CR branches returned to nodes of low impedance, and 128 codes with shaped weights.
+     - The clock bench's ``rx_iq_spacing_ps``, ``rx_phase_step`` and ``rx_phase_monotonic`` at every corner.
+     - built: 128 codes with shaped weights meet the step and monotonic rows at every corner in the receive sweep. Open: ``rx_iq_spacing`` is met at tt only, see ``signoff/pending``
+   * - R26
+     - The mixing node's low pass fed a high pass into the comparator, so a drift of the arms' mean stopped the comparator: at ss_hot with doubled wires the receive clock stalled from 2.6 to 4.9 ns and 39 of 264 symbols erred.
+     - serious
+     - The DC-coupled mixer of R24, and a reset of the mixing nodes at start-up and at a code change.
+     - ``prbs_wire2x``, and ``lane.compare_from_ns`` at most 3 ns as an own row.
+     - built: the receive path settles within 1 ps by 1.55 to 1.6 ns without initial conditions in block runs. Open: ``lane_start`` reads 3.017 ns at tt, see ``signoff/pending``
+   * - R27
+     - The slicer clock buffer had equal PMOS and NMOS fins, so its rises were slower than its falls, the clock's duty error was -7.2 ps at tt and -13.5 ps at ss_hot, and the odd slicers sampled 12 ps early at ss_hot.
+     - serious
+     - Equal rise and fall at the spine's slew, drivers sized for their pins, and a receive duty trim.
+     - The high-time rows of R24 and ``prbs_every_corner``.
+     - built, covered by the high-time rows of R24. Open: training does not set the duty trim yet (``rx_duty_training``)
+   * - R28
+     - The slicer trim reversed at its middle code: at the bottom threshold code 32 tripped 9 to 9.5 mV below code 31.
+     - serious
+     - A trim that is monotonic by construction, with its decode in the register.
+     - The slicer bench's ``slicer_trim_reversals`` at 0 as an own row at every corner, and ``slicer_offset``.
+     - built, covered by the slicer bench (no reversal at any corner). Open: ``slicer_offset``, whose 24-seed run is not built
+   * - R29
+     - The model typed in its jitter (0.5 ps rms and 2 ps), dropped the slicer's systematic offset and took its pulses from kit buffers, so its eye read 40 % above the transistors' at ss_hot and training on it put the top threshold 8 mV off the transistor eye centre.
+     - serious
+     - Every figure from block runs at the same corner: per-stage jitter of both clock paths with the measured deterministic terms, trip points against code, pulses through mux4, and a model that refuses tables without measured jitter.
+     - ``model_agreement`` at every corner and with doubled wires, and a model test of the refusal.
+     - built: measured slicer offsets at code 32, slicer clock duty error and period jitter, transmit per-stage random terms, and a refusal test. Open: the pulses are still launched by kit buffers (``model_mux_edges``) and the receive random term is left out (``model_random_rx``)
+   * - R30
+     - The lane deck held 2,468 transistors and ran 50 to 71 CPU seconds a simulated ns at a 3 ps largest step, so CI took 62.6 minutes and 353 CPU-minutes on 8 cores.
+     - serious
+     - The cuts of R23 and R28, input pairs as the other lanes' converter loads, lighter retimers, and two-device inverters in the clock tree.
+     - ``lane.cpu_seconds_per_ns`` at most 25 as an own row, and CI's recorded time.
+     - built (1,658 transistors against 2,468, 5 ps largest step). Open: ``lane_cpu`` and ``lane_transistors``, see ``signoff/pending``
+   * - R37
+     - The CML tail sits in triode, so its current follows the input common mode, and the swing at ss_hot sits on the 0.30 V limit.
+     - minor
+     - A replica-biased tail with drain headroom, when the buffer is next changed.
+     - The clock bench's ``cml_swing_mv`` at every corner.
+     - open: the buffer has not been changed, and ``cml_swing_mv`` is printed at every corner with no row of its own.
+   * - R38
+     - The books disagreed with the runs: the README's text gave an earlier attempt's figures, the driver bench exited 0 when a simulation failed, review statuses and pending reasons were stale, and environment settings could change a sign-off figure.
+     - minor
+     - The README's text matched to its table, the driver bench failing on a failed simulation, the benches refusing figure-changing settings under sign-off, and the lists brought up to date.
+     - The driver bench's and the benches' refusal tests, and the next review's reading.
+     - built: the driver bench fails on a failed simulation, the benches refuse figure-changing settings under sign-off (tested), the model library carries no test hooks, CI draws the plots, and the lists were brought up to the runs of this revision
+   * - R39
+     - The plan's CI table summed to 254 CPU-minutes before the build and the faults, and its 25 CPU s/ns at 1,800 transistors did not follow from the measured 20 to 29 ms a transistor a simulated ns.
+     - serious
+     - The lane at most 1,600 transistors with the larger step that the clock tree's own inverters allow, the flow within 20 CPU-minutes, faults aimed at short benches, a table of 294 CPU-minutes, and the 30 minutes kept as an open budget.
+     - ``lane.cpu_seconds_per_ns`` as an own row and CI's recorded time.
+     - built as far as ``lane_cpu``, which stays open with the CI budget, see ``signoff/pending``
+   * - R40
+     - The model took other benches' results (the slicer bench's offsets, the clock bench's jitter), but benches share no results.
+     - serious
+     - The lane bench's model takes nominal figures only, and the model bench makes its own noise runs and a seeded slicer run.
+     - ``model_agreement``, and the model bench's CPU time recorded.
+     - built: the lane bench's model takes nominal figures, and the model bench makes its own slicer seeds and transmit noise runs
+   * - R41
+     - Neither interpolator option met 4 ps: a single-pole model gave 6.7, 4.8 and 3.8 ps with 128 even codes at a pole of 30, 45 and 60 ps.
+     - serious
+     - 128 codes with weights shaped at the middle of the pole's spread, the pole set mainly by R and C and held to about 40 to 66 ps.
+     - ``rx_phase_step`` and ``rx_phase_monotonic`` at every corner.
+     - built, covered by ``rx_phase_step`` and ``rx_phase_monotonic`` (3.07 to 3.41 ps, no reversal, in the receive sweep at every corner)
+   * - R44
+     - At mid-quadrant codes a mV of comparator offset moves the high time by about 0.4 ps, so a 16-fin pair gives a worst seed of 8 to 10 ps against ±4 ps.
+     - minor
+     - A receive duty trim set by training from the even and odd eye centres after every change of phase code (the clock bench sets it per seed by the same rule until training does).
+     - ``sampling_high_time_worst_ps`` over 24 seeds, and a logic bench case of a phase retrain.
+     - built in the clock bench, which sets the trim per seed. Open: the training step and its logic bench case (``rx_duty_training``)
    * - L1
      - Training placed each threshold midway between the levels read while the transmitter held them. With the post tap on these are the DC levels, so the outer thresholds sat 12 to 17 mV from the PRBS eye centres, and the trained lane made 10 to 54 symbol errors in 265.
      - serious
@@ -180,10 +264,10 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - A skewed output taper whose first inverter trips well below mid-supply.
      - The clock bench's ``replica_mux_high_ps`` and ``data_mux_high_ps`` (information), and the lane's eye rows at the slow corners.
-     - built (119.2 to 128.0 ps in block runs), open as a budget in ``signoff/pending``
+     - superseded by R23: the mux4 of pulse-decoded slots holds 124.4 to 125.0 ps, judged by ``mux_high_time``
    * - L4
      - With PRBS data the mux's merge node does not settle within a slot, and the inner nodes of a slot's stack share charge with it, so each data edge moved with the data before it by 10.5 ps rms at ss_hot. The lane's eye at ss_hot was 29.4 mV where the model, whose pulse tables are driven by kit buffers, gave 52.7 mV.
      - serious
      - 6-fin slot stacks, and clock chains resized for their pin charge.
      - The lane's eye rows at the slow corners and ``model_agreement``.
-     - built (7.3 ps rms at ss_hot in scratch runs), open: the model does not carry the remaining jitter, see ``model_agreement`` in ``signoff/pending``
+     - superseded by R23: the worst slot's edge jitter is 0.04 to 0.54 ps rms, judged by ``mux_edge_jitter``

@@ -51,4 +51,4 @@ channel-check: $(BUILD)/bin/channel_check
 test-channel: channel-netlist-test channel-unit-test channel-check
 
 channel-plot: channel-check
-	$(PYTHON) channel/plot_channel.py $(CHANNEL_RUN)/run/channel_ac.txt doc/img/channel_loss.png
+	$(PLOT_PYTHON) channel/plot_channel.py $(CHANNEL_RUN)/run/channel_ac.txt doc/img/channel_loss.png

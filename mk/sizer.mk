@@ -48,4 +48,5 @@ sizer_unit: $(BUILD)/bin/gorva_sizer_tests $(BUILD)/bin/gorva_sizecheck $(BUILD)
 SIZER_LISTED_MISSES := tests/cases/sizer_listed_misses.txt
 
 sizer_netlists: $(BUILD)/sizer/sizes.txt $(BUILD)/bin/gorva_sizecheck $(SIZER_LISTED_MISSES)
-	$(BUILD)/bin/gorva_sizecheck --listed-misses $(SIZER_LISTED_MISSES) $< $(SIZER_LEAVES:%=circuits/%.sp)
+	$(BUILD)/bin/gorva_sizecheck --listed-misses $(SIZER_LISTED_MISSES) $< $(SIZER_LEAVES:%=circuits/%.sp) \
+		circuits/clock_tree.sp:logic_clock_inverter

@@ -21,11 +21,18 @@ done
 if command -v python3 >/dev/null && ! python3 -c "import venv, ensurepip" 2>/dev/null; then
   missing+=(python3-venv)
 fi
+
+# The plots use Debian's matplotlib and numpy, so they run under /usr/bin/python3, which may not be
+# the python3 first on PATH.
+for pair in matplotlib:python3-matplotlib numpy:python3-numpy; do
+  [ -x /usr/bin/python3 ] && /usr/bin/python3 -c "import ${pair%%:*}" 2>/dev/null || missing+=("${pair#*:}")
+done
 if [ ${#missing[@]} -gt 0 ]; then
   echo "install_deps: installing ${missing[*]}"
   apt-get update -q
   DEBIAN_FRONTEND=noninteractive apt-get install -y -q --no-install-recommends "${missing[@]}"
 fi
+/usr/bin/python3 -c "import matplotlib, numpy" || { echo "install_deps: /usr/bin/python3 cannot import matplotlib and numpy" >&2; exit 1; }
 
 # register generator in its own environment, pinned so the generated block is reproducible
 peakrdl_venv=${BUILD:-build}/peakrdl

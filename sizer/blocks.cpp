@@ -184,13 +184,13 @@ double size_c2c(Sizing& s)
     return pair.value * c_fin;
 }
 
-// Tap load, the converter input stage alone
+// Tap load, the converter input pair alone on resistor loads
 void size_c2c_tap_load(Sizing& s)
 {
     const std::string block = "c2c_tap_load";
     s.report.note("");
-    s.report.note(block + ", the same input stage as c2c");
-    for (const char* name : {"Nip", "Nin", "Nloadp", "Nloadn", "Ncrossp", "Ncrossn"})
+    s.report.note(block + ", the input pair of c2c");
+    for (const char* name : {"Nip", "Nin"})
         s.report.rule(block, name, s.report.fins("c2c", name), "same as c2c " + std::string(name));
 }
 
@@ -313,6 +313,16 @@ void size_clock_chain(Sizing& s)
         else
             s.report.same(block, "Nup" + index, "Ndown" + index, "equal fins put the trip near vdd/2");
     }
+}
+
+// Logic clock buffer and its dummies, the 2-fin inverter in the chains' load
+void size_logic_clock_inverter(Sizing& s)
+{
+    const std::string block = "logic_clock_inverter";
+    s.report.note("");
+    s.report.note(block + ", in the clock tree level");
+    s.report.rule(block, "Ndown", static_cast<int>(s.in(block, "fins")), "the logic clock buffer in the chain load");
+    s.report.same(block, "Nup", "Ndown", "equal fins put the trip near vdd/2");
 }
 
 // SST driver slice, whole slice and half slice
@@ -515,91 +525,94 @@ void size_mux4(Sizing& s)
     s.report.note("");
     s.report.note(block);
 
-    // keep the capture, hold and retime latches at minimum
-    for (const char* slot : {"0", "1", "2", "3"}) {
-        for (const char* stage : {"m", "s", "r"}) {
-            std::string name = std::string("N") + stage + slot;
-            s.minimum(block, {name + "_tg_n", name + "_tg_p", name + "_inv_p", name + "_inv_n", name + "_fb_p",
-                              name + "_fb_n", name + "_fbtg_n", name + "_fbtg_p"},
-                      "latch with a slot of slack");
-        }
-    }
+    // keep the dynamic capture, hold and pass latches at minimum
+    std::vector<std::string> latches;
+    for (const char* name : {"Nm0", "Nm1", "Nm2", "Nm3", "Ns0", "Ns1", "Ns2", "Ns3"})
+        for (const char* device : {"_tg_n", "_tg_p", "_inv_n", "_inv_p"})
+            latches.push_back(std::string(name) + device);
+    for (const char* name : {"Nr2", "Nr3"})
+        for (const char* device : {"_tg_n", "_tg_p"})
+            latches.push_back(std::string(name) + device);
+    s.minimum(block, latches, "dynamic latch with a slot of slack");
 
-    // size the clocked inverter of every slot alike
+    // size every slot alike, the inverter stronger than its pass gate
     int slot_fins = static_cast<int>(s.in(block, "slot_fins"));
+    int pass_fins = static_cast<int>(s.in(block, "pass_fins"));
     for (int slot = 0; slot < 4; ++slot) {
-        std::string name = "Nt" + std::to_string(slot);
-        for (const char* device : {"_n_open", "_n_close", "_n_data", "_p_open", "_p_close", "_p_data"})
-            s.report.rule(block, name + device, slot_fins,
-                          "clocked slot inverter, every slot alike, fins set by the merge node's data-dependent jitter by simulation");
+        std::string index = std::to_string(slot);
+        for (const char* kind : {"_n", "_p"}) {
+            s.report.rule(block, "Nq" + index + kind, slot_fins,
+                          "slot inverter, every slot alike, by simulation against the alternation of the replica's falls");
+            s.report.rule(block, "Nt" + index + kind, pass_fins,
+                          "slot pass gate, every slot alike, by simulation for the merge node's settling at ss_hot");
+        }
     }
 
-    // taper from the merge node to the slice inputs
-    double alpha = alpha_from_gamma(s.gamma());
-    double first = s.in(block, "taper_first_fins");
-    double c_in = first * s.inverter_fin_ff() + wire_ff;
-    double c_load = s.in(block, "output_load_ff");
-    double raw = stage_count(c_load, c_in, alpha);
-    int stages = 2 * static_cast<int>(std::floor((raw - 1) / 2 + 0.5)) + 1;
-    if (stages < 1)
-        stages = 1;
-    s.report.note("taper n = ln(C_load / C_in) / ln alpha = ln(" + with(c_load, "fF") + " / " + with(c_in, "fF")
-                  + ") / ln " + number(alpha) + " = " + number(raw) + ", nearest odd count "
-                  + std::to_string(stages) + " to keep y true");
-    const char* names[] = {"Nc", "Ne", "Ny"};
-    if (stages != 3)
-        throw std::runtime_error(block + ": the taper needs " + std::to_string(stages)
-                                 + " stages, the netlist names three");
-    double ratio = std::pow(c_load / c_in, 1.0 / stages);
-    for (int stage = 0; stage < stages; ++stage) {
-        std::string name = names[stage];
-        if (stage == 0) {
-            s.report.rule(block, name + "_n", static_cast<int>(first), "first taper stage, by simulation");
-            s.report.same(block, name + "_p", name + "_n", "equal fins put the trip near vdd/2");
-            continue;
-        }
-        s.inverter(block, name + "_n", name + "_p", round_nearest(first * std::pow(ratio, stage)),
-                   "nfin(Nc_n) (C_load / C_in)^(" + std::to_string(stage) + "/3) = " + number(first) + " * "
-                       + number(ratio) + "^" + std::to_string(stage));
+    // drive each pass gate's NMOS from the pulse inverter at the target fan-out
+    double fanout = s.in(block, "pulse_fan_out");
+    int pulse_fins = 0;
+    for (int slot = 0; slot < 4; ++slot) {
+        std::string name = "Np" + std::to_string(slot);
+        pulse_fins = s.report.device(block, name + "_inv_n", round_nearest(pass_fins / (2 * fanout)),
+                                     "nfin(Nt_n) / (2 h) = " + std::to_string(pass_fins) + " / (2 * " + number(fanout) + ")");
+        s.report.same(block, name + "_inv_p", name + "_inv_n", "equal fins put the trip near vdd/2");
     }
+
+    // The NAND drives the PMOS pass device and the pulse inverter. Its stacked NMOS pair is sized
+    // to pull down as fast as the single PMOS pulls up.
+    int nand_load = pass_fins + 2 * pulse_fins;
+    for (int slot = 0; slot < 4; ++slot) {
+        std::string name = "Np" + std::to_string(slot);
+        int up = s.report.device(block, name + "_open_p", round_nearest(nand_load / (2 * fanout) / 2.5),
+                                 "(nfin(Nt_p) + 2 nfin(Np_inv)) / (2 h) / 2.5 = " + std::to_string(nand_load) + " / (2 * "
+                                     + number(fanout) + ") / 2.5, NAND2 logical effort and two inputs");
+        s.report.same(block, name + "_close_p", name + "_open_p", "the closing edge, sized with the opening one");
+        s.report.rule(block, name + "_open_n", up + 1, "stacked pair conducts about as the single PMOS");
+        s.report.same(block, name + "_close_n", name + "_open_n", "stacked with the opening device");
+    }
+
+    // size the output inverter for a time constant into the driver pin
+    double c_load = s.in(block, "output_load_ff");
+    double tau = s.in(block, "output_tau_ps");
+    double raw = s.drive_ohm_fin() * c_load * 1e-3 / tau;
+    s.inverter(block, "Ny_n", "Ny_p", round_nearest(raw),
+               "R_fin C_load / tau = " + number(s.drive_ohm_fin()) + " ohm * " + with(c_load, "fF") + " / "
+                   + with(tau, "ps"));
 
     // give ck90 and ck270 the gate charge of the latches on ck0 and ck180
     int dummy = static_cast<int>(s.in(block, "clock_dummy_fins"));
-    for (const char* phase : {"ck90", "ck270"}) {
-        std::string name = std::string("Ndummy_") + phase;
-        s.report.rule(block, name + "_n", dummy,
-                      "idle inverter with the gate charge of the twelve latches' pass gates, by simulation");
-        s.report.same(block, name + "_p", name + "_n", "pairs the NMOS dummy");
-    }
-    int latch_fins = 12 * (s.report.fins(block, "Nm0_tg_n") + s.report.fins(block, "Nm0_fbtg_n"));
-    s.report.note("gate fins on each pin: ck0 and ck180 " + std::to_string(latch_fins) + " of pass gates + "
-                  + std::to_string(4 * slot_fins) + " of slot inverters, ck90 and ck270 " + std::to_string(4 * slot_fins)
-                  + " of slot inverters + " + std::to_string(2 * dummy)
-                  + " of dummy. A pass-gate fin draws less charge than an inverter fin, so the dummy has fewer fins");
+    for (const char* phase : {"ck90", "ck270"})
+        s.report.rule(block, std::string("Ndummy_") + phase, dummy,
+                      "gate charge of the ten latch pass gates on ck0 and ck180, by simulation");
 }
 
-// Limiting inverters of the RC-CR splitter
+// Gain stages and limiting inverters of the RC-CR splitter
 void size_rccr_quadrature(Sizing& s)
 {
     const std::string block = "rccr_quadrature";
     s.report.note("");
     s.report.note(block);
 
-    int first = static_cast<int>(s.in(block, "first_stage_fins"));
-    double taper = s.in(block, "taper");
+    int input = static_cast<int>(s.in(block, "amp_input_fins"));
+    int diode = static_cast<int>(s.in(block, "amp_diode_fins"));
+    int limiter = static_cast<int>(s.in(block, "limiter_fins"));
+    int output = static_cast<int>(s.in(block, "output_fins"));
     for (const char* chain : {"q", "i"}) {
         std::string name = std::string("N") + chain;
-        s.report.rule(block, name + "1n", first, "smallest stage, gate load a few percent of the branch capacitor");
-        s.report.same(block, name + "1p", name + "1n", "equal fins, trip at the bias replica");
-        for (int stage = 2; stage <= 3; ++stage) {
-            std::string index = std::to_string(stage);
-            s.inverter(block, name + index + "n", name + index + "p", round_nearest(first * std::pow(taper, stage - 1)),
-                       "nfin(first) taper^" + std::to_string(stage - 1) + " = " + std::to_string(first) + " * "
-                           + number(taper) + "^" + std::to_string(stage - 1));
-        }
+        s.report.rule(block, name + "an", input, "gain stage input, gate load about a tenth of the branch capacitor");
+        s.report.same(block, name + "ap", name + "an", "equal fins, trip at the bias replica");
+        s.report.rule(block, name + "dn", diode,
+                      "diode load, gain g_in / g_diode = " + std::to_string(input) + " / " + std::to_string(diode));
+        s.report.same(block, name + "dp", name + "dn", "equal fins, output centred on the limiter trip");
+        s.report.rule(block, name + "2n", limiter, "limiter after the gain stage");
+        s.report.same(block, name + "2p", name + "2n", "equal fins put the trip near vdd/2");
+        s.report.rule(block, name + "3n", output, "output inverter into the interpolator input stage");
+        int output_pmos = static_cast<int>(s.in(block, std::string("output_pmos_") + chain + "_fins"));
+        s.report.rule(block, name + "3p", output_pmos, "evens the high time of the output, by simulation");
     }
-    s.report.rule(block, "Nbn", first, "bias replica of the first limiter, so vm sits at its trip");
-    s.report.same(block, "Nbp", "Nbn", "same P to N ratio as the limiters");
+    int bias = static_cast<int>(s.in(block, "bias_fins"));
+    s.report.rule(block, "Nbn", bias, "bias replica at the limiter trip, a low impedance for the CR branch with 1 pF");
+    s.report.same(block, "Nbp", "Nbn", "same P to N ratio as the gain stages");
 }
 
 // Self-biased receive amplifier
@@ -626,112 +639,103 @@ void size_clock_receiver(Sizing& s)
                    + with(gm_fin, "uS"));
 }
 
-// Receive phase interpolator, two weighted arms per polarity into a matched comparator
+// Receive phase interpolator, weighted arms into differential mixing nodes and a differential comparator
 void size_rx_phase_interpolator(Sizing& s)
 {
     const std::string block = "rx_phase_interpolator";
     s.report.note("");
     s.report.note(block);
+    auto pair = [&](const std::string& down, const std::string& up, int fins, const std::string& reason) {
+        s.report.rule(block, down, fins, reason);
+        s.report.same(block, up, down, "equal fins");
+    };
 
     // hold the code lines against the switch kickback
     int code = static_cast<int>(s.in(block, "code_inverter_fins"));
-    for (int bit = 0; bit < 6; ++bit) {
+    for (int bit = 0; bit < 7; ++bit) {
         std::string name = "Ncb" + std::to_string(bit);
         s.report.rule(block, name + "n", code, "static code complement, holds the switch gates against the arm edges");
         s.report.same(block, name + "p", name + "n", "equal fins");
     }
 
-    // decode the quadrant
-    int decode = static_cast<int>(s.in(block, "decode_fins"));
-    for (int quadrant = 0; quadrant < 4; ++quadrant) {
-        std::string index = std::to_string(quadrant);
-        s.report.rule(block, "Nd" + index + "na", decode, "static NOR");
-        for (const char* device : {"nb", "pa", "pb"})
-            s.report.same(block, "Nd" + index + device, "Nd" + index + "na", "static NOR");
-        s.report.same(block, "Nsb" + index + "n", "Nd" + index + "na", "static select complement");
-        s.report.same(block, "Nsb" + index + "p", "Nd" + index + "na", "static select complement");
+    // gate the extra units of bits 2 and 3 with code4
+    int gate = static_cast<int>(s.in(block, "gate_fins"));
+    for (const char* bit : {"2", "3"}) {
+        std::string name = std::string("Ng") + bit;
+        s.report.rule(block, name + "na", gate, "static NAND");
+        for (const char* device : {"nb", "pa", "pb", "in", "ip"})
+            s.report.same(block, name + device, name + "na", "static NAND and its inverter");
     }
 
     // split i and q into true and complement, one gate delay each
     int split = static_cast<int>(s.in(block, "split_fins"));
-    int aligner = static_cast<int>(s.in(block, "aligner_fins"));
     for (const char* phase : {"i", "q"}) {
         std::string name = std::string("N") + phase;
         s.report.rule(block, name + "gn", split, "always-on pass gate with the delay of the complement inverter");
         s.report.same(block, name + "gp", name + "gn", "pairs the NMOS");
         s.report.same(block, name + "cn", name + "gn", "complement inverter, same fins as the pass gate");
         s.report.same(block, name + "cp", name + "gn", "complement inverter, same fins as the pass gate");
-        for (const char* device : {"x1n", "x1p", "x2n", "x2p"})
-            s.report.rule(block, name + device, aligner, "weak aligner, the true and complement outputs cross together");
     }
 
-    // select the phase of each arm with tri-state inverters and buffer the arm
-    int tristate = static_cast<int>(s.in(block, "tristate_fins"));
-    int arm_fins = static_cast<int>(s.in(block, "arm_fins"));
-    for (const char* arm : {"a", "b", "ac", "bc"}) {
-        std::string name = std::string("N") + arm;
-        for (int phase = 0; phase < 4; ++phase) {
-            std::string index = std::to_string(phase);
-            s.report.rule(block, name + index + "ni", tristate, "tri-state input, every phase drives one in each arm");
-            for (const char* device : {"pi", "pe", "ne"})
-                s.report.same(block, name + index + device, name + index + "ni", "same fins through the tri-state stack");
-        }
-        s.report.rule(block, name + "xn", arm_fins, "arm buffer into sixteen units, droop by simulation");
-        s.report.same(block, name + "xp", name + "xn", "equal fins");
-    }
-
-    // check the arm droop under the sixteen units in parallel
-    double unit_ohm = s.in(block, "unit_ohm");
-    int unit = static_cast<int>(s.in(block, "unit_switch_fins"));
-    double r_n = s.kit.ron_ohm("nmos_lvt"), r_p = s.kit.ron_ohm("pmos_lvt");
-    double pass = r_n * r_p / (r_n + r_p) / unit;
-    double parallel = (unit_ohm + pass) / 16;
-    s.report.note("arm droop = (R_on,fin / N_arm) / (R_on,fin / N_arm + (R_unit + R_pass) / 16) = "
-                  + number(100 * (r_n / arm_fins) / (r_n / arm_fins + parallel)) + " % pulling down, "
-                  + number(100 * (r_p / arm_fins) / (r_p / arm_fins + parallel)) + " % pulling up");
-
-    // weigh bit b at 2^b units, so each switch stays the same share of its resistor
-    s.report.note("unit pass gate R_on,n || R_on,p / N_unit = " + with(pass, "ohm") + " = "
-                  + number(100 * pass / unit_ohm) + " % of the " + with(unit_ohm, "ohm") + " unit");
-    for (const char* side : {"p", "n"}) {
-        for (int bit = 0; bit < 4; ++bit) {
-            std::string weight = std::string("w") + side + std::to_string(bit);
-            std::string dummy = std::string("z") + side + std::to_string(bit);
-            int fins = unit << bit;
-            for (const char* device : {"an", "ap", "bn", "bp"}) {
-                s.report.rule(block, "N" + weight + device, fins,
-                              "N_unit 2^" + std::to_string(bit) + " = " + std::to_string(unit) + " * "
-                                  + std::to_string(1 << bit) + ", the switch scales with its resistor");
-                s.report.same(block, "N" + dummy + device, "N" + weight + device,
-                              "dummy on the other arm keeps both arm loads fixed");
-            }
-        }
+    // select the pair with code5 and the polarity with code6, then buffer each arm
+    int select = static_cast<int>(s.in(block, "select_fins"));
+    for (const char* node : {"Nx0", "Nx1", "Ny0", "Ny1", "Nap", "Nan", "Nbp", "Nbn"})
         for (const char* device : {"an", "ap", "bn", "bp"})
-            s.report.rule(block, std::string("Nw") + side + "f" + device, unit,
-                          "N_unit, the sixteenth unit on arm A and its load on arm B");
+            s.report.rule(block, std::string(node) + device, select, "select gate, as strong as the split stage");
+    int arm_first = static_cast<int>(s.in(block, "arm_first_fins"));
+    int arm = static_cast<int>(s.in(block, "arm_fins"));
+    for (const char* node : {"Nap", "Nbp", "Nan", "Nbn"}) {
+        std::string name = node;
+        pair(name + "1n", name + "1p", arm_first, "light load on the select gates, fan-out 4 into the arm driver");
+        pair(name + "2n", name + "2p", arm, "arm driver, droop about 1 % under the units, by simulation");
     }
 
-    // compare the two mixed waves with a matched pair of inverter stages
-    int comparator = static_cast<int>(s.in(block, "comparator_fins"));
-    for (const char* stage : {"Nk1", "Nk2"}) {
-        std::string name = stage;
-        s.report.rule(block, name + "pn", comparator, "comparator stage, resolves the small mid-quadrant wave, by simulation");
-        s.report.same(block, name + "pp", name + "pn", "equal fins, trip at the bias replica");
-        s.report.same(block, name + "nn", name + "pn", "matched complement side");
-        s.report.same(block, name + "np", name + "pn", "matched complement side");
+    // Each unit's switch follows its conductance, so every switch is the same share of its resistor.
+    double fin_weight = s.in(block, "unit_fin_weight");
+    for (const char* unit : {"0", "1", "2", "3", "4", "e2", "e3"}) {
+        double weight = s.in(block, std::string("weight_") + unit);
+        int fins = weight < fin_weight ? 1 : static_cast<int>(std::lround(weight / fin_weight));
+        for (const char* side : {"p", "n"})
+            for (const char* device : {"an", "ap", "bn", "bp"})
+                s.report.rule(block, std::string("Nw") + side + unit + device, fins,
+                              "weight / w_fin = " + number(weight) + " / " + number(fin_weight) + " of 1024");
     }
-    s.inverter(block, "Nvmn", "Nvmp", round_nearest(comparator / 2.0),
-               "nfin(Nk1pn) / 2 = " + std::to_string(comparator) + " / 2, so vm sits at the first stage trip");
-    int keeper = static_cast<int>(s.in(block, "keeper_fins"));
-    for (const char* device : {"Nkx1n", "Nkx1p", "Nkx2n", "Nkx2p"})
-        s.report.rule(block, device, keeper, "cross-coupled keeper on the second stage, weak so the pair never latches");
+    double fixed = s.in(block, "weight_f");
+    int fixed_fins = fixed < fin_weight ? 1 : static_cast<int>(std::lround(fixed / fin_weight));
+    for (const char* side : {"p", "n"})
+        for (const char* device : {"an", "ap"})
+            s.report.rule(block, std::string("Nw") + side + "f" + device, fixed_fins,
+                          "weight / w_fin = " + number(fixed) + " / " + number(fin_weight) + " of 1024, always on");
+
+    // short the mixing nodes while rst is high
+    int reset = static_cast<int>(s.in(block, "reset_fins"));
+    s.report.rule(block, "Nrstn", reset, "pulls mixp and mixn together within a few tens of ps");
+    s.report.same(block, "Nrstp", "Nrstn", "equal fins");
+    pair("Nrbn", "Nrbp", gate, "static rst complement");
+
+    // Compare the mixing nodes. The diode loads outweigh the cross-coupled ones, so the stage never latches.
+    int input = static_cast<int>(s.in(block, "cmp_input_fins"));
+    int diode = static_cast<int>(s.in(block, "cmp_diode_fins"));
+    int cross = static_cast<int>(s.in(block, "cmp_cross_fins"));
+    for (const char* stage : {"1", "2"}) {
+        for (const char* side : {"p", "n"}) {
+            std::string name = std::string("Ncmp") + stage;
+            pair(name + side + "n", name + side + "p", input, "input inverter, matched on both sides");
+            pair(name + "d" + side + "n", name + "d" + side + "p", diode,
+                       "diode load, holds the output common mode at the trip");
+            pair(name + "x" + side + "n", name + "x" + side + "p", cross,
+                       "cross-coupled load, differential gain g_in / (g_diode - g_cross) = " + std::to_string(input) + " / "
+                           + std::to_string(diode - cross));
+        }
+    }
 
     // size the spine driver for its far-end edge and drive it at the target fan-out
     int first = static_cast<int>(s.in(block, "spine_first_fins"));
     s.report.rule(block, "Nl3n", first, "first spine stage");
-    s.report.same(block, "Nl3p", "Nl3n", "equal fins");
-    s.report.same(block, "Nkdn", "Nl3n", "dummy gives k2n the load of the first spine stage");
-    s.report.same(block, "Nkdp", "Nl3p", "dummy gives k2n the load of the first spine stage");
+    s.report.rule(block, "Nl3p", static_cast<int>(s.in(block, "spine_first_pmos_fins")),
+                  "shortens the slicer clock high time by about 1 ps, by simulation");
+    s.report.same(block, "Ncmpdn", "Nl3n", "dummy gives k2n the load of the first spine stage");
+    s.report.same(block, "Ncmpdp", "Nl3n", "dummy gives k2n about the load of the first spine stage");
     int driver = static_cast<int>(s.in(block, "spine_driver_fins"));
     s.report.rule(block, "Ndrvn", driver, "far-end spine edge under 40 ps at ss_hot with doubled wires, by simulation");
     s.report.same(block, "Ndrvp", "Ndrvn", "equal fins");
@@ -748,7 +752,7 @@ void size_rx_phase_interpolator(Sizing& s)
                   + ", fan-out of the driver on the spine " + number(c_load / (driver * s.inverter_fin_ff())));
 }
 
-// Slicer clock buffer, complementary 4 GHz clocks and the 2 GHz retimer clocks
+// Slicer clock buffer, complementary 4 GHz clocks with a duty trim and the 2 GHz retimer clocks
 void size_slicer_clock_buffer(Sizing& s)
 {
     const std::string block = "slicer_clock_buffer";
@@ -758,33 +762,55 @@ void size_slicer_clock_buffer(Sizing& s)
     // keep the spine tap light
     int input = static_cast<int>(s.in(block, "input_fins"));
     s.report.rule(block, "Nin", input, "one spine tap, a light load on the spine");
-    s.report.same(block, "Nip", "Nin", "equal fins, trip near the spine's mid level");
+    s.report.rule(block, "Nip", input - 1, "one fin under the NMOS centres the code-8 high time over the corners, by simulation");
+
+    // Each trim leg is a 2^k-fin input device in series with an equal enable, and the fixed pair is about
+    // as strong as the legs together, which keeps the largest step within about 1.6 times the smallest.
+    int base = static_cast<int>(s.in(block, "trim_base_fins"));
+    s.report.rule(block, "Ntn", base, "fixed pull-down of the trim stage, steps of 0.9 to 1.5 ps at tt, by simulation");
+    s.report.same(block, "Ntp", "Ntn", "equal fins");
+    int unit = static_cast<int>(s.in(block, "trim_unit_fins"));
+    for (int bit = 0; bit < 4; ++bit) {
+        std::string k = std::to_string(bit);
+        int fins = unit << bit;
+        for (const char* side : {"p", "n"}) {
+            s.report.rule(block, "Nu" + k + side, fins, "trim leg 2^" + k + " * " + std::to_string(unit) + " fins");
+            s.report.same(block, "Ne" + k + side, "Nu" + k + side, "enable equal to its leg");
+        }
+    }
 
     // size the slicer clock drivers from the edge, 2.2 R C
     double drive = s.drive_ohm_fin();
     double c_clk = s.in(block, "clk_load_ff");
     double edge = s.in(block, "clk_edge_ps");
     Rounded driver = round_up(2.2 * drive * c_clk * 1e-3 / edge);
-    s.inverter(block, "Nkn", "Nkp", driver,
-               "2.2 R_fin C_clk / edge = 2.2 * " + with(drive, "ohm") + " * " + with(c_clk, "fF") + " / "
-                   + with(edge, "ps"));
+    s.report.device(block, "Nkn", driver,
+                    "2.2 R_fin C_clk / edge = 2.2 * " + with(drive, "ohm") + " * " + with(c_clk, "fF") + " / "
+                        + with(edge, "ps"));
+    double ratio = s.in(block, "driver_pmos_ratio");
+    s.report.device(block, "Nkp", round_nearest(ratio * driver.value),
+                    number(ratio) + " * nfin(Nkn) = " + number(ratio) + " * " + std::to_string(driver.value),
+                    "equal rise and fall at the pins");
     s.report.same(block, "Nbn", "Nkn", "clkb driver equal to the clk driver");
     s.report.same(block, "Nbp", "Nkp", "clkb driver equal to the clk driver");
 
-    // drive the clk driver at the target fan-out
+    // drive the clkb driver at the target fan-out
     double fanout = s.in(block, "predriver_fanout");
-    s.inverter(block, "Nan", "Nap", round_up(driver.value / fanout),
-               "nfin(Nkn) / h = " + std::to_string(driver.value) + " / " + number(fanout));
+    s.report.device(block, "Ncn", round_up(driver.value / fanout),
+                    "nfin(Nkn) / h = " + std::to_string(driver.value) + " / " + number(fanout));
+    int driver_p = s.report.fins(block, "Nkp");
+    s.report.device(block, "Ncp", round_up(driver_p / fanout),
+                    "nfin(Nkp) / h = " + std::to_string(driver_p) + " / " + number(fanout));
 
-    // match the clkb pass gate to the inverter delay of the clk path
+    // match the clk pass gate to the clkb pre-driver delay
     int pass = static_cast<int>(s.in(block, "pass_gate_fins"));
-    s.report.rule(block, "Ngn", pass, "always-on pass gate with the delay of the clk path inverter, by simulation");
+    s.report.rule(block, "Ngn", pass, "always-on pass gate with the delay of the clkb pre-driver, by simulation");
     s.report.same(block, "Ngp", "Ngn", "pairs the NMOS");
 
     // keep the aligners weak against the drivers
     int weak = static_cast<int>(s.in(block, "aligner_fins"));
     for (const char* name : {"Nx1p", "Nx1n", "Nx2p", "Nx2n"})
-        s.report.rule(block, name, weak, "weak aligner between a and b, by simulation");
+        s.report.rule(block, name, weak, "weak aligner between b and c, by simulation");
     for (const char* name : {"Nx3p", "Nx3n", "Nx4p", "Nx4n"})
         s.report.device(block, name, round_nearest(driver.value / 4.0),
                         "nfin(Nkn) / 4 = " + std::to_string(driver.value) + " / 4", "quarter of the driver aligns the pin crossings");
@@ -823,7 +849,7 @@ void size_slicer_clock_tap_load(Sizing& s)
                       "same as slicer_clock_buffer " + std::string(name));
 }
 
-// Slicer retimer pair, two static master-slave flip-flops on ck and ckb
+// Slicer retimer pair, two master-slave flip-flops on ck and ckb whose latches hold by charge
 void size_rx_retimer(Sizing& s)
 {
     const std::string block = "rx_retimer";
@@ -835,18 +861,14 @@ void size_rx_retimer(Sizing& s)
         std::string master = std::string("Na") + flop, slave = std::string("Nb") + flop;
         s.minimum(block, {master + "_tg_n", master + "_tg_p", master + "_inv_p", master + "_inv_n"},
                   "master latch, the slicer holds d for 250 ps");
-        s.minimum(block, {master + "_fb_p", master + "_fb_n", master + "_fbtg_n", master + "_fbtg_p"},
-                  "master keeper");
         s.minimum(block, {slave + "_tg_n", slave + "_tg_p"}, "slave pass gate, the master settles 125 ps ahead");
-        s.minimum(block, {slave + "_fb_p", slave + "_fb_n", slave + "_fbtg_n", slave + "_fbtg_p"},
-                  "slave keeper");
     }
 
     // make each flop's clock complement locally, its delay sets the master-slave overlap
-    int clock_pairs = s.report.fins(block, "Na0_tg_n") + s.report.fins(block, "Nb0_fbtg_n");
+    int clock_pairs = s.report.fins(block, "Na0_tg_n");
     double c_clock = clock_pairs * s.inverter_fin_ff() + wire_ff;
     double overlap = s.in(block, "clock_overlap_ps");
-    s.report.note("complement clock load = " + std::to_string(clock_pairs) + " NMOS and PMOS pass-gate fin pairs + wire = "
+    s.report.note("complement clock load = " + std::to_string(clock_pairs) + " NMOS and PMOS pass-gate fin pair + wire = "
                   + std::to_string(clock_pairs) + " * " + with(s.inverter_fin_ff(), "fF") + " + " + with(wire_ff, "fF")
                   + " = " + with(c_clock, "fF"));
     for (const char* flop : {"0", "1"}) {
@@ -856,21 +878,13 @@ void size_rx_retimer(Sizing& s)
                        + with(c_clock, "fF") + " / " + with(overlap, "ps"));
     }
 
-    // stand in for the D pin of the receive logic on each output
-    int pin = static_cast<int>(s.in(block, "logic_pin_fins"));
-    for (const char* flop : {"0", "1"}) {
-        std::string name = std::string("Nload") + flop;
-        s.report.rule(block, name + "_n", pin, "one D pin of the receive logic");
-        s.report.same(block, name + "_p", name + "_n", "pairs the NMOS");
-    }
-
-    // drive q into the logic pin, the slave keeper gate and the wire within the delay target, t = 0.69 R C
-    double keeper = s.report.fins(block, "Nb0_fb_n");
-    double c_q = (pin + keeper) * s.inverter_fin_ff() + wire_ff;
+    // drive q into the logic pin and the wire within the delay target, t = 0.69 R C
+    double pin = s.in(block, "logic_pin_fins");
+    double c_q = pin * s.inverter_fin_ff() + wire_ff;
     double delay = s.in(block, "q_delay_ps");
     Rounded out = round_up(0.69 * s.drive_ohm_fin() * c_q * 1e-3 / delay);
-    s.report.note("q load = (logic pin + keeper) C_inv + wire = (" + number(pin) + " + " + number(keeper) + ") * "
-                  + with(s.inverter_fin_ff(), "fF") + " + " + with(wire_ff, "fF") + " = " + with(c_q, "fF"));
+    s.report.note("q load = logic pin C_inv + wire = " + number(pin) + " * " + with(s.inverter_fin_ff(), "fF") + " + "
+                  + with(wire_ff, "fF") + " = " + with(c_q, "fF"));
     for (const char* flop : {"0", "1"}) {
         std::string name = std::string("Nb") + flop;
         s.inverter(block, name + "_inv_n", name + "_inv_p", out,
@@ -979,8 +993,9 @@ void size_strongarm_slicer(Sizing& s)
 
     // switch the tail gate and the four reset gates on ckb within the delay target, t = 0.69 R C
     int reset = static_cast<int>(s.in(block, "reset_fins"));
+    int drain_reset = static_cast<int>(s.in(block, "drain_reset_fins"));
     double tail_gate = s.report.fins(block, "Ntail") * s.kit.cgg_ff("pmos_lvt", vdd / 2, vdd / 2);
-    double reset_gate = 4 * reset * s.kit.cgg_ff("nmos_lvt", vdd / 2, vdd / 2);
+    double reset_gate = 2 * (reset + drain_reset) * s.kit.cgg_ff("nmos_lvt", vdd / 2, vdd / 2);
     double gate = tail_gate + reset_gate + wire_ff;
     double delay = s.in(block, "tail_gate_delay_ps");
     s.report.note("ckb load = tail gate + 4 reset gates + wire = " + with(tail_gate, "fF") + " + "
@@ -990,9 +1005,10 @@ void size_strongarm_slicer(Sizing& s)
                    + with(delay, "ps"));
 
     // clear the internal nodes within the low phase
-    s.report.rule(block, "Nrdin", reset, "reset, clears a few fF within the 125 ps low phase");
-    for (const char* name : {"Nrdref", "Nroin", "Nroref"})
-        s.report.same(block, name, "Nrdin", "reset");
+    s.report.rule(block, "Nrdin", drain_reset, "drain-node reset, leaves no residue of the last decision, by simulation");
+    s.report.same(block, "Nrdref", "Nrdin", "reset");
+    s.report.rule(block, "Nroin", reset, "reset, clears a few fF within the 125 ps low phase");
+    s.report.same(block, "Nroref", "Nroin", "reset");
 
     // size the input and calibration switches
     int input = static_cast<int>(s.in(block, "input_switch_fins"));
@@ -1004,10 +1020,10 @@ void size_strongarm_slicer(Sizing& s)
     s.minimum(block, {"Nscn", "Nscp"}, "no current in calibration, light leakage on the DAC output");
     s.minimum(block, {"Nstn", "Nstp"}, "slow on purpose, so trim kickback stays on gtrim");
 
-    // Weigh bit b of the trim at 2^(b-1) fins on each side. Bit 0 is one fin on the in side alone,
-    // which moves the difference by half of bit 1, and a fixed fin on the ref side balances code 32.
-    double per_driver = s.in(block, "trim_switch_fins_per_driver_fin");
-    for (int bit = 0; bit < 6; ++bit) {
+    // Weigh bits 1 to 3 of the trim at 2^(b-1) fins on each side and bits 4 and 5 as three equal
+    // units on each side. Bit 0 is one fin on the in side alone, which moves the difference by half of
+    // bit 1, and a fixed fin on the ref side balances code 32. The register drives every switch gate.
+    for (int bit = 0; bit < 4; ++bit) {
         std::string index = std::to_string(bit);
         int weight = bit == 0 ? 1 : 1 << (bit - 1);
         for (const char* side : {"i", "r"}) {
@@ -1018,15 +1034,11 @@ void size_strongarm_slicer(Sizing& s)
                               bit == 0 ? "one fin on the in side alone, half of bit 1"
                                        : "binary weight 2^" + std::to_string(bit - 1) + " fins");
         }
-
-        // hold each switch gate against the tail edge, one driver per side
-        s.inverter(block, "Ntn" + index, "Ntp" + index, round_up(weight / per_driver),
-                   "switch fins / k = " + std::to_string(weight) + " / " + number(per_driver));
-        if (bit > 0) {
-            s.report.same(block, "Nun" + index, "Ntn" + index, "ref-side switch gate driver");
-            s.report.same(block, "Nup" + index, "Ntp" + index, "ref-side switch gate driver");
-        }
     }
+    int unit = static_cast<int>(s.in(block, "trim_unit_fins"));
+    for (int k = 1; k <= 3; ++k)
+        for (const char* device : {"Neu", "Ncu", "Neq", "Ncq"})
+            s.report.rule(block, device + std::to_string(k), unit, "thermometer unit of bits 4 and 5, the weight of bit 4");
     for (const char* name : {"Nerf", "Ncrf"})
         s.report.rule(block, name, 1, "fixed fin on the ref side balances code 32 against the in-side bit 0");
 
@@ -1052,6 +1064,7 @@ void size_blocks(const Kit& kit, const Targets& targets, Report& report)
     size_c2c_tap_load(s);
     size_cml_clock_buffer(s, c_tap);
     size_clock_chain(s);
+    size_logic_clock_inverter(s);
     size_mux4(s);
     size_driver_slice(s);
     size_driver_trim(s);

@@ -27,7 +27,7 @@ foreach delay 25p 90p
   alterparam tdec = $delay
   reset
   echo "rx_retimer: decisions settle $delay after the slicer clock"
-  tran 1p 2.3n
+  tran 1p 2.4n
   meas tran vsupply avg v(vdd) from=0 to=2n
   let vh = vsupply/2
 
@@ -41,9 +41,57 @@ foreach delay 25p 90p
   meas tran b2 find v(q1) at=1605p
   meas tran b3 find v(q1) at=2105p
 
+  * sample both outputs again 10 ps before the next clock edge starts
+  meas tran h0 find v(q0) at=630p
+  meas tran h1 find v(q0) at=1130p
+  meas tran h2 find v(q0) at=1630p
+  meas tran h3 find v(q0) at=2130p
+  meas tran k0 find v(q1) at=880p
+  meas tran k1 find v(q1) at=1380p
+  meas tran k2 find v(q1) at=1880p
+  meas tran k3 find v(q1) at=2380p
+
   * compare with the even bits 1 1 0 1 and the odd bits 0 1 0 0
-  let wrong = (a0 < vh) + (a1 < vh) + (a2 > vh) + (a3 < vh) + (b0 > vh) + (b1 < vh) + (b2 > vh) + (b3 > vh)
-  if wrong > 0
+  let wrong = (a0 lt vh) + (a1 lt vh) + (a2 gt vh) + (a3 lt vh) + (b0 gt vh) + (b1 lt vh) + (b2 gt vh) + (b3 gt vh)
+  let wrong = wrong + (h0 lt vh) + (h1 lt vh) + (h2 gt vh) + (h3 lt vh) + (k0 gt vh) + (k1 lt vh) + (k2 gt vh) + (k3 gt vh)
+
+  * find the largest droop of an output over its hold window
+  let droop = 0
+  let change = abs(h0 - a0)
+  if change gt droop
+    let droop = change
+  end
+  let change = abs(h1 - a1)
+  if change gt droop
+    let droop = change
+  end
+  let change = abs(h2 - a2)
+  if change gt droop
+    let droop = change
+  end
+  let change = abs(h3 - a3)
+  if change gt droop
+    let droop = change
+  end
+  let change = abs(k0 - b0)
+  if change gt droop
+    let droop = change
+  end
+  let change = abs(k1 - b1)
+  if change gt droop
+    let droop = change
+  end
+  let change = abs(k2 - b2)
+  if change gt droop
+    let droop = change
+  end
+  let change = abs(k3 - b3)
+  if change gt droop
+    let droop = change
+  end
+  let droop_mv = droop*1e3
+  print droop_mv
+  if wrong gt 0
     echo "rx_retimer: $&wrong wrong bits"
     let failures = failures + 1
   end
@@ -53,7 +101,7 @@ foreach delay 25p 90p
   let tq = -1
   meas tran tck when v(ck)=$&vh rise=3
   meas tran tq when v(q0)=$&vh fall=1 td=$&tck
-  if (tck < 0) | (tq < 0)
+  if (tck lt 0) | (tq lt 0)
     echo "rx_retimer: a measure found no edge"
     let failures = failures + 1
   end
@@ -61,6 +109,11 @@ foreach delay 25p 90p
   print clk_to_q
 end
 echo "rx_retimer_clk_to_q_ps = $&clk_to_q"
+echo "rx_retimer_droop_mv = $&droop_mv"
 echo "failures = $&failures"
+if failures gt 0
+  quit 1
+end
+quit 0
 .endc
 .end

@@ -1,9 +1,7 @@
 * Transmit clock tree under the lane drive and time steps
 * Run with: benches/ngrun CORNER benches/blocks/tx_clock_cml_steps.sp RUNDIR cml_clock_buffer clock_line c2c c2c_tap_load clock_chain clock_tree
-* RUNDIR/kit.spice must hold INVx1_ASAP7_75t_L as the sign-off command lays it out (the cell from the kit's L netlist with each M device renamed N and its W dropped).
 .include header.spice
 .include cells.spice
-.include kit.spice
 
 * supplies
 Vdd_tx vdd_tx 0 {vdd}
@@ -11,11 +9,12 @@ Vdd_cml vdd_cml 0 {vdd}
 Vdd_fwd vdd_fwd 0 {vdd}
 Vdd_load vdd_load 0 {vdd}
 
-* 2 GHz I and Q as in the lane deck, 0.2 V a side around 0.45 V through 50 ohm
-Vip ip_source 0 pulse(0.35 0.55 0 25p 25p 225p 500p)
-Vin in_source 0 pulse(0.55 0.35 0 25p 25p 225p 500p)
-Vqp qp_source 0 pulse(0.35 0.55 125p 25p 25p 225p 500p)
-Vqn qn_source 0 pulse(0.55 0.35 125p 25p 25p 225p 500p)
+* 2 GHz I and Q as in the lane deck, 0.2 V a side around 0.45 V through 50 ohm, from a start delay
+.param start=0
+Vip ip_source 0 pulse(0.35 0.55 {start} 25p 25p 225p 500p)
+Vin in_source 0 pulse(0.55 0.35 {start} 25p 25p 225p 500p)
+Vqp qp_source 0 pulse(0.35 0.55 {start+125p} 25p 25p 225p 500p)
+Vqn qn_source 0 pulse(0.55 0.35 {start+125p} 25p 25p 225p 500p)
 Rip ip_source ip 50
 Rin in_source in 50
 Rqp qp_source qp 50
@@ -29,29 +28,40 @@ Xclocks ip in qp qn ck0 ck90 ck180 ck270 rep_ck0 rep_ck90 rep_ck180 rep_ck270
 .options abstol=1e-11
 .options method=gear
 
-.param stop=12n
+.param stop=3n step=5p
 .csparam tstop={stop}
+.csparam tstep={step}
 .csparam vsupply={vdd}
 
-.save v(xclocks.ip_far) v(xclocks.in_far) v(ck0) v(ck90)
+.save v(xclocks.ip_far) v(ck0) v(ck90)
 
 .control
-* Keep the largest step at 3 ps. At 5 ps, as in the lane deck, ff_cold stops with a time step too small
-* near a clock edge, and ngspice then names the first node of its list (ip), not the failing one.
-echo "steps: clock tree to $&tstop s, largest step 3 ps"
-tran 1p $&tstop 0 3p uic
-rusage time
+* Start at eight source delays 0.37 ps apart. A stop with a time step too small depends on where the
+* steps fall on the clock edges, so one start can pass where another stops.
+let stopped = 0
+let runs = 0
+foreach begin 0 0.37p 0.74p 1.11p 1.48p 1.85p 2.22p 2.59p
+  alterparam start = $begin
+  reset
+  echo "steps: clock tree to $&tstop s from a start of $begin s, largest step $&tstep s"
+  tran 1p $&tstop 0 $&tstep uic
 
-* check the run reached its end
-let last = length(time) - 1
-let reached = time[last]
-echo "reached_s = $&reached"
-if reached < tstop*0.999
-  echo "steps: FAIL, the run stopped early"
+  * count the runs that stopped early
+  let last = length(time) - 1
+  let reached = time[last]
+  let runs = runs + 1
+  echo "steps: reached $&reached s"
+  if reached lt tstop*0.999
+    let stopped = stopped + 1
+  end
+end
+echo "stopped_runs = $&stopped"
+if runs ne 8
+  echo "steps: FAIL, $&runs runs of 8"
   quit 1
 end
 
-* far-end swing and edge of I+ over the last two periods
+* far-end swing and edge of I+ over the last two periods of the last start
 let stop_time = tstop
 let from_time = tstop - 1n
 meas tran far_high max v(xclocks.ip_far) from=$&from_time to=$&stop_time
@@ -68,9 +78,13 @@ echo "far_swing_mv = $&far_swing_mv"
 echo "far_rise_ps = $&far_rise_ps"
 echo "far_fall_ps = $&far_fall_ps"
 
-* check every measure found its event
-if far_rise <= 0 or far_fall <= 0
+* check every measure found its event and no run stopped
+if far_rise le 0 or far_fall le 0
   echo "steps: FAIL, an edge was not found"
+  quit 1
+end
+if stopped gt 0
+  echo "steps: FAIL, $&stopped runs of 8 stopped early"
   quit 1
 end
 echo "steps: done"

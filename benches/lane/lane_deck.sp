@@ -29,40 +29,48 @@ Rin in_source in 50
 Rqp qp_source qp 50
 Rqn qn_source qn 50
 
-* nibble bits from the logic side through kit buffers
-Xbuf_msb_d0 0 vdd_logic stim_msb_d0 msb_d0 BUFx2_ASAP7_75t_L
-Xbuf_msb_d1 0 vdd_logic stim_msb_d1 msb_d1 BUFx2_ASAP7_75t_L
-Xbuf_msb_d2 0 vdd_logic stim_msb_d2 msb_d2 BUFx2_ASAP7_75t_L
-Xbuf_msb_d3 0 vdd_logic stim_msb_d3 msb_d3 BUFx2_ASAP7_75t_L
-Xbuf_msbp_d0 0 vdd_logic stim_msbp_d0 msbp_d0 BUFx2_ASAP7_75t_L
-Xbuf_msbp_d1 0 vdd_logic stim_msbp_d1 msbp_d1 BUFx2_ASAP7_75t_L
-Xbuf_msbp_d2 0 vdd_logic stim_msbp_d2 msbp_d2 BUFx2_ASAP7_75t_L
-Xbuf_msbp_d3 0 vdd_logic stim_msbp_d3 msbp_d3 BUFx2_ASAP7_75t_L
-Xbuf_lsb_d0 0 vdd_logic stim_lsb_d0 lsb_d0 BUFx2_ASAP7_75t_L
-Xbuf_lsb_d1 0 vdd_logic stim_lsb_d1 lsb_d1 BUFx2_ASAP7_75t_L
-Xbuf_lsb_d2 0 vdd_logic stim_lsb_d2 lsb_d2 BUFx2_ASAP7_75t_L
-Xbuf_lsb_d3 0 vdd_logic stim_lsb_d3 lsb_d3 BUFx2_ASAP7_75t_L
-Xbuf_lsbp_d0 0 vdd_logic stim_lsbp_d0 lsbp_d0 BUFx2_ASAP7_75t_L
-Xbuf_lsbp_d1 0 vdd_logic stim_lsbp_d1 lsbp_d1 BUFx2_ASAP7_75t_L
-Xbuf_lsbp_d2 0 vdd_logic stim_lsbp_d2 lsbp_d2 BUFx2_ASAP7_75t_L
-Xbuf_lsbp_d3 0 vdd_logic stim_lsbp_d3 lsbp_d3 BUFx2_ASAP7_75t_L
+* Each nibble bit leaves the logic through the output stage of a BUFx2 cell (two 3-fin fingers).
+* The deck keeps only that stage, as an own inverter without the cell's extracted network, so the
+* stimulus must carry the complement of each bit (lane_stimulus --nibble-polarity inverted).
+.subckt logic_driver in out vdd vss
+Ndown out in vss vss nmos_lvt nfin=6 l=21n asej={6*1e-15} adej={6*1e-15} psej={6*0.13u} pdej={6*0.13u} $ output stage of BUFx2_ASAP7_75t_L
+Nup out in vdd vdd pmos_lvt nfin=6 l=21n asej={6*1e-15} adej={6*1e-15} psej={6*0.13u} pdej={6*0.13u} $ output stage of BUFx2_ASAP7_75t_L
+Cw_out out vss {0.15f*wire_scale*cap_scale}
+.ends logic_driver
 
-* forwarded clock pattern 1010
-Xtie_rep0 0 vdd_logic rep_d0 TIEHIx1_ASAP7_75t_L
-Xtie_rep1 0 vdd_logic rep_d1 TIELOx1_ASAP7_75t_L
-Xtie_rep2 0 vdd_logic rep_d2 TIEHIx1_ASAP7_75t_L
-Xtie_rep3 0 vdd_logic rep_d3 TIELOx1_ASAP7_75t_L
+* nibble bits from the logic side
+Xdrive_msb_d0 stim_msb_d0 msb_d0 vdd_logic 0 logic_driver
+Xdrive_msb_d1 stim_msb_d1 msb_d1 vdd_logic 0 logic_driver
+Xdrive_msb_d2 stim_msb_d2 msb_d2 vdd_logic 0 logic_driver
+Xdrive_msb_d3 stim_msb_d3 msb_d3 vdd_logic 0 logic_driver
+Xdrive_msbp_d0 stim_msbp_d0 msbp_d0 vdd_logic 0 logic_driver
+Xdrive_msbp_d1 stim_msbp_d1 msbp_d1 vdd_logic 0 logic_driver
+Xdrive_msbp_d2 stim_msbp_d2 msbp_d2 vdd_logic 0 logic_driver
+Xdrive_msbp_d3 stim_msbp_d3 msbp_d3 vdd_logic 0 logic_driver
+Xdrive_lsb_d0 stim_lsb_d0 lsb_d0 vdd_logic 0 logic_driver
+Xdrive_lsb_d1 stim_lsb_d1 lsb_d1 vdd_logic 0 logic_driver
+Xdrive_lsb_d2 stim_lsb_d2 lsb_d2 vdd_logic 0 logic_driver
+Xdrive_lsb_d3 stim_lsb_d3 lsb_d3 vdd_logic 0 logic_driver
+Xdrive_lsbp_d0 stim_lsbp_d0 lsbp_d0 vdd_logic 0 logic_driver
+Xdrive_lsbp_d1 stim_lsbp_d1 lsbp_d1 vdd_logic 0 logic_driver
+Xdrive_lsbp_d2 stim_lsbp_d2 lsbp_d2 vdd_logic 0 logic_driver
+Xdrive_lsbp_d3 stim_lsbp_d3 lsbp_d3 vdd_logic 0 logic_driver
 
-* lane
+* lane, with the replica's data pins tied to the logic supply and ground as 1010
 Xlane ip in qp qn msb_d0 msb_d1 msb_d2 msb_d3 msbp_d0 msbp_d1 msbp_d2 msbp_d3 lsb_d0 lsb_d1 lsb_d2
-+ lsb_d3 lsbp_d0 lsbp_d1 lsbp_d2 lsbp_d3 rep_d0 rep_d1 rep_d2 rep_d3 post01 post02 post03 post04
++ lsb_d3 lsbp_d0 lsbp_d1 lsbp_d2 lsbp_d3 vdd_logic 0 vdd_logic 0 post01 post02 post03 post04
 + post05 post06 post07 post08 post09 post10 post11 post12 wtrim0 wtrim1 wtrim2 wtrim3 ptrim0 ptrim1
 + ptrim2 ptrim3 tx_pin fwd_tx_pin rx_pin fwd_rx_pin c0_0
 + c0_1 c0_2 c0_3 c0_4 c0_5 c0_6 c0_7 c0_8 c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c1_6 c1_7 c1_8 c2_0 c2_1
-+ c2_2 c2_3 c2_4 c2_5 c2_6 c2_7 c2_8 trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5 trim1_0 trim1_1
-+ trim1_2 trim1_3 trim1_4 trim1_5 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5 trim3_0 trim3_1
-+ trim3_2 trim3_3 trim3_4 trim3_5 trim4_0 trim4_1 trim4_2 trim4_3 trim4_4 trim4_5 trim5_0 trim5_1
-+ trim5_2 trim5_3 trim5_4 trim5_5 cal0 cal1 cal2 cal3 cal4 cal5 phase0 phase1 phase2 phase3 phase4 phase5
++ c2_2 c2_3 c2_4 c2_5 c2_6 c2_7 c2_8 trim0_1 trim0_2 trim0_3 trimb0_0 trimb0_1 trimb0_2 trimb0_3
++ unit0_1 unit0_2 unit0_3 unitb0_1 unitb0_2 unitb0_3 trim1_1 trim1_2 trim1_3 trimb1_0 trimb1_1
++ trimb1_2 trimb1_3 unit1_1 unit1_2 unit1_3 unitb1_1 unitb1_2 unitb1_3 trim2_1 trim2_2 trim2_3
++ trimb2_0 trimb2_1 trimb2_2 trimb2_3 unit2_1 unit2_2 unit2_3 unitb2_1 unitb2_2 unitb2_3 trim3_1
++ trim3_2 trim3_3 trimb3_0 trimb3_1 trimb3_2 trimb3_3 unit3_1 unit3_2 unit3_3 unitb3_1 unitb3_2
++ unitb3_3 trim4_1 trim4_2 trim4_3 trimb4_0 trimb4_1 trimb4_2 trimb4_3 unit4_1 unit4_2 unit4_3
++ unitb4_1 unitb4_2 unitb4_3 trim5_1 trim5_2 trim5_3 trimb5_0 trimb5_1 trimb5_2 trimb5_3 unit5_1
++ unit5_2 unit5_3 unitb5_1 unitb5_2 unitb5_3 cal0 cal1 cal2 cal3 cal4 cal5 phase0 phase1 phase2
++ phase3 phase4 phase5 phase6 rx_phase_rst duty0 duty1 duty2 duty3
 + d0e0 d0e1 d0o0 d0o1 d1e0 d1e1 d1o0 d1o1 d2e0 d2e1 d2o0 d2o1 rck0 rck0b rck1 rck1b vdd_tx vdd_drv
 + vdd_rx vdd_cml vdd_fwd vdd_load 0 lane post=@POST@
 
@@ -89,15 +97,13 @@ Xnc_b_far_pad nc_b_far_core nc_b_far 0 pad
 Xnc_b_term nc_b_far_core 0 termination
 
 * Start from initial conditions, because the operating point of the whole lane does not converge.
-* The RC-CR limiters and the interpolator's comparator start on one side. The receive amplifier and the RC-CR bias start at their operating
-* point, and the DAC switches, the DAC outputs and the slicer reference gates at their codes
-* (codes.spice), so that the lane settles within 3 ns.
+* The RC-CR limiters start on one side, and the receive amplifier and the RC-CR bias at their
+* operating point. The DAC switches, the DAC outputs and the slicer reference gates start at their
+* codes (codes.spice). The interpolator starts from zero, held by its reset for the first nanosecond.
 .ic v(xlane.xfwd_quad.q1)=0 v(xlane.xfwd_quad.i1)=0
-.ic v(xlane.xphase.mixp)={vdd/2} v(xlane.xphase.mixn)={vdd/2} v(xlane.xphase.slowp)={vdd/2}
-.ic v(xlane.xphase.slown)={vdd/2} v(xlane.xphase.gp)={vdd/2} v(xlane.xphase.gn)={vdd/2}
-.ic v(xlane.xphase.vm)={vdd/2} v(xlane.xphase.k1p)=0 v(xlane.xphase.k1n)={vdd}
 .options klu
-* The kit cells' extracted networks cannot meet the default abstol of 1 pA, which stalls the run.
+* Keep abstol at 10 pA. The kit cells whose extracted networks stalled at the default 1 pA are gone,
+* but the clock tree's step test, which cleared the 5 ps step, runs with it.
 .options abstol=1e-11
 * Gear integration, because the trapezoidal rule ran into a time step too small at the RC-CR limiter after 13 ns.
 .options method=gear
@@ -105,9 +111,11 @@ Xnc_b_term nc_b_far_core 0 termination
 * from 56.94 to 56.59 mV, within the 1 mV allowed for this change.
 .options reltol=2e-3 trtol=10
 
-* Keep the largest step at 3 ps. At 5 ps the ff_cold run stopped near a clock edge with a time step
-* too small, and ngspice named ip only because it is first in its node list.
-.tran 1p @STOP@ 0 3p uic
+* The largest step is 5 ps, which the clock tree's own inverters allow. With the kit's INVx1 cells
+* the ff_cold run stopped near a clock edge with a time step too small, and ngspice named ip only
+* because it is first in its node list. Note that 5 ps reads the sampling clock alternation about
+* 1.1 ps higher than 3 ps does (3.08 against 2.00 ps in a 12.1 ns tt run) for 9 % less CPU time.
+.tran 1p @STOP@ 0 5p uic
 
 .save v(xlane.xrx.slicer_in) v(xlane.xrx.th0) v(xlane.xrx.th1) v(xlane.xrx.th2)
 .save v(xlane.spine_b_far) v(xlane.fwd_rx_core) v(xlane.ck0) v(xlane.xrx.sclk)
@@ -116,6 +124,8 @@ Xnc_b_term nc_b_far_core 0 termination
 .save i(vdd_tx) i(vdd_drv) i(vdd_rx) i(vdd_cml) i(vdd_fwd) i(vdd_load)
 
 .control
+* write the expanded netlist for the transistor count
+listing e > listing.txt
 run
 set wr_singlescale
 set wr_vecnames

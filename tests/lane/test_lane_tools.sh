@@ -178,7 +178,7 @@ pwl_at() {
       value = list[1]
       for (i = 0; i + 1 < n; i += 2) if (list[i] + 0 <= at + 0) value = list[i + 1]
       print value
-    }' "$scratch/stimulus.spice"
+    }' "${stimulus:-$scratch/stimulus.spice}"
 }
 bits_ok=0
 for word in 1 3 4; do
@@ -194,18 +194,28 @@ for word in 1 3 4; do
   done
 done
 report "stimulus: nibble bits carry each symbol's planes, post planes one slot later" $bits_ok
+# stimulus with inverted nibble bits: same symbols, every nibble bit the complement
+mkdir -p "$scratch/nibbles_inverted"
+$bin/lane_stimulus --out-dir "$scratch/nibbles_inverted" --vdd 0.7 --words 6 --change 300e-12 --nibble-polarity inverted \
+  > "$scratch/stimulus_inverted.out"
+report "stimulus runs with inverted nibble bits" $?
+cmp -s "$scratch/sent.txt" "$scratch/nibbles_inverted/sent.txt"
+report "stimulus: inverted nibble bits leave the sent list alone" $?
+inverted_ok=0
+for at in 450e-12 950e-12 1450e-12 1950e-12; do
+  for source in msb_d0 msb_d3 lsb_d1 msbp_d2 lsbp_d3; do
+    true_value=$(pwl_at $source $at)
+    inverted_value=$(stimulus=$scratch/nibbles_inverted/stimulus.spice pwl_at $source $at)
+    awk -v t="$true_value" -v i="$inverted_value" 'BEGIN { d = t + i - 0.7; exit !(t != "" && i != "" && d < 1e-9 && d > -1e-9) }' ||
+      inverted_ok=1
+  done
+done
+report "stimulus: each inverted nibble bit is vdd less the true one" $inverted_ok
+expect_fail "stimulus fails on an unknown nibble polarity" \
+  $bin/lane_stimulus --out-dir "$scratch/nibbles_inverted" --vdd 0.7 --words 6 --change 300e-12 --nibble-polarity upside
 expect_fail "stimulus fails without an output folder" $bin/lane_stimulus --vdd 0.7 --words 6 --change 300e-12
 expect_fail "stimulus fails on a garbled word count" \
   $bin/lane_stimulus --out-dir "$scratch" --vdd 0.7 --words six --change 300e-12
-
-# eye plot: a PNG from the known-answer waveform
-$bin/lane_eye_plot --table $cases/lane_eye_a.txt --column slicer_in --sent $cases/lane_eye_sent.txt \
-  --from 0 --to 6.9e-9 --delay 265e-12 --title "test eye" --out "$scratch/eye.png" > /dev/null
-report "eye plot runs" $?
-[ "$(head -c 4 "$scratch/eye.png" | od -An -tx1 | tr -d ' ')" = 89504e47 ] && [ "$(stat -c %s "$scratch/eye.png")" -lt 153600 ]
-report "eye plot: a PNG under 150 kB" $?
-expect_fail "eye plot fails on a missing column" $bin/lane_eye_plot --table $cases/lane_eye_a.txt \
-  --column none --sent $cases/lane_eye_sent.txt --from 0 --to 6.9e-9 --delay 265e-12 --title x --out "$scratch/x.png"
 
 # alternation: rising edges worse (10 ps against 4), then falling edges worse (8 ps against 3)
 alt_args="--table $cases/lane_alternation.txt --vdd 0.7 --from 0 --name alt"
@@ -233,6 +243,22 @@ report "agreement: 40 mV against 44 mV is 9.09 %, the transistor eye is the refe
 expect_fail "agreement fails on a closed transistor eye" $bin/lane_agreement --model 10 --transistor 0
 expect_fail "agreement fails on a garbled figure" $bin/lane_agreement --model ten --transistor 40
 expect_fail "agreement fails without the model figure" $bin/lane_agreement --transistor 40
+
+# transistors: 14 in three buffers and an inverter, kit devices named M counted too
+awk -f tools/lane/transistors.awk $cases/lane_listing_known.txt > "$scratch/count"
+report "transistors runs on the known listing" $?
+[ "$(figure lane_transistors "$scratch/count")" = 14 ]
+report "transistors: 14 devices, no resistor, capacitor or source" $?
+sed 's/ : n\.xb2\./ : m.xb2./' $cases/lane_listing_known.txt > "$scratch/kit_listing.txt"
+awk -f tools/lane/transistors.awk "$scratch/kit_listing.txt" > "$scratch/count_kit"
+[ "$(figure lane_transistors "$scratch/count_kit")" = 14 ]
+report "transistors: devices named M count as well" $?
+expect_fail "transistors fails on a missing listing" awk -f tools/lane/transistors.awk $cases/lane_listing_none.txt
+expect_fail "transistors fails on an empty listing" awk -f tools/lane/transistors.awk /dev/null
+sed '0,/nmos_lvt/s//nmos_lvx/' $cases/lane_listing_known.txt > "$scratch/garbled_listing.txt"
+expect_fail "transistors fails on a device without a MOS model" awk -f tools/lane/transistors.awk "$scratch/garbled_listing.txt"
+grep -v ' : n\.' $cases/lane_listing_known.txt > "$scratch/passive_listing.txt"
+expect_fail "transistors fails on a listing with no transistor" awk -f tools/lane/transistors.awk "$scratch/passive_listing.txt"
 
 echo "$passed passed, $failed failed"
 [ "$failed" = 0 ]

@@ -11,13 +11,16 @@ namespace {
 
 const char* const usage =
     "usage: lane_alternation --table FILE --column NAME --vdd V --from SECONDS [--to SECONDS]\n"
-    "                        [--name FIGURE]\n";
+    "                        [--name FIGURE] [--true-name FIGURE]\n";
 
-// Half the largest difference between consecutive periods of one edge
-double alternation(const std::vector<double>& edges, const std::string& which) {
-    if (edges.size() < 3)
-        throw lane::InputError("fewer than three " + which + " edges in the window");
-    return gorva::period_alternation(edges);
+void check_count(const std::vector<double>& edges, const std::string& which) {
+    if (edges.size() < 3) throw lane::InputError("fewer than three " + which + " edges in the window");
+}
+
+void print_figure(const std::string& name, double rise, double fall) {
+    std::printf("%s_rise = %.3f\n", name.c_str(), rise * 1e12);
+    std::printf("%s_fall = %.3f\n", name.c_str(), fall * 1e12);
+    std::printf("%s = %.3f\n", name.c_str(), std::max(rise, fall) * 1e12);
 }
 
 std::vector<double> inside(const std::vector<double>& edges, double from, double to) {
@@ -31,7 +34,7 @@ std::vector<double> inside(const std::vector<double>& edges, double from, double
 
 int main(int argc, char** argv) {
     try {
-        auto options = lane::parse_options(argc, argv, {"table", "column", "vdd", "from", "to", "name"});
+        auto options = lane::parse_options(argc, argv, {"table", "column", "vdd", "from", "to", "name", "true-name"});
         lane::Table table = lane::read_table(options.text("table"));
         const auto& t = table.time();
         const auto& clock = table.column(options.text("column"));
@@ -48,11 +51,14 @@ int main(int argc, char** argv) {
         auto rises = inside(lane::rising_crossings(t, clock, vdd / 2), from, to);
         auto falls = inside(lane::rising_crossings(t, inverted, -vdd / 2), from, to);
 
-        double rise = alternation(rises, "rising");
-        double fall = alternation(falls, "falling");
-        std::printf("%s_rise = %.3f\n", name.c_str(), rise * 1e12);
-        std::printf("%s_fall = %.3f\n", name.c_str(), fall * 1e12);
-        std::printf("%s = %.3f\n", name.c_str(), std::max(rise, fall) * 1e12);
+        check_count(rises, "rising");
+        check_count(falls, "falling");
+        print_figure(name, gorva::period_alternation(rises), gorva::period_alternation(falls));
+
+        // true alternation, mean even period less mean odd period
+        if (options.has("true-name"))
+            print_figure(options.text("true-name"), gorva::mean_period_alternation(rises),
+                         gorva::mean_period_alternation(falls));
         return 0;
     } catch (const std::exception& error) {
         std::cerr << "lane_alternation: " << error.what() << "\n" << usage;

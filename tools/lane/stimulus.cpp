@@ -10,7 +10,8 @@ namespace {
 
 const char* const usage =
     "usage: lane_stimulus --out-dir DIR --vdd V --words N --change SECONDS [--ui SECONDS]\n"
-    "                     [--edge SECONDS] [--seed N] [--neighbour-seed N]...\n";
+    "                     [--edge SECONDS] [--seed N] [--neighbour-seed N]...\n"
+    "                     [--nibble-polarity true|inverted]\n";
 
 void write_source(std::ostream& out, const std::string& name, const std::string& node,
                   const std::vector<lane::PwlPoint>& points) {
@@ -35,7 +36,7 @@ int to_seed(double value, const std::string& what) {
 int main(int argc, char** argv) {
     try {
         auto options = lane::parse_options(
-            argc, argv, {"out-dir", "vdd", "words", "change", "ui", "edge", "seed", "neighbour-seed"});
+            argc, argv, {"out-dir", "vdd", "words", "change", "ui", "edge", "seed", "neighbour-seed", "nibble-polarity"});
         std::string directory = options.text("out-dir");
         double vdd = options.number("vdd");
         double words_value = options.number("words");
@@ -43,6 +44,10 @@ int main(int argc, char** argv) {
         double ui = options.number("ui", 125e-12);
         double edge = options.number("edge", 20e-12);
         int seed = to_seed(options.number("seed", 127), "--seed");
+        std::string polarity = options.has("nibble-polarity") ? options.text("nibble-polarity") : "true";
+        if (polarity != "true" && polarity != "inverted")
+            throw lane::InputError("--nibble-polarity must be true or inverted");
+        bool inverted = polarity == "inverted";
         if (!(vdd > 0.3 && vdd < 1.0)) throw lane::InputError("--vdd out of range");
         if (words_value < 2 || words_value != static_cast<int>(words_value))
             throw lane::InputError("--words must be a whole number of at least 2");
@@ -65,7 +70,8 @@ int main(int argc, char** argv) {
 
         // build the sixteen nibble bits, one value per word
         std::ostringstream deck;
-        deck << "* PAM4 PRBS7 seed " << seed << ", " << words << " words, Gray coded\n";
+        deck << "* PAM4 PRBS7 seed " << seed << ", " << words << " words, Gray coded";
+        deck << (inverted ? ", nibble bits inverted\n" : "\n");
         const char* planes[] = {"msb", "msbp", "lsb", "lsbp"};
         for (int plane = 0; plane < 4; ++plane) {
             bool post = plane == 1 || plane == 3;
@@ -76,7 +82,7 @@ int main(int argc, char** argv) {
                     int index = 4 * w + slot - (post ? 1 : 0);
                     int level = index < 0 ? previous : levels[index];
                     int bit = msb ? lane::msb_of_level(level) : lane::lsb_of_level(level);
-                    values[w] = bit * vdd;
+                    values[w] = (inverted ? 1 - bit : bit) * vdd;
                 }
                 std::string name = std::string(planes[plane]) + "_d" + std::to_string(slot);
                 write_source(deck, name, "stim_" + name,

@@ -33,7 +33,7 @@ The header that every run includes defines `vdd`, `res_scale`, `cap_scale` and `
 | slicer_clock_buffer | in clk clkb rck0 rck0b rck1 rck1b vdd vss | see below |
 | rx_retimer | d ck ckb q0 q1 vdd vss | q0 takes d on the rise of ck, q1 on the rise of ckb, each flip-flop with its own local clock complement |
 | threshold_dac | c0_0 ... c0_8 c1_0 ... c1_8 c2_0 ... c2_8 th0 th1 th2 vdd vss | three 9-bit R-2R ladders, th_k = code_k x vdd/700 |
-| strongarm_slicer | in ref clk trim0 ... trim5 cal q qb vdd vss | decides on the rise of clk, q high when in is above ref. Trim code 32 is the centre. cal high ties the input to ref |
+| strongarm_slicer | in ref clk trim1 ... trim3 trimb0 ... trimb3 unit1 ... unit3 unitb1 ... unitb3 cal q qb vdd vss | decides on the rise of clk, q high when in is above ref. The trim pins come decoded from the register (bits 1 to 3, complements of bits 0 to 3, and bits 4 and 5 as three thermometer units with complements), code 32 is the centre. cal high ties the input to ref |
 
 ## Symbols and levels
 

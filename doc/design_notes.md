@@ -61,6 +61,10 @@ The whole lane deck from the committed netlists of that time (before the new mux
 
 **Far-end edge still over 50 ps (open).** The buffer was not changed, so the far-end edge stays at 57.2 ps at tt and 66.5 ps at ss_hot and ss_cold in the clock bench. The block testbench above gives 47.0 ps (rise) and 41.1 ps (fall) at ff_cold with a swing of 399 mV, on the clock tree alone. Edge emphasis was not tried again.
 
+**Own inverters in the clock tree allow the 5 ps step.** The logic clock buffer and its dummies are now 2-fin two-device inverters in the clock tree level, loaded as in the clock bench, and the other lanes' converter loads are input pairs on resistors. With both changes the steps testbench ran eight starts to 3 ns at a 5 ps largest step with no stop at every corner, both slow corners with doubled wires included. On the same tree with the kit inverters 4 of 8 starts stopped at ff_cold. The own inverters with the old tap loads stopped none but took 78 CPU seconds, against 48 with the new loads.
+
+**Tap loads as input pairs.** The pair's drains go to 2,430 ohm, which puts them at the converter's 0.32 V at the crossing, and a 20 kohm bridge between the drains makes a full edge draw the converter's charge (1.101 fC against 1.098 fC at tt). With no bridge an edge drew 1.154 fC, and with 4.5 kohm 11 % too little. The crossing capacitance is 2.94 fF against the converter's 2.57 fF, which moves the line's edge charge of about 65 fC by well under 1 %.
+
 ## Transmit data path
 
 **An X-line multiplier did not multiply the transistors.** The first driver put the 38 main slices in one instance with m=38. The levels came out at 0, 48, 99 and 154 mV with slow two-step edges. ngspice 45 multiplies resistors and capacitors inside a subcircuit by m but ignores m for OSDI devices (one BSIM-CMG device in a subcircuit with m=4 drew the current of one). The fix is the count parameter, which scales fins, junction areas, resistors and wire loads explicitly. Any block that relies on m for transistors has the same fault.
@@ -127,6 +131,14 @@ The slot stacks are 6 fins now. Stronger PMOS stacks make b rise faster than it 
 
 **A bench that exits non-zero voids every row.** The first version of the bench stopped with status 1 when the model or its tables were missing, and the sign-off command then reported all seven driver rows as not measured, the met de-emphasis rows included. The bench now prints every figure it has, states on stderr why the level loop did not run, and exits 0 without an rlm line, so only level_mismatch and level_mismatch_wire2x fail as not measured. A model that is present but fails still stops the bench with status 1.
 
+**The merge node kept charge from earlier symbols (review R23).** Slot inner nodes of the 3-high clocked stacks floated for up to four symbols, so each edge moved with the data by 7.3 ps rms at ss_hot and 4.2 ps at tt, and the replica's high time with 1010 was 119 ps. mux4 now decodes a 25 % pulse per slot from its two phases (NAND2 and inverter) and drives the merge node through a 14-fin pass gate from a 24-fin static inverter, so no node between the merge node and a rail floats. It holds 80 transistors, and one replica of count 2 drives both planes of the forwarded-clock driver. In the clock bench's mux part (schematic runs of the helper's decks, one per corner) the worst slot's edge jitter is 0.11, 0.32, 0.09 and 0.04 ps rms at tt, ss_hot, ss_cold and ff_cold (0.54 and 0.24 ps at the slow corners with doubled wires), and the replica's high time is 124.4 to 125.0 ps.
+
+**One 44-fin output inverter was too weak for the driver pin.** The output stayed 10 % short of the rail one slot after an edge, and each edge moved 2.6 ps with the symbol two before it (1.3 ps rms at tt with ideal clocks). 60/60 output fins and 18-fin slots gave 0.05 ps at tt. 80 transistors leave no room for a taper.
+
+**The path decks' operating point diverged with the dynamic latches.** `path_nominal` failed through gmin and source stepping with every node at NaN, and node sets, KLU, a larger gmin and rshunt of 1e12 did not help. The mux loads deck now sets `.options rshunt=1e9`, under which a stored level moves by less than 1 mV in its 250 ps hold.
+
+**New data reached slots 1 and 3 while they were closing.** The pulse decode closes a slot about two gate delays after its phase edge. With d1 taken in slot 2 and d3 in slot 0, the replica's falls alternated by 0.52 ps at tt and 0.88 ps at ss_hot. Retiming both on ck180 and ck0, with a 24-fin slot inverter behind a 14-fin pass gate, gave 0.19 to 0.33 ps. The replica's falls still alternate by 0.11 to 0.33 ps over the corners (about 0.002 ps with the 3-high stacks), because slot 1's inverter gate is driven by a latch while slot 3's is a stored node (open, no row judges it).
+
 ## Package channel
 
 **Far-end crosstalk stayed near 0.85 % at the first coupling values.** With kL = 0.040 the crosstalk could not be brought under about 0.85 % for any kC, and it grew again on either side of kC = 0.036. The skin-effect and dielectric networks are not coupled, so the even and odd modes lose and disperse differently, and a residual doublet stays even when kC equals kL. Both couplings were lowered to kL = 0.025 and kC = 0.0225 (wider spacing), which gives 0.53 % for a step and 0.71 % for random PAM4.
@@ -177,6 +189,36 @@ The slot stacks are 6 fins now. Stronger PMOS stacks make b rise faster than it 
 
 **A slicer clock edge on the pad edge.** At tt with doubled wires the rise of `sclk` for code 58 fell on the pad's rise, and the interpolated crossing came out 0.01 ps before it. The sweep tool now accepts a delay down to −1 % of a period and unwraps it.
 
+**The slicer clock was short because its rises were slower than its falls (review R27).** With equal PMOS and NMOS fins the buffer's block testbench gave a duty error of -7.2 ps at tt and -13.5 ps at ss_hot. The new buffer (4/5-fin input stage, a trim stage, 10/8-fin drivers for the 0.71 fF slicer clock pins, clk through a pass gate) gives -0.21, +1.26, +0.87 and -1.04 ps at tt, ss_hot, ss_cold and ff_cold at trim code 8 (schematic, block testbench).
+
+**The duty trim acts through the shape of an edge.** The trim legs mainly reshape the edges of the trim stage's output: in one trial sizing its high time at mid-supply moved 5.4 ps over the codes while clk moved 18 ps. A 4/3-fin fixed pair gave a 48 ps range in steps of 2.2 to 6.7 ps, a 12/10-fin pair 0.65 ps steps, and doubled PMOS legs top steps of 3 to 8 ps. The 7/7-fin pair gives steps of 0.92 to 1.46 ps at tt. Steps scale with the corner (0.73 to 2.19 ps), so ff_cold reaches only -7.1 and +6.4 ps from code 8.
+
+**Divider start state did not converge at ss_cold.** With `.ic` on one node of the divider alone the operating point failed at ss_cold. The testbench now sets its complement as well.
+
+**The first-cut interpolator set the sampling clock's duty and spread.** At tt its spine was 128.0 ps low at code 8 and clk was high 128.9 ps. Over 24 seeds the untrimmed high time spanned 96 to 149 ps, while with mismatch on the buffer alone it spanned 126.7 to 130.2 ps and every seed trimmed to within 0.6 ps.
+
+**The keeper comparator followed one trip point (review R24).** The first DC-coupled cut of the 128-code interpolator kept the old inverter pair with weak keepers. At ss_hot the spine driver's input was high for 102 ps while the comparator's inputs crossed 112 ps apart, because the keepers left the decision to one inverter's own trip point. Diode and cross-coupled loads now hold the comparator's common mode at its trip point.
+
+**Quadrant changes broke the sweep at ss_hot.** Through the quadrant split's pass gates the arms are high for only about 111 ps at ss_hot, and code changes 95 ps after arm A fell landed on a falling arm, so codes 31, 63 and 95 lost an edge (high times of 330 to 440 ps). Weight bits now change in the window where both arms are low, and quadrant bits 265 ps later.
+
+**One-period holds bent single steps.** With one period a code, a code's crossing still moved with the code before it by up to 0.8 ps at ss_hot. Codes are now held two periods, which raised the sweep from about 100 to 145 CPU seconds a corner to 185 to 223. One ss_hot run stopped with "timestep too small" at a code change with 10 ps code edges, so the sweep's code edges are 20 ps.
+
+**The RC-CR spacing follows omega RC (open).** The RC and CR outputs are 61.0 to 62.2 ps apart at every corner, but their amplitude ratio is omega RC, 0.77 to 1.27 with the kit's R and C spread, and the limiters' delay follows the amplitude, so i to q is 58 ps at ff_cold and 68 ps at ss_hot. Returning the CR branch to 1 pF behind 8-fin diodes moved the spacing by 0.7 to 1.5 ps, and 8-fin first limiters gained about 1 ps at ss_hot only.
+
+**The sampling clock's high time depends on the quadrant (open).** clk is high for 102 to 126 ps over the codes at ss_hot and 116 to 124 ps at tt with the 128-code interpolator, because i's duty error moves about twice over into the high time, and the quadrant split adds its own. The duty trim must be set again after every code change.
+
+**Start-up without initial conditions.** With the mixing nodes shorted by rst for the first 1 ns and no `.ic` on the receive path, the slicer clock stays within 1 ps of its final phase from 1.24 ns at tt, 1.43 ns at ff_cold, 1.57 ns at ss_cold and 1.58 ns at ss_hot, and from 1.59 and 1.60 ns at the slow corners with doubled wires (schematic, the receive clock path alone from the pad to the slicer clock buffer, forwarded clock from t = 0). The first-cut interpolator had stalled from 2.6 to 4.9 ns at ss_hot with doubled wires. The clock still toggles during reset, because about a tenth of the swing is left between the shorted nodes.
+
+**The retimer needs no keepers.** Each latch is closed for only 250 ps, and the output inverter drives q for the whole 500 ps. Without the keepers and the inverter pin stand-ins a retimer holds 20 transistors against 40, every sample stays correct at all four corners, and clock to q falls by 4.5 to 6 ps (23.7 ps at tt, 31.3 ps at ss_hot).
+
+**The retimer testbench never failed.** In a `.control` block `let wrong = (a0 < vh)` is read as a redirect and leaves `wrong` unset, so the bench printed `failures = 0` and exited 0 whatever the outputs did. `if` parses `<` correctly. The testbench now compares with `lt` and `gt`, and with q0 and q1 swapped it reports 11 wrong bits and exits 1.
+
+**The RC-CR's limiters and the quadrant split set the sampling clock's duty.** The mixed clock's high time is that of the mixed true and complement phases, so of `i` or `q`, plus the quadrant split's own error, and the polarity bit flips its sign: with the first 128-code interpolator the clock swung by ±9 ps with the quadrant at ss_hot (`i` high 120.4 ps). Removing the split's cross-coupled aligners cut that swing to 5.6 ps. Reweighting the complement inverter depended strongly on the corner (6P/4N gave 19.4 ps at ss_hot, 3P/4N -4.4 ps), so the high times of `i` and `q` are set at their source instead: the RC-CR output PMOS at 8, 9, 10 and 11 fins gave `i` high 120.3, 121.7, 122.8 and 123.7 ps at ss_hot, and 10 fins on `i` and 9 on `q` were kept. The spine driver's first PMOS at 22 fins moves the high time by about -1 ps at every corner. The receive sweep's duty error is now +1.89, -3.40, +2.51 and +2.11 ps at tt, ss_hot, ss_cold and ff_cold, against -8.61, -22.57, -15.75 and -3.44 ps (schematic, receive sweep of the clock bench's decks).
+
+**The RC-CR spacing still follows the branch amplitude (open).** A gain stage ahead of each limiter (gain about 6) moved the mean spacing at ss_hot from 66.2 ps to 65.1, 64.6, 64.4 and 64.2 ps with 4/2, 6/2, 8/2 and 12/2 fins, and at ff_cold from 58.8 to about 59.8 ps. A 200 fF DC block with 40 kohm to `vm` on the RC branch changed `q`'s high time by only 0.8 ps and was dropped. An RC resistor of 4.1 kohm against 4 kohm on the CR side overshot at ss_hot (fall spacing 66.3 ps), so 4.05 kohm was kept. `q` after `i` is now 61.55/62.15 ps at tt, 63.38/65.33 at ss_hot, 63.81/65.40 at ss_cold and 59.98/59.93 at ff_cold, so `rx_iq_spacing` is met at tt only. Equal amplitudes by construction (a second polyphase stage fed with an inverted branch) were not tried.
+
+**i leads the pad at ff_cold.** With the gain stages `i` crosses 2.5 ps before the pad's mean at ff_cold, so the sweep's code-0 trace, which looked for the first `i` rise after the pad rise, found the next period and read the code-0 delay 250 ps long (419.6 against 169.6 ps). The trace now looks from 50 ps before the pad rise, and the sweep tool accepts `i` up to a fifth of a period ahead of the pad.
+
 ## Threshold DAC and slicers
 
 **A capacitive offset trim was not monotonic.** Binary-weighted capacitors switched onto the drain nodes need a least significant capacitor of about 0.08 fF, but every switched node carries its own 0.15 fF wire load, so the effective weights followed the number of set bits rather than the code. The trim now steers current instead, and its branch nodes are driven hard from the tail.
@@ -196,6 +238,12 @@ The slot stacks are 6 fins now. Stronger PMOS stacks make b rise faster than it 
 **A 100 fF output moved by several mV under one slicer.** A slicer draws charge from its ref at the rise of its clock and gives it back at the fall. The output cannot recover within a 125 ps half period, so it carries a square wave. With R = 5 kΩ and 100 fF at tt, one slicer clocked at 4 GHz saw its threshold 4.4 mV low at each of its decisions, with the output 3.2 mV high during evaluation. Halving R changed this by less than 10 %, and doubling C halved it, so the shift is set by C and not by the source resistance. In the lane the two slicers on an output run on clk and clkb, and their square waves nearly cancel. The output was then 1.17 mV low at every decision with 100 fF and 0.64 mV low with 200 fF. The output is now 200 fF, and R was lowered from 5 kΩ to 3 kΩ to hold the time constant near 0.44 ns. The shift is the same for the even and odd decisions, and at 100 fF it was within 0.1 mV for alternating and constant data. It therefore acts as a fixed offset of the threshold, which the level sweep reads along with the levels.
 
 **Switch gates start at zero in the lane.** The lane deck starts each output at its threshold with `.ic`, but under `uic` every switch gate and arm starts at 0 V, so for about 60 ps some arms sit at the wrong rail. The outputs move by up to 2.8 mV (3.3 mV at ss_hot) and are back within 0.1 mV of their thresholds after 1.5 ns (1.9 ns at ss_hot) and within 0.01 mV after 2.4 ns (2.7 ns). An `.ic` on every switch gate (`xlane.xrx.xdac.xoutK.xbitB.cb` at vdd for a clear bit and 0 for a set one) and arm (`xlane.xrx.xdac.xoutK.armB` at the bit level) removes this.
+
+**The major carry reversed at the bottom threshold (review R28).** Bits 4 and 5 weighed 8 and 16 fins, so code 32 moved 16 fins against 15 and tripped 9 to 9.5 mV below code 31 at tt and ss_hot. Bits 4 and 5 are now three equal 8-fin units that the register drives as a thermometer, and the register supplies every switch gate in both polarities, so the slicer's 22 decode transistors are gone (63 transistors a slicer against 81). The slicer bench finds no reversal at any carry of the low four bits, at both thresholds and every corner.
+
+**A residue of the last decision reversed the new carry at ss_hot.** With 2-fin drain resets code 32 tripped 4.75 mV below code 31 at the top threshold (tt gave +1.75 mV). Building the units from 1, 1, 2 and 4-fin branches, so that the two codes differ by exactly one 1-fin ref branch, gave the same -4.75 mV, so fin scaling was not the cause. The drain nodes were still 7.6 mV apart at the next clock rise at tt. With 6-fin drain resets the step is +2.25 mV, and the decision time at ss_cold goes from 85.3 to 88.4 ps against 90.
+
+**Drain-end switches weakened the trim.** They removed the reversal but left only 24 mV of reach below code 32 and a 17.5 mV step from 33 to 34 at ss_hot. Much of the trim's strength comes from the branch-node charge, so the switches stay at the tail end. A current-steering trim reached only 17 mV below code 32 at tt and stepped -0.15 mV from code 0 to 1, and a trim on the ref side alone sat 32 mV off at code 32 and then reached only 30 mV below it.
 
 ## Whole lane
 
@@ -249,6 +297,10 @@ The first attempt moved the trained thresholds to 93, 165 and 239 codes at tt (f
 
 **The receive clock stalls during start-up at ss_hot with doubled wires.** In the CI run of revision 1af38bc the spine clock toggled at 1.0 and 2.6 ns and then not again until 5.1 ns, and reached its final phase at about 7 ns. An 8 ns scratch copy of that deck (schematic), with the data lanes removed and a tap load in place of the receive lane, shows the cause. The RC-CR's q output stayed high from 1.25 to 1.75 ns, so the mixing nodes' mean moved from 0.33 V to 0.50 V and back to 0.35 V only by 4.5 ns. The AC-coupled comparator inputs followed it, and from 2.75 to 4.5 ns gn sat about 50 mV above gp, so the comparator's output stayed low. The bias of the RC-CR limiters and of the receive amplifier settles within about 2.75 ns, and the mixing nodes' mean follows the limiters' duty. Starting these nodes at their running levels, or a faster bias for the comparator inputs, would shorten the start-up. The lane bench now starts its comparison after the last irregular period of the retimer clocks and prints the start as compare_from_ns. With the 6-fin mux stacks the same corner stalled from 2.6 to 4.9 ns, no period after 5 ns was irregular, and the comparison from 5.15 ns found 39 errors in 264 while the slicer clock's phase came in from 23 ps off at 5.1 ns to within 3 ps at about 7 ns.
 
+**Lane cost follows the transistors more than the step.** At a 5 ps largest step a 12.1 ns tt run took 22 % fewer time points than at 3 ps but about 21 % more CPU a point, so only about 9 % less in all, and it read the slicer clock's alternation 1.1 ps higher (3.08 against 2.00 ps), with the eye within 0.9 mV. The lane costs about 20.6 ms a transistor for each simulated ns, so 1,600 transistors give about 33 CPU s/ns, and 25 needs about 1,200 transistors or fewer Newton iterations a step. `vntol=1e-5` gave 42.1 against 44.5 CPU s/ns with an identical eye and was not adopted. The 16 kit buffers on the mux data pins are replaced by their 6-fin output stage fed with inverted bits (9.6/8.2 ps edges into 1 fF against 7.9/7.4 ps), and the replica's data pins are tied to the rails, which took the bench's kit cells from 104 transistors to 32.
+
+**Calibration after the eye scan.** A slicer's offset moves with its threshold, from about 21 mV at the bottom threshold to 13 mV at the top one at tt in the model's first table of measured offsets. The eye scan moves each threshold after the final calibration, and slicers without noise leave a residual of up to one trim step, so on the typical tables 20 of the logic bench's 139 checks failed (worst residual -3.98 mV against a 3.8 mV step). Step 5 of the training now calibrates the six slicers again at the centred thresholds before the second phase sweep, which adds 48 readings and brings the bench to 0 of 139.
+
 ## Training logic
 
 **The first sequencer was too large for the flow and for Icarus.** Calibrating all six slicers of every lane at once needed a 16-bit count, a comparison and a stored count per slicer, so the receive lanes returned 96 counts and the sequencer held 1,536 flip-flops of counts alone. Yosys made 118,049 cells with 14,338 flip-flops, and Icarus had not finished compiling that netlist after 15 minutes. The slicers are now calibrated one after another, and a reading returns the count of the one slicer selected, which brought the design to 77,998 cells. Offset calibration takes six times as many readings (48 instead of 8 a step), which is small beside the 1,572 readings of the level sweep. The choice between trims r and r+1 and the threshold sums were then moved from per-lane logic into the shared lane loop, which brought the design to 69,859 cells with 11,402 flip-flops (sequencer 39,317, register block 6,942, each receive lane 1,181).
@@ -262,6 +314,10 @@ The first attempt moved the trained thresholds to 93, 165 and 239 codes at tt (f
 **The sweeping slicer was calibrated at fixed codes.** Slicer 2 was first calibrated at the nominal levels 0, 117, 233 and 350 mV before each level was read. With the post tap on, the levels sit at about 44, 132, 218 and 307 mV, and a trim of many codes then reads a level several mV off, because the trim step changes with the input level. In the behavioural testbench, a lane with its levels at 40 to 302 mV and 24 mV of offset on slicer 2 read a level 5.9 mV off. Each level is now read once first, and slicer 2 is calibrated at that reading, which brought the largest error to 1.25 mV for 44 more readings.
 
 **Coordinate search of the level trim.** Searching the two 4-bit fields one after the other (32 codes instead of 256) reaches the best code only when the fields act independently. In the behavioural testbench the pull field also moves level 3, and the search kept weight 14 and pull 0 (ratio 0.986) where weight 13 and pull 3 would give 0.991. Both pass 0.97. The model's level tables give one field at a time with the other at 8, which also assumes independent fields.
+
+**The phase width enters the register map as a macro.** A top-level SystemRDL parameter set to 7 made the register generator rename every generated C type, and the hierarchical type style renamed the lane structure that the model uses, so `PHASE_BITS` enters the register map as a preprocessor macro that `rtl/generate_regs.sh` reads from `rtl/gorva_pkg.sv`.
+
+**The interpolator's reset follows the code.** `rx_phase` is a register, so the code and `rx_phase_rst` change on the same word clock edge, one cycle after the sequencer changes the code. A 2-bit counter holds the reset for 3 word cycles (6 ns) after every code change and from reset until 3 cycles after its release.
 
 ## Link model
 
@@ -293,6 +349,14 @@ The first attempt moved the trained thresholds to 93, 165 and 239 codes at tt (f
 
 **The receive delay sweep costs more than every other table together.** benches/clock/rx_delay_table.sh took 367 CPU seconds at tt (the sweep alone 373 s of wall time), against about 90 s for the other five tables, so one corner takes about 7.6 CPU minutes against the 2 minutes aimed for. Its rx_delay.txt names the columns in a comment line (`# code delay_s`), which neither the model nor `model_tables rx-delay` reads as a header, so the bench turns that comment into the header line before it checks the table. An earlier version of the sweep fell by 12.3 ps from code 31 to code 32 at tt, and `model_tables rx-delay` refuses such a table. The version run last rises at every code (283.7 to 532.4 ps at tt).
 
+**An isolated bit leaves mux4 narrower than a UI.** Launched through the real mux4 (converters and clock chains on its clocks, the lane deck's logic driver on d0), the MSB pulse at the driver input is 104.7 ps wide at tt and 86.2 ps at ss_hot, and the rising output edge of the first 1 after 0s lags by 20 to 39 ps. The model scales each pulse's area to the level table, so the narrow pulse became taller, the model's eye rose to 67.7 mV at tt and 72.9 mV at ss_hot (+28 % and +94 % on the transistor lane's), and training trained no lane. The edge depends on the data, so no single pulse can carry it, and the tables keep the kit-buffer pulses. The next step is a model built from the mux's rising and falling edge responses. The mux latches also start from an arbitrary state and glitch before their first clock, so each such run needs a quiet reference run.
+
+**Training on the model never saw the slicers' systematic offset.** The slicer table dropped the measured trip offset, so training set trims near 31, while the transistor slicers sat about 21 mV (tt) and 29 mV (ss_hot) off at the bottom threshold in the first table. The offset at code 32 is now in the table and applied to every lane.
+
+**The model's slicer table read the first decision after a start.** The first decision after a start from zero trips several mV away from a settled one: at tt it gave a 12.6 mV offset and 3.28 mV a code at the top threshold, where the slicer bench, which reads the second decision, gives 4.6 mV and 2.17 mV a code. The table now reads the second decision.
+
+**The receive path's per-stage noise has no crossing for its latching stages (open).** The whole receive path's operating point does not converge, even with node sets. Driven stage group by stage group it does, but the interpolator's comparator and the slicer clock buffer's aligners then sit at their metastable point, and their figures run to hundreds of ps. The model bench leaves the receive path's random term out and says so, and the transmit chain's random terms are measured as in the clock bench.
+
 ## Kit tables and sizer
 
 | What failed | Cause | Fix |
@@ -304,3 +368,5 @@ The first attempt moved the trained thresholds to 93, 165 and 239 codes at tt (f
 | CML tail current per fin at a 0.13 V drain read 8.05 uA, 13 % low | linear interpolation between drain curves at 0.05 and 0.20 V across the triode knee | drain curves every 50 mV, which give 9.21 uA |
 | clock receiver sized 2 fins high | PMOS gm read at vsg = 0.34 V, the NMOS bias, instead of vdd - 0.34 V | PMOS taken at vdd - V_trip, known-answer case added |
 | slicer tail gate driver sized for the tail gate alone | the four reset gates on ckb were left out of C_ckb | reset gates added, known-answer case added |
+
+**The plot interpreter.** The python3 first on PATH is a separate build that does not see Debian's matplotlib, so the plots run under /usr/bin/python3 (`PLOT_PYTHON`).

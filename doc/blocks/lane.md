@@ -6,7 +6,7 @@ The lane levels join the leaf blocks into one transistor lane that carries a PAM
 
 | Net | Source | Load |
 |---|---|---|
-| ck0, ck90, ck180, ck270 | lane chains on the far-end converters (I outp, Q outp, I outn, Q outn) | four mux4 of `tx_lane`, plus one INVx1_ASAP7_75t_L each (the logic clock buffer on ck0, equal dummies on the others) |
+| ck0, ck90, ck180, ck270 | lane chains on the far-end converters (I outp, Q outp, I outn, Q outn) | four mux4 of `tx_lane`, plus one 2-fin `logic_clock_inverter` each (the logic clock buffer on ck0 with 2 fF behind it, equal dummies on the others) |
 | rep_ck0 to rep_ck270 | replica chains on the converters at tap t08 (clock_tree outputs rck0 to rck270) | the two replica mux4 |
 | other taps of the transmit lines | | one `c2c_tap_load` per line pair at t01 to t07 and t09 to t15 |
 | fwd_msb | replica mux `Xrep_mux_msb`, pattern 1010 | the msb pin of `tx_clock_driver` (the MSB legs of its 48 slices), the load of the MSB data mux |
@@ -41,17 +41,17 @@ Slicer 2k decides threshold k on `clk` and slicer 2k+1 on `clkb`. The retimed st
 
 ## Lane testbench
 
-`benches/lane.sh` is the sign-off command bench. Run it from the project root with the `SIGNOFF_` variables set. It needs the lane programs and `gorva_model` in `$BUILD/bin` (make tools). It first makes the model's block-run tables at its corner (`benches/model_tables.sh`, with the receive delay measured at every fourth code), trains 16 lanes on the model with lane 0 free of slicer offsets like the deck, and takes lane 0's codes. It then finds the receive amplifier's bias point, fills in `benches/lane/lane_deck.sp`, writes `.spiceinit`, `stimulus.spice`, `codes.spice` and `sent.txt` into `$SIGNOFF_DIR`, runs ngspice once, and measures symbols, eyes, energy, the slicer clock's alternation and the model's eye over the same symbols. It exits non-zero when ngspice fails, when `run.log` reports an error, when the run stops short, or when any figure is missing.
+`benches/lane.sh` is the sign-off command bench. Run it from the project root with the `SIGNOFF_` variables set. It needs the lane programs and `gorva_model` in `$BUILD/bin` (make tools). It first makes the model's block-run tables at its corner (`benches/model_tables.sh` without `--random`, with the receive delay measured at every fourth code), trains 16 lanes on the model and takes lane 0's codes. These tables give the slicers their measured systematic offset and no random part, and carry the slicer clock's measured duty error and period jitter but no random jitter, because the deck has no mismatch and no noise. At tt these block runs cost about 220 CPU s (schematic, with other simulations on the machine), of which the receive delay sweep takes 70 to 110 s and the five pulse runs about 70 s. It then finds the receive amplifier's bias point, fills in `benches/lane/lane_deck.sp`, writes `.spiceinit`, `stimulus.spice`, `codes.spice` and `sent.txt` into `$SIGNOFF_DIR`, runs ngspice once, and measures symbols, eyes, energy, the slicer clock's alternation and the model's eye over the same symbols. It exits non-zero when ngspice fails, when `run.log` reports an error, when the run stops short, or when any figure is missing.
 
-The bench must list these cells: cml_clock_buffer, clock_line, c2c, c2c_tap_load, clock_chain, mux4, driver_slice, driver_trim, pad, termination, clock_receiver, rccr_quadrature, rx_phase_interpolator, slicer_clock_buffer, slicer_clock_tap_load, rx_retimer, threshold_dac, strongarm_slicer, BUFx2_ASAP7_75t_L, INVx1_ASAP7_75t_L, TIEHIx1_ASAP7_75t_L and TIELOx1_ASAP7_75t_L. The deck includes `circuits/clock_tree.sp`, `tx_lane.sp`, `rx_lane.sp`, `lane.sp` and `channel/channel3.sp` by path. The bench may run for 80 minutes before the sign-off command stops it.
+The bench must list these cells: cml_clock_buffer, clock_line, c2c, c2c_tap_load, clock_chain, mux4, driver_slice, driver_trim, pad, termination, clock_receiver, rccr_quadrature, rx_phase_interpolator, slicer_clock_buffer, slicer_clock_tap_load, rx_retimer, threshold_dac and strongarm_slicer. The deck holds no kit cell. The deck includes `circuits/clock_tree.sp`, `tx_lane.sp`, `rx_lane.sp`, `lane.sp` and `channel/channel3.sp` by path. The bench may run for 80 minutes before the sign-off command stops it.
 
-For a run outside the sign-off command, lay out the header with `benches/ngrun`, concatenate the blocks above and the kit cells (with their `PM_` subcircuits, device names changed from M to N and `W=` removed) into one netlist, export the variables and run `bash benches/lane.sh`. `LANE_WORDS` shortens the stimulus for a trial run. The sign-off command does not set it.
+For a run outside the sign-off command, lay out the header with `benches/ngrun`, concatenate the blocks above into one netlist, export the variables and run `bash benches/lane.sh`. `LANE_WORDS` shortens the stimulus for a trial run. The sign-off command does not set it.
 
 ### Stimulus
 
-The I and Q clocks are 2 GHz pulses of 0.35 V to 0.55 V per side with 25 ps edges through 50 Ω, Q 125 ps after I. `lane_stimulus` draws PAM4 symbols from PRBS7 (x^7 + x^6 + 1, seed 127), two bits a symbol as a Gray code (levels 0 to 3 are 00, 01, 11, 10), and writes the MSB plane as the Gray MSB and the LSB plane as the XOR of the two Gray bits. Each of the sixteen nibble bits is a PWL source with 20 ps edges into a kit BUFx2_ASAP7_75t_L cell, and the words change every 500 ps from 600 ps on, which is near the rise of ck0 at the mux pins and inside the data window of mux4. The post-tap planes carry each symbol one slot later. The data pins of both replica muxes are tied to 1010 by the same TIEHIx1 and TIELOx1 cells. The four neighbours of the two channels are PAM4 sources from PRBS15 with seeds 101, 202, 303 and 404, with levels of 0 to VDD behind 50 Ω, a pad at each end and a termination at the far end.
+The I and Q clocks are 2 GHz pulses of 0.35 V to 0.55 V per side with 25 ps edges through 50 Ω, Q 125 ps after I. `lane_stimulus` draws PAM4 symbols from PRBS7 (x^7 + x^6 + 1, seed 127), two bits a symbol as a Gray code (levels 0 to 3 are 00, 01, 11, 10), and writes the MSB plane as the Gray MSB and the LSB plane as the XOR of the two Gray bits. Each of the sixteen nibble bits is a PWL source with 20 ps edges into `logic_driver`, a 6-fin inverter that stands for the output stage of the logic's BUFx2_ASAP7_75t_L cell (two 3-fin fingers) without its extracted network. The stimulus therefore carries the complement of each bit (`lane_stimulus --nibble-polarity inverted`). Into 1 fF at tt this stage gives a 9.6 ps rise and an 8.2 ps fall against 7.9 ps and 7.4 ps from the whole cell, and it launches the bit about 8 ps earlier, because the cell's first stage is missing. The words change every 500 ps from 600 ps on, which is near the rise of ck0 at the mux pins and inside the data window of mux4. The post-tap planes carry each symbol one slot later. The data pins of both replica muxes are tied to 1010 directly to the logic supply and ground. The four neighbours of the two channels are PAM4 sources from PRBS15 with seeds 101, 202, 303 and 404, with levels of 0 to VDD behind 50 Ω, a pad at each end and a termination at the far end.
 
-The sign-off run is 77 words (38.6 ns), which compares at least 254 symbols. The deck uses Gear integration, a largest step of 3 ps, `reltol=2e-3`, `trtol=10` and `abstol=1e-11`. The first 5 ns are left for the forwarded clock and the receive path to settle, and every measurement starts there.
+Every measurement starts at the settle time, `settle` in `benches/lane.sh`, which is 5 ns for the forwarded clock and the receive path to settle. The run lasts 67 words past it, 77 words (38.6 ns) at 5 ns, which compares at least 254 symbols. Once the interpolator's reset brings the slicer clock to its final phase by 3 ns, you set `settle=3e-9` in that one line, and the run becomes 73 words. The deck uses Gear integration, a largest step of 5 ps, `reltol=2e-3`, `trtol=10` and `abstol=1e-11`.
 
 ### Figures
 
@@ -66,6 +66,8 @@ The sign-off run is 77 words (38.6 ns), which compares at least 254 symbols. The
 | power_\<group\>_mw | average power of each supply group |
 | energy_pj_per_bit | the weighted power over 16 Gb/s |
 | cpu_seconds, cpu_seconds_per_ns | CPU time of the ngspice run, and per simulated nanosecond |
+| compare_from_ns | where the comparison started, at the settle time or after the last irregular retimer clock period |
+| lane_transistors | transistors in the expanded deck, which ngspice writes to `listing.txt` before the run, counted by `tools/lane/transistors.awk` with the bench's own cells included |
 | sampling_clock_alternation_ps | half the largest difference between consecutive periods of the even slicer clock, either edge |
 | model_error_pct | the model's smallest eye over the same symbols against the transistors', in percent of the transistor eye |
 
@@ -73,9 +75,36 @@ The sign-off run is 77 words (38.6 ns), which compares at least 254 symbols. The
 
 `doc/img/eye_tt.png` is drawn by `tools/lane/plot_eye.sh RUN_DIR doc/img/eye_tt.png` from a lane run folder.
 
+## Deck size and cost
+
+`lane_transistors` counts every MOS device in ngspice's expanded listing of the deck, the bench's own drivers included. The cuts below leave the function of each part as it was. The logic clock buffer and its dummies in the clock tree and the bench's nibble drivers are own two-device inverters instead of kit cells, the tap loads of the other lanes are the converter's input pair on resistors, the retimer latches have no keepers, and the replica's data pins are tied to the rails.
+
+| Part | Revision a638a4e | After the cuts |
+|---|---|---|
+| clock tree | 288 | 176 |
+| six retimers | 240 | 120 |
+| nibble drivers and replica ties | 104 (kit cells) | 32 |
+| whole deck, other blocks as in a638a4e | 2,468 | 2,164 |
+
+The cost per simulated nanosecond follows the transistor count far more than the largest step. Short tt runs of 7.1 ns (14 words) with 2,164 transistors, the codes of the CI run and five to seven other simulations on the machine gave these figures (schematic).
+
+| Largest step | Time points | CPU seconds | CPU s/ns |
+|---|---|---|---|
+| 5 ps | 2,475 | 307 | 43.2 |
+| 3 ps | 3,163 | 323 | 45.5 |
+
+The 5 ps run takes 22 % fewer points but spends 21 % more CPU time on each, because more steps are rejected near the clock edges. Runs of 12.1 ns (24 words) show what the larger step costs in accuracy.
+
+| Largest step | CPU s/ns | Symbol errors | Eye height, width | Alternation |
+|---|---|---|---|---|
+| 5 ps | 44.5 | 0 of 53 | 56.41 mV, 0.688 UI | 3.081 ps |
+| 3 ps | 48.5 | 0 of 53 | 57.27 mV, 0.696 UI | 1.995 ps |
+
+The 5 ps step saves 9 % of the CPU time, moves the eye by 0.86 mV and adds 1.1 ps to the alternation figure, whose limit is 2 ps. The lane costs about 20.6 ms a transistor for each simulated nanosecond at 5 ps, so 1,600 transistors would still take about 33 CPU s/ns.
+
 ## Codes
 
-The lane bench trains 16 lanes on the model at its own corner and runs the transistors with lane 0's codes. Lane 0 of the model carries no slicer offset, like the deck. The model chooses the post tap by its own eye before training, and the logic's training sets the rest.
+The lane bench trains 16 lanes on the model at its own corner and runs the transistors with lane 0's codes. Every lane of the model carries the slicer's systematic offset from the block run, as the deck's slicers do, and none carries a random offset. The model chooses the post tap by its own eye before training, and the logic's training sets the rest.
 
 | Code | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|
@@ -101,6 +130,14 @@ The sign-off runs are the whole of `.ci/run` on a clean clone of revision dede4d
 | ss_hot, doubled wires | 39 | 264 | 33.49 mV, 0.496 UI | 4.309 ps | 57.84 % | 1,775 |
 
 Energy was 0.406 pJ/bit at tt. Every comparison started between 5.01 and 5.15 ns, and no irregular retimer clock period was dropped. At ss_hot the smallest margins at the slicer clock's crossings are level 3 symbols above the top threshold, which training on the model placed about 8 mV above the transistor eye centre, and the odd slicers sample 12 ps before the eye centre. With doubled wires at ss_hot the receive clock stalls from 2.6 to 4.9 ns and its phase is still settling until about 7 ns, while the comparison starts at 5.15 ns. The design notes (Whole lane, attempts on the trained lane) give the earlier runs.
+
+After the cuts of the clock tree, the tap loads, the retimers and the bench's drivers, one run was made at tt with `signoff sim signoff/gorva.toml lane --corner tt --at wire_scale=1` on revision a638a4e with only those changes applied (2,164 transistors, largest step 5 ps, schematic). It trained the same codes as the CI run.
+
+| Corner | Symbol errors | Symbols | Eye height, width | Alternation | Model error | ngspice CPU seconds | CPU s/ns |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 265 | 51.73 mV, 0.648 UI | 3.081 ps | 11.95 % | 1,400 | 36.3 |
+
+Energy was 0.406 pJ/bit, and the comparison started at 5.04 ns. The block runs and training took 3.5 CPU minutes, so the bench took 27 CPU minutes in all, with four to six other simulations on the machine.
 
 ## Facts for other blocks
 

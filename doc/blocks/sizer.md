@@ -54,8 +54,10 @@ The rounding rules are printed at the top of the output. Currents, offsets and t
 | c2c | Nloadp, Ncrossp | side current over the PMOS current per fin at the output common mode, split by the cross ratio |
 | c2c | output inverters, keepers | chain input and wire over the target fan-out |
 | clock_chain | every stage | alpha from alpha (ln alpha - 1) = gamma, n = ln(C_load / C_in) / ln alpha to the nearest even count |
-| mux4 | Nt* | every slot's clocked inverter alike, fins set by the merge node's data-dependent jitter by simulation |
-| mux4 | output taper | the same alpha, nearest odd count so that y stays true, into the measured 68 fF pin |
+| logic_clock_inverter | Ndown, Nup | the 2-fin logic clock buffer or dummy that the chain load counts, checked in `circuits/clock_tree.sp` |
+| mux4 | Nq*, Nt* | every slot alike, slot inverter and pass gate fins set by simulation (settling at ss_hot and the replica's fall alternation) |
+| mux4 | pulse inverter, NAND2 | pass-gate fins over twice the fan-out h = 1.3, the NAND2 from its load over 2 h and its logical effort of 2.5 |
+| mux4 | Ny_n, Ny_p | R_fin C_load / tau into the measured 68 fF pin, tau = 22.5 ps |
 | driver_slice | legs | R_on per fin at the leg's drain voltage / (share x R_leg), MSB rounded up to even so the LSB leg is exactly half |
 | driver_slice | predrivers | leg gate fins / (2 x fan-out) |
 | driver_slice | variants | weight=0.5 halves legs and predrivers, count=36 (48 - 8 - 0.5 x 4 - 2 trim units) scales every device |
@@ -66,13 +68,14 @@ The rounding rules are printed at the top of the output. Currents, offsets and t
 | rx_phase_interpolator | weighting switches | 2^b unit switches, so each switch stays the same share of its resistor, with an equal dummy on the other arm |
 | rx_phase_interpolator | Nvm | half the first comparator stage, so vm sits at its trip |
 | rx_phase_interpolator | Ndrv, Npre | Ndrv set by simulation for a far-end spine edge under 40 ps at ss_hot with doubled wires, Npre = nfin(Ndrv) / 4 |
-| rx_retimer | Nb*_inv | 0.69 R_fin C_q / 3 ps, with C_q the logic pin, the slave keeper and the wire |
+| rx_retimer | Nb*_inv | 0.69 R_fin C_q / 3 ps, with C_q the logic pin and the wire |
 | rx_retimer | Nck*_inv | 0.69 R_fin C_clock / 3 ps, the local clock complement whose delay is the master-slave overlap |
 | slicer_clock_buffer | Nk, Nb | 2.2 R_fin C_clk / edge, with R_fin from the inverter delay slope |
 | strongarm_slicer | Nin, Nref | 2 (25 mV / sigma_pair)^2, with sigma_pair the 12 mV budget less the latch share referred through the pair gain |
 | strongarm_slicer | Ntail | pair and trim current at the top threshold over the tail current per fin at a 60 mV drop |
 | strongarm_slicer | Nckn, Nckp | 0.69 R_fin C_ckb / 8 ps, with C_ckb the tail gate, the four reset gates and the wire |
-| strongarm_slicer | Ntn*, Ntp*, Nun*, Nup* | one driver fin per 4 switch fins, rounded up, on each side of every trim bit |
+| strongarm_slicer | Neu*, Ncu*, Neq*, Ncq* | three thermometer units of 8 fins on each side for trim bits 4 and 5, the weight of bit 4 |
+| strongarm_slicer | Nrdin, Nrdref | 6 fins, by simulation, so no residue of the last decision reverses the trim |
 | threshold_dac | Nsn, Nsp | R_on,fin / 20 ohm at the lowest drain voltage, to the nearest fin, because the arm resistor is shortened by the switch |
 
 The sizer also prints checks that set no size: the gate fins on each mux clock pin, the DAC predriver delay into the switch gates, the interpolator's arm droop, unit switch share and spine taper, the converter's edge shift sigma (offset sigma over the crossing slew), the trip point of an equal-fin inverter against the converter's output common mode, an Elmore bound on the CML load resistor from the far-end edge, the largest tap capacitance that the same Elmore sum allows at the chosen load, and the slicer's trim range at the top threshold. Devices set by simulation or by a plain rule (minimum size, matched, static select) carry that rule in their line.
@@ -133,9 +136,8 @@ The Elmore sum agrees well with the transmit clock bench. With the netlist's 2.5
 | cml_clock_buffer | Ntail | 1336 | 1304 | 20 times Nref, set by simulation, where 12 mA over 9.21 uA a fin at a 0.13 V drain gives 1304 |
 | cml_clock_buffer | Nref | 67 | 71 | 67 fins carry the current of the earlier 344 ohm rref (67.4 fins). With 330 ohm the diode needs 70.3 fins at 0.42 V |
 | c2c, c2c_tap_load | Nip, Nin | 48 | 74 | the 4 fF budget and the line's edge conflict at a 30 ohm load (see above), so the edge must be settled before the pair can be sized |
-| c2c, c2c_tap_load | Nloadp, Nloadn, Ncrossp, Ncrossn | 16, 10 | 23, 14 | common mode near 0.32 V, below both the 0.337 V trip and the 0.35 V target |
+| c2c | Nloadp, Nloadn, Ncrossp, Ncrossn | 16, 10 | 23, 14 | common mode near 0.32 V, below both the 0.337 V trip and the 0.35 V target |
 | c2c | Ndown2, Nup2, keepers | 4 | 3 | the sizer counts the chain input only, the netlist carries the keeper gates too |
-| mux4 | Ne_n, Ne_p, Ny_n, Ny_p | 10, 32 | 16, 90 | the output taper uses a fin ratio of 3.2 a stage, which leaves a fan-out of about 24 on y. The tx_driver msb pin draws 68.1 fF over a full swing at tt and post code 0 (the lsb pin 56.0 fF), not the 30 fF once assumed, and the equal-ratio taper from 3 fins gives 5.49 a stage |
 | clock_receiver | Nn, Np | 24 | 21 | 24 fins give a loop gain of 5.8, and 20.7 fins give 5. Note that the inverter's own output conductance (4.4 uS a fin pair at the trip point) is not in the owner's loop gain, and with it 5 needs 26 fins |
 | slicer_clock_buffer | Nkn, Nkp, Nbn, Nbp | 16 | 18 | 16 fins give about 27 ps into 10 fF against 25 ps |
 | slicer_clock_buffer | Nx3n, Nx3p, Nx4n, Nx4p | 4 | 5 | a quarter of the 16-fin netlist driver |
