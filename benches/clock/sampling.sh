@@ -186,10 +186,12 @@ setup() {
         awk '{printf ".param dvt%d=0\n", NR}' "$dir/devices.txt"
         if [ "$start" = nominal ]; then
 
-            # Hold the reset through the first nanosecond. The first cut has none, and its AC-coupled path
-            # sits at its trip points, so its limiters and comparator start from set levels instead.
+            # Hold the reset through the first nanosecond. The RC-CR's first limiters start on one side,
+            # because the operating point fails at ss_cold and ff_cold with them at their trip points. The
+            # first cut has no reset, so its limiters and comparator start from set levels instead.
             if echo "$phase_ports" | grep -qx rst; then
                 echo "Vrst rst 0 PWL(0 {vdd} 1n {vdd} 1.01n 0)"
+                echo ".ic v(xquad.q1)=0 v(xquad.i1)=0"
             else
                 echo ".ic v(xquad.q1)=0 v(xquad.i1)=0 v(xphase.mixp)={vdd/2} v(xphase.slowp)={vdd/2}"
                 echo "+ v(xphase.mixn)={vdd/2} v(xphase.slown)={vdd/2} v(xphase.k1p)=0 v(xphase.k1n)={vdd}"

@@ -111,11 +111,11 @@ Xnc_b_term nc_b_far_core 0 termination
 * from 56.94 to 56.59 mV, within the 1 mV allowed for this change.
 .options reltol=2e-3 trtol=10
 
-* The largest step is 5 ps, which the clock tree's own inverters allow. With the kit's INVx1 cells
-* the ff_cold run stopped near a clock edge with a time step too small, and ngspice named ip only
-* because it is first in its node list. Note that 5 ps reads the sampling clock alternation about
-* 1.1 ps higher than 3 ps does (3.08 against 2.00 ps in a 12.1 ns tt run) for 9 % less CPU time.
-.tran 1p @STOP@ 0 5p uic
+* The largest step is 3 ps. With 5 ps the ff_cold run stopped at 10.1 ns with a time step too small
+* at the interpolator's spine pre-driver, although the clock tree's own inverters no longer stop
+* there. 5 ps also read the sampling clock alternation about 1.1 ps higher than 3 ps did (3.08
+* against 2.00 ps in a 12.1 ns tt run) for 9 % less CPU time.
+.tran 1p @STOP@ 0 3p uic
 
 .save v(xlane.xrx.slicer_in) v(xlane.xrx.th0) v(xlane.xrx.th1) v(xlane.xrx.th2)
 .save v(xlane.spine_b_far) v(xlane.fwd_rx_core) v(xlane.ck0) v(xlane.xrx.sclk)
