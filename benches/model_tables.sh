@@ -82,8 +82,10 @@ run_deck() {
         tail -10 "$dir/$name.log" >&2
         fail "ngspice failed on $name"
     fi
-    if grep -q -i -E "^error|fatal|aborted|timestep too small|could not find|singular" "$dir/$name.log"; then
-        grep -i -E "^error|fatal|aborted|timestep too small|could not find|singular" "$dir/$name.log" | head -5 >&2
+    # A singular matrix met during gmin stepping is only a warning when source stepping then converges
+    # (the mux4 dummies' gates at ss_hot); a failed operating point still prints an error.
+    if grep -q -i -E "^error|fatal|aborted|timestep too small|could not find" "$dir/$name.log"; then
+        grep -i -E "^error|fatal|aborted|timestep too small|could not find" "$dir/$name.log" | head -5 >&2
         fail "errors in $name.log"
     fi
     after=$(children_cpu)
