@@ -186,7 +186,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - The DC-coupled mixer of R24, and a reset of the mixing nodes at start-up and at a code change.
      - ``prbs_wire2x``, and ``lane.compare_from_ns`` at most 3 ns as an own row.
-     - built: the receive path settles within 1 ps by 1.55 to 1.6 ns without initial conditions in block runs. Open: ``lane_start`` reads 3.017 ns at tt, see ``signoff/pending``
+     - built: the receive path settles within 1 ps by 1.55 to 1.6 ns without initial conditions in block runs, and ``prbs_wire2x`` is met (0 errors at both slow corners). Open: ``lane_start`` reads 3.017 to 3.092 ns, see ``signoff/pending``
    * - R27
      - The slicer clock buffer had equal PMOS and NMOS fins, so its rises were slower than its falls, the clock's duty error was -7.2 ps at tt and -13.5 ps at ss_hot, and the odd slicers sampled 12 ps early at ss_hot.
      - serious
@@ -204,7 +204,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - Every figure from block runs at the same corner: per-stage jitter of both clock paths with the measured deterministic terms, trip points against code, pulses through mux4, and a model that refuses tables without measured jitter.
      - ``model_agreement`` at every corner and with doubled wires, and a model test of the refusal.
-     - built: measured slicer offsets at code 32, slicer clock duty error and period jitter, transmit per-stage random terms, and a refusal test. Open: the pulses are still launched by kit buffers (``model_mux_edges``) and the receive random term is left out (``model_random_rx``)
+     - built: measured slicer offsets at code 32, slicer clock duty error and period jitter, transmit per-stage random terms, and a refusal test. ``model_agreement`` reads 0.29 to 6.23 % in the CI run of revision c3c4ba7 (ff_cold from a mended run). Open: the pulses are still launched by kit buffers (``model_mux_edges``) and the receive random term is left out (``model_random_rx``)
    * - R30
      - The lane deck held 2,468 transistors and ran 50 to 71 CPU seconds a simulated ns at a 3 ps largest step, so CI took 62.6 minutes and 353 CPU-minutes on 8 cores.
      - serious

@@ -29,8 +29,8 @@ The header that every run includes defines `vdd`, `res_scale`, `cap_scale` and `
 | termination | pad vss | 50 Ω to ground |
 | clock_receiver | in out vdd vss | AC coupled, linear |
 | rccr_quadrature | in i q vdd vss | q lags i by a quarter period at 4 GHz |
-| rx_phase_interpolator | i q out code0 ... code5 vdd vss | 64 codes over the 250 ps period, delay rises with the code, i and q loaded equally, drives the receive spine |
-| slicer_clock_buffer | in clk clkb rck0 rck0b rck1 rck1b vdd vss | see below |
+| rx_phase_interpolator | i q out code0 ... code6 rst vdd vss | 128 codes over the 250 ps period (code6 and code5 pick the quadrant), delay rises with the code, i and q loaded equally, drives the receive spine. rst high shorts the mixing nodes, at start-up and after a code change |
+| slicer_clock_buffer | in clk clkb rck0 rck0b rck1 rck1b duty0 duty1 duty2 duty3 vdd vss | see below. duty3..duty0 is the receive duty trim, 8 is no trim, and a higher code lengthens the high time of clk |
 | rx_retimer | d ck ckb q0 q1 vdd vss | q0 takes d on the rise of ck, q1 on the rise of ckb, each flip-flop with its own local clock complement |
 | threshold_dac | c0_0 ... c0_8 c1_0 ... c1_8 c2_0 ... c2_8 th0 th1 th2 vdd vss | three 9-bit R-2R ladders, th_k = code_k x vdd/700 |
 | strongarm_slicer | in ref clk trim1 ... trim3 trimb0 ... trimb3 unit1 ... unit3 unitb1 ... unitb3 cal q qb vdd vss | decides on the rise of clk, q high when in is above ref. The trim pins come decoded from the register (bits 1 to 3, complements of bits 0 to 3, and bits 4 and 5 as three thermometer units with complements), code 32 is the centre. cal high ties the input to ref |

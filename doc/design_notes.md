@@ -301,6 +301,14 @@ The first attempt moved the trained thresholds to 93, 165 and 239 codes at tt (f
 
 **Calibration after the eye scan.** A slicer's offset moves with its threshold, from about 21 mV at the bottom threshold to 13 mV at the top one at tt in the model's first table of measured offsets. The eye scan moves each threshold after the final calibration, and slicers without noise leave a residual of up to one trim step, so on the typical tables 20 of the logic bench's 139 checks failed (worst residual -3.98 mV against a 3.8 mV step). Step 5 of the training now calibrates the six slicers again at the centred thresholds before the second phase sweep, which adds 48 readings and brings the bench to 0 of 139.
 
+**The trained lane after the timing repairs.** In the clean-clone CI run of revision c3c4ba7 (5 ps largest step) the lane made no symbol error in 265 at tt, ss_hot and ss_cold and at both slow corners with doubled wires, with smallest eyes of 58.32, 51.06, 53.35, 52.48 and 51.94 mV against 52.7, 37.5, 45.1, 33.5 and 43.0 mV before, and the model's eye within 0.29 to 6.23 % of the transistors' (40 % at ss_hot before). The mux's edges no longer move with the data, the odd slicers no longer sample early, and training sees the slicers' measured offsets.
+
+**The 5 ps step stopped the lane at ff_cold again.** With the clock tree's own inverters the steps testbench cleared 5 ps at every corner, but the whole lane at ff_cold stopped at 10.1 ns with a time step too small at the interpolator's spine pre-driver (`xlane.xphase.s3`). The lane is back at a 3 ps largest step, which also reads the slicer clock's alternation about 1.1 ps lower, for about a tenth more CPU time.
+
+**The sampling part's operating point failed at ss_cold and ff_cold.** With the interpolator's reset the sampling decks started the RC-CR's first limiters at their trip points, and the operating point failed through gmin and source stepping at ss_cold and ff_cold (tt and ss_hot converged). They now start one side low, as the receive sweep does, and gave 126.10 and 125.86 ps at ss_cold and 126.43 and 124.30 ps at ff_cold.
+
+**The model bench took a warning for an error.** The transmit path's operating point meets a singular matrix during gmin stepping at ss_hot (the mux4 dummies' gates) and converges by source stepping, as in the clock bench. The table script counted any line with "singular" as an error, so the model bench stopped at every corner but tt. A failed operating point still prints an error, which the script catches.
+
 ## Training logic
 
 **The first sequencer was too large for the flow and for Icarus.** Calibrating all six slicers of every lane at once needed a 16-bit count, a comparison and a stored count per slicer, so the receive lanes returned 96 counts and the sequencer held 1,536 flip-flops of counts alone. Yosys made 118,049 cells with 14,338 flip-flops, and Icarus had not finished compiling that netlist after 15 minutes. The slicers are now calibrated one after another, and a reading returns the count of the one slicer selected, which brought the design to 77,998 cells. Offset calibration takes six times as many readings (48 instead of 8 a step), which is small beside the 1,572 readings of the level sweep. The choice between trims r and r+1 and the threshold sums were then moved from per-lane logic into the shared lane loop, which brought the design to 69,859 cells with 11,402 flip-flops (sequencer 39,317, register block 6,942, each receive lane 1,181).

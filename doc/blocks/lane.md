@@ -43,15 +43,15 @@ Slicer 2k decides threshold k on `clk` and slicer 2k+1 on `clkb`. The retimed st
 
 `benches/lane.sh` is the sign-off command bench. Run it from the project root with the `SIGNOFF_` variables set. It needs the lane programs and `gorva_model` in `$BUILD/bin` (make tools). It first makes the model's block-run tables at its corner (`benches/model_tables.sh` without `--random`, with the receive delay measured at every fourth code), trains 16 lanes on the model and takes lane 0's codes. These tables give the slicers their measured systematic offset and no random part, and carry the slicer clock's measured duty error and period jitter but no random jitter, because the deck has no mismatch and no noise. At tt these block runs cost about 220 CPU s (schematic, with other simulations on the machine), of which the receive delay sweep takes 70 to 110 s and the five pulse runs about 70 s. It then finds the receive amplifier's bias point, fills in `benches/lane/lane_deck.sp`, writes `.spiceinit`, `stimulus.spice`, `codes.spice` and `sent.txt` into `$SIGNOFF_DIR`, runs ngspice once, and measures symbols, eyes, energy, the slicer clock's alternation and the model's eye over the same symbols. It exits non-zero when ngspice fails, when `run.log` reports an error, when the run stops short, or when any figure is missing.
 
-The bench must list these cells: cml_clock_buffer, clock_line, c2c, c2c_tap_load, clock_chain, mux4, driver_slice, driver_trim, pad, termination, clock_receiver, rccr_quadrature, rx_phase_interpolator, slicer_clock_buffer, slicer_clock_tap_load, rx_retimer, threshold_dac and strongarm_slicer. The deck holds no kit cell. The deck includes `circuits/clock_tree.sp`, `tx_lane.sp`, `rx_lane.sp`, `lane.sp` and `channel/channel3.sp` by path. The bench may run for 80 minutes before the sign-off command stops it.
+The bench must list these cells: cml_clock_buffer, clock_line, c2c, c2c_tap_load, clock_chain, mux4, driver_slice, driver_trim, pad, termination, clock_receiver, rccr_quadrature, rx_phase_interpolator, slicer_clock_buffer, slicer_clock_tap_load, rx_retimer, threshold_dac and strongarm_slicer. The deck holds no kit cell. The deck includes `circuits/clock_tree.sp`, `tx_lane.sp`, `rx_lane.sp`, `lane.sp` and `channel/channel3.sp` by path. The bench may run for 50 minutes before the sign-off command stops it.
 
-For a run outside the sign-off command, lay out the header with `benches/ngrun`, concatenate the blocks above into one netlist, export the variables and run `bash benches/lane.sh`. `LANE_WORDS` shortens the stimulus for a trial run. The sign-off command does not set it.
+For a run outside the sign-off command, lay out the header with `benches/ngrun`, concatenate the blocks above into one netlist, export the variables and run `bash benches/lane.sh`. `LANE_WORDS` shortens the stimulus for a trial run outside the sign-off command. Under it (`SIGNOFF_DIR` set) the bench refuses `LANE_WORDS` and every other setting that changes a figure.
 
 ### Stimulus
 
 The I and Q clocks are 2 GHz pulses of 0.35 V to 0.55 V per side with 25 ps edges through 50 Ω, Q 125 ps after I. `lane_stimulus` draws PAM4 symbols from PRBS7 (x^7 + x^6 + 1, seed 127), two bits a symbol as a Gray code (levels 0 to 3 are 00, 01, 11, 10), and writes the MSB plane as the Gray MSB and the LSB plane as the XOR of the two Gray bits. Each of the sixteen nibble bits is a PWL source with 20 ps edges into `logic_driver`, a 6-fin inverter that stands for the output stage of the logic's BUFx2_ASAP7_75t_L cell (two 3-fin fingers) without its extracted network. The stimulus therefore carries the complement of each bit (`lane_stimulus --nibble-polarity inverted`). Into 1 fF at tt this stage gives a 9.6 ps rise and an 8.2 ps fall against 7.9 ps and 7.4 ps from the whole cell, and it launches the bit about 8 ps earlier, because the cell's first stage is missing. The words change every 500 ps from 600 ps on, which is near the rise of ck0 at the mux pins and inside the data window of mux4. The post-tap planes carry each symbol one slot later. The data pins of both replica muxes are tied to 1010 directly to the logic supply and ground. The four neighbours of the two channels are PAM4 sources from PRBS15 with seeds 101, 202, 303 and 404, with levels of 0 to VDD behind 50 Ω, a pad at each end and a termination at the far end.
 
-Every measurement starts at the settle time, `settle` in `benches/lane.sh`, which is 5 ns for the forwarded clock and the receive path to settle. The run lasts 67 words past it, 77 words (38.6 ns) at 5 ns, which compares at least 254 symbols. Once the interpolator's reset brings the slicer clock to its final phase by 3 ns, you set `settle=3e-9` in that one line, and the run becomes 73 words. The deck uses Gear integration, a largest step of 5 ps, `reltol=2e-3`, `trtol=10` and `abstol=1e-11`.
+Every measurement starts at the settle time, `settle` in `benches/lane.sh`, which is 3 ns. The bench holds the interpolator's `rx_phase_rst` high for the first nanosecond, as the logic does out of reset, and the receive path then settles from its own start: only the RC-CR's first limiters, the receive amplifier and the RC-CR bias start from initial conditions, and the slicer clock is within 1 ps of its final phase about 1.6 ns after the forwarded clock reaches the far pad. The comparison starts at the first regular retimer clock edge after the settle time. The run lasts 67 words past it, 73 words (36.6 ns) at 3 ns, which compares at least 254 symbols. The deck uses Gear integration, a largest step of 5 ps, `reltol=2e-3`, `trtol=10` and `abstol=1e-11`. The codes drive the 7-bit receive phase and the receive duty trim (`rx_duty`, at its middle code 8 until training sets it) as static levels.
 
 ### Figures
 
@@ -109,42 +109,35 @@ The lane bench trains 16 lanes on the model at its own corner and runs the trans
 | Code | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|
 | post tap | 5 | 5 | 5 | 4 | the model's eye over 600 symbols at every code |
-| level trim | 0x96 | 0xa0 | 0xc7 | 0x88 | the logic's level-trim search |
-| thresholds | 93, 165, 239 | 91, 164, 237 | 93, 168, 243 | 90, 164, 238 | midway between the levels read by the logic's level sweep, then moved to the middle of each threshold's error-free range by the eye scan |
-| slicer trims | 31 on every slicer | 31 | 31 | 31 | the logic's offset calibration on a slicer with no offset |
-| receive phase | 16 | 57 | 60 | 0 | the centre of the longest circular run of codes that pass PRBS on every lane, swept again after the eye scan |
+| level trim | 0x98 | 0xb7 | 0x98 | 0x88 | the logic's level-trim search |
+| thresholds | 92, 164, 237 | 92, 164, 235 | 90, 164, 239 | 89, 162, 235 | midway between the levels read by the logic's level sweep, then moved to the middle of each threshold's error-free range by the eye scan |
+| slicer trims | 29 on every slicer | 29 | 30, 30, 30, 30, 29, 29 | 29 | the logic's offset calibration on slicers with the measured systematic offset |
+| receive phase | 115 | 11 | 19 | 79 | the centre of the longest circular run of the 128 codes that pass PRBS on every lane, swept again after the eye scan |
+| receive duty trim | 8 | 8 | 8 | 8 | the middle code, because training does not set it yet |
 
-The codes are those of the CI run below, which prints them in each corner's `command.log`.
+The codes are those of the CI run below, which prints them in each corner's `command.log`, and the ff_cold codes those of the mended run.
 
 ## Runs
 
-The sign-off runs are the whole of `.ci/run` on a clean clone of revision dede4db. Every figure is from the schematic.
+The sign-off runs are the whole of `.ci/run` on a clean clone of revision c3c4ba7, with the lane at a 5 ps largest step. Every figure is from the schematic. The ff_cold run of that revision stopped at 10.1 ns with a time step too small at the interpolator's pre-driver, so the lane now runs at 3 ps, and the ff_cold row comes from `signoff sim signoff/gorva.toml lane --corner ff_cold` with that step.
 
-| Corner | Symbol errors | Symbols | Eye height, width | Alternation | Model error | ngspice CPU seconds |
-|---|---|---|---|---|---|---|
-| tt | 0 | 265 | 52.73 mV, 0.656 UI | 2.367 ps | 9.82 % | 2,175 |
-| ss_hot | 1 | 264 | 37.54 mV, 0.520 UI | 3.350 ps | 40.44 % | 1,871 |
-| ss_cold | 0 | 264 | 45.05 mV, 0.584 UI | 1.482 ps | 24.35 % | 2,134 |
-| ff_cold | 0 | 265 | 56.55 mV, 0.680 UI | 1.225 ps | 5.23 % | 2,601 |
-| ss_cold, doubled wires | 2 | 264 | 43.00 mV, 0.592 UI | 3.796 ps | 25.42 % | 2,006 |
-| ss_hot, doubled wires | 39 | 264 | 33.49 mV, 0.496 UI | 4.309 ps | 57.84 % | 1,775 |
-
-Energy was 0.406 pJ/bit at tt. Every comparison started between 5.01 and 5.15 ns, and no irregular retimer clock period was dropped. At ss_hot the smallest margins at the slicer clock's crossings are level 3 symbols above the top threshold, which training on the model placed about 8 mV above the transistor eye centre, and the odd slicers sample 12 ps before the eye centre. With doubled wires at ss_hot the receive clock stalls from 2.6 to 4.9 ns and its phase is still settling until about 7 ns, while the comparison starts at 5.15 ns. The design notes (Whole lane, attempts on the trained lane) give the earlier runs.
-
-After the cuts of the clock tree, the tap loads, the retimers and the bench's drivers, one run was made at tt with `signoff sim signoff/gorva.toml lane --corner tt --at wire_scale=1` on revision a638a4e with only those changes applied (2,164 transistors, largest step 5 ps, schematic). It trained the same codes as the CI run.
-
-| Corner | Symbol errors | Symbols | Eye height, width | Alternation | Model error | ngspice CPU seconds | CPU s/ns |
+| Corner | Symbol errors | Symbols | Eye height, width | Alternation, true alternation | Model error | ngspice CPU seconds | CPU s/ns |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 265 | 51.73 mV, 0.648 UI | 3.081 ps | 11.95 % | 1,400 | 36.3 |
+| tt | 0 | 265 | 58.32 mV, 0.736 UI | 2.908, 0.873 ps | 1.08 % | 1,508 | 41.2 |
+| ss_hot | 0 | 265 | 51.06 mV, 0.704 UI | 2.265, 1.330 ps | 6.23 % | 1,238 | 33.8 |
+| ss_cold | 0 | 265 | 53.35 mV, 0.704 UI | 2.316, 0.523 ps | 4.54 % | 1,290 | 35.2 |
+| ff_cold, 3 ps, mended | 0 | 264 | 60.00 mV, 0.728 UI | 1.192, 0.601 ps | 0.82 % | 1,762 | 48.1 |
+| ss_hot, doubled wires | 0 | 265 | 52.48 mV, 0.712 UI | 1.440, 0.497 ps | 0.29 % | 1,163 | 31.8 |
+| ss_cold, doubled wires | 0 | 265 | 51.94 mV, 0.720 UI | 2.784, 1.255 ps | 1.50 % | 1,230 | 33.6 |
 
-Energy was 0.406 pJ/bit, and the comparison started at 5.04 ns. The block runs and training took 3.5 CPU minutes, so the bench took 27 CPU minutes in all, with four to six other simulations on the machine.
+Energy was 0.412 pJ/bit at tt. The ff_cold run shared the machine with the end of the CI run, which raised its CPU figure. Every comparison started between 3.017 and 3.120 ns, and no irregular retimer clock period was dropped. The deck held 1,658 transistors.
 
 ## Facts for other blocks
 
 | Block | Fact |
 |---|---|
 | tx_lane | one supply pin, so the energy of the muxes cannot be told from the driver's |
-| mux4 (replica) | two, one on each plane of `tx_clock_driver`, so each carries exactly a data mux's load and, on the same clock phases, the forwarded clock leaves with the data |
+| mux4 (replica) | one of `count=2` on net `fwd`, driving both inputs of `tx_clock_driver`, so it carries twice a data mux's load with twice its fins and, on the same clock phases, the forwarded clock leaves with the data |
 | rccr_quadrature | `i` and `q` both feed `rx_phase_interpolator`, with equal loads |
 | channel3 | the two instances add about 2,000 nodes. Each run logs that the K couplings of each section are incomplete, which the generator intends |
 
