@@ -12,11 +12,9 @@ build=${BUILD:-build}
 tool=$build/bin/clock_sampling
 
 # Mismatch goes on every device of the slicer clock buffer and on the interpolator devices that set its
-# crossing, its comparator devices named Ncmp. An interpolator without the rst port is the first cut,
-# whose crossing is set by the gain stages k1 and k2 with their keepers.
+# crossing, its comparator devices named Ncmp.
 buffer_devices='^N'
 comparator_devices='^Ncmp'
-comparator_devices_first_cut='^N(k1|k2|kx)'
 sigma_mv=25
 seeds=24
 settle=3e-9
@@ -69,9 +67,10 @@ fi
 
 # place the interpolator, with its reset if it has one
 phase_ports=$(ports rx_phase_interpolator)
-comparator=$comparator_devices_first_cut
-if echo "$phase_ports" | grep -qx rst; then
-    comparator=$comparator_devices
+comparator=$comparator_devices
+if ! echo "$phase_ports" | grep -qx rst; then
+    echo "sampling: rx_phase_interpolator has no rst port" >&2
+    exit 1
 fi
 code_bits=$(echo "$phase_ports" | grep -c '^code[0-9]$' || true)
 if [ "$code_bits" -lt 6 ]; then
@@ -187,17 +186,11 @@ setup() {
         if [ "$start" = nominal ]; then
 
             # Hold the reset through the first nanosecond. The RC-CR's first limiters start on one side,
-            # because the operating point fails at ss_cold and ff_cold with them at their trip points. The
-            # first cut has no reset, so its limiters and comparator start from set levels instead.
-            if echo "$phase_ports" | grep -qx rst; then
-                echo "Vrst rst 0 PWL(0 {vdd} 1n {vdd} 1.01n 0)"
-                echo ".ic v(xquad.q1)=0 v(xquad.i1)=0"
-            else
-                echo ".ic v(xquad.q1)=0 v(xquad.i1)=0 v(xphase.mixp)={vdd/2} v(xphase.slowp)={vdd/2}"
-                echo "+ v(xphase.mixn)={vdd/2} v(xphase.slown)={vdd/2} v(xphase.k1p)=0 v(xphase.k1n)={vdd}"
-            fi
+            # because the operating point fails at ss_cold and ff_cold with them at their trip points.
+            echo "Vrst rst 0 PWL(0 {vdd} 1n {vdd} 1.01n 0)"
+            echo ".ic v(xquad.q1)=0 v(xquad.i1)=0"
         else
-            if echo "$phase_ports" | grep -qx rst; then echo "Vrst rst 0 0"; fi
+            echo "Vrst rst 0 0"
             cat "$dir/snapshot_$label.spice"
         fi
     } > "$dir/$file"
