@@ -40,6 +40,11 @@ if ! grep -q "num_threads=1" "$work/.spiceinit"; then
     exit 1
 fi
 
+# count the CPU time of every run
+ticks=$(getconf CLK_TCK)
+children_cpu() { awk '{ print $16 + $17 }' /proc/$$/stat; }
+start_cpu=$(children_cpu)
+
 # load every phase with the clock pins of the lane's four mux4 blocks
 loads=$decks/mux_loads_mux4.sp
 
@@ -246,4 +251,5 @@ for name in rx_delay_code0_ps rx_phase_range_ps rx_phase_step_max_ps rx_phase_st
 done
 MUX_REPLICA_RISE="${edges[mux_rise]}" MUX_REPLICA_FALL="${edges[mux_fall]}" bash "$decks/mux.sh"
 bash "$decks/sampling.sh" "$work/sampling"
+awk -v a="$start_cpu" -v b="$(children_cpu)" -v t="$ticks" 'BEGIN { printf "cpu_seconds = %.0f\n", (b - a) / t }'
 echo "clock: done"

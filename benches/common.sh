@@ -12,7 +12,7 @@ INIT
 }
 
 # Settings that change a figure. They serve runs outside sign-off only.
-figure_settings=(LANE_WORDS MODEL_SYMBOLS MODEL_TABLES_ONLY MODEL_TABLES_TMAX MODEL_TABLES_DAC_EVERY
+figure_settings=(LANE_WORDS MODEL_SYMBOLS MODEL_TABLES_ONLY MODEL_TABLES_DAC_EVERY
     MODEL_TABLES_SEEDS MODEL_TABLES_RX_TMAX RX_DELAY_STRIDE RX_DELAY_TMAX WIRE_SCALE)
 
 # Stop a sign-off run (SIGNOFF_DIR set) that finds a named setting, or any figure setting when none is

@@ -24,8 +24,11 @@ mkdir -p "$work"
 level=$root/circuits/tx_lane.sp
 echo "driver: corner $SIGNOFF_CORNER, vdd $SIGNOFF_VDD, work in $work"
 
-# start ngspice with one thread and the kit model
+# start ngspice with one thread and the kit model, and count the CPU time of every run
 write_spiceinit "$work"
+ticks=$(getconf CLK_TCK)
+children_cpu() { awk '{ print $16 + $17 }' /proc/$$/stat; }
+start_cpu=$(children_cpu)
 
 # Run one deck in the work folder. ngspice can exit 0 after an aborted run, so the log is read too.
 simulate() {
@@ -151,16 +154,17 @@ for code in $(seq 0 12); do
     echo "driver: post code $code done"
 done
 
-# print the figures
+# print the figures, the pattern of the de-emphasis decks starting 150 ps before their runs
 cat "$work/segments.txt"
-"$build/bin/driver_figures" "$work/full_points.txt" 50e-12 125e-12 "${waves[@]}"
+pattern_start=-150e-12
+"$build/bin/driver_figures" "$work/full_points.txt" $pattern_start 125e-12 "${waves[@]}"
 
 # the merged drivers against tx_driver, at the lane's post code 4
 fill benches/driver/merged_wave.sp > "$work/merged_wave.sp"
 rm -f "$work/merged_wave.txt"
 simulate merged_wave.sp merged_wave.log
 "$build/bin/driver_levels" merged "$work/full_points.txt" "$work/level_points.txt" "$work/merged_wave.txt" \
-    50e-12 125e-12
+    $pattern_start 125e-12
 echo "driver: merged drivers compared"
 
 # The logic's own level loop picks the trim code on the model, which takes the other tables of this
@@ -192,3 +196,4 @@ rm -f "$work/trimmed_points.txt"
 level_deck trimmed.sp trimmed_points.txt full "$weight $pull"
 simulate trimmed.sp trimmed.log
 "$build/bin/driver_levels" rlm "$work/trimmed_points.txt" "$weight" "$pull"
+awk -v a="$start_cpu" -v b="$(children_cpu)" -v t="$ticks" 'BEGIN { printf "cpu_seconds = %.0f\n", (b - a) / t }'

@@ -51,12 +51,12 @@ for name in rx_phase rx_duty post_tap level_trim threshold0 threshold1 threshold
   [[ ${!name:-} =~ ^[0-9]+$ ]] || fail "$codes gives no $name"
 done
 
-# Every measurement starts at the settle time. The forwarded clock reaches the far pad after about
-# 1 ns, and with the interpolator's mixing nodes held by its reset for the first nanosecond the
-# slicer clock is within 1 ps of its final phase by about 1.6 ns at every corner.
-settle=3e-9
+# Every measurement starts at the settle time. With the interpolator's mixing nodes held by its reset
+# for the first nanosecond, the slicer clock is within 1 ps of its final phase from 2.0 ns at tt and
+# from 2.7 ns at ss_hot with doubled wires, and within 1.2 ps there at 2.5 ns.
+settle=2.5e-9
 
-# Run 67 words of 500 ps past the settle time (73 words at 3 ns), which compares at least 254
+# Run 67 words of 500 ps past the settle time (72 words at 2.5 ns), which compares at least 254
 # symbols and covers the latency. The first word changes at the rise of ck0 at the mux pins, in the
 # middle of the data window.
 words=${LANE_WORDS:-$(awk -v s=$settle 'BEGIN { printf "%d", int(s / 500e-12 + 0.5) + 67 }')}
@@ -65,7 +65,7 @@ stop=$(awk -v c=$change -v w=$words 'BEGIN { printf "%.4e", c + (w - 1) * 500e-1
 
 # write the stimulus
 "$bin/lane_stimulus" --out-dir "$dir" --vdd "$SIGNOFF_VDD" --words "$words" --change $change \
-  --nibble-polarity inverted --seed 127 --neighbour-seed 101 --neighbour-seed 202 --neighbour-seed 303 \
+  --nibble-edge 11e-12 --seed 127 --neighbour-seed 101 --neighbour-seed 202 --neighbour-seed 303 \
   --neighbour-seed 404 \
   > "$dir/stimulus.out" || fail "stimulus generator failed"
 

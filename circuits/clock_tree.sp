@@ -1,8 +1,7 @@
 * Transmit clock tree
 
-* Own two-device inverters stand in for the kit's INVx1 cells as the logic clock buffer and its
-* dummies. The kit cells' extracted networks with the model's gate current stopped ff_cold runs
-* at a largest step of 5 ps.
+* An own two-device inverter stands in for the kit's INVx1 cell as the logic clock buffer. The kit
+* cell's extracted network with the model's gate current stopped ff_cold runs at a largest step of 5 ps.
 .subckt logic_clock_inverter in out vdd vss
 Ndown out in vss vss nmos_lvt nfin=2 l=21n asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ the 2-fin logic clock buffer that the chains were sized for
 Nup out in vdd vdd pmos_lvt nfin=2 l=21n asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ equal fins put the trip point near vdd/2
@@ -72,11 +71,14 @@ Xchain90 lane_q ck90 vdd_tx vss clock_chain
 Xchain180 lane_ib ck180 vdd_tx vss clock_chain
 Xchain270 lane_qb ck270 vdd_tx vss clock_chain
 
-* logic clock buffer on ck0 and its dummies
+* logic clock buffer on ck0
 Xlogic_ck0 ck0 logic_ck0 vdd_tx vss logic_clock_inverter
-Xdummy_ck90 ck90 dummy_ck90 vdd_tx vss logic_clock_inverter
-Xdummy_ck180 ck180 dummy_ck180 vdd_tx vss logic_clock_inverter
-Xdummy_ck270 ck270 dummy_ck270 vdd_tx vss logic_clock_inverter
+
+* The other phases carry the buffer's input charge as capacitors. Over a full 20 ps edge it draws
+* 0.237 fF at tt, 0.210 fF at ss_hot and 0.280 fF at ff_cold, against several fF of mux clock pins.
+Cdummy_ck90 ck90 vss {0.237f*cap_scale}
+Cdummy_ck180 ck180 vss {0.237f*cap_scale}
+Cdummy_ck270 ck270 vss {0.237f*cap_scale}
 
 * estimated divider and logic clock input behind the ck0 buffer
 Clogic logic_ck0 vss {2f*cap_scale}

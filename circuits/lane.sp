@@ -52,21 +52,25 @@ Xspine_b spine_mid spine_b_far spine_b_t01 spine_b_t02 spine_b_t03 spine_b_t04 s
 + spine_b_t14 spine_b_t15 vss clock_line length=0.5
 
 * Lanes sit every 1/16 mm, on the even taps of each half and at both far ends.
-Xspine_load_a02 spine_a_t02 vdd_load vss slicer_clock_tap_load
-Xspine_load_a04 spine_a_t04 vdd_load vss slicer_clock_tap_load
-Xspine_load_a06 spine_a_t06 vdd_load vss slicer_clock_tap_load
-Xspine_load_a08 spine_a_t08 vdd_load vss slicer_clock_tap_load
-Xspine_load_a10 spine_a_t10 vdd_load vss slicer_clock_tap_load
-Xspine_load_a12 spine_a_t12 vdd_load vss slicer_clock_tap_load
-Xspine_load_a14 spine_a_t14 vdd_load vss slicer_clock_tap_load
-Xspine_load_b02 spine_b_t02 vdd_load vss slicer_clock_tap_load
-Xspine_load_b04 spine_b_t04 vdd_load vss slicer_clock_tap_load
-Xspine_load_b06 spine_b_t06 vdd_load vss slicer_clock_tap_load
-Xspine_load_b08 spine_b_t08 vdd_load vss slicer_clock_tap_load
-Xspine_load_b10 spine_b_t10 vdd_load vss slicer_clock_tap_load
-Xspine_load_b12 spine_b_t12 vdd_load vss slicer_clock_tap_load
-Xspine_load_b14 spine_b_t14 vdd_load vss slicer_clock_tap_load
-Xspine_load_afar spine_a_far vdd_load vss slicer_clock_tap_load
+* Each other lane loads its tap with the input stage of its slicer clock buffer, which is placed here as
+* the charge that stage draws over a full 40 ps edge: 0.53 fF at tt, 0.47 fF at ss_hot and 0.63 fF at
+* ff_cold. Each half of the spine carries 90 fF of wire, so the spread over corners moves its load by
+* less than 1.5 %.
+Cspine_load_a02 spine_a_t02 vss {0.53f*cap_scale}
+Cspine_load_a04 spine_a_t04 vss {0.53f*cap_scale}
+Cspine_load_a06 spine_a_t06 vss {0.53f*cap_scale}
+Cspine_load_a08 spine_a_t08 vss {0.53f*cap_scale}
+Cspine_load_a10 spine_a_t10 vss {0.53f*cap_scale}
+Cspine_load_a12 spine_a_t12 vss {0.53f*cap_scale}
+Cspine_load_a14 spine_a_t14 vss {0.53f*cap_scale}
+Cspine_load_b02 spine_b_t02 vss {0.53f*cap_scale}
+Cspine_load_b04 spine_b_t04 vss {0.53f*cap_scale}
+Cspine_load_b06 spine_b_t06 vss {0.53f*cap_scale}
+Cspine_load_b08 spine_b_t08 vss {0.53f*cap_scale}
+Cspine_load_b10 spine_b_t10 vss {0.53f*cap_scale}
+Cspine_load_b12 spine_b_t12 vss {0.53f*cap_scale}
+Cspine_load_b14 spine_b_t14 vss {0.53f*cap_scale}
+Cspine_load_afar spine_a_far vss {0.53f*cap_scale}
 
 * data receive lane at the far end of half b
 Xrx rx_pin spine_b_far c0_0 c0_1 c0_2 c0_3 c0_4 c0_5 c0_6 c0_7 c0_8 c1_0 c1_1 c1_2 c1_3 c1_4 c1_5

@@ -48,12 +48,17 @@ Ns3_inv_p s3b s3 vdd vdd pmos_lvt nfin={1*count} l=21n asej={1*count*1e-15} adej
 Ns3_inv_n s3b s3 vss vss nmos_lvt nfin={1*count} l=21n asej={1*count*1e-15} adej={1*count*1e-15} psej={1*count*0.13u} pdej={1*count*0.13u} $ smallest device, the stored level has a slot of slack
 
 * pass d2 and d3 on while ck0 is high
-Nr2_tg_n s2b ck0 r2 vss nmos_lvt nfin={1*count} l=21n asej={1*count*1e-15} adej={1*count*1e-15} psej={1*count*0.13u} pdej={1*count*0.13u} $ smallest pass gate, the slot inverter's gate is its store
-Nr2_tg_p s2b ck180 r2 vdd pmos_lvt nfin={1*count} l=21n asej={1*count*1e-15} adej={1*count*1e-15} psej={1*count*0.13u} pdej={1*count*0.13u} $ pairs the NMOS for a full swing
+Nr2_tg_n s2b ck0 r2 vss nmos_lvt nfin={2*count} l=21n asej={2*count*1e-15} adej={2*count*1e-15} psej={2*count*0.13u} pdej={2*count*0.13u} $ sized with Nr3, its diffusion alone makes slot 2 rise like slot 0 in the replica
+Nr2_tg_p s2b ck180 r2 vdd pmos_lvt nfin={2*count} l=21n asej={2*count*1e-15} adej={2*count*1e-15} psej={2*count*0.13u} pdej={2*count*0.13u} $ pairs the NMOS for a full swing
 
-* r3 reopens as slot 3 closes, and its 1-fin pass gate charges the 48-fin gate after the slot's pass gate is off.
-Nr3_tg_n s3b ck0 r3 vss nmos_lvt nfin={1*count} l=21n asej={1*count*1e-15} adej={1*count*1e-15} psej={1*count*0.13u} pdej={1*count*0.13u} $ smallest pass gate, the slot inverter's gate is its store
-Nr3_tg_p s3b ck180 r3 vdd pmos_lvt nfin={1*count} l=21n asej={1*count*1e-15} adej={1*count*1e-15} psej={1*count*0.13u} pdej={1*count*0.13u} $ pairs the NMOS for a full swing
+* r3 reopens as slot 3 closes, and its pass gate charges the 48-fin gate and Cst_r3 after the slot's pass gate is off.
+Nr3_tg_n s3b ck0 r3 vss nmos_lvt nfin={2*count} l=21n asej={2*count*1e-15} adej={2*count*1e-15} psej={2*count*0.13u} pdej={2*count*0.13u} $ settles r3 with Cst_r3 while ck0 is high, 0.54 ps rms of edge jitter at ss_hot against 1.0 ps with 1 fin
+Nr3_tg_p s3b ck180 r3 vdd pmos_lvt nfin={2*count} l=21n asej={2*count*1e-15} adej={2*count*1e-15} psej={2*count*0.13u} pdej={2*count*0.13u} $ pairs the NMOS for a full swing
+
+* When slot 3 opens, q3 dips and the inverter's gate-drain charge drags r3 with it. r3 floats, while
+* the latch inverter on s1b pulls back, so without a capacitor slot 3 falls 0.33 ps before slot 1 at
+* ss_hot and the replica's falling edges alternate between periods.
+Cst_r3 r3 vss {3.6f*count*cap_scale} $ r3 moves as far as s1b, which a 1-fin NMOS holds low in the replica, by simulation
 
 * Each slot pulse comes from its own two phases, with the opening phase next to the output.
 * slot 0 pulse, ck0 and ck270 both high
@@ -117,9 +122,10 @@ Nt3_p b p3b q3 vdd pmos_lvt nfin={14*count} l=21n asej={14*count*1e-15} adej={14
 Ny_p y b vdd vdd pmos_lvt nfin={60*count} l=21n asej={60*count*1e-15} adej={60*count*1e-15} psej={60*count*0.13u} pdej={60*count*0.13u} $ the 68 fF driver pin settles within a slot, 0.3 ps rms of edge jitter at ss_hot
 Ny_n y b vss vss nmos_lvt nfin={60*count} l=21n asej={60*count*1e-15} adej={60*count*1e-15} psej={60*count*0.13u} pdej={60*count*0.13u} $ equal to the PMOS for a high time of 125 ps with 1010
 
-* The capture latches load ck0 and ck180 only, so gate charge of the same size is placed on ck90 and ck270.
-Ndummy_ck90 vss ck90 vss vss nmos_lvt nfin={8*count} l=21n asej={8*count*1e-15} adej={8*count*1e-15} psej={8*count*0.13u} pdej={8*count*0.13u} $ equal pin charge on every phase, set by simulation
-Ndummy_ck270 vss ck270 vss vss nmos_lvt nfin={8*count} l=21n asej={8*count*1e-15} adej={8*count*1e-15} psej={8*count*0.13u} pdej={8*count*0.13u} $ equal pin charge on every phase, set by simulation
+* The capture latches load ck0 and ck180 only, so gate charge of about the same size is placed on ck90 and ck270.
+* It was matched with 1-fin pass gates into r2 and r3, and ck0 now draws 0.06 fF more than ck90 per mux at tt.
+Ndummy_ck90 vss ck90 vss vss nmos_lvt nfin={8*count} l=21n asej={8*count*1e-15} adej={8*count*1e-15} psej={8*count*0.13u} pdej={8*count*0.13u} $ pin charge within 0.06 fF of ck0 at tt, set by simulation
+Ndummy_ck270 vss ck270 vss vss nmos_lvt nfin={8*count} l=21n asej={8*count*1e-15} adej={8*count*1e-15} psej={8*count*0.13u} pdej={8*count*0.13u} $ pin charge within 0.06 fF of ck0 at tt, set by simulation
 
 * wire loads, widened with the devices
 Cw_m0 m0 vss {0.15f*count*wire_scale*cap_scale}

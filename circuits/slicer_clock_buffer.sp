@@ -50,25 +50,34 @@ Nx3n clkb clk vss vss nmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={
 Nx4p clk clkb vdd vdd pmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ quarter of the NMOS driver, aligns the crossings at the pins
 Nx4n clk clkb vss vss nmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ quarter of the NMOS driver, aligns the crossings at the pins
 
+* divider clocks
+* The divider and the rck1 latch are clocked by inverters of their own and not by clk and clkb. Their pass
+* gates load a clock by an amount that follows the divider state, which made alternate periods of clk differ
+* by 0.36 ps at ss_hot.
+Ndkp dclk b vdd vdd pmos_lvt l=21n nfin=4 asej={4*1e-15} adej={4*1e-15} psej={4*0.13u} pdej={4*0.13u} $ twelve pass gate fins, light load on b
+Ndkn dclk b vss vss nmos_lvt l=21n nfin=3 asej={3*1e-15} adej={3*1e-15} psej={3*0.13u} pdej={3*0.13u} $ twelve pass gate fins, light load on b
+Ndbp dclkb c vdd vdd pmos_lvt l=21n nfin=4 asej={4*1e-15} adej={4*1e-15} psej={4*0.13u} pdej={4*0.13u} $ twelve pass gate fins, light load on c
+Ndbn dclkb c vss vss nmos_lvt l=21n nfin=3 asej={3*1e-15} adej={3*1e-15} psej={3*0.13u} pdej={3*0.13u} $ twelve pass gate fins, light load on c
+
 * divider master, open while clk is high
-Nmtn qb clk m1 vss nmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ pass gate, equal fins on clk and clkb
-Nmtp qb clkb m1 vdd pmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ pass gate, equal fins on clk and clkb
+Nmtn qb dclk m1 vss nmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ pass gate, equal fins on dclk and dclkb
+Nmtp qb dclkb m1 vdd pmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ pass gate, equal fins on dclk and dclkb
 Nm1p m2 m1 vdd vdd pmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ latch forward inverter
 Nm1n m2 m1 vss vss nmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ latch forward inverter
 Nm2p m3 m2 vdd vdd pmos_lvt l=21n nfin=1 asej={1*1e-15} adej={1*1e-15} psej={1*0.13u} pdej={1*0.13u} $ keeper, smallest
 Nm2n m3 m2 vss vss nmos_lvt l=21n nfin=1 asej={1*1e-15} adej={1*1e-15} psej={1*0.13u} pdej={1*0.13u} $ keeper, smallest
-Nmfn m3 clkb m1 vss nmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ keeper gate, balances the clock loads
-Nmfp m3 clk m1 vdd pmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ keeper gate, balances the clock loads
+Nmfn m3 dclkb m1 vss nmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ keeper gate, balances the clock loads
+Nmfp m3 dclk m1 vdd pmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ keeper gate, balances the clock loads
 
 * divider slave, open while clk is low
-Nstn m2 clkb s1 vss nmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ pass gate, equal fins on clk and clkb
-Nstp m2 clk s1 vdd pmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ pass gate, equal fins on clk and clkb
+Nstn m2 dclkb s1 vss nmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ pass gate, equal fins on dclk and dclkb
+Nstp m2 dclk s1 vdd pmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ pass gate, equal fins on dclk and dclkb
 Ns1p s2 s1 vdd vdd pmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ latch forward inverter
 Ns1n s2 s1 vss vss nmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ latch forward inverter
 Ns2p s3 s2 vdd vdd pmos_lvt l=21n nfin=1 asej={1*1e-15} adej={1*1e-15} psej={1*0.13u} pdej={1*0.13u} $ keeper, smallest
 Ns2n s3 s2 vss vss nmos_lvt l=21n nfin=1 asej={1*1e-15} adej={1*1e-15} psej={1*0.13u} pdej={1*0.13u} $ keeper, smallest
-Nsfn s3 clk s1 vss nmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ keeper gate, balances the clock loads
-Nsfp s3 clkb s1 vdd pmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ keeper gate, balances the clock loads
+Nsfn s3 dclk s1 vss nmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ keeper gate, balances the clock loads
+Nsfp s3 dclkb s1 vdd pmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ keeper gate, balances the clock loads
 
 * toggle feedback
 Nqp qb s2 vdd vdd pmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ drives the master input and the rck1 latch
@@ -81,14 +90,14 @@ Nr0bp rck0b s2 vdd vdd pmos_lvt l=21n nfin=4 asej={4*1e-15} adej={4*1e-15} psej=
 Nr0bn rck0b s2 vss vss nmos_lvt l=21n nfin=4 asej={4*1e-15} adej={4*1e-15} psej={4*0.13u} pdej={4*0.13u} $ three retimer clock pins
 
 * rck1 latch, open while clk is high
-Nltn qb clk l1 vss nmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ pass gate, equal fins on clk and clkb
-Nltp qb clkb l1 vdd pmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ pass gate, equal fins on clk and clkb
+Nltn qb dclk l1 vss nmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ pass gate, equal fins on dclk and dclkb
+Nltp qb dclkb l1 vdd pmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ pass gate, equal fins on dclk and dclkb
 Nl1p l2 l1 vdd vdd pmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ latch forward inverter
 Nl1n l2 l1 vss vss nmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ latch forward inverter
 Nl2p l3 l2 vdd vdd pmos_lvt l=21n nfin=1 asej={1*1e-15} adej={1*1e-15} psej={1*0.13u} pdej={1*0.13u} $ keeper, smallest
 Nl2n l3 l2 vss vss nmos_lvt l=21n nfin=1 asej={1*1e-15} adej={1*1e-15} psej={1*0.13u} pdej={1*0.13u} $ keeper, smallest
-Nlfn l3 clkb l1 vss nmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ keeper gate, balances the clock loads
-Nlfp l3 clk l1 vdd pmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ keeper gate, balances the clock loads
+Nlfn l3 dclkb l1 vss nmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ keeper gate, balances the clock loads
+Nlfp l3 dclk l1 vdd pmos_lvt l=21n nfin=2 asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ keeper gate, balances the clock loads
 
 * odd retimer clocks
 Nr1p rck1 l1 vdd vdd pmos_lvt l=21n nfin=4 asej={4*1e-15} adej={4*1e-15} psej={4*0.13u} pdej={4*0.13u} $ three retimer clock pins
@@ -111,6 +120,8 @@ Cw_b b vss {0.15f*wire_scale*cap_scale}
 Cw_c c vss {0.15f*wire_scale*cap_scale}
 Cw_clk clk vss {0.15f*wire_scale*cap_scale}
 Cw_clkb clkb vss {0.15f*wire_scale*cap_scale}
+Cw_dclk dclk vss {0.15f*wire_scale*cap_scale}
+Cw_dclkb dclkb vss {0.15f*wire_scale*cap_scale}
 Cw_m1 m1 vss {0.15f*wire_scale*cap_scale}
 Cw_m2 m2 vss {0.15f*wire_scale*cap_scale}
 Cw_m3 m3 vss {0.15f*wire_scale*cap_scale}

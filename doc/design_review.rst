@@ -168,7 +168,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - Slot pulses decoded locally from each slot's two phases, at most two devices (pulse and data) or a static gate into the merge node, every node driven in every slot, at most 80 transistors, one replica mux for both driver planes through its fin count.
      - The clock bench's ``mux_edge_jitter_ps`` (at most 2 ps rms) and ``mux_high_time_ps`` (122 to 128 ps) as own rows at every corner, ``prbs_every_corner`` and ``model_agreement``.
-     - built, covered by the clock bench at every corner (0.04 to 0.54 ps rms and 124.4 to 125.0 ps in block runs of the clock bench's decks)
+     - built, covered by the clock bench at every corner (0.04 to 0.54 ps rms and 124.2 to 125.0 ps in block runs of the clock bench's decks). The replica's period alternation from the stored slot gates is removed by 2-fin pass gates and a capacitor on r3 (0.006 to 0.037 ps in block runs)
    * - R24
      - One device set the sampling clock's duty. Each mixing node was compared through its own AC-coupled inverter against a bias copy with 44 mV of swing, and a 1 sigma threshold shift of one 16-fin device moved the slicer clock's high time from 120.8 to 131.9 ps.
      - serious
@@ -186,7 +186,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - The DC-coupled mixer of R24, and a reset of the mixing nodes at start-up and at a code change.
      - ``prbs_wire2x``, and ``lane.compare_from_ns`` at most 3 ns as an own row.
-     - built: the receive path settles within 1 ps by 1.55 to 1.6 ns without initial conditions in block runs, and ``prbs_wire2x`` is met (0 errors at both slow corners). Open: ``lane_start`` reads 3.017 to 3.092 ns, see ``signoff/pending``
+     - built: the receive path settles within 1 ps by 1.55 to 1.6 ns without initial conditions in block runs, and ``prbs_wire2x`` is met (0 errors at both slow corners). ``lane_start`` reads 2.516 ns at tt and 2.590 ns at ss_hot with doubled wires with the lane's settle time at 2.5 ns (single runs of the lane bench)
    * - R27
      - The slicer clock buffer had equal PMOS and NMOS fins, so its rises were slower than its falls, the clock's duty error was -7.2 ps at tt and -13.5 ps at ss_hot, and the odd slicers sampled 12 ps early at ss_hot.
      - serious
@@ -204,13 +204,13 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - Every figure from block runs at the same corner: per-stage jitter of both clock paths with the measured deterministic terms, trip points against code, pulses through mux4, and a model that refuses tables without measured jitter.
      - ``model_agreement`` at every corner and with doubled wires, and a model test of the refusal.
-     - built: measured slicer offsets at code 32, slicer clock duty error and period jitter, transmit per-stage random terms, and a refusal test. ``model_agreement`` reads 0.29 to 6.23 % in the CI run of revision c3c4ba7 (ff_cold from a mended run). Open: the pulses are still launched by kit buffers (``model_mux_edges``) and the receive random term is left out (``model_random_rx``)
+     - built: measured slicer offsets at code 32, slicer clock duty error and period jitter, per-stage random terms of both clock paths in the model bench, a refusal test, and pulse tables made of the rising and falling edge responses of the lane's own mux4 on its clock tree. ``model_agreement`` reads 6.5 % at ss_hot in a single lane run with the edge tables; the CI figures are in the README
    * - R30
      - The lane deck held 2,468 transistors and ran 50 to 71 CPU seconds a simulated ns at a 3 ps largest step, so CI took 62.6 minutes and 353 CPU-minutes on 8 cores.
      - serious
      - The cuts of R23 and R28, input pairs as the other lanes' converter loads, lighter retimers, and two-device inverters in the clock tree.
      - ``lane.cpu_seconds_per_ns`` at most 25 as an own row, and CI's recorded time.
-     - built (1,658 transistors against 2,468, 5 ps largest step). Open: ``lane_cpu`` and ``lane_transistors``, see ``signoff/pending``
+     - built (1,590 transistors against 2,468, met by ``lane_transistors``; 3 ps largest step, because 5 ps stopped ff_cold). Open: ``lane_cpu``, see ``signoff/pending``
    * - R37
      - The CML tail sits in triode, so its current follows the input common mode, and the swing at ss_hot sits on the 0.30 V limit.
      - minor

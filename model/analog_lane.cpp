@@ -8,13 +8,27 @@ namespace gorva {
 
 namespace {
 
-double mean_per_symbol(const std::vector<double>& pulse, double step) {
-    double sum = 0;
-    for (double value : pulse) sum += value;
-    return sum * step / symbol_period;
+// an edge's shape, running to 1 at the end of the table
+std::vector<double> shape(const std::vector<double>& edge) {
+    std::vector<double> result(edge.size());
+    for (std::size_t i = 0; i < edge.size(); ++i) result[i] = edge[i] / edge.back();
+    return result;
+}
+
+// value of a response at a fractional table position, held at its last value past the end
+double at(const std::vector<double>& response, std::size_t i, double fraction) {
+    if (i + 1 >= response.size()) return response.back();
+    return response[i] + fraction * (response[i + 1] - response[i]);
 }
 
 }  // namespace
+
+std::vector<double> isolated_pulse(const EdgeResponse& edges, double step) {
+    std::size_t delay = static_cast<std::size_t>(std::lround(symbol_period / step));
+    std::vector<double> pulse = edges.rise;
+    for (std::size_t i = delay; i < pulse.size(); ++i) pulse[i] += edges.fall[i - delay];
+    return pulse;
+}
 
 double post_slices(int post_tap) {
     int code = std::clamp(post_tap, 0, 12);
@@ -25,39 +39,61 @@ std::shared_ptr<const Responses> ResponseCache::get(int post_tap, int level_trim
     int key = post_tap * 256 + level_trim;
     auto found = built_.find(key);
     if (found != built_.end()) return found->second;
+    if (built_.size() >= kept) built_.clear();
 
-    const auto& pulse = tables_.pulse;
+    // plane steps at this trim code, the main slices' share and the post slices' share
+    const auto& edges = tables_.edges;
     auto level = tables_.levels_at(level_trim);
     double msb_dc = level[2] - level[0];
     double lsb_dc = level[1] - level[0];
     double both_excess = level[3] - level[2] - level[1] + level[0];
-
-    // scale the pulse shapes to the static levels of this trim code
-    double msb_sum = mean_per_symbol(pulse.msb, pulse.step);
-    double lsb_sum = mean_per_symbol(pulse.lsb, pulse.step);
-    double post_sum = mean_per_symbol(pulse.post, pulse.step);
     double post = post_slices(post_tap);
     double main = (48.0 - post) / 48.0;
 
+    // settled level of every kind; the post legs drive the inverse of their bits
     auto responses = std::make_shared<Responses>();
-    std::size_t n = pulse.msb.size();
-    for (auto& symbol : responses->symbol) symbol.assign(n, 0.0);
-    responses->neighbour.assign(n, 0.0);
-    for (std::size_t i = 0; i < n; ++i) {
-        double msb_shape = pulse.msb[i] / msb_sum;
-        double lsb_shape = pulse.lsb[i] / lsb_sum;
-        double post_shape = pulse.post[i] / post_sum;
-        for (int kind = 0; kind < 16; ++kind) {
-            int msb = kind & 1, lsb = (kind >> 1) & 1, msb_post = (kind >> 2) & 1, lsb_post = (kind >> 3) & 1;
+    auto settled = [&](int msb, int lsb, int msb_post, int lsb_post) {
+        return main * (msb * msb_dc + lsb * lsb_dc + msb * lsb * both_excess) +
+               post / 48.0 * ((1 - msb_post) * msb_dc + (1 - lsb_post) * lsb_dc);
+    };
+    for (int kind = 0; kind < 16; ++kind)
+        responses->level[kind] = level[0] + settled(kind & 1, kind >> 1 & 1, kind >> 2 & 1, kind >> 3 & 1);
 
-            // post legs drive the inverse of the previous symbol's bits
-            responses->symbol[kind][i] = main * (msb * msb_dc * msb_shape + lsb * lsb_dc * lsb_shape +
-                                                 msb * lsb * both_excess * 0.5 * (msb_shape + lsb_shape)) +
-                                         post / 48.0 * post_shape * ((1 - msb_post) * msb_dc + (1 - lsb_post) * lsb_dc);
+    // Each plane that changes adds its change of level with the shape of its own edge. Level 3's
+    // excess over the two planes takes the mean shape of their edges.
+    std::array<std::vector<double>, 2> msb = {shape(edges.msb.fall), shape(edges.msb.rise)};
+    std::array<std::vector<double>, 2> lsb = {shape(edges.lsb.fall), shape(edges.lsb.rise)};
+    std::array<std::vector<double>, 2> post_leg = {shape(edges.post.fall), shape(edges.post.rise)};
+    std::size_t n = edges.size();
+    for (int before = 0; before < 16; ++before)
+        for (int kind = 0; kind < 16; ++kind) {
+            auto& edge = responses->edge[before << 4 | kind];
+            edge.assign(n, 0.0);
+            auto bit = [](int value, int k) { return value >> k & 1; };
+            auto add = [&](int k, const std::array<std::vector<double>, 2>& shapes, double change) {
+                if (bit(before, k) == bit(kind, k)) return;
+                const auto& edge_shape = shapes[bit(kind, k)];
+                for (std::size_t i = 0; i < n; ++i) edge[i] += change * edge_shape[i];
+            };
+            add(0, msb, main * msb_dc * (bit(kind, 0) - bit(before, 0)));
+            add(1, lsb, main * lsb_dc * (bit(kind, 1) - bit(before, 1)));
+            add(2, post_leg, -post / 48.0 * msb_dc * (bit(kind, 2) - bit(before, 2)));
+            add(3, post_leg, -post / 48.0 * lsb_dc * (bit(kind, 3) - bit(before, 3)));
+            int both_before = bit(before, 0) & bit(before, 1), both = bit(kind, 0) & bit(kind, 1);
+            if (both != both_before) {
+                int side = both;
+                for (std::size_t i = 0; i < n; ++i)
+                    edge[i] += main * both_excess * (both - both_before) * 0.5 * (msb[side][i] + lsb[side][i]);
+            }
         }
-        responses->neighbour[i] = pulse.xtalk[i] / 3.0;
+
+    // a neighbour's full swing from level 0 to level 3 and back, taken in thirds
+    responses->neighbour_rise = edges.xtalk.rise;
+    responses->neighbour_fall = edges.xtalk.fall;
+    for (std::size_t i = 0; i < n; ++i) {
+        responses->neighbour_rise[i] /= 3.0;
+        responses->neighbour_fall[i] /= 3.0;
     }
-    responses->baseline = level[0];
     built_[key] = responses;
     return responses;
 }
@@ -70,10 +106,12 @@ AnalogLane::AnalogLane(const LinkTables& tables, int lane, std::uint64_t seed, s
     rj_ = tables.rj;
     dj_ = tables.dj;
     alternation_ = tables.alternation;
-    double stride = symbol_period / tables.pulse.step;
-    if (std::fabs(stride - std::round(stride)) < 1e-6) stride_ = static_cast<int>(std::round(stride));
-    const auto& msb = tables.pulse.msb;
-    cursor_delay_ = (std::max_element(msb.begin(), msb.end()) - msb.begin()) * tables.pulse.step;
+
+    // the symbols whose edges are still inside the table
+    reach_ = static_cast<int>(std::ceil(tables.edges.size() * tables.edges.step / symbol_period)) + 1;
+    if (reach_ + 2 > history) throw TableError("the edge table reaches further than the lane keeps symbols");
+    auto pulse = isolated_pulse(tables.edges.msb, tables.edges.step);
+    cursor_delay_ = (std::max_element(pulse.begin(), pulse.end()) - pulse.begin()) * tables.edges.step;
     build_responses();
 }
 
@@ -115,8 +153,6 @@ std::array<double, 4> AnalogLane::dc_levels() const {
 
 void AnalogLane::launch(std::int64_t index, Symbol symbol) {
     symbols_[index & (history - 1)] = symbol;
-    kind_[index & (history - 1)] = symbol.msb | symbol.lsb << 1 | symbol.msb_post << 2 | symbol.lsb_post << 3;
-    neighbour_sum_[index & (history - 1)] = symbol.neighbour_a + symbol.neighbour_b;
     newest_ = std::max(newest_, index);
 }
 
@@ -129,53 +165,39 @@ void AnalogLane::launch_bits(std::int64_t index, int msb, int lsb, int msb_post,
     launch(index, symbol);
 }
 
+// A symbol not launched yet repeats the newest one, and every symbol before the first is level 0
+// with level-0 neighbours.
+const Symbol& AnalogLane::symbol_at(std::int64_t index) const {
+    static const Symbol quiet;
+    if (newest_ < 0 || index < 0) return quiet;
+    return symbols_[std::min(index, newest_) & (history - 1)];
+}
+
 double AnalogLane::input_at(double time) const { return input_at(time, 0.0); }
 
+// The input is the level of the last symbol whose edges have settled, plus the edges of every
+// later symbol from the kind before it, plus each neighbour's level steps.
 double AnalogLane::input_at(double time, double extra) const {
-    const double step = tables_.pulse.step;
+    const double step = tables_.edges.step;
     const Responses& r = *responses_;
-    const std::int64_t n = static_cast<std::int64_t>(r.neighbour.size());
-    const double stride = symbol_period / step;
     std::int64_t newest = static_cast<std::int64_t>(std::floor(time / symbol_period));
+    std::int64_t oldest = newest - reach_;
 
-    // a whole number of table steps per UI puts every symbol at the same fraction of a step
-    if (stride_ > 0) {
-        double start = (time - newest * symbol_period) / step;
-        std::int64_t i = static_cast<std::int64_t>(start);
-        double fraction = start - i;
-        double own_low = 0, own_high = 0, neighbour_low = 0, neighbour_high = 0;
-        const double* neighbour = r.neighbour.data();
-        for (std::int64_t m = newest; m >= 0 && i + 1 < n; --m, i += stride_) {
-            if (m > newest_) continue;
-            int slot = static_cast<int>(m & (history - 1));
-            const double* own = r.symbol[kind_[slot]].data();
-            own_low += own[i];
-            own_high += own[i + 1];
-            double weight = neighbour_sum_[slot];
-            neighbour_low += weight * neighbour[i];
-            neighbour_high += weight * neighbour[i + 1];
-        }
-        double sum = extra + own_low + fraction * (own_high - own_low);
-        sum += neighbour_low + fraction * (neighbour_high - neighbour_low);
-        return r.baseline + sum;
-    }
-
-    // sum every symbol whose response reaches this time, newest first
-    double sum = extra;
-    double position = (time - newest * symbol_period) / step;
-    for (std::int64_t m = newest; m >= 0; --m, position += stride) {
-        std::int64_t i = static_cast<std::int64_t>(position);
-        if (i + 1 >= n) break;
-        if (position < 0) continue;
-        Symbol symbol;
-        if (m <= newest_ && m > newest_ - history) symbol = symbols_[m & (history - 1)];
+    double sum = extra + r.level[symbol_kind(symbol_at(oldest))];
+    for (std::int64_t m = oldest + 1; m <= newest; ++m) {
+        double position = (time - m * symbol_period) / step;
+        std::size_t i = static_cast<std::size_t>(position);
         double fraction = position - i;
-        const double* own = r.symbol[symbol.msb | symbol.lsb << 1 | symbol.msb_post << 2 | symbol.lsb_post << 3].data();
-        sum += own[i] + fraction * (own[i + 1] - own[i]);
-        int neighbours = symbol.neighbour_a + symbol.neighbour_b;
-        if (neighbours) sum += neighbours * (r.neighbour[i] + fraction * (r.neighbour[i + 1] - r.neighbour[i]));
+        const Symbol& before = symbol_at(m - 1);
+        const Symbol& symbol = symbol_at(m);
+        int kind_before = symbol_kind(before), kind = symbol_kind(symbol);
+        if (kind != kind_before) sum += at(r.step_from(kind_before, kind), i, fraction);
+        for (int change : {symbol.neighbour_a - before.neighbour_a, symbol.neighbour_b - before.neighbour_b}) {
+            if (change > 0) sum += change * at(r.neighbour_rise, i, fraction);
+            if (change < 0) sum -= change * at(r.neighbour_fall, i, fraction);
+        }
     }
-    return r.baseline + sum;
+    return sum;
 }
 
 double AnalogLane::threshold_volts(int k) const { return tables_.dac_volts(codes_.threshold[k]); }

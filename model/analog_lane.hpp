@@ -35,12 +35,22 @@ struct Symbol {
 // Post weight in slices: whole slices up to code 8, half slices above
 double post_slices(int post_tap);
 
-// Slicer-input response of one symbol at the table step, for each of the sixteen combinations of
-// its main and post bits, and of one neighbour level step
+// Response of an isolated one on a plane, its rise plus its fall one UI later
+std::vector<double> isolated_pulse(const EdgeResponse& edges, double step);
+
+// Kind of a symbol: bit 0 msb, bit 1 lsb, bit 2 msb_post, bit 3 lsb_post
+inline int symbol_kind(const Symbol& symbol) {
+    return symbol.msb | symbol.lsb << 1 | symbol.msb_post << 2 | symbol.lsb_post << 3;
+}
+
+// Slicer-input responses at the table step for one post-tap and level-trim code. A symbol adds the
+// edges from the kind before it to its own, and the kind ahead of the table's reach gives its level.
 struct Responses {
-    std::array<std::vector<double>, 16> symbol;
-    std::vector<double> neighbour;
-    double baseline = 0;
+    std::array<double, 16> level{};
+    std::array<std::vector<double>, 256> edge;
+    std::vector<double> neighbour_rise, neighbour_fall;
+
+    const std::vector<double>& step_from(int before, int kind) const { return edge[before << 4 | kind]; }
 };
 
 // Responses by post-tap and level-trim code, shared by lanes with the same codes
@@ -52,6 +62,7 @@ public:
 private:
     const LinkTables& tables_;
     std::map<int, std::shared_ptr<const Responses>> built_;
+    static constexpr std::size_t kept = 32;
 };
 
 class AnalogLane {
@@ -106,12 +117,12 @@ private:
     double cursor_delay_ = 0;
     std::array<double, 6> trip_{};
 
+    // symbols held from the newest back, longer than the table's reach
     static constexpr int history = 64;
     std::array<Symbol, history> symbols_{};
-    std::array<std::uint8_t, history> kind_{};
-    std::array<std::uint8_t, history> neighbour_sum_{};
-    int stride_ = 0;
     std::int64_t newest_ = -1;
+    int reach_ = 0;
+    const Symbol& symbol_at(std::int64_t index) const;
 
     std::array<double, 6> offset_unit_{};
     std::array<std::optional<double>, 6> offset_override_{};

@@ -77,17 +77,19 @@ Link::Link(const LinkTables& tables, std::uint64_t seed) : tables_(tables), logi
     }
 
     // rising crossing of the forwarded 1010 clock, folded onto one 4 GHz period
-    const auto& pulse = tables.pulse;
-    int period = static_cast<int>(std::lround(2 * symbol_period / pulse.step));
+    const auto& edges = tables.edges;
+    int period = static_cast<int>(std::lround(2 * symbol_period / edges.step));
+    auto msb = isolated_pulse(edges.msb, edges.step);
+    auto lsb = isolated_pulse(edges.lsb, edges.step);
     std::vector<double> folded(period, 0.0);
-    for (std::size_t i = 0; i < pulse.msb.size(); ++i) folded[i % period] += pulse.msb[i] + pulse.lsb[i];
+    for (std::size_t i = 0; i < msb.size(); ++i) folded[i % period] += msb[i] + lsb[i];
     double middle = 0.5 * (*std::max_element(folded.begin(), folded.end()) +
                            *std::min_element(folded.begin(), folded.end()));
     for (int i = 0; i < period; ++i) {
         double before = folded[(i + period - 1) % period];
         if (before < middle && folded[i] >= middle) {
             double fraction = (middle - before) / (folded[i] - before);
-            forwarded_crossing_ = (i - 1 + fraction) * pulse.step;
+            forwarded_crossing_ = (i - 1 + fraction) * edges.step;
             break;
         }
     }

@@ -46,7 +46,7 @@ std::vector<double> slicer_waveform(const LinkTables& tables, const LaneCodes& c
     AnalogLane lane(tables, 0, 1);
     lane.set_codes(codes);
     lane.set_jitter(0, 0, 0);
-    double step = tables.pulse.step;
+    double step = tables.edges.step;
     std::size_t points = static_cast<std::size_t>(symbols.size() * symbol_period / step);
     std::vector<double> wave(points);
     std::int64_t launched = -1;
@@ -140,7 +140,7 @@ EyeFigures lane_bench_eye(const std::vector<double>& wave, double step, double s
 
 EyeFigures symbol_eye(const LinkTables& tables, const LaneCodes& codes, const std::vector<Symbol>& symbols) {
     auto wave = slicer_waveform(tables, codes, symbols);
-    double step = tables.pulse.step;
+    double step = tables.edges.step;
     std::vector<double> times(symbols.size());
     std::vector<int> levels(symbols.size());
     for (std::size_t m = 0; m < symbols.size(); ++m) {
@@ -149,7 +149,7 @@ EyeFigures symbol_eye(const LinkTables& tables, const LaneCodes& codes, const st
     }
 
     // leave out the symbols whose earlier neighbours are not yet all on the line
-    double span = (tables.pulse.msb.size() - 1) * step;
+    double span = (tables.edges.size() - 1) * step;
     double cursor = AnalogLane(tables, 0, 1).cursor_delay();
     double from = span + cursor;
     double to = (wave.size() - 1) * step;
@@ -187,8 +187,8 @@ EyeFigures sent_list_eye(const LinkTables& tables, const LaneCodes& codes, const
     }
 
     auto wave = slicer_waveform(tables, codes, symbols);
-    double step = tables.pulse.step;
-    double span = (tables.pulse.msb.size() - 1) * step;
+    double step = tables.edges.step;
+    double span = (tables.edges.size() - 1) * step;
     double cursor = AnalogLane(tables, 0, 1).cursor_delay();
     double start = sent.times[0];
     if (std::isnan(from)) from = start + span + cursor;

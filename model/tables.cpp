@@ -237,10 +237,11 @@ void read_jitter(const std::string& path, LinkTables& tables) {
 LinkTables read_tables(const std::string& directory) {
     LinkTables tables;
 
-    // pulses, uniform time step from the launch
+    // rising and falling step responses, uniform time step from the launch
     {
         std::string path = directory + "/pulse.txt";
-        auto rows = read_columns(path, {"time_s", "msb", "lsb", "post", "xtalk"});
+        auto rows = read_columns(path, {"time_s", "msb_rise", "msb_fall", "lsb_rise", "lsb_fall", "post_rise",
+                                        "post_fall", "xtalk_rise", "xtalk_fall"});
         if (rows.size() < 3) throw TableError(path + ": fewer than three rows");
         double step = rows[1][0] - rows[0][0];
         if (!(step > 0.2e-12 && step < 2.5e-12))
@@ -248,20 +249,27 @@ LinkTables read_tables(const std::string& directory) {
         for (std::size_t i = 1; i < rows.size(); ++i)
             if (std::fabs(rows[i][0] - rows[0][0] - i * step) > 0.01 * step)
                 throw TableError(path + ": time step is not uniform at row " + std::to_string(i + 1));
-        if ((rows.size() - 1) * step < 2e-9 - 0.5 * step)
-            throw TableError(path + ": the pulses must span at least 2 ns");
-        tables.pulse.step = step;
+        if ((rows.size() - 1) * step < 1e-9 - 0.5 * step)
+            throw TableError(path + ": the edges must span at least 1 ns");
+        auto& edges = tables.edges;
+        edges.step = step;
         for (const auto& row : rows) {
-            tables.pulse.msb.push_back(row[1]);
-            tables.pulse.lsb.push_back(row[2]);
-            tables.pulse.post.push_back(row[3]);
-            tables.pulse.xtalk.push_back(row[4]);
+            edges.msb.rise.push_back(row[1]);
+            edges.msb.fall.push_back(row[2]);
+            edges.lsb.rise.push_back(row[3]);
+            edges.lsb.fall.push_back(row[4]);
+            edges.post.rise.push_back(row[5]);
+            edges.post.fall.push_back(row[6]);
+            edges.xtalk.rise.push_back(row[7]);
+            edges.xtalk.fall.push_back(row[8]);
         }
-        double msb_peak = *std::max_element(tables.pulse.msb.begin(), tables.pulse.msb.end());
-        double lsb_peak = *std::max_element(tables.pulse.lsb.begin(), tables.pulse.lsb.end());
-        double post_peak = *std::max_element(tables.pulse.post.begin(), tables.pulse.post.end());
-        if (!(msb_peak > 0) || !(lsb_peak > 0) || !(post_peak > 0))
-            throw TableError(path + ": the msb, lsb and post pulses must rise above the baseline");
+
+        // The planes' edges are scaled by their final values, so each must end on its own side.
+        // The post slice drives the inverse of its planes.
+        if (!(edges.msb.rise.back() > 0) || !(edges.lsb.rise.back() > 0) || !(edges.post.fall.back() > 0))
+            throw TableError(path + ": msb_rise, lsb_rise and post_fall must end above zero");
+        if (!(edges.msb.fall.back() < 0) || !(edges.lsb.fall.back() < 0) || !(edges.post.rise.back() < 0))
+            throw TableError(path + ": msb_fall, lsb_fall and post_rise must end below zero");
     }
 
     // levels, every code of each field with the other at 8

@@ -13,9 +13,15 @@ struct TableError : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
 
-struct PulseTable {
+// Slicer-input step responses of one input, each less the level before its edge
+struct EdgeResponse {
+    std::vector<double> rise, fall;
+};
+
+struct EdgeTable {
     double step = 0;
-    std::vector<double> msb, lsb, post, xtalk;
+    EdgeResponse msb, lsb, post, xtalk;
+    std::size_t size() const { return msb.rise.size(); }
 };
 
 struct LevelRow {
@@ -38,7 +44,7 @@ struct JitterTerm {
 };
 
 struct LinkTables {
-    PulseTable pulse;
+    EdgeTable edges;
     std::vector<LevelRow> levels;
     std::vector<double> dac;
     std::vector<SlicerRow> slicer;

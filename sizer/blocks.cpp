@@ -525,15 +525,18 @@ void size_mux4(Sizing& s)
     s.report.note("");
     s.report.note(block);
 
-    // keep the dynamic capture, hold and pass latches at minimum
+    // keep the dynamic capture and hold latches at minimum
     std::vector<std::string> latches;
     for (const char* name : {"Nm0", "Nm1", "Nm2", "Nm3", "Ns0", "Ns1", "Ns2", "Ns3"})
         for (const char* device : {"_tg_n", "_tg_p", "_inv_n", "_inv_p"})
             latches.push_back(std::string(name) + device);
+    s.minimum(block, latches, "dynamic latch with a slot of slack");
+
+    // widen the pass gates into the stored slot gates, so a new level settles while ck0 is high
     for (const char* name : {"Nr2", "Nr3"})
         for (const char* device : {"_tg_n", "_tg_p"})
-            latches.push_back(std::string(name) + device);
-    s.minimum(block, latches, "dynamic latch with a slot of slack");
+            s.report.rule(block, std::string(name) + device, 2,
+                          "into the slot inverter's gate and store capacitor, by simulation against the edge jitter at ss_hot");
 
     // size every slot alike, the inverter stronger than its pass gate
     int slot_fins = static_cast<int>(s.in(block, "slot_fins"));
@@ -828,6 +831,13 @@ void size_slicer_clock_buffer(Sizing& s)
     }
     s.report.rule(block, "Nqn", 2, "toggle feedback into the master input and the rck1 latch");
     s.report.same(block, "Nqp", "Nqn", "equal fins");
+
+    // Clock the divider and the rck1 latch from b and c through their own inverters, so the
+    // pass gates' load, which follows the divider state, stays off clk and clkb.
+    s.report.rule(block, "Ndkp", 4, "twelve pass gate fins, a light load on b, by simulation");
+    s.report.rule(block, "Ndkn", 3, "twelve pass gate fins, a light load on b, by simulation");
+    s.report.same(block, "Ndbp", "Ndkp", "clkb side equal to the clk side");
+    s.report.same(block, "Ndbn", "Ndkn", "clkb side equal to the clk side");
 
     // drive three retimer clock pins from each rck output
     int rck = static_cast<int>(s.in(block, "rck_fins"));

@@ -50,6 +50,8 @@ Xr1c dd rck1 rck1b o0c o1c vdd 0 rx_retimer
 
 .control
 let failures = 0
+let period_alternation = 0
+let clkb_worst = 0
 foreach s 0 1
   alterparam start = $s
   alterparam sweep = 0
@@ -65,7 +67,10 @@ foreach s 0 1
   let tr2 = -1
   let tf2 = -1
   let tr3 = -1
+  let tf3 = -1
   let tbr = -1
+  let tbr2 = -1
+  let tbr3 = -1
   let t0r = -1
   let t0br = -1
   let t1r = -1
@@ -76,11 +81,14 @@ foreach s 0 1
   meas tran tr2 when v(clk)=$&vh rise=1 td=$&tf1
   meas tran tf2 when v(clk)=$&vh fall=1 td=$&tr2
   meas tran tr3 when v(clk)=$&vh rise=1 td=$&tf2
+  meas tran tf3 when v(clk)=$&vh fall=1 td=$&tr3
   meas tran tbr when v(clkb)=$&vh rise=1 td=$&tr1
+  meas tran tbr2 when v(clkb)=$&vh rise=1 td=$&tbr
+  meas tran tbr3 when v(clkb)=$&vh rise=1 td=$&tbr2
   meas tran t0r when v(rck0)=$&vh rise=1 td=$&tr1
   meas tran t0br when v(rck0b)=$&vh rise=1 td=$&tr1
   meas tran t1r when v(rck1)=$&vh rise=1 td=$&t0r
-  if (tr1 < 0) | (tf1 < 0) | (tr2 < 0) | (tf2 < 0) | (tr3 < 0) | (tbr < 0) | (t0r < 0) | (t0br < 0) | (t1r < 0)
+  if (tr1 < 0) | (tf1 < 0) | (tr2 < 0) | (tf2 < 0) | (tr3 < 0) | (tf3 < 0) | (tbr < 0) | (tbr2 < 0) | (tbr3 < 0) | (t0r < 0) | (t0br < 0) | (t1r < 0)
     echo "slicer_clock_buffer: a measure found no edge"
     let failures = failures + 1
   end
@@ -90,12 +98,26 @@ foreach s 0 1
   let duty = ((tf1 - tr1) + (tf2 - tr2))/2*1e12 - 125
   let alternation = ((tf1 - tr1) - (tf2 - tr2))/2*1e12
   let clkb_offset = (tbr - tr1 - (tr2 - tr1)/2)*1e12
+
+  * Consecutive periods differ when the divider loads the clock pins by its state.
+  let rise_alternation = abs((tr2 - tr1) - (tr3 - tr2))*1e12
+  let fall_alternation = abs((tf2 - tf1) - (tf3 - tf2))*1e12
+  let clkb_alternation = abs((tbr2 - tbr) - (tbr3 - tbr2))*1e12
+  if rise_alternation > period_alternation
+    let period_alternation = rise_alternation
+  end
+  if fall_alternation > period_alternation
+    let period_alternation = fall_alternation
+  end
+  if clkb_alternation > clkb_worst
+    let clkb_worst = clkb_alternation
+  end
   let rck0_after_fall = ((t0r - tf1) - period*floor((t0r - tf1)/period))*1e12
   let rck0b_after_fall = ((t0br - tf1) - period*floor((t0br - tf1)/period))*1e12
   let rck1_after_rck0 = (t1r - t0r)*1e12
   let period_ps = period*1e12
   echo "clk_period_ps = $&period_ps"
-  print duty alternation clkb_offset rck0_after_fall rck0b_after_fall rck1_after_rck0
+  print duty alternation rise_alternation fall_alternation clkb_alternation clkb_offset rck0_after_fall rck0b_after_fall rck1_after_rck0
 
   * rck1 must rise half a clock period after rck0 in either start state
   if (rck1_after_rck0 < 100) | (rck1_after_rck0 > 175)
@@ -105,6 +127,8 @@ foreach s 0 1
 end
 echo "clk_duty_error_ps = $&duty"
 echo "clk_alternation_ps = $&alternation"
+echo "clk_period_alternation_ps = $&period_alternation"
+echo "clkb_period_alternation_ps = $&clkb_worst"
 
 * sweep the trim over its 16 codes, one high time each at the same divider state
 alterparam start = 0

@@ -33,13 +33,13 @@ mkdir -p "$work"
 write_spiceinit "$work"
 echo "mux: corner $SIGNOFF_CORNER, in $work"
 
-# Measure words 2 to 17. The first ck0 rise after 2 ns opens slot 0 of word 2 at every corner, and
+# Measure words 2 to 17. The first ck0 rise after 1 ns opens slot 0 of word 2 at every corner, and
 # seed 117 gives every slot at least three rising and three falling edges in those 64 symbols.
 first=2
 measured=16
 words=$((first + measured + 1))
 
-# draw PRBS7 (x^7 + x^6 + 1) for the words, changing every 500 ps from 600 ps
+# draw PRBS7 (x^7 + x^6 + 1) for the words, changing every 500 ps from -400 ps
 bits=$(awk -v n=$((4 * words)) 'BEGIN {
     state = 117
     for (k = 0; k < n; k++) {
@@ -50,14 +50,15 @@ bits=$(awk -v n=$((4 * words)) 'BEGIN {
 }')
 read -r -a bit <<< "$bits"
 
-# write one PWL source for each data pin, with 20 ps edges
+# Write one PWL source for each data pin, with 20 ps edges. Word 0 is held from the start, because the
+# replica deck's edges after 1 ns agree with those after 2.5 ns within 0.001 ps from the same start.
 sources=$work/sources.sp
 : > "$sources"
 for pin in 0 1 2 3; do
-    line="Vstim$pin stim$pin 0 pwl(0 0"
-    level=0
-    for ((word = 0; word < words; word++)); do
-        start=$((600 + 500 * word))
+    level=${bit[$pin]}
+    line="Vstim$pin stim$pin 0 pwl(0 {vdd*$level}"
+    for ((word = 1; word < words; word++)); do
+        start=$((500 * word - 400))
         next=${bit[$((4 * word + pin))]}
         line+=" ${start}p {vdd*$level} $((start + 20))p {vdd*$next}"
         level=$next
@@ -82,7 +83,7 @@ done
 echo "mux: $((4 * measured)) PRBS symbols on the MSB mux, $rises rising and $falls falling edges"
 
 # fill in the deck, stopping after the last measured word
-stop=$((1700 + 500 * (first + measured - 1)))p
+stop=$((700 + 500 * (first + measured - 1)))p
 sed -e "s|@LEVEL@|$root/circuits/tx_lane.sp|" -e "/@SOURCES@/{r $sources" -e "d}" "$decks/mux_prbs_loads.sp" > "$work/loads.sp"
 sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@LOADS@|$work/loads.sp|" "$decks/path_body.sp" > "$work/mux_prbs.sp"
 sed -e "s|@STOP@|$stop|" -e "/@MEASURES@/{r $measures" -e "d}" "$decks/mux_prbs_control.sp" >> "$work/mux_prbs.sp"

@@ -11,7 +11,7 @@ tran 1p @STOP@ 0 5p uic
 let half = vsupply/2
 
 * first slot 0 at the mux pins after the path has settled
-meas tran slot0_open when v(ck0)=$&half td=2n rise=1
+meas tran slot0_open when v(ck0)=$&half td=1n rise=1
 
 * MSB mux output edges from that slot on
 @MEASURES@

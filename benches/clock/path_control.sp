@@ -2,7 +2,9 @@
 .csparam vsupply={vdd+dvdd}
 
 .control
-tran 1p 1.6n
+* Measure in the second source period. Its crossings come within 0.02 ps of the third period's at tt
+* and at ss_cold with doubled wires.
+tran 1p 1.1n
 let half = vsupply/2
 
 * stage nodes on the ck0 path
@@ -15,17 +17,17 @@ let mid_node = v(xchain0.mid)
 let pin_node = v(ck0)
 
 * buffer swing and edge at the far end
-meas tran far_high max v(fip) from=1.0n to=1.5n
-meas tran far_low min v(fip) from=1.0n to=1.5n
+meas tran far_high max v(fip) from=0.5n to=1.0n
+meas tran far_low min v(fip) from=0.5n to=1.0n
 let far_swing = far_high - far_low
 let far10 = far_low + 0.1*far_swing
 let far90 = far_low + 0.9*far_swing
-meas tran far_rise trig v(fip) val=$&far10 td=1.0n rise=1 targ v(fip) val=$&far90 td=1.0n rise=1
-meas tran far_fall trig v(fip) val=$&far90 td=1.0n fall=1 targ v(fip) val=$&far10 td=1.0n fall=1
+meas tran far_rise trig v(fip) val=$&far10 td=0.5n rise=1 targ v(fip) val=$&far90 td=0.5n rise=1
+meas tran far_fall trig v(fip) val=$&far90 td=0.5n fall=1 targ v(fip) val=$&far10 td=0.5n fall=1
 echo "far_swing = $&far_swing"
 
 * crossings after a rising input, each taken after the one that caused it
-meas tran cross_in_r when in_diff=0 td=1.0n rise=1
+meas tran cross_in_r when in_diff=0 td=0.5n rise=1
 meas tran cross_far_r when far_diff=0 td=$&cross_in_r rise=1
 meas tran cross_amp_r when amp_diff=0 td=$&cross_far_r rise=1
 meas tran cross_inv_r when inv_diff=0 td=$&cross_amp_r fall=1
@@ -34,7 +36,7 @@ meas tran cross_mid_r when mid_node=$&half td=$&cross_out_r fall=1
 meas tran cross_pin_r when pin_node=$&half td=$&cross_mid_r rise=1
 
 * crossings after a falling input
-meas tran cross_in_f when in_diff=0 td=1.0n fall=1
+meas tran cross_in_f when in_diff=0 td=0.5n fall=1
 meas tran cross_far_f when far_diff=0 td=$&cross_in_f fall=1
 meas tran cross_amp_f when amp_diff=0 td=$&cross_far_f fall=1
 meas tran cross_inv_f when inv_diff=0 td=$&cross_amp_f rise=1
@@ -63,24 +65,24 @@ meas tran slew_pin_r find pin_slope at=$&cross_pin_r
 meas tran slew_pin_f find pin_slope at=$&cross_pin_f
 
 * phase edges at the mux clock pins
-meas tran ck0_rise when v(ck0)=$&half td=1.0n rise=1
-meas tran ck0_fall when v(ck0)=$&half td=1.0n fall=1
-meas tran ck90_rise when v(ck90)=$&half td=1.0n rise=1
-meas tran ck90_fall when v(ck90)=$&half td=1.0n fall=1
-meas tran ck180_rise when v(ck180)=$&half td=1.0n rise=1
-meas tran ck180_fall when v(ck180)=$&half td=1.0n fall=1
-meas tran ck270_rise when v(ck270)=$&half td=1.0n rise=1
-meas tran ck270_fall when v(ck270)=$&half td=1.0n fall=1
+meas tran ck0_rise when v(ck0)=$&half td=0.5n rise=1
+meas tran ck0_fall when v(ck0)=$&half td=0.5n fall=1
+meas tran ck90_rise when v(ck90)=$&half td=0.5n rise=1
+meas tran ck90_fall when v(ck90)=$&half td=0.5n fall=1
+meas tran ck180_rise when v(ck180)=$&half td=0.5n rise=1
+meas tran ck180_fall when v(ck180)=$&half td=0.5n fall=1
+meas tran ck270_rise when v(ck270)=$&half td=0.5n rise=1
+meas tran ck270_fall when v(ck270)=$&half td=0.5n fall=1
 
 * pin edge
-meas tran pin_high max v(ck0) from=1.0n to=1.5n
-meas tran pin_low min v(ck0) from=1.0n to=1.5n
+meas tran pin_high max v(ck0) from=0.5n to=1.0n
+meas tran pin_low min v(ck0) from=0.5n to=1.0n
 let pin10 = pin_low + 0.1*(pin_high - pin_low)
 let pin90 = pin_low + 0.9*(pin_high - pin_low)
-meas tran pin_rise trig v(ck0) val=$&pin10 td=1.0n rise=1 targ v(ck0) val=$&pin90 td=1.0n rise=1
-meas tran pin_fall trig v(ck0) val=$&pin90 td=1.0n fall=1 targ v(ck0) val=$&pin10 td=1.0n fall=1
+meas tran pin_rise trig v(ck0) val=$&pin10 td=0.5n rise=1 targ v(ck0) val=$&pin90 td=0.5n rise=1
+meas tran pin_fall trig v(ck0) val=$&pin90 td=0.5n fall=1 targ v(ck0) val=$&pin10 td=0.5n fall=1
 
 * supply current
-meas tran supply_current avg i(Vclk) from=1.0n to=1.5n
+meas tran supply_current avg i(Vclk) from=0.5n to=1.0n
 .endc
 .end

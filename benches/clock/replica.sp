@@ -90,72 +90,73 @@ Xdata_term data_pin vss termination
 
 .control
 * Start from zero, because the operating point of this deck failed at ss_cold. At tt and ss_hot the
-* edges after 2.5 ns came out within 0.001 ps of the run from the operating point.
-tran 1p 4.3n uic
+* edges after 2.5 ns came out within 0.001 ps of the run from the operating point, and at ss_cold
+* with doubled wires the edges after 1 ns came within 0.001 ps of those after 2.5 ns.
+tran 1p 2.8n uic
 let half = vsupply/2
 
-* mux clock pin edges after 2.5 ns of settling
-meas tran ck0_rise_1 when v(rck0)=$&half td=2.5n rise=1
-meas tran ck180_rise_1 when v(rck180)=$&half td=2.5n rise=1
-meas tran ck90_fall_1 when v(rck90)=$&half td=2.5n fall=1
-meas tran ck270_fall_1 when v(rck270)=$&half td=2.5n fall=1
-meas tran ck0_rise_2 when v(rck0)=$&half td=2.5n rise=2
-meas tran ck180_rise_2 when v(rck180)=$&half td=2.5n rise=2
-meas tran ck90_fall_2 when v(rck90)=$&half td=2.5n fall=2
-meas tran ck270_fall_2 when v(rck270)=$&half td=2.5n fall=2
-meas tran ck0_rise_3 when v(rck0)=$&half td=2.5n rise=3
-meas tran ck180_rise_3 when v(rck180)=$&half td=2.5n rise=3
-meas tran ck90_fall_3 when v(rck90)=$&half td=2.5n fall=3
-meas tran ck270_fall_3 when v(rck270)=$&half td=2.5n fall=3
+* mux clock pin edges after 1 ns of settling
+meas tran ck0_rise_1 when v(rck0)=$&half td=1n rise=1
+meas tran ck180_rise_1 when v(rck180)=$&half td=1n rise=1
+meas tran ck90_fall_1 when v(rck90)=$&half td=1n fall=1
+meas tran ck270_fall_1 when v(rck270)=$&half td=1n fall=1
+meas tran ck0_rise_2 when v(rck0)=$&half td=1n rise=2
+meas tran ck180_rise_2 when v(rck180)=$&half td=1n rise=2
+meas tran ck90_fall_2 when v(rck90)=$&half td=1n fall=2
+meas tran ck270_fall_2 when v(rck270)=$&half td=1n fall=2
+meas tran ck0_rise_3 when v(rck0)=$&half td=1n rise=3
+meas tran ck180_rise_3 when v(rck180)=$&half td=1n rise=3
+meas tran ck90_fall_3 when v(rck90)=$&half td=1n fall=3
+meas tran ck270_fall_3 when v(rck270)=$&half td=1n fall=3
 
 * mux output edges, MSB plane of each path
-meas tran mux_rise_1 when v(fwd)=$&half td=2.5n rise=1
-meas tran mux_fall_1 when v(fwd)=$&half td=2.5n fall=1
-meas tran mux_rise_2 when v(fwd)=$&half td=2.5n rise=2
-meas tran mux_fall_2 when v(fwd)=$&half td=2.5n fall=2
-meas tran mux_rise_3 when v(fwd)=$&half td=2.5n rise=3
-meas tran mux_fall_3 when v(fwd)=$&half td=2.5n fall=3
-meas tran mux_rise_4 when v(fwd)=$&half td=2.5n rise=4
-meas tran mux_fall_4 when v(fwd)=$&half td=2.5n fall=4
-meas tran mux_rise_5 when v(fwd)=$&half td=2.5n rise=5
-meas tran mux_fall_5 when v(fwd)=$&half td=2.5n fall=5
-meas tran data_mux_rise_1 when v(data_msb)=$&half td=2.5n rise=1
-meas tran data_mux_fall_1 when v(data_msb)=$&half td=2.5n fall=1
-meas tran data_mux_rise_2 when v(data_msb)=$&half td=2.5n rise=2
-meas tran data_mux_fall_2 when v(data_msb)=$&half td=2.5n fall=2
-meas tran data_mux_rise_3 when v(data_msb)=$&half td=2.5n rise=3
-meas tran data_mux_fall_3 when v(data_msb)=$&half td=2.5n fall=3
-meas tran data_mux_rise_4 when v(data_msb)=$&half td=2.5n rise=4
-meas tran data_mux_fall_4 when v(data_msb)=$&half td=2.5n fall=4
-meas tran data_mux_rise_5 when v(data_msb)=$&half td=2.5n rise=5
-meas tran data_mux_fall_5 when v(data_msb)=$&half td=2.5n fall=5
+meas tran mux_rise_1 when v(fwd)=$&half td=1n rise=1
+meas tran mux_fall_1 when v(fwd)=$&half td=1n fall=1
+meas tran mux_rise_2 when v(fwd)=$&half td=1n rise=2
+meas tran mux_fall_2 when v(fwd)=$&half td=1n fall=2
+meas tran mux_rise_3 when v(fwd)=$&half td=1n rise=3
+meas tran mux_fall_3 when v(fwd)=$&half td=1n fall=3
+meas tran mux_rise_4 when v(fwd)=$&half td=1n rise=4
+meas tran mux_fall_4 when v(fwd)=$&half td=1n fall=4
+meas tran mux_rise_5 when v(fwd)=$&half td=1n rise=5
+meas tran mux_fall_5 when v(fwd)=$&half td=1n fall=5
+meas tran data_mux_rise_1 when v(data_msb)=$&half td=1n rise=1
+meas tran data_mux_fall_1 when v(data_msb)=$&half td=1n fall=1
+meas tran data_mux_rise_2 when v(data_msb)=$&half td=1n rise=2
+meas tran data_mux_fall_2 when v(data_msb)=$&half td=1n fall=2
+meas tran data_mux_rise_3 when v(data_msb)=$&half td=1n rise=3
+meas tran data_mux_fall_3 when v(data_msb)=$&half td=1n fall=3
+meas tran data_mux_rise_4 when v(data_msb)=$&half td=1n rise=4
+meas tran data_mux_fall_4 when v(data_msb)=$&half td=1n fall=4
+meas tran data_mux_rise_5 when v(data_msb)=$&half td=1n rise=5
+meas tran data_mux_fall_5 when v(data_msb)=$&half td=1n fall=5
 
 * driver pin swings and their mid-swing edges
-meas tran fwd_top max v(fwd_pin) from=2.5n to=4.3n
-meas tran fwd_bottom min v(fwd_pin) from=2.5n to=4.3n
-meas tran data_top max v(data_pin) from=2.5n to=4.3n
-meas tran data_bottom min v(data_pin) from=2.5n to=4.3n
+meas tran fwd_top max v(fwd_pin) from=1n to=2.8n
+meas tran fwd_bottom min v(fwd_pin) from=1n to=2.8n
+meas tran data_top max v(data_pin) from=1n to=2.8n
+meas tran data_bottom min v(data_pin) from=1n to=2.8n
 let fwd_middle = (fwd_top + fwd_bottom)/2
 let data_middle = (data_top + data_bottom)/2
-meas tran fwd_rise_1 when v(fwd_pin)=$&fwd_middle td=2.5n rise=1
-meas tran fwd_fall_1 when v(fwd_pin)=$&fwd_middle td=2.5n fall=1
-meas tran fwd_rise_2 when v(fwd_pin)=$&fwd_middle td=2.5n rise=2
-meas tran fwd_fall_2 when v(fwd_pin)=$&fwd_middle td=2.5n fall=2
-meas tran fwd_rise_3 when v(fwd_pin)=$&fwd_middle td=2.5n rise=3
-meas tran fwd_fall_3 when v(fwd_pin)=$&fwd_middle td=2.5n fall=3
-meas tran fwd_rise_4 when v(fwd_pin)=$&fwd_middle td=2.5n rise=4
-meas tran fwd_fall_4 when v(fwd_pin)=$&fwd_middle td=2.5n fall=4
-meas tran fwd_rise_5 when v(fwd_pin)=$&fwd_middle td=2.5n rise=5
-meas tran fwd_fall_5 when v(fwd_pin)=$&fwd_middle td=2.5n fall=5
-meas tran data_rise_1 when v(data_pin)=$&data_middle td=2.5n rise=1
-meas tran data_fall_1 when v(data_pin)=$&data_middle td=2.5n fall=1
-meas tran data_rise_2 when v(data_pin)=$&data_middle td=2.5n rise=2
-meas tran data_fall_2 when v(data_pin)=$&data_middle td=2.5n fall=2
-meas tran data_rise_3 when v(data_pin)=$&data_middle td=2.5n rise=3
-meas tran data_fall_3 when v(data_pin)=$&data_middle td=2.5n fall=3
-meas tran data_rise_4 when v(data_pin)=$&data_middle td=2.5n rise=4
-meas tran data_fall_4 when v(data_pin)=$&data_middle td=2.5n fall=4
-meas tran data_rise_5 when v(data_pin)=$&data_middle td=2.5n rise=5
-meas tran data_fall_5 when v(data_pin)=$&data_middle td=2.5n fall=5
+meas tran fwd_rise_1 when v(fwd_pin)=$&fwd_middle td=1n rise=1
+meas tran fwd_fall_1 when v(fwd_pin)=$&fwd_middle td=1n fall=1
+meas tran fwd_rise_2 when v(fwd_pin)=$&fwd_middle td=1n rise=2
+meas tran fwd_fall_2 when v(fwd_pin)=$&fwd_middle td=1n fall=2
+meas tran fwd_rise_3 when v(fwd_pin)=$&fwd_middle td=1n rise=3
+meas tran fwd_fall_3 when v(fwd_pin)=$&fwd_middle td=1n fall=3
+meas tran fwd_rise_4 when v(fwd_pin)=$&fwd_middle td=1n rise=4
+meas tran fwd_fall_4 when v(fwd_pin)=$&fwd_middle td=1n fall=4
+meas tran fwd_rise_5 when v(fwd_pin)=$&fwd_middle td=1n rise=5
+meas tran fwd_fall_5 when v(fwd_pin)=$&fwd_middle td=1n fall=5
+meas tran data_rise_1 when v(data_pin)=$&data_middle td=1n rise=1
+meas tran data_fall_1 when v(data_pin)=$&data_middle td=1n fall=1
+meas tran data_rise_2 when v(data_pin)=$&data_middle td=1n rise=2
+meas tran data_fall_2 when v(data_pin)=$&data_middle td=1n fall=2
+meas tran data_rise_3 when v(data_pin)=$&data_middle td=1n rise=3
+meas tran data_fall_3 when v(data_pin)=$&data_middle td=1n fall=3
+meas tran data_rise_4 when v(data_pin)=$&data_middle td=1n rise=4
+meas tran data_fall_4 when v(data_pin)=$&data_middle td=1n fall=4
+meas tran data_rise_5 when v(data_pin)=$&data_middle td=1n rise=5
+meas tran data_fall_5 when v(data_pin)=$&data_middle td=1n fall=5
 .endc
 .end

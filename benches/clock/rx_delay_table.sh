@@ -46,10 +46,13 @@ case $stride in
 esac
 
 # Hold every code for two periods and start three codes ahead of code 0. The crossing of a code held for one
-# period still moved with the code before by up to 0.8 ps at ss_hot, which bent single steps by as much. The
-# last code of each quadrant is measured in the second of three periods and the first code of a quadrant in
-# the last of four, because the arms change their phase in between. The code edges take 20 ps, because one
-# run with 10 ps edges stopped at a code change with a time step too small.
+# period still moved with the code before by up to 0.8 ps at ss_hot, which bent single steps by as much. With
+# the interpolator's reset in place, one period still read every code but the first of a quadrant 0.3 to 0.6
+# ps late at tt, because the weights change only 45 ps before arm A rises for the measured edge, and the
+# mixing nodes still carry the old code's share of arm B from the period before. The last code of each
+# quadrant is measured in the second of three periods and the first code of a quadrant in the last of four,
+# because the arms change their phase in between. The code edges take 20 ps, because one run with 10 ps edges
+# stopped at a code change with a time step too small.
 settle=2e-9 hold=2 edge=20e-12 tmax=${RX_DELAY_TMAX:-3e-12} lead_in=3
 echo "rx_delay_table: codes 0 to 127 in steps of $stride, $lead_in codes ahead, settle $settle s, $hold periods a code"
 

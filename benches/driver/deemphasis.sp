@@ -7,10 +7,11 @@
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* Symbols of level 0 and 3 in runs of two from 50 ps, the post tap one symbol later.
+* Symbols of level 0 and 3 in runs of two from -150 ps, the post tap one symbol later. The
+* run starts at the operating point, which is the steady level of the symbols before 100 ps.
 * The 200 Ohm sources stand in for the output stage of the mux.
-Vmain main 0 PWL(0 0 300p 0 320p {vdd} 550p {vdd} 570p 0)
-Vpost post 0 PWL(0 0 425p 0 445p {vdd} 675p {vdd} 695p 0)
+Vmain main 0 PWL(0 0 100p 0 120p {vdd} 350p {vdd} 370p 0)
+Vpost post 0 PWL(0 0 225p 0 245p {vdd} 475p {vdd} 495p 0)
 Rmsb main msb 200
 Rlsb main lsb 200
 Rmsb_post post msb_post 200
@@ -51,7 +52,7 @@ Xdriver post01 post02 post03 post04 post05 post06 post07 post08 post09 post10 po
 Xterm pin vss termination
 
 * A 2 ps step gives the same de-emphasis as 1 ps to 0.001 dB at ff_cold, in 40 % less time.
-.tran 2p 850p
+.tran 2p 650p
 .control
 run
 wrdata @WAVE@ v(pin)

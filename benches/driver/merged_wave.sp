@@ -8,8 +8,8 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 
 * the pattern of the de-emphasis deck, symbols of level 0 and 3 in runs of two
-Vmain main 0 PWL(0 0 300p 0 320p {vdd} 550p {vdd} 570p 0)
-Vpost post 0 PWL(0 0 425p 0 445p {vdd} 675p {vdd} 695p 0)
+Vmain main 0 PWL(0 0 100p 0 120p {vdd} 350p {vdd} 370p 0)
+Vpost post 0 PWL(0 0 225p 0 245p {vdd} 475p {vdd} 495p 0)
 Rmsb main msb 200
 Rlsb main lsb 200
 Rmsb_post post msb_post 200
@@ -38,7 +38,7 @@ Xclock_full_term clock_full vss termination
 Xclock_merged_pad clock_merged clock_merged_pin vss pad
 Xclock_merged_term clock_merged vss termination
 
-.tran 2p 850p
+.tran 2p 650p
 .control
 run
 set wr_singlescale

@@ -29,32 +29,32 @@ Rin in_source in 50
 Rqp qp_source qp 50
 Rqn qn_source qn 50
 
-* Each nibble bit leaves the logic through the output stage of a BUFx2 cell (two 3-fin fingers).
-* The deck keeps only that stage, as an own inverter without the cell's extracted network, so the
-* stimulus must carry the complement of each bit (lane_stimulus --nibble-polarity inverted).
-.subckt logic_driver in out vdd vss
-Ndown out in vss vss nmos_lvt nfin=6 l=21n asej={6*1e-15} adej={6*1e-15} psej={6*0.13u} pdej={6*0.13u} $ output stage of BUFx2_ASAP7_75t_L
-Nup out in vdd vdd pmos_lvt nfin=6 l=21n asej={6*1e-15} adej={6*1e-15} psej={6*0.13u} pdej={6*0.13u} $ output stage of BUFx2_ASAP7_75t_L
+* Each nibble bit leaves the logic through the output stage of a BUFx2 cell (two 3-fin fingers). The
+* deck stands for that stage with its source resistance behind an 11 ps ramp. The 6-fin inverter it
+* replaces held the pin through 1.2 kohm (high) and 0.89 kohm (low) and gave a 10.0 ps rise and an
+* 8.6 ps fall into 1 fF at tt.
+.subckt logic_driver in out vss
+Rout in out {1k*res_scale} $ between the output stage's 1.2 kohm high and 0.89 kohm low
 Cw_out out vss {0.15f*wire_scale*cap_scale}
 .ends logic_driver
 
 * nibble bits from the logic side
-Xdrive_msb_d0 stim_msb_d0 msb_d0 vdd_logic 0 logic_driver
-Xdrive_msb_d1 stim_msb_d1 msb_d1 vdd_logic 0 logic_driver
-Xdrive_msb_d2 stim_msb_d2 msb_d2 vdd_logic 0 logic_driver
-Xdrive_msb_d3 stim_msb_d3 msb_d3 vdd_logic 0 logic_driver
-Xdrive_msbp_d0 stim_msbp_d0 msbp_d0 vdd_logic 0 logic_driver
-Xdrive_msbp_d1 stim_msbp_d1 msbp_d1 vdd_logic 0 logic_driver
-Xdrive_msbp_d2 stim_msbp_d2 msbp_d2 vdd_logic 0 logic_driver
-Xdrive_msbp_d3 stim_msbp_d3 msbp_d3 vdd_logic 0 logic_driver
-Xdrive_lsb_d0 stim_lsb_d0 lsb_d0 vdd_logic 0 logic_driver
-Xdrive_lsb_d1 stim_lsb_d1 lsb_d1 vdd_logic 0 logic_driver
-Xdrive_lsb_d2 stim_lsb_d2 lsb_d2 vdd_logic 0 logic_driver
-Xdrive_lsb_d3 stim_lsb_d3 lsb_d3 vdd_logic 0 logic_driver
-Xdrive_lsbp_d0 stim_lsbp_d0 lsbp_d0 vdd_logic 0 logic_driver
-Xdrive_lsbp_d1 stim_lsbp_d1 lsbp_d1 vdd_logic 0 logic_driver
-Xdrive_lsbp_d2 stim_lsbp_d2 lsbp_d2 vdd_logic 0 logic_driver
-Xdrive_lsbp_d3 stim_lsbp_d3 lsbp_d3 vdd_logic 0 logic_driver
+Xdrive_msb_d0 stim_msb_d0 msb_d0 0 logic_driver
+Xdrive_msb_d1 stim_msb_d1 msb_d1 0 logic_driver
+Xdrive_msb_d2 stim_msb_d2 msb_d2 0 logic_driver
+Xdrive_msb_d3 stim_msb_d3 msb_d3 0 logic_driver
+Xdrive_msbp_d0 stim_msbp_d0 msbp_d0 0 logic_driver
+Xdrive_msbp_d1 stim_msbp_d1 msbp_d1 0 logic_driver
+Xdrive_msbp_d2 stim_msbp_d2 msbp_d2 0 logic_driver
+Xdrive_msbp_d3 stim_msbp_d3 msbp_d3 0 logic_driver
+Xdrive_lsb_d0 stim_lsb_d0 lsb_d0 0 logic_driver
+Xdrive_lsb_d1 stim_lsb_d1 lsb_d1 0 logic_driver
+Xdrive_lsb_d2 stim_lsb_d2 lsb_d2 0 logic_driver
+Xdrive_lsb_d3 stim_lsb_d3 lsb_d3 0 logic_driver
+Xdrive_lsbp_d0 stim_lsbp_d0 lsbp_d0 0 logic_driver
+Xdrive_lsbp_d1 stim_lsbp_d1 lsbp_d1 0 logic_driver
+Xdrive_lsbp_d2 stim_lsbp_d2 lsbp_d2 0 logic_driver
+Xdrive_lsbp_d3 stim_lsbp_d3 lsbp_d3 0 logic_driver
 
 * lane, with the replica's data pins tied to the logic supply and ground as 1010
 Xlane ip in qp qn msb_d0 msb_d1 msb_d2 msb_d3 msbp_d0 msbp_d1 msbp_d2 msbp_d3 lsb_d0 lsb_d1 lsb_d2

@@ -1,4 +1,4 @@
-* Model tables, one pulse through the driver, channel and far pad
+* Model tables, mux4 edges replayed into the driver, channel and far pad
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/circuits/tx_lane.sp
@@ -25,9 +25,10 @@ Xnb_near_pad nb_core nb_near 0 pad
 Xnb_far_pad nb_far_core nb_far 0 pad
 Xnb_term nb_far_core 0 termination
 
-* The kit buffers hold their outputs only with many tiny steps at the default abstol.
-.options abstol=1e-11
-.tran 1p @STOP@ 0 @TMAX@
+* A largest step of 3 ps, as in the lane bench, moved the MSB rise by at most 0.34 mV against 2 ps
+* at tt for 30 % less time.
+.options klu
+.tran 1p @STOP@ 0 3p
 
 .control
 run

@@ -34,7 +34,7 @@ for tool in unit_segments driver_figures driver_levels; do
 done
 
 # ngspice: ideal levels for every point a deck asks for, and a known wave for every transient. The
-# known waves step at 200 ps and the bench measures from 50 ps, so they are moved 150 ps earlier.
+# known waves step at 200 ps and the bench measures from -150 ps, so they are moved 350 ps earlier.
 cat > "$project/tools/ngspice" <<'FAKE'
 #!/bin/bash
 deck=${@: -1}
@@ -42,7 +42,7 @@ case ${FAKE_SIMULATION:-pass} in
   exit) echo "fake ngspice: stopped"; exit 1 ;;
   error) echo "Error: fake ngspice could not find a model"; exit 0 ;;
 esac
-earlier() { awk '{ $1 = sprintf("%.6e", $1 - 150e-12); print }' "$1" > "$2"; }
+earlier() { awk '{ $1 = sprintf("%.6e", $1 - 350e-12); print }' "$1" > "$2"; }
 wave=$(sed -n 's/^wrdata \([a-z_0-9]*\.txt\) v(pin)$/\1/p' "$deck")
 if [ -n "$wave" ]; then
   earlier "$FAKE_CASES/driver_wave_known.txt" "$wave"

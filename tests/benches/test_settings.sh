@@ -66,7 +66,7 @@ for script in benches/lane.sh benches/model.sh benches/driver.sh benches/clock.s
 done
 
 echo "test_settings: called scripts refuse the settings no caller makes"
-for setting in MODEL_TABLES_TMAX MODEL_TABLES_DAC_EVERY MODEL_TABLES_SEEDS MODEL_TABLES_RX_TMAX; do
+for setting in MODEL_TABLES_DAC_EVERY MODEL_TABLES_SEEDS MODEL_TABLES_RX_TMAX; do
   refused "$setting" benches/model_tables.sh "$scratch/tables"
   report "benches/model_tables.sh refuses $setting" $?
 done

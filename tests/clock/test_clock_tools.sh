@@ -50,6 +50,13 @@ refuse clock_jitter_sum clock_jitter_zero_slew.txt
 refuse clock_jitter_sum clock_jitter_zero_noise.txt
 refuse clock_jitter_sum clock_jitter_empty.txt
 refuse clock_jitter_sum clock_jitter_no_such_file.txt
+expect clock_jitter_sum clock_jitter_transient.txt rj_ps 0.51652 0.0005
+expect clock_jitter_sum clock_jitter_transient.txt supply_jitter_ps 0.22 0.0005
+refuse clock_jitter_sum clock_jitter_transient_few.txt
+refuse clock_jitter_sum clock_jitter_transient_mixed.txt
+refuse clock_jitter_sum clock_jitter_transient_garbled.txt
+refuse clock_jitter_sum clock_jitter_transient_slew.txt
+refuse clock_jitter_sum clock_jitter_transient_flat.txt
 
 echo "test_clock_tools: quadrature"
 expect clock_quadrature clock_quadrature_ideal.txt quadrature_nominal_ps 0 0.0005

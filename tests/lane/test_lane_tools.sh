@@ -211,6 +211,27 @@ for at in 450e-12 950e-12 1450e-12 1950e-12; do
   done
 done
 report "stimulus: each inverted nibble bit is vdd less the true one" $inverted_ok
+# stimulus with a shorter nibble edge: nibble ramps take 11 ps, the neighbours keep 20 ps
+first_ramp() {
+  awk -v source="v$1" '
+    $1 == source { inside = 1; next }
+    inside && /^\+/ { for (i = 2; i <= NF; i++) { gsub(/\)/, "", $i); if ($i != "") list[n++] = $i } ; next }
+    inside { inside = 0 }
+    END { for (i = 2; i + 1 < n; i += 2) if (list[i + 1] != list[i - 1]) { printf "%.3e\n", list[i] - list[i - 2]; exit } }' "$2"
+}
+mkdir -p "$scratch/nibble_edge"
+$bin/lane_stimulus --out-dir "$scratch/nibble_edge" --vdd 0.7 --words 6 --change 300e-12 --nibble-edge 11e-12 \
+  > "$scratch/stimulus_edge.out"
+report "stimulus runs with a nibble edge" $?
+near "$(first_ramp msb_d1 "$scratch/nibble_edge/stimulus.spice")" 11e-12 1e-15 &&
+  near "$(first_ramp lsbp_d2 "$scratch/nibble_edge/stimulus.spice")" 11e-12 1e-15 &&
+  near "$(first_ramp nd_a "$scratch/nibble_edge/stimulus.spice")" 20e-12 1e-15 &&
+  near "$(first_ramp msb_d1 "$scratch/stimulus.spice")" 20e-12 1e-15
+report "stimulus: nibble ramps take the nibble edge, neighbour ramps the edge" $?
+expect_fail "stimulus fails on a garbled nibble edge" \
+  $bin/lane_stimulus --out-dir "$scratch/nibble_edge" --vdd 0.7 --words 6 --change 300e-12 --nibble-edge fast
+expect_fail "stimulus fails on a nibble edge longer than the first change" \
+  $bin/lane_stimulus --out-dir "$scratch/nibble_edge" --vdd 0.7 --words 6 --change 300e-12 --nibble-edge 400e-12
 expect_fail "stimulus fails on an unknown nibble polarity" \
   $bin/lane_stimulus --out-dir "$scratch/nibbles_inverted" --vdd 0.7 --words 6 --change 300e-12 --nibble-polarity upside
 expect_fail "stimulus fails without an output folder" $bin/lane_stimulus --vdd 0.7 --words 6 --change 300e-12

@@ -13,6 +13,8 @@
 #include <sstream>
 #include <string>
 #include <unistd.h>
+#include <utility>
+#include <vector>
 
 namespace {
 
@@ -41,17 +43,23 @@ void fails(const std::function<void()>& call, const std::string& expected, const
     check(false, what + " must fail");
 }
 
-double triangle(int i) { return std::max(0.0, 1.0 - std::abs(i - 125) / 125.0); }
+double ramp(int i) { return std::min(1.0, i / 125.0); }
 
-// Triangle pulses two UI wide, levels 0.01 V apart by 0.1 V, no crosstalk
+// Edges that ramp over one UI, so an isolated bit is a triangle two UI wide, levels 0.01 V apart by
+// 0.1 V, no crosstalk
 gorva::LinkTables triangle_tables() {
     gorva::LinkTables tables;
-    tables.pulse.step = 1e-12;
+    auto& edges = tables.edges;
+    edges.step = 1e-12;
     for (int i = 0; i <= 2100; ++i) {
-        tables.pulse.msb.push_back(0.2 * triangle(i));
-        tables.pulse.lsb.push_back(0.1 * triangle(i));
-        tables.pulse.post.push_back(0.3 / 48 * triangle(i));
-        tables.pulse.xtalk.push_back(0.0);
+        edges.msb.rise.push_back(0.2 * ramp(i));
+        edges.msb.fall.push_back(-0.2 * ramp(i));
+        edges.lsb.rise.push_back(0.1 * ramp(i));
+        edges.lsb.fall.push_back(-0.1 * ramp(i));
+        edges.post.rise.push_back(-0.3 / 48 * ramp(i));
+        edges.post.fall.push_back(0.3 / 48 * ramp(i));
+        edges.xtalk.rise.push_back(0.0);
+        edges.xtalk.fall.push_back(0.0);
     }
     for (int code = 0; code < 16; ++code) {
         tables.levels.push_back({code, 8, {0.01, 0.11, 0.21, 0.31}});
@@ -96,6 +104,59 @@ void test_superposition() {
     auto levels = lane.dc_levels();
     near(levels[3], 0.01 + 38.0 / 48 * 0.3, 1e-12, "level 3 at post tap 12");
     near(levels[0], 0.01 + 10.0 / 48 * 0.3, 1e-12, "level 0 at post tap 12");
+}
+
+// RC edges of 0.2 V on the MSB plane with their own time constants
+gorva::LinkTables rc_tables(double rise_tau, double fall_tau) {
+    auto tables = triangle_tables();
+    auto& edges = tables.edges;
+    for (std::size_t i = 0; i < edges.size(); ++i) {
+        double t = i * edges.step;
+        edges.msb.rise[i] = 0.2 * (1 - std::exp(-t / rise_tau));
+        edges.msb.fall[i] = -0.2 * (1 - std::exp(-t / fall_tau));
+    }
+    return tables;
+}
+
+// Settled 1010 on the MSB plane, a one at every even symbol: every past rise and fall summed as
+// geometric series
+double rc_alternation(double rise_tau, double fall_tau, double into_period) {
+    const double period = 2 * gorva::symbol_period;
+    double s = into_period;
+    double rises = std::exp(-s / rise_tau) / (1 - std::exp(-period / rise_tau));
+    if (s < gorva::symbol_period) {
+        double falls = std::exp(-(s + gorva::symbol_period) / fall_tau) / (1 - std::exp(-period / fall_tau));
+        return 0.01 + 0.2 * (1 - rises + falls);
+    }
+    double falls = std::exp(-(s - gorva::symbol_period) / fall_tau) / (1 - std::exp(-period / fall_tau));
+    return 0.01 + 0.2 * (-rises + falls);
+}
+
+void test_edges() {
+    std::cerr << "RC edges summed over 1010\n";
+    for (auto taus : {std::pair<double, double>{20e-12, 60e-12}, std::pair<double, double>{60e-12, 20e-12}}) {
+        double rise_tau = taus.first, fall_tau = taus.second;
+        std::string order = rise_tau < fall_tau ? "fast rise, slow fall" : "slow rise, fast fall";
+        auto tables = rc_tables(rise_tau, fall_tau);
+        gorva::AnalogLane lane(tables, 0, 1);
+        for (int m = 0; m < 80; ++m) lane.launch_bits(m, (m + 1) % 2, 0, m % 2, 0);
+        double start = 60 * gorva::symbol_period;
+        for (double into : {10e-12, 60e-12, 124e-12, 135e-12, 200e-12, 249e-12}) {
+            std::ostringstream what;
+            what << order << ", " << into * 1e12 << " ps into the period";
+            near(lane.input_at(start + into), rc_alternation(rise_tau, fall_tau, into), 1e-9, what.str());
+        }
+
+    }
+
+    std::cerr << "an isolated one\n";
+    auto tables = rc_tables(20e-12, 60e-12);
+    auto pulse = gorva::isolated_pulse(tables.edges.msb, tables.edges.step);
+    near(pulse[100], 0.2 * (1 - std::exp(-100.0 / 20)), 1e-9, "rise alone before one UI");
+    near(pulse[185], 0.2 * (1 - std::exp(-185.0 / 20)) - 0.2 * (1 - std::exp(-60.0 / 60)), 1e-9,
+         "rise plus the fall one UI later");
+    gorva::AnalogLane lane(tables, 0, 1);
+    near(lane.cursor_delay(), 125e-12, 1e-15, "cursor at the fall, where the isolated one peaks");
 }
 
 void test_slicer() {
@@ -214,12 +275,34 @@ void test_tables(const std::string& cases) {
     fails([&] { gorva::read_tables(scratch + "/none"); }, "pulse.txt: cannot open", "a missing folder");
 
     copy_tables(good, scratch);
-    replace_line(scratch + "/pulse.txt", 40, "3.7e-11 0.001 x 0.0 0.0");
+    replace_line(scratch + "/pulse.txt", 40, "3.7e-11 0.001 x 0.0 0.0 0.0 0.0 0.0 0.0");
     fails([&] { gorva::read_tables(scratch); }, "pulse.txt:40", "a garbled pulse row");
 
     copy_tables(good, scratch);
-    replace_line(scratch + "/pulse.txt", 2, "time_s lsb msb post xtalk");
-    fails([&] { gorva::read_tables(scratch); }, "expected the header", "swapped pulse columns");
+    replace_line(scratch + "/pulse.txt", 2, "time_s msb_fall msb_rise lsb_rise lsb_fall post_rise post_fall xtalk_rise xtalk_fall");
+    fails([&] { gorva::read_tables(scratch); }, "expected the header", "swapped rise and fall columns");
+
+    copy_tables(good, scratch);
+    replace_line(scratch + "/pulse.txt", 2, "time_s msb lsb post xtalk");
+    fails([&] { gorva::read_tables(scratch); }, "expected the header", "a pulse table of the kit-buffer form");
+
+    // a fall that ends above zero would be scaled upside down
+    copy_tables(good, scratch);
+    {
+        std::ifstream in(scratch + "/pulse.txt");
+        std::string text, line;
+        while (std::getline(in, line)) {
+            std::istringstream words(line);
+            std::vector<std::string> fields;
+            std::string word;
+            while (words >> word) fields.push_back(word);
+            if (fields.size() == 9 && fields[0][0] != 't' && fields[0][0] != '#') std::swap(fields[1], fields[2]);
+            for (std::size_t i = 0; i < fields.size(); ++i) text += (i ? " " : "") + fields[i];
+            text += "\n";
+        }
+        std::ofstream(scratch + "/pulse.txt") << text;
+    }
+    fails([&] { gorva::read_tables(scratch); }, "must end above zero", "MSB rise and fall data swapped");
 
     copy_tables(good, scratch);
     replace_line(scratch + "/jitter.txt", 2, "# duty_error_s removed");
@@ -328,6 +411,7 @@ int main(int argc, char** argv) {
     }
     try {
         test_superposition();
+        test_edges();
         test_slicer();
         test_known_eye();
         test_worst();

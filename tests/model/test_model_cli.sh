@@ -27,7 +27,7 @@ expect_failure() {
 echo "gorva_model command line" >&2
 expect_failure "a missing tables folder" "pulse.txt: cannot open" "$model" --tables "$scratch/none"
 cp -r "$cases/model_test_tables" "$scratch/garbled"
-sed -i '30s/.*/1.0e-12 0.1 0.1 nan/' "$scratch/garbled/pulse.txt"
+sed -i '30s/.*/1.0e-12 0.1 0.1 nan 0 0 0 0 0/' "$scratch/garbled/pulse.txt"
 expect_failure "a garbled pulse table" "pulse.txt:30" "$model" --tables "$scratch/garbled"
 cp -r "$cases/model_test_tables" "$scratch/assumed"
 printf 'rj_s = 0.5e-12\ndj_s = 2.0e-12\nsupply_rms_v = 0.002\n' > "$scratch/assumed/jitter.txt"
@@ -42,20 +42,19 @@ expect_failure "a missing sent list" "cannot open" "$model" --tables "$cases/mod
   --eye-over "$scratch/none.txt" --codes "$scratch/none.sh"
 
 # An eye over the lane bench's own stimulus, with fixed codes, through a channel without ISI or
-# crosstalk: every pulse is one flat unit interval, so with the post tap off each eye is exactly its
-# level spacing, and the eye height is the smallest spacing at level trim 0x88.
+# crosstalk: every edge is a clean step 119.5 ps after its symbol starts, so with the post tap off
+# each eye is exactly its level spacing, and the eye height is the smallest spacing at level trim 0x88.
 echo "gorva_model --eye-over" >&2
 bin=$(dirname "$model")
 cp -r "$cases/model_test_tables" "$scratch/flat"
 awk '/^#/ { print; next }
      !header { print; header = 1; for (i = 1; i <= NF; i++) name[i] = $i; next }
-     { rows[++count] = $0; for (i = 2; i <= NF; i++) if ($i > peak[i]) peak[i] = $i }
+     { rows[++count] = $0; for (i = 2; i <= NF; i++) final[i] = $i }
      END {
        for (r = 1; r <= count; r++) {
          split(rows[r], value)
-         inside = value[1] >= 119.5e-12 && value[1] < 244.5e-12
          line = value[1]
-         for (i = 2; i in value; i++) line = line " " (inside && name[i] != "xtalk" ? peak[i] : 0)
+         for (i = 2; i in value; i++) line = line " " (value[1] >= 119.5e-12 && name[i] !~ /^xtalk/ ? final[i] : 0)
          print line
        }
      }' "$cases/model_test_tables/pulse.txt" > "$scratch/flat/pulse.txt"

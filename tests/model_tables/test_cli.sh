@@ -44,31 +44,42 @@ expect() {
 field() { awk -v key="$2" -v column="$3" '$1 !~ /^#/ && $1 == key { print $column; exit }' "$1"; }
 figure() { awk -v name="$1" '$1 == name && $2 == "=" { print $3 }' "$out/stdout"; }
 
-echo "test_cli: pulse"
-pulse_args=(--vdd 0.7 --step 1e-12 --span 40e-12 --lsb "$cases/model_tables_pulse_lsb.txt"
-    --post "$cases/model_tables_pulse_post.txt" --xtalk "$cases/model_tables_pulse_xtalk.txt"
-    --both "$cases/model_tables_pulse_both.txt" --out "$out/pulse.txt" --note "first line")
-accept "pulse table" pulse --msb "$cases/model_tables_pulse_msb.txt" "${pulse_args[@]}"
-expect "msb 10 ps after the launch" "$(field "$out/pulse.txt" 1.0000e-11 2)" 0.2 1e-6
-expect "lsb 10 ps after the launch" "$(field "$out/pulse.txt" 1.0000e-11 3)" 0.1 1e-6
-expect "post 10 ps after the launch" "$(field "$out/pulse.txt" 1.0000e-11 4)" 0.005 1e-6
-expect "xtalk 10 ps after the launch" "$(field "$out/pulse.txt" 1.0000e-11 5)" -0.002 1e-6
+echo "test_cli: edges"
+# Every run rises at 11 ps and falls 40 ps later. The MSB edges ramp over 10 ps up and 20 ps down,
+# the LSB edges over 20 ps up and 10 ps down.
+edge_args=(--vdd 0.7 --step 1e-12 --hold 40e-12 --fall-after 40e-12 --lsb "$cases/model_tables_edges_lsb.txt"
+    --post "$cases/model_tables_edges_post.txt" --xtalk "$cases/model_tables_edges_xtalk.txt"
+    --both "$cases/model_tables_edges_both.txt" --out "$out/pulse.txt" --note "first line")
+accept "edge table" pulse --msb "$cases/model_tables_edges_msb.txt" "${edge_args[@]}"
+expect "msb rise 5 ps after the launch" "$(field "$out/pulse.txt" 5.0000e-12 2)" 0.1 1e-6
+expect "msb fall 5 ps after its start" "$(field "$out/pulse.txt" 5.0000e-12 3)" -0.05 1e-6
+expect "lsb rise 5 ps after the launch" "$(field "$out/pulse.txt" 5.0000e-12 4)" 0.025 1e-6
+expect "lsb fall 5 ps after its start" "$(field "$out/pulse.txt" 5.0000e-12 5)" -0.05 1e-6
+expect "post rise 10 ps after the launch" "$(field "$out/pulse.txt" 1.0000e-11 6)" -0.005 1e-6
+expect "post fall 10 ps after its start" "$(field "$out/pulse.txt" 1.0000e-11 7)" 0.0025 1e-6
+expect "xtalk rise 10 ps after the launch" "$(field "$out/pulse.txt" 1.0000e-11 8)" -0.002 1e-6
+expect "xtalk fall 30 ps after its start" "$(field "$out/pulse.txt" 3.0000e-11 9)" 0.002 1e-6
 expect "msb at the launch" "$(field "$out/pulse.txt" 0.0000e+00 2)" 0 1e-9
+expect "settled msb rise in mV" "$(figure edges_msb_rise_mv)" 200 1e-3
+expect "settled lsb fall in mV" "$(figure edges_lsb_fall_mv)" -100 1e-3
 expect "superposition error in mV" "$(figure superposition_error_mv)" 3.0 1e-3
-expect "rows from 0 to 40 ps" "$(grep -c -v -E '^#|^time' "$out/pulse.txt")" 41 0
+expect "rows from 0 to 39 ps" "$(grep -c -v -E '^#|^time' "$out/pulse.txt")" 40 0
 [ "$(head -1 "$out/pulse.txt")" = "# first line" ] && echo "pass note first" || {
     echo "FAIL note is not the first line"
     failures=$((failures + 1))
 }
-accept "input 20 ps wide against a 20 ps UI" pulse --msb "$cases/model_tables_pulse_msb.txt" "${pulse_args[@]}" --ui 20e-12
-refuse "input 20 ps wide against a 125 ps UI" pulse --msb "$cases/model_tables_pulse_msb.txt" "${pulse_args[@]}" --ui 125e-12
-refuse "run too short for the span" pulse --msb "$cases/model_tables_pulse_short.txt" "${pulse_args[@]}"
-refuse "garbled run" pulse --msb "$cases/model_tables_pulse_garbled.txt" "${pulse_args[@]}"
-refuse "input between the rails" pulse --msb "$cases/model_tables_pulse_midrail.txt" "${pulse_args[@]}"
-refuse "MSB input falling at the launch" pulse --msb "$cases/model_tables_pulse_post.txt" "${pulse_args[@]}"
-refuse "missing run file" pulse --msb "$cases/model_tables_pulse_nonexistent.txt" "${pulse_args[@]}"
-refuse "missing xtalk run" pulse --msb "$cases/model_tables_pulse_msb.txt" --vdd 0.7 --step 1e-12 --span 40e-12 \
-    --lsb "$cases/model_tables_pulse_lsb.txt" --post "$cases/model_tables_pulse_post.txt" --out "$out/pulse.txt"
+refuse "a fall 40 ps from its slot" pulse --msb "$cases/model_tables_edges_msb.txt" "${edge_args[@]/#40e-12/80e-12}"
+refuse "run too short for the fall's hold" pulse --msb "$cases/model_tables_edges_short.txt" "${edge_args[@]}"
+refuse "garbled run" pulse --msb "$cases/model_tables_edges_garbled.txt" "${edge_args[@]}"
+refuse "input between the rails" pulse --msb "$cases/model_tables_edges_midrail.txt" "${edge_args[@]}"
+refuse "MSB input falling first" pulse --msb "$cases/model_tables_edges_falling.txt" "${edge_args[@]}"
+refuse "LSB input rising 25 ps after the MSB input" pulse --msb "$cases/model_tables_edges_msb.txt" \
+    "${edge_args[@]/%edges_lsb.txt/edges_late.txt}"
+refuse "missing run file" pulse --msb "$cases/model_tables_edges_nonexistent.txt" "${edge_args[@]}"
+refuse "missing xtalk run" pulse --msb "$cases/model_tables_edges_msb.txt" --vdd 0.7 --step 1e-12 --hold 40e-12 \
+    --fall-after 40e-12 --lsb "$cases/model_tables_edges_lsb.txt" --post "$cases/model_tables_edges_post.txt" \
+    --out "$out/pulse.txt"
+refuse "an option of the pulse form" pulse --msb "$cases/model_tables_edges_msb.txt" "${edge_args[@]}" --span 40e-12
 
 echo "test_cli: DAC"
 accept "every 8th code" dac --in "$cases/model_tables_dac_every8.txt" --out "$out/dac.txt"

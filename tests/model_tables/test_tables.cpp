@@ -1,9 +1,11 @@
 // Model table unit tests
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
 #include <functional>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "tables.hpp"
@@ -30,17 +32,23 @@ void refuses(const std::function<void()>& action, const std::string& what) {
     ++failures;
 }
 
-// A 20 ps input edge from 100 ps and a triangle at the output peaking 300 ps after the launch
-PulseRun triangle_run(double vdd, bool falling, double stop) {
+// A 20 ps input rise at 100 ps and fall a hold later, into RC steps of 0.2 V with their own time
+// constants. The fall starts from the level the rise reached.
+PulseRun rc_run(double vdd, double rise_tau, double fall_tau, double stop, double hold = 1e-9) {
     PulseRun run;
-    run.path = "triangle";
+    run.path = "rc";
+    double launch = 110e-12;
     for (double t = 0; t <= stop + 1e-15; t += 0.5e-12) {
-        double ramp = std::min(1.0, std::max(0.0, (t - 100e-12) / 20e-12));
+        double up = std::min(1.0, std::max(0.0, (t - 100e-12) / 20e-12));
+        double down = std::min(1.0, std::max(0.0, (t - 100e-12 - hold) / 20e-12));
         run.time.push_back(t);
-        run.input.push_back(vdd * (falling ? 1 - ramp : ramp));
-        double x = t - 110e-12;
-        double shape = x <= 100e-12 ? 0 : x <= 300e-12 ? (x - 100e-12) / 200e-12 : x <= 500e-12 ? (500e-12 - x) / 200e-12 : 0;
-        run.output.push_back(0.0015 + 0.2 * shape);
+        run.input.push_back(vdd * (up - down));
+        double output = t > launch ? 0.2 * (1 - std::exp(-(t - launch) / rise_tau)) : 0.0;
+        if (t > launch + hold) {
+            double reached = 0.2 * (1 - std::exp(-hold / rise_tau));
+            output = reached - 0.2 * (1 - std::exp(-(t - launch - hold) / fall_tau));
+        }
+        run.output.push_back(0.0015 + output);
     }
     return run;
 }
@@ -54,69 +62,49 @@ std::string write_case(const std::string& name, const std::string& text) {
 }  // namespace
 
 int main() {
-    std::printf("test_model_tables: pulse alignment\n");
-    {
-        PulseRun run = triangle_run(0.7, false, 2.5e-9);
+    std::printf("test_model_tables: step responses\n");
+    for (auto taus : {std::pair<double, double>{20e-12, 60e-12}, std::pair<double, double>{60e-12, 20e-12}}) {
+        // RC edges whose fall is three times slower than the rise, then three times faster
+        double rise_tau = taus.first, fall_tau = taus.second;
+        std::string order = rise_tau < fall_tau ? " (fast rise, slow fall)" : " (slow rise, fast fall)";
+        PulseRun run = rc_run(0.7, rise_tau, fall_tau, 2.2e-9);
         Launch launch = find_launch(run, 0.7);
-        check(launch.rising && std::fabs(launch.time - 110e-12) < 0.01e-12, "rising launch at 110 ps");
-        auto response = pulse_response(run, find_launch(run, 0.7).time, 1e-12, 2001);
-        check(std::fabs(response[0]) < 1e-9, "no response at the launch, baseline removed");
-        check(std::fabs(response[300] - 0.2) < 1e-4, "peak of 0.2 V 300 ps after the launch");
-        check(std::fabs(response[200] - 0.1) < 1e-4, "half the peak 200 ps after the launch");
-        check(std::fabs(response[2000]) < 1e-9, "settled 2 ns after the launch");
-        auto late = pulse_response(run, 120e-12, 1e-12, 2001);
-        check(std::fabs(late[290] - 0.2) < 1e-4, "a later launch moves the peak earlier in the table");
-    }
-    {
-        // a mux start-up glitch at 40 ps and a settling step on both runs, the pulse on one only
-        PulseRun quiet, run = triangle_run(0.7, false, 2.5e-9);
-        quiet.path = "quiet";
-        for (std::size_t i = 0; i < run.time.size(); ++i) {
-            double t = run.time[i];
-            double glitch = t > 40e-12 && t < 60e-12 ? 0.7 : 0.0;
-            double settling = 0.05 * (1 - std::exp(-t / 400e-12));
-            quiet.time.push_back(t);
-            quiet.input.push_back(glitch);
-            quiet.output.push_back(0.0015 + settling);
-            run.input[i] += glitch;
-            run.output[i] += settling;
+        check(launch.rising && std::fabs(launch.time - 110e-12) < 0.01e-12, "rising launch at 110 ps" + order);
+        check(std::fabs(input_width(run, 0.7) - 1e-9) < 0.01e-12, "input high for 1 ns" + order);
+        auto rise = step_response(run, launch.time, 1e-12, 1000);
+        auto fall = step_response(run, launch.time + 1e-9, 1e-12, 1000);
+        check(std::fabs(rise[0]) < 1e-9 && std::fabs(fall[0]) < 1e-9, "both edges start at zero" + order);
+        bool rise_ok = true, fall_ok = true;
+        for (std::size_t k : {10, 20, 40, 100, 500, 999}) {
+            double t = k * 1e-12;
+            rise_ok = rise_ok && std::fabs(rise[k] - 0.2 * (1 - std::exp(-t / rise_tau))) < 2e-5;
+            fall_ok = fall_ok && std::fabs(fall[k] + 0.2 * (1 - std::exp(-t / fall_tau))) < 2e-5;
         }
-        PulseRun clean = less_quiet(run, quiet);
-        Launch launch = find_launch(clean, 0.7);
-        check(launch.rising && std::fabs(launch.time - 110e-12) < 0.01e-12, "launch found past the glitch");
-        auto response = pulse_response(clean, launch.time, 1e-12, 2001);
-        check(std::fabs(response[300] - 0.2) < 1e-4 && std::fabs(response[2000]) < 1e-9,
-              "the quiet run's settling drops out");
-        check(find_launch(run, 0.7).time < 100e-12, "without the quiet run the glitch is taken as the launch");
-        quiet.time.resize(100);
-        refuses([&] { less_quiet(run, quiet); }, "a quiet run shorter than the pulse run");
+        check(rise_ok, "rise follows its own time constant" + order);
+        check(fall_ok, "fall follows its own time constant, below the level before it" + order);
+        auto late = step_response(run, launch.time + 20e-12, 1e-12, 1000);
+        check(std::fabs(late[10] - (rise[30] - rise[20])) < 1e-9, "a later launch reads later" + order);
     }
-    {
-        PulseRun run = triangle_run(0.7, true, 2.5e-9);
-        Launch launch = find_launch(run, 0.7);
-        check(!launch.rising && std::fabs(launch.time - 110e-12) < 0.01e-12, "falling launch at 110 ps");
-        auto response = pulse_response(run, find_launch(run, 0.7).time, 1e-12, 2001);
-        check(std::fabs(response[300] - 0.2) < 1e-4, "falling launch gives the same peak");
-    }
-    {
-        // a 125 ps input pulse, 20 ps edges at 100 ps and 225 ps
-        PulseRun run = triangle_run(0.7, false, 2.5e-9);
-        for (std::size_t i = 0; i < run.time.size(); ++i)
-            if (run.time[i] > 225e-12) run.input[i] = 0.7 * std::max(0.0, 1 - (run.time[i] - 225e-12) / 20e-12);
-        check(std::fabs(input_width(run, 0.7) - 125e-12) < 0.01e-12, "input pulse 125 ps wide");
-    }
-    refuses([] { input_width(triangle_run(0.7, false, 2.5e-9), 0.7); }, "input that never returns");
-    refuses([] { pulse_response(triangle_run(0.7, false, 1.5e-9), 110e-12, 1e-12, 2001); }, "run shorter than the span");
+    refuses([] { step_response(rc_run(0.7, 20e-12, 60e-12, 1.5e-9), 1110e-12, 1e-12, 1000); },
+            "run that stops before the fall's hold");
+    refuses([] { step_response(rc_run(0.7, 20e-12, 60e-12, 2.2e-9), 110e-12, 1e-12, 1); }, "a hold of one sample");
+    refuses([] { input_width(rc_run(0.7, 20e-12, 60e-12, 2.2e-9, 3e-9), 0.7); }, "input that never falls");
     refuses([] {
-        PulseRun run = triangle_run(0.7, false, 2.5e-9);
+        PulseRun run = rc_run(0.7, 20e-12, 60e-12, 2.2e-9);
         for (auto& value : run.input) value = 0.35;
         find_launch(run, 0.7);
     }, "input that starts between the rails");
     refuses([] {
-        PulseRun run = triangle_run(0.7, false, 2.5e-9);
+        PulseRun run = rc_run(0.7, 20e-12, 60e-12, 2.2e-9);
         for (auto& value : run.input) value = 0;
         find_launch(run, 0.7);
     }, "input that never switches");
+    {
+        PulseRun run = rc_run(0.7, 20e-12, 60e-12, 2.2e-9);
+        for (auto& value : run.input) value = 0.7 - value;
+        Launch launch = find_launch(run, 0.7);
+        check(!launch.rising && std::fabs(launch.time - 110e-12) < 0.01e-12, "a falling input is found as one");
+    }
 
     std::printf("test_model_tables: superposition\n");
     {

@@ -10,7 +10,7 @@ namespace {
 
 const char* const usage =
     "usage: lane_stimulus --out-dir DIR --vdd V --words N --change SECONDS [--ui SECONDS]\n"
-    "                     [--edge SECONDS] [--seed N] [--neighbour-seed N]...\n"
+    "                     [--edge SECONDS] [--nibble-edge SECONDS] [--seed N] [--neighbour-seed N]...\n"
     "                     [--nibble-polarity true|inverted]\n";
 
 void write_source(std::ostream& out, const std::string& name, const std::string& node,
@@ -36,13 +36,15 @@ int to_seed(double value, const std::string& what) {
 int main(int argc, char** argv) {
     try {
         auto options = lane::parse_options(
-            argc, argv, {"out-dir", "vdd", "words", "change", "ui", "edge", "seed", "neighbour-seed", "nibble-polarity"});
+            argc, argv, {"out-dir", "vdd", "words", "change", "ui", "edge", "nibble-edge", "seed", "neighbour-seed",
+                         "nibble-polarity"});
         std::string directory = options.text("out-dir");
         double vdd = options.number("vdd");
         double words_value = options.number("words");
         double change = options.number("change");
         double ui = options.number("ui", 125e-12);
         double edge = options.number("edge", 20e-12);
+        double nibble_edge = options.number("nibble-edge", edge);
         int seed = to_seed(options.number("seed", 127), "--seed");
         std::string polarity = options.has("nibble-polarity") ? options.text("nibble-polarity") : "true";
         if (polarity != "true" && polarity != "inverted")
@@ -52,7 +54,8 @@ int main(int argc, char** argv) {
         if (words_value < 2 || words_value != static_cast<int>(words_value))
             throw lane::InputError("--words must be a whole number of at least 2");
         int words = static_cast<int>(words_value);
-        if (!(ui > 0) || !(change > edge)) throw lane::InputError("--change must exceed --edge");
+        if (!(ui > 0) || !(change > edge) || !(change > nibble_edge))
+            throw lane::InputError("--change must exceed --edge and --nibble-edge");
 
         std::vector<int> neighbour_seeds;
         for (const auto& text : options.all("neighbour-seed"))
@@ -86,7 +89,7 @@ int main(int argc, char** argv) {
                 }
                 std::string name = std::string(planes[plane]) + "_d" + std::to_string(slot);
                 write_source(deck, name, "stim_" + name,
-                             lane::pwl_points(values, change, 4 * ui, edge));
+                             lane::pwl_points(values, change, 4 * ui, nibble_edge));
             }
         }
 

@@ -16,8 +16,8 @@ using namespace model_tables;
 namespace {
 
 const char* usage =
-    "usage: model_tables pulse --vdd V --span S --step S --msb RUN --lsb RUN --post RUN --xtalk RUN [--both RUN]\n"
-    "                          [--ui S] [--quiet RUN --post-quiet RUN]\n"
+    "usage: model_tables pulse --vdd V --hold S --fall-after S --step S --msb RUN --lsb RUN --post RUN --xtalk RUN\n"
+    "                          [--both RUN]\n"
     "       model_tables levels --in RAW\n"
     "       model_tables dac --in RAW\n"
     "       model_tables slicer --in RAW [--seeds RAW]\n"
@@ -106,60 +106,71 @@ std::string format(const char* pattern, double a, double b = 0, double c = 0, do
     return buffer;
 }
 
-double peak_of(const std::vector<double>& values) {
-    double peak = 0;
-    for (double value : values)
-        if (std::fabs(value) > std::fabs(peak)) peak = value;
-    return peak;
-}
+std::string millivolts(double volts) { return format("%.4f", volts * 1e3); }
 
+// Rising and falling step responses of every input. Each run rises and falls once, and every run
+// is read from the MSB run's rise.
 int pulse(const Options& options) {
+    options.only({"vdd", "hold", "fall-after", "step", "msb", "lsb", "post", "xtalk", "both", "out"});
     double vdd = options.number("vdd");
+    double hold = options.number("hold");
+    double fall_after = options.number("fall-after");
     double step = options.number("step");
-    double span = options.number("span");
-    if (!(step > 0) || !(span >= step)) throw InputError("--step and --span must be positive");
-    std::size_t count = static_cast<std::size_t>(std::llround(span / step)) + 1;
+    if (!(step > 0) || !(hold >= 2 * step)) throw InputError("--step and --hold must be positive");
+    if (!(fall_after >= hold)) throw InputError("--fall-after must be at least the hold");
+    std::size_t count = static_cast<std::size_t>(std::llround(hold / step));
 
-    // Every source rises at the same time, so all runs are read from the launch of the MSB run.
     std::map<std::string, std::vector<double>> responses;
     double reference = 0;
-    for (const char* name : {"msb", "lsb", "post", "xtalk", "both"}) {
-        if (!options.has(name)) {
-            if (std::string(name) == "both") continue;
-            throw InputError(std::string("--") + name + " is missing");
-        }
-        PulseRun run = pulse_run(read_table(options.get(name), 3));
-        std::string quiet = std::string(name) == "post" ? "post-quiet" : "quiet";
-        if (std::string(name) != "xtalk" && options.has(quiet)) run = less_quiet(run, pulse_run(read_table(options.get(quiet), 3)));
+    for (const std::string input : {"msb", "lsb", "post", "xtalk", "both"}) {
+        if (input == "both" && !options.has("both")) continue;
+        PulseRun run = pulse_run(read_table(options.get(input), 3));
         Launch launch = find_launch(run, vdd);
-        if (std::string(name) == "msb") {
-            if (!launch.rising) throw InputError(run.path + ": the MSB input must rise at the launch");
-            reference = launch.time;
+        if (!launch.rising) throw InputError(run.path + ": the input must rise first");
+        if (input == "msb") reference = launch.time;
+
+        // both edges must sit on the MSB run's slots
+        double rise_offset = launch.time - reference;
+        double fall_offset = launch.time + input_width(run, vdd) - reference - fall_after;
+        for (double offset : {rise_offset, fall_offset})
+            if (std::fabs(offset) > 20e-12)
+                throw InputError(run.path + ": an input edge is " + format("%.1f", offset * 1e12) +
+                                 " ps from its slot on the MSB run, more than 20 ps");
+        responses[input + "_rise"] = step_response(run, reference, step, count);
+        responses[input + "_fall"] = step_response(run, reference + fall_after, step, count);
+
+        // where each edge switched, the level it reached and how far it still moved in its last 100 ps
+        std::size_t last = count - 1;
+        std::size_t before = last - std::min<std::size_t>(last, static_cast<std::size_t>(std::llround(100e-12 / step)));
+        for (const char* edge : {"rise", "fall"}) {
+            std::string name = input + "_" + edge;
+            const auto& response = responses[name];
+            double offset = std::string(edge) == "rise" ? rise_offset : fall_offset;
+            std::cout << "edges_" << name << "_offset_ps = " << format("%.2f", offset * 1e12) << "\n";
+            std::cout << "edges_" << name << "_mv = " << millivolts(response[last]) << "\n";
+            std::cout << "edges_" << name << "_last_100ps_mv = " << millivolts(response[last] - response[before]) << "\n";
         }
-        responses[name] = pulse_response(run, reference, step, count);
-        double peak = peak_of(responses[name]);
-        std::cout << "pulse_" << name << "_launch_ps = " << format("%.2f", launch.time * 1e12) << "\n";
-        double width = input_width(run, vdd);
-        std::cout << "pulse_" << name << "_width_ps = " << format("%.2f", width * 1e12) << "\n";
-        if (options.has("ui") && std::fabs(width - options.number("ui")) > 3e-12)
-            throw InputError(run.path + ": the input pulse is " + format("%.1f", width * 1e12) +
-                             " ps wide, more than 3 ps from one UI");
-        std::cout << "pulse_" << name << "_peak_mv = " << format("%.4f", peak * 1e3) << "\n";
     }
 
-    // sum of the planes against both at once
-    if (responses.count("both")) {
-        Superposition check = superposition(responses["msb"], responses["lsb"], responses["both"]);
-        std::cout << "superposition_error_mv = " << format("%.4f", check.error_v * 1e3) << "\n";
-        std::cout << "superposition_error_at_peak_mv = " << format("%.4f", check.error_at_peak_v * 1e3) << "\n";
-        std::cout << "superposition_error_pct = " << format("%.3f", 100 * check.error_v / check.peak_v) << "\n";
+    // sum of the planes against both at once, over both edges
+    if (responses.count("both_rise")) {
+        Superposition rise = superposition(responses["msb_rise"], responses["lsb_rise"], responses["both_rise"]);
+        Superposition fall = superposition(responses["msb_fall"], responses["lsb_fall"], responses["both_fall"]);
+        const Superposition& worse = fall.error_v > rise.error_v ? fall : rise;
+        std::cout << "superposition_error_mv = " << millivolts(worse.error_v) << "\n";
+        std::cout << "superposition_error_at_peak_mv = " << millivolts(worse.error_at_peak_v) << "\n";
+        std::cout << "superposition_error_pct = " << format("%.3f", 100 * worse.error_v / worse.peak_v) << "\n";
     }
 
     std::vector<std::string> rows;
-    for (std::size_t k = 0; k < count; ++k)
-        rows.push_back(format("%.4e %.6e %.6e %.6e %.6e", k * step, responses["msb"][k], responses["lsb"][k],
-                              responses["post"][k], responses["xtalk"][k]));
-    write_table(options, "time_s msb lsb post xtalk", rows);
+    for (std::size_t k = 0; k < count; ++k) {
+        std::string row = format("%.4e", k * step);
+        for (const char* name : {"msb_rise", "msb_fall", "lsb_rise", "lsb_fall", "post_rise", "post_fall",
+                                 "xtalk_rise", "xtalk_fall"})
+            row += format(" %.6e", responses[name][k]);
+        rows.push_back(row);
+    }
+    write_table(options, "time_s msb_rise msb_fall lsb_rise lsb_fall post_rise post_fall xtalk_rise xtalk_fall", rows);
     return 0;
 }
 

@@ -109,18 +109,6 @@ PulseRun pulse_run(const Table& table) {
     return run;
 }
 
-PulseRun less_quiet(const PulseRun& run, const PulseRun& quiet) {
-    if (quiet.time.front() > run.time.front() || quiet.time.back() < run.time.back())
-        throw InputError(quiet.path + ": the quiet run does not cover " + run.path);
-    PulseRun result = run;
-    result.path = run.path + " less " + quiet.path;
-    for (std::size_t i = 0; i < run.time.size(); ++i) {
-        result.input[i] = run.input[i] - sample(quiet.time, quiet.input, run.time[i]) + quiet.input.back();
-        result.output[i] = run.output[i] - sample(quiet.time, quiet.output, run.time[i]) + quiet.output.back();
-    }
-    return result;
-}
-
 Launch find_launch(const PulseRun& run, double vdd) {
     if (!(vdd > 0)) throw InputError("vdd must be positive");
     double start = run.input.front();
@@ -158,19 +146,17 @@ double input_width(const PulseRun& run, double vdd) {
     throw InputError(run.path + ": the input does not return after the launch");
 }
 
-std::vector<double> pulse_response(const PulseRun& run, double launch, double step, std::size_t count) {
+std::vector<double> step_response(const PulseRun& run, double launch, double step, std::size_t count) {
     if (!(step > 0) || count < 2) throw InputError("step and count must be positive");
     if (launch < run.time.front() || launch > run.time.back()) throw InputError(run.path + ": launch outside the run");
     double end = launch + (count - 1) * step;
     if (end > run.time.back() + 1e-3 * step)
         throw InputError(run.path + ": the run stops " + std::to_string((end - run.time.back()) * 1e12) +
-                         " ps short of the span");
+                         " ps short of the hold");
 
-    // the first point is the operating point with every input static
-    double baseline = run.output.front();
+    double before = sample(run.time, run.output, launch);
     std::vector<double> response(count);
-    for (std::size_t k = 0; k < count; ++k)
-        response[k] = sample(run.time, run.output, launch + k * step) - baseline;
+    for (std::size_t k = 0; k < count; ++k) response[k] = sample(run.time, run.output, launch + k * step) - before;
     return response;
 }
 

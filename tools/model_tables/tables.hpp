@@ -32,10 +32,6 @@ struct PulseRun {
 
 PulseRun pulse_run(const Table& table);
 
-// A run less a quiet run of the same deck with the data held, so the mux's own start-up and clock
-// feedthrough drop out. Both signals are put back on the quiet run's final level.
-PulseRun less_quiet(const PulseRun& run, const PulseRun& quiet);
-
 struct Launch {
     double time = 0;
     bool rising = true;
@@ -47,8 +43,8 @@ Launch find_launch(const PulseRun& run, double vdd);
 // Time from the launch to the input's return through vdd/2
 double input_width(const PulseRun& run, double vdd);
 
-// Output minus its operating point, sampled every step from the launch time
-std::vector<double> pulse_response(const PulseRun& run, double launch, double step, std::size_t count);
+// Step response from one launch: the output less its level at the launch, sampled every step
+std::vector<double> step_response(const PulseRun& run, double launch, double step, std::size_t count);
 
 struct Superposition {
     double error_v = 0;

@@ -22,16 +22,12 @@ def gamma_step(x, tau):
     return 1.0 - math.exp(-u) * (1.0 + u + u * u / 2.0)
 
 
-def step(t):
+def step(t, tau=26e-12):
     # delayed channel step, fast part and a slow skin-effect tail
     x = t - 120e-12
     if x <= 0:
         return 0.0
-    return 0.86 * gamma_step(x, 26e-12) + 0.14 * (1.0 - math.exp(-x / 200e-12))
-
-
-def pulse(t):
-    return step(t) - step(t - UI)
+    return 0.86 * gamma_step(x, tau) + 0.14 * (1.0 - math.exp(-x / 200e-12))
 
 
 def levels(weight_code, pull_code):
@@ -51,20 +47,29 @@ def write(name, header, rows):
     print("make_tables: wrote %s" % name, file=sys.stderr)
 
 
-# pulses, crosstalk as the derivative of the full-swing pulse
-times = [i * STEP for i in range(2201)]
-full = [pulse(t) for t in times]
-slope = [(full[min(i + 1, len(full) - 1)] - full[max(i - 1, 0)]) / (2 * STEP) for i in range(len(full))]
-peak_slope = max(abs(s) for s in slope)
-xtalk = [-0.0028 * s / peak_slope for s in slope]
+# rising and falling steps, the falls a little slower, crosstalk as the derivative of the full-swing step
+times = [i * STEP for i in range(1501)]
+rise = [step(t) for t in times]
+fall = [-step(t, 30e-12) for t in times]
+
+
+def derivative(values):
+    return [(values[min(i + 1, len(values) - 1)] - values[max(i - 1, 0)]) / (2 * STEP) for i in range(len(values))]
+
+
+peak_slope = max(abs(s) for s in derivative(rise))
+xtalk_rise = [-0.0028 * s / peak_slope for s in derivative(rise)]
+xtalk_fall = [-0.0028 * s / peak_slope for s in derivative(fall)]
 base = levels(8, 8)
 msb_dc = base[2] - base[0]
 lsb_dc = base[1] - base[0]
+post_dc = (msb_dc + lsb_dc) / 48
 rows = []
 for i, t in enumerate(times):
-    rows.append(["%.4e" % t, "%.6e" % (msb_dc * full[i]), "%.6e" % (lsb_dc * full[i]),
-                 "%.6e" % ((msb_dc + lsb_dc) / 48 * full[i]), "%.6e" % xtalk[i]])
-write("pulse.txt", "time_s msb lsb post xtalk", rows)
+    values = [msb_dc * rise[i], msb_dc * fall[i], lsb_dc * rise[i], lsb_dc * fall[i], -post_dc * rise[i],
+              -post_dc * fall[i], xtalk_rise[i], xtalk_fall[i]]
+    rows.append(["%.4e" % t] + ["%.6e" % value for value in values])
+write("pulse.txt", "time_s msb_rise msb_fall lsb_rise lsb_fall post_rise post_fall xtalk_rise xtalk_fall", rows)
 
 # levels against each trim field, the other at 8
 rows = []

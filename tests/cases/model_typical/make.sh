@@ -13,7 +13,6 @@ root=$(cd "$(dirname "$0")/../../.." && pwd)
 here=$root/tests/cases/model_typical
 run=${1:-$root/build/model_typical}
 models=$PDK_ROOT/asap7/models/ngspice
-kit=$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_L.sp
 mkdir -p "$run"
 run=$(cd "$run" && pwd)
 
@@ -29,7 +28,7 @@ cat > "$run/header.spice" <<HEADER
 .param wire_scale=1
 HEADER
 
-# collect the blocks, then the kit buffer with its devices renamed N and without W
+# collect the blocks
 : > "$run/cells.spice"
 for block in cml_clock_buffer clock_line c2c c2c_tap_load clock_chain mux4 driver_slice driver_trim pad \
     termination threshold_dac strongarm_slicer clock_receiver rccr_quadrature rx_phase_interpolator \
@@ -37,17 +36,6 @@ for block in cml_clock_buffer clock_line c2c c2c_tap_load clock_chain mux4 drive
     cat "$root/circuits/$block.sp" >> "$run/cells.spice"
     echo >> "$run/cells.spice"
 done
-awk '
-    toupper($1) == ".SUBCKT" && $2 ~ /BUFx2_ASAP7_75t_L/ { on = 1 }
-    on {
-        if ($1 ~ /^M/) {
-            $1 = "N" $1
-            for (i = 1; i <= NF; i++) if ($i ~ /^W=/) $i = ""
-        }
-        print
-    }
-    on && toupper($1) == ".ENDS" { on = 0 }' "$kit" >> "$run/cells.spice"
-grep -q "^\.subckt BUFx2_ASAP7_75t_L " "$run/cells.spice" || { echo "make.sh: BUFx2_ASAP7_75t_L not found in $kit" >&2; exit 1; }
 
 # run the tables at tt
 export SIGNOFF_HEADER=$run/header.spice SIGNOFF_NETLIST=$run/cells.spice SIGNOFF_DIR=$run

@@ -65,6 +65,8 @@ The whole lane deck from the committed netlists of that time (before the new mux
 
 **Tap loads as input pairs.** The pair's drains go to 2,430 ohm, which puts them at the converter's 0.32 V at the crossing, and a 20 kohm bridge between the drains makes a full edge draw the converter's charge (1.101 fC against 1.098 fC at tt). With no bridge an edge drew 1.154 fC, and with 4.5 kohm 11 % too little. The crossing capacitance is 2.94 fF against the converter's 2.57 fF, which moves the line's edge charge of about 65 fC by well under 1 %.
 
+**Bench windows were longer than the figures need.** The transmit path decks measured from 1 ns, the replica deck from 2.5 ns, the mux's PRBS deck from 2 ns, and the model's receive clock runs stopped at 5 ns. Measured earlier in the same runs, the path crossings moved by at most 0.018 ps at tt and 0.013 ps at ss_cold with doubled wires, and the replica's edges after 1 ns by at most 0.001 ps there. The slicer clock's edges of a 3.5 ns run matched those of the 5 ns run within 0.01 ps at tt and at ss_hot with doubled wires, while a 3 ns stop moved the largest less smallest period from 0.42 to 0.34 ps through the phase of the 3 ps step alone. The windows now start and stop there, which saved about 80 CPU s of the clock bench and 55 of the model bench at tt in paired runs of each deck.
+
 ## Transmit data path
 
 **An X-line multiplier did not multiply the transistors.** The first driver put the 38 main slices in one instance with m=38. The levels came out at 0, 48, 99 and 154 mV with slow two-step edges. ngspice 45 multiplies resistors and capacitors inside a subcircuit by m but ignores m for OSDI devices (one BSIM-CMG device in a subcircuit with m=4 drew the current of one). The fix is the count parameter, which scales fins, junction areas, resistors and wire loads explicitly. Any block that relies on m for transistors has the same fault.
@@ -137,7 +139,9 @@ The slot stacks are 6 fins now. Stronger PMOS stacks make b rise faster than it 
 
 **The path decks' operating point diverged with the dynamic latches.** `path_nominal` failed through gmin and source stepping with every node at NaN, and node sets, KLU, a larger gmin and rshunt of 1e12 did not help. The mux loads deck now sets `.options rshunt=1e9`, under which a stored level moves by less than 1 mV in its 250 ps hold.
 
-**New data reached slots 1 and 3 while they were closing.** The pulse decode closes a slot about two gate delays after its phase edge. With d1 taken in slot 2 and d3 in slot 0, the replica's falls alternated by 0.52 ps at tt and 0.88 ps at ss_hot. Retiming both on ck180 and ck0, with a 24-fin slot inverter behind a 14-fin pass gate, gave 0.19 to 0.33 ps. The replica's falls still alternate by 0.11 to 0.33 ps over the corners (about 0.002 ps with the 3-high stacks), because slot 1's inverter gate is driven by a latch while slot 3's is a stored node (open, no row judges it).
+**New data reached slots 1 and 3 while they were closing.** The pulse decode closes a slot about two gate delays after its phase edge. With d1 taken in slot 2 and d3 in slot 0, the replica's falls alternated by 0.52 ps at tt and 0.88 ps at ss_hot. Retiming both on ck180 and ck0, with a 24-fin slot inverter behind a 14-fin pass gate, gave 0.19 to 0.33 ps. The remaining alternation came from the stored gates (see the next entry).
+
+**Stored slot gates were dragged further than driven ones.** When a slot's pass gate opens, its inverter output dips by about 0.13 V and the inverter's gate-drain capacitance drags the gate along. s0b and s1b are pulled back by their latch inverters, while r2 and r3 float while ck0 is low. In the clock bench's replica deck at ss_hot r3 moved from -19 to -55 mV as slot 3 opened, against -12 to -30 mV on s1b, so the output fell 33.60 ps after slot 3 opened and 33.93 ps after slot 1, an alternation of 0.33 ps (0.19 ps at tt). Capacitors of 0.7 and 3.2 fF × count on r2 and r3 cut it to 0.007 ps, but the 1-fin pass gate then left r3 short of a new level, and the data mux's edge jitter rose from 0.32 to 1.02 ps rms at ss_hot. The pass gates into r2 and r3 now have 2 fins, and r3 carries Cst_r3 of 3.6 fF × count, which suits the replica's ties (r2 high, r3 low) and must be set again if they change. The alternation is 0.014, 0.006, 0.024 and 0.037 ps at tt, ss_hot, ss_cold and ff_cold, with edge jitter 0.13, 0.54, 0.32 and 0.04 ps rms and replica spacing 0.17 to 0.21 ps (block runs of the replica and mux decks, schematic, doubled wires not run). The wider pass gates load ck0 and ck180 with 5.75 fF at tt against 5.51 fF on ck90, and the dummies on ck90 and ck270 were left at 8 fins. In the 12.1 ns ss_hot lane deck of the entry on the divider's clocks, the true alternation fell from 0.71 to 0.12 ps and the alternation figure from 1.82 to 1.41 ps, with 0 errors in 69 symbols and a smallest eye of 56.18 mV and 0.704 UI.
 
 ## Package channel
 
@@ -219,6 +223,41 @@ The slot stacks are 6 fins now. Stronger PMOS stacks make b rise faster than it 
 
 **i leads the pad at ff_cold.** With the gain stages `i` crosses 2.5 ps before the pad's mean at ff_cold, so the sweep's code-0 trace, which looked for the first `i` rise after the pad rise, found the next period and read the code-0 delay 250 ps long (419.6 against 169.6 ps). The trace now looks from 50 ps before the pad rise, and the sweep tool accepts `i` up to a fifth of a period ahead of the pad.
 
+**One period a code still bends the receive sweep.** With the interpolator's reset in place, a sweep holding each code one period (150 CPU s at tt) read every code but the first of a quadrant 0.28 to 0.61 ps late, which moved rx_phase_range_ps from 246.81 to 247.21 ps, rx_phase_step_min_ps from 1.28 to 1.17 ps and the duty error from 1.89 to 2.16 ps. The late codes of a quadrant decide their edge after arm A has fallen, so their weights can change only while both arms are low, 45 ps before the next rise, and the mixing nodes still carry the old code's share of arm B. The reset shorts mixp to mixn and would move the next crossing far more. The sweep keeps two periods a code.
+
+**The true alternation starts at the replica mux and grows in the slicer clock buffer.** The lane bench's true alternation is the mean even period of the slicer clock less the mean odd one. Scratch copies of the ss_hot lane deck (schematic, 3 ps largest step, 12.1 ns, phase code 11, duty code 8) timed every stage of the forwarded clock from 4 ns on, once with the clock channel's two neighbours held at 0 V so that their crosstalk does not hide the alternation. The forwarded clock already alternates where it leaves the replica mux. The channel passes this on, the receive path spreads the alternation of the falling edges over both edges, and the slicer clock buffer adds about 0.3 ps on `clk` and takes about as much off `clkb`. Period alternation with the neighbours at 0 V:
+
+| Node | Rising edges | Falling edges |
+|---|---|---|
+| replica mux output | 0.11 ps | 0.63 ps |
+| far pad | 0.13 ps | 0.71 ps |
+| receiver output | 0.76 ps | 0.17 ps |
+| `i` | 0.07 ps | 0.75 ps |
+| `q` | 0.42 ps | 0.82 ps |
+| spine, far end | 0.78 ps | 0.56 ps |
+| buffer node `a` | 0.85 ps | 0.60 ps |
+| `clk` | 0.87 ps | 1.13 ps |
+| `clkb` | 0.36 ps | 0.33 ps |
+
+With a clean 4 GHz sine at the far pin (a scratch deck of the pad, termination, receiver, RC-CR, the interpolator at code 11, the spine with its tap loads and the buffer at ss_hot), every node up to `a` alternates by 0.001 ps or less, while `clk` alternates by 0.26 ps (rise) and 0.36 ps (fall) and `clkb` by 0.43 and 0.25 ps. The divider and the `rck1` latch are the only part of the path that runs at 2 GHz, and their pass gates load `clk` and `clkb` by an amount that follows the divider state. The divider may start in either state, so its share adds to the transmitter's alternation on `clk` after one power-up and subtracts from it after another. In these runs it added. The replica mux takes alternate edges of the 4 GHz clock from different slots. Its pins' phases were within 0.25 ps of quadrature, with high times of 250.08, 250.40, 249.94 and 250.39 ps (`ck0`, `ck90`, `ck180`, `ck270`), and its falling edges still alternated by 0.63 ps, against 0.33 ps in the clock bench's replica deck at ss_hot. The cause is the stored slot gates of mux4 (transmit data path). The CI run of revision c3c4ba7 at ss_hot (33 ns, with the neighbours) shows the same pattern, with 0.29 and 0.86 ps at the far pad, 0.70 and 0.96 ps at the spine, and 1.02 and 1.36 ps on `clk`. The neighbours' crosstalk adds period jitter there but no alternation. The alternating part of the edge times stood more than three times above the spectrum of the edge times next to it.
+
+**Crosstalk reaches the slicer clock mainly through `q`.** The crosstalk voltage at the far pad (the ss_hot run with the neighbours less the run without them) is 1.19 mV rms. Of its power, 34 % lies at 1 to 2 GHz, 21 % at 2 to 3 GHz, 15 % at 3 to 5 GHz and 27 % above 5 GHz. The RC branch passes 1 to 3 GHz at nearly full gain while it attenuates the 4 GHz clock, and the CR branch rejects that band. With the alternation taken out, the edges moved by 0.26 to 0.27 ps rms at the far pad, 0.34 to 0.36 ps at the receiver output, 0.18 ps on `i`, 0.53 to 0.58 ps on `q`, 0.38 to 0.41 ps at the spine and 0.37 to 0.43 ps on `clk` (ss_hot, code 11). At tt (code 115) they moved by 0.18 to 0.20, 0.21 to 0.22, 0.21 to 0.23, 0.45 to 0.46, 0.26 to 0.31 and 0.28 to 0.36 ps.
+
+**The divider has clocks of its own.** The divider and the `rck1` latch are now clocked by two inverters of 4 PMOS and 3 NMOS fins, driven from nodes `b` and `c`, so `clk` and `clkb` carry no load that follows the divider state. In the block testbench the period alternation of `clk` fell from 0.39 to 0.04 ps at tt and from 0.36 to 0.04 ps at ss_hot, and that of `clkb` from 0.38 to 0.03 ps and from 0.43 to 0.03 ps. The duty error at code 8 moved from -0.21 to +0.07 ps at tt and from +1.26 to +1.78 ps at ss_hot, and the `clkb` offset from -0.17 and 0.02 ps to 0.48 and 0.46 ps at tt and from 1.32 and 1.53 ps to 2.19 and 2.18 ps at ss_hot. `rck0` now rises 35.1 ps after a fall of `clk` at tt (38.1 ps before) and 47.6 ps after it at ss_hot (52.1 ps), and `rck1` follows it by 110.2 and 102.0 ps. The trim stays monotonic, with steps of 0.99 to 1.58 ps at tt and 1.36 to 2.35 ps at ss_hot and a reach of -9.6 and +9.1 ps at tt. The clock bench's sampling part gave 126.99 ps at tt and 126.31 ps at ss_hot, with worst seeds of 124.32 and 125.93 ps. The short lane runs with the neighbours (12.1 ns from 3 ns, 3 ps step) read:
+
+| Corner | Alternation | True alternation | Errors | Smallest eye |
+|---|---|---|---|---|
+| tt, before | 1.30 ps | 0.62 ps | 0 in 69 | 61.60 mV, 0.744 UI |
+| tt, own divider clocks | 1.01 ps | 0.17 ps | 0 in 69 | 61.63 mV, 0.744 UI |
+| ss_hot, before | 1.96 ps | 1.07 ps | 0 in 69 | 56.07 mV, 0.704 UI |
+| ss_hot, own divider clocks | 1.82 ps | 0.71 ps | 0 in 69 | 56.09 mV, 0.704 UI |
+| ss_cold, doubled wires, before | 1.64 ps | 1.00 ps | | |
+| ss_cold, doubled wires, own divider clocks | 1.40 ps | 0.52 ps | 0 in 69 | 56.60 mV, 0.736 UI |
+
+The ss_cold row before the change is the earlier short run of the open items, from before the spine's tap loads became capacitors. The block has 4 transistors more. What remains at ss_hot is mostly the forwarded clock's own alternation, which has to be removed at the transmitter.
+
+**A higher coupling corner in the receiver helped at ss_hot only.** With the coupling capacitor of `clock_receiver` at 15 fF instead of 100 fF, the corner moves near 3 GHz and the receive path sees less of the 1 to 3 GHz crosstalk. In the clean-sine deck with the ss_hot crosstalk replayed at the far pin, the edges of `clk` moved by 0.27 ps rms with 100 fF, 0.21 to 0.23 ps with 25 fF and 0.18 to 0.19 ps with 15 fF. The quadrature testbench gave a receiver gain of 1.18 at tt and 1.07 at ss_hot (1.38 and 1.16 before), `i` 16 to 21 ps earlier, and `q` after `i` unchanged within 0.5 ps. With the divider change as well, the clock bench's receive sweep gave a largest step of 3.21 ps at tt and 3.41 ps at ss_hot, with no reversal, and the sampling part 126.80 and 126.30 ps. In the short ss_hot lane run the alternation fell from 1.82 to 1.30 ps and the true alternation read 0.78 ps against 0.71 ps, and the edges moved by 0.22 to 0.25 ps rms on `clk` against 0.39 to 0.43 ps. At tt, however, the alternation rose from 1.01 to 1.60 ps (true alternation 0.23 ps), because `i` now moved by 0.48 to 0.62 ps rms against 0.21 to 0.23 ps. The crosstalk is locked to the neighbours' symbol boundaries, so moving every crossing of the receive path by 20 ps also moves it against the crosstalk, and a single lane run per corner cannot separate this from the filtering. The change was not adopted. A band-pass with 25 fF of coupling and 100 fF on the receiver output was also tried. In the quadrature testbench at tt it cut the receiver gain to 0.64 and put `q` 64.3 ps after `i` on the falling edge, so it went no further. Both lane runs kept the phase codes trained for the old receiver (11 at ss_hot, 115 at tt).
+
 ## Threshold DAC and slicers
 
 **A capacitive offset trim was not monotonic.** Binary-weighted capacitors switched onto the drain nodes need a least significant capacitor of about 0.08 fF, but every switched node carries its own 0.15 fF wire load, so the effective weights followed the number of set bits rather than the code. The trim now steers current instead, and its branch nodes are driven hard from the tail.
@@ -244,6 +283,8 @@ The slot stacks are 6 fins now. Stronger PMOS stacks make b rise faster than it 
 **A residue of the last decision reversed the new carry at ss_hot.** With 2-fin drain resets code 32 tripped 4.75 mV below code 31 at the top threshold (tt gave +1.75 mV). Building the units from 1, 1, 2 and 4-fin branches, so that the two codes differ by exactly one 1-fin ref branch, gave the same -4.75 mV, so fin scaling was not the cause. The drain nodes were still 7.6 mV apart at the next clock rise at tt. With 6-fin drain resets the step is +2.25 mV, and the decision time at ss_cold goes from 85.3 to 88.4 ps against 90.
 
 **Drain-end switches weakened the trim.** They removed the reversal but left only 24 mV of reach below code 32 and a 17.5 mV step from 33 to 34 at ss_hot. Much of the trim's strength comes from the branch-node charge, so the switches stay at the tail end. A current-steering trim reached only 17 mV below code 32 at tt and stepped -0.15 mV from code 0 to 1, and a trim on the ref side alone sat 32 mV off at code 32 and then reached only 30 mV below it.
+
+**Cheaper slicer searches moved the trip points.** A 5 ps largest step in place of 2 ps cut a seeded slicer deck from 21.3 to 9.2 CPU s but moved its trip points by 0.8 to 1.6 mV, and reltol=3e-3 moved one by 0.4 mV without saving time. Two seeds in one deck took 44.7 CPU s against 42.1 s run apart, over the same 2,340 time points, and moved a trip point by 0.4 mV. The slicer runs are unchanged.
 
 ## Whole lane
 
@@ -309,6 +350,14 @@ The first attempt moved the trained thresholds to 93, 165 and 239 codes at tt (f
 
 **The model bench took a warning for an error.** The transmit path's operating point meets a singular matrix during gmin stepping at ss_hot (the mux4 dummies' gates) and converges by source stepping, as in the clock bench. The table script counted any line with "singular" as an error, so the model bench stopped at every corner but tt. A failed operating point still prints an error, which the script catches.
 
+**Parts that only load a net are capacitors in the lane deck.** The lane deck held 1,658 transistors against 1,600. The 15 spine tap loads (the other lanes' slicer clock buffer input stages, 30 transistors), the three dummies of the logic clock buffer on ck90 to ck270 (6) and the bench's 16 nibble drivers (32) did nothing but load or drive a net. A tap load input draws 0.373 fC over a full 40 ps edge at tt (0.53 fF, 0.47 fF at ss_hot and 0.63 fF at ff_cold), and a logic clock inverter 0.166 fC over a 20 ps edge (0.237 fF, 0.210 and 0.280 fF), with the rise and fall within 0.01 %. They are now capacitors of the tt figure scaled by cap_scale. The 6-fin nibble driver held its pin through 1.2 kohm high and 0.89 kohm low and gave 10.0 and 8.6 ps edges into 1 fF, so each nibble bit is now an 11 ps ramp behind 1 kohm (9.0 ps into the same load). The deck holds 1,590 transistors, and a 12.1 ns tt run with the same codes read the same figures: 0 errors in 73, smallest eye 61.60 against 61.61 mV, energy 0.4132 pJ/bit both, model error 3.17 against 3.18 %. The 11 ps ramps add two breakpoints every 500 ps, which took 2 % more time points.
+
+**The lane's comparison starts at 2.5 ns.** With the interpolator's reset the slicer clock is within 1 ps of its final phase from 2.0 ns at tt and from 2.7 ns at ss_hot with doubled wires, and 1.15 ps early there at 2.42 ns (12.1 ns scratch runs, schematic). With the settle time at 2.5 ns the comparison started at 2.516 ns at tt and 2.590 ns at ss_hot with doubled wires, with no error in 73 symbols at either. Without the receive path's initial conditions (RC-CR limiters, receive amplifier and RC-CR bias all from 0 V), an 8.1 ns scratch run at ss_hot with doubled wires had the slicer clock stop after 0.33 ns and restart at 4.12 ns, and its phase came in from 52 ps early at 4.12 ns to 5.3 ps at 6.91 ns and 2.5 ps at 7.92 ns, so it was not within 1 ps by 8 ns.
+
+**The receive sweep's interpolation misses the trained code.** The interpolator's steps alternate within each group of four codes (at tt 1.82 to 1.89 ps from code 112 to 115 and 2.80 ps from 115 to 116), so the sweep at every fourth code, which is linear in between, is 0.77 ps late at code 115, the code trained at tt, 1.23 ps at worst and 0.39 ps rms against the sweep of every code. Every eighth code gives 0.69 ps at code 115, 1.26 ps at worst and 0.47 ps rms, and every second code would still miss code 115 by 0.49 ps. At tt the three sweeps took 205, 84 and 73 CPU s. The lane keeps every fourth code.
+
+**Source breakpoints set a quarter of the lane's steps.** In a 12.1 ns tt run of the 1,590-transistor deck, 1,507 of 5,572 steps were shorter than 1.5 ps, and nearly all began within 5 ps of a corner of the I and Q clock sources, of the neighbours or of the nibble bits. Aligning the neighbours' corners with the clocks' (first change at 637.5 ps, 25 ps neighbour edges) took 9.8 % fewer points and 17 % less CPU (30.2 against 36.4 CPU s/ns on a busy machine), but it moved the neighbours against the victim and the forwarded clock: the smallest eye fell from 61.60 to 59.20 mV and the true alternation rose from 0.31 to 0.79 ps. It was not taken.
+
 ## Training logic
 
 **The first sequencer was too large for the flow and for Icarus.** Calibrating all six slicers of every lane at once needed a 16-bit count, a comparison and a stored count per slicer, so the receive lanes returned 96 counts and the sequencer held 1,536 flip-flops of counts alone. Yosys made 118,049 cells with 14,338 flip-flops, and Icarus had not finished compiling that netlist after 15 minutes. The slicers are now calibrated one after another, and a reading returns the count of the one slicer selected, which brought the design to 77,998 cells. Offset calibration takes six times as many readings (48 instead of 8 a step), which is small beside the 1,572 readings of the level sweep. The choice between trims r and r+1 and the threshold sums were then moved from per-lane logic into the shared lane loop, which brought the design to 69,859 cells with 11,402 flip-flops (sequencer 39,317, register block 6,942, each receive lane 1,181).
@@ -359,11 +408,13 @@ The first attempt moved the trained thresholds to 93, 165 and 239 codes at tt (f
 
 **An isolated bit leaves mux4 narrower than a UI.** Launched through the real mux4 (converters and clock chains on its clocks, the lane deck's logic driver on d0), the MSB pulse at the driver input is 104.7 ps wide at tt and 86.2 ps at ss_hot, and the rising output edge of the first 1 after 0s lags by 20 to 39 ps. The model scales each pulse's area to the level table, so the narrow pulse became taller, the model's eye rose to 67.7 mV at tt and 72.9 mV at ss_hot (+28 % and +94 % on the transistor lane's), and training trained no lane. The edge depends on the data, so no single pulse can carry it, and the tables keep the kit-buffer pulses. The next step is a model built from the mux's rising and falling edge responses. The mux latches also start from an arbitrary state and glitch before their first clock, so each such run needs a quiet reference run.
 
+**Edge responses through mux4 in place of kit-buffer pulses.** The pulse tables are now rising and falling step responses. A run of the lane's clock tree and tx_lane_merged records every plane's mux4 output, and each input then has a run of the driver, channel and far pad whose plane inputs replay those outputs. The model adds, for every symbol, the rise or fall of each plane whose bit changed. From a settled tree an isolated one leaves mux4 124.4 ps wide at tt (the post planes 125.7 to 126.2 ps), so the narrow bits of the first try came from the mux's start-up. The mux drives the plane in about 22 ps (20 to 80 %) at tt and 31 ps at ss_hot, against 38 and 55 ps from five BUFx2, so the main cursor is 1 to 2.6 % taller than with the kit buffers. Over the symbols of the CI run of revision c3c4ba7 the model's smallest eye read 1.06, 9.77 and 6.80 % from the transistors' at tt, ss_hot and ss_cold, against 1.08, 6.23 and 4.54 % with the kit-buffer pulses, and a 2.5 ns window in place of 1.5 ns gave 9.75 and 6.22 % at the slow corners. The 1 to 2 transition is linear to 0.7 mV, and the lane bench's neighbours couple only 0.2 mV more than a driven neighbour, so the rest of the gap lies outside the transmit pulses. The edge tables are taken because they come from the real driver input. A lane run at ss_hot trained on them made no symbol error in 265, with a smallest eye of 52.6 mV and a model error of 6.5 % (`signoff sim`, schematic). A separate fall run needed gmin stepping for its operating point with the planes high (3.9 of 8.1 CPU s), so each run rises, holds 20 UI and falls. Replayed with every PWL corner, a run took 15 to 18 s, and resampled every 2 ps inside 160 ps windows it takes 4 to 8 s.
+
 **Training on the model never saw the slicers' systematic offset.** The slicer table dropped the measured trip offset, so training set trims near 31, while the transistor slicers sat about 21 mV (tt) and 29 mV (ss_hot) off at the bottom threshold in the first table. The offset at code 32 is now in the table and applied to every lane.
 
 **The model's slicer table read the first decision after a start.** The first decision after a start from zero trips several mV away from a settled one: at tt it gave a 12.6 mV offset and 3.28 mV a code at the top threshold, where the slicer bench, which reads the second decision, gives 4.6 mV and 2.17 mV a code. The table now reads the second decision.
 
-**The receive path's per-stage noise has no crossing for its latching stages (open).** The whole receive path's operating point does not converge, even with node sets. Driven stage group by stage group it does, but the interpolator's comparator and the slicer clock buffer's aligners then sit at their metastable point, and their figures run to hundreds of ps. The model bench leaves the receive path's random term out and says so, and the transmit chain's random terms are measured as in the clock bench.
+**The receive path's per-stage noise has no crossing for its latching stages.** The whole receive path's operating point does not converge, even with node sets, and driven stage group by stage group the interpolator's comparator read hundreds of ps, so the model bench first left the receive path's random term out. Most of that figure was ngspice's per-device noise total for OSDI devices, which can read a thousand times the sum of the device's own sources (one input device of the first RC-CR stage read 1.03 V against 1.25 mV from its sources, while the whole analysis totalled 6.3 mV). Each stage now adds its devices' sources, and every analysis must match its printed total within 5 %. The comparator then gives 0.08 ps at tt, because its diode loads outweigh its cross-coupled loads and it has an operating point at its crossing. The mixing stage, two inverters in series with a DC gain of about 200 at balance, still read 9.1 ps, and the slicer clock buffer's aligners have no operating point at their crossing. Both are run with seeded transient noise on their own devices over 100 edges (0.13 and 0.07 ps at tt). On the buffer's input stage, which has an operating point, the transient method gave 0.048 ps against 0.064 and 0.088 ps from `.noise` on its two slews, because the edge passes the stage in about one time constant. The receive term is 0.875 ps at tt and 1.12 ps at ss_hot (schematic, model bench tables), and the model's horizontal margin at tt fell from 0.575 to 0.536 UI with no symbol error.
 
 ## Kit tables and sizer
 

@@ -4,11 +4,13 @@ The model runs the 16 lanes of Gorva symbol by symbol around the Verilated train
 
 ## Analog lane
 
-The slicer input is a sum of pulse responses. Each symbol adds the MSB and LSB pulses of the main slices, scaled by (48 - w)/48 for a post weight of w slices, and the post pulse of the w post slices, which drive the inverse of the previous symbol's bits. Codes 0 to 8 move whole slices and codes 9 to 12 half slices, so code 12 is 10 slices. The pulse tables set the shape only. The level table sets the size, so that a held level L reaches the level of `levels.txt` at the lane's level-trim code. The two trim fields are taken as independent (the row of one field at the other's neutral code, less the neutral row). The excess of level 3 over the sum of the two planes is added with the mean shape of the two pulses. Each lane's two neighbours carry their own seeded PRBS15 and add the crosstalk pulse, scaled by level/3.
+The slicer input is built from the rising and falling step responses of each driver input in `pulse.txt`, so a bit narrower than a UI and unequal rise and fall times both reach the eye. The input at a given time is the settled level of the last symbol whose edges have all passed the end of the table, plus the edges of every later symbol. A symbol adds, for each plane whose bit differs from the symbol before, that plane's rising response when the bit rises and its falling response when it falls. The edges set the shape only: each is divided by its value at the end of the table and multiplied by the change of level that it makes. The level table sets the size, so that a held level L reaches the level of `levels.txt` at the lane's level-trim code. The main slices carry (48 - w)/48 of the MSB and LSB steps for a post weight of w slices, and the w post slices drive the inverse of the previous symbol's bits with the post edges. Codes 0 to 8 move whole slices and codes 9 to 12 half slices, so code 12 is 10 slices. The two trim fields are taken as independent (the row of one field at the other's neutral code, less the neutral row). The excess of level 3 over the sum of the two planes changes when both bits become or stop being 1, and it takes the mean shape of the two planes' edges in that direction. Each lane's two neighbours carry their own seeded PRBS15, and every change of a neighbour's level adds the crosstalk rise or fall, scaled by the change over 3. The crosstalk of a settled neighbour is dropped, since it is under 0.1 mV.
+
+The symbols before the first are level 0 with the post legs driving high, and a symbol that is not launched yet repeats the newest one.
 
 Each slicer trips at its DAC threshold plus the systematic offset of `slicer.txt`, plus its random offset, plus (trim - 32) times the trim step at that threshold, so a higher code moves the trip point up. The systematic offset is the nominal slicer's trip point at code 32 less its threshold, and every lane carries it. The random offset is a fixed Gaussian draw per lane and slicer times the sigma of `slicer.txt` at the threshold, which is zero in the lane bench's tables. The trim step, the offset and the sigma are linear between the rows of `slicer.txt` and held at the end rows. A slicer with its calibration bit set sees its own threshold.
 
-The even slicers sample at the forwarded clock's rising crossing plus the receive delay of the phase code plus the lane's skew. The crossing is found from the pulses by folding a 1010 pattern onto one 250 ps period. The odd slicers sample on the slicer clock's fall, one UI later plus the clock's duty error (`duty_error_s`, negative when the high time is short). The period jitter (`period_jitter_s`) moves each sample by half its value either way, as two equally likely Diracs. Random jitter adds a Gaussian to every sample, whose sigma is the random terms of `jitter.txt` in quadrature with the sum of the two supply terms. A phase code change moves every lane's clock by the nearest equivalent step modulo 250 ps, so a step from the last code to code 0 moves the clock by one step and not by a period.
+The even slicers sample at the forwarded clock's rising crossing plus the receive delay of the phase code plus the lane's skew. The crossing is found by folding a 1010 pattern onto one 250 ps period, each plane's one being its rise plus its fall one UI later. The odd slicers sample on the slicer clock's fall, one UI later plus the clock's duty error (`duty_error_s`, negative when the high time is short). The period jitter (`period_jitter_s`) moves each sample by half its value either way, as two equally likely Diracs. Random jitter adds a Gaussian to every sample, whose sigma is the random terms of `jitter.txt` in quadrature with the sum of the two supply terms. A phase code change moves every lane's clock by the nearest equivalent step modulo 250 ps, so a step from the last code to code 0 moves the clock by one step and not by a period.
 
 The number of phase codes is the number of rows of `rx_delay.txt`. It must equal 2 to the power of the logic's `rx_phase` width (the `code` field of `phase_status`), or the model stops before it starts.
 
@@ -24,7 +26,25 @@ The number of phase codes is the number of rows of `rx_delay.txt`. It must equal
 
 ## Tables
 
-The tables are those of the block-run table format (pulse.txt, levels.txt, dac.txt, slicer.txt, rx_delay.txt and jitter.txt, one folder per corner), made by `benches/model_tables.sh` at one corner. A missing file, a missing column, a garbled number, a level row missing a code, a DAC table with other than 512 codes, a delay table whose code count is not a power of two from 16, or a delay that falls with the code stops the model with the file and line.
+The tables are those of the block-run table format (pulse.txt, levels.txt, dac.txt, slicer.txt, rx_delay.txt and jitter.txt, one folder per corner), made by `benches/model_tables.sh` at one corner. A missing file, a missing column, a garbled number, an edge table shorter than 1 ns or with an edge that ends on the wrong side of zero, a level row missing a code, a DAC table with other than 512 codes, a delay table whose code count is not a power of two from 16, or a delay that falls with the code stops the model with the file and line.
+
+### Edge responses
+
+`pulse.txt` holds, every 1 ps for 1.5 ns, the rising and falling step responses at the slicer input of the MSB plane, the LSB plane, post slice 1 and neighbour a's full swing (columns `msb_rise`, `msb_fall`, `lsb_rise`, `lsb_fall`, `post_rise`, `post_fall`, `xtalk_rise` and `xtalk_fall`). Each edge is read less the level at its own start, and each is named by the direction of its driver input, so `post_rise` falls.
+
+The edges come from the real mux4 on the lane's own clock tree. A launch run holds `clock_tree` and `tx_lane_merged` of the lane deck with its channel and far pad, driven from the same 2 GHz I and Q sources, and drives the 16 nibble pins through the logic's output stage as the lane bench does. Every plane is 0 in the first word, 1 in the second and 0 after it, so the four mux outputs each rise and fall once on slot 0, after the tree's phases have settled. Each input then has a run of its own, of the driver, channel and far pad alone, whose plane inputs replay the recorded mux outputs: 30 ps before to 130 ps after each crossing, resampled every 2 ps, with every plane kept at its own time against the MSB plane. The run rises, holds for 20 UI and falls, and each edge is read for the next 12 UI. The MSB step at tt is 2.3 % short of its final value 12 UI after its edge and 0.5 % short after 20 UI, so the fall starts from a settled level. The table tool prints, for every edge, its offset from its slot on the MSB run (the mux's own timing), its final value and how far it still moves in its last 100 ps.
+
+| Run | Inputs switching | Driver |
+|---|---|---|
+| msb | MSB plane | post code 0 |
+| lsb | LSB plane | post code 0 |
+| both | MSB and LSB planes, for the superposition check | post code 0 |
+| post | both post planes | post code 1 |
+| xtalk | neighbour a's MSB and LSB planes, the victim at level 0 | post code 0 for both |
+
+The superposition check compares the sum of the MSB and LSB edges with the run of both, over both edges, and prints the larger error (`superposition_error_mv`, `superposition_error_pct`).
+
+The replay keeps the voltage that the mux drove into the same driver, but not the mux's output impedance, because the launch deck costs about 10.5 CPU seconds a nanosecond at tt against 1.8 for a replay, and each run spans 4.1 ns. The launch run and the replays together take 67 CPU seconds at tt, against 73 for the five runs of kit-buffer pulses that they replace. A fall run of its own, from an operating point with the planes high, would cost about as much again, because that operating point needs gmin stepping.
 
 Every jitter figure is measured, and `jitter.txt` names its source beside it. The model refuses a jitter file that lacks a measured term, that carries `rj_s` or `dj_s` (the figures the first model typed in), or that names a term it does not know.
 
@@ -33,7 +53,7 @@ Every jitter figure is measured, and `jitter.txt` names its source beside it. Th
 | `duty_error_s` | slicer clock high time less half its period, receive clock path at code 0 |
 | `period_jitter_s` | largest less smallest slicer clock period over four periods, same run |
 | `random_terms` | 1 when the random and supply terms below are given, 0 for a comparison with the noiseless transistor deck |
-| `rx_random_jitter_included` | given with the random terms, 1 when `rj_rx_s` is given and 0 when the receive path's random term is left out |
+| `rx_random_jitter_included` | given with the random terms, 1 when `rj_rx_s` is given (the model bench's tables) and 0 when the receive path's random term is left out |
 | `rj_tx_s`, `rj_rx_s` | per-stage noise over crossing slew of the transmit path to the mux pins and of the receive path from the pad to the slicer clock, each in quadrature |
 | `supply_tx_s`, `supply_rx_s` | per-stage delay change with supply times `supply_rms_v`, added linearly |
 | `supply_rms_v` | the stated supply noise, 2 mV rms |
@@ -43,7 +63,7 @@ Every jitter figure is measured, and `jitter.txt` names its source beside it. Th
 
 Every slicer trip point is bisected on the second decision after a start from zero, with the clock at 250 ps periods, as in the slicer bench. The first decision starts with every node at zero and trips several millivolts away from the steady one, so it only sets up the second.
 
-The receive path's random term is left out, and `jitter.txt` then says `rx_random_jitter_included = 0`. The interpolator's comparator and the slicer clock buffer's aligners latch, so they have no operating point at their switching crossing. Biased from a noiseless source, they sit at their metastable point, where the small-signal gain is far above the switching gain, and `.noise` gives hundreds of picoseconds there. The model's random jitter therefore lacks the receive path's share. The receive supply term comes from the transients and is kept (`model_tables supply`, the larger edge of each stage added linearly). The script stops on any transmit stage above 5 ps rms rather than pass such a figure to the model. The model bench prints `rx_random_jitter_included` with its figures and gives the reason on stderr.
+The receive path's random term is included (`rx_random_jitter_included = 1`, `rj_rx_s`). Every stage with an operating point at its crossing, the interpolator's comparator included, is held there by a noiseless source and run with `.noise` as on the transmit side, and its noise is the sum of its devices' own sources, because ngspice's per-device total for OSDI devices can read a thousand times that sum; each analysis must match its printed total within 5 %. The mixing stage (two inverters in series, a DC gain of about 200 at balance) and the slicer clock buffer's aligners have no usable small-signal figure, so each is run alone over 100 edges of its nominal input with a seeded current source across every device's channel, of density 4kT gamma g_m or 4kT g_ds at its bias along the edge, whichever is larger, and gamma and 4kT taken from the kit's own noise. Its figure is the spread of its output crossing less its input crossing. On a stage that has an operating point this method read 25 to 46 % below `.noise` at the crossing. The receive supply term comes from the transients (`model_tables supply`, the larger edge of each stage added linearly). The script stops on any transmit stage above 5 ps rms rather than pass such a figure to the model.
 
 ## Command line
 
@@ -56,11 +76,11 @@ build/bin/gorva_model --tables DIR --eye-over SENT [--codes FILE] [--from S] [--
                       [--neighbour-seed N --neighbour-seed N]
 ```
 
-Before training, the model chooses the post tap by its own eye. It measures the smallest eye over 600 PRBS7 symbols with crosstalk at every code from 0 to 12, at neutral level trim, and writes the best code (the lower code on a tie) to every lane. It then starts a PAM4 training through the mode register and waits for it. With `--symbols N` it clears the error counters and runs N symbols a lane of PRBS7. Every sample is compared with the symbol whose pulse peak lies within half a UI of it, so the model counts its own symbol errors beside the logic's PRBS checkers.
+Before training, the model chooses the post tap by its own eye. It measures the smallest eye over 600 PRBS7 symbols with crosstalk at every code from 0 to 12, at neutral level trim, and writes the best code (the lower code on a tie) to every lane. It then starts a PAM4 training through the mode register and waits for it. With `--symbols N` it clears the error counters and runs N symbols a lane of PRBS7. Every sample is compared with the symbol whose isolated one peaks within half a UI of it, so the model counts its own symbol errors beside the logic's PRBS checkers.
 
 `--other-rx-delay FILE` keeps the trained phase code and moves every lane's clock to the receive delay of another corner's `rx_delay.txt` (for example a code trained at ss_cold on the delay of ss_hot), which must have as many codes. It prints the shift, the margin left (`cross_corner_margin_ui`, half the eye width less the distance of the moved sample from the eye centre, less dj/2 and 7.03 rj) and the symbol errors over up to 200,000 symbols a lane on the moved clocks.
 
-`--write-codes FILE` writes lane 0's trained codes in the format of the lane bench's codes file. `--level-loop` trains lane 0 alone, since the level loop is a step of the training, and prints the kept `level_trim`. `--eye-over SENT` measures the eye over the symbols of a lane bench `sent.txt`, with the bench's data neighbours (PRBS15 seeds 101 and 202) and the codes of `--codes` or of a training. Its default window starts a pulse length and a cursor delay after the first symbol.
+`--write-codes FILE` writes lane 0's trained codes in the format of the lane bench's codes file. `--level-loop` trains lane 0 alone, since the level loop is a step of the training, and prints the kept `level_trim`. `--eye-over SENT` measures the eye over the symbols of a lane bench `sent.txt`, with the bench's data neighbours (PRBS15 seeds 101 and 202) and the codes of `--codes` or of a training. Its default window starts an edge table's length and a cursor delay after the first symbol.
 
 | Output | Meaning |
 |---|---|
@@ -77,7 +97,7 @@ Before training, the model chooses the post tap by its own eye. It measures the 
 | `random_jitter_terms` | 1 when the tables carried the random terms |
 | `model_symbols_per_second` | symbols of all lanes over the CPU time of the long run, one core |
 
-The eye is measured by the lane bench's own code (tools/lane/eye.cpp, linked with its `main` renamed). The model writes the slicer input without clock jitter at the pulse table's step, and the measurement sweeps the sampling delay over 1.5 UI either side of the pulse peak. The height of eye k at a delay is the lowest sample of the symbols above it less the highest sample of those below it. An eye's height is that of its best delay and its width is the span of delays with a positive height.
+The eye is measured by the lane bench's own code (tools/lane/eye.cpp, linked with its `main` renamed). The model writes the slicer input without clock jitter at the edge table's step, and the measurement sweeps the sampling delay over 1.5 UI either side of the peak of an isolated MSB one. The height of eye k at a delay is the lowest sample of the symbols above it less the highest sample of those below it. An eye's height is that of its best delay and its width is the span of delays with a positive height.
 
 The horizontal margin is an estimate and is printed as one. It takes the smallest eye width W, the sampling clock's deterministic jitter DJ (dual Dirac, peak to peak) and random jitter RJ, and gives W - DJ - 2 x 7.03 x RJ, where 7.03 is the Gaussian tail at 1e-12. `--bathtub FILE` writes the bathtub from the same terms.
 

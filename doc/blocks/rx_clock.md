@@ -17,7 +17,7 @@ The forwarded 4 GHz clock reaches the far-end pad as a near-sine of about 0.25 V
 
 Each mixing node carries 3.3 fF and reaches the comparator through 20 kΩ, so the main pole (about 50 ps at tt, set by the kit's R and C) is followed by one of about 16 ps, which evens the steps further. The nodes swing about 0.45 V peak to peak each. The comparator is DC coupled: two stages of matched 16-fin inverters, each loaded by 8-fin diode-connected and 6-fin cross-coupled inverters, which hold the output common mode at the inverter trip and give a differential gain of about 8 a stage. The crossing therefore depends on `mixp` against `mixn` and not on any single trip point. A 20, 75 and 300 fin chain drives the spine. Its first stage has 22 PMOS fins on 20 NMOS fins, which takes about 1 ps off the high time of `clk` at every corner. While `rst` is high a 4-fin gate pair shorts `mixp` to `mixn`. The block has 178 transistors against 218 in the first cut. Its devices named Ncmp are the comparator's, for the mismatch runs.
 
-`slicer_clock_buffer` takes one spine tap. The input stage (4 PMOS and 5 NMOS fins) drives a trim stage, whose output `a` feeds `clk` through an always-on pass gate and its driver and `clkb` through a pre-driver and its driver. Two cross-coupled inverter pairs align the crossings of the two phases. The trim stage is an inverter of 7 fins a side with four legs on each side, 1, 2, 4 and 8 fins, each an input device in series with an enable at the rail. A PMOS leg conducts while its bit of `duty3..duty0` is low and an NMOS leg while it is high, so each code step moves one unit of drive from the pull-up of `a` to its pull-down. That reshapes the edges of `a`, and the stages after it turn this into a longer high time of `clk` and a shorter one of `clkb`. Code 8 is the untrimmed setting, and the steps are monotonic by construction. Training sets the code from the even and odd eye centres. A master-slave pass-gate divider clocked by both phases toggles at each fall of `clk` and gives `rck0` and `rck0b`. A pass-gate latch that is open while `clk` is high copies the divider output to `rck1` and `rck1b`, so `rck1` always rises half a clock period after `rck0`, whatever state the divider starts in. `slicer_clock_tap_load` is the input stage alone.
+`slicer_clock_buffer` takes one spine tap. The input stage (4 PMOS and 5 NMOS fins) drives a trim stage, whose output `a` feeds `clk` through an always-on pass gate and its driver and `clkb` through a pre-driver and its driver. Two cross-coupled inverter pairs align the crossings of the two phases. The trim stage is an inverter of 7 fins a side with four legs on each side, 1, 2, 4 and 8 fins, each an input device in series with an enable at the rail. A PMOS leg conducts while its bit of `duty3..duty0` is low and an NMOS leg while it is high, so each code step moves one unit of drive from the pull-up of `a` to its pull-down. That reshapes the edges of `a`, and the stages after it turn this into a longer high time of `clk` and a shorter one of `clkb`. Code 8 is the untrimmed setting, and the steps are monotonic by construction. Training sets the code from the even and odd eye centres. A master-slave pass-gate divider toggles at each fall of `clk` and gives `rck0` and `rck0b`. The divider and the `rck1` latch take their clocks `dclk` and `dclkb` from two small inverters driven from nodes `b` and `c`, so their pass gates, whose load follows the divider state, hang on neither `clk` nor `clkb`. A pass-gate latch that is open while `clk` is high copies the divider output to `rck1` and `rck1b`, so `rck1` always rises half a clock period after `rck0`, whatever state the divider starts in. `slicer_clock_tap_load` is the input stage alone.
 
 `rx_retimer` holds two master-slave pass-gate flip-flops of its own on the same `d`, one clocked by `ck` and one by `ckb`, each making its own clock complement with a local 2-fin inverter. Neither latch has a keeper. Each latch holds its node by charge for the 250 ps that it is closed, and the 2-fin output inverter drives `q` for the whole 500 ps. Each output carries 0.09 fF for the D pin of the logic's second flip-flop, the gate of a 1-fin inverter. The pair has 20 transistors, against 40 with keepers and inverter pins.
 
@@ -82,7 +82,7 @@ The testbenches in `benches/blocks/rx_clock_*.sp` run through `benches/ngrun`. T
 | Testbench | Cells | What it prints |
 |---|---|---|
 | rx_clock_quadrature.sp | pad termination clock_receiver rccr_quadrature | pad and receiver swing, gain, pad to `i` delay, `q` after `i` on both edges, duty error of `i`, with the interpolator's input stage as the load |
-| rx_clock_slicer_clock_buffer.sp | slicer_clock_buffer rx_retimer | at trim code 8 and in both divider start states, the duty error and alternation of `clk`, the `clkb` offset and the retimer clock timing. Then the high time of `clk` at each trim code, with the smallest and largest step, the reversals and the reach from code 8 |
+| rx_clock_slicer_clock_buffer.sp | slicer_clock_buffer rx_retimer | at trim code 8 and in both divider start states, the duty error and alternation of `clk`, the period alternation of `clk` and `clkb`, the `clkb` offset and the retimer clock timing. Then the high time of `clk` at each trim code, with the smallest and largest step, the reversals and the reach from code 8 |
 | rx_clock_rx_retimer.sp | rx_retimer | sixteen samples of the eight captured bits against the expected ones (200 ps after each clock rise and again 10 ps before the next clock edge starts), for decisions settling 25 ps and 90 ps after the slicer clock, the largest droop of an output over its hold, and clock to output delay. It exits with status 1 on a wrong sample or a missing edge |
 | rx_clock_pin_caps.sp | slicer_clock_tap_load slicer_clock_buffer rx_phase_interpolator rx_retimer | input charge over a full swing divided by VDD for each pin |
 
@@ -128,13 +128,14 @@ Block testbenches at tt:
 | rx_clock_quadrature | pad to `i` rise | 10.7 ps (-2.5 ps at ff_cold) |
 | rx_clock_quadrature | `q` after `i`, rising and falling | 61.8 ps, 62.0 ps (63.8 and 65.0 ps at ss_hot, 60.0 and 59.9 ps at ff_cold) |
 | rx_clock_quadrature | duty error of `i` | -0.5 ps (-1.4 ps at ss_hot) |
-| rx_clock_slicer_clock_buffer | duty error of `clk` at trim code 8, from a 40 ps edge through 100 Ω | -0.21 ps |
-| rx_clock_slicer_clock_buffer | `clkb` rise against the midpoint of two `clk` rises | -0.17 ps and 0.02 ps |
-| rx_clock_slicer_clock_buffer | `rck0` and `rck0b` rise after a fall of `clk` | 38.1 ps, 27.5 ps |
-| rx_clock_slicer_clock_buffer | `rck1` rise after `rck0` rise, both divider start states | 110.9 ps, 111.0 ps |
+| rx_clock_slicer_clock_buffer | duty error of `clk` at trim code 8, from a 40 ps edge through 100 Ω | +0.07 ps |
+| rx_clock_slicer_clock_buffer | `clkb` rise against the midpoint of two `clk` rises | 0.48 ps and 0.46 ps |
+| rx_clock_slicer_clock_buffer | `rck0` and `rck0b` rise after a fall of `clk` | 35.1 ps, 24.3 ps |
+| rx_clock_slicer_clock_buffer | `rck1` rise after `rck0` rise, both divider start states | 110.2 ps, 110.3 ps |
+| rx_clock_slicer_clock_buffer | period alternation of `clk` and `clkb` | 0.04 ps, 0.03 ps (0.39 and 0.38 ps with the divider on `clk` and `clkb`) |
 | rx_clock_rx_retimer | captured bits, decisions settling 25 ps and 90 ps after the slicer clock | 16 of 16 correct |
 | rx_clock_rx_retimer | clock to `q0`, with the first cut's kit flip-flops | 48.6 ps |
-| rx_clock_pin_caps | slicer_clock_tap_load and slicer_clock_buffer `in` | 0.47 fF |
+| rx_clock_pin_caps | slicer_clock_tap_load and slicer_clock_buffer `in` | 0.47 fF (0.53 fF over a whole 40 ps edge, which the lane deck uses) |
 | rx_clock_pin_caps | the first cut's phase trim `in` | 1.07 fF |
 | rx_clock_pin_caps | rx_retimer `ck` (and `ckb`), with the first cut's kit flip-flops | 0.49 fF |
 | rx_clock_pin_caps | rx_retimer `d` | 1.18 fF |
@@ -154,12 +155,12 @@ The slicer clock buffer testbench at every corner, at trim code 8 and over the t
 
 | Corner | clk duty error | clkb offset | Smallest and largest trim step | Reach from code 8 | rck1 after rck0 |
 |---|---|---|---|---|---|
-| tt | -0.21 ps | -0.17 ps | 0.92, 1.46 ps | -9.06, +8.48 ps | 110.9 ps |
-| ss_hot | +1.26 ps | +1.32 ps | 1.27, 2.19 ps | -12.52, +12.49 ps | 103.1 ps |
+| tt | +0.07 ps | +0.48 ps | 0.99, 1.58 ps | -9.60, +9.06 ps | 110.2 ps |
+| ss_hot | +1.78 ps | +2.19 ps | 1.36, 2.35 ps | -13.22, +13.30 ps | 102.0 ps |
 | ss_cold | +0.87 ps | +0.78 ps | 1.15, 1.85 ps | -11.36, +10.73 ps | 105.9 ps |
 | ff_cold | -1.04 ps | -0.98 ps | 0.73, 1.11 ps | -7.06, +6.42 ps | 115.3 ps |
 
-Every corner is monotonic. The trim reaches ±8 ps at tt and both slow corners but only -7.1 and +6.4 ps at ff_cold, where the edges of node `a` are fastest. Its steps exceed 1.5 ps at the slow corners, so a seed there is trimmed to within about 1.1 ps instead of 0.7 ps.
+The tt and ss_hot rows are of the buffer with the divider on its own clocks. The ss_cold and ff_cold rows are of the buffer before that change and were not run again. Every corner is monotonic. The trim reaches ±8 ps at tt and both slow corners but only -7.1 and +6.4 ps at ff_cold, where the edges of node `a` are fastest. Its steps exceed 1.5 ps at the slow corners, so a seed there is trimmed to within about 1.1 ps instead of 0.7 ps.
 
 The sampling part of the clock bench at tt, with the first-cut interpolator (schematic, one run of `sampling.sh` on the tree's cells):
 
@@ -214,6 +215,7 @@ Delay from the pad to the rise of `clk` at the far lane at tt:
 | slicer_clock_buffer | clkb pre-driver | 4, 3 | fan-out 3 into the driver | |
 | slicer_clock_buffer | clk pass gate | 4, 4 | same delay as the clkb pre-driver | |
 | slicer_clock_buffer | latches | pass gates 2, forward 2, keeper 1 | 2 GHz toggle | |
+| slicer_clock_buffer | divider clock inverters | 4, 3 | twelve pass-gate fins, kept off the slicer clock pins | |
 | slicer_clock_buffer | rck drivers | 4, 4 | three flip-flop clock pins | |
 | rx_retimer | pass gates and latch inverters | 1 fin, output inverters 2 fins, local clock inverters 2 fins | 500 ps hold for the logic, race-free with rck0 and rck0b overlapping | |
 

@@ -57,7 +57,7 @@ Gamma measured the same way is 4.12 at ss_cold, 3.84 at ss_hot and 3.11 at ff_co
 
 ## Clock tree level
 
-`circuits/clock_tree.sp` joins the two CML buffers, the four lines, 28 tap loads, the lane's converters and chains at the far end and the replica's at tap t08, as the lane deck and the block testbench below use them. The logic clock buffer on ck0 and the dummies on the other phases are `logic_clock_inverter`, a 2-fin inverter defined in the same file, with 2 fF of estimated divider input behind the ck0 buffer and a 0.15 fF wire on every output, as the clock testbench loads the chains. The kit's INVx1_ASAP7_75t_L stood there before (3 fins each). Its extracted network and the model's gate current made the lane stop at ff_cold with a largest step of 5 ps (design notes, transmit clock path).
+`circuits/clock_tree.sp` joins the two CML buffers, the four lines, 28 tap loads, the lane's converters and chains at the far end and the replica's at tap t08, as the lane deck and the block testbench below use them. The logic clock buffer on ck0 is `logic_clock_inverter`, a 2-fin inverter defined in the same file, with 2 fF of estimated divider input behind it and a 0.15 fF wire on its output, and the other three phases carry its input charge as 0.237 fF capacitors (0.166 fC over a 20 ps edge at tt). The kit's INVx1_ASAP7_75t_L stood there before (3 fins each). Its extracted network and the model's gate current made the lane stop at ff_cold with a largest step of 5 ps (design notes, transmit clock path).
 
 The tree holds 176 transistors: 72 in the four converters, 32 in the eight chains, 56 in the tap loads, 8 in the CML buffers and 8 in the logic clock inverters.
 
@@ -80,13 +80,13 @@ With the kit inverters and the earlier tap loads, 4 of the same 8 starts stopped
 
 `benches/clock.sh` is a command bench. It needs `clock_jitter_sum`, `clock_quadrature`, `clock_alternation`, `clock_launch`, `clock_mux_edges` and `clock_rx_phase` built into `$BUILD/bin` (make builds them), and the sign-off netlist must hold these cells: cml_clock_buffer, clock_line, c2c, c2c_tap_load, clock_chain, mux4, driver_slice, driver_trim, pad, termination and BUFx2_ASAP7_75t_L, and for the receive sweep clock_receiver, rccr_quadrature, rx_phase_interpolator, slicer_clock_buffer and slicer_clock_tap_load. The bench stops when mux4, driver_slice or driver_trim is missing. It runs these decks one after another in `$SIGNOFF_DIR`:
 
-1. `path_nominal`, `path_low` and `path_high` are the whole path from the bench sources to the clock pins of four mux4 blocks (`benches/clock/path_body.sp` with `path_control.sp` and `mux_loads_mux4.sp`) at vdd and at vdd minus and plus 10 mV. The bench sources swing 0.35 V to 0.55 V on each side through 50 ohm with linear 31.25 ps ramps (25 ps from 10 % to 90 %), and Q lags I by 125 ps. Edges are taken after 1 ns, by which time every node has settled.
-2. `pin` measures the charge that the ck0 pins of the four mux4 blocks draw on a rise.
+1. `path_nominal`, `path_low` and `path_high` are the whole path from the bench sources to the clock pins of four mux4 blocks (`benches/clock/path_body.sp` with `path_control.sp` and `mux_loads_mux4.sp`) at vdd and at vdd minus and plus 10 mV. The bench sources swing 0.35 V to 0.55 V on each side through 50 ohm with linear 31.25 ps ramps (25 ps from 10 % to 90 %), and Q lags I by 125 ps. Edges are taken after 0.5 ns, where every crossing is within 0.02 ps of the next period's.
+2. `pin` measures the charge that the ck0 pins of the four mux4 blocks draw on the rise at 0.5 ns.
 3. `bias` finds the far-end common mode and the two chain inputs that put each chain stage at its trip point.
 4. `noise` holds each stage at its crossing with noiseless sources and runs one `.noise` analysis per stage from 1 MHz to 100 GHz.
-5. `replica` runs the forwarded clock's transmitter on its own converters and chains at tap t08 (`benches/clock/replica.sp`, with `circuits/tx_lane.sp` included). One replica mux4 of count 2 sends 1010 into both planes of `tx_clock_driver`, which drives its pad and 50 ohm. For comparison, two data mux4 blocks on the same phases and pattern drive the MSB and LSB planes of `tx_driver_merged` at post code 0 and trim code 8 on both fields, into its own pad and 50 ohm. Edges are taken after 2.5 ns.
+5. `replica` runs the forwarded clock's transmitter on its own converters and chains at tap t08 (`benches/clock/replica.sp`, with `circuits/tx_lane.sp` included). One replica mux4 of count 2 sends 1010 into both planes of `tx_clock_driver`, which drives its pad and 50 ohm. For comparison, two data mux4 blocks on the same phases and pattern drive the MSB and LSB planes of `tx_driver_merged` at post code 0 and trim code 8 on both fields, into its own pad and 50 ohm. Edges are taken after 1 ns.
 6. `rx_delay` is the receive clock path's phase-code sweep, run with the corner's header and netlist linked as `header.spice` and `cells.spice`.
-7. `mux/mux_prbs` (`benches/clock/mux.sh`, with `path_body.sp`, `mux_prbs_loads.sp` and `mux_prbs_control.sp`) is the path of step 1 with the four mux4 blocks, where the MSB mux takes 64 symbols of PRBS7 (x^7 + x^6 + 1, seed 117) through kit BUFx2_ASAP7_75t_L cells and drives the msb pin of `tx_driver_merged` at post code 0 and trim code 8. The data change every 500 ps from 600 ps with 20 ps edges, and the edges of words 2 to 17 are taken from the first ck0 rise after 2 ns. The deck starts from zero and runs with a largest step of 5 ps. `clock_mux_edges` gives each output edge its slot from that ck0 rise and prints the worst rms, and the replica's high time comes from the replica deck's output edges.
+7. `mux/mux_prbs` (`benches/clock/mux.sh`, with `path_body.sp`, `mux_prbs_loads.sp` and `mux_prbs_control.sp`) is the path of step 1 with the four mux4 blocks, where the MSB mux takes 64 symbols of PRBS7 (x^7 + x^6 + 1, seed 117) through kit BUFx2_ASAP7_75t_L cells and drives the msb pin of `tx_driver_merged` at post code 0 and trim code 8. Word 0 is held from the start, the data change every 500 ps from 100 ps with 20 ps edges, and the edges of words 2 to 17 are taken from the first ck0 rise after 1 ns. The deck starts from zero and runs with a largest step of 5 ps. `clock_mux_edges` gives each output edge its slot from that ck0 rise and prints the worst rms, and the replica's high time comes from the replica deck's output edges.
 
 The path and pin decks start from an operating point, where the mux4 latches' stored nodes have no DC path. `mux_loads_mux4.sp` therefore sets `rshunt` to 1 Gohm.
 
@@ -109,7 +109,7 @@ Note that the keepers make the converter's symmetric bias point a metastable one
 | clock_supply_power_mw | power from the clock supply of the whole testbench: both CML buffers, 30 tap loads, the lane's converters, chains and mux4 blocks |
 | replica_spacing_0_180_ps, replica_spacing_90_270_ps | worst spacing of the ck0 to ck180 rises and the ck90 to ck270 falls at the replica mux pins, less 250 ps |
 | mux_alternation_ps | half the largest change between consecutive periods of the replica mux output, either edge |
-| replica_launch_rise_ps, replica_launch_fall_ps | mid-swing crossing of the forwarded clock pin less that of the data pin, rising and falling edges, averaged over the pairs of edges less than 125 ps apart (at least 3 pairs). Each pin's mid-swing is halfway between its own highest and lowest value after 2.5 ns. No sign-off row |
+| replica_launch_rise_ps, replica_launch_fall_ps | mid-swing crossing of the forwarded clock pin less that of the data pin, rising and falling edges, averaged over the pairs of edges less than 125 ps apart (at least 3 pairs). Each pin's mid-swing is halfway between its own highest and lowest value after 1 ns. No sign-off row |
 | replica_mux_high_ps, data_mux_high_ps | mean high time at vdd/2 of the replica mux output and of the MSB data mux output. No sign-off row |
 | mux_edge_jitter_ps | rms of the MSB data mux output edges about the mean of their slot and direction, 64 PRBS symbols, worst of the eight |
 | mux_high_time_ps | mean high time at vdd/2 of the replica mux output with 1010, the same edges as replica_mux_high_ps |
@@ -186,7 +186,7 @@ With the mux4 of slot pulses and pass gates, one replica mux of count 2 and the 
 | replica_launch_rise_ps | -0.536 | -0.611 | -0.584 | -0.491 | -0.597 | -0.583 |
 | replica_launch_fall_ps | -0.437 | -0.441 | -0.394 | -0.432 | -0.410 | -0.371 |
 
-`mux.sh` adds 72 CPU seconds at tt, nearly all of it the 10.2 ns PRBS deck. Its largest step of 5 ps scatters the edges by about 0.1 ps rms, where 3 ps gave 0.03 ps at tt with the earlier sizes. The replica's falls alternate more than its rises, because slot 1 drives its inverter from a latch and slot 3 from a stored node. The 24-fin slot inverters hold this to 0.33 ps, where equal 18-fin inverters and pass gates gave 0.52 ps at tt and 0.88 ps at ss_hot.
+`mux.sh` adds about 69 CPU seconds at tt, nearly all of it the 9.2 ns PRBS deck. Its largest step of 5 ps scatters the edges by about 0.1 ps rms, where 3 ps gave 0.03 ps at tt with the earlier sizes. The replica's falls alternate more than its rises, because slot 1 drives its inverter from a latch and slot 3 from a stored node. The 24-fin slot inverters hold this to 0.33 ps, where equal 18-fin inverters and pass gates gave 0.52 ps at tt and 0.88 ps at ss_hot.
 
 ## Design failures
 

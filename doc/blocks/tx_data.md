@@ -6,25 +6,28 @@ The transmit data path serialises the MSB and LSB planes with four quarter-rate 
 
 Each slot of mux4 drives the merge node b through a pass gate from a static inverter, and one inverter drives y from b. The pass gate of slot i conducts while phase i and phase i-1 are both high. Its NMOS gate is a 25 % pulse that the block decodes from those two phases with a NAND2 and an inverter, and its PMOS gate is the NAND2 output. Every node between a rail and b is driven at all times, and b sees the same devices in every slot, so an output edge depends only on the two symbols it separates. The block holds 80 transistors.
 
-All four inputs are captured by pass-gate latches that are transparent while ck0 is high, so the capture is on the rise of ck180. A second latch, transparent while ck180 is high, holds each input while ck0 is high. d0 and d1 drive their slot inverters from there. A pass gate that conducts while ck0 is high carries d2 and d3 on to the gates of their slot inverters, where the levels stay until slots 2 and 3 have closed. Every latch is dynamic and holds a level for 250 ps. The latches of d1 and d3 reopen on the edge that closes their slot, and the slot closes about two gate delays later, because its pulse passes a NAND2 and an inverter. Each new level must charge the 48 fins of a slot inverter's gate from a 1-fin device, so it arrives after the slot's pass gate is off. The slot inverters (24 fins) are stronger than their pass gates (14 fins), so the inverter output barely moves when a pass gate opens. Slots whose inverter gate is a stored node then switch like those whose gate is driven, which holds the alternation of the replica's edges down.
+All four inputs are captured by pass-gate latches that are transparent while ck0 is high, so the capture is on the rise of ck180. A second latch, transparent while ck180 is high, holds each input while ck0 is high. d0 and d1 drive their slot inverters from there. A pass gate that conducts while ck0 is high carries d2 and d3 on to the gates of their slot inverters, where the levels stay until slots 2 and 3 have closed. Every latch is dynamic and holds a level for 250 ps. The latches of d1 and d3 reopen on the edge that closes their slot, and the slot closes about two gate delays later, because its pulse passes a NAND2 and an inverter. Each new level must charge the 48 fins of a slot inverter's gate from a 1-fin or 2-fin device, so it arrives after the slot's pass gate is off. The slot inverters (24 fins) are stronger than their pass gates (14 fins), so the inverter output dips by only about 0.13 V when a pass gate opens.
+
+That dip still drags the inverter's gate through its gate-drain capacitance. A gate driven by a latch inverter is pulled back, but r2 and r3 float while their slots are open. Without a capacitor, r3 held low in the replica moved to -55 mV against -30 mV on s1b at ss_hot, so slot 3 drove b harder and the replica's falls came 0.33 ps earlier from slot 3 than from slot 1. The forwarded clock carried this as a period alternation, which the receive path passed on to the slicer clock. Cst_r3 (3.6 fF × count) makes r3 move about as far as s1b. The pass gates into r2 and r3 have 2 fins, so r3 settles with its capacitor while ck0 is high. Their extra diffusion alone makes r2, held high in the replica, move like s0b, so r2 needs no capacitor. The capacitor is tuned for the replica's levels, r2 high and r3 low. The data muxes see both levels in both slots, and their slot means differ by up to 0.65 ps at ss_hot, which the edge jitter figure does not count.
 
 Data at the mux pins must be stable from 40 ps before to 10 ps after the rise of ck180. Referred to a rise of ck0, the data may change from 240 ps before it to 210 ps after it, so logic launched on the rise of ck0 has up to 210 ps for its insertion delay and clock-to-output time.
 
-The parameter count scales the fins of every device and every wire load, so that one instance of count 2 is two muxes in parallel. The forwarded clock uses it to drive both planes of tx_clock_driver.
+The parameter count scales the fins of every device, every wire load and Cst_r3, so that one instance of count 2 is two muxes in parallel. The forwarded clock uses it to drive both planes of tx_clock_driver.
 
 | Pin | Load or timing (tt unless stated) |
 |---|---|
-| ck0, ck90, ck180, ck270 | 1.36 fF per mux on each phase (5.41 fF on ck0 and ck180 and 5.51 fF on ck90 and ck270 for the four muxes, rises at tt). Two 8-fin NMOS gates on ck90 and ck270 balance the ten latch pass gates on ck0 and ck180, so the lane needs no dummy for the muxes |
+| ck0, ck90, ck180, ck270 | 1.44 fF per mux on ck0 and 1.38 fF on ck90 (5.75 fF and 5.51 fF for the four muxes, rises at tt). Two 8-fin NMOS gates on ck90 and ck270 stand in for the latch pass gates on ck0 and ck180, so the lane needs no dummy for the muxes |
 | d0 to d3 | one 1-fin pass gate into a 1-fin inverter |
 | y | 120 fins (count 1) into one driver input pin of 68 fF, rail to rail |
 | y delay | 42 to 43 ps at tt and 58 ps at ss_hot from the opening phase's rise at the mux pins to the output's mid-swing |
 
-Each output edge must move with the data by at most 2 ps rms, and the high time with 1010 must stay within 122 to 128 ps. The output settles within a slot at every corner, which keeps the edge jitter well below the limit, and equal output devices keep the high time near 125 ps. The clock testbench measures both (figures defined in the transmit clock document), and the table gives its schematic runs.
+Each output edge must move with the data by at most 2 ps rms, and the high time with 1010 must stay within 122 to 128 ps. The output settles within a slot at every corner, which keeps the edge jitter well below the limit, and equal output devices keep the high time near 125 ps. The clock testbench measures both, and the replica's period alternation as mux_alternation_ps (figures defined in the transmit clock document). The table gives block runs of its replica and mux decks on the schematic. The runs with doubled wires are from before Cst_r3 and the 2-fin pass gates.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ss_hot, wires 2x | ss_cold, wires 2x |
 |---|---|---|---|---|---|---|
-| mux_edge_jitter_ps | 0.110 | 0.316 | 0.087 | 0.039 | 0.538 | 0.244 |
-| mux_high_time_ps | 124.52 | 124.93 | 125.01 | 124.39 | 124.56 | 124.80 |
+| mux_alternation_ps | 0.014 | 0.006 | 0.024 | 0.037 | | |
+| mux_edge_jitter_ps | 0.133 | 0.541 | 0.323 | 0.039 | 0.538 | 0.244 |
+| mux_high_time_ps | 124.31 | 124.70 | 124.79 | 124.19 | 124.56 | 124.80 |
 
 The post-tap muxes (msbp and lsbp pins of tx_lane) must be fed the nibble one slot later, with the previous word's d3 in slot 0, so that msbp_d0 carries the previous word's msb_d3 and msbp_d1 to msbp_d3 carry msb_d0 to msb_d2. The same holds for the LSB plane.
 
@@ -96,7 +99,7 @@ clock_wave_error_mv is the largest difference at any time between tx_clock_drive
 
 ## Driver bench
 
-benches/driver.sh runs under the sign-off command with the cells driver_slice, pad and termination, and includes circuits/tx_lane.sp as a level. It needs build/bin/unit_segments and build/bin/driver_figures (make tools). It runs one DC deck for the four static levels with the post tap off, then one 850 ps transient per post code with symbols 0, 0, 3, 3, 0, 0 on both planes and the post planes one symbol later. The driver inputs are fed from 200 Ω sources with 20 ps edges in place of the mux output stage. De-emphasis is 20 log10 of the transition swing over the steady swing, each averaged over the centre 40 % of its symbols. unit_segments counts m × count × weight over the driver_slice instances of tx_driver. The bench also prints rlm_untrimmed. It then measures the four levels at every code of each trim field, makes the model's other tables at its corner (benches/model_tables.sh), runs the logic's own level loop on the model (gorva_model --level-loop), and prints rlm on tx_driver at the code that the loop kept. When the model cannot run, it prints no rlm, so that row fails as not measured.
+benches/driver.sh runs under the sign-off command with the cells driver_slice, pad and termination, and includes circuits/tx_lane.sp as a level. It needs build/bin/unit_segments and build/bin/driver_figures (make tools). It runs one DC deck for the four static levels with the post tap off, then one 650 ps transient per post code with symbols 0, 0, 3, 3, 0, 0 on both planes and the post planes one symbol later. The driver inputs are fed from 200 Ω sources with 20 ps edges in place of the mux output stage. De-emphasis is 20 log10 of the transition swing over the steady swing, each averaged over the centre 40 % of its symbols. unit_segments counts m × count × weight over the driver_slice instances of tx_driver. The bench also prints rlm_untrimmed. It then measures the four levels at every code of each trim field, makes the model's other tables at its corner (benches/model_tables.sh), runs the logic's own level loop on the model (gorva_model --level-loop), and prints rlm on tx_driver at the code that the loop kept. When the model cannot run, it prints no rlm, so that row fails as not measured.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ss_hot, wires 2x | ss_cold, wires 2x |
 |---|---|---|---|---|---|---|
@@ -148,11 +151,13 @@ A driver of 48 separate slice instances would hold 1,056 devices. The merged ins
 | select pass gate | 1 | smallest device, about 3 kΩ into 0.6 fF |
 | select tri-state inverter | 3 | stacked pairs hold the post path within 3 ps of the pass-gate path (simulated) |
 | mux latches | 1 | smallest device, one slot of slack |
+| mux pass gates into r2 and r3 | 2 (N and P) | r3 settles with Cst_r3 while ck0 is high, edge jitter 0.54 ps rms at ss_hot against 1.02 ps with 1 fin and 3.2 fF (simulated) |
+| mux store capacitor Cst_r3 | 3.6 fF × count | r3 moves as far as s1b when slot 3 opens, replica alternation 0.006 ps at ss_hot and 0.014 ps at tt (simulated) |
 | mux slot inverter | 24 (N and P) | stronger than the pass gate, which cut the alternation of the replica's falls from 0.52 to 0.19 ps at tt (ideal clocks, simulated) |
 | mux slot pass gate | 14 (N and P) | b settles within a slot at ss_hot against the 120-fin output inverter (simulated) |
 | mux pulse decode | NAND2 4 P and 5 N, inverter 5 and 5 | 14 gate fins of the pass gate over 10 input fins of the pulse inverter, a fan-out of 1.3, and the NAND2 sized for the same fan-out with its logical effort |
 | mux output inverter | 60 and 60 (P and N) | settles the 68 fF pin within a slot, equal fins for a high time near 125 ps with 1010 (simulated) |
-| mux clock balance | 8 (NMOS gate) on ck90 and ck270 | gate charge of the ten latch pass gates on ck0 and ck180, set by simulation |
+| mux clock balance | 8 (NMOS gate) on ck90 and ck270 | gate charge of the ten latch pass gates on ck0 and ck180 with 1-fin pass gates into r2 and r3, set by simulation |
 
 ## Design failures
 
