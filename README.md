@@ -32,54 +32,54 @@ make lane      # build everything, then the whole transistor lane at the typical
 make test      # build everything, then the unit tests and the netlist checks
 ```
 
-`make lane CORNER=ss_cold` runs another corner. A corner of `make lane` takes about 25 to 35 minutes: about 4 CPU-minutes of block runs for the model, half a minute of training 16 lanes on the model, and then the 36.6 ns transistor run, which prints nothing until it ends. Its last lines are the sign-off command's verdict on each lane row at that corner. A missed row makes `make lane` end with a non-zero exit status, and a met one prints `met on the schematic`.
+`make lane CORNER=ss_cold` runs another corner. A corner of `make lane` takes about 20 to 30 minutes: about 3 CPU-minutes of block runs for the model, half a minute of training 16 lanes on the model, and then the 36.1 ns transistor run, which prints nothing until it ends. Its last lines are the sign-off command's verdict on each lane row at that corner. A missed row makes `make lane` end with a non-zero exit status, and a met one prints `met on the schematic`.
 
 `.ci/run` builds everything, runs `make test` and then `signoff run signoff/gorva.toml`, the whole sign-off at every corner, and prints the time of each stage and the total CPU time. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing row is on the list of open items in `signoff/pending`, which CI prints.
 
 ## Results
 
-Every transistor figure below comes from a simulation of the schematic (transistors with junction areas and estimated wire loads, no layout), and every model figure from the C++ model on tables that block runs made at the same corner. Unless a row names another run, the run is the whole of `.ci/run` on a clean clone of revision c3c4ba7 (`signoff run signoff/gorva.toml`, 8 cores), which ended in SIGNOFF FAIL for three faults of the benches that the two commits after it mend: the lane stopped at ff_cold with a 5 ps largest step, the sampling part's operating point failed at ss_cold, and the model bench counted a warning of the transmit path's operating point as an error at every corner but tt. The figures marked "mended" come from `signoff sim` or a single bench run at one corner with those mends. The lane of c3c4ba7 ran at a 5 ps largest step, and the mended lane runs at 3 ps. Rows not met are listed in `signoff/pending` with their reasons.
+Every transistor figure below comes from a simulation of the schematic (transistors with junction areas and estimated wire loads, no layout), and every model figure from the C++ model on tables that block runs made at the same corner. Unless a row names another run, the run is the whole of `.ci/run` on a clean clone of revision 0fd6371 (`signoff run signoff/gorva.toml`, 8 cores), whose sign-off ended in SIGNOFF OPEN. The lane runs at a 3 ps largest step. Rows not met are listed in `signoff/pending` with their reasons.
 
 | Figure | Limit | Corners | Value | Source |
 |---|---|---|---|---|
-| Symbol errors, trained lane, PAM4 PRBS7 through pads and channel | 0 | tt, ss_hot, ss_cold, ff_cold | 0, 0, 0, 0 (ff_cold mended, 3 ps step) | schematic |
+| Symbol errors, trained lane, PAM4 PRBS7 through pads and channel | 0 | tt, ss_hot, ss_cold, ff_cold | 0, 0, 0, 0 | schematic |
 | Symbols compared | at least 254 | every corner | 264 to 265 | schematic |
-| Smallest eye height at the slicer input | at least 25 mV | ss_hot, ss_cold | 51.06, 53.35 mV (58.32 at tt) | schematic |
-| Smallest eye width at the slicer input | at least 0.3 UI | ss_hot, ss_cold | 0.704, 0.704 UI (0.736 at tt) | schematic |
-| Lane with doubled wires: symbol errors, eye height, eye width | 0, at least 25 mV, at least 0.3 UI | ss_hot; ss_cold | 0, 52.48 mV, 0.712 UI; 0, 51.94 mV, 0.720 UI | schematic |
-| Energy | at most 1.3 pJ/bit | tt | 0.412 pJ/bit | schematic |
-| Model eye against the transistor eye | at most 20 % | tt, ss_hot, ss_cold, ff_cold; ss_hot, ss_cold doubled wires | 1.08, 6.23, 4.54, 0.82 (mended) %; 0.29, 1.50 % | model and schematic |
-| Slicer clock alternation (project row) | at most 2 ps | tt, ss_hot, ss_cold, ff_cold; doubled wires | 2.91, 2.27, 2.32 (not met), 1.19 (mended, 3 ps); 1.44, 2.78 ps | schematic, 5 ps step except ff_cold |
-| True alternation, mean even less mean odd period (project row) | at most 1 ps | tt, ss_hot, ss_cold, ff_cold; doubled wires | 0.87, 1.33 (not met), 0.52, 0.60 (mended, 3 ps); 0.50, 1.26 ps (not met at ss_cold) | schematic, 5 ps step except ff_cold |
-| Lane comparison start / CPU a simulated ns / transistors (project rows) | at most 3 ns / at most 25 s / at most 1,600 | every lane run | 3.017 to 3.120 ns / 31.8 to 41.2 s at 5 ps, 48.1 s at ff_cold at 3 ps / 1,658 (all not met) | schematic |
-| Level mismatch ratio after trim, code from the logic's loop on the model | at least 0.95 | tt, ss_hot, ss_cold, ff_cold; ss with doubled wires | 0.9974, 0.9949, 0.9974, 0.9991; 0.9908, 0.9928 | schematic |
+| Smallest eye height at the slicer input | at least 25 mV | ss_hot, ss_cold | 52.19, 54.37 mV (57.23 at tt, 57.03 at ff_cold) | schematic |
+| Smallest eye width at the slicer input | at least 0.3 UI | ss_hot, ss_cold | 0.680, 0.696 UI (0.704 at tt and ff_cold) | schematic |
+| Lane with doubled wires: symbol errors, eye height, eye width | 0, at least 25 mV, at least 0.3 UI | ss_hot; ss_cold | 0, 50.10 mV, 0.664 UI; 0, 53.88 mV, 0.696 UI | schematic |
+| Energy | at most 1.3 pJ/bit | tt | 0.411 pJ/bit | schematic |
+| Model eye against the transistor eye | at most 20 % | tt, ss_hot, ss_cold, ff_cold; ss_hot, ss_cold doubled wires | 6.57, 7.19, 4.73, 8.21 %; 10.64, 5.10 % | model and schematic |
+| Slicer clock alternation (project row) | at most 2 ps | tt, ss_hot, ss_cold, ff_cold; doubled wires | 1.229, 1.521, 2.223 (not met), 1.091; 0.942, 1.387 ps | schematic |
+| True alternation, mean even less mean odd period (project row) | at most 1 ps | tt, ss_hot, ss_cold, ff_cold; doubled wires | 0.502, 0.224, 0.408, 0.372; 0.281, 0.186 ps | schematic |
+| Lane comparison start / CPU a simulated ns / transistors (project rows) | at most 3 ns / at most 25 s / at most 1,600 | every lane run | 2.517 to 2.618 ns / 30.4 to 38.2 s (not met) / 1,594 | schematic |
+| Level mismatch ratio after trim, code from the logic's loop on the model | at least 0.95 | tt, ss_hot, ss_cold, ff_cold; ss with doubled wires | 0.9986, 0.9939, 0.9978, 0.9991; 0.9777, 0.9808 | schematic |
 | De-emphasis, post tap off | at most 0.1 dB | every corner | -0.060 to -0.038 dB | schematic |
 | Largest de-emphasis / reversals | at least 4.0 dB / 0 | every corner | 4.559 to 4.615 dB / 0 | schematic |
 | Unit-equivalent driver segments | 48 | every corner | 48 | schematic |
 | DAC largest step / smallest step / span | at most 1.5 mV / at least 0.5 mV / at least 400 mV | every corner | 0.95 to 1.17 / 0.86 to 1.05 / 485.4 to 536.6 mV | schematic |
-| Random jitter at the mux clock pins | at most 0.35 ps | tt, ss_hot, ss_cold, ff_cold; ss doubled wires | 0.176, 0.242, 0.163, 0.155; 0.251, 0.170 ps | schematic |
-| Quadrature error, no mismatch | (4 ps over 24 seeds, not built) | tt, ss_hot, ss_cold, ff_cold | 0.45, 0.40, 0.45, 0.49 ps | schematic |
-| Replica spacing ck0 to ck180, ck90 to ck270 (project rows) | within ±1 ps | tt, ss_hot, ss_cold, ff_cold | 0.11 ps or less, no mismatch | schematic |
-| Mux edge jitter with PRBS, worst slot / replica high time with 1010 (project rows) | at most 2 ps / 122 to 128 ps | tt, ss_hot, ss_cold, ff_cold; ss_hot doubled wires | 0.110, 0.316, 0.087, 0.039; 0.244 ps / 124.39 to 125.01 ps | schematic |
-| Receive phase span / largest step / reversals (project rows) | 246 to 254 ps / at most 4 ps / 0 | tt, ss_hot, ss_cold, ff_cold | 246.8 to 247.1 ps / 3.07 to 3.49 ps / 0 | schematic |
-| RC-CR q after i (project row) | 62.5 ± 1 ps | tt, ss_hot, ss_cold, ff_cold | 61.55, 65.33 (not met), 65.40 (not met, block run), 59.93 (not met) ps | schematic |
-| Sampling clock high time, nominal / worst of 24 seeds after trim (project rows) | 125 ± 2 / 125 ± 4 ps | tt, ss_hot, ss_cold, ff_cold | 126.69, 125.78, 126.10, 126.43 / 125.56, 123.94, 125.86, 124.30 ps (ss_cold and ff_cold mended) | schematic |
-| Slicer trim reversals / shorter reach from code 32 (project rows) | 0 / at least 45 mV | every corner | 0 / 47.9 to 61.1 mV | schematic |
-| Trained lanes / symbol errors / symbols a lane | 16 / 0 / at least 1,000,000 | tt; ss_hot (mended) | 16 / 0 / 1,000,256; 16 / 0 / 1,000,256 (eye 51.26 mV, margin 0.515 UI) | model |
-| Horizontal margin at 1e-12 (stretch, estimate) | at least 0.2 UI | tt | 0.574 UI, with 0.93 ps rms random jitter (transmit chain only) and 2.11 ps deterministic jitter from block runs | model |
+| Random jitter at the mux clock pins | at most 0.35 ps | tt, ss_hot, ss_cold, ff_cold; ss doubled wires | 0.176, 0.242, 0.164, 0.155; 0.251, 0.171 ps | schematic |
+| Quadrature error, no mismatch | (4 ps over 24 seeds, not built) | tt, ss_hot, ss_cold, ff_cold | 0.57, 0.71, 0.66, 0.49 ps | schematic |
+| Replica spacing ck0 to ck180, ck90 to ck270 (project rows) | within ±1 ps | tt, ss_hot, ss_cold, ff_cold | 0.21 ps or less, no mismatch | schematic |
+| Mux edge jitter with PRBS, worst slot / replica high time with 1010 / replica alternation (project rows, alternation printed only) | at most 2 ps / 122 to 128 ps / none | tt, ss_hot, ss_cold, ff_cold | 0.133, 0.541, 0.323, 0.039 ps / 124.19 to 124.79 ps / 0.006 to 0.037 ps | schematic |
+| Receive phase span / largest step / reversals (project rows) | 246 to 254 ps / at most 4 ps / 0 | tt, ss_hot, ss_cold, ff_cold | 246.8 to 247.1 ps / 3.07 to 3.41 ps / 0 | schematic |
+| RC-CR q after i (project row) | 62.5 ± 1 ps | tt, ss_hot, ss_cold, ff_cold | 61.55, 65.33 (not met), 65.40 (not met), 59.93 (not met) ps | schematic |
+| Sampling clock high time, nominal / worst of 24 seeds after trim (project rows) | 125 ± 2 / 125 ± 4 ps | tt, ss_hot, ss_cold, ff_cold | 126.99, 126.31, 126.53, 126.40 / 124.32, 125.93, 124.18, 125.50 ps | schematic |
+| Slicer trim reversals / shorter reach from code 32 (project rows) | 0 / at least 45 mV | every corner | 0 / 47.9 to 61.1 mV (45.1 and 40.9 mV with doubled wires at ss_hot and ss_cold, which no row judges yet) | schematic |
+| Trained lanes / symbol errors / symbols a lane | 16 / 0 / at least 1,000,000 | every corner; ss doubled wires | 16 / 0 / 1,000,256 at each | model |
+| Horizontal margin at 1e-12 (stretch, estimate) | at least 0.2 UI | tt, ss_hot, ss_cold, ff_cold | 0.512, 0.458, 0.441, 0.544 UI, with 1.28, 1.72, 1.91 and 0.98 ps rms random jitter of both clock paths from block runs | model |
 | Logic bench failures / reset unknowns | 0 / 0 | (no corner) | 0 of 139 checks / 0 | Verilated logic and model; Icarus on the Yosys netlist |
 
-The trained lane carries PRBS7 with no symbol error at every corner, with doubled wires too (ff_cold in the mended run), and the model's eye agrees with the transistors' within 6.3 %. The mux's merge node no longer keeps charge from earlier symbols (mux edge jitter 0.04 to 0.32 ps rms against 7.3 ps at ss_hot before), the receive interpolator is differential with 128 codes and a reset, and the model takes the slicers' measured offsets and the slicer clock's measured duty error. The lane still misses its own rows for start, cost and size, the slicer clock's period jitter, and the RC-CR spacing at the slow and fast corners. The design notes give each attempt with its figures.
+The trained lane carries PRBS7 with no symbol error at every corner and with doubled wires, and the model's eye agrees with the transistors' within 10.7 %. The model's pulse tables are the rising and falling edge responses of the lane's own mux4, and its random jitter holds both clock paths' per-stage terms. The lane deck holds 1,594 transistors and starts comparing by 2.6 ns. The replica mux's stored slot gates and the slicer clock buffer's divider no longer make the slicer clock alternate, so the mean even less odd period is under 0.51 ps at every corner. The lane still misses its CPU row, the slicer clock's peak period change at ss_cold, and the RC-CR spacing at the slow and fast corners. The design notes give each attempt with its figures.
 
 ![Loss and far-end crosstalk of the package channel](doc/img/channel_loss.png)
 
 ![Eye at the slicer input, tt](doc/img/eye_tt.png)
 
-Both plots are drawn with matplotlib by `make plots`, which CI runs after the sign-off. The eye is from the tt lane run of the CI run of revision c3c4ba7, over the symbols it compared, and the channel loss from the channel check.
+Both plots are drawn with matplotlib by `make plots`, which CI runs after the sign-off. The eye is from the tt lane run of the CI run of revision 0fd6371, over the symbols it compared, and the channel loss from the channel check.
 
 ### CI time
 
-`.ci/run` prints the time of each stage and the total CPU time of its children. The clean-clone run of revision c3c4ba7 on 8 cores took 3,855 s (64 minutes) and 352.8 CPU-minutes: install 20 s, build 71 s, kit tables 46 s, `make test` 118 s, the sign-off 3,560 s and the plots 40 s. Each lane corner took 1,163 to 1,508 CPU seconds of ngspice at the 5 ps step (31.8 to 41.2 CPU seconds a simulated nanosecond with every core busy) plus about 4 CPU-minutes of block runs and training. The model bench stopped early at five of its six runs, and the mends add those runs (about 10 CPU-minutes each) and a 3 ps lane step (about a tenth more), so a whole run of the mended revision is expected near 400 CPU-minutes. It was not run whole in this change. This is over the 300 CPU-minutes and 45 minutes allowed and the 220 aimed for, and a 2-core machine would not finish within CI's 120 minutes.
+`.ci/run` prints the time of each stage and the total CPU time of its children. The clean-clone run of revision 0fd6371 on 8 cores took 3,435 s (57 minutes) and 344.0 CPU-minutes: install 14 s, build 37 s, kit tables 35 s, `make test` 172 s, the sign-off 3,126 s and the plots 51 s. The sign-off starts the four lane corners first and the two lane runs with doubled wires only when earlier runs have ended, so its wall time is about two lane runs of 20 to 25 minutes each. Each lane corner took 1,099 to 1,378 CPU seconds of ngspice at the 3 ps step (30.4 to 38.2 CPU seconds a simulated nanosecond with every core busy), the clock bench 476 to 537 CPU seconds, the driver bench 217 to 402 and the model bench's tables 466 to 772. This is over the 300 CPU-minutes and 45 minutes allowed and the 220 aimed for, and a 2-core machine would not finish within CI's 120 minutes (open item `ci_cpu_total`).
 
 ## Repository
 

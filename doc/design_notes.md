@@ -344,6 +344,8 @@ The first attempt moved the trained thresholds to 93, 165 and 239 codes at tt (f
 
 **The trained lane after the timing repairs.** In the clean-clone CI run of revision c3c4ba7 (5 ps largest step) the lane made no symbol error in 265 at tt, ss_hot and ss_cold and at both slow corners with doubled wires, with smallest eyes of 58.32, 51.06, 53.35, 52.48 and 51.94 mV against 52.7, 37.5, 45.1, 33.5 and 43.0 mV before, and the model's eye within 0.29 to 6.23 % of the transistors' (40 % at ss_hot before). The mux's edges no longer move with the data, the odd slicers no longer sample early, and training sees the slicers' measured offsets.
 
+**The lane with edge tables, the 2.5 ns start and the alternation mends.** In the clean-clone CI run of revision 0fd6371 (3 ps largest step, schematic) the lane made no symbol error in 264 or 265 at every corner and with doubled wires, with smallest eyes of 57.23, 52.19, 54.37 and 57.03 mV at tt, ss_hot, ss_cold and ff_cold and 50.10 and 53.88 mV at ss_hot and ss_cold with doubled wires. The model's eye read 4.73 to 10.64 % from the transistors' (6.23 % at most with the kit-buffer pulses, whose slower edges hid part of a gap that lies outside the transmit pulses). The true alternation was 0.19 to 0.50 ps against 0.50 to 1.33 ps before, and the alternation figure 0.94 to 2.22 ps, still over 2 ps at ss_cold. The comparison started at 2.517 to 2.618 ns, and the deck of 1,594 transistors cost 30.4 to 38.2 CPU s a simulated ns with every core busy.
+
 **The 5 ps step stopped the lane at ff_cold again.** With the clock tree's own inverters the steps testbench cleared 5 ps at every corner, but the whole lane at ff_cold stopped at 10.1 ns with a time step too small at the interpolator's spine pre-driver (`xlane.xphase.s3`). The lane is back at a 3 ps largest step, which also reads the slicer clock's alternation about 1.1 ps lower, for about a tenth more CPU time.
 
 **The sampling part's operating point failed at ss_cold and ff_cold.** With the interpolator's reset the sampling decks started the RC-CR's first limiters at their trip points, and the operating point failed through gmin and source stepping at ss_cold and ff_cold (tt and ss_hot converged). They now start one side low, as the receive sweep does, and gave 126.10 and 125.86 ps at ss_cold and 126.43 and 124.30 ps at ff_cold.
