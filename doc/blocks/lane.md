@@ -108,6 +108,8 @@ With mux4, the slicers and the interpolator cut as well, revision c3c4ba7 held 1
 | nibble drivers | 32 | 0 (1 kΩ each) |
 | whole deck | 1,658 | 1,590 |
 
+The slicer clock buffer's divider clock inverters then added 4, for 1,594 in all.
+
 A 12.1 ns tt run (24 words, settle 2.5 ns, the codes trained on the same tables, schematic) gave the same figures before and after these cuts.
 
 | Deck | Symbol errors | Eye height, width | Alternation, true alternation | Energy | Model error | Time points |
