@@ -352,7 +352,7 @@ The first attempt moved the trained thresholds to 93, 165 and 239 codes at tt (f
 
 **The model bench took a warning for an error.** The transmit path's operating point meets a singular matrix during gmin stepping at ss_hot (the mux4 dummies' gates) and converges by source stepping, as in the clock bench. The table script counted any line with "singular" as an error, so the model bench stopped at every corner but tt. A failed operating point still prints an error, which the script catches.
 
-**Parts that only load a net are capacitors in the lane deck.** The lane deck held 1,658 transistors against 1,600. The 15 spine tap loads (the other lanes' slicer clock buffer input stages, 30 transistors), the three dummies of the logic clock buffer on ck90 to ck270 (6) and the bench's 16 nibble drivers (32) did nothing but load or drive a net. A tap load input draws 0.373 fC over a full 40 ps edge at tt (0.53 fF, 0.47 fF at ss_hot and 0.63 fF at ff_cold), and a logic clock inverter 0.166 fC over a 20 ps edge (0.237 fF, 0.210 and 0.280 fF), with the rise and fall within 0.01 %. They are now capacitors of the tt figure scaled by cap_scale. The 6-fin nibble driver held its pin through 1.2 kohm high and 0.89 kohm low and gave 10.0 and 8.6 ps edges into 1 fF, so each nibble bit is now an 11 ps ramp behind 1 kohm (9.0 ps into the same load). The deck holds 1,590 transistors, and a 12.1 ns tt run with the same codes read the same figures: 0 errors in 73, smallest eye 61.60 against 61.61 mV, energy 0.4132 pJ/bit both, model error 3.17 against 3.18 %. The 11 ps ramps add two breakpoints every 500 ps, which took 2 % more time points.
+**Parts that only load a net are capacitors in the lane deck.** The lane deck held 1,658 transistors against 1,600. The 15 spine tap loads (the other lanes' slicer clock buffer input stages, 30 transistors), the three dummies of the logic clock buffer on ck90 to ck270 (6) and the bench's 16 nibble drivers (32) did nothing but load or drive a net. A tap load input draws 0.373 fC over a full 40 ps edge at tt (0.53 fF, 0.47 fF at ss_hot and 0.63 fF at ff_cold), and a logic clock inverter 0.166 fC over a 20 ps edge (0.237 fF, 0.210 and 0.280 fF), with the rise and fall within 0.01 %. They are now capacitors of the tt figure scaled by cap_scale. The 6-fin nibble driver held its pin through 1.2 kohm high and 0.89 kohm low and gave 10.0 and 8.6 ps edges into 1 fF, so each nibble bit is now an 11 ps ramp behind 1 kohm, which gives about 9.0 ps into the same load by hand calculation (not simulated). The deck holds 1,590 transistors, and a 12.1 ns tt run with the same codes read the same figures: 0 errors in 73, smallest eye 61.60 against 61.61 mV, energy 0.4132 pJ/bit both, model error 3.17 against 3.18 %. The 11 ps ramps add two breakpoints every 500 ps, which took 2 % more time points.
 
 **The lane's comparison starts at 2.5 ns.** With the interpolator's reset the slicer clock is within 1 ps of its final phase from 2.0 ns at tt and from 2.7 ns at ss_hot with doubled wires, and 1.15 ps early there at 2.42 ns (12.1 ns scratch runs, schematic). With the settle time at 2.5 ns the comparison started at 2.516 ns at tt and 2.590 ns at ss_hot with doubled wires, with no error in 73 symbols at either. Without the receive path's initial conditions (RC-CR limiters, receive amplifier and RC-CR bias all from 0 V), an 8.1 ns scratch run at ss_hot with doubled wires had the slicer clock stop after 0.33 ns and restart at 4.12 ns, and its phase came in from 52 ps early at 4.12 ns to 5.3 ps at 6.91 ns and 2.5 ps at 7.92 ns, so it was not within 1 ps by 8 ns.
 

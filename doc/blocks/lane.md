@@ -62,7 +62,7 @@ For a run outside the sign-off command, lay out the header with `benches/ngrun`,
 
 ### Stimulus
 
-The I and Q clocks are 2 GHz pulses of 0.35 V to 0.55 V per side with 25 ps edges through 50 Ω, Q 125 ps after I. `lane_stimulus` draws PAM4 symbols from PRBS7 (x^7 + x^6 + 1, seed 127), two bits a symbol as a Gray code (levels 0 to 3 are 00, 01, 11, 10), and writes the MSB plane as the Gray MSB and the LSB plane as the XOR of the two Gray bits. Each of the sixteen nibble bits is a PWL source with 11 ps edges behind `logic_driver`, a 1 kΩ resistor with a wire load that stands for the output stage of the logic's BUFx2_ASAP7_75t_L cell (two 3-fin fingers). That stage, as a 6-fin inverter, holds its output through 1.2 kΩ when high and 0.89 kΩ when low and gives a 10.0 ps rise and an 8.6 ps fall into 1 fF at tt, against 7.9 ps and 7.4 ps from the whole cell. The resistor and the 11 ps ramp give 9.0 ps either way into the same load at tt, and they do not slow down at the slow corners as the cell does. The neighbours keep 20 ps edges. The words change every 500 ps from 600 ps on, which is near the rise of ck0 at the mux pins and inside the data window of mux4. The post-tap planes carry each symbol one slot later. The data pins of both replica muxes are tied to 1010 directly to the logic supply and ground. The four neighbours of the two channels are PAM4 sources from PRBS15 with seeds 101, 202, 303 and 404, with levels of 0 to VDD behind 50 Ω, a pad at each end and a termination at the far end.
+The I and Q clocks are 2 GHz pulses of 0.35 V to 0.55 V per side with 25 ps edges through 50 Ω, Q 125 ps after I. `lane_stimulus` draws PAM4 symbols from PRBS7 (x^7 + x^6 + 1, seed 127), two bits a symbol as a Gray code (levels 0 to 3 are 00, 01, 11, 10), and writes the MSB plane as the Gray MSB and the LSB plane as the XOR of the two Gray bits. Each of the sixteen nibble bits is a PWL source with 11 ps edges behind `logic_driver`, a 1 kΩ resistor with a wire load that stands for the output stage of the logic's BUFx2_ASAP7_75t_L cell (two 3-fin fingers). That stage, as a 6-fin inverter, holds its output through 1.2 kΩ when high and 0.89 kΩ when low and gives a 10.0 ps rise and an 8.6 ps fall into 1 fF at tt, against 7.9 ps and 7.4 ps from the whole cell. The resistor and the 11 ps ramp give about 9.0 ps either way into the same load by hand calculation (not simulated), and they do not slow down at the slow corners as the cell does. The neighbours keep 20 ps edges. The words change every 500 ps from 600 ps on, which is near the rise of ck0 at the mux pins and inside the data window of mux4. The post-tap planes carry each symbol one slot later. The data pins of both replica muxes are tied to 1010 directly to the logic supply and ground. The four neighbours of the two channels are PAM4 sources from PRBS15 with seeds 101, 202, 303 and 404, with levels of 0 to VDD behind 50 Ω, a pad at each end and a termination at the far end.
 
 Every measurement starts at the settle time, `settle` in `benches/lane.sh`, which is 2.5 ns. The bench holds the interpolator's `rx_phase_rst` high for the first nanosecond, as the logic does out of reset, and the receive path then settles from its own start: only the RC-CR's first limiters, the receive amplifier and the RC-CR bias start from initial conditions. The slicer clock is within 1 ps of its final phase from 2.0 ns at tt and from 2.7 ns at ss_hot with doubled wires, where it is still 1.15 ps early at 2.42 ns. The comparison starts at the first regular retimer clock edge after the settle time. The run lasts 67 words past it, 72 words (36.1 ns) at 2.5 ns, which compares at least 254 symbols. The deck uses Gear integration, a largest step of 3 ps, `reltol=2e-3`, `trtol=10` and `abstol=1e-11`. The codes drive the 7-bit receive phase and the receive duty trim (`rx_duty`, at its middle code 8 until training sets it) as static levels.
 
