@@ -45,8 +45,8 @@ Every transistor figure below comes from a simulation of the schematic (transist
 | Symbol errors, trained lane, PAM4 PRBS7 through pads and channel | 0 | tt, ss_hot, ss_cold, ff_cold | 0, 0, 0, 0 | schematic |
 | Symbols compared | at least 254 | every corner | 264 to 265 | schematic |
 | Smallest eye height at the slicer input | at least 25 mV | ss_hot, ss_cold | 52.19, 54.37 mV (57.23 at tt, 57.03 at ff_cold) | schematic |
-| Smallest eye width at the slicer input | at least 0.3 UI | ss_hot, ss_cold | 0.680, 0.696 UI (0.704 at tt and ff_cold) | schematic |
-| Lane with doubled wires: symbol errors, eye height, eye width | 0, at least 25 mV, at least 0.3 UI | ss_hot; ss_cold | 0, 50.10 mV, 0.664 UI; 0, 53.88 mV, 0.696 UI | schematic |
+| Smallest eye width at the slicer input (span of sampling delays over which the eye is open at some level, not the width at its middle level) | at least 0.3 UI | ss_hot, ss_cold | 0.680, 0.696 UI (0.704 at tt and ff_cold) | schematic |
+| Lane with doubled wires: symbol errors, eye height, eye width (span open at some level, as above) | 0, at least 25 mV, at least 0.3 UI | ss_hot; ss_cold | 0, 50.10 mV, 0.664 UI; 0, 53.88 mV, 0.696 UI | schematic |
 | Energy | at most 1.3 pJ/bit | tt | 0.411 pJ/bit | schematic |
 | Model eye against the transistor eye | at most 20 % | tt, ss_hot, ss_cold, ff_cold; ss_hot, ss_cold doubled wires | 6.57, 7.19, 4.73, 8.21 %; 10.64, 5.10 % | model and schematic |
 | Slicer clock alternation (project row) | at most 2 ps | tt, ss_hot, ss_cold, ff_cold; doubled wires | 1.229, 1.521, 2.223 (not met), 1.091; 0.942, 1.387 ps | schematic |

@@ -73,7 +73,7 @@ Every measurement starts at the settle time, `settle` in `benches/lane.sh`, whic
 | symbol_errors | retimed symbols that differ from the ones sent, after the one alignment. A thermometer bubble counts as an error |
 | symbols | symbols compared |
 | bubbles, latency_ps | bubbles among them, and the time from a symbol's nibble change to its retimer edge |
-| eye_height_mv, eye_width_ui | smallest height and width of the three eyes at the slicer input |
+| eye_height_mv, eye_width_ui | smallest height and width of the three eyes at the slicer input. The width is the span of sampling delays over which the eye is open at some level, which is wider than the opening at the eye's middle level |
 | eye\<k\>_height_mv, eye\<k\>_width_ui, eye\<k\>_centre_mv | each eye, with the voltage midway across it at its best phase |
 | eye_centre_delay_ps | sampling delay of the lane's eye centre after the nibble change |
 | power_\<group\>_mw | average power of each supply group |
