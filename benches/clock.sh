@@ -104,22 +104,35 @@ for name in path_nominal path_low path_high; do run_deck "$name"; done
 make_deck "$decks/pin.sp" > "$work/pin.sp"
 run_deck pin
 pin_cap=$(measure pin pin_cap)
-make_deck "$decks/bias.sp" > "$work/bias.sp"
+make_deck "$decks/bias.sp" | fill_tx_bias measure path_nominal > "$work/bias.sp"
 run_deck bias
-far_cm=$(measure bias far_cm)
-mid_bias=$(measure bias mid_bias)
-out_bias=$(measure bias out_bias)
-echo "clock: noise bias far-end common mode $far_cm V, chain inputs $mid_bias V and $out_bias V, mux4 ck0 pins $pin_cap F"
-make_deck "$decks/noise.sp" | sed -e "s|@FAR_CM@|$far_cm|g" -e "s|@MID_BIAS@|$mid_bias|" -e "s|@OUT_BIAS@|$out_bias|" -e "s|@PIN_CAP@|$pin_cap|g" > "$work/noise.sp"
+echo "clock: noise bias far-end common mode $(measure bias far_cm) V, amplifier common mode $(measure bias amp_cm) V," \
+    "first inverters $(measure bias inv_hold) V, output stage $(measure bias output_hold) V," \
+    "chain inputs $(measure bias mid_bias) V and $(measure bias out_bias) V, mux4 ck0 pins $pin_cap F"
+make_deck "$decks/noise.sp" | fill_tx_noise measure path_nominal bias pin > "$work/noise.sp"
+if grep -q "@[A-Z_]*@" "$work/noise.sp"; then
+    echo "clock: unfilled levels in noise.sp" >&2
+    exit 1
+fi
 run_deck noise
 grep -q "^noise_done" "$work/noise.out" || { echo "clock: noise deck did not finish" >&2; exit 1; }
+
+# Compare each held converter stage's nodes with their crossing level in the nominal transient.
+held_levels=""
+for stage in amp inv out; do
+    held=$(awk -v n="held_$stage" '$1 == n && $2 == "=" {print $3, $4; exit}' "$work/noise.out")
+    rise=$(measure path_nominal "level_${stage}_r")
+    fall=$(measure path_nominal "level_${stage}_f")
+    held_levels+="converter_$stage $held $rise $fall"$'\n'
+done
+printf "%s" "$held_levels" | hold_offset_mv | sed 's/^converter_/clock: converter_/'
 
 # Each stage counts only its own devices, by instance path in the noise deck.
 declare -A own=(
     [buffer_line]='x(bufi|lineip|linein)\.[a-z0-9]+'
     [converter_amp]='xconvs\.(nip|nin|rtail|nloadp|nloadn|ncrossp|ncrossn)'
-    [converter_inverter]='xconvs\.(ndown1p|ndown1n|nup1p|nup1n)'
-    [converter_output]='xconvs\.(ndown2p|ndown2n|nup2p|nup2n|nkeepdownp|nkeepdownn|nkeepupp|nkeepupn)'
+    [converter_inverter]='xconvv\.(ndown1p|ndown1n|nup1p|nup1n)'
+    [converter_output]='xconvo\.(ndown2p|ndown2n|nup2p|nup2n|nkeepdownp|nkeepdownn|nkeepupp|nkeepupn)'
     [chain_first]='xchaina\.(ndown1|nup1)'
     [chain_second]='xchainb\.(ndown2|nup2)'
 )

@@ -30,3 +30,57 @@ refuse_settings() {
         fi
     done
 }
+
+# Fill the converter crossing levels into the transmit clock bias deck. READ is the caller's measure
+# function (run name, measure name), and PATH names the nominal path run. A level is the mean of the
+# rising and falling crossings.
+fill_tx_bias() {
+    local read=$1 path=$2 stage rise fall level
+    local args=()
+    for stage in amp inv out; do
+        rise=$("$read" "$path" "level_${stage}_r") || return 1
+        fall=$("$read" "$path" "level_${stage}_f") || return 1
+        level=$(awk -v a="$rise" -v b="$fall" 'BEGIN { printf "%.6e", (a + b) / 2 }')
+        args+=(-e "s|@${stage^^}_LEVEL@|$level|g")
+    done
+    sed "${args[@]}"
+}
+
+# Fill the holding levels into the transmit clock noise deck from the path, bias and pin runs.
+fill_tx_noise() {
+    local read=$1 path=$2 bias=$3 pin=$4 name value
+    local args=()
+    for name in far_cm mid_bias out_bias amp_cm inv_hold output_hold; do
+        value=$("$read" "$bias" "$name") || return 1
+        args+=(-e "s|@${name^^}@|$value|g")
+    done
+    value=$("$read" "$pin" pin_cap) || return 1
+    args+=(-e "s|@PIN_CAP@|$value|g")
+    fill_tx_bias "$read" "$path" | sed "${args[@]}"
+}
+
+# Worst distance, in mV, of a held stage's two nodes from their crossing level. Each input line is
+# "stage held_p held_n crossing_rise crossing_fall" in volts, and the crossing level is the mean of
+# the two crossings.
+hold_offset_mv() {
+    awk '
+        function number(x) { return x ~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/ }
+        NF != 5 || !number($2) || !number($3) || !number($4) || !number($5) {
+            print "hold_offset_mv: unreadable line: " $0 > "/dev/stderr"; bad = 1; exit 1
+        }
+        {
+            level = ($4 + $5) / 2
+            for (k = 2; k <= 3; k++) {
+                gap = $k - level
+                if (gap < 0) gap = -gap
+                if (gap > worst) worst = gap
+            }
+            lines++
+            printf "%s held at %.4f and %.4f V, crossing at %.4f V\n", $1, $2, $3, level
+        }
+        END {
+            if (bad) exit 1
+            if (lines == 0) { print "hold_offset_mv: no stages" > "/dev/stderr"; exit 1 }
+            printf "noise_hold_offset_mv = %.3f\n", worst * 1e3
+        }'
+}

@@ -686,11 +686,10 @@ if wanted jitter; then
         for run in nominal low high; do run_deck "tx_path_$run"; done
         make_path "$root/benches/clock/pin.sp" > "$dir/tx_pin.sp"
         run_deck tx_pin
-        make_path "$root/benches/clock/bias.sp" > "$dir/tx_bias.sp"
+        make_path "$root/benches/clock/bias.sp" | fill_tx_bias measure tx_path_nominal > "$dir/tx_bias.sp"
         run_deck tx_bias
-        make_path "$root/benches/clock/noise.sp" | sed -e "s|@FAR_CM@|$(measure tx_bias far_cm)|g" \
-            -e "s|@MID_BIAS@|$(measure tx_bias mid_bias)|" -e "s|@OUT_BIAS@|$(measure tx_bias out_bias)|" \
-            -e "s|@PIN_CAP@|$(measure tx_pin pin_cap)|g" > "$dir/tx_noise.sp"
+        make_path "$root/benches/clock/noise.sp" | fill_tx_noise measure tx_path_nominal tx_bias tx_pin > "$dir/tx_noise.sp"
+        ! grep -q "@[A-Z_]*@" "$dir/tx_noise.sp" || fail "unfilled levels in tx_noise.sp"
         run_deck tx_noise
         grep -q "^noise_done" "$dir/tx_noise.log" || fail "tx_noise did not finish"
 
@@ -702,8 +701,8 @@ if wanted jitter; then
         done <<'STAGES'
 buffer_line x(bufi|lineip|linein)\.[a-z0-9]+ far in
 converter_amp xconvs\.(nip|nin|rtail|nloadp|nloadn|ncrossp|ncrossn) amp far
-converter_inverter xconvs\.(ndown1p|ndown1n|nup1p|nup1n) inv amp
-converter_output xconvs\.(ndown2p|ndown2n|nup2p|nup2n|nkeepdownp|nkeepdownn|nkeepupp|nkeepupn) out inv
+converter_inverter xconvv\.(ndown1p|ndown1n|nup1p|nup1n) inv amp
+converter_output xconvo\.(ndown2p|ndown2n|nup2p|nup2n|nkeepdownp|nkeepdownn|nkeepupp|nkeepupn) out inv
 chain_first xchaina\.(ndown1|nup1) mid out
 chain_second xchainb\.(ndown2|nup2) pin mid
 STAGES

@@ -14,10 +14,10 @@ Ncrossp xp xn vdd vdd pmos_lvt nfin=10 l=21n asej={10*1e-15} adej={10*1e-15} pse
 Ncrossn xn xp vdd vdd pmos_lvt nfin=10 l=21n asej={10*1e-15} adej={10*1e-15} psej={10*0.13u} pdej={10*0.13u} $ matches Ncrossp
 
 * first inverters
-Ndown1p yp xp vss vss nmos_lvt nfin=2 l=21n asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ smallest inverter keeps the load on xp low
-Nup1p yp xp vdd vdd pmos_lvt nfin=2 l=21n asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ equal fins put the trip point near vdd/2
-Ndown1n yn xn vss vss nmos_lvt nfin=2 l=21n asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ matches Ndown1p
-Nup1n yn xn vdd vdd pmos_lvt nfin=2 l=21n asej={2*1e-15} adej={2*1e-15} psej={2*0.13u} pdej={2*0.13u} $ matches Nup1p
+Ndown1p yp xp vss vss nmos_lvt nfin=4 l=21n asej={4*1e-15} adej={4*1e-15} psej={4*0.13u} pdej={4*0.13u} $ held at its trip point this stage gave 0.30 ps rms at ss_hot with 2 fins and gives 0.20 ps with 4
+Nup1p yp xp vdd vdd pmos_lvt nfin=4 l=21n asej={4*1e-15} adej={4*1e-15} psej={4*0.13u} pdej={4*0.13u} $ equal fins put the trip point near vdd/2
+Ndown1n yn xn vss vss nmos_lvt nfin=4 l=21n asej={4*1e-15} adej={4*1e-15} psej={4*0.13u} pdej={4*0.13u} $ matches Ndown1p
+Nup1n yn xn vdd vdd pmos_lvt nfin=4 l=21n asej={4*1e-15} adej={4*1e-15} psej={4*0.13u} pdej={4*0.13u} $ matches Nup1p
 
 * output inverters
 Ndown2p outp yp vss vss nmos_lvt nfin=4 l=21n asej={4*1e-15} adej={4*1e-15} psej={4*0.13u} pdej={4*0.13u} $ drives the 0.5 fF chain input at fan-out 2

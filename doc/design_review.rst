@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it at the worst corner and reported only faults they could show. A second reading of the plan and the specification added the cases S1 to S3, found on paper with nothing simulated. After the first transistor lane, its runs were measured and the revised plan was read again, which gave R13 to R22. The trained lane's own runs gave L1 to L4, and its review and a reading of the plan revised after it gave R23 to R45. The table holds those on the transistors, the model and the books. Those on the training logic (R31 to R36, R42, R43 and R45) enter it with the logic's repairs. Every fix below is in the plan the blocks are built to. The status column says what stands today: *built* means the fix is in the netlists or code, *covered* means the named test or run exists and judges it, and *open* means the part or the run is not built yet and is listed in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it at the worst corner and reported only faults they could show. A second reading of the plan and the specification added the cases S1 to S3, found on paper with nothing simulated. After the first transistor lane, its runs were measured and the revised plan was read again, which gave R13 to R22. The trained lane's own runs gave L1 to L4, and its review and a reading of the plan revised after it gave R23 to R45. A later reading of the clock bench's noise method gave C1. The table holds those on the transistors, the model and the books. Those on the training logic (R31 to R36, R42, R43 and R45) enter it with the logic's repairs. Every fix below is in the plan the blocks are built to. The status column says what stands today: *built* means the fix is in the netlists or code, *covered* means the named test or run exists and judges it, and *open* means the part or the run is not built yet and is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -271,3 +271,9 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - 6-fin slot stacks, and clock chains resized for their pin charge.
      - The lane's eye rows at the slow corners and ``model_agreement``.
      - superseded by R23: the worst slot's edge jitter is 0.04 to 0.54 ps rms, judged by ``mux_edge_jitter``
+   * - C1
+     - The noise run held the converter's first inverters 0.23 V above their crossing, so rj_ps read 0.242 ps at ss_hot against 0.350 ps held there.
+     - minor
+     - Stages held at their crossings, 4-fin first inverters.
+     - ``noise_hold_offset``, ``random_jitter``
+     - built, covered

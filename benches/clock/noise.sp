@@ -37,12 +37,35 @@ XtapI14 ip14 in14 vdd vss c2c_tap_load
 XtapI15 ip15 in15 vdd vss c2c_tap_load
 XconvI fip fin cip cin vdd vss c2c
 
-* converter with equal inputs at the far-end common mode, where its differential nodes cross
-Vcp cp 0 dc @FAR_CM@ ac 1
-Vcn cn 0 dc @FAR_CM@
+* Each converter stage is held where its nodes cross in the nominal transient, and the nodes after
+* it are held at their own crossing levels. At the far-end common mode with equal inputs the first
+* inverters rest far above their trip point, where their gain and noise are low.
+
+* inputs of the held copies, away from the line so that its load stays as in the lane
+Vfar far 0 dc @FAR_CM@
+
+* converter amplifier, equal inputs at the common mode that puts xp and xn at their crossing level
+Vcp cp 0 dc @AMP_CM@ ac 1
+Vcn cn 0 dc @AMP_CM@
 XconvS cp cn sp sn vdd vss c2c
-XchainS0 sp sk0 vdd vss clock_chain
-XchainS180 sn sk180 vdd vss clock_chain
+Vsyp xconvs.yp 0 dc @INV_LEVEL@
+Vsyn xconvs.yn 0 dc @INV_LEVEL@
+
+* converter first inverters, xp and xn at the level that puts yp and yn at their crossing level
+Vinvp xconvv.xp 0 dc @INV_HOLD@ ac 1
+Vinvn xconvv.xn 0 dc @INV_HOLD@
+XconvV far far vp vn vdd vss c2c
+Vvp vp 0 dc @OUT_LEVEL@
+Vvn vn 0 dc @OUT_LEVEL@
+
+* converter output stage, yp and yn at the level that puts outp and outn at their crossing level
+Voutp xconvo.yp 0 dc @OUTPUT_HOLD@ ac 1
+Voutn xconvo.yn 0 dc @OUTPUT_HOLD@
+XconvO far far op on vdd vss c2c
+XchainO0 op ok0 vdd vss clock_chain
+XchainO180 on ok180 vdd vss clock_chain
+Vomid0 xchaino0.mid 0 dc {vdd/2}
+Vomid180 xchaino180.mid 0 dc {vdd/2}
 
 * chain with its first stage at the trip point
 * The mux4 pins are the charge per volt that pin.sp measures on a ck0 rise, because the mux4 latches have no operating point with a clock held at mid-rail.
@@ -60,8 +83,9 @@ XlogicB bout vdd vss logic_buffer
 .control
 op
 echo "bias_far_cm = $&v(fip)"
-echo "bias_amp = $&v(xconvs.xp) $&v(xconvs.xn)"
-echo "bias_out = $&v(sp) $&v(sn)"
+echo "held_amp = $&v(xconvs.xp) $&v(xconvs.xn)"
+echo "held_inv = $&v(xconvv.yp) $&v(xconvv.yn)"
+echo "held_out = $&v(op) $&v(on)"
 echo "bias_mid = $&v(xchaina.mid)"
 echo "bias_pin = $&v(bout)"
 
@@ -73,10 +97,10 @@ echo "noise_stage converter_amp"
 noise v(xconvs.xp,xconvs.xn) Vcp dec 20 1e6 1e11 1
 print all
 echo "noise_stage converter_inverter"
-noise v(xconvs.yp,xconvs.yn) Vcp dec 20 1e6 1e11 1
+noise v(xconvv.yp,xconvv.yn) Vinvp dec 20 1e6 1e11 1
 print all
 echo "noise_stage converter_output"
-noise v(sp,sn) Vcp dec 20 1e6 1e11 1
+noise v(op,on) Voutp dec 20 1e6 1e11 1
 print all
 echo "noise_stage chain_first"
 noise v(xchaina.mid) Vain dec 20 1e6 1e11 1

@@ -64,6 +64,14 @@ meas tran slew_mid_f find mid_slope at=$&cross_mid_f
 meas tran slew_pin_r find pin_slope at=$&cross_pin_r
 meas tran slew_pin_f find pin_slope at=$&cross_pin_f
 
+* converter node levels at the same crossings
+meas tran level_amp_r find v(xconvi.xp) at=$&cross_amp_r
+meas tran level_amp_f find v(xconvi.xp) at=$&cross_amp_f
+meas tran level_inv_r find v(xconvi.yp) at=$&cross_inv_r
+meas tran level_inv_f find v(xconvi.yp) at=$&cross_inv_f
+meas tran level_out_r find v(cip) at=$&cross_out_r
+meas tran level_out_f find v(cip) at=$&cross_out_f
+
 * phase edges at the mux clock pins
 meas tran ck0_rise when v(ck0)=$&half td=0.5n rise=1
 meas tran ck0_fall when v(ck0)=$&half td=0.5n fall=1

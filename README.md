@@ -57,7 +57,7 @@ Every transistor figure below comes from a simulation of the schematic (transist
 | Largest de-emphasis / reversals | at least 4.0 dB / 0 | every corner | 4.559 to 4.615 dB / 0 | schematic |
 | Unit-equivalent driver segments | 48 | every corner | 48 | schematic |
 | DAC largest step / smallest step / span | at most 1.5 mV / at least 0.5 mV / at least 400 mV | every corner | 0.95 to 1.17 / 0.86 to 1.05 / 485.4 to 536.6 mV | schematic |
-| Random jitter at the mux clock pins | at most 0.35 ps | tt, ss_hot, ss_cold, ff_cold; ss doubled wires | 0.176, 0.242, 0.164, 0.155; 0.251, 0.171 ps | schematic |
+| Random jitter at the mux clock pins, each converter stage held where its nodes cross | at most 0.35 ps | tt, ss_hot, ss_cold, ff_cold; ss doubled wires | 0.175, 0.270, 0.224, 0.125; 0.277, 0.231 ps (clock bench by `signoff sim` on the working tree of the change that brought 4-fin converter first inverters) | schematic |
 | Quadrature error, no mismatch | (4 ps over 24 seeds, not built) | tt, ss_hot, ss_cold, ff_cold | 0.57, 0.71, 0.66, 0.49 ps | schematic |
 | Replica spacing ck0 to ck180, ck90 to ck270 (project rows) | within ±1 ps | tt, ss_hot, ss_cold, ff_cold | 0.21 ps or less, no mismatch | schematic |
 | Mux edge jitter with PRBS, worst slot / replica high time with 1010 / replica alternation (project rows, alternation printed only) | at most 2 ps / 122 to 128 ps / none | tt, ss_hot, ss_cold, ff_cold | 0.133, 0.541, 0.323, 0.039 ps / 124.19 to 124.79 ps / 0.006 to 0.037 ps | schematic |

@@ -14,6 +14,8 @@ Edge emphasis was tried in a scratch copy of the buffer, with the line's taps as
 
 **Chain noise counted twice.** Holding the whole chain at the point where its output is at vdd/2 also puts the first inverter at its trip point, so the first stage's noise came through the second stage's gain (43 mV, about 1.6 ps). The chain is now two stages, each held at its own trip point in its own copy, and each counts only its own devices.
 
+**Converter noise taken away from its crossing.** The noise deck held the whole converter at equal inputs at the far-end common mode. There the amplifier's outputs sit at 0.298 V at ss_hot, below the first inverters' trip point of 0.325 V, so yp and yn rested at 0.576 V, 0.23 V above the 0.346 V where they cross in the nominal transient, and the inverters' gain and noise were low (5.39 mV, 0.112 ps). The output stage sat at 0.144 V against its 0.312 V crossing. The bench now holds each converter stage in its own copy where its nodes cross in `path_nominal`, with the nodes after it held at their own crossings, and prints `noise_hold_offset_mv` (own row, at most 5 mV). Held there, the 2-fin first inverters gave 14.5 mV over 48.3 mV/ps (0.300 ps), and rj_ps was 0.350 at ss_hot, 0.360 at ss_hot with doubled wires, 0.291 at ss_cold and 0.298 at ss_cold with doubled wires, against 0.35 ps. The output stage gave 2.56 mV at its crossing, against 9.64 mV at the old point. In the front of the clock bench at ss_hot, first inverters of 3, 4 and 6 fins gave rj_ps 0.297, 0.270 and 0.242 ps, with duty_error_ps 0.60, 0.72 and 0.85 ps (0.55 ps with 2 fins). The converter now has 4 fins, which give rj_ps 0.175, 0.270, 0.224 and 0.125 ps at tt, ss_hot, ss_cold and ff_cold, and 0.277 and 0.231 ps at the slow corners with doubled wires. 6 fins were not taken, because they load xp more and raise the duty error further for 0.03 ps. The duty error at ss_cold rose from 0.53 to 0.91 ps, which has no row, and mux_high_time stays at 124.2 to 124.7 ps. The lane kept 0 symbol errors at every corner and with doubled wires, with smallest eyes of 52.12 to 57.21 mV (50.29 and 53.85 mV with doubled wires), and the slicer clock's alternation at ss_cold, a listed miss, went from 2.223 to 2.299 ps. These are schematic runs of the clock and lane benches (`signoff sim`) on the working tree.
+
 **ngspice traps met here.** A `.meas` inside `.control` cannot use `{vdd/2}`, so the decks pass vdd in through `.csparam`. `.meas` does not take `v(a,b)`, so differential signals are `let` vectors. ngspice writes notes to stderr while printing to stdout, which split values in a shared log, so the testbench keeps the two apart.
 
 **Chains sized for a 6 fF pin.** The chains were first sized for 24 fF a phase, the estimate used before mux4 existed, and gave an 11.5 ps edge on the real pins, which draw 4.5 to 4.9 fF a phase. The second stage went from 28 and 29 fins to 13 and 13.

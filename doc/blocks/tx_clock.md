@@ -23,12 +23,12 @@ The I converter sits on the far ends of the I+ and I- lines (inp on I+), and the
 | c2c static supply current | 0.25 mA (resistor tail, 640 ohm) |
 | clock_chain polarity | non-inverting, two stages, out follows in |
 | clock_chain load | ck pins of four mux4 blocks (5.4 to 5.5 fF per phase at tt) plus a 2-fin inverter (logic clock buffer or its dummy) |
-| clock_chain edge at the mux pins, 10-90 % | 16.6 ps at tt |
+| clock_chain edge at the mux pins, 10-90 % | 15.4 ps at tt |
 | cml_clock_buffer load and tail | 30 ohm, about 12 mA at tt, from a resistor-referenced mirror |
 | far-end common mode of the line | 0.52 V at tt |
 | kit cells used | none, also in `circuits/clock_tree.sp` |
 
-Every phase must see the same load. The testbench puts a 2-fin inverter on each chain output, which is the logic clock buffer on ck0 and a dummy on the other three, and loads the ck0 buffer with an estimated 2 fF. The mux4 blocks carry their own dummies on ck90 and ck270. Measured as the charge each phase draws on a 15 ps rise at tt, the four mux4 blocks take 5.41 fF on ck0, 5.51 fF on ck90, 5.42 fF on ck180 and 5.51 fF on ck270. The chains were sized for 7.5 fF a phase and were not changed for these pins, which give a nominal quadrature error of 0.45 ps at tt.
+Every phase must see the same load. The testbench puts a 2-fin inverter on each chain output, which is the logic clock buffer on ck0 and a dummy on the other three, and loads the ck0 buffer with an estimated 2 fF. The mux4 blocks carry their own dummies on ck90 and ck270. Measured as the charge each phase draws on a 15 ps rise at tt, the four mux4 blocks take 5.41 fF on ck0, 5.51 fF on ck90, 5.42 fF on ck180 and 5.51 fF on ck270. The chains were sized for 7.5 fF a phase and were not changed for these pins, which give a nominal quadrature error of 0.57 ps at tt (Results below).
 
 ## Sizing basis
 
@@ -44,7 +44,7 @@ Every phase must see the same load. The testbench puts a 2-fin inverter on each 
 | c2c | Rtail | 640 ohm | about 0.14 mA a side at the crossing with the tail near 0.18 V |
 | c2c | Nloadp, Nloadn | 16 PMOS | diode load puts the amplifier output near the inverter trip point |
 | c2c | Ncrossp, Ncrossn | 10 PMOS | cross pair below the diode width (ratio 0.63) for gain without hysteresis |
-| c2c | first inverters | 2 N, 2 P | smallest load on the amplifier nodes |
+| c2c | first inverters | 4 N, 4 P | noise at their trip point: 0.20 ps rms at ss_hot, where 2 fins gave 0.30 ps |
 | c2c | output inverters | 4 N, 4 P | drive the chain input |
 | c2c | keepers | 4 N, 4 P | equal to the output inverters so outp and outn cross together |
 | c2c_tap_load | Nip, Nin, Rtail | 48, 640 ohm | the converter's pair and tail |
@@ -82,7 +82,7 @@ With the kit inverters and the earlier tap loads, 4 of the same 8 starts stopped
 
 1. `path_nominal`, `path_low` and `path_high` are the whole path from the bench sources to the clock pins of four mux4 blocks (`benches/clock/path_body.sp` with `path_control.sp` and `mux_loads_mux4.sp`) at vdd and at vdd minus and plus 10 mV. The bench sources swing 0.35 V to 0.55 V on each side through 50 ohm with linear 31.25 ps ramps (25 ps from 10 % to 90 %), and Q lags I by 125 ps. Edges are taken after 0.5 ns, where every crossing is within 0.02 ps of the next period's.
 2. `pin` measures the charge that the ck0 pins of the four mux4 blocks draw on the rise at 0.5 ns.
-3. `bias` finds the far-end common mode and the two chain inputs that put each chain stage at its trip point.
+3. `bias` finds the far-end common mode, the two chain inputs that put each chain stage at its trip point, and for each converter stage the input level that puts its nodes where they cross in `path_nominal`. These are the amplifier's input common mode, the level of xp and xn for the first inverters and the level of yp and yn for the output stage.
 4. `noise` holds each stage at its crossing with noiseless sources and runs one `.noise` analysis per stage from 1 MHz to 100 GHz.
 5. `replica` runs the forwarded clock's transmitter on its own converters and chains at tap t08 (`benches/clock/replica.sp`, with `circuits/tx_lane.sp` included). One replica mux4 of count 2 sends 1010 into both planes of `tx_clock_driver`, which drives its pad and 50 ohm. For comparison, two data mux4 blocks on the same phases and pattern drive the MSB and LSB planes of `tx_driver_merged` at post code 0 and trim code 8 on both fields, into its own pad and 50 ohm. Edges are taken after 1 ns.
 6. `rx_delay` is the receive clock path's phase-code sweep, run with the corner's header and netlist linked as `header.spice` and `cells.spice`.
@@ -90,15 +90,16 @@ With the kit inverters and the earlier tap loads, 4 of the same 8 starts stopped
 
 The path and pin decks start from an operating point, where the mux4 latches' stored nodes have no DC path. `mux_loads_mux4.sp` therefore sets `rshunt` to 1 Gohm.
 
-For every stage only its own devices count. The script picks their integrated output noise by instance path from the per-device totals of ngspice, and the jitter tool adds them in quadrature. The converter and the buffer are held at zero differential input, where their differential nodes cross. Each chain stage is held where its own output is at vdd/2, using a separate chain copy for each stage, because a single bias cannot put both inverters at their trip points. In the noise deck the mux4 pins are a capacitor equal to the charge per volt from `pin`, because the mux4 latches have no operating point with a clock held at mid-rail. The slew of each stage comes from the nominal transient at the same crossing, and the smaller of the rising and falling slews is used. The supply sensitivity of a stage is the larger of its rising and falling delay shifts over the 20 mV step.
+For every stage only its own devices count. The script picks their integrated output noise by instance path from the per-device totals of ngspice, and the jitter tool adds them in quadrature. The buffer is held at zero differential input, where its differential nodes cross. Each converter stage sits in its own copy of the converter, with its inputs held at the level from `bias` and the nodes after it held at their own crossing levels. At equal inputs and the far-end common mode the amplifier's outputs sit below the first inverters' trip point, so yp and yn would rest far above their crossing, where the inverters' gain and noise are low. Each chain stage is held where its own output is at vdd/2, using a separate chain copy for each stage, because a single bias cannot put both inverters at their trip points. In the noise deck the mux4 pins are a capacitor equal to the charge per volt from `pin`, because the mux4 latches have no operating point with a clock held at mid-rail. The slew of each stage comes from the nominal transient at the same crossing, and the smaller of the rising and falling slews is used. The supply sensitivity of a stage is the larger of its rising and falling delay shifts over the 20 mV step.
 
-Note that the keepers make the converter's symmetric bias point a metastable one. The `.noise` result there is finite and is taken as the converter output's noise, but it moves between corners with the common mode (2.2 mV at ff_cold against 11.7 mV at tt).
+Note that the keepers make the output stage's held point a metastable one. The `.noise` result there is finite and is taken as the output stage's noise (2.1 mV at tt).
 
 ### Figures
 
 | Figure | Meaning |
 |---|---|
 | rj_ps | random jitter at the mux pins, per-stage sigma_v over slew, in quadrature |
+| noise_hold_offset_mv | largest distance of a held converter stage's nodes in `noise` from their crossing level in `path_nominal` |
 | supply_jitter_ps | per-stage supply sensitivity times 2 mV rms, added linearly |
 | supply_noise_assumed_mv | the assumed supply noise, 2 mV rms |
 | quadrature_nominal_ps | largest deviation from 125 ps between consecutive slot boundaries, worst pairing of the two edges of each boundary, no mismatch |
@@ -117,26 +118,30 @@ Note that the keepers make the converter's symmetric bias point a metastable one
 
 ### Results
 
-Each row is one run of `benches/clock.sh`, emulating the sign-off command with `benches/ngrun`'s header and cells, with four mux4 blocks on the pins.
+Each column is one run of `signoff sim signoff/gorva.toml clock` at that corner on the working tree of the change that holds the converter's stages at their crossings in `noise` and gives the converter 4-fin first inverters (schematic, four mux4 blocks on each phase).
 
-| Corner | rj_ps | supply_jitter_ps | quadrature_nominal_ps | duty_error_ps | cml_swing_mv | cml_edge_ps | pin_edge_ps | rx_delay_range_ps | CPU |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.175 | 0.159 | 0.53 | 0.09 | 358.7 | 57.2 | 14.5 | 95.6 | 809 s |
-| ss_hot | 0.243 | 0.229 | 0.91 | 0.30 | 300.2 | 66.5 | 20.0 | 126.2 | 695 s |
-| ss_cold | 0.163 | 0.264 | 0.94 | 0.36 | 327.5 | 66.5 | 16.8 | 116.4 | 780 s |
+| Figure | tt | ss_hot | ss_cold | ff_cold | ss_hot, wires 2x | ss_cold, wires 2x |
+|---|---|---|---|---|---|---|
+| rj_ps | 0.175 | 0.270 | 0.224 | 0.125 | 0.277 | 0.231 |
+| supply_jitter_ps | 0.152 | 0.219 | 0.257 | 0.102 | 0.233 | 0.272 |
+| noise_hold_offset_mv | 0.001 | 0.001 | 0.002 | 0.001 | 0.001 | 0.001 |
+| quadrature_nominal_ps | 0.565 | 0.720 | 0.660 | 0.500 | 0.723 | 0.663 |
+| duty_error_ps | 0.60 | 0.72 | 0.91 | 0.49 | 0.63 | 0.83 |
+| cml_swing_mv | 358.7 | 300.2 | 327.5 | 399.5 | 300.2 | 327.5 |
+| cml_edge_ps | 57.0 | 65.5 | 65.7 | 49.7 | 66.6 | 66.8 |
+| pin_edge_ps | 15.4 | 20.9 | 17.5 | 13.0 | 21.3 | 17.8 |
+| clock_supply_power_mw | 24.9 | 18.7 | 18.4 | 33.5 | 18.8 | 18.4 |
 
-At tt the receive sweep gave rx_delay_min_ps 368.6, rx_delay_max_ps 464.3, rx_delay_step_max_ps 3.35, no reversals and rx_clk_duty_error_ps -3.5. At ss_hot it gave 455.4, 581.5, 4.48 (above the 4 ps step budget of the phase trim), no reversals and -5.8, and at ss_cold 431.6, 548.0, 4.11 (also above 4 ps), no reversals and -3.1. The tt run stopped with status 1 after the sweep, because the error check then also matched a singular-matrix warning that gmin stepping had recovered from. The check no longer matches warnings, and the tt figures above were read from that run's outputs.
+Per-stage jitter from the same runs:
 
-Per-stage jitter at tt:
-
-| Stage | sigma_v (mV) | slew (mV/ps) | sigma_t (ps) | d t_d / d VDD (ps/mV) |
-|---|---|---|---|---|
-| buffer_line | 0.398 | 15.8 | 0.025 | 0.0036 |
-| converter_amp | 2.07 | 35.6 | 0.058 | 0.0153 |
-| converter_inverter | 5.65 | 78.1 | 0.072 | 0.0289 |
-| converter_output | 11.7 | 105.5 | 0.111 | 0.0054 |
-| chain_first | 4.74 | 54.3 | 0.087 | 0.0131 |
-| chain_second | 1.92 | 49.2 | 0.039 | 0.0133 |
+| Stage | tt sigma_v (mV) | tt slew (mV/ps) | tt sigma_t (ps) | ss_hot sigma_v (mV) | ss_hot slew (mV/ps) | ss_hot sigma_t (ps) |
+|---|---|---|---|---|---|---|
+| buffer_line | 0.397 | 15.7 | 0.025 | 0.457 | 11.3 | 0.041 |
+| converter_amp | 2.37 | 35.0 | 0.068 | 2.38 | 21.2 | 0.113 |
+| converter_inverter | 12.2 | 98.4 | 0.124 | 12.0 | 59.9 | 0.200 |
+| converter_output | 2.09 | 110.9 | 0.019 | 2.60 | 76.6 | 0.034 |
+| chain_first | 4.34 | 47.1 | 0.092 | 3.95 | 32.4 | 0.122 |
+| chain_second | 1.64 | 49.9 | 0.033 | 1.85 | 35.4 | 0.052 |
 
 The transmit part took about 230 CPU-seconds a corner with one replica mux and no data path, and the receive sweep takes another 460 to 580, so the testbench is over its 5 CPU-minute budget by the sweep alone. The second replica mux and the data path raised the replica deck from 65 to 168 CPU seconds at tt and from 64 to 146 at ss_hot.
 
@@ -169,7 +174,7 @@ With a mux on each plane the forwarded clock crosses mid-swing about 0.5 ps ahea
 
 Note that the data muxes share the replica phases in this deck, so each replica chain carries four mux4 blocks, against two in the lane. One more mux4 on the chains delayed the mux output edges by 1.5 ps at tt and 2.0 ps at ss_hot.
 
-Before the chains were resized, the same testbench with the 24 fF estimate on the pins gave rj_ps of 0.273 at ss_hot, 0.189 at ss_cold and 0.162 at ff_cold, and 0.281 and 0.194 at the two slow corners with wire_scale 2. Those runs are superseded. The ff_cold and wire_scale 2 runs have not been repeated with the mux4 pins. The 24-seed mismatch run, which prints quadrature_error_ps, is not part of this testbench yet.
+The 24-seed mismatch run, which prints quadrature_error_ps, is not part of this testbench yet.
 
 ### Mux with slot pulses
 
