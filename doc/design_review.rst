@@ -186,7 +186,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - The DC-coupled mixer of R24, and a reset of the mixing nodes at start-up and at a code change.
      - ``prbs_wire2x``, and ``lane.compare_from_ns`` at most 3 ns as an own row.
-     - built: the receive path settles within 1 ps by 1.55 to 1.6 ns without initial conditions in block runs, and ``prbs_wire2x`` is met (0 errors at both slow corners). ``lane_start`` reads 2.517 to 2.618 ns with the lane's settle time at 2.5 ns (CI run of revision 0fd6371)
+     - built: the receive path settles within 1 ps by 1.55 to 1.6 ns without initial conditions in block runs, and ``prbs_wire2x`` is met (0 errors at both slow corners). ``lane_start`` reads 2.510 to 2.615 ns with the lane's settle time at 2.5 ns (CI run of revision 7aee124)
    * - R27
      - The slicer clock buffer had equal PMOS and NMOS fins, so its rises were slower than its falls, the clock's duty error was -7.2 ps at tt and -13.5 ps at ss_hot, and the odd slicers sampled 12 ps early at ss_hot.
      - serious
@@ -204,7 +204,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - Every figure from block runs at the same corner: per-stage jitter of both clock paths with the measured deterministic terms, trip points against code, pulses through mux4, and a model that refuses tables without measured jitter.
      - ``model_agreement`` at every corner and with doubled wires, and a model test of the refusal.
-     - built: measured slicer offsets at code 32, slicer clock duty error and period jitter, per-stage random terms of both clock paths in the model bench, a refusal test, and pulse tables made of the rising and falling edge responses of the lane's own mux4 on its clock tree. ``model_agreement`` reads 4.73 to 10.64 % in the CI run of revision 0fd6371
+     - built: measured slicer offsets at code 32, slicer clock duty error and period jitter, per-stage random terms of both clock paths in the model bench, a refusal test, and pulse tables made of the rising and falling edge responses of the lane's own mux4 on its clock tree. ``model_agreement`` reads 4.90 to 10.26 % in the CI run of revision 7aee124
    * - R30
      - The lane deck held 2,468 transistors and ran 50 to 71 CPU seconds a simulated ns at a 3 ps largest step, so CI took 62.6 minutes and 353 CPU-minutes on 8 cores.
      - serious

@@ -38,48 +38,48 @@ make test      # build everything, then the unit tests and the netlist checks
 
 ## Results
 
-Every transistor figure below comes from a simulation of the schematic (transistors with junction areas and estimated wire loads, no layout), and every model figure from the C++ model on tables that block runs made at the same corner. Unless a row names another run, the run is the whole of `.ci/run` on a clean clone of revision 0fd6371 (`signoff run signoff/gorva.toml`, 8 cores), whose sign-off ended in SIGNOFF OPEN. The lane runs at a 3 ps largest step. Rows not met are listed in `signoff/pending` with their reasons.
+Every transistor figure below comes from a simulation of the schematic (transistors with junction areas and estimated wire loads, no layout), and every model figure from the C++ model on tables that block runs made at the same corner. Unless a row names another run, the run is the whole of `.ci/run` on a clean clone of revision 7aee124 (`signoff run signoff/gorva.toml`, 8 cores). Its sign-off ended in SIGNOFF FAIL for one reason only: that host ran the lane deck fast enough to meet the lane's CPU row, so the sign-off failed the open-items row that lists that row as missed on the host of the landed CI runs (see below). The lane runs at a 3 ps largest step. Rows not met are listed in `signoff/pending` with their reasons.
 
 | Figure | Limit | Corners | Value | Source |
 |---|---|---|---|---|
 | Symbol errors, trained lane, PAM4 PRBS7 through pads and channel | 0 | tt, ss_hot, ss_cold, ff_cold | 0, 0, 0, 0 | schematic |
 | Symbols compared | at least 254 | every corner | 264 to 265 | schematic |
-| Smallest eye height at the slicer input | at least 25 mV | ss_hot, ss_cold | 52.19, 54.37 mV (57.23 at tt, 57.03 at ff_cold) | schematic |
-| Smallest eye width at the slicer input (span of sampling delays over which the eye is open at some level, not the width at its middle level) | at least 0.3 UI | ss_hot, ss_cold | 0.680, 0.696 UI (0.704 at tt and ff_cold) | schematic |
-| Lane with doubled wires: symbol errors, eye height, eye width (span open at some level, as above) | 0, at least 25 mV, at least 0.3 UI | ss_hot; ss_cold | 0, 50.10 mV, 0.664 UI; 0, 53.88 mV, 0.696 UI | schematic |
+| Smallest eye height at the slicer input | at least 25 mV | ss_hot, ss_cold | 52.12, 54.24 mV (56.97 at tt, 57.21 at ff_cold) | schematic |
+| Smallest eye width at the slicer input (span of sampling delays over which the eye is open at some level, not the width at its middle level) | at least 0.3 UI | ss_hot, ss_cold | 0.680, 0.688 UI (0.704 at tt and ff_cold) | schematic |
+| Lane with doubled wires: symbol errors, eye height, eye width (span open at some level, as above) | 0, at least 25 mV, at least 0.3 UI | ss_hot; ss_cold | 0, 50.29 mV, 0.672 UI; 0, 53.85 mV, 0.688 UI | schematic |
 | Energy | at most 1.3 pJ/bit | tt | 0.411 pJ/bit | schematic |
-| Model eye against the transistor eye | at most 20 % | tt, ss_hot, ss_cold, ff_cold; ss_hot, ss_cold doubled wires | 6.57, 7.19, 4.73, 8.21 %; 10.64, 5.10 % | model and schematic |
-| Slicer clock alternation (project row) | at most 2 ps | tt, ss_hot, ss_cold, ff_cold; doubled wires | 1.229, 1.521, 2.223 (not met), 1.091; 0.942, 1.387 ps | schematic |
-| True alternation, mean even less mean odd period (project row) | at most 1 ps | tt, ss_hot, ss_cold, ff_cold; doubled wires | 0.502, 0.224, 0.408, 0.372; 0.281, 0.186 ps | schematic |
-| Lane comparison start / CPU a simulated ns / transistors (project rows) | at most 3 ns / at most 25 s / at most 1,600 | every lane run | 2.517 to 2.618 ns / 30.4 to 38.2 s (not met) / 1,594 | schematic |
-| Level mismatch ratio after trim, code from the logic's loop on the model | at least 0.95 | tt, ss_hot, ss_cold, ff_cold; ss with doubled wires | 0.9986, 0.9939, 0.9978, 0.9991; 0.9777, 0.9808 | schematic |
+| Model eye against the transistor eye | at most 20 % | tt, ss_hot, ss_cold, ff_cold; ss_hot, ss_cold doubled wires | 7.04, 7.50, 4.90, 7.94 %; 10.26, 5.11 % | model and schematic |
+| Slicer clock alternation (project row) | at most 2 ps | tt, ss_hot, ss_cold, ff_cold; doubled wires | 1.018, 1.555, 2.299 (not met), 0.855; 0.922, 1.564 ps | schematic |
+| True alternation, mean even less mean odd period (project row) | at most 1 ps | tt, ss_hot, ss_cold, ff_cold; doubled wires | 0.278, 0.246, 0.339, 0.143; 0.228, 0.322 ps | schematic |
+| Lane comparison start / CPU a simulated ns / transistors (project rows) | at most 3 ns / at most 25 s / at most 1,600 | every lane run | 2.510 to 2.615 ns / 14.6 to 17.8 s, and 30.4 to 38.2 s (not met) in the clean-clone CI run of revision 0fd6371 on a slower host / 1,594 | schematic |
+| Level mismatch ratio after trim, code from the logic's loop on the model | at least 0.95 | tt, ss_hot, ss_cold, ff_cold; ss with doubled wires | 0.9986, 0.9930, 0.9978, 0.9991; 0.9777, 0.9808 | schematic |
 | De-emphasis, post tap off | at most 0.1 dB | every corner | -0.060 to -0.038 dB | schematic |
 | Largest de-emphasis / reversals | at least 4.0 dB / 0 | every corner | 4.559 to 4.615 dB / 0 | schematic |
 | Unit-equivalent driver segments | 48 | every corner | 48 | schematic |
 | DAC largest step / smallest step / span | at most 1.5 mV / at least 0.5 mV / at least 400 mV | every corner | 0.95 to 1.17 / 0.86 to 1.05 / 485.4 to 536.6 mV | schematic |
-| Random jitter at the mux clock pins, each converter stage held where its nodes cross | at most 0.35 ps | tt, ss_hot, ss_cold, ff_cold; ss doubled wires | 0.175, 0.270, 0.224, 0.125; 0.277, 0.231 ps (clock bench by `signoff sim` on the working tree of the change that brought 4-fin converter first inverters) | schematic |
-| Quadrature error, no mismatch | (4 ps over 24 seeds, not built) | tt, ss_hot, ss_cold, ff_cold | 0.57, 0.71, 0.66, 0.49 ps | schematic |
-| Replica spacing ck0 to ck180, ck90 to ck270 (project rows) | within ±1 ps | tt, ss_hot, ss_cold, ff_cold | 0.21 ps or less, no mismatch | schematic |
-| Mux edge jitter with PRBS, worst slot / replica high time with 1010 / replica alternation (project rows, alternation printed only) | at most 2 ps / 122 to 128 ps / none | tt, ss_hot, ss_cold, ff_cold | 0.133, 0.541, 0.323, 0.039 ps / 124.19 to 124.79 ps / 0.006 to 0.037 ps | schematic |
+| Random jitter at the mux clock pins, each converter stage held where its nodes cross | at most 0.35 ps | tt, ss_hot, ss_cold, ff_cold; ss doubled wires | 0.175, 0.270, 0.224, 0.125; 0.277, 0.231 ps | schematic |
+| Quadrature error, no mismatch | (4 ps over 24 seeds, not built) | tt, ss_hot, ss_cold, ff_cold | 0.57, 0.72, 0.66, 0.50 ps | schematic |
+| Replica spacing ck0 to ck180, ck90 to ck270 (project rows) | within ±1 ps | tt, ss_hot, ss_cold, ff_cold | 0.212 ps or less, no mismatch | schematic |
+| Mux edge jitter with PRBS, worst slot / replica high time with 1010 / replica alternation (project rows, alternation printed only) | at most 2 ps / 122 to 128 ps / none | tt, ss_hot, ss_cold, ff_cold | 0.117, 0.539, 0.296, 0.038 ps / 124.16 to 124.72 ps / 0.007 to 0.039 ps | schematic |
 | Receive phase span / largest step / reversals (project rows) | 246 to 254 ps / at most 4 ps / 0 | tt, ss_hot, ss_cold, ff_cold | 246.8 to 247.1 ps / 3.07 to 3.41 ps / 0 | schematic |
 | RC-CR q after i (project row) | 62.5 ± 1 ps | tt, ss_hot, ss_cold, ff_cold | 61.55, 65.33 (not met), 65.40 (not met), 59.93 (not met) ps | schematic |
 | Sampling clock high time, nominal / worst of 24 seeds after trim (project rows) | 125 ± 2 / 125 ± 4 ps | tt, ss_hot, ss_cold, ff_cold | 126.99, 126.31, 126.53, 126.40 / 124.32, 125.93, 124.18, 125.50 ps | schematic |
 | Slicer trim reversals / shorter reach from code 32 (project rows) | 0 / at least 45 mV | every corner | 0 / 47.9 to 61.1 mV (45.1 and 40.9 mV with doubled wires at ss_hot and ss_cold, which no row judges yet) | schematic |
 | Trained lanes / symbol errors / symbols a lane | 16 / 0 / at least 1,000,000 | every corner; ss doubled wires | 16 / 0 / 1,000,256 at each | model |
-| Horizontal margin at 1e-12 (stretch, estimate) | at least 0.2 UI | tt, ss_hot, ss_cold, ff_cold | 0.512, 0.458, 0.441, 0.544 UI, with 1.28, 1.72, 1.91 and 0.98 ps rms random jitter of both clock paths from block runs | model |
+| Horizontal margin at 1e-12 (stretch, estimate) | at least 0.2 UI | tt, ss_hot, ss_cold, ff_cold | 0.513, 0.459, 0.441, 0.545 UI, with 1.27, 1.71, 1.91 and 0.97 ps rms random jitter of both clock paths from block runs | model |
 | Logic bench failures / reset unknowns | 0 / 0 | (no corner) | 0 of 139 checks / 0 | Verilated logic and model; Icarus on the Yosys netlist |
 
-The trained lane carries PRBS7 with no symbol error at every corner and with doubled wires, and the model's eye agrees with the transistors' within 10.7 %. The model's pulse tables are the rising and falling edge responses of the lane's own mux4, and its random jitter holds both clock paths' per-stage terms. The lane deck holds 1,594 transistors and starts comparing by 2.6 ns. The replica mux's stored slot gates and the slicer clock buffer's divider no longer make the slicer clock alternate, so the mean even less odd period is under 0.51 ps at every corner. The lane still misses its CPU row, the slicer clock's peak period change at ss_cold, and the RC-CR spacing at the slow and fast corners. The design notes give each attempt with its figures.
+The trained lane carries PRBS7 with no symbol error at every corner and with doubled wires, and the model's eye agrees with the transistors' within 10.3 %. The model's pulse tables are the rising and falling edge responses of the lane's own mux4, and its random jitter holds both clock paths' per-stage terms. The lane deck holds 1,594 transistors and starts comparing by 2.6 ns. The replica mux's stored slot gates and the slicer clock buffer's divider no longer make the slicer clock alternate, so the mean even less odd period is under 0.34 ps at every corner. The converter's stages are held where their nodes cross in the transmit clock's noise run, and its 4-fin first inverters keep the random jitter at the mux pins to 0.28 ps at the slow corners. The lane still misses its CPU row on the host of the landed CI runs, the slicer clock's peak period change at ss_cold, and the RC-CR spacing at the slow and fast corners. The design notes give each attempt with its figures.
 
 ![Loss and far-end crosstalk of the package channel](doc/img/channel_loss.png)
 
 ![Eye at the slicer input, tt](doc/img/eye_tt.png)
 
-Both plots are drawn with matplotlib by `make plots`, which CI runs after the sign-off. The eye is from the tt lane run of the CI run of revision 0fd6371, over the symbols it compared, and the channel loss from the channel check.
+Both plots are drawn with matplotlib by `make plots`, which CI runs after the sign-off. The eye is from the tt lane run of the CI run of revision 7aee124, over the symbols it compared, and the channel loss from the channel check.
 
 ### CI time
 
-`.ci/run` prints the time of each stage and the total CPU time of its children. The clean-clone run of revision 0fd6371 on 8 cores took 3,435 s (57 minutes) and 344.0 CPU-minutes: install 14 s, build 37 s, kit tables 35 s, `make test` 172 s, the sign-off 3,126 s and the plots 51 s. The sign-off starts the four lane corners first and the two lane runs with doubled wires only when earlier runs have ended, so its wall time is about two lane runs of 20 to 25 minutes each. Each lane corner took 1,099 to 1,378 CPU seconds of ngspice at the 3 ps step (30.4 to 38.2 CPU seconds a simulated nanosecond with every core busy), the clock bench 476 to 537 CPU seconds, the driver bench 217 to 402 and the model bench's tables 466 to 772. This is over the 300 CPU-minutes and 45 minutes allowed and the 220 aimed for, and a 2-core machine would not finish within CI's 120 minutes (open item `ci_cpu_total`).
+`.ci/run` prints the time of each stage and the total CPU time of its children. The clean-clone run of revision 7aee124 on 8 cores took 1,456 s (24 minutes) and 143.1 CPU-minutes: install 7 s, build 21 s, kit tables 18 s, `make test` 73 s, the sign-off 1,325 s and the plots 12 s. Each lane corner took 526 to 641 CPU seconds of ngspice at the 3 ps step, the clock bench 206 to 232 CPU seconds, the driver bench 104 to 134 and the model bench's tables 208 to 234. These times depend on the host. The same work took 3,435 s (57 minutes) and 344.0 CPU-minutes in the clean-clone run of revision 0fd6371 on another 8-core host, with 1,099 to 1,378 CPU seconds a lane corner, and the landed CI runs took 53 to 63 minutes, over the 45 minutes and 300 CPU-minutes allowed and the 30 minutes and 220 CPU-minutes aimed for. On such a host a 2-core machine would not finish within CI's 120 minutes (open item `ci_cpu_total`).
 
 ## Repository
 

@@ -362,6 +362,8 @@ The first attempt moved the trained thresholds to 93, 165 and 239 codes at tt (f
 
 **Source breakpoints set a quarter of the lane's steps.** In a 12.1 ns tt run of the 1,590-transistor deck, 1,507 of 5,572 steps were shorter than 1.5 ps, and nearly all began within 5 ps of a corner of the I and Q clock sources, of the neighbours or of the nibble bits. Aligning the neighbours' corners with the clocks' (first change at 637.5 ps, 25 ps neighbour edges) took 9.8 % fewer points and 17 % less CPU (30.2 against 36.4 CPU s/ns on a busy machine), but it moved the neighbours against the victim and the forwarded clock: the smallest eye fell from 61.60 to 59.20 mV and the true alternation rose from 0.31 to 0.79 ps. It was not taken.
 
+**The lane's CPU figure depends on the host.** The clean-clone CI run of revision 7aee124 gave `cpu_seconds_per_ns` of 14.6 to 17.8 at the six lane runs, where the run of revision 0fd6371, with the same deck but for the converter's first inverters, gave 30.4 to 38.2 on another 8-core host. The whole CI run took 1,456 s against 3,435 s, and the landed CI runs took 53 to 63 minutes. The row is met on the faster host and missed on the slower one, and the sign-off fails its open-items row where nothing fails under it, so the row stays listed for the slower host and the faster host's CI ends in SIGNOFF FAIL on that row alone. A figure counted in Newton iterations times devices would not depend on the host.
+
 ## Training logic
 
 **The first sequencer was too large for the flow and for Icarus.** Calibrating all six slicers of every lane at once needed a 16-bit count, a comparison and a stored count per slicer, so the receive lanes returned 96 counts and the sequencer held 1,536 flip-flops of counts alone. Yosys made 118,049 cells with 14,338 flip-flops, and Icarus had not finished compiling that netlist after 15 minutes. The slicers are now calibrated one after another, and a reading returns the count of the one slicer selected, which brought the design to 77,998 cells. Offset calibration takes six times as many readings (48 instead of 8 a step), which is small beside the 1,572 readings of the level sweep. The choice between trims r and r+1 and the threshold sums were then moved from per-lane logic into the shared lane loop, which brought the design to 69,859 cells with 11,402 flip-flops (sequencer 39,317, register block 6,942, each receive lane 1,181).
