@@ -88,8 +88,10 @@ large="inv 0.350 0.349 0.330 0.330"$'\n'
 report "worst of two stages is 20 mV" $?
 [ "$(hold_figure "$large$small")" = 20.000 ]
 report "same worst in the other order" $?
-[ "$(hold_figure "out 0.300 0.316 0.310 0.306"$'\n')" = 8.000 ]
-report "the worse node of a pair is taken, 8 mV on the n side" $?
+[ "$(hold_figure "out 0.306 0.318 0.310 0.306"$'\n')" = 10.000 ]
+report "the worse node of a pair is taken, 10 mV on the n side" $?
+[ "$(hold_figure "out 0.318 0.306 0.310 0.306"$'\n')" = 10.000 ]
+report "the worse node of a pair is taken, 10 mV on the p side" $?
 [ "$(hold_figure "out 0.290 0.290 0.300 0.320"$'\n')" = 20.000 ]
 report "the crossing level is the mean of rise and fall, 20 mV" $?
 for input in "amp 0.306 0.309 0.311"$'\n' "amp 0.306 x 0.309 0.311"$'\n' ""; do

@@ -23,7 +23,7 @@ The I converter sits on the far ends of the I+ and I- lines (inp on I+), and the
 | c2c static supply current | 0.25 mA (resistor tail, 640 ohm) |
 | clock_chain polarity | non-inverting, two stages, out follows in |
 | clock_chain load | ck pins of four mux4 blocks (5.4 to 5.5 fF per phase at tt) plus a 2-fin inverter (logic clock buffer or its dummy) |
-| clock_chain edge at the mux pins, 10-90 % | 15.4 ps at tt |
+| clock_chain edge at the mux pins, 10-90 % | 15.4 ps at tt (clock testbench, schematic, Results below) |
 | cml_clock_buffer load and tail | 30 ohm, about 12 mA at tt, from a resistor-referenced mirror |
 | far-end common mode of the line | 0.52 V at tt |
 | kit cells used | none, also in `circuits/clock_tree.sp` |
@@ -44,7 +44,7 @@ Every phase must see the same load. The testbench puts a 2-fin inverter on each 
 | c2c | Rtail | 640 ohm | about 0.14 mA a side at the crossing with the tail near 0.18 V |
 | c2c | Nloadp, Nloadn | 16 PMOS | diode load puts the amplifier output near the inverter trip point |
 | c2c | Ncrossp, Ncrossn | 10 PMOS | cross pair below the diode width (ratio 0.63) for gain without hysteresis |
-| c2c | first inverters | 4 N, 4 P | noise at their trip point: 0.20 ps rms at ss_hot, where 2 fins gave 0.30 ps |
+| c2c | first inverters | 4 N, 4 P | noise at their trip point: 0.20 ps rms at ss_hot, where 2 fins gave 0.30 ps (clock testbench, schematic) |
 | c2c | output inverters | 4 N, 4 P | drive the chain input |
 | c2c | keepers | 4 N, 4 P | equal to the output inverters so outp and outn cross together |
 | c2c_tap_load | Nip, Nin, Rtail | 48, 640 ohm | the converter's pair and tail |
