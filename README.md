@@ -38,7 +38,7 @@ make test      # build everything, then the unit tests and the netlist checks
 
 ## Results
 
-Every transistor figure below comes from a simulation of the schematic (transistors with junction areas and estimated wire loads, no layout), and every model figure from the C++ model on tables that block runs made at the same corner. Unless a row names another run, the run is the whole of `.ci/run` on a clean clone of revision 7aee124 (`signoff run signoff/gorva.toml`, 8 cores). Its sign-off ended in SIGNOFF FAIL for one reason only: that host ran the lane deck fast enough to meet the lane's CPU row, so the sign-off failed the open-items row that lists that row as missed on the host of the landed CI runs (see below). The lane runs at a 3 ps largest step. Rows not met are listed in `signoff/pending` with their reasons.
+Every transistor figure below comes from a simulation of the schematic (transistors with junction areas and estimated wire loads, no layout), and every model figure from the C++ model on tables that block runs made at the same corner. Unless a row names another run, the run is the whole of `.ci/run` on a clean clone of revision 7aee124 (`signoff run signoff/gorva.toml`, 8 cores). Its sign-off ended in SIGNOFF FAIL for one reason only: that host ran the lane deck fast enough to meet the lane's CPU row, which the open items then still listed as missed, so the sign-off failed that open-items row. The CI run of revision 4ffc1e5 on the project's CI host failed the same way, and the row has since been taken off the open items (see CI time below). The lane runs at a 3 ps largest step. Rows not met are listed in `signoff/pending` with their reasons.
 
 | Figure | Limit | Corners | Value | Source |
 |---|---|---|---|---|
@@ -51,7 +51,7 @@ Every transistor figure below comes from a simulation of the schematic (transist
 | Model eye against the transistor eye | at most 20 % | tt, ss_hot, ss_cold, ff_cold; ss_hot, ss_cold doubled wires | 7.04, 7.50, 4.90, 7.94 %; 10.26, 5.11 % | model and schematic |
 | Slicer clock alternation (project row) | at most 2 ps | tt, ss_hot, ss_cold, ff_cold; doubled wires | 1.018, 1.555, 2.299 (not met), 0.855; 0.922, 1.564 ps | schematic |
 | True alternation, mean even less mean odd period (project row) | at most 1 ps | tt, ss_hot, ss_cold, ff_cold; doubled wires | 0.278, 0.246, 0.339, 0.143; 0.228, 0.322 ps | schematic |
-| Lane comparison start / CPU a simulated ns / transistors (project rows) | at most 3 ns / at most 25 s / at most 1,600 | every lane run | 2.510 to 2.615 ns / 14.6 to 17.8 s, and 30.4 to 38.2 s (not met) in the clean-clone CI run of revision 0fd6371 on a slower host / 1,594 | schematic |
+| Lane comparison start / CPU a simulated ns / transistors (project rows) | at most 3 ns / at most 25 s / at most 1,600 | every lane run | 2.510 to 2.615 ns / 14.6 to 17.8 s (30.4 to 38.2 s, not met, in the clean-clone CI run of revision 0fd6371 on a slower host) / 1,594 | schematic |
 | Level mismatch ratio after trim, code from the logic's loop on the model | at least 0.95 | tt, ss_hot, ss_cold, ff_cold; ss with doubled wires | 0.9986, 0.9930, 0.9978, 0.9991; 0.9777, 0.9808 | schematic |
 | De-emphasis, post tap off | at most 0.1 dB | every corner | -0.060 to -0.038 dB | schematic |
 | Largest de-emphasis / reversals | at least 4.0 dB / 0 | every corner | 4.559 to 4.615 dB / 0 | schematic |
@@ -69,7 +69,7 @@ Every transistor figure below comes from a simulation of the schematic (transist
 | Horizontal margin at 1e-12 (stretch, estimate) | at least 0.2 UI | tt, ss_hot, ss_cold, ff_cold | 0.513, 0.459, 0.441, 0.545 UI, with 1.27, 1.71, 1.91 and 0.97 ps rms random jitter of both clock paths from block runs | model |
 | Logic bench failures / reset unknowns | 0 / 0 | (no corner) | 0 of 139 checks / 0 | Verilated logic and model; Icarus on the Yosys netlist |
 
-The trained lane carries PRBS7 with no symbol error at every corner and with doubled wires, and the model's eye agrees with the transistors' within 10.3 %. The model's pulse tables are the rising and falling edge responses of the lane's own mux4, and its random jitter holds both clock paths' per-stage terms. The lane deck holds 1,594 transistors and starts comparing by 2.6 ns. The replica mux's stored slot gates and the slicer clock buffer's divider no longer make the slicer clock alternate, so the mean even less odd period is under 0.34 ps at every corner. The converter's stages are held where their nodes cross in the transmit clock's noise run, and its 4-fin first inverters keep the random jitter at the mux pins to 0.28 ps at the slow corners. The lane still misses its CPU row on the host of the landed CI runs, the slicer clock's peak period change at ss_cold, and the RC-CR spacing at the slow and fast corners. The design notes give each attempt with its figures.
+The trained lane carries PRBS7 with no symbol error at every corner and with doubled wires, and the model's eye agrees with the transistors' within 10.3 %. The model's pulse tables are the rising and falling edge responses of the lane's own mux4, and its random jitter holds both clock paths' per-stage terms. The lane deck holds 1,594 transistors and starts comparing by 2.6 ns. The replica mux's stored slot gates and the slicer clock buffer's divider no longer make the slicer clock alternate, so the mean even less odd period is under 0.34 ps at every corner. The converter's stages are held where their nodes cross in the transmit clock's noise run, and its 4-fin first inverters keep the random jitter at the mux pins to 0.28 ps at the slow corners. The lane still misses the slicer clock's peak period change at ss_cold, and the RC-CR spacing at the slow and fast corners. Its CPU row is met on the host of the run above and on the project's CI host, and missed on the slower host of earlier runs. The design notes give each attempt with its figures.
 
 ![Loss and far-end crosstalk of the package channel](doc/img/channel_loss.png)
 
@@ -79,7 +79,7 @@ Both plots are drawn with matplotlib by `make plots`, which CI runs after the si
 
 ### CI time
 
-`.ci/run` prints the time of each stage and the total CPU time of its children. The clean-clone run of revision 7aee124 on 8 cores took 1,456 s (24 minutes) and 143.1 CPU-minutes: install 7 s, build 21 s, kit tables 18 s, `make test` 73 s, the sign-off 1,325 s and the plots 12 s. Each lane corner took 526 to 641 CPU seconds of ngspice at the 3 ps step, the clock bench 206 to 232 CPU seconds, the driver bench 104 to 134 and the model bench's tables 208 to 234. These times depend on the host. The same work took 3,435 s (57 minutes) and 344.0 CPU-minutes in the clean-clone run of revision 0fd6371 on another 8-core host, with 1,099 to 1,378 CPU seconds a lane corner, and the landed CI runs took 53 to 63 minutes, over the 45 minutes and 300 CPU-minutes allowed and the 30 minutes and 220 CPU-minutes aimed for. On such a host a 2-core machine would not finish within CI's 120 minutes (open item `ci_cpu_total`).
+`.ci/run` prints the time of each stage and the total CPU time of its children. The clean-clone run of revision 7aee124 on 8 cores took 1,456 s (24 minutes) and 143.1 CPU-minutes: install 7 s, build 21 s, kit tables 18 s, `make test` 73 s, the sign-off 1,325 s and the plots 12 s. Each lane corner took 526 to 641 CPU seconds of ngspice at the 3 ps step, with its block runs 76 to 92 CPU seconds, the clock bench 206 to 232 CPU seconds, the driver bench 104 to 134 and the model bench's tables 208 to 234. The CI run of revision 4ffc1e5 on the project's CI host took 1,494 s and 144.4 CPU-minutes. Both are within the 45 minutes and 300 CPU-minutes allowed and the 30 minutes and 220 CPU-minutes aimed for, which a 2-core machine would also finish within CI's 120 minutes, but the flow, the two 24-seed mismatch runs and the planted faults are not built yet, and the plan's table totals 294 CPU-minutes with every part built (open item `ci_cpu_total`). These times depend on the host. The same work took 3,435 s (57 minutes) and 344.0 CPU-minutes in the clean-clone run of revision 0fd6371 on a slower 8-core host, with 1,099 to 1,378 CPU seconds a lane corner (30.4 to 38.2 CPU s a simulated ns, over the lane's CPU row), its block runs 151 to 214 and the model bench's tables 466 to 772, and earlier CI runs on the project's CI host took 53 to 63 minutes. On such a host the lane's CPU row fails.
 
 ## Repository
 
