@@ -6,17 +6,9 @@ set -uo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 scratch=$(mktemp -d)
 trap 'rm -rf "$scratch"' EXIT
-failures=0
 source "$root/benches/common.sh"
 
-report() {
-  if [ "$2" = 0 ]; then
-    echo "  pass: $1"
-  else
-    echo "  FAIL: $1"
-    failures=$((failures + 1))
-  fi
-}
+source "$(dirname "$0")/../report.sh"
 
 # Run a script with SIGNOFF_DIR and one setting, and none of the corner's variables, so a script
 # that lets the setting through stops at once on something else.

@@ -7,16 +7,8 @@ root=$(cd "$(dirname "$0")/../.." && pwd)
 bin=$(cd "${1:?usage: test_driver_bench.sh BIN_DIR}" && pwd)
 scratch=$(mktemp -d)
 trap 'rm -rf "$scratch"' EXIT
-failures=0
 
-report() {
-  if [ "$2" = 0 ]; then
-    echo "  pass: $1"
-  else
-    echo "  FAIL: $1"
-    failures=$((failures + 1))
-  fi
-}
+source "$(dirname "$0")/../report.sh"
 
 for tool in unit_segments driver_figures driver_levels; do
   [ -x "$bin/$tool" ] || { echo "test_driver_bench: $bin/$tool is not built" >&2; exit 1; }

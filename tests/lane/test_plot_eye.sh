@@ -7,16 +7,8 @@ root=$(cd "$(dirname "$0")/../.." && pwd)
 cases=$1
 scratch=$(mktemp -d)
 trap 'rm -rf "$scratch"' EXIT
-failures=0
 
-report() {
-  if [ "$2" = 0 ]; then
-    echo "  pass: $1"
-  else
-    echo "  FAIL: $1"
-    failures=$((failures + 1))
-  fi
-}
+source "$(dirname "$0")/../report.sh"
 
 # expect_fail NAME COMMAND... succeeds when the command exits non-zero and writes no picture
 expect_fail() {

@@ -6,16 +6,8 @@ set -u
 bin=$1 cases=$2
 scratch=$(mktemp -d)
 trap 'rm -rf "$scratch"' EXIT
-failures=0
 
-report() {
-  if [ "$2" = 0 ]; then
-    echo "  pass: $1"
-  else
-    echo "  FAIL: $1"
-    failures=$((failures + 1))
-  fi
-}
+source "$(dirname "$0")/../report.sh"
 
 # expect COLUMN NAME VALUE checks one printed figure within 0.01 ps
 expect() {

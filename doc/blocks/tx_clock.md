@@ -143,7 +143,7 @@ Per-stage jitter from the same runs:
 | chain_first | 4.34 | 47.1 | 0.092 | 3.95 | 32.4 | 0.122 |
 | chain_second | 1.64 | 49.9 | 0.033 | 1.85 | 35.4 | 0.052 |
 
-The transmit part took about 230 CPU-seconds a corner with one replica mux and no data path, and the receive sweep takes another 460 to 580, so the testbench is over its 5 CPU-minute budget by the sweep alone. The second replica mux and the data path raised the replica deck from 65 to 168 CPU seconds at tt and from 64 to 146 at ss_hot.
+The whole testbench took 206 to 232 CPU seconds a corner in the clean-clone CI run of revision 7aee124, and 211 at tt in a run of revision 08258c4 beside six other benches, within the 6 CPU-minutes of the plan's table (Benches and budgets); on the slower host of the clean-clone CI run of revision 0fd6371 it took 476 to 537. An earlier version with one replica mux and no data path took about 230 CPU seconds for the transmit part and 460 to 580 for the receive sweep, on a host that was not recorded. The second replica mux and the data path raised the replica deck from 65 to 168 CPU seconds at tt and from 64 to 146 at ss_hot.
 
 ### Replica launch
 
