@@ -6,8 +6,8 @@ Nip n1 in vdd vdd pmos_lvt l=21n nfin=4 asej={4*1e-15} adej={4*1e-15} psej={4*0.
 Nin n1 in vss vss nmos_lvt l=21n nfin=5 asej={5*1e-15} adej={5*1e-15} psej={5*0.13u} pdej={5*0.13u} $ one spine tap, a light load on the spine
 
 * trim stage
-Ntp a n1 vdd vdd pmos_lvt l=21n nfin=7 asej={7*1e-15} adej={7*1e-15} psej={7*0.13u} pdej={7*0.13u} $ fixed pull-up, about as strong as the trim legs, keeps the steps even
-Ntn a n1 vss vss nmos_lvt l=21n nfin=7 asej={7*1e-15} adej={7*1e-15} psej={7*0.13u} pdej={7*0.13u} $ fixed pull-down, equal to the pull-up
+Ntp a n1 vdd vdd pmos_lvt l=21n nfin=8 asej={8*1e-15} adej={8*1e-15} psej={8*0.13u} pdej={8*0.13u} $ fixed pull-up, one fin over the pull-down centres the code-8 high time over the corners
+Ntn a n1 vss vss nmos_lvt l=21n nfin=7 asej={7*1e-15} adej={7*1e-15} psej={7*0.13u} pdej={7*0.13u} $ fixed pull-down, the pair about as strong as the trim legs keeps the steps even
 
 * A PMOS leg conducts while its bit is low and an NMOS leg while it is high. Each code step moves one
 * unit of drive from the pull-up of node a to its pull-down, which lengthens the high time of clk.

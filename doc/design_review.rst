@@ -277,3 +277,27 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Stages held at their crossings, 4-fin first inverters.
      - ``noise_hold_offset``, ``random_jitter``
      - built, covered
+   * - X1
+     - At the crossed corner ff_hot_low the sampling clock's trim search stopped 0.593 ps from 125 ps, over half its mean step of 0.5926 ps by rounding, and the clock bench stopped. With uneven steps the next code read 124.77 ps, nearer than the one kept.
+     - minor
+     - The search stops only at a range end or beside a measured code on the other side of 125 ps, and the judge accepts nothing else.
+     - ``sampling_high_time_seeds`` at every corner, ``tests/clock/test_sampling.sh`` (uneven steps, and a stop within half a step), and ``make crossed``.
+     - built, covered
+   * - X2
+     - With fast transistors and slow passives the slicer clock's nominal high time was 127.08 ps (ff_hot_low_slow_rc) and 128.49 ps (ff_cold_slow_rc) against 125 ± 2 ps, and tt was 0.01 ps inside the row, because the spine's duty moves by 3.7 ps with the corner.
+     - minor
+     - A fixed trim pair of 8 PMOS and 7 NMOS fins centres the locked corners within 1.53 ps. Training sets the duty trim per lane, and the seeds row with the trim set is met at every crossing.
+     - ``sampling_high_time`` at every corner, and ``make crossed``.
+     - open at ff_cold_slow_rc (127.56 ps), listed as ``crossed_sampling_high_time``
+   * - X3
+     - With fast passives the RC-CR spacing reads 58.42 ps at ss_hot_fast_rc, further from 62.5 ps than at any locked corner.
+     - minor
+     - None yet. The spacing follows ωRC through the limiters' delay.
+     - ``rx_iq_spacing`` and ``make crossed``.
+     - open, listed under ``rx_iq_spacing``
+   * - X4
+     - At ss_hot with resistors at -15 % the CML swing falls to 246 mV, because the reference diode's Vgs rises with the current, so the converter duty error reaches 2.86 ps and the nominal quadrature error 2.66 ps of the 4 ps row.
+     - minor
+     - None yet. The mismatch run must show the margin left at this crossing.
+     - ``quadrature_error`` (not built) and ``make crossed``.
+     - open, listed under ``quadrature_error``

@@ -772,7 +772,7 @@ void size_slicer_clock_buffer(Sizing& s)
     // as strong as the legs together, which keeps the largest step within about 1.6 times the smallest.
     int base = static_cast<int>(s.in(block, "trim_base_fins"));
     s.report.rule(block, "Ntn", base, "fixed pull-down of the trim stage, steps of 0.9 to 1.5 ps at tt, by simulation");
-    s.report.same(block, "Ntp", "Ntn", "equal fins");
+    s.report.rule(block, "Ntp", base + 1, "one fin over Ntn centres the code-8 high time over the corners, by simulation");
     int unit = static_cast<int>(s.in(block, "trim_unit_fins"));
     for (int bit = 0; bit < 4; ++bit) {
         std::string k = std::to_string(bit);

@@ -50,8 +50,9 @@ let trials = trials + 1
 *@END
 
 * Step the nominal trim to both ends for the step used by the search. Then, for each seed, start at
-* code 8, jump by the predicted number of steps and walk one code at a time. The search stops within
-* half a step of 125 ps, at a range end, or beside a measured code on the other side of 125 ps.
+* code 8, jump by the predicted number of steps and walk one code at a time. The search stops at a range
+* end or beside a measured code on the other side of 125 ps. It does not stop within half a mean step,
+* because the steps are uneven and the code past that point can be the nearer one.
 *@SEARCH
 let tries = 0
 let code = 8
@@ -65,7 +66,7 @@ while searching > 0.5
     let other = code - 1
   end
   let searching = 0
-  if (abs(error) > step/2) & (other >= 0) & (other <= 15) & (tries < 8)
+  if (other >= 0) & (other <= 15) & (tries < 8)
     let searching = 1
     if high[other] > 0
       if (high[other] - 125p)*error <= 0

@@ -57,8 +57,12 @@ expect clock_sampling_short_first.txt 2 sampling_high_time_ps 126.200
 expect clock_sampling_long_first.txt 2 sampling_high_time_worst_ps 131.000
 expect clock_sampling_long_first.txt 2 sampling_high_time_ps 123.800
 
+echo "test_sampling: uneven trim steps, the nearer code past half a mean step"
+expect clock_sampling_uneven.txt 2 sampling_high_time_worst_mid_ps 125.300
+
 echo "test_sampling: bad edge files"
 refuse "trim search stopped short" high --seeds 1 "$cases/clock_sampling_unsettled.txt"
+refuse "trim search stopped within half a step, far side not measured" high --seeds 1 "$cases/clock_sampling_half_step.txt"
 refuse "garbled time" high --seeds 1 "$cases/clock_sampling_garbled.txt"
 refuse "no nominal periods" high --seeds 1 "$cases/clock_sampling_no_nominal.txt"
 refuse "no trim span" high --seeds 1 "$cases/clock_sampling_no_span.txt"

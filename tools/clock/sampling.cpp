@@ -141,7 +141,7 @@ double high_time(const std::string& rise_text, const std::string& fall_text, con
 }
 
 // Choose the trim code nearest the target and check that no other code could be nearer
-Trial choose(const std::vector<Trial>& trials, double step, const std::string& name) {
+Trial choose(const std::vector<Trial>& trials, const std::string& name) {
     std::map<int, double> by_code;
     for (const auto& trial : trials)
         if (!by_code.emplace(trial.trim, trial.high).second)
@@ -151,13 +151,13 @@ Trial choose(const std::vector<Trial>& trials, double step, const std::string& n
         if (std::fabs(trial.high - target) < std::fabs(best.high - target)) best = trial;
 
     // A higher code gives a longer high time, so the code on the far side of the target must be
-    // measured, the chosen code must be a range end, or it must be within half a step of the target.
+    // measured or the chosen code must be a range end. Closeness to the mean step is not enough,
+    // because the steps are uneven.
     const double error = best.high - target;
     const int other = error < 0 ? best.trim + 1 : best.trim - 1;
     const bool at_end = other < 0 || other >= trim_codes;
     const bool bracketed = by_code.count(other) && (by_code.at(other) - target) * error <= 0;
-    const bool close = std::fabs(error) <= step / 2;
-    if (!(at_end || bracketed || close))
+    if (!(at_end || bracketed))
         throw std::runtime_error(name + " stops at trim code " + std::to_string(best.trim) + ", " +
                                  std::to_string(error * 1e12) + " ps from the target, with code " +
                                  std::to_string(other) + " not measured");
@@ -216,7 +216,7 @@ int high(int argc, char** argv) {
         bool first = true;
         for (const auto& entry : group.seeds) {
             const std::string name = label + " seed " + std::to_string(entry.first);
-            const Trial best = choose(entry.second, step, name);
+            const Trial best = choose(entry.second, name);
             char line[96];
             std::snprintf(line, sizeof line, "%-6s %5ld %5d %9.3f %7zu\n", label.c_str(), entry.first, best.trim,
                           best.high * 1e12, entry.second.size());

@@ -81,6 +81,25 @@ Both plots are drawn with matplotlib by `make plots`, which CI runs after the si
 
 `.ci/run` prints the time of each stage and the total CPU time of its children. The clean-clone run of revision 7aee124 on 8 cores took 1,456 s (24 minutes) and 143.1 CPU-minutes: install 7 s, build 21 s, kit tables 18 s, `make test` 73 s, the sign-off 1,325 s and the plots 12 s. Each lane corner took 526 to 641 CPU seconds of ngspice at the 3 ps step, with its block runs 76 to 92 CPU seconds, the clock bench 206 to 232 CPU seconds, the driver bench 104 to 134 and the model bench's tables 208 to 234. The CI run of revision 4ffc1e5 on the project's CI host took 1,494 s and 144.4 CPU-minutes. Both are within the 45 minutes and 300 CPU-minutes allowed and the 30 minutes and 220 CPU-minutes aimed for. No run was made on 2 cores; at this host's speed 144 CPU-minutes would take at least 72 minutes there, within CI's 120. But the flow, the two 24-seed mismatch runs and the planted faults are not built yet, and the plan's table totals 294 CPU-minutes with every part built (open item `ci_cpu_total`). These times depend on the host. The same work took 3,435 s (57 minutes) and 344.0 CPU-minutes in the clean-clone run of revision 0fd6371 on a slower 8-core host, with 1,099 to 1,378 CPU seconds a lane corner (30.4 to 38.2 CPU s a simulated ns, over the lane's CPU row), its block runs 151 to 214 and the model bench's tables 466 to 772, and earlier CI runs on the project's CI host took 53 to 63 minutes. On such a host the lane's CPU row fails.
 
+### Crossed corners
+
+`make crossed` runs the dac, slicer, driver, clock and model benches once at five crossings of the specification's ranges that the locked corners leave out: slow transistors with fast resistors and capacitors (ss_cold_fast_rc, ss_hot_fast_rc), fast transistors hot at 0.665 V with fast and with slow passives (ff_hot_low, ff_hot_low_slow_rc), and fast transistors with slow passives at 0.735 V and 0 °C (ff_cold_slow_rc). CI does not run it. The corners are in `benches/crossed_corners.toml`, and the run writes `build/crossed/summary.txt`. The figures below are from one run of `make crossed` on the sources of this revision, from the schematic (the model bench's from the model), with single wire loads.
+
+| Figure | Limit | ss_cold_fast_rc | ss_hot_fast_rc | ff_hot_low | ff_hot_low_slow_rc | ff_cold_slow_rc |
+|---|---|---|---|---|---|---|
+| DAC largest / smallest step | at most 1.5 / at least 0.5 mV | 0.95 / 0.78 | 0.95 / 0.62 | 0.95 / 0.94 | 1.09 / 0.95 | 1.31 / 1.05 |
+| Level mismatch ratio after trim | at least 0.95 | 0.9912 | 0.9858 | 0.9984 | 0.9993 | 0.9994 |
+| Largest de-emphasis | at least 4.0 dB | 4.597 | 4.581 | 4.604 | 4.584 | 4.593 |
+| Slicer trim reach from code 32 | at least 45 mV | 49.9 | 61.9 | 65.6 | 63.4 | 58.6 |
+| Random jitter at the mux clock pins | at most 0.35 ps | 0.218 | 0.267 | 0.181 | 0.183 | 0.131 |
+| Quadrature error, no mismatch | (4 ps over 24 seeds, not built) | 1.60 | 2.66 | 0.58 | 0.95 | 0.59 |
+| Receive phase largest step | at most 4 ps | 3.09 | 3.22 | 3.15 | 3.22 | 3.23 |
+| RC-CR q after i | 62.5 ± 1 ps | 58.51 (not met) | 58.42 (not met) | 59.24 (not met) | 63.71 (not met) | 63.16 |
+| Sampling clock high time, nominal / worst seed after trim | 125 ± 2 / 125 ± 4 ps | 124.48 / 124.24 | 124.10 / 124.15 | 125.19 / 125.61 | 125.91 / 125.71 | 127.56 (not met) / 126.27 |
+| Model: trained lanes, symbol errors, horizontal margin at 1e-12 | 16, 0, at least 0.2 UI | 16, 0, 0.465 | 16, 0, 0.480 | 16, 0, 0.554 | 16, 0, 0.538 | 16, 0, 0.554 |
+
+Every other row of these benches was met at all five corners, and the slicer offset and quadrature rows print nothing, because their mismatch runs are not built. The two misses are listed in `signoff/pending`: the RC-CR spacing under its row, and the nominal high time at ff_cold_slow_rc as `crossed_sampling_high_time`. The lower CML swing at ss_hot_fast_rc (246 mV) raises the nominal quadrature error there. The design notes give each failure.
+
 ## Repository
 
 | Folder | Contents |

@@ -422,6 +422,36 @@ The first attempt moved the trained thresholds to 93, 165 and 239 codes at tt (f
 
 **The receive path's per-stage noise has no crossing for its latching stages.** The whole receive path's operating point does not converge, even with node sets, and driven stage group by stage group the interpolator's comparator read hundreds of ps, so the model bench first left the receive path's random term out. Most of that figure was ngspice's per-device noise total for OSDI devices, which can read a thousand times the sum of the device's own sources (one input device of the first RC-CR stage read 1.03 V against 1.25 mV from its sources, while the whole analysis totalled 6.3 mV). Each stage now adds its devices' sources, and every analysis must match its printed total within 5 %. The comparator then gives 0.08 ps at tt, because its diode loads outweigh its cross-coupled loads and it has an operating point at its crossing. The mixing stage, two inverters in series with a DC gain of about 200 at balance, still read 9.1 ps, and the slicer clock buffer's aligners have no operating point at their crossing. Both are run with seeded transient noise on their own devices over 100 edges (0.13 and 0.07 ps at tt). On the buffer's input stage, which has an operating point, the transient method gave 0.048 ps against 0.064 and 0.088 ps from `.noise` on its two slews, because the edge passes the stage in about one time constant. The receive term is 0.875 ps at tt and 1.12 ps at ss_hot (schematic, model bench tables), and the model's horizontal margin at tt fell from 0.575 to 0.536 UI with no symbol error.
 
+## Crossed corners
+
+The locked corners pair slow transistors with slow resistors and capacitors at the low supply, and fast transistors with fast passives at the high supply. `make crossed` runs the dac, slicer, driver, clock and model benches once at five crossings of the specification's ranges that the locked corners leave out. It reads `benches/crossed_corners.toml`, which adds these corners to the sign-off configuration, and it is not part of CI. Each run is one bench at one corner with one ngspice thread and single wire loads. Every figure in this section is from the schematic, except the model bench's, which come from the model on block runs at the same corner.
+
+| Corner | Process | Supply | Temperature | Resistors, capacitors |
+|---|---|---|---|---|
+| ss_cold_fast_rc | ss | 0.665 V | 0 °C | -15 %, -10 % |
+| ss_hot_fast_rc | ss | 0.665 V | 110 °C | -15 %, -10 % |
+| ff_hot_low | ff | 0.665 V | 110 °C | -15 %, -10 % |
+| ff_hot_low_slow_rc | ff | 0.665 V | 110 °C | +15 %, +10 % |
+| ff_cold_slow_rc | ff | 0.735 V | 0 °C | +15 %, +10 % |
+
+The first pass, on revision 5810441, met every DAC, driver, slicer trim and model row at all five corners. The slicer offset and quadrature rows printed nothing there, as at the locked corners, because their mismatch runs are not built. The clock bench stopped at ff_hot_low, and at the other four corners it missed `rx_iq_spacing` (all four) and `sampling_high_time` (ff_hot_low_slow_rc and ff_cold_slow_rc). The entries below give each failure. The figures of the final pass are in the README.
+
+**The clock bench's trim search stopped short of the nearer code.** At ff_hot_low, seed 7 at the mid-quadrant code read 126.56 ps at trim code 8 and 125.59 ps at code 7, 0.593 ps over 125 ps, where half the mean step was 0.5926 ps. The deck's search, which works on unrounded values, stopped there, while `clock_sampling`, which reads the six printed digits, found the error just over half a step with code 6 not measured and stopped the bench. In the same bench's other seed file code 6 read 124.77 ps, nearer than code 7, so half a mean step does not bound the error when the steps are uneven. The search now stops only at a range end or beside a measured code on the other side of 125 ps, and `clock_sampling` accepts nothing else. The change costs about one trial a seed. `tests/clock/test_sampling.sh` has a case with uneven steps and one that the old rule accepted.
+
+**The slicer clock's nominal high time left its row at fast transistors with slow passives.** The first pass gave 127.08 ps at ff_hot_low_slow_rc and 128.49 ps at ff_cold_slow_rc against 125 ± 2 ps, and the locked corners gave 126.31 to 126.99 ps (CI run of revision 7aee124), so tt was 0.01 ps inside the row. Scratch decks of the sampling path (interpolator code 16, trim code 8, one period timed at 3 ns) show where it comes from. The spine at the buffer's input is high for 122.67 ps at ff_cold_slow_rc and 126.39 ps at ss_hot, so its duty moves by 3.7 ps with the corner. The buffer then adds -0.2 to +2.8 ps to the spine's low time, most at the slow corners, so it takes back only part of that spread. A change of the trim stage's fixed pair moves the high time by about twice as much at ss as at ff, because the steps are larger there, so no single change of it centres every corner. The seeds row, with the trim set per seed, was met at every corner (124.0 to 126.8 ps). Three attempts, each judged on both interpolator codes:
+
+| Attempt | Run | Lowest | Highest |
+|---|---|---|---|
+| 1. Fixed pair of 8 PMOS and 6 NMOS fins (from 7 and 7) | clock bench at the four locked and five crossed corners | 122.19 ps, ss_hot | 126.67 ps, ff_cold_slow_rc |
+| 2. Fixed pair of 8 PMOS and 7 NMOS fins | scratch decks, then the clock bench at the nine corners | 123.47 ps, ss_hot | 127.56 ps, ff_cold_slow_rc |
+| 3. Input stage of 3 PMOS and 4 NMOS fins (from 4 and 5), fixed pair 7 and 7 | scratch decks at the nine corners | 122.97 ps, ss_hot | 126.75 ps, ff_cold_slow_rc |
+
+An input stage of 5 and 6 fins gave 126.38 to 130.32 ps in the same scratch decks. Attempt 2 is kept. It brings the locked corners to 123.47 to 125.67 ps, 1.53 ps at most from 125 ps, and meets the row at every crossing but ff_cold_slow_rc, where 127.56 ps stays listed in `signoff/pending`. Centring every corner needs a spine whose duty does not move with the passives, which means reworking the receive path ahead of the buffer. The lane at ss_hot with attempt 2 made no symbol error and gave a 52.14 mV eye (52.12 mV before) and 1.508 ps alternation (1.555 ps before).
+
+**The RC-CR spacing moves further at the crossings.** `rx_iq_spacing` read 58.42 ps at ss_hot_fast_rc, 58.51 ps at ss_cold_fast_rc, 59.24 ps at ff_hot_low and 63.71 ps at ff_hot_low_slow_rc, against 59.93 to 65.40 ps at the locked corners. It follows ωRC, as at the locked corners, and with fast passives that product is lowest. The row was already listed with three attempts, and its entry now gives these figures.
+
+**The CML swing follows the resistor spread at the slow corner.** At ss_hot_fast_rc the clock bench gave a CML swing of 246 mV (300 mV at ss_hot), a converter duty error of 2.86 ps and a nominal quadrature error of 2.66 ps (0.72 ps at ss_hot), which leaves 1.34 ps of the 4 ps row for the mismatch run. The tail current is (vdd - Vgs)/rref, which should make the swing a ratio of resistors. An operating point of the buffer alone at ss_hot (inputs at 0.55 and 0.25 V) shows why it is not: with resistors at -15 % instead of +15 % the reference diode's Vgs rises from 0.420 to 0.447 V and the tail node falls from 0.131 to 0.124 V, and the output swing drops from 0.332 to 0.274 V. This is not mended. The quadrature row stays listed until its mismatch run exists, and this crossing should be run again with it.
+
 ## Kit tables and sizer
 
 | What failed | Cause | Fix |

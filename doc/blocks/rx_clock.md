@@ -17,7 +17,7 @@ The forwarded 4 GHz clock reaches the far-end pad as a near-sine of about 0.25 V
 
 Each mixing node carries 3.3 fF and reaches the comparator through 20 kΩ, so the main pole (about 50 ps at tt, set by the kit's R and C) is followed by one of about 16 ps, which evens the steps further. The nodes swing about 0.45 V peak to peak each. The comparator is DC coupled: two stages of matched 16-fin inverters, each loaded by 8-fin diode-connected and 6-fin cross-coupled inverters, which hold the output common mode at the inverter trip and give a differential gain of about 8 a stage. The crossing therefore depends on `mixp` against `mixn` and not on any single trip point. A 20, 75 and 300 fin chain drives the spine. Its first stage has 22 PMOS fins on 20 NMOS fins, which takes about 1 ps off the high time of `clk` at every corner. While `rst` is high a 4-fin gate pair shorts `mixp` to `mixn`. The block has 178 transistors against 218 in the first cut. Its devices named Ncmp are the comparator's, for the mismatch runs.
 
-`slicer_clock_buffer` takes one spine tap. The input stage (4 PMOS and 5 NMOS fins) drives a trim stage, whose output `a` feeds `clk` through an always-on pass gate and its driver and `clkb` through a pre-driver and its driver. Two cross-coupled inverter pairs align the crossings of the two phases. The trim stage is an inverter of 7 fins a side with four legs on each side, 1, 2, 4 and 8 fins, each an input device in series with an enable at the rail. A PMOS leg conducts while its bit of `duty3..duty0` is low and an NMOS leg while it is high, so each code step moves one unit of drive from the pull-up of `a` to its pull-down. That reshapes the edges of `a`, and the stages after it turn this into a longer high time of `clk` and a shorter one of `clkb`. Code 8 is the untrimmed setting, and the steps are monotonic by construction. Training sets the code from the even and odd eye centres. A master-slave pass-gate divider toggles at each fall of `clk` and gives `rck0` and `rck0b`. The divider and the `rck1` latch take their clocks `dclk` and `dclkb` from two small inverters driven from nodes `b` and `c`, so their pass gates, whose load follows the divider state, hang on neither `clk` nor `clkb`. A pass-gate latch that is open while `clk` is high copies the divider output to `rck1` and `rck1b`, so `rck1` always rises half a clock period after `rck0`, whatever state the divider starts in. `slicer_clock_tap_load` is the input stage alone.
+`slicer_clock_buffer` takes one spine tap. The input stage (4 PMOS and 5 NMOS fins) drives a trim stage, whose output `a` feeds `clk` through an always-on pass gate and its driver and `clkb` through a pre-driver and its driver. Two cross-coupled inverter pairs align the crossings of the two phases. The trim stage is an inverter of 8 PMOS and 7 NMOS fins with four legs on each side, 1, 2, 4 and 8 fins, each an input device in series with an enable at the rail. A PMOS leg conducts while its bit of `duty3..duty0` is low and an NMOS leg while it is high, so each code step moves one unit of drive from the pull-up of `a` to its pull-down. That reshapes the edges of `a`, and the stages after it turn this into a longer high time of `clk` and a shorter one of `clkb`. Code 8 is the untrimmed setting, and the steps are monotonic by construction. Training sets the code from the even and odd eye centres. A master-slave pass-gate divider toggles at each fall of `clk` and gives `rck0` and `rck0b`. The divider and the `rck1` latch take their clocks `dclk` and `dclkb` from two small inverters driven from nodes `b` and `c`, so their pass gates, whose load follows the divider state, hang on neither `clk` nor `clkb`. A pass-gate latch that is open while `clk` is high copies the divider output to `rck1` and `rck1b`, so `rck1` always rises half a clock period after `rck0`, whatever state the divider starts in. `slicer_clock_tap_load` is the input stage alone.
 
 `rx_retimer` holds two master-slave pass-gate flip-flops of its own on the same `d`, one clocked by `ck` and one by `ckb`, each making its own clock complement with a local 2-fin inverter. Neither latch has a keeper. Each latch holds its node by charge for the 250 ps that it is closed, and the 2-fin output inverter drives `q` for the whole 500 ps. Each output carries 0.09 fF for the D pin of the logic's second flip-flop, the gate of a 1-fin inverter. The pair has 20 transistors, against 40 with keepers and inverter pins.
 
@@ -64,7 +64,7 @@ The table has a comment line for each note and then one row per code, `code dela
 
 `benches/clock/sampling.sh DIR` runs at the corner of the sign-off environment, and the clock bench calls it after the receive sweep. It drives the path as the lane does: the forwarded clock into the pad and termination, `clock_receiver`, `rccr_quadrature`, the interpolator, the spine with its tap loads, and the data lane's `slicer_clock_buffer` at the far end. The slicer and retimer clock pins are capacitors of the charge that a short pin run measures at the same corner. Two interpolator codes are run, one in the middle of a quadrant, where the mixing nodes cross with the smallest slope, and the first code of a quadrant.
 
-For each code a nominal run settles the path for 3 ns at trim code 8 and times two periods of `clk`. It keeps every node voltage 15 ps before the crossing of `mixp` and `mixn` that makes the next rise of `clk`. Each trial then starts from that state, with the forwarded clock's phase carried over, and runs for one high phase (about 0.3 ns), so both edges it times come from comparator decisions made with the trial's own devices. Nominal trials at trim codes 0 and 15 give the step. For each of 24 seeds, every device of the slicer clock buffer and every comparator device of the interpolator gets `delvtrand` drawn with σ = 25 mV/√nfin. The trim search starts at code 8, jumps by the predicted number of steps and then moves one code at a time. It stops when the high time is within half a step of 125 ps, when the code is at the end of the range, or when a measured neighbour lies on the other side of 125 ps.
+For each code a nominal run settles the path for 3 ns at trim code 8 and times two periods of `clk`. It keeps every node voltage 15 ps before the crossing of `mixp` and `mixn` that makes the next rise of `clk`. Each trial then starts from that state, with the forwarded clock's phase carried over, and runs for one high phase (about 0.3 ns), so both edges it times come from comparator decisions made with the trial's own devices. Nominal trials at trim codes 0 and 15 give the step. For each of 24 seeds, every device of the slicer clock buffer and every comparator device of the interpolator gets `delvtrand` drawn with σ = 25 mV/√nfin. The trim search starts at code 8, jumps by the predicted number of steps and then moves one code at a time. It stops when the code is at the end of the range or when a measured neighbour lies on the other side of 125 ps. It does not stop within half a mean step of 125 ps, because the steps are uneven and the next code can be the nearer one.
 
 `tools/clock/sampling.cpp` (`clock_sampling`) draws the shifts and judges the edges. Its draw uses the standard's 32-bit Mersenne Twister seeded with the seed number, so every platform draws the same shifts. Its judge takes each seed's code nearest 125 ps and refuses a seed whose search did not show that code to be the nearest. The mismatched devices are chosen by two patterns at the top of the script: every device of the buffer, and the interpolator's devices named Ncmp. An interpolator without the `rst` port is the first cut, and its gain stages k1 and k2 with their keepers stand in for the comparator there. `DIR/sampling.log` holds every seed's draw and the per-seed table.
 
@@ -210,7 +210,7 @@ Delay from the pad to the rise of `clk` at the far lane at tt:
 | rx_phase_interpolator | comparator | inputs 16, diode loads 8, cross-coupled loads 6 | output common mode at the trip, no latching | differential gain g_in / (g_diode − g_cross) = 16 / 2 |
 | rx_phase_interpolator | spine driver | 20 (22 PMOS), 75, 300 | far-end spine edge at most 40 ps at ss_hot with doubled wires | fan-out 4 |
 | slicer_clock_buffer | input stage | 4, 5 | one spine tap, code-8 high time centred over the corners | |
-| slicer_clock_buffer | trim stage | 7, 7 fixed, legs 1, 2, 4, 8 a side with equal enables | steps of about 1 to 1.5 ps at tt, monotonic | fixed pair about as strong as the legs together |
+| slicer_clock_buffer | trim stage | 8, 7 fixed, legs 1, 2, 4, 8 a side with equal enables | steps of about 1 to 1.5 ps at tt, monotonic, the extra PMOS fin centres code 8 over the corners | fixed pair about as strong as the legs together |
 | slicer_clock_buffer | clk and clkb drivers | 10, 8 | about 4 fF each (three 0.71 fF slicer pins, divider and aligner gates), 22 ps edge | edge = 2.2 R C, PMOS 1.25 times the NMOS |
 | slicer_clock_buffer | clkb pre-driver | 4, 3 | fan-out 3 into the driver | |
 | slicer_clock_buffer | clk pass gate | 4, 4 | same delay as the clkb pre-driver | |
