@@ -210,7 +210,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - The cuts of R23 and R28, input pairs as the other lanes' converter loads, lighter retimers, and two-device inverters in the clock tree.
      - ``lane.cpu_seconds_per_ns`` at most 25 as an own row, and CI's recorded time.
-     - built (1,590 transistors against 2,468, met by ``lane_transistors``; 3 ps largest step, because 5 ps stopped ff_cold). ``lane_cpu`` 14.6 to 17.8 s/ns in the CI run of revision 7aee124, met on that host and missed (30.4 to 38.2) on the slower host of revision 0fd6371's run
+     - built (1,590 transistors against 2,468, met by ``lane_transistors``; 3 ps largest step, because 5 ps stopped ff_cold). ``lane_cpu`` 14.6 to 17.8 s/ns in the CI run of revision 7aee124, met on that host and missed on slower hosts (30.4 to 38.2 in the run of revision 0fd6371, 27.9 to 33.9 in that of revision b3c3a14)
    * - R37
      - The CML tail sits in triode, so its current follows the input common mode, and the swing at ss_hot sits on the 0.30 V limit.
      - minor

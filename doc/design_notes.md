@@ -362,7 +362,7 @@ The first attempt moved the trained thresholds to 93, 165 and 239 codes at tt (f
 
 **Source breakpoints set a quarter of the lane's steps.** In a 12.1 ns tt run of the 1,590-transistor deck, 1,507 of 5,572 steps were shorter than 1.5 ps, and nearly all began within 5 ps of a corner of the I and Q clock sources, of the neighbours or of the nibble bits. Aligning the neighbours' corners with the clocks' (first change at 637.5 ps, 25 ps neighbour edges) took 9.8 % fewer points and 17 % less CPU (30.2 against 36.4 CPU s/ns on a busy machine), but it moved the neighbours against the victim and the forwarded clock: the smallest eye fell from 61.60 to 59.20 mV and the true alternation rose from 0.31 to 0.79 ps. It was not taken.
 
-**The lane's CPU figure depends on the host.** The clean-clone CI run of revision 7aee124 gave `cpu_seconds_per_ns` of 14.6 to 17.8 at the six lane runs, where the run of revision 0fd6371, with the same deck but for the converter's first inverters, gave 30.4 to 38.2 on another 8-core host. The whole CI run took 1,456 s against 3,435 s, and the landed CI runs took 53 to 63 minutes. The row is met on the faster host and missed on the slower one, and the sign-off fails its open-items row where nothing fails under it, so the row stayed listed for the slower host and the faster host's CI ended in SIGNOFF FAIL on that row alone. The CI run of revision 4ffc1e5 on the project's CI host then took 1,494 s and 144.4 CPU-minutes and failed on that open-items row alone, so that host is now of the faster kind, and the row was taken off the open items, together with the plan's CPU budgets for the lane's block runs (120 CPU s), the model bench's tables (420) and the receive sweep (150), which that kind of host meets. On a host like the one of revision 0fd6371 the lane row fails again. A figure counted in Newton iterations times devices would not depend on the host.
+**The lane's CPU figure depends on the host.** The clean-clone CI run of revision 7aee124 gave `cpu_seconds_per_ns` of 14.6 to 17.8 at the six lane runs, where the run of revision 0fd6371, with the same deck but for the converter's first inverters, gave 30.4 to 38.2 on another 8-core host. The whole CI run took 1,456 s against 3,435 s, and the landed CI runs took 53 to 63 minutes. The row is met on the faster host and missed on the slower one, and the sign-off fails its open-items row where nothing fails under it, so the row stayed listed for the slower host and the faster host's CI ended in SIGNOFF FAIL on that row alone. The CI run of revision 4ffc1e5 on the project's CI host then took 1,494 s and 144.4 CPU-minutes and failed on that open-items row alone, so that host is now of the faster kind, and the row was taken off the open items, together with the plan's CPU budgets for the lane's block runs (120 CPU s), the model bench's tables (420) and the receive sweep (150), which that kind of host meets. On a host like the one of revision 0fd6371 the lane row fails again, and so it did in the clean-clone CI run of revision b3c3a14 on the development host, which had run revision 5810441 at 15.8 to 19.1: it gave 27.9 to 33.9 CPU s a simulated ns for decks of the same cost, and every other bench took two to two and a half times its CPU seconds of the earlier run, so the host itself ran slower. A figure counted in Newton iterations times devices would not depend on the host.
 
 ## Training logic
 
