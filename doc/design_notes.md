@@ -434,7 +434,7 @@ The locked corners pair slow transistors with slow resistors and capacitors at t
 | ff_hot_low_slow_rc | ff | 0.665 V | 110 °C | +15 %, +10 % |
 | ff_cold_slow_rc | ff | 0.735 V | 0 °C | +15 %, +10 % |
 
-The first pass, on revision 5810441, met every DAC, driver, slicer trim and model row at all five corners. The slicer offset and quadrature rows printed nothing there, as at the locked corners, because their mismatch runs are not built. The clock bench stopped at ff_hot_low, and at the other four corners it missed `rx_iq_spacing` (all four) and `sampling_high_time` (ff_hot_low_slow_rc and ff_cold_slow_rc). The entries below give each failure. The figures of the final pass are in the README.
+The first pass, on revision 5810441, met every DAC, driver, slicer trim and model row at all five corners. The slicer offset and quadrature rows printed nothing there, as at the locked corners, because their mismatch runs are not built. The clock bench stopped at ff_hot_low, and at the other four corners it missed `rx_iq_spacing` (at three of them) and `sampling_high_time` (ff_hot_low_slow_rc and ff_cold_slow_rc). The entries below give each failure. The figures of the final pass are in the README.
 
 **The clock bench's trim search stopped short of the nearer code.** At ff_hot_low, seed 7 at the mid-quadrant code read 126.56 ps at trim code 8 and 125.59 ps at code 7, 0.593 ps over 125 ps, where half the mean step was 0.5926 ps. The deck's search, which works on unrounded values, stopped there, while `clock_sampling`, which reads the six printed digits, found the error just over half a step with code 6 not measured and stopped the bench. In the same bench's other seed file code 6 read 124.77 ps, nearer than code 7, so half a mean step does not bound the error when the steps are uneven. The search now stops only at a range end or beside a measured code on the other side of 125 ps, and `clock_sampling` accepts nothing else. The change costs about one trial a seed. `tests/clock/test_sampling.sh` has a case with uneven steps and one that the old rule accepted.
 
