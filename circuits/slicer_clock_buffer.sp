@@ -2,7 +2,7 @@
 .subckt slicer_clock_buffer in clk clkb rck0 rck0b rck1 rck1b duty0 duty1 duty2 duty3 vdd vss
 
 * input stage
-Nip n1 in vdd vdd pmos_lvt l=21n nfin=4 asej={4*1e-15} adej={4*1e-15} psej={4*0.13u} pdej={4*0.13u} $ one spine tap, one fin under the NMOS centres the mid-code high time over the corners
+Nip n1 in vdd vdd pmos_lvt l=21n nfin=4 asej={4*1e-15} adej={4*1e-15} psej={4*0.13u} pdej={4*0.13u} $ one spine tap, one fin under the NMOS and the trim stage's extra PMOS fin centre the mid-code high time over the corners
 Nin n1 in vss vss nmos_lvt l=21n nfin=5 asej={5*1e-15} adej={5*1e-15} psej={5*0.13u} pdej={5*0.13u} $ one spine tap, a light load on the spine
 
 * trim stage

@@ -286,7 +286,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - X2
      - With fast transistors and slow passives the slicer clock's nominal high time was 127.08 ps (ff_hot_low_slow_rc) and 128.49 ps (ff_cold_slow_rc) against 125 ± 2 ps, and tt was 0.01 ps inside the row, because the spine's duty moves by 3.7 ps with the corner.
      - minor
-     - A fixed trim pair of 8 PMOS and 7 NMOS fins centres the locked corners within 1.53 ps. Training sets the duty trim per lane, and the seeds row with the trim set is met at every crossing.
+     - A fixed trim pair of 8 PMOS and 7 NMOS fins centres the locked corners within 1.53 ps. The duty trim is meant to be set per lane by training, which does not set it yet (``rx_duty_training``). The clock bench sets it per seed by the same rule, and the seeds row is met at every crossing.
      - ``sampling_high_time`` at every corner, and ``make crossed``.
      - open at ff_cold_slow_rc (127.56 ps), listed as ``crossed_sampling_high_time``
    * - X3
@@ -296,7 +296,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - ``rx_iq_spacing`` and ``make crossed``.
      - open, listed under ``rx_iq_spacing``
    * - X4
-     - At ss_hot with resistors at -15 % the CML swing falls to 246 mV, because the reference diode's Vgs rises with the current, so the converter duty error reaches 2.86 ps and the nominal quadrature error 2.66 ps of the 4 ps row.
+     - At ss_hot with resistors at -15 % the CML swing falls to 246 mV, because the tail current does not follow the resistors (the reference diode's Vgs rises from 0.420 to 0.447 V and the tail node falls from 0.131 to 0.124 V at DC), so the converter duty error reaches 2.86 ps and the nominal quadrature error 2.66 ps of the 4 ps row.
      - minor
      - None yet. The mismatch run must show the margin left at this crossing.
      - ``quadrature_error`` (not built) and ``make crossed``.

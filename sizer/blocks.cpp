@@ -766,7 +766,7 @@ void size_slicer_clock_buffer(Sizing& s)
     // keep the spine tap light
     int input = static_cast<int>(s.in(block, "input_fins"));
     s.report.rule(block, "Nin", input, "one spine tap, a light load on the spine");
-    s.report.rule(block, "Nip", input - 1, "one fin under the NMOS centres the code-8 high time over the corners, by simulation");
+    s.report.rule(block, "Nip", input - 1, "one fin under the NMOS, with Ntp, centres the code-8 high time over the corners, by simulation");
 
     // Each trim leg is a 2^k-fin input device in series with an equal enable, and the fixed pair is about
     // as strong as the legs together, which keeps the largest step within about 1.6 times the smallest.

@@ -79,7 +79,7 @@ Both plots are drawn with matplotlib by `make plots`, which CI runs after the si
 
 ### CI time
 
-`.ci/run` prints the time of each stage and the total CPU time of its children. The clean-clone run of revision b3c3a14 on the 8-core development host took 2,999 s (50 minutes) and 314.3 CPU-minutes: install 10 s, build 30 s, kit tables 24 s, `make test` 121 s, the sign-off 2,782 s and the plots 32 s. That is over the 45 minutes and 300 CPU-minutes allowed. Each lane corner took 1,008 to 1,222 CPU seconds of ngspice, the clock bench 537 to 593, the driver bench 250 to 300 and the model bench's tables 443 to 576, two to two and a half times the figures of the run of revision 7aee124 below, for the same decks. The only change to the decks' cost since then is about one more trial a seed in the clock bench's trim search. The clean-clone run of revision 7aee124 on 8 cores took 1,456 s (24 minutes) and 143.1 CPU-minutes: install 7 s, build 21 s, kit tables 18 s, `make test` 73 s, the sign-off 1,325 s and the plots 12 s. Each lane corner took 526 to 641 CPU seconds of ngspice at the 3 ps step, with its block runs 76 to 92 CPU seconds, the clock bench 206 to 232 CPU seconds, the driver bench 104 to 134 and the model bench's tables 208 to 234. The CI run of revision 4ffc1e5 on the project's CI host took 1,494 s and 144.4 CPU-minutes. Both are within the 45 minutes and 300 CPU-minutes allowed and the 30 minutes and 220 CPU-minutes aimed for. No run was made on 2 cores; at this host's speed 144 CPU-minutes would take at least 72 minutes there, within CI's 120. But the flow, the two 24-seed mismatch runs and the planted faults are not built yet, and the plan's table totals 294 CPU-minutes with every part built (open item `ci_cpu_total`). These times depend on the host. The same work took 3,435 s (57 minutes) and 344.0 CPU-minutes in the clean-clone run of revision 0fd6371 on a slower 8-core host, with 1,099 to 1,378 CPU seconds a lane corner (30.4 to 38.2 CPU s a simulated ns, over the lane's CPU row), its block runs 151 to 214 and the model bench's tables 466 to 772, and earlier CI runs on the project's CI host took 53 to 63 minutes. On such a host the lane's CPU row fails.
+`.ci/run` prints the time of each stage and the total CPU time of its children. The clean-clone run of revision b3c3a14 on the 8-core development host took 2,999 s (50 minutes) and 314.3 CPU-minutes: install 10 s, build 30 s, kit tables 24 s, `make test` 121 s, the sign-off 2,782 s and the plots 32 s. That is over the 45 minutes and 300 CPU-minutes allowed. Each lane corner took 1,008 to 1,222 CPU seconds of ngspice, the clock bench 537 to 593, the driver bench 250 to 300 and the model bench's tables 443 to 576, two to two and a half times the figures of the run of revision 7aee124 below, for the same decks. The decks are those of that run apart from one fin of the slicer clock buffer and the clock bench's trim search, which now measures one more code for a seed that it used to leave within half a step of 125 ps. The clean-clone run of revision 7aee124 on 8 cores took 1,456 s (24 minutes) and 143.1 CPU-minutes: install 7 s, build 21 s, kit tables 18 s, `make test` 73 s, the sign-off 1,325 s and the plots 12 s. Each lane corner took 526 to 641 CPU seconds of ngspice at the 3 ps step, with its block runs 76 to 92 CPU seconds, the clock bench 206 to 232 CPU seconds, the driver bench 104 to 134 and the model bench's tables 208 to 234. The CI run of revision 4ffc1e5 on the project's CI host took 1,494 s and 144.4 CPU-minutes. Both are within the 45 minutes and 300 CPU-minutes allowed and the 30 minutes and 220 CPU-minutes aimed for. No run was made on 2 cores; at this host's speed 144 CPU-minutes would take at least 72 minutes there, within CI's 120. But the flow, the two 24-seed mismatch runs and the planted faults are not built yet, and the plan's table totals 294 CPU-minutes with every part built (open item `ci_cpu_total`). These times depend on the host. The same work took 3,435 s (57 minutes) and 344.0 CPU-minutes in the clean-clone run of revision 0fd6371 on a slower 8-core host, with 1,099 to 1,378 CPU seconds a lane corner (30.4 to 38.2 CPU s a simulated ns, over the lane's CPU row), its block runs 151 to 214 and the model bench's tables 466 to 772, and earlier CI runs on the project's CI host took 53 to 63 minutes. On such a host the lane's CPU row fails.
 
 ### Crossed corners
 
