@@ -56,10 +56,11 @@ done
 # from 2.7 ns at ss_hot with doubled wires, and within 1.2 ps there at 2.5 ns.
 settle=2.5e-9
 
-# Run 67 words of 500 ps past the settle time (72 words at 2.5 ns), which compares at least 254
-# symbols and covers the latency. The first word changes at the rise of ck0 at the mux pins, in the
-# middle of the data window.
-words=${LANE_WORDS:-$(awk -v s=$settle 'BEGIN { printf "%d", int(s / 500e-12 + 0.5) + 67 }')}
+# Run 65 words of 500 ps past the settle time (70 words at 2.5 ns), which compares 256 or 257
+# symbols, at least the 254 asked for, and covers the latency (67 words compared 264 or 265 for 3 %
+# more CPU time). The first word changes at the rise of ck0 at the mux pins, in the middle of the
+# data window.
+words=${LANE_WORDS:-$(awk -v s=$settle 'BEGIN { printf "%d", int(s / 500e-12 + 0.5) + 65 }')}
 change=600e-12
 stop=$(awk -v c=$change -v w=$words 'BEGIN { printf "%.4e", c + (w - 1) * 500e-12 }')
 

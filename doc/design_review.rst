@@ -112,7 +112,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R14
      - The ff_cold lane stopped at 3.95 ns with a time step too small at the bench's clock input.
      - serious
-     - Cause: steps of 5 ps across the fastest clock edges together with the kit inverters' gate current at the fast corner, with ``ip`` named only because it is first in ngspice's node list. The lane deck's largest step is 3 ps, which ran the clock tree to its end at every corner, eight start times out of eight.
+     - Cause: steps of 5 ps across the fastest clock edges together with the kit inverters' gate current at the fast corner, with ``ip`` named only because it is first in ngspice's node list. The lane deck's largest step was 3 ps, which ran the clock tree to its end at every corner, eight start times out of eight; the clock tree's own inverters later cleared 5 ps, and the lane deck now runs at 3.5 ps, which reached its stop time at every corner and with doubled wires (5 ps still stopped the whole lane at ff_cold).
      - ``prbs_every_corner`` and ``prbs_wire2x``, which need the lane to reach its stop time, and the block testbench ``tx_clock_cml_steps.sp``.
      - built, covered
    * - R15
@@ -210,7 +210,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - The cuts of R23 and R28, input pairs as the other lanes' converter loads, lighter retimers, and two-device inverters in the clock tree.
      - ``lane.cpu_seconds_per_ns`` at most 25 as an own row, and CI's recorded time.
-     - built (1,590 transistors against 2,468, met by ``lane_transistors``; 3 ps largest step, because 5 ps stopped ff_cold). ``lane_cpu`` 14.6 to 17.8 s/ns in the CI run of revision 7aee124, met on that host and missed on slower hosts (30.4 to 38.2 in the run of revision 0fd6371, 27.9 to 33.9 in that of revision b3c3a14)
+     - built (1,594 transistors against 2,468, met by ``lane_transistors``). ``lane_cpu`` 14.6 to 17.8 s/ns in the CI run of revision 7aee124, met on that host and missed on slower hosts (30.4 to 38.2 in the run of revision 0fd6371, 27.9 to 33.9 in that of revision b3c3a14, 30.3 to 34.4 in that of revision ef54061). The deck now runs breakpoint-free B sources, a 3.5 ps largest step (5 ps stopped ff_cold) and reltol=4e-3 over 70 words, 37 % fewer Newton iterations at tt, and read 10.8 to 12.6 s/ns in the lane bench's six runs on the development host, where the earlier deck read 15.5 to 18.1; it has not yet been run on the slower host
    * - R37
      - The CML tail sits in triode, so its current follows the input common mode, and the swing at ss_hot sits on the 0.30 V limit.
      - minor
@@ -228,7 +228,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - The lane at most 1,600 transistors with the larger step that the clock tree's own inverters allow, the flow within 20 CPU-minutes, faults aimed at short benches, a table of 294 CPU-minutes, and the 30 minutes kept as an open budget.
      - ``lane.cpu_seconds_per_ns`` as an own row and CI's recorded time.
-     - built as far as the parts now built: ``lane_cpu`` is met on the host of the CI run of revision 7aee124 (1,456 s, 143.1 CPU-minutes); the 30 minutes stay an open budget, ``ci_cpu_total`` in ``signoff/pending``
+     - built as far as the parts now built: ``lane_cpu`` is met on the host of the CI run of revision 7aee124 (1,456 s, 143.1 CPU-minutes) and was missed on the slower host of the CI run of revision ef54061 (2,791 s, 304.0 CPU-minutes, over the 45 minutes and 300 CPU-minutes allowed), for which the lane deck was made cheaper (R30); the 30 minutes stay an open budget, ``ci_cpu_total`` in ``signoff/pending``
    * - R40
      - The model took other benches' results (the slicer bench's offsets, the clock bench's jitter), but benches share no results.
      - serious

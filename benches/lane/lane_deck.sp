@@ -19,11 +19,17 @@ Vdd_fwd vdd_fwd 0 {vdd}
 Vdd_load vdd_load 0 {vdd}
 Vdd_logic vdd_logic 0 {vdd}
 
-* 2 GHz I and Q, 0.2 V a side around 0.45 V, through 50 ohm
-Vip ip_source 0 pulse(0.35 0.55 0 25p 25p 225p 500p)
-Vin in_source 0 pulse(0.55 0.35 0 25p 25p 225p 500p)
-Vqp qp_source 0 pulse(0.35 0.55 125p 25p 25p 225p 500p)
-Vqn qn_source 0 pulse(0.55 0.35 125p 25p 25p 225p 500p)
+* 2 GHz I and Q, 0.2 V a side around 0.45 V, through 50 ohm: 25 ps ramps, 225 ps high, Q 125 ps after I.
+* They are B sources of the phase u within the period, because a pulse source sets a breakpoint at each
+* of its corners, which cut a short step there, as the nibble bits' PWL corners did (stimulus.spice).
+Bip ip_source 0 v = 0.35 + 0.2*max(0, min(1, min((time/500p - floor(time/500p))/0.05,
++ (0.55 - (time/500p - floor(time/500p)))/0.05)))
+Bin in_source 0 v = 0.55 - 0.2*max(0, min(1, min((time/500p - floor(time/500p))/0.05,
++ (0.55 - (time/500p - floor(time/500p)))/0.05)))
+Bqp qp_source 0 v = 0.35 + 0.2*max(0, min(1, min(((time-125p)/500p - floor((time-125p)/500p))/0.05,
++ (0.55 - ((time-125p)/500p - floor((time-125p)/500p)))/0.05)))
+Bqn qn_source 0 v = 0.55 - 0.2*max(0, min(1, min(((time-125p)/500p - floor((time-125p)/500p))/0.05,
++ (0.55 - ((time-125p)/500p - floor((time-125p)/500p)))/0.05)))
 Rip ip_source ip 50
 Rin in_source in 50
 Rqp qp_source qp 50
@@ -107,15 +113,19 @@ Xnc_b_term nc_b_far_core 0 termination
 .options abstol=1e-11
 * Gear integration, because the trapezoidal rule ran into a time step too small at the RC-CR limiter after 13 ns.
 .options method=gear
-* Looser tolerances cut the run by about a quarter. On the same 14.1 ns tt run the smallest eye moved
-* from 56.94 to 56.59 mV, within the 1 mV allowed for this change.
-.options reltol=2e-3 trtol=10
+* Looser tolerances cut the run. reltol=2e-3 and trtol=10 cut a 14.1 ns tt run by about a quarter
+* and moved the smallest eye from 56.94 to 56.59 mV. With breakpoint-free sources and the 3.5 ps step
+* below, reltol=3e-3 took 32 % fewer Newton iterations at tt than the 3 ps deck with pulse and PWL
+* sources, and reltol=4e-3 with 65 words in place of 67 7 % fewer again, which moved the smallest eyes
+* of the six lane runs by -0.1 to +1.0 mV (design notes).
+.options reltol=4e-3 trtol=10
 
-* The largest step is 3 ps. With 5 ps the ff_cold run stopped at 10.1 ns with a time step too small
-* at the interpolator's spine pre-driver, although the clock tree's own inverters no longer stop
-* there. 5 ps also read the sampling clock alternation about 1.1 ps higher than 3 ps did (3.08
-* against 2.00 ps in a 12.1 ns tt run) for 9 % less CPU time.
-.tran 1p @STOP@ 0 3p uic
+* The largest step is 3.5 ps. With 5 ps the ff_cold run stopped at 10.1 ns with a time step too small
+* at the interpolator's spine pre-driver. Against a reference run at 2 ps and reltol=1e-3, the 3.5 ps
+* deck at reltol=3e-3 read the smallest eye 2.3 mV low at tt and 1.5 mV low at ss_cold (the 3 ps
+* deck 1.3 and 0.5 mV low), and the sampling clock alternation within 0.07 ps (the 3 ps deck 0.2 and
+* 0.3 ps low).
+.tran 1p @STOP@ 0 3.5p uic
 
 .save v(xlane.xrx.slicer_in) v(xlane.xrx.th0) v(xlane.xrx.th1) v(xlane.xrx.th2)
 .save v(xlane.spine_b_far) v(xlane.fwd_rx_core) v(xlane.ck0) v(xlane.xrx.sclk)

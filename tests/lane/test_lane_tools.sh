@@ -168,11 +168,11 @@ report "stimulus runs" $?
 diff <(grep -v '^#' "$scratch/sent.txt") <(grep -v '^#' $cases/lane_stimulus_sent.txt) > /dev/null
 report "stimulus: sent list matches the separate PRBS7 and Gray coder" $?
 
-# evaluate one source's PWL at a time from the generated deck
+# evaluate one source's PWL at a time from the generated deck (B sources, "v = pwl(time, t, v, ...)")
 pwl_at() {
-  awk -v source="v$1" -v at="$2" '
+  awk -v source="b$1" -v at="$2" '
     $1 == source { inside = 1; next }
-    inside && /^\+/ { for (i = 2; i <= NF; i++) { gsub(/\)/, "", $i); if ($i != "") list[n++] = $i } ; next }
+    inside && /^\+/ { for (i = 2; i <= NF; i++) { gsub(/[,)]/, "", $i); if ($i != "") list[n++] = $i } ; next }
     inside { inside = 0 }
     END {
       value = list[1]
@@ -194,6 +194,14 @@ for word in 1 3 4; do
   done
 done
 report "stimulus: nibble bits carry each symbol's planes, post planes one slot later" $bits_ok
+# Every source is a B source of time, and its last segment is flat, because a B source's pwl carries the
+# last slope on past the last point. Twenty sources: sixteen nibble bits and four neighbours.
+awk '
+  /^[bv]/ { sources++; if ($0 !~ /^b[a-z_0-9]+ stim_[a-z_0-9]+ 0 v = pwl\(time,$/) bad++; last = "" ; next }
+  /^\+/ { line = $0; gsub(/[,)+]/, " ", line); n = split(line, f, " "); for (i = 1; i <= n; i++) tail[++k] = f[i]
+          if ($0 ~ /\)$/) { if (k < 4 || tail[k] != tail[k - 2] || !(tail[k - 1] > tail[k - 3])) bad++; k = 0 } }
+  END { exit !(sources == 20 && bad == 0) }' "$scratch/stimulus.spice"
+report "stimulus: twenty B sources of time, each ending on a flat segment" $?
 # stimulus with inverted nibble bits: same symbols, every nibble bit the complement
 mkdir -p "$scratch/nibbles_inverted"
 $bin/lane_stimulus --out-dir "$scratch/nibbles_inverted" --vdd 0.7 --words 6 --change 300e-12 --nibble-polarity inverted \
@@ -213,9 +221,9 @@ done
 report "stimulus: each inverted nibble bit is vdd less the true one" $inverted_ok
 # stimulus with a shorter nibble edge: nibble ramps take 11 ps, the neighbours keep 20 ps
 first_ramp() {
-  awk -v source="v$1" '
+  awk -v source="b$1" '
     $1 == source { inside = 1; next }
-    inside && /^\+/ { for (i = 2; i <= NF; i++) { gsub(/\)/, "", $i); if ($i != "") list[n++] = $i } ; next }
+    inside && /^\+/ { for (i = 2; i <= NF; i++) { gsub(/[,)]/, "", $i); if ($i != "") list[n++] = $i } ; next }
     inside { inside = 0 }
     END { for (i = 2; i + 1 < n; i += 2) if (list[i + 1] != list[i - 1]) { printf "%.3e\n", list[i] - list[i - 2]; exit } }' "$2"
 }

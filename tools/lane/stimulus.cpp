@@ -13,16 +13,22 @@ const char* const usage =
     "                     [--edge SECONDS] [--nibble-edge SECONDS] [--seed N] [--neighbour-seed N]...\n"
     "                     [--nibble-polarity true|inverted]\n";
 
+// Each source is a B source whose value is pwl(time, ...). Unlike a V source's pwl, it sets no
+// breakpoint at its corners, so the transient keeps its largest step across a ramp (every ramp is
+// longer than that step) instead of cutting a short step at each corner. A B source's pwl carries
+// its last segment's slope on past the last point, so a closing point 1 ns after the last holds the
+// final level (a source that never changes gets the two points it needs that way too).
 void write_source(std::ostream& out, const std::string& name, const std::string& node,
-                  const std::vector<lane::PwlPoint>& points) {
-    out << "v" << name << " " << node << " 0 pwl(";
+                  std::vector<lane::PwlPoint> points) {
+    if (points.empty()) throw lane::InputError("source " + name + " has no points");
+    points.push_back({points.back().time + 1e-9, points.back().value});
+    out << "b" << name << " " << node << " 0 v = pwl(time,";
     for (std::size_t i = 0; i < points.size(); ++i) {
-        if (i % 4 == 0) out << "\n+ ";
+        out << (i % 4 == 0 ? "\n+ " : " ");
         char buffer[64];
-        std::snprintf(buffer, sizeof buffer, "%.6e %.6g ", points[i].time, points[i].value);
-        out << buffer;
+        std::snprintf(buffer, sizeof buffer, "%.6e, %.6g", points[i].time, points[i].value);
+        out << buffer << (i + 1 < points.size() ? "," : ")\n");
     }
-    out << ")\n";
 }
 
 int to_seed(double value, const std::string& what) {
