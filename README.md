@@ -38,20 +38,20 @@ make test      # build everything, then the unit tests and the netlist checks
 
 ## Results
 
-Every transistor figure below comes from a simulation of the schematic (transistors with junction areas and estimated wire loads, no layout), and every model figure from the C++ model on tables that block runs made at the same corner. Unless a row names another run, the run is the whole of `.ci/run` on a clean clone of revision b3c3a14 (`signoff run signoff/gorva.toml`, 8 cores). Its sign-off ended in SIGNOFF FAIL for one reason only: that host ran the lane deck at 27.9 to 33.9 CPU seconds a simulated ns, over the lane's CPU row of 25, while the same host had run revision 5810441 at 15.8 to 19.1 and the project's CI host ran revision 4ffc1e5 within the row (see CI time below). The lane deck has changed since that run (B sources, a 3.5 ps largest step, reltol=4e-3, 70 words), so the lane rows name the lane bench's own runs of this deck: `signoff sim signoff/gorva.toml lane` at each corner, six at once on the development host. Rows not met are listed in `signoff/pending` with their reasons.
+Every transistor figure below comes from a simulation of the schematic (transistors with junction areas and estimated wire loads, no layout), and every model figure from the C++ model on tables that block runs made at the same corner. Unless a row names another run, the run is the whole of `.ci/run` on a clean clone of revision b3c3a14 (`signoff run signoff/gorva.toml`, 8 cores). Its sign-off ended in SIGNOFF FAIL for one reason only: that host ran the lane deck at 27.9 to 33.9 CPU seconds a simulated ns, over the lane's CPU row of 25, while the same host had run revision 5810441 at 15.8 to 19.1 and the project's CI host ran revision 4ffc1e5 within the row (see CI time below). The lane deck has changed since that run (B sources, a 3.5 ps largest step, reltol=4e-3, 70 words), so the lane rows name the run of this deck: the whole of `.ci/run` on a clean clone of revision e22485b on the development host, which ended in SIGNOFF OPEN with every failing row on the pending list; the lane bench's own runs of the same deck (`signoff sim`, one a corner) read the same figures. Rows not met are listed in `signoff/pending` with their reasons.
 
 | Figure | Limit | Corners | Value | Source |
 |---|---|---|---|---|
 | Symbol errors, trained lane, PAM4 PRBS7 through pads and channel | 0 | tt, ss_hot, ss_cold, ff_cold | 0, 0, 0, 0 | schematic |
-| Symbols compared (lane bench runs of this deck) | at least 254 | every corner | 256 to 257 | schematic |
-| Smallest eye height at the slicer input (lane bench runs of this deck) | at least 25 mV | ss_hot, ss_cold | 52.12, 54.10 mV (56.31 at tt, 55.53 at ff_cold) | schematic |
-| Smallest eye width at the slicer input (span of sampling delays over which the eye is open at some level, not the width at its middle level; lane bench runs of this deck) | at least 0.3 UI | ss_hot, ss_cold | 0.696, 0.704 UI (0.712 at tt, 0.720 at ff_cold) | schematic |
-| Lane with doubled wires: symbol errors, eye height, eye width (span open at some level, as above; lane bench runs of this deck) | 0, at least 25 mV, at least 0.3 UI | ss_hot; ss_cold | 0, 50.33 mV, 0.688 UI; 0, 53.67 mV, 0.704 UI | schematic |
+| Symbols compared (CI run of revision e22485b) | at least 254 | every corner | 256 to 257 | schematic |
+| Smallest eye height at the slicer input (CI run of revision e22485b) | at least 25 mV | ss_hot, ss_cold | 52.12, 54.10 mV (56.31 at tt, 55.53 at ff_cold) | schematic |
+| Smallest eye width at the slicer input (span of sampling delays over which the eye is open at some level, not the width at its middle level; CI run of revision e22485b) | at least 0.3 UI | ss_hot, ss_cold | 0.696, 0.704 UI (0.712 at tt, 0.720 at ff_cold) | schematic |
+| Lane with doubled wires: symbol errors, eye height, eye width (span open at some level, as above; CI run of revision e22485b) | 0, at least 25 mV, at least 0.3 UI | ss_hot; ss_cold | 0, 50.33 mV, 0.688 UI; 0, 53.67 mV, 0.704 UI | schematic |
 | Energy (lane bench run of this deck) | at most 1.3 pJ/bit | tt | 0.412 pJ/bit | schematic |
-| Model eye against the transistor eye (lane bench runs of this deck) | at most 20 % | tt, ss_hot, ss_cold, ff_cold; ss_hot, ss_cold doubled wires | 8.54, 7.21, 5.18, 11.20 %; 10.17, 5.25 % | model and schematic |
-| Slicer clock alternation (project row; lane bench runs of this deck) | at most 2 ps | tt, ss_hot, ss_cold, ff_cold; doubled wires | 1.255, 1.677, 2.456 (not met), 0.804; 0.942, 1.444 ps | schematic |
-| True alternation, mean even less mean odd period (project row; lane bench runs of this deck) | at most 1 ps | tt, ss_hot, ss_cold, ff_cold; doubled wires | 0.095, 0.359, 0.479, 0.082; 0.242, 0.288 ps | schematic |
-| Lane comparison start / CPU a simulated ns / transistors (project rows; lane bench runs of this deck) | at most 3 ns / at most 25 s / at most 1,600 | every lane run | 2.516 to 2.617 ns / 10.8 to 12.6 s on the development host (the earlier deck read 15.5 to 18.1 there the same day, and 30.3 to 34.4 s in the CI run of revision ef54061 on the project's CI host) / 1,594 | schematic |
+| Model eye against the transistor eye (CI run of revision e22485b) | at most 20 % | tt, ss_hot, ss_cold, ff_cold; ss_hot, ss_cold doubled wires | 8.54, 7.21, 5.18, 11.20 %; 10.17, 5.25 % | model and schematic |
+| Slicer clock alternation (project row; CI run of revision e22485b) | at most 2 ps | tt, ss_hot, ss_cold, ff_cold; doubled wires | 1.255, 1.677, 2.456 (not met), 0.804; 0.942, 1.444 ps | schematic |
+| True alternation, mean even less mean odd period (project row; CI run of revision e22485b) | at most 1 ps | tt, ss_hot, ss_cold, ff_cold; doubled wires | 0.095, 0.359, 0.479, 0.082; 0.242, 0.288 ps | schematic |
+| Lane comparison start / CPU a simulated ns / transistors (project rows; CI run of revision e22485b) | at most 3 ns / at most 25 s / at most 1,600 | every lane run | 2.516 to 2.617 ns / 11.8 to 13.5 s on the development host (the earlier deck read 15.5 to 18.1 there in single lane runs the same day, and 30.3 to 34.4 s in the CI run of revision ef54061 on the project's CI host) / 1,594 | schematic |
 | Level mismatch ratio after trim, code from the logic's loop on the model | at least 0.95 | tt, ss_hot, ss_cold, ff_cold; ss with doubled wires | 0.9986, 0.9939, 0.9978, 0.9991; 0.9777, 0.9808 | schematic |
 | De-emphasis, post tap off | at most 0.1 dB | every corner | -0.058 to -0.038 dB | schematic |
 | Largest de-emphasis / reversals | at least 4.0 dB / 0 | every corner | 4.570 to 4.615 dB / 0 | schematic |
@@ -69,17 +69,17 @@ Every transistor figure below comes from a simulation of the schematic (transist
 | Horizontal margin at 1e-12 (stretch, estimate) | at least 0.2 UI | tt, ss_hot, ss_cold, ff_cold | 0.522, 0.452, 0.444, 0.553 UI, with 1.27, 1.71, 1.91 and 0.97 ps rms random jitter of both clock paths from block runs | model |
 | Logic bench failures / reset unknowns | 0 / 0 | (no corner) | 0 of 139 checks / 0 | Verilated logic and model; Icarus on the Yosys netlist |
 
-The trained lane carries PRBS7 with no symbol error at every corner and with doubled wires, and the model's eye agrees with the transistors' within 11.2 %. The model's pulse tables are the rising and falling edge responses of the lane's own mux4, and its random jitter holds both clock paths' per-stage terms. The lane deck holds 1,594 transistors and starts comparing by 2.62 ns. The replica mux's stored slot gates and the slicer clock buffer's divider no longer make the slicer clock alternate, so the mean even less odd period is under 0.35 ps at every corner. The converter's stages are held where their nodes cross in the transmit clock's noise run, and its 4-fin first inverters keep the random jitter at the mux pins to 0.28 ps at the slow corners. The lane still misses the slicer clock's peak period change at ss_cold, and the RC-CR spacing at the slow and fast corners. Its CPU row depends on the host: it was missed in the run above, in the run of revision 0fd6371 and in the CI run of revision ef54061, and met on the project's CI host in the run of revision 4ffc1e5; the deck now takes 37 % fewer Newton iterations at tt, which has not yet been run on the slower host. The design notes give each attempt with its figures.
+The trained lane carries PRBS7 with no symbol error at every corner and with doubled wires, and the model's eye agrees with the transistors' within 11.2 %. The model's pulse tables are the rising and falling edge responses of the lane's own mux4, and its random jitter holds both clock paths' per-stage terms. The lane deck holds 1,594 transistors and starts comparing by 2.62 ns. The replica mux's stored slot gates and the slicer clock buffer's divider no longer make the slicer clock alternate, so the mean even less odd period is under 0.5 ps at every corner. The converter's stages are held where their nodes cross in the transmit clock's noise run, and its 4-fin first inverters keep the random jitter at the mux pins to 0.28 ps at the slow corners. The lane still misses the slicer clock's peak period change at ss_cold, and the RC-CR spacing at the slow and fast corners. Its CPU row depends on the host: it was missed in the run above, in the run of revision 0fd6371 and in the CI run of revision ef54061, and met on the project's CI host in the run of revision 4ffc1e5; the deck now takes 37 % fewer Newton iterations at tt, which has not yet been run on the slower host. The design notes give each attempt with its figures.
 
 ![Loss and far-end crosstalk of the package channel](doc/img/channel_loss.png)
 
 ![Eye at the slicer input, tt](doc/img/eye_tt.png)
 
-Both plots are drawn with matplotlib by `make plots`, which CI runs after the sign-off. The eye is from the tt lane run of the CI run of revision b3c3a14, over the symbols it compared, and the channel loss from the channel check.
+Both plots are drawn with matplotlib by `make plots`, which CI runs after the sign-off. The eye is from the tt lane run of the clean-clone CI run of revision e22485b, over the symbols it compared, and the channel loss from the channel check.
 
 ### CI time
 
-`.ci/run` prints the time of each stage and the total CPU time of its children. The CI run of revision ef54061 on the project's CI host took 2,791 s (46.5 minutes) and 304.0 CPU-minutes, with the sign-off 2,587 s and the plots 22 s, over the 45 minutes and 300 CPU-minutes allowed, and its lane runs read 30.3 to 34.4 CPU s a simulated ns; the lane deck has since been made cheaper (37 % fewer Newton iterations at tt, design notes), and no CI run of the cheaper deck is recorded here yet. The clean-clone run of revision b3c3a14 on the 8-core development host took 2,999 s (50 minutes) and 314.3 CPU-minutes: install 10 s, build 30 s, kit tables 24 s, `make test` 121 s, the sign-off 2,782 s and the plots 32 s. That is over the 45 minutes and 300 CPU-minutes allowed. Each lane corner took 1,008 to 1,222 CPU seconds of ngspice, the clock bench 537 to 593, the driver bench 250 to 300 and the model bench's tables 443 to 576, two to two and a half times the figures of the run of revision 7aee124 below, for the same decks. The decks are those of that run apart from one fin of the slicer clock buffer and the clock bench's trim search, which now measures one more code for a seed that it used to leave within half a step of 125 ps. The clean-clone run of revision 7aee124 on 8 cores took 1,456 s (24 minutes) and 143.1 CPU-minutes: install 7 s, build 21 s, kit tables 18 s, `make test` 73 s, the sign-off 1,325 s and the plots 12 s. Each lane corner took 526 to 641 CPU seconds of ngspice at the 3 ps step, with its block runs 76 to 92 CPU seconds, the clock bench 206 to 232 CPU seconds, the driver bench 104 to 134 and the model bench's tables 208 to 234. The CI run of revision 4ffc1e5 on the project's CI host took 1,494 s and 144.4 CPU-minutes. Both are within the 45 minutes and 300 CPU-minutes allowed and the 30 minutes and 220 CPU-minutes aimed for. No run was made on 2 cores; at this host's speed 144 CPU-minutes would take at least 72 minutes there, within CI's 120. But the flow, the two 24-seed mismatch runs and the planted faults are not built yet, and the plan's table totals 294 CPU-minutes with every part built (open item `ci_cpu_total`). These times depend on the host. The same work took 3,435 s (57 minutes) and 344.0 CPU-minutes in the clean-clone run of revision 0fd6371 on a slower 8-core host, with 1,099 to 1,378 CPU seconds a lane corner (30.4 to 38.2 CPU s a simulated ns, over the lane's CPU row), its block runs 151 to 214 and the model bench's tables 466 to 772, and earlier CI runs on the project's CI host took 53 to 63 minutes. On such a host the lane's CPU row fails.
+`.ci/run` prints the time of each stage and the total CPU time of its children. The CI run of revision ef54061 on the project's CI host took 2,791 s (46.5 minutes) and 304.0 CPU-minutes, with the sign-off 2,587 s and the plots 22 s, over the 45 minutes and 300 CPU-minutes allowed, and its lane runs read 30.3 to 34.4 CPU s a simulated ns; the lane deck has since been made cheaper (37 % fewer Newton iterations at tt, design notes), and the clean-clone run of revision e22485b, with the cheaper deck, took 1,320 s (22 minutes) and 146.9 CPU-minutes on the 8-core development host: install 8 s, build 23 s, kit tables 16 s, `make test` 75 s, the sign-off 1,186 s and the plots 12 s, with 413 to 473 CPU seconds of ngspice a lane corner (11.8 to 13.5 CPU s a simulated ns). No run of that deck has been made on the slower host. The clean-clone run of revision b3c3a14 on the 8-core development host took 2,999 s (50 minutes) and 314.3 CPU-minutes: install 10 s, build 30 s, kit tables 24 s, `make test` 121 s, the sign-off 2,782 s and the plots 32 s. That is over the 45 minutes and 300 CPU-minutes allowed. Each lane corner took 1,008 to 1,222 CPU seconds of ngspice, the clock bench 537 to 593, the driver bench 250 to 300 and the model bench's tables 443 to 576, two to two and a half times the figures of the run of revision 7aee124 below, for the same decks. The decks are those of that run apart from one fin of the slicer clock buffer and the clock bench's trim search, which now measures one more code for a seed that it used to leave within half a step of 125 ps. The clean-clone run of revision 7aee124 on 8 cores took 1,456 s (24 minutes) and 143.1 CPU-minutes: install 7 s, build 21 s, kit tables 18 s, `make test` 73 s, the sign-off 1,325 s and the plots 12 s. Each lane corner took 526 to 641 CPU seconds of ngspice at the 3 ps step, with its block runs 76 to 92 CPU seconds, the clock bench 206 to 232 CPU seconds, the driver bench 104 to 134 and the model bench's tables 208 to 234. The CI run of revision 4ffc1e5 on the project's CI host took 1,494 s and 144.4 CPU-minutes. Both are within the 45 minutes and 300 CPU-minutes allowed and the 30 minutes and 220 CPU-minutes aimed for. No run was made on 2 cores; at this host's speed 144 CPU-minutes would take at least 72 minutes there, within CI's 120. But the flow, the two 24-seed mismatch runs and the planted faults are not built yet, and the plan's table totals 294 CPU-minutes with every part built (open item `ci_cpu_total`). These times depend on the host. The same work took 3,435 s (57 minutes) and 344.0 CPU-minutes in the clean-clone run of revision 0fd6371 on a slower 8-core host, with 1,099 to 1,378 CPU seconds a lane corner (30.4 to 38.2 CPU s a simulated ns, over the lane's CPU row), its block runs 151 to 214 and the model bench's tables 466 to 772, and earlier CI runs on the project's CI host took 53 to 63 minutes. On such a host the lane's CPU row fails.
 
 ### Crossed corners
 

@@ -383,7 +383,7 @@ The first attempt moved the trained thresholds to 93, 165 and 239 codes at tt (f
 | B sources, reltol 3e-3 | ff_cold | 52,972 | 13,092 | 536 | 56.72 / 0.712 | 0.986 / 0.147 |
 | B sources, reltol 3e-3, 3.5 ps | ff_cold | 48,767 | 11,502 | 463 | 55.65 / 0.720 | 1.034 / 0.150 |
 
-The B sources alone took 19 % fewer iterations at tt, and reltol=3e-3 5 % fewer again. The iterations a point stayed near 4 in every deck, and neither `abstol=1e-9` nor `vntol` changed them (8.1 ns scratch runs). The 3 ps deck was not converged either: against the 2 ps reference it read the smallest eye 1.3 mV low at tt and 0.5 mV low at ss_cold, and the sampling clock alternation 0.20 and 0.30 ps low, so the 2.31 ps of the listed miss at ss_cold was partly the step's. The 3.5 ps deck reads the eye 2.3 and 1.5 mV low, on the safe side of the eye rows, and the alternation within 0.07 ps. A 4 ps step read the alternation 0.45 ps higher at tt in earlier scratch runs (1.476 against 1.030 ps), and 5 ps stopped ff_cold, so the deck now runs B sources, a 3.5 ps step and reltol=4e-3, and 65 words past the settle time instead of 67, which compares 256 or 257 symbols against the 254 asked for. reltol=4e-3 with 70 words took 7 % fewer iterations at tt and ff_cold than reltol=3e-3 with 72 words (41,280 against 44,446, 45,106 against 48,767), and moved the smallest eyes by -0.1 to +1.0 mV and the alternation by -0.23 to +0.17 ps over the six lane runs, where the last eight symbols also dropped out. The lane bench's runs of this deck (`signoff sim`, one run a corner, six at once on the development host, schematic) read 0 errors at every corner and with doubled wires, 256 or 257 symbols, smallest eyes of 56.31, 52.12, 54.10 and 55.53 mV at tt, ss_hot, ss_cold and ff_cold (50.33 and 53.67 mV at ss_hot and ss_cold with doubled wires), model agreement 5.18 to 11.20 %, and `cpu_seconds_per_ns` of 10.8 to 12.6, where the deck before read 15.5 to 18.1 on the same host earlier the same day. The 37 % fewer iterations at tt would bring the 34.4 s/ns of the slower host to about 22 to 24 s/ns, which has not been run there.
+The B sources alone took 19 % fewer iterations at tt, and reltol=3e-3 5 % fewer again. The iterations a point stayed near 4 in every deck, and neither `abstol=1e-9` nor `vntol` changed them (8.1 ns scratch runs). The 3 ps deck was not converged either: against the 2 ps reference it read the smallest eye 1.3 mV low at tt and 0.5 mV low at ss_cold, and the sampling clock alternation 0.20 and 0.30 ps low, so the 2.31 ps of the listed miss at ss_cold was partly the step's. The 3.5 ps deck reads the eye 2.3 and 1.5 mV low, on the safe side of the eye rows, and the alternation within 0.07 ps. A 4 ps step read the alternation 0.45 ps higher at tt in earlier scratch runs (1.476 against 1.030 ps), and 5 ps stopped ff_cold, so the deck now runs B sources, a 3.5 ps step and reltol=4e-3, and 65 words past the settle time instead of 67, which compares 256 or 257 symbols against the 254 asked for. reltol=4e-3 with 70 words took 7 % fewer iterations at tt and ff_cold than reltol=3e-3 with 72 words (41,280 against 44,446, 45,106 against 48,767), and moved the smallest eyes by -0.1 to +1.0 mV and the alternation by -0.23 to +0.17 ps over the six lane runs, where the last eight symbols also dropped out. The lane bench's runs of this deck (`signoff sim`, one run a corner, six at once on the development host, schematic) read 0 errors at every corner and with doubled wires, 256 or 257 symbols, smallest eyes of 56.31, 52.12, 54.10 and 55.53 mV at tt, ss_hot, ss_cold and ff_cold (50.33 and 53.67 mV at ss_hot and ss_cold with doubled wires), model agreement 5.18 to 11.20 %, and `cpu_seconds_per_ns` of 10.8 to 12.6, where the deck before read 15.5 to 18.1 on the same host earlier the same day. The clean-clone CI run of revision e22485b on the same host read the same lane figures with 11.8 to 13.5 s/ns, and took 1,320 s and 146.9 CPU-minutes in all. The 37 % fewer iterations at tt would bring the 34.4 s/ns of the slower host to about 22 to 24 s/ns, which has not been run there.
 
 **A B source's PWL runs on past its last point.** The first B-source stimulus ended every nibble bit and neighbour on the ramp of its last change, and a B source's `pwl` carries the last segment's slope on beyond its last point, so a source that ended on a 0.7 V rise over 11 ps would have reached tens of volts by the stop time. A two-point check deck read 1.05 V at 1.5 ns for `pwl(time, 0, 0, 1n, 0.7)` and 0.70 V once a flat point at 1.1 ns was added. In the lane the last change came within 0.5 ns of the stop, after the last compared symbol, and a tt run with the closing point read the same eye and alternation as one without it, but the generator now closes every source with a flat point 1 ns after its last, which also gives a source that never changes the two points that `pwl` needs, and a unit test checks that all twenty sources end flat.
 
