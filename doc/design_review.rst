@@ -210,7 +210,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - The cuts of R23 and R28, input pairs as the other lanes' converter loads, lighter retimers, and two-device inverters in the clock tree.
      - ``lane.cpu_seconds_per_ns`` at most 25 as an own row, and CI's recorded time.
-     - built (1,594 transistors against 2,468, met by ``lane_transistors``). ``lane_cpu`` 14.6 to 17.8 s/ns in the CI run of revision 7aee124, met on that host and missed on slower hosts (30.4 to 38.2 in the run of revision 0fd6371, 27.9 to 33.9 in that of revision b3c3a14, 30.3 to 34.4 in that of revision ef54061). The deck now runs breakpoint-free B sources, a 3.5 ps largest step (5 ps stopped ff_cold) and reltol=4e-3 over 70 words, 37 % fewer Newton iterations at tt, and read 11.8 to 13.5 s/ns in the clean-clone CI run of revision e22485b on the development host (1,320 s, 146.9 CPU-minutes), where the earlier deck read 15.5 to 18.1 in single lane runs; it has not yet been run on the slower host
+     - built (1,594 transistors against 2,468, met by ``lane_transistors``). ``lane_cpu`` 14.6 to 17.8 s/ns in the CI run of revision 7aee124, met on that host and missed on slower hosts (30.4 to 38.2 in the run of revision 0fd6371, 27.9 to 33.9 in that of revision b3c3a14, 30.3 to 34.4 in that of revision ef54061). The deck now runs breakpoint-free B sources, a 3.5 ps largest step (5 ps stopped ff_cold) and reltol=4e-3 over 70 words, 37 % fewer Newton iterations at tt, and read 11.8 to 13.5 s/ns in the clean-clone CI run of revision e22485b on the development host (1,320 s, 146.9 CPU-minutes), where the earlier deck read 15.5 to 18.1 in lane bench runs at tt, ss_cold and ff_cold; it has not yet been run on the slower host
    * - R37
      - The CML tail sits in triode, so its current follows the input common mode, and the swing at ss_hot sits on the 0.30 V limit.
      - minor

@@ -51,7 +51,7 @@ Every transistor figure below comes from a simulation of the schematic (transist
 | Model eye against the transistor eye (CI run of revision e22485b) | at most 20 % | tt, ss_hot, ss_cold, ff_cold; ss_hot, ss_cold doubled wires | 8.54, 7.21, 5.18, 11.20 %; 10.17, 5.25 % | model and schematic |
 | Slicer clock alternation (project row; CI run of revision e22485b) | at most 2 ps | tt, ss_hot, ss_cold, ff_cold; doubled wires | 1.255, 1.677, 2.456 (not met), 0.804; 0.942, 1.444 ps | schematic |
 | True alternation, mean even less mean odd period (project row; CI run of revision e22485b) | at most 1 ps | tt, ss_hot, ss_cold, ff_cold; doubled wires | 0.095, 0.359, 0.479, 0.082; 0.242, 0.288 ps | schematic |
-| Lane comparison start / CPU a simulated ns / transistors (project rows; CI run of revision e22485b) | at most 3 ns / at most 25 s / at most 1,600 | every lane run | 2.516 to 2.617 ns / 11.8 to 13.5 s on the development host (the earlier deck read 15.5 to 18.1 there in single lane runs the same day, and 30.3 to 34.4 s in the CI run of revision ef54061 on the project's CI host) / 1,594 | schematic |
+| Lane comparison start / CPU a simulated ns / transistors (project rows; CI run of revision e22485b) | at most 3 ns / at most 25 s / at most 1,600 | every lane run | 2.516 to 2.617 ns / 11.8 to 13.5 s on the development host (the earlier deck read 15.5 to 18.1 there in lane bench runs at tt, ss_cold and ff_cold the same day, and 30.3 to 34.4 s in the CI run of revision ef54061 on the project's CI host) / 1,594 | schematic |
 | Level mismatch ratio after trim, code from the logic's loop on the model | at least 0.95 | tt, ss_hot, ss_cold, ff_cold; ss with doubled wires | 0.9986, 0.9939, 0.9978, 0.9991; 0.9777, 0.9808 | schematic |
 | De-emphasis, post tap off | at most 0.1 dB | every corner | -0.058 to -0.038 dB | schematic |
 | Largest de-emphasis / reversals | at least 4.0 dB / 0 | every corner | 4.570 to 4.615 dB / 0 | schematic |
@@ -79,7 +79,7 @@ Both plots are drawn with matplotlib by `make plots`, which CI runs after the si
 
 ### CI time
 
-`.ci/run` prints the time of each stage and the total CPU time of its children. The CI run of revision ef54061 on the project's CI host took 2,791 s (46.5 minutes) and 304.0 CPU-minutes, with the sign-off 2,587 s and the plots 22 s, over the 45 minutes and 300 CPU-minutes allowed, and its lane runs read 30.3 to 34.4 CPU s a simulated ns; the lane deck has since been made cheaper (37 % fewer Newton iterations at tt, design notes), and the clean-clone run of revision e22485b, with the cheaper deck, took 1,320 s (22 minutes) and 146.9 CPU-minutes on the 8-core development host: install 8 s, build 23 s, kit tables 16 s, `make test` 75 s, the sign-off 1,186 s and the plots 12 s, with 413 to 473 CPU seconds of ngspice a lane corner (11.8 to 13.5 CPU s a simulated ns). No run of that deck has been made on the slower host. The clean-clone run of revision b3c3a14 on the 8-core development host took 2,999 s (50 minutes) and 314.3 CPU-minutes: install 10 s, build 30 s, kit tables 24 s, `make test` 121 s, the sign-off 2,782 s and the plots 32 s. That is over the 45 minutes and 300 CPU-minutes allowed. Each lane corner took 1,008 to 1,222 CPU seconds of ngspice, the clock bench 537 to 593, the driver bench 250 to 300 and the model bench's tables 443 to 576, two to two and a half times the figures of the run of revision 7aee124 below, for the same decks. The decks are those of that run apart from one fin of the slicer clock buffer and the clock bench's trim search, which now measures one more code for a seed that it used to leave within half a step of 125 ps. The clean-clone run of revision 7aee124 on 8 cores took 1,456 s (24 minutes) and 143.1 CPU-minutes: install 7 s, build 21 s, kit tables 18 s, `make test` 73 s, the sign-off 1,325 s and the plots 12 s. Each lane corner took 526 to 641 CPU seconds of ngspice at the 3 ps step, with its block runs 76 to 92 CPU seconds, the clock bench 206 to 232 CPU seconds, the driver bench 104 to 134 and the model bench's tables 208 to 234. The CI run of revision 4ffc1e5 on the project's CI host took 1,494 s and 144.4 CPU-minutes. Both are within the 45 minutes and 300 CPU-minutes allowed and the 30 minutes and 220 CPU-minutes aimed for. No run was made on 2 cores; at this host's speed 144 CPU-minutes would take at least 72 minutes there, within CI's 120. But the flow, the two 24-seed mismatch runs and the planted faults are not built yet, and the plan's table totals 294 CPU-minutes with every part built (open item `ci_cpu_total`). These times depend on the host. The same work took 3,435 s (57 minutes) and 344.0 CPU-minutes in the clean-clone run of revision 0fd6371 on a slower 8-core host, with 1,099 to 1,378 CPU seconds a lane corner (30.4 to 38.2 CPU s a simulated ns, over the lane's CPU row), its block runs 151 to 214 and the model bench's tables 466 to 772, and earlier CI runs on the project's CI host took 53 to 63 minutes. On such a host the lane's CPU row fails.
+`.ci/run` prints the time of each stage and the total CPU time of its children. The CI run of revision ef54061 on the project's CI host took 2,791 s (46.5 minutes) and 304.0 CPU-minutes, with the sign-off 2,587 s and the plots 22 s, over the 45 minutes and 300 CPU-minutes allowed, and its lane runs read 30.3 to 34.4 CPU s a simulated ns; the lane deck has since been made cheaper (37 % fewer Newton iterations at tt, design notes), and the clean-clone run of revision e22485b, with the cheaper deck, took 1,320 s (22 minutes) and 146.9 CPU-minutes on the 8-core development host: install 8 s, build 23 s, kit tables 16 s, `make test` 75 s, the sign-off 1,186 s and the plots 12 s, with 413 to 473 CPU seconds of ngspice a lane corner (11.8 to 13.5 CPU s a simulated ns). The clean-clone run of revision 7350693, with the same deck and only the books changed, took 1,304 s and 144.4 CPU-minutes there (12.4 to 14.2 CPU s a simulated ns). No run of that deck has been made on the slower host. The clean-clone run of revision b3c3a14 on the 8-core development host took 2,999 s (50 minutes) and 314.3 CPU-minutes: install 10 s, build 30 s, kit tables 24 s, `make test` 121 s, the sign-off 2,782 s and the plots 32 s. That is over the 45 minutes and 300 CPU-minutes allowed. Each lane corner took 1,008 to 1,222 CPU seconds of ngspice, the clock bench 537 to 593, the driver bench 250 to 300 and the model bench's tables 443 to 576, two to two and a half times the figures of the run of revision 7aee124 below, for the same decks. The decks are those of that run apart from one fin of the slicer clock buffer and the clock bench's trim search, which now measures one more code for a seed that it used to leave within half a step of 125 ps. The clean-clone run of revision 7aee124 on 8 cores took 1,456 s (24 minutes) and 143.1 CPU-minutes: install 7 s, build 21 s, kit tables 18 s, `make test` 73 s, the sign-off 1,325 s and the plots 12 s. Each lane corner took 526 to 641 CPU seconds of ngspice at the 3 ps step, with its block runs 76 to 92 CPU seconds, the clock bench 206 to 232 CPU seconds, the driver bench 104 to 134 and the model bench's tables 208 to 234. The CI run of revision 4ffc1e5 on the project's CI host took 1,494 s and 144.4 CPU-minutes. Both are within the 45 minutes and 300 CPU-minutes allowed and the 30 minutes and 220 CPU-minutes aimed for. No run was made on 2 cores; at this host's speed 144 CPU-minutes would take at least 72 minutes there, within CI's 120. But the flow, the two 24-seed mismatch runs and the planted faults are not built yet, and the plan's table totals 294 CPU-minutes with every part built (open item `ci_cpu_total`). These times depend on the host. The same work took 3,435 s (57 minutes) and 344.0 CPU-minutes in the clean-clone run of revision 0fd6371 on a slower 8-core host, with 1,099 to 1,378 CPU seconds a lane corner (30.4 to 38.2 CPU s a simulated ns, over the lane's CPU row), its block runs 151 to 214 and the model bench's tables 466 to 772, and earlier CI runs on the project's CI host took 53 to 63 minutes. On such a host the lane's CPU row fails.
 
 ### Crossed corners
 

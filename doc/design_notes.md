@@ -364,7 +364,7 @@ The first attempt moved the trained thresholds to 93, 165 and 239 codes at tt (f
 
 **The lane's CPU figure depends on the host.** The clean-clone CI run of revision 7aee124 gave `cpu_seconds_per_ns` of 14.6 to 17.8 at the six lane runs, where the run of revision 0fd6371, with the same deck but for the converter's first inverters, gave 30.4 to 38.2 on another 8-core host. The whole CI run took 1,456 s against 3,435 s, and the landed CI runs took 53 to 63 minutes. The row is met on the faster host and missed on the slower one, and the sign-off fails its open-items row where nothing fails under it, so the row stayed listed for the slower host and the faster host's CI ended in SIGNOFF FAIL on that row alone. The CI run of revision 4ffc1e5 on the project's CI host then took 1,494 s and 144.4 CPU-minutes and failed on that open-items row alone, so that host is now of the faster kind, and the row was taken off the open items, together with the plan's CPU budgets for the lane's block runs (120 CPU s), the model bench's tables (420) and the receive sweep (150), which that kind of host meets. On a host like the one of revision 0fd6371 the lane row fails again, and so it did in the clean-clone CI run of revision b3c3a14 on the development host, which had run revision 5810441 at 15.8 to 19.1: it gave 27.9 to 33.9 CPU s a simulated ns for decks of the same cost, and every other bench took two to two and a half times its CPU seconds of the earlier run, so the host itself ran slower. A figure counted in Newton iterations times devices would not depend on the host.
 
-**The lane deck's cost came from its sources and its step, not its size alone.** The CI run of revision ef54061 on the project's CI host gave `cpu_seconds_per_ns` of 30.3 to 34.4 at the four corners (34.4 at ff_cold) against 25, and the whole run took 2,791 s and 304.0 CPU-minutes, over the 45 minutes and 300 CPU-minutes allowed. A scratch copy of the 36.1 ns tt deck took 65,106 Newton iterations over 17,677 time points, about 3.7 a point, with and device evaluation about 89 % of the time. A largest step of 3 ps needs 12,033 points, so about a quarter of the points were short steps cut at the corners of the pulse and PWL sources (see the entry on source breakpoints above). Sources of the `B` kind with `v = pwl(time, ...)` or an expression of `time` set no breakpoint, and every ramp (11 ps nibble bits, 20 ps neighbours, 25 ps clocks) is longer than the step, so each corner falls inside a step and the integration error control takes it. Scratch runs of the whole deck to 36.1 ns with the trained codes of each corner's lane run (schematic, development host, five to eight runs at once, so the CPU seconds compare only roughly; the iterations do not depend on the host):
+**The lane deck's cost came from its sources and its step, not its size alone.** The CI run of revision ef54061 on the project's CI host gave `cpu_seconds_per_ns` of 30.3 to 34.4 at the four corners (34.4 at ff_cold) against 25, and the whole run took 2,791 s and 304.0 CPU-minutes, over the 45 minutes and 300 CPU-minutes allowed. A scratch copy of the 36.1 ns tt deck took 65,106 Newton iterations over 17,677 time points, about 3.7 a point, with and device evaluation about 89 % of the time. A largest step of 3 ps needs 12,033 points, so about a quarter of the points were short steps cut at the corners of the pulse and PWL sources (see the entry on source breakpoints above). Sources of the `B` kind with `v = pwl(time, ...)` or an expression of `time` set no breakpoint, and every ramp (11 ps nibble bits, 20 ps neighbours, 25 ps clocks) is longer than the step, so each corner falls inside a step and the integration error control takes it. Scratch runs of the whole deck to 36.1 ns with the trained codes of each corner's lane run (schematic, development host, five to eight runs at once, so the CPU seconds compare only roughly; the iterations do not depend on the host). The rows marked before give the CPU seconds of the lane bench's own runs of the earlier deck that day (`signoff sim`), and the tt iterations and points of an earlier scratch copy of the same deck:
 
 | Deck | Corner | Iterations | Points | CPU s | Eye mV / UI | Alternation / true, ps |
 |---|---|---|---|---|---|---|
@@ -383,7 +383,7 @@ The first attempt moved the trained thresholds to 93, 165 and 239 codes at tt (f
 | B sources, reltol 3e-3 | ff_cold | 52,972 | 13,092 | 536 | 56.72 / 0.712 | 0.986 / 0.147 |
 | B sources, reltol 3e-3, 3.5 ps | ff_cold | 48,767 | 11,502 | 463 | 55.65 / 0.720 | 1.034 / 0.150 |
 
-The B sources alone took 19 % fewer iterations at tt, and reltol=3e-3 5 % fewer again. The iterations a point stayed near 4 in every deck, and neither `abstol=1e-9` nor `vntol` changed them (8.1 ns scratch runs). The 3 ps deck was not converged either: against the 2 ps reference it read the smallest eye 1.3 mV low at tt and 0.5 mV low at ss_cold, and the sampling clock alternation 0.20 and 0.30 ps low, so the 2.31 ps of the listed miss at ss_cold was partly the step's. The 3.5 ps deck reads the eye 2.3 and 1.5 mV low, on the safe side of the eye rows, and the alternation within 0.07 ps. A 4 ps step read the alternation 0.45 ps higher at tt in earlier scratch runs (1.476 against 1.030 ps), and 5 ps stopped ff_cold, so the deck now runs B sources, a 3.5 ps step and reltol=4e-3, and 65 words past the settle time instead of 67, which compares 256 or 257 symbols against the 254 asked for. reltol=4e-3 with 70 words took 7 % fewer iterations at tt and ff_cold than reltol=3e-3 with 72 words (41,280 against 44,446, 45,106 against 48,767), and moved the smallest eyes by -0.1 to +1.0 mV and the alternation by -0.23 to +0.17 ps over the six lane runs, where the last eight symbols also dropped out. The lane bench's runs of this deck (`signoff sim`, one run a corner, six at once on the development host, schematic) read 0 errors at every corner and with doubled wires, 256 or 257 symbols, smallest eyes of 56.31, 52.12, 54.10 and 55.53 mV at tt, ss_hot, ss_cold and ff_cold (50.33 and 53.67 mV at ss_hot and ss_cold with doubled wires), model agreement 5.18 to 11.20 %, and `cpu_seconds_per_ns` of 10.8 to 12.6, where the deck before read 15.5 to 18.1 on the same host earlier the same day. The clean-clone CI run of revision e22485b on the same host read the same lane figures with 11.8 to 13.5 s/ns, and took 1,320 s and 146.9 CPU-minutes in all. The 37 % fewer iterations at tt would bring the 34.4 s/ns of the slower host to about 22 to 24 s/ns, which has not been run there.
+The B sources alone took 19 % fewer iterations at tt, and reltol=3e-3 5 % fewer again. The iterations a point stayed near 4 in every deck, and neither `abstol=1e-9` (8.1 ns scratch runs) nor `vntol=1e-5` or `1e-4` (4 ns scratch runs) changed them. The 3 ps deck was not converged either: against the 2 ps reference it read the smallest eye 1.3 mV low at tt and 0.5 mV low at ss_cold, and the sampling clock alternation 0.20 and 0.30 ps low, so the 2.31 ps of the listed miss at ss_cold was partly the step's. The 3.5 ps deck reads the eye 2.3 and 1.5 mV low, on the safe side of the eye rows, and the alternation within 0.07 ps. A 4 ps step read the alternation 0.45 ps higher at tt in earlier scratch runs (1.476 against 1.030 ps), and 5 ps stopped ff_cold, so the deck now runs B sources, a 3.5 ps step and reltol=4e-3, and 65 words past the settle time instead of 67, which compares 256 or 257 symbols against the 254 asked for. reltol=4e-3 with 70 words took 7 % fewer iterations at tt and ff_cold than reltol=3e-3 with 72 words (41,280 against 44,446, 45,106 against 48,767), and moved the smallest eyes by -0.1 to +1.0 mV and the alternation by -0.23 to +0.17 ps over the six lane runs, where the last eight symbols also dropped out. The lane bench's runs of this deck (`signoff sim`, one run a corner, six at once on the development host, schematic) read 0 errors at every corner and with doubled wires, 256 or 257 symbols, smallest eyes of 56.31, 52.12, 54.10 and 55.53 mV at tt, ss_hot, ss_cold and ff_cold (50.33 and 53.67 mV at ss_hot and ss_cold with doubled wires), model agreement 5.18 to 11.20 %, and `cpu_seconds_per_ns` of 10.8 to 12.6, where the deck before read 15.5 to 18.1 at tt, ss_cold and ff_cold on the same host earlier the same day. The clean-clone CI run of revision e22485b on the same host read the same lane figures with 11.8 to 13.5 s/ns, and took 1,320 s and 146.9 CPU-minutes in all. The 37 % fewer iterations at tt would bring the 34.4 s/ns of the slower host to about 22 to 24 s/ns, which has not been run there.
 
 **A B source's PWL runs on past its last point.** The first B-source stimulus ended every nibble bit and neighbour on the ramp of its last change, and a B source's `pwl` carries the last segment's slope on beyond its last point, so a source that ended on a 0.7 V rise over 11 ps would have reached tens of volts by the stop time. A two-point check deck read 1.05 V at 1.5 ns for `pwl(time, 0, 0, 1n, 0.7)` and 0.70 V once a flat point at 1.1 ns was added. In the lane the last change came within 0.5 ns of the stop, after the last compared symbol, and a tt run with the closing point read the same eye and alternation as one without it, but the generator now closes every source with a flat point 1 ns after its last, which also gives a source that never changes the two points that `pwl` needs, and a unit test checks that all twenty sources end flat.
 
